@@ -1,0 +1,38 @@
+SHELL := bash
+PYTHON ?= python3.11
+VENV := .venv
+READY := $(VENV)/ready
+RUN := PYTHONPATH=src $(VENV)/bin/python -m fixedleak
+CONFIG := signoff/sky130.toml
+KIT ?= sky130
+CORNER ?= tt_025C_1v80
+CELLS ?=
+
+.PHONY: study lib states test pytest signoff clean
+
+$(READY): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+study lib: $(READY)
+	$(RUN) study --kit $(KIT) --corner $(CORNER)
+
+states: $(READY)
+	$(RUN) states --kit $(KIT) --corner $(CORNER) $(if $(CELLS),--cells $(CELLS))
+
+pytest: $(READY)
+	PYTHONPATH=src $(VENV)/bin/python -m pytest -q
+
+signoff:
+	mkdir -p build
+	signoff run $(CONFIG) | tee build/signoff.txt; status=$${PIPESTATUS[0]}; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+test: pytest
+	rm -rf build/runs build/results build/lib
+	$(MAKE) --no-print-directory study
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

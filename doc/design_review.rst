@@ -1,0 +1,92 @@
+Design review findings
+======================
+
+The plan was reviewed once before design and read a second time against the specification. This table holds each finding in the project's terms, with the fix that the design carries and the test or run that covers it. A finding whose part is not built yet names the step that builds it, and that part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The KCL check compared each supply with its own probes, which MNA makes equal, and the 1 pA floor lay above the whole supply current of most NAND2 states. i_sub averaged a drain probe that carries junction current with a source probe, so the parts of fl_nand2_atop state 10 summed to 9.7% more than the supply gave. A deck that tied a bulk ahead of its probe still passed.
+     - serious
+     - i_sub takes only the drain and source probes that sit on the rail of the off network, with a fixed sign. Every source (VPWR, VPB, VGND, VNB and each input) is checked against the probes of the terminals that the cell netlist puts on its net, and each device's four probes must sum to zero. The own bound is 1% or 1e-16 A. The specification's 1% or 1 pA is reported beside it.
+     - ``tests/test_direct.py``: the split of fl_nand2_atop state 00 from its probe currents, and each bound just inside and just past its limit. The ``bulk_ahead_of_probe`` fault in ``signoff/sky130.toml`` fails the own bound on fl_nand2_atop state 00, where VNB's residual is 1.54e-14 A against 2.08e-14 A.
+   * - 2
+     - ``set_power_activity -activity`` stops OpenSTA on a design without a clock, and three printed digits of ``report_power`` cannot meet a bound of 1e-6.
+     - serious
+     - ``-density 0 -duty p`` and ``report_power -digits 12``, total and per instance.
+     - Not built yet. The report_power step (step 5) brings its test.
+   * - 3
+     - ABC refuses a small library. It stopped with status B on NAND2, NAND3, NOR3, o21ai and inverter classes until a buffer was added, and it prints a combinational-network warning on every run.
+     - serious
+     - fl_buf joins the cell set, and Yosys is judged by its own warning count.
+     - Not built yet. On the two NAND2 cells of this release ABC stops with "Library with only 1 cell classes cannot be used". The mapping test comes with the cell-set step (step 3).
+   * - 4
+     - A hand-count row expected NAND3 below NOR3 in the paper's set of states, which holds for C on top, while fl_nand3 has A on top.
+     - serious
+     - The row expects 100, 101 and 110 for A on top.
+     - Not built yet. The classifier's hand-count test comes with the structure estimate (step 2).
+   * - 5
+     - A transient of one state from the previous one had not settled after 100 µs, because the stack node charges through subthreshold current only.
+     - serious
+     - The second simulation of p_total runs 100 ms with Gear integration, and its last decade must drift by less than 0.1%. The order is held at 1, because at order 2 ngspice stopped with "timestep too small" at 136 µs on this transition.
+     - ``tests/test_settle.py``: fl_nand2_atop from state 11 to state 10 against the operating point of state 10. Other transitions of this cell were tried once and not all settle inside the deck's limits, so the test holds this one transition.
+   * - 6
+     - States closer than the deck resolves were ranked as distinct. fl_o21ai_parfoot states 010, 100 and 110 change order between the two gmin sweeps.
+     - serious
+     - Each state has a resolution, the larger of its change between gmin 1e-18 and 1e-20 and 1e-4 of p_total. States within their combined resolution are tied.
+     - The resolution column is built and checked against its floor in ``tests/test_direct.py``. Ties in ranks, tau-b and pin assignment come with the ranking step (step 4).
+   * - 7
+     - On IHP SG13G2 every NMOS bulk sits on VSS, so a rule that took devices with any terminal on the rail counted each stack twice.
+     - serious
+     - Only drain and source terminals on the rail count, never a bulk.
+     - The rule is in ``direct.py`` and the state 00 split shows that the bulk currents on VNB stay out of i_sub. The IHP split test comes with the IHP step (step 8).
+   * - 8
+     - With igcmod and igbmod at 0 the gate term is zero in every state, and rank correlations of a constant vector are undefined.
+     - minor
+     - Agreement with the gate term is not computed where it is zero in every state, and the report says why.
+     - Not built yet. The ranking step (step 4) brings the all-zero test.
+   * - 9
+     - The kit ships no Liberty at several of the later corners.
+     - minor
+     - The kit record lists the corners that have a shipped Liberty, and the reports say where no comparison was run.
+     - The record holds ``shipped_liberty`` for tt_025C_1v80. The corners step (step 7) uses it.
+   * - 10
+     - The later release may not fit CI on two cores.
+     - minor
+     - Each step records its measured CI time on 2 and 8 cores.
+     - ``doc/budgets.rst``.
+
+With a gate-tunnelling overlay on sky130 the whole gate term of a NAND2 state lies below p_total's own change between the two gmin sweeps. The gate term is therefore reported from the gate probes, and the probes are compared with the gate current that BSIM4 reports. ``tests/test_gate_probe.py`` does this on one model bin with tunnelling switched on in the test deck, where the foot NMOS of fl_nand2_atop in state 11 draws 8.29e-18 A through its gate and the model reports the same.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Case
+     - Outcome
+     - Fix
+     - Covered by
+   * - 1
+     - An on device at the foot of the off network passes its own gate current out through its source on the rail, so the rail sum gave i_sub as the channel current plus that gate current, which i_gate also holds.
+     - fixed
+     - For an on device whose drain or source sits on the rail, ``direct.py`` adds its signed gate and bulk probe currents back, so that only its channel current counts.
+     - ``tests/test_direct.py`` with 1e-13 A of gate current in fl_nand2_atop state 01, and ``tests/test_gate_probe.py``, where the simulated foot device's i_sub equals its drain current. The hand split in the tunnelling variant waits for that variant.
+   * - 2
+     - The plan let the playback bound widen to 10% for a class of cells after a measured reason.
+     - not built yet
+     - The playback bound is 5% for every kit. A cell or corner that misses is left out of the library and listed with its measured error.
+     - The playback step (step 5). The rule stands in the ``plan:playback`` row of ``signoff/pending``.

@@ -1,0 +1,227 @@
+from pathlib import Path
+
+import pandas as pd
+
+from .cells import output_level, state_bits, when_string
+from .decks import GMIN_STEPS, probe_name, source_name
+from .rawfile import RawFileError, read_raw
+
+RELATIVE_BOUND = 0.01
+SPECIFICATION_FLOOR = 1e-12
+OWN_FLOOR = 1e-16
+DEVICE_FLOOR = 1e-16
+GMIN_BOUND = 0.01
+LEVEL_BOUND = 0.10
+RESOLUTION_FLOOR = 1e-4
+FAILURE_WORDS = ("aborted", "error", "fail", "singular", "too small", "no convergence", "not converge")
+MODEL_GATE_TERMS = ("igs", "igd", "igb", "igcs", "igcd")
+
+
+class StateFailure(Exception):
+    pass
+
+
+def log_failures(log_path):
+    try:
+        text = Path(log_path).read_text(errors="replace")
+    except OSError as error:
+        return [f"log unreadable: {error}"]
+    return [line.strip() for line in text.splitlines() if any(word in line.lower() for word in FAILURE_WORDS)]
+
+
+def operating_points(plots, state_count, path):
+    found = {}
+    for plot in plots:
+        for vector in ("state_index", "gmin_value"):
+            if vector not in plot:
+                raise RawFileError(f"{path}: plot '{plot.name}' has no vector {vector} (its operating point did not run)")
+        if plot.name != "Operating Point":
+            raise RawFileError(f"{path}: plot '{plot.name}' is not an operating point")
+        gmin = plot.scalar("gmin_value")
+        step = next((step for step in GMIN_STEPS if abs(gmin - step) <= 1e-6 * step), None)
+        if step is None:
+            raise RawFileError(f"{path}: plot at gmin {gmin:g} is not one of the deck's sweeps")
+        key = (step, int(round(plot.scalar("state_index"))))
+        if key in found:
+            raise RawFileError(f"{path}: state {key[1]} at gmin {step:g} appears twice")
+        found[key] = plot
+    for gmin in GMIN_STEPS:
+        for state in range(state_count):
+            if (gmin, state) not in found:
+                raise RawFileError(f"{path}: no operating point for state {state} at gmin {gmin:g}")
+    return found
+
+
+def channel_groups(cell, kit):
+    rails = {kit.power_rail, kit.ground_rail}
+    parent = {}
+
+    def root(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for device in cell.transistors:
+        ends = [net for net in (device.drain, device.source) if net not in rails]
+        for net in ends:
+            root(net)
+        if len(ends) == 2:
+            parent[root(ends[0])] = root(ends[1])
+    gates = {device.gate for device in cell.transistors}
+    outputs = {}
+    for device in cell.transistors:
+        ends = [net for net in (device.drain, device.source) if net not in rails]
+        if not ends:
+            raise StateFailure(f"{cell.name}: device {device.name} joins two rails")
+        group = root(ends[0])
+        members = [net for net in parent if root(net) == group]
+        driven = sorted(net for net in members if net in cell.outputs or net in gates)
+        if len(driven) != 1:
+            raise StateFailure(f"{cell.name}: device {device.name} has no single stage output among {', '.join(sorted(members))}")
+        outputs[device.name] = driven[0]
+    return outputs
+
+
+def device_is_on(device, voltages, corner):
+    gate = voltages[device.gate]
+    return gate > corner.voltage / 2 if device.polarity == "nmos" else gate < corner.voltage / 2
+
+
+def state_terms(plot, cell, kit, corner, stage_outputs):
+    nets = sorted(cell.nets)
+    voltages = {net: plot.scalar(f"v({net})") for net in nets}
+    probes = {(device.name, terminal): plot.scalar(f"i({probe_name(device.name, terminal)})")
+              for device in cell.transistors for terminal in "dgsb"}
+    sources = list(kit.supplies(corner)) + list(cell.inputs)
+    delivered = {net: -plot.scalar(f"i({source_name(net)})") for net in sources}
+
+    i_gate = sum(abs(probes[device.name, "g"]) for device in cell.transistors)
+    i_junction = sum(abs(probes[device.name, "b"]) for device in cell.transistors)
+    i_sub = 0.0
+    for device in cell.transistors:
+        stage_high = voltages[stage_outputs[device.name]] > corner.voltage / 2
+        rail, sense = (kit.ground_rail, -1.0) if stage_high else (kit.power_rail, 1.0)
+        for terminal in "ds":
+            if device.terminals[terminal] != rail:
+                continue
+            current = probes[device.name, terminal]
+            if device_is_on(device, voltages, corner):
+                # an on device at the rail also passes its own gate and bulk current; keep only its channel
+                current += probes[device.name, "g"] + probes[device.name, "b"]
+            i_sub += sense * current
+    i_supply = sum(delivered[net] for net in kit.power)
+    p_total = sum(voltages[net] * delivered[net] for net in sources)
+    split_residual = i_supply + sum(delivered[pin] for pin in cell.inputs) - i_gate - i_sub - i_junction
+
+    kcl = {}
+    for net in sources:
+        on_net = sum(probes[device.name, terminal] for device in cell.transistors
+                     for terminal, joined in device.terminals.items() if joined == net)
+        kcl[net] = (abs(delivered[net] - on_net), abs(delivered[net]))
+    device_sums = {device.name: abs(sum(probes[device.name, terminal] for terminal in "dgsb"))
+                   for device in cell.transistors}
+    return {
+        "voltages": voltages,
+        "probes": probes,
+        "i_gate": i_gate,
+        "i_sub": i_sub,
+        "i_junction": i_junction,
+        "i_supply": i_supply,
+        "p_total": p_total,
+        "split_residual": split_residual,
+        "kcl": kcl,
+        "device_sums": device_sums,
+    }
+
+
+def within(residual, reference, floor):
+    return residual <= max(RELATIVE_BOUND * reference, floor)
+
+
+def state_checks(entry, corner, state, terms_by_gmin):
+    problems = []
+    expected = output_level(entry, state)
+    rail = corner.voltage if expected else 0.0
+    for gmin, terms in terms_by_gmin.items():
+        level = terms["voltages"][entry.output]
+        if abs(level - rail) > LEVEL_BOUND * corner.voltage:
+            problems.append(f"output {entry.output} at {level:.4g} V, not within 10% of {rail:g} V (gmin {gmin:g})")
+        for net, (residual, reference) in terms["kcl"].items():
+            if not within(residual, reference, SPECIFICATION_FLOOR):
+                problems.append(f"KCL at {net}: residual {residual:.3e} A above the specification's 1% or 1 pA (gmin {gmin:g})")
+            elif not within(residual, reference, OWN_FLOOR):
+                problems.append(f"KCL at {net}: residual {residual:.3e} A against {reference:.3e} A "
+                                f"fails the own KCL bound of 1% or 1e-16 A (gmin {gmin:g})")
+        for name, residual in terms["device_sums"].items():
+            if residual > DEVICE_FLOOR:
+                problems.append(f"device {name}: its four probe currents sum to {residual:.3e} A, "
+                                f"above the own bound of 1e-16 A (gmin {gmin:g})")
+    first, second = (terms_by_gmin[gmin]["p_total"] for gmin in GMIN_STEPS)
+    change = abs(first - second) / abs(first) if first != 0 else float("inf")
+    if change > GMIN_BOUND:
+        problems.append(f"p_total moves {100 * change:.3g}% between gmin {GMIN_STEPS[0]:g} and {GMIN_STEPS[1]:g}")
+    return problems
+
+
+def model_gate_current(plot, device, kit):
+    path = kit.devices[device.model].model_path.format(instance=device.name.lower())
+    return sum(plot.scalar(f"i(@{path}[{term}])") for term in MODEL_GATE_TERMS)
+
+
+def analyse(cell, entry, kit, corner, raw_path, log_path):
+    state_count = 2 ** len(entry.inputs)
+    failures = [f"{cell.name}: ngspice reported '{line}'; log {log_path}" for line in log_failures(log_path)]
+    if failures:
+        raise StateFailure("\n".join(failures))
+    points = operating_points(read_raw(raw_path), state_count, raw_path)
+    stage_outputs = channel_groups(cell, kit)
+    rows, devices = [], []
+    for state in range(state_count):
+        terms = {gmin: state_terms(points[gmin, state], cell, kit, corner, stage_outputs) for gmin in GMIN_STEPS}
+        bits = state_bits(entry.inputs, state)
+        for problem in state_checks(entry, corner, state, terms):
+            failures.append(f"{cell.name}: state {bits}: {problem}; log {log_path}")
+        primary = terms[GMIN_STEPS[0]]
+        first, second = (terms[gmin]["p_total"] for gmin in GMIN_STEPS)
+        worst = max(primary["kcl"].values(), key=lambda item: item[0])
+        rows.append({
+            "cell": cell.name,
+            "state": bits,
+            "when": when_string(entry.inputs, state),
+            "output": int(output_level(entry, state)),
+            "v_output": primary["voltages"][entry.output],
+            "i_gate": primary["i_gate"],
+            "i_sub": primary["i_sub"],
+            "i_junction": primary["i_junction"],
+            "i_supply": primary["i_supply"],
+            "p_total": first,
+            "split_residual": primary["split_residual"],
+            "kcl_residual": worst[0],
+            "kcl_specification_ok": all(within(r, ref, SPECIFICATION_FLOOR) for r, ref in primary["kcl"].values()),
+            "kcl_own_ok": all(within(r, ref, OWN_FLOOR) for r, ref in primary["kcl"].values()),
+            "device_residual": max(primary["device_sums"].values()),
+            "gmin_change": abs(first - second) / abs(first),
+            "resolution": max(abs(first - second), RESOLUTION_FLOOR * abs(first)),
+        })
+        voltages = primary["voltages"]
+        for device in cell.transistors:
+            probes = {terminal: primary["probes"][device.name, terminal] for terminal in "dgsb"}
+            devices.append({
+                "cell": cell.name,
+                "state": bits,
+                "device": device.name,
+                "polarity": device.polarity,
+                "on": device_is_on(device, voltages, corner),
+                "v_gs": voltages[device.gate] - voltages[device.source],
+                "v_ds": voltages[device.drain] - voltages[device.source],
+                "i_d": probes["d"],
+                "i_g": probes["g"],
+                "i_s": probes["s"],
+                "i_b": probes["b"],
+                "i_g_model": model_gate_current(points[GMIN_STEPS[0], state], device, kit),
+            })
+    if failures:
+        raise StateFailure("\n".join(failures))
+    return pd.DataFrame(rows), pd.DataFrame(devices)

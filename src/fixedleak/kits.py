@@ -1,0 +1,103 @@
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temperature: float
+    voltage: float
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    polarity: str
+    model_path: str
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    model_file: str
+    model_binding: str
+    power: tuple
+    ground: tuple
+    nwell: str
+    pwell: str
+    devices: dict
+    minimum_width: float
+    minimum_length: float
+    corners: dict
+    shipped_liberty: dict = field(default_factory=dict)
+
+    def corner(self, name):
+        if name not in self.corners:
+            raise KitError(f"unknown corner '{name}' for kit {self.name}; known corners: {', '.join(self.corners)}")
+        return self.corners[name]
+
+    def model_line(self, corner):
+        return f'.lib "{self.resolve(self.model_file)}" {corner.process}'
+
+    def resolve(self, path):
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set")
+        resolved = Path(path.replace("$PDK_ROOT", root))
+        if not resolved.is_file():
+            raise KitError(f"model file not found: {resolved}")
+        return resolved
+
+    def supplies(self, corner):
+        levels = {name: corner.voltage for name in self.power}
+        levels.update({name: 0.0 for name in self.ground})
+        return levels
+
+    @property
+    def power_rail(self):
+        return self.power[0]
+
+    @property
+    def ground_rail(self):
+        return self.ground[0]
+
+    @property
+    def port_supplies(self):
+        return sorted(self.power + self.ground)
+
+
+SKY130 = Kit(
+    name="sky130",
+    model_file="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
+    model_binding="$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice",
+    power=("VPWR", "VPB"),
+    ground=("VGND", "VNB"),
+    nwell="VPB",
+    pwell="VNB",
+    devices={
+        "sky130_fd_pr__nfet_01v8": Device("sky130_fd_pr__nfet_01v8", "nmos", "m.{instance}.msky130_fd_pr__nfet_01v8"),
+        "sky130_fd_pr__pfet_01v8": Device("sky130_fd_pr__pfet_01v8", "pmos", "m.{instance}.msky130_fd_pr__pfet_01v8"),
+    },
+    minimum_width=0.42,
+    minimum_length=0.15,
+    corners={
+        "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 25.0, 1.80),
+    },
+    shipped_liberty={
+        "tt_025C_1v80": "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+    },
+)
+
+KITS = {SKY130.name: SKY130}
+
+
+def get_kit(name):
+    if name not in KITS:
+        raise KitError(f"unknown kit '{name}'; known kits: {', '.join(sorted(KITS))}")
+    return KITS[name]

@@ -1,0 +1,135 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    polarity: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: float
+    length: float
+    line: int
+
+    @property
+    def terminals(self):
+        return {"d": self.drain, "g": self.gate, "s": self.source, "b": self.bulk}
+
+
+@dataclass(frozen=True)
+class CellNetlist:
+    name: str
+    path: Path
+    ports: tuple
+    inputs: tuple
+    outputs: tuple
+    transistors: tuple
+
+    @property
+    def nets(self):
+        found = set(self.ports)
+        for device in self.transistors:
+            found.update(device.terminals.values())
+        return found
+
+
+def logical_lines(text):
+    pending = None
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if pending is None:
+                raise NetlistError(f"line {number}: continuation with nothing to continue")
+            pending = (pending[0], pending[1] + " " + line.lstrip()[1:])
+            continue
+        if pending is not None:
+            yield pending
+        pending = (number, line.strip())
+    if pending is not None:
+        yield pending
+
+
+def parse_parameters(words, where):
+    parameters = {}
+    for word in words:
+        if "=" not in word:
+            raise NetlistError(f"{where}: expected name=value, found '{word}'")
+        key, value = word.split("=", 1)
+        try:
+            parameters[key.lower()] = float(value)
+        except ValueError:
+            raise NetlistError(f"{where}: value of {key} is not a number: '{value}'") from None
+    return parameters
+
+
+def read_cell(path, kit, inputs, outputs):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: cell file not found")
+    subckt = None
+    ended = False
+    transistors = []
+    seen = {}
+    for number, line in logical_lines(path.read_text()):
+        where = f"{path}:{number}"
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if subckt is not None:
+                raise NetlistError(f"{where}: second .subckt in a one-cell file")
+            if len(words) < 3:
+                raise NetlistError(f"{where}: .subckt without name or ports")
+            subckt = (number, words[1], tuple(words[2:]))
+            continue
+        if keyword == ".ends":
+            if subckt is None:
+                raise NetlistError(f"{where}: .ends before .subckt")
+            ended = True
+            continue
+        if subckt is None:
+            raise NetlistError(f"{where}: no .subckt before this line")
+        if ended:
+            raise NetlistError(f"{where}: statement after .ends: '{line}'")
+        if keyword[0] != "x":
+            raise NetlistError(f"{where}: unknown device '{words[0]}'; cells hold transistor instances only")
+        positional = [word for word in words if "=" not in word]
+        if len(positional) != 6:
+            raise NetlistError(f"{where}: a transistor needs name, drain, gate, source, bulk and model")
+        name, drain, gate, source, bulk, model = positional
+        if model not in kit.devices:
+            raise NetlistError(f"{where}: unknown device model '{model}'; kit {kit.name} has {', '.join(kit.devices)}")
+        parameters = parse_parameters([word for word in words if "=" in word], where)
+        if "w" not in parameters or "l" not in parameters:
+            raise NetlistError(f"{where}: transistor {name} needs w and l")
+        key = name.lower()
+        if key in seen:
+            raise NetlistError(f"{where}: duplicate device name {name} (first at line {seen[key]})")
+        seen[key] = number
+        transistors.append(Transistor(name, kit.devices[model].polarity, model, drain, gate, source, bulk,
+                                      parameters["w"], parameters["l"], number))
+    if subckt is None:
+        raise NetlistError(f"{path}:1: no .subckt in the file")
+    number, name, ports = subckt
+    if not ended:
+        raise NetlistError(f"{path}:{number}: .subckt {name} has no .ends")
+    if name != path.stem:
+        raise NetlistError(f"{path}:{number}: .subckt {name} does not match the file name {path.stem}")
+    expected = tuple(inputs) + tuple(kit.port_supplies) + tuple(outputs)
+    missing = [port for port in expected if port not in ports]
+    if missing:
+        raise NetlistError(f"{path}:{number}: .subckt {name} is missing port {', '.join(missing)}")
+    if ports != expected:
+        raise NetlistError(f"{path}:{number}: ports {' '.join(ports)} are not in the kit's order {' '.join(expected)}")
+    if not transistors:
+        raise NetlistError(f"{path}:{number}: .subckt {name} holds no transistor")
+    return CellNetlist(name, path, ports, tuple(inputs), tuple(outputs), tuple(transistors))

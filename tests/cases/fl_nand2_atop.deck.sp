@@ -1,0 +1,60 @@
+* fl_nand2_atop leakage states, sky130 tt_025C_1v80 shipped
+.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.temp 25
+.option gmin=1e-18 abstol=1e-18 reltol=1e-6 itl1=500
+
+* supplies and inputs
+vsrc_vpwr VPWR 0 1.8
+vsrc_vpb VPB 0 1.8
+vsrc_vgnd VGND 0 0
+vsrc_vnb VNB 0 0
+vsrc_a A 0 0
+vsrc_b B 0 0
+
+* devices with a 0 V probe on every terminal
+xmpa probe_xmpa_d probe_xmpa_g probe_xmpa_s probe_xmpa_b sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+vprobe_xmpa_d Y probe_xmpa_d 0
+vprobe_xmpa_g A probe_xmpa_g 0
+vprobe_xmpa_s VPWR probe_xmpa_s 0
+vprobe_xmpa_b VPB probe_xmpa_b 0
+xmpb probe_xmpb_d probe_xmpb_g probe_xmpb_s probe_xmpb_b sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+vprobe_xmpb_d Y probe_xmpb_d 0
+vprobe_xmpb_g B probe_xmpb_g 0
+vprobe_xmpb_s VPWR probe_xmpb_s 0
+vprobe_xmpb_b VPB probe_xmpb_b 0
+xmna probe_xmna_d probe_xmna_g probe_xmna_s probe_xmna_b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+vprobe_xmna_d Y probe_xmna_d 0
+vprobe_xmna_g A probe_xmna_g 0
+vprobe_xmna_s stack probe_xmna_s 0
+vprobe_xmna_b VNB probe_xmna_b 0
+xmnb probe_xmnb_d probe_xmnb_g probe_xmnb_s probe_xmnb_b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+vprobe_xmnb_d stack probe_xmnb_d 0
+vprobe_xmnb_g B probe_xmnb_g 0
+vprobe_xmnb_s VGND probe_xmnb_s 0
+vprobe_xmnb_b VNB probe_xmnb_b 0
+
+.save all
+.save @m.xmpa.msky130_fd_pr__pfet_01v8[igs] @m.xmpa.msky130_fd_pr__pfet_01v8[igd] @m.xmpa.msky130_fd_pr__pfet_01v8[igb] @m.xmpa.msky130_fd_pr__pfet_01v8[igcs] @m.xmpa.msky130_fd_pr__pfet_01v8[igcd] @m.xmpb.msky130_fd_pr__pfet_01v8[igs] @m.xmpb.msky130_fd_pr__pfet_01v8[igd] @m.xmpb.msky130_fd_pr__pfet_01v8[igb] @m.xmpb.msky130_fd_pr__pfet_01v8[igcs] @m.xmpb.msky130_fd_pr__pfet_01v8[igcd] @m.xmna.msky130_fd_pr__nfet_01v8[igs] @m.xmna.msky130_fd_pr__nfet_01v8[igd] @m.xmna.msky130_fd_pr__nfet_01v8[igb] @m.xmna.msky130_fd_pr__nfet_01v8[igcs] @m.xmna.msky130_fd_pr__nfet_01v8[igcd] @m.xmnb.msky130_fd_pr__nfet_01v8[igs] @m.xmnb.msky130_fd_pr__nfet_01v8[igd] @m.xmnb.msky130_fd_pr__nfet_01v8[igb] @m.xmnb.msky130_fd_pr__nfet_01v8[igcs] @m.xmnb.msky130_fd_pr__nfet_01v8[igcd]
+
+.control
+set filetype=binary
+set appendwrite
+foreach gmin_step 1e-18 1e-20
+  option gmin=$gmin_step
+  let state = 0
+  while state < 4
+    let level_a = 1.8 * (floor(state / 2) - 2 * floor(state / 4))
+    alter vsrc_a dc = $&level_a
+    let level_b = 1.8 * (floor(state / 1) - 2 * floor(state / 2))
+    alter vsrc_b dc = $&level_b
+    op
+    let state_index = const.state
+    let gmin_value = $gmin_step
+    write states.raw
+    setplot const
+    let state = state + 1
+  end
+end
+quit
+.endc
+.end

@@ -1,0 +1,2 @@
+* reader case: devices with no .subckt around them
+XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

@@ -1,0 +1,37 @@
+import os
+import subprocess
+import sys
+
+from conftest import ROOT
+
+
+def run(arguments, **environment):
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"), **environment)
+    return subprocess.run([sys.executable, "-m", "fixedleak", *arguments], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def test_unknown_kit_exits_2():
+    result = run(["study", "--kit", "nokit"])
+    assert result.returncode == 2
+    assert "unknown kit 'nokit'; known kits: sky130" in result.stderr
+
+
+def test_missing_pdk_root_exits_2():
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = subprocess.run([sys.executable, "-m", "fixedleak", "states"], cwd=ROOT,
+                            env=dict(env, PYTHONPATH=str(ROOT / "src")), capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "PDK_ROOT is not set" in result.stderr
+
+
+def test_missing_ngspice_exits_2(tmp_path):
+    result = run(["states"], PATH=str(tmp_path))
+    assert result.returncode == 2
+    assert "ngspice is not on PATH" in result.stderr
+
+
+def test_unknown_cell_exits_2():
+    result = run(["states", "--cells", "fl_nand9"])
+    assert result.returncode == 2
+    assert "unknown cell fl_nand9" in result.stderr

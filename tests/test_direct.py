@@ -1,0 +1,145 @@
+import shutil
+
+import pytest
+
+from conftest import CASES, ROOT
+from fixedleak.cells import load_netlist
+from fixedleak.direct import StateFailure, analyse, channel_groups, state_checks, state_terms
+from fixedleak.rawfile import RawFileError
+
+RAW = CASES / "fl_nand2_atop.states.raw"
+LOG = CASES / "fl_nand2_atop.ngspice.log"
+
+
+@pytest.fixture
+def nand2(kit, entries):
+    return load_netlist(entries["fl_nand2_atop"], kit, ROOT / "cells" / "sky130")
+
+
+def terms(level=1.8, power=1e-13, second_power=1e-13, kcl=(0.0, 1e-11), device=0.0):
+    def one(p_total):
+        return {"voltages": {"Y": level}, "kcl": {"VNB": kcl}, "device_sums": {"XMNA": device}, "p_total": p_total}
+    return {1e-18: one(power), 1e-20: one(second_power)}
+
+
+def test_state_00_split_against_its_probe_currents(kit, corner, entries, nand2):
+    # probe currents of state 00 at gmin 1e-18, read off the committed raw file:
+    # XMNA d 2.206655e-14 g 0 s -6.679255e-15 b -1.538806e-14
+    # XMNB d 6.679255e-15 g 0 s -1.300639e-15 b -5.378638e-15
+    # XMPA and XMPB b -6.938894e-18 each; VPWR delivers 2.206655e-14, VPB takes 1.387779e-17
+    # Y is high, so the off network meets its rail at the source of XMNB (off):
+    # i_sub = 1.300639e-15, i_junction = 1.538806e-14 + 5.378638e-15 + 2 * 6.938894e-18 = 2.078058e-14
+    # i_supply = 2.206655e-14 - 1.387779e-17 = 2.205267e-14, p_total = 1.8 * i_supply = 3.969481e-14
+    states, _ = analyse(nand2, entries["fl_nand2_atop"], kit, corner, RAW, LOG)
+    row = states.iloc[0]
+    assert row.state == "00" and row.when == "!A&!B"
+    assert row.i_gate == 0.0
+    assert row.i_sub == pytest.approx(1.300639e-15, rel=0.01)
+    assert row.i_junction == pytest.approx(2.078058e-14, rel=0.01)
+    assert row.i_supply == pytest.approx(2.205267e-14, rel=0.01)
+    assert row.p_total == pytest.approx(3.969481e-14, rel=0.01)
+    assert abs(row.split_residual) < 0.01 * row.i_supply
+
+
+def test_every_state_of_the_case_passes(kit, corner, entries, nand2):
+    states, devices = analyse(nand2, entries["fl_nand2_atop"], kit, corner, RAW, LOG)
+    assert list(states.state) == ["00", "01", "10", "11"]
+    assert list(states.output) == [1, 1, 1, 0]
+    assert states.kcl_own_ok.all() and states.kcl_specification_ok.all()
+    assert (states.resolution >= 1e-4 * states.p_total).all()
+    assert len(devices) == 16
+
+
+class FakePlot:
+    def __init__(self, values):
+        self.values = values
+
+    def scalar(self, name):
+        return self.values[name.lower()]
+
+
+def test_on_device_gate_current_stays_out_of_i_sub(kit, corner, nand2):
+    # state 01: XMNA (top, off) leaks s into the stack node; XMNB (foot, on) adds its own
+    # gate current g, which leaves through its source on VGND beside s
+    s, g, junction = 3.0e-14, 1.0e-13, 1.0e-14
+    probes = {
+        "xmna": {"d": s + junction, "g": 0.0, "s": -s, "b": -junction},
+        "xmnb": {"d": s, "g": g, "s": -(s + g), "b": 0.0},
+        "xmpa": {"d": -(s + junction), "g": 0.0, "s": s + junction, "b": 0.0},
+        "xmpb": {"d": 0.0, "g": 0.0, "s": 0.0, "b": 0.0},
+    }
+    values = {f"i(vprobe_{device}_{terminal})": current
+              for device, terminals in probes.items() for terminal, current in terminals.items()}
+    values.update({"v(a)": 0.0, "v(b)": 1.8, "v(y)": 1.8, "v(stack)": 1e-10,
+                   "v(vpwr)": 1.8, "v(vpb)": 1.8, "v(vgnd)": 0.0, "v(vnb)": 0.0})
+    values.update({"i(vsrc_vpwr)": -(s + junction), "i(vsrc_vpb)": 0.0, "i(vsrc_vgnd)": s + g,
+                   "i(vsrc_vnb)": junction, "i(vsrc_a)": 0.0, "i(vsrc_b)": -g})
+    result = state_terms(FakePlot(values), nand2, kit, corner, channel_groups(nand2, kit))
+    assert result["i_sub"] == pytest.approx(s, rel=1e-9)
+    assert result["i_gate"] == pytest.approx(g, rel=1e-9)
+    assert result["split_residual"] == pytest.approx(0.0, abs=1e-25)
+    assert max(residual for residual, _ in result["kcl"].values()) == pytest.approx(0.0, abs=1e-25)
+
+
+@pytest.mark.parametrize("level, expected, passes", [
+    (1.63, 1, True), (1.61, 1, False), (0.17, 0, True), (0.19, 0, False),
+])
+def test_output_level_bound(corner, entries, level, expected, passes):
+    state = 0 if expected else 3
+    problems = state_checks(entries["fl_nand2_atop"], corner, state, terms(level=level))
+    assert (not problems) == passes
+
+
+@pytest.mark.parametrize("second, passes", [(1.0099e-13, True), (1.0101e-13, False), (0.9901e-13, True), (0.9899e-13, False)])
+def test_gmin_bound(corner, entries, second, passes):
+    problems = state_checks(entries["fl_nand2_atop"], corner, 0, terms(second_power=second))
+    assert (not problems) == passes
+
+
+@pytest.mark.parametrize("residual, reference, passes, words", [
+    (0.99e-12, 1e-11, False, "own KCL bound"),
+    (1.01e-12, 1e-11, False, "specification's 1% or 1 pA"),
+    (0.99e-16, 1e-15, True, None),
+    (1.01e-16, 1e-15, False, "own KCL bound"),
+    (0.99e-14, 1e-12, True, None),
+    (1.01e-14, 1e-12, False, "own KCL bound"),
+    (0.99e-10, 1e-8, True, None),
+    (1.01e-10, 1e-8, False, "specification's 1% or 1 pA"),
+])
+def test_kcl_bounds(corner, entries, residual, reference, passes, words):
+    problems = state_checks(entries["fl_nand2_atop"], corner, 0, terms(kcl=(residual, reference)))
+    assert (not problems) == passes
+    if words:
+        assert all(words in problem for problem in problems)
+
+
+@pytest.mark.parametrize("residual, passes", [(0.99e-16, True), (1.01e-16, False)])
+def test_device_probe_sum_bound(corner, entries, residual, passes):
+    problems = state_checks(entries["fl_nand2_atop"], corner, 0, terms(device=residual))
+    assert (not problems) == passes
+
+
+def test_failed_operating_point_fails_the_cell(kit, corner, entries, nand2, tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text(LOG.read_text() + "\nop simulation(s) aborted\n")
+    with pytest.raises(StateFailure, match=r"fl_nand2_atop: ngspice reported 'op simulation\(s\) aborted'; log .*ngspice.log"):
+        analyse(nand2, entries["fl_nand2_atop"], kit, corner, RAW, log)
+
+
+def test_missing_state_fails_the_cell(kit, corner, entries, nand2, tmp_path):
+    data = RAW.read_bytes()
+    last = data.rindex(b"Title:")
+    raw = tmp_path / "short.raw"
+    raw.write_bytes(data[:last])
+    with pytest.raises(RawFileError, match="short.raw: no operating point for state 3 at gmin 1e-20"):
+        analyse(nand2, entries["fl_nand2_atop"], kit, corner, raw, LOG)
+
+
+def test_state_failure_names_cell_state_and_log(kit, corner, entries, nand2, tmp_path):
+    shutil.copy(LOG, tmp_path / "ngspice.log")
+    wrong = entries["fl_nand2_atop"].__class__(**{**entries["fl_nand2_atop"].__dict__, "function": "(A&B)"})
+    with pytest.raises(StateFailure) as failure:
+        analyse(nand2, wrong, kit, corner, RAW, tmp_path / "ngspice.log")
+    message = str(failure.value)
+    assert "fl_nand2_atop: state 00: output Y at 1.8 V, not within 10% of 0 V" in message
+    assert str(tmp_path / "ngspice.log") in message

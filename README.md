@@ -1,0 +1,45 @@
+# fixedleak
+
+fixedleak measures the leakage of static CMOS cells in each fixed input state and asks whether a count of strongly inverted transistors, as in "Design Techniques for Gate-Leakage Reduction in CMOS Circuits", predicts it as well as simulating every state in ngspice. The direct method runs one ngspice deck per cell that sweeps every input state with a 0 V probe on every device terminal, checks each state, and writes a Liberty library with one `leakage_power` group per state. The plan is in the project's architecture document, and doc/design_review.rst lists the review findings with the test or run that covers each.
+
+This release characterises fl_nand2_atop and fl_nand2_btop on sky130 at tt_025C_1v80 with the kit's shipped models. The structure estimate, the other cells, the study reports and the cross-checks are later steps, listed in `signoff/pending`.
+
+## Requirements
+
+| tool | use |
+| --- | --- |
+| Python 3.11 (`python3.11`) | the package and its tests, in a virtual environment that the Makefile creates |
+| ngspice 45 | state sweeps |
+| sky130A under `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`) |
+| OpenSTA (`sta`) and Yosys | read the written Liberty inside signoff |
+| `signoff` | the project's sign-off; it is required and is not installed by the Makefile |
+
+The Makefile installs NumPy, SciPy, pandas, matplotlib, pytest and liberty-parser from PyPI into `.venv`.
+
+## Commands
+
+Both commands do all set-up on a fresh machine.
+
+| command | result |
+| --- | --- |
+| `make study` | runs the state sweeps of every cell in `cells/sky130/cells.toml` on the embedded default (sky130, tt_025C_1v80) and writes `build/lib/fixedleak_sky130_tt_025C_1v80.lib` |
+| `make test` | runs pytest, characterises every cell afresh, runs `signoff run signoff/sky130.toml` whole and prints `signoff/pending` |
+
+`KIT`, `CORNER` and `CELLS` select other kits, corners or cells, for example `make states CELLS=fl_nand2_atop`. Each ngspice run has its own folder under `build/runs/<kit>/<corner>/<variant>/` with its deck, log and raw file. A run whose deck is unchanged is kept and not run again, and `make test` removes them first.
+
+## Sign-off
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/sky130.toml` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. CI (`.ci/run`) runs `make test` and fails on any other verdict and on a pending row that holds an accuracy check. The committed sample `lib/fixedleak_sky130_tt_025C_1v80.lib` must equal the library just built.
+
+## Results
+
+The state powers below are the `leakage_power` values of the committed sample `lib/fixedleak_sky130_tt_025C_1v80.lib`, written by `make study` at tt_025C_1v80 with the shipped models. Each is the power of every supply and input source at the state's operating point, at gmin 1e-18.
+
+| state (A B) | fl_nand2_atop (pW) | fl_nand2_btop (pW) |
+| --- | --- | --- |
+| 00 | 0.0396948 | 0.0396948 |
+| 01 | 0.0723421 | 0.0940224 |
+| 10 | 0.0940248 | 0.0723421 |
+| 11 | 45.4780 | 45.4780 |
+
+The order of the mixed states follows the input at the top of the NMOS stack. In state 10 of fl_nand2_atop the stack node rises to 1.49 V, so the drain and source junctions at that node leak (i_junction 30.0 fA against 10.0 fA in state 01), while the channel current is lower (i_sub 22.2 fA against 30.2 fA). State 11 is dominated by the two off PMOS devices.
