@@ -7,6 +7,7 @@ CONFIG := signoff/sky130.toml
 KIT ?= sky130
 CORNER ?= tt_025C_1v80
 CELLS ?=
+PYTEST_ARGS ?=
 
 .PHONY: study lib states test pytest signoff clean
 
@@ -22,7 +23,7 @@ states: $(READY)
 	$(RUN) states --kit $(KIT) --corner $(CORNER) $(if $(CELLS),--cells $(CELLS))
 
 pytest: $(READY)
-	PYTHONPATH=src $(VENV)/bin/python -m pytest -q
+	PYTHONPATH=src $(VENV)/bin/python -m pytest -q $(PYTEST_ARGS)
 
 signoff:
 	mkdir -p build

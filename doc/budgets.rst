@@ -1,7 +1,7 @@
 Budgets
 =======
 
-The plan gives CI at most 60 minutes and expects the first release to take under 15 minutes on two cores. The figures below were measured on this machine (8 cores) with the commit that adds the direct state sweep of the NAND2 pair, each once, with an empty HOME so that pip downloads every package.
+The plan gives CI at most 60 minutes and expects the first release to take under 15 minutes on two cores. The figures below were measured on this machine (8 cores) at commit 7880f22, which adds the direct state sweep of the NAND2 pair, each once, with an empty HOME so that pip downloads every package.
 
 .. list-table::
    :header-rows: 1

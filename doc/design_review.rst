@@ -84,7 +84,7 @@ Second review
      - An on device at the foot of the off network passes its own gate current out through its source on the rail, so the rail sum gave i_sub as the channel current plus that gate current, which i_gate also holds.
      - fixed
      - For an on device whose drain or source sits on the rail, ``direct.py`` adds its signed gate and bulk probe currents back, so that only its channel current counts.
-     - ``tests/test_direct.py`` with 1e-13 A of gate current in fl_nand2_atop state 01, and ``tests/test_gate_probe.py``, where the simulated foot device's i_sub equals its drain current. The hand split in the tunnelling variant waits for that variant.
+     - ``tests/test_direct.py`` with 1e-13 A of gate current in fl_nand2_atop state 01, and ``tests/test_gate_probe.py``, where the simulated foot device's i_sub equals its drain current. The ``gate_in_i_sub`` fault in ``signoff/sky130.toml`` removes the fix and must fail the first of these. The hand split in the tunnelling variant waits for that variant.
    * - 2
      - The plan let the playback bound widen to 10% for a class of cells after a measured reason.
      - not built yet

@@ -75,7 +75,7 @@ def test_on_device_gate_current_stays_out_of_i_sub(kit, corner, nand2):
     values.update({"i(vsrc_vpwr)": -(s + junction), "i(vsrc_vpb)": 0.0, "i(vsrc_vgnd)": s + g,
                    "i(vsrc_vnb)": junction, "i(vsrc_a)": 0.0, "i(vsrc_b)": -g})
     result = state_terms(FakePlot(values), nand2, kit, corner, channel_groups(nand2, kit))
-    assert result["i_sub"] == pytest.approx(s, rel=1e-9)
+    assert result["i_sub"] == pytest.approx(s, rel=1e-9), "i_sub holds the gate current of an on device at the rail"
     assert result["i_gate"] == pytest.approx(g, rel=1e-9)
     assert result["split_residual"] == pytest.approx(0.0, abs=1e-25)
     assert max(residual for residual, _ in result["kcl"].values()) == pytest.approx(0.0, abs=1e-25)
