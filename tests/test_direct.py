@@ -34,10 +34,10 @@ def test_state_00_split_against_its_probe_currents(kit, corner, entries, nand2):
     row = states.iloc[0]
     assert row.state == "00" and row.when == "!A&!B"
     assert row.i_gate == 0.0
-    assert row.i_sub == pytest.approx(1.300639e-15, rel=0.01)
-    assert row.i_junction == pytest.approx(2.078058e-14, rel=0.01)
-    assert row.i_supply == pytest.approx(2.205267e-14, rel=0.01)
-    assert row.p_total == pytest.approx(3.969481e-14, rel=0.01)
+    assert row.i_sub == pytest.approx(1.300639e-15, rel=0.01, abs=0)
+    assert row.i_junction == pytest.approx(2.078058e-14, rel=0.01, abs=0)
+    assert row.i_supply == pytest.approx(2.205267e-14, rel=0.01, abs=0)
+    assert row.p_total == pytest.approx(3.969481e-14, rel=0.01, abs=0)
     assert abs(row.split_residual) < 0.01 * row.i_supply
 
 
@@ -75,8 +75,8 @@ def test_on_device_gate_current_stays_out_of_i_sub(kit, corner, nand2):
     values.update({"i(vsrc_vpwr)": -(s + junction), "i(vsrc_vpb)": 0.0, "i(vsrc_vgnd)": s + g,
                    "i(vsrc_vnb)": junction, "i(vsrc_a)": 0.0, "i(vsrc_b)": -g})
     result = state_terms(FakePlot(values), nand2, kit, corner, channel_groups(nand2, kit))
-    assert result["i_sub"] == pytest.approx(s, rel=1e-9), "i_sub holds the gate current of an on device at the rail"
-    assert result["i_gate"] == pytest.approx(g, rel=1e-9)
+    assert result["i_sub"] == pytest.approx(s, rel=1e-9, abs=0), "i_sub holds the gate current of an on device at the rail"
+    assert result["i_gate"] == pytest.approx(g, rel=1e-9, abs=0)
     assert result["split_residual"] == pytest.approx(0.0, abs=1e-25)
     assert max(residual for residual, _ in result["kcl"].values()) == pytest.approx(0.0, abs=1e-25)
 

@@ -33,9 +33,9 @@ def test_gate_probe_against_the_model_gate_current(tunnelling_run):
     _, devices = tunnelling_run
     foot = devices[(devices.state == "11") & (devices.device == "XMNB")].iloc[0]
     assert foot.i_g > 1e-18
-    assert foot.i_g == pytest.approx(foot.i_g_model, rel=0.01)
+    assert foot.i_g == pytest.approx(foot.i_g_model, rel=0.01, abs=0)
     top = devices[(devices.state == "11") & (devices.device == "XMNA")].iloc[0]
-    assert top.i_g == pytest.approx(top.i_g_model, rel=0.01)
+    assert top.i_g == pytest.approx(top.i_g_model, rel=0.01, abs=0)
 
 
 def test_state_01_split_keeps_the_foot_gate_current_out_of_i_sub(tunnelling_run):
@@ -46,6 +46,6 @@ def test_state_01_split_keeps_the_foot_gate_current_out_of_i_sub(tunnelling_run)
     # current, and only the channel current, which enters at its drain, is subthreshold leakage
     assert foot.on
     assert foot.i_g > 1e-18
-    assert row.i_sub == pytest.approx(foot.i_d, rel=1e-6)
+    assert row.i_sub == pytest.approx(foot.i_d, rel=1e-6, abs=0)
     assert abs(row.i_sub - (-foot.i_s)) == pytest.approx(foot.i_g + foot.i_b, rel=0.01, abs=1e-21)
     assert row.i_gate >= foot.i_g

@@ -40,7 +40,7 @@ def test_round_trip(kit, corner, entries, netlists, tmp_path):
         cell = next(group for group in library.get_groups("cell") if group.args == [name])
         read = {str(group["when"]).strip('"'): group["value"] for group in cell.get_groups("leakage_power")}
         assert read == {when: float(f"{power * 1e12:.6g}") for when, power in zip(WHENS, powers)}
-        assert cell["cell_leakage_power"] == pytest.approx(sum(powers) / 4 * 1e12, rel=1e-6)
+        assert cell["cell_leakage_power"] == pytest.approx(sum(powers) / 4 * 1e12, rel=1e-6, abs=0)
         assert cell["area"] == pytest.approx(3 * 0.46 * 2.72)
         pins = {group.args[0]: group for group in cell.get_groups("pin")}
         assert str(pins["Y"]["function"]).strip('"') == "!(A&B)"

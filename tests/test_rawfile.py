@@ -14,7 +14,7 @@ def test_reads_every_plot_of_the_project_deck():
     assert states == [(gmin, float(state)) for gmin in (1e-18, 1e-20) for state in range(4)]
     first = plots[0]
     assert first.scalar("v(y)") == pytest.approx(1.8, abs=1e-6)
-    assert first.scalar("i(vprobe_xmnb_s)") == pytest.approx(-1.300639e-15, rel=1e-6)
+    assert first.scalar("i(vprobe_xmnb_s)") == pytest.approx(-1.300639e-15, rel=1e-6, abs=0)
     assert plots[3].scalar("v(y)") < 0.01
 
 

@@ -53,8 +53,8 @@ def test_state_10_from_11_settles_to_its_operating_point(kit, corner, entries, n
 def test_drift_just_under_the_bound_passes():
     settling = last_decade(TIME, trace(0.999 * DRIFT_BOUND), "made-up.raw")
     assert settling.final == FINAL
-    assert settling.decade_start == pytest.approx(FINAL * (1 - 0.999 * DRIFT_BOUND), rel=1e-12)
-    assert settling.drift == pytest.approx(0.999 * DRIFT_BOUND, rel=1e-9)
+    assert settling.decade_start == pytest.approx(FINAL * (1 - 0.999 * DRIFT_BOUND), rel=1e-12, abs=0)
+    assert settling.drift == pytest.approx(0.999 * DRIFT_BOUND, rel=1e-9, abs=0)
 
 
 def test_drift_just_over_the_bound_fails():
@@ -73,7 +73,7 @@ def test_made_up_transient_reads_back(kit, corner, nand2, tmp_path):
     (tmp_path / "ngspice.log").write_text("ngspice-45 done\n")
     write_transient(tmp_path / "settle.raw", nand2, kit, corner, TIME, trace(0.5 * DRIFT_BOUND))
     settling = read_settling(nand2, kit, corner, tmp_path / "settle.raw", tmp_path / "ngspice.log")
-    assert settling.final == pytest.approx(FINAL, rel=1e-12)
+    assert settling.final == pytest.approx(FINAL, rel=1e-12, abs=0)
     assert settling.points == len(TIME)
 
 
