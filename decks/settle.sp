@@ -6,7 +6,8 @@
 .option gmin={{gmin}} abstol=1e-18 reltol=1e-6 itl1=500 method=gear maxord=1
 
 * supplies, and inputs stepping from the previous state
-{{sources}}
+{{supplies}}
+{{inputs}}
 
 * devices with a 0 V probe on every terminal
 {{devices}}

@@ -4,7 +4,8 @@
 .option gmin={{first_gmin}} abstol=1e-18 reltol=1e-6 itl1=500
 
 * supplies and inputs
-{{sources}}
+{{supplies}}
+{{inputs}}
 
 * devices with a 0 V probe on every terminal
 {{devices}}

@@ -70,26 +70,31 @@ def level_lines(cell, corner):
     return lines
 
 
-def states_deck(cell, kit, corner, variant="shipped", models=None):
+def common_fields(cell, kit, corner, variant, models):
     supplies = kit.supplies(corner)
-    sources = [f"{source_name(net)} {net} 0 {level:g}" for net, level in supplies.items()]
-    sources += [f"{source_name(pin)} {pin} 0 0" for pin in cell.inputs]
-    template = (DECK_FOLDER / "states.sp").read_text()
-    return fill(template, {
+    return {
         "cell": cell.name,
         "kit": kit.name,
         "corner": corner.name,
         "variant": variant,
         "models": models if models is not None else kit.model_line(corner),
         "temperature": f"{corner.temperature:g}",
+        "supplies": "\n".join(f"{source_name(net)} {net} 0 {level:g}" for net, level in supplies.items()),
+        "devices": "\n".join(device_lines(cell)),
+        "raw": RAW_NAME,
+    }
+
+
+def states_deck(cell, kit, corner, variant="shipped", models=None):
+    sources = [f"{source_name(pin)} {pin} 0 0" for pin in cell.inputs]
+    template = (DECK_FOLDER / "states.sp").read_text()
+    return fill(template, common_fields(cell, kit, corner, variant, models) | {
         "first_gmin": f"{GMIN_STEPS[0]:g}",
         "gmin_steps": " ".join(f"{step:g}" for step in GMIN_STEPS),
-        "sources": "\n".join(sources),
-        "devices": "\n".join(device_lines(cell)),
+        "inputs": "\n".join(sources),
         "saves": model_saves(cell, kit),
         "state_count": 2 ** len(cell.inputs),
         "levels": "\n".join(level_lines(cell, corner)),
-        "raw": RAW_NAME,
     })
 
 
@@ -106,27 +111,17 @@ def settle_deck(cell, kit, corner, previous_state, state, variant="shipped", mod
         raise DeckError(f"{cell.name}: settling from state {state_bits(cell.inputs, state)} to itself steps no input")
     before = state_levels(cell.inputs, previous_state)
     after = state_levels(cell.inputs, state)
-    supplies = kit.supplies(corner)
-    sources = [f"{source_name(net)} {net} 0 {level:g}" for net, level in supplies.items()]
-    sources += [input_source(pin, before[pin], after[pin], corner.voltage) for pin in cell.inputs]
+    sources = [input_source(pin, before[pin], after[pin], corner.voltage) for pin in cell.inputs]
     saves = [f"v({net.lower()})" for net in sorted(cell.nets)]
-    saves += [f"i({source_name(net)})" for net in list(supplies) + list(cell.inputs)]
+    saves += [f"i({source_name(net)})" for net in list(kit.supplies(corner)) + list(cell.inputs)]
     template = (DECK_FOLDER / "settle.sp").read_text()
-    return fill(template, {
-        "cell": cell.name,
-        "kit": kit.name,
-        "corner": corner.name,
-        "variant": variant,
+    return fill(template, common_fields(cell, kit, corner, variant, models) | {
         "previous_state": state_bits(cell.inputs, previous_state),
         "state": state_bits(cell.inputs, state),
-        "models": models if models is not None else kit.model_line(corner),
-        "temperature": f"{corner.temperature:g}",
         "gmin": f"{GMIN_STEPS[0]:g}",
-        "sources": "\n".join(sources),
-        "devices": "\n".join(device_lines(cell)),
+        "inputs": "\n".join(sources),
         "saves": " ".join(saves),
         "time_step": f"{SETTLE_TIME_STEP:g}",
         "stop_time": f"{SETTLE_STOP:g}",
         "maximum_step": f"{SETTLE_MAXIMUM_STEP:g}",
-        "raw": RAW_NAME,
     })
