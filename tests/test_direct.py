@@ -5,6 +5,7 @@ import pytest
 from conftest import CASES, ROOT
 from fixedleak.cells import load_netlist
 from fixedleak.direct import StateFailure, analyse, channel_groups, state_checks, state_terms
+from fixedleak.netlist import read_cell
 from fixedleak.rawfile import RawFileError
 
 RAW = CASES / "fl_nand2_atop.states.raw"
@@ -143,3 +144,9 @@ def test_state_failure_names_cell_state_and_log(kit, corner, entries, nand2, tmp
     message = str(failure.value)
     assert "fl_nand2_atop: state 00: output Y at 1.8 V, not within 10% of 0 V" in message
     assert str(tmp_path / "ngspice.log") in message
+
+
+def test_each_stage_is_taken_with_its_own_output(kit, nand2):
+    buffer = read_cell(CASES / "netlists" / "two_stage_buffer.spice", kit, ("A",), ("Y",))
+    assert channel_groups(buffer, kit) == {"XMP1": "mid", "XMN1": "mid", "XMP2": "Y", "XMN2": "Y"}
+    assert set(channel_groups(nand2, kit).values()) == {"Y"}
