@@ -1,7 +1,7 @@
 Budgets
 =======
 
-The plan gives CI at most 60 minutes and expects the first release to take under 15 minutes on two cores. The figures below were measured on this machine (8 cores) at commit 7880f22, which adds the direct state sweep of the NAND2 pair, each once, with an empty HOME so that pip downloads every package.
+The plan gives CI at most 60 minutes and expects the first release to take under 15 minutes on two cores. The figures below were measured on this machine (8 cores), each once, with an empty HOME so that pip downloads every package. The ``make study`` rows were measured at commit 7880f22 and the ``.ci/run`` rows at commit 32de2b7, whose signoff run plants three faults.
 
 .. list-table::
    :header-rows: 1
@@ -29,14 +29,14 @@ The plan gives CI at most 60 minutes and expects the first release to take under
      - 17 s
    * - ``.ci/run`` on a fresh clone
      - 8
-     - 112 s
-     - 138 s
+     - 128 s
+     - 166 s
    * - ``.ci/run`` on a fresh clone
      - 2
-     - 121 s
-     - 145 s
+     - 125 s
+     - 155 s
 
-Creating the virtual environment takes about 50 s of every fresh run. The two state decks take about 8 s each, nearly all of it ngspice loading the sky130 library, and they run side by side on two cores. In ``.ci/run`` pytest takes 29 to 33 s, of which three ngspice runs in ``tests/test_settle.py`` and ``tests/test_gate_probe.py`` take most, and signoff takes about 22 s, of which its two planted faults take 19 to 20 s.
+Creating the virtual environment takes about 50 s of every fresh run. The two state decks take about 8 s each, nearly all of it ngspice loading the sky130 library, and they run side by side on two cores. In ``.ci/run`` pytest takes 29 to 32 s, of which three ngspice runs in ``tests/test_settle.py`` and ``tests/test_gate_probe.py`` take most, and signoff takes 26 to 30 s, of which its three planted faults take 24 to 28 s.
 
 The commands were the following, each from the root of a fresh clone.
 
@@ -45,5 +45,5 @@ The commands were the following, each from the root of a fresh clone.
    HOME=$(mktemp -d) /usr/bin/time make study
    HOME=$(mktemp -d) /usr/bin/time taskset -c 0,1 make study
    rm -rf build && HOME=$(mktemp -d) /usr/bin/time make study
-   CI=true HOME=$(mktemp -d) bash -c 'time bash .ci/run'
+   CI=true HOME=$(mktemp -d) /usr/bin/time bash .ci/run
    CI=true HOME=$(mktemp -d) /usr/bin/time taskset -c 0,1 bash .ci/run
