@@ -52,6 +52,14 @@ def operating_points(plots, state_count, path):
     return found
 
 
+def source_nets(cell, kit, corner):
+    return list(kit.supplies(corner)) + list(cell.inputs)
+
+
+def delivered_power(read, nets):
+    return sum(read(f"v({net})") * -read(f"i({source_name(net)})") for net in nets)
+
+
 def channel_groups(cell, kit):
     rails = {kit.power_rail, kit.ground_rail}
     parent = {}
@@ -94,7 +102,7 @@ def state_terms(plot, cell, kit, corner, stage_outputs):
     voltages = {net: plot.scalar(f"v({net})") for net in nets}
     probes = {(device.name, terminal): plot.scalar(f"i({probe_name(device.name, terminal)})")
               for device in cell.transistors for terminal in "dgsb"}
-    sources = list(kit.supplies(corner)) + list(cell.inputs)
+    sources = source_nets(cell, kit, corner)
     delivered = {net: -plot.scalar(f"i({source_name(net)})") for net in sources}
 
     i_gate = sum(abs(probes[device.name, "g"]) for device in cell.transistors)
@@ -112,7 +120,7 @@ def state_terms(plot, cell, kit, corner, stage_outputs):
                 current += probes[device.name, "g"] + probes[device.name, "b"]
             i_sub += sense * current
     i_supply = sum(delivered[net] for net in kit.power)
-    p_total = sum(voltages[net] * delivered[net] for net in sources)
+    p_total = delivered_power(plot.scalar, sources)
     split_residual = i_supply + sum(delivered[pin] for pin in cell.inputs) - i_gate - i_sub - i_junction
 
     kcl = {}

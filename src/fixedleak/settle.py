@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 
 from .cells import state_bits
-from .decks import SETTLE_STOP, settle_deck, source_name
-from .direct import log_failures
+from .decks import SETTLE_STOP, settle_deck
+from .direct import delivered_power, log_failures, source_nets
 from .jobs import Job, run_job
 from .rawfile import read_raw
 
@@ -32,9 +32,8 @@ def settle_job(cell, kit, corner, previous_state, state, folder, variant="shippe
 
 
 def power_trace(plot, cell, kit, corner):
-    sources = list(kit.supplies(corner)) + list(cell.inputs)
     time = plot.vector("time")
-    power = sum(plot.vector(f"v({net})") * -plot.vector(f"i({source_name(net)})") for net in sources)
+    power = delivered_power(plot.vector, source_nets(cell, kit, corner))
     return time, power
 
 
