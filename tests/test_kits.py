@@ -1,6 +1,16 @@
+import dataclasses
+
 import pytest
 
-from fixedleak.kits import KitError, get_kit
+from conftest import CASES
+from fixedleak.kits import Corner, KitError, get_kit
+
+MADE_UP = CASES / "models"
+
+
+def made_up(kit, monkeypatch, section):
+    monkeypatch.setenv("PDK_ROOT", str(MADE_UP))
+    return dataclasses.replace(kit, model_file="$PDK_ROOT/made_up.lib.spice"), Corner(section, section, 25.0, 1.8)
 
 
 def test_unknown_kit_is_refused_with_the_known_kits():
@@ -22,12 +32,42 @@ def test_missing_pdk_root(kit, monkeypatch):
 def test_missing_model_file(kit, monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(KitError, match="model file not found"):
-        kit.model_line(kit.corner("tt_025C_1v80"))
+        kit.model_lines(kit.corner("tt_025C_1v80"))
 
 
 def test_sky130_record(kit, corner):
     assert kit.supplies(corner) == {"VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}
     assert kit.port_supplies == ["VGND", "VNB", "VPB", "VPWR"]
     assert (kit.minimum_width, kit.minimum_length) == (0.42, 0.15)
-    assert kit.model_line(corner).endswith("sky130.lib.spice\" tt")
+    assert kit.library_line(corner).endswith("sky130.lib.spice\" tt")
     assert corner.temperature == 25.0
+
+
+def test_the_tt_section_is_written_out_with_absolute_paths(kit, corner):
+    lines = kit.model_lines(corner).splitlines()
+    assert len(lines) == 18
+    assert lines[0] == ".param MC_MM_SWITCH=0"
+    includes = [line for line in lines if line.startswith(".include")]
+    assert len(includes) == 13
+    assert all(line.startswith('.include "/') and line.endswith('.spice"') for line in includes)
+    assert any(line.endswith('/continuous/models_fet.spice"') for line in includes)
+    assert not any(line.lower().startswith(".lib") for line in lines)
+
+
+def test_made_up_section_is_written_out(kit, monkeypatch):
+    kit, corner = made_up(kit, monkeypatch, "good")
+    assert kit.model_lines(corner).splitlines() == [
+        ".param made_up_factor=1", f'.include "{MADE_UP / "made_up_models.spice"}"']
+
+
+@pytest.mark.parametrize("section, message", [
+    ("nested", r"made_up.lib.spice, section nested: line 10 holds a further .lib"),
+    ("absent", r"made_up.lib.spice, section absent: the file has no such section"),
+    ("broken", r"made_up.lib.spice, section broken: line 14 includes .*absent_models.spice, which does not exist"),
+    ("spaced", r"made_up.lib.spice, section spaced: line 18 is not a plain .include"),
+    ("unended", r"made_up.lib.spice, section unended: the section has no .endl"),
+])
+def test_section_refused(kit, monkeypatch, section, message):
+    kit, corner = made_up(kit, monkeypatch, section)
+    with pytest.raises(KitError, match=message):
+        kit.model_lines(corner)

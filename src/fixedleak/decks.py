@@ -77,7 +77,7 @@ def common_fields(cell, kit, corner, variant, models):
         "kit": kit.name,
         "corner": corner.name,
         "variant": variant,
-        "models": models if models is not None else kit.model_line(corner),
+        "models": models if models is not None else kit.model_lines(corner),
         "temperature": f"{corner.temperature:g}",
         "supplies": "\n".join(f"{source_name(net)} {net} 0 {level:g}" for net, level in supplies.items()),
         "devices": "\n".join(device_lines(cell)),

@@ -42,8 +42,12 @@ class Kit:
             raise KitError(f"unknown corner '{name}' for kit {self.name}; known corners: {', '.join(self.corners)}")
         return self.corners[name]
 
-    def model_line(self, corner):
+    def library_line(self, corner):
         return f'.lib "{self.resolve(self.model_file)}" {corner.process}'
+
+    def model_lines(self, corner):
+        path = self.resolve(self.model_file)
+        return "\n".join(section_lines(path, corner.process))
 
     def resolve(self, path):
         root = os.environ.get("PDK_ROOT")
@@ -70,6 +74,36 @@ class Kit:
     @property
     def port_supplies(self):
         return sorted(self.power + self.ground)
+
+
+def section_lines(path, section):
+    where = f"{path}, section {section}"
+    lines = None
+    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if lines is None:
+            if keyword == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
+                lines = []
+            continue
+        if keyword == ".endl":
+            return lines
+        if keyword == ".lib":
+            raise KitError(f"{where}: line {number} holds a further .lib, which is not written out")
+        if keyword in (".include", ".inc"):
+            if len(words) != 2:
+                raise KitError(f"{where}: line {number} is not a plain .include")
+            included = path.parent / words[1].strip("'\"")
+            if not included.is_file():
+                raise KitError(f"{where}: line {number} includes {included}, which does not exist")
+            lines.append(f'.include "{included}"')
+            continue
+        lines.append(raw.strip())
+    if lines is None:
+        raise KitError(f"{where}: the file has no such section")
+    raise KitError(f"{where}: the section has no .endl")
 
 
 SKY130 = Kit(

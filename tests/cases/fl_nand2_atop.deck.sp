@@ -1,5 +1,22 @@
 * fl_nand2_atop leakage states, sky130 tt_025C_1v80 shipped
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include "/opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/corners/tt.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice"
+.include "/opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice"
 .temp 25
 .option gmin=1e-18 abstol=1e-18 reltol=1e-6 itl1=500
 
@@ -37,6 +54,7 @@ vprobe_xmnb_b VNB probe_xmnb_b 0
 .save @m.xmpa.msky130_fd_pr__pfet_01v8[igs] @m.xmpa.msky130_fd_pr__pfet_01v8[igd] @m.xmpa.msky130_fd_pr__pfet_01v8[igb] @m.xmpa.msky130_fd_pr__pfet_01v8[igcs] @m.xmpa.msky130_fd_pr__pfet_01v8[igcd] @m.xmpb.msky130_fd_pr__pfet_01v8[igs] @m.xmpb.msky130_fd_pr__pfet_01v8[igd] @m.xmpb.msky130_fd_pr__pfet_01v8[igb] @m.xmpb.msky130_fd_pr__pfet_01v8[igcs] @m.xmpb.msky130_fd_pr__pfet_01v8[igcd] @m.xmna.msky130_fd_pr__nfet_01v8[igs] @m.xmna.msky130_fd_pr__nfet_01v8[igd] @m.xmna.msky130_fd_pr__nfet_01v8[igb] @m.xmna.msky130_fd_pr__nfet_01v8[igcs] @m.xmna.msky130_fd_pr__nfet_01v8[igcd] @m.xmnb.msky130_fd_pr__nfet_01v8[igs] @m.xmnb.msky130_fd_pr__nfet_01v8[igd] @m.xmnb.msky130_fd_pr__nfet_01v8[igb] @m.xmnb.msky130_fd_pr__nfet_01v8[igcs] @m.xmnb.msky130_fd_pr__nfet_01v8[igcd]
 
 .control
+set num_threads=1
 set filetype=binary
 set appendwrite
 foreach gmin_step 1e-18 1e-20
