@@ -16,6 +16,7 @@
 .tran {{time_step}} {{stop_time}} 0 {{maximum_step}}
 
 .control
+set num_threads=1
 set filetype=binary
 run
 write {{raw}}

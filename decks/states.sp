@@ -14,6 +14,7 @@
 {{saves}}
 
 .control
+set num_threads=1
 set filetype=binary
 set appendwrite
 foreach gmin_step {{gmin_steps}}
