@@ -17,7 +17,7 @@ $(READY): pyproject.toml
 	touch $@
 
 study lib: $(READY)
-	$(RUN) study --kit $(KIT) --corner $(CORNER)
+	$(RUN) study --kit $(KIT) --corner $(CORNER) $(if $(CELLS),--cells $(CELLS))
 
 states: $(READY)
 	$(RUN) states --kit $(KIT) --corner $(CORNER) $(if $(CELLS),--cells $(CELLS))

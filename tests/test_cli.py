@@ -2,6 +2,8 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 from conftest import ROOT
 
 
@@ -31,7 +33,8 @@ def test_missing_ngspice_exits_2(tmp_path):
     assert "ngspice is not on PATH" in result.stderr
 
 
-def test_unknown_cell_exits_2():
-    result = run(["states", "--cells", "fl_nand9"])
+@pytest.mark.parametrize("step", ["states", "study"])
+def test_unknown_cell_exits_2_with_one_plain_line(step):
+    result = run([step, "--cells", "fl_nor9"])
     assert result.returncode == 2
-    assert "unknown cell fl_nand9" in result.stderr
+    assert result.stderr == "fixedleak: unknown cell fl_nor9; known cells: fl_nand2_atop, fl_nand2_btop\n"

@@ -11,7 +11,7 @@ from .netlist import NetlistError
 from .rawfile import RawFileError
 from .study import build_library, characterise
 
-INPUT_ERRORS = (KitError, ToolError, NetlistError, CellError, DeckError, KeyError, FileNotFoundError)
+INPUT_ERRORS = (KitError, ToolError, NetlistError, CellError, DeckError, FileNotFoundError)
 RUN_ERRORS = (JobError, StateFailure, RawFileError, LibertyError)
 
 
@@ -40,7 +40,11 @@ def main(argv=None):
             require_tool("ngspice")
             characterise(kit, corner, options.cells, options.workers)
         if options.step in ("study", "liberty"):
-            build_library(kit, corner, f"fixedleak study --kit {options.kit} --corner {options.corner}")
+            names = getattr(options, "cells", None)
+            command = f"fixedleak study --kit {options.kit} --corner {options.corner}"
+            if names:
+                command += " --cells " + " ".join(names)
+            build_library(kit, corner, command, names)
     except INPUT_ERRORS as error:
         print(f"fixedleak: {error}", file=sys.stderr)
         return 2

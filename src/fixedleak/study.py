@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from .cells import load_netlist, read_library
+from .cells import CellError, load_netlist, read_library
 from .decks import states_deck
 from .direct import analyse
 from .jobs import Job, run_jobs
@@ -33,7 +33,7 @@ def load_cells(kit, names=None):
     if names:
         unknown = [name for name in names if name not in entries]
         if unknown:
-            raise KeyError(f"unknown cell {', '.join(unknown)}; cells.toml has {', '.join(entries)}")
+            raise CellError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(entries)}")
         entries = {name: entries[name] for name in names}
     netlists = {name: load_netlist(entry, kit, cell_folder(kit)) for name, entry in entries.items()}
     return entries, netlists
@@ -70,9 +70,9 @@ def read_states(kit, corner, names, variant=VARIANT):
     return pd.concat(tables, ignore_index=True)
 
 
-def build_library(kit, corner, command):
-    entries, netlists = load_cells(kit)
+def build_library(kit, corner, command, names=None):
+    entries, netlists = load_cells(kit, names)
     table = read_states(kit, corner, entries)
     path = write_library(kit, corner, entries, netlists, table, library_path(kit, corner), command)
-    print(f"wrote {path.relative_to(ROOT)} with {len(entries)} cells", flush=True)
+    print(f"wrote {path.relative_to(ROOT)} with {', '.join(entries)}", flush=True)
     return path
