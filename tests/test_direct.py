@@ -4,7 +4,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from fixedleak.cells import load_netlist
-from fixedleak.direct import StateFailure, analyse, channel_groups, state_checks, state_terms
+from fixedleak.direct import StateFailure, analyse, channel_groups, largest_residuals, state_checks, state_terms
 from fixedleak.netlist import read_cell
 from fixedleak.rawfile import RawFileError
 
@@ -150,3 +150,15 @@ def test_each_stage_is_taken_with_its_own_output(kit, nand2):
     buffer = read_cell(CASES / "netlists" / "two_stage_buffer.spice", kit, ("A",), ("Y",))
     assert channel_groups(buffer, kit) == {"XMP1": "mid", "XMN1": "mid", "XMP2": "Y", "XMN2": "Y"}
     assert set(channel_groups(nand2, kit).values()) == {"Y"}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reported_residuals_are_the_largest_over_sources_and_devices(order):
+    kcl = list({"VPWR": (3e-17, 1e-14), "VNB": (8e-17, 2e-15), "A": (1e-17, 1e-13)}.items())[::order]
+    sums = list({"XMNA": 2e-17, "XMNB": 9e-17, "XMPA": 4e-17}.items())[::order]
+    assert largest_residuals({"kcl": dict(kcl), "device_sums": dict(sums)}) == (8e-17, 9e-17)
+
+
+def test_residuals_of_an_empty_state_fail():
+    with pytest.raises(StateFailure, match="no residual to report"):
+        largest_residuals({"kcl": {}, "device_sums": {"XMNA": 1e-17}})

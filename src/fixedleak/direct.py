@@ -173,6 +173,13 @@ def state_checks(entry, corner, state, terms_by_gmin):
     return problems
 
 
+def largest_residuals(terms):
+    if not terms["kcl"] or not terms["device_sums"]:
+        raise StateFailure("a state without sources or devices has no residual to report")
+    kcl = max(residual for residual, _ in terms["kcl"].values())
+    return kcl, max(terms["device_sums"].values())
+
+
 def model_gate_current(plot, device, kit):
     path = kit.devices[device.model].model_path.format(instance=device.name.lower())
     return sum(plot.scalar(f"i(@{path}[{term}])") for term in MODEL_GATE_TERMS)
@@ -193,7 +200,7 @@ def analyse(cell, entry, kit, corner, raw_path, log_path):
             failures.append(f"{cell.name}: state {bits}: {problem}; log {log_path}")
         primary = terms[GMIN_STEPS[0]]
         first, second = (terms[gmin]["p_total"] for gmin in GMIN_STEPS)
-        worst = max(primary["kcl"].values(), key=lambda item: item[0])
+        kcl_residual, device_residual = largest_residuals(primary)
         rows.append({
             "cell": cell.name,
             "state": bits,
@@ -206,10 +213,10 @@ def analyse(cell, entry, kit, corner, raw_path, log_path):
             "i_supply": primary["i_supply"],
             "p_total": first,
             "split_residual": primary["split_residual"],
-            "kcl_residual": worst[0],
+            "kcl_residual": kcl_residual,
             "kcl_specification_ok": all(within(r, ref, SPECIFICATION_FLOOR) for r, ref in primary["kcl"].values()),
             "kcl_own_ok": all(within(r, ref, OWN_FLOOR) for r, ref in primary["kcl"].values()),
-            "device_residual": max(primary["device_sums"].values()),
+            "device_residual": device_residual,
             "gmin_change": abs(first - second) / abs(first),
             "resolution": max(abs(first - second), RESOLUTION_FLOOR * abs(first)),
         })
