@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before design and read a second time against the specification. This table holds each finding in the project's terms, with the fix that the design carries and the test or run that covers it. A finding whose part is not built yet names the step that builds it, and that part stands in ``signoff/pending``.
+The plan was reviewed once before design and read a second time against the specification. Its timing sections had a review of their own, and the built NAND2 sweep was reviewed as a new user would try it. This table holds each finding in the project's terms, with the fix that the design carries and the test or run that covers it. A finding whose part is not built yet names the step that builds it, and that part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -80,13 +80,83 @@ Second review
      - Outcome
      - Fix
      - Covered by
-   * - 1
+   * - 11
      - An on device at the foot of the off network passes its own gate current out through its source on the rail, so the rail sum gave i_sub as the channel current plus that gate current, which i_gate also holds.
      - fixed
      - For an on device whose drain or source sits on the rail, ``direct.py`` adds its signed gate and bulk probe currents back, so that only its channel current counts.
      - ``tests/test_direct.py`` with 1e-13 A of gate current in fl_nand2_atop state 01, and ``tests/test_gate_probe.py``, where the simulated foot device's i_sub equals its drain current. The ``gate_in_i_sub`` fault in ``signoff/sky130.toml`` removes the fix and must fail the first of these. The hand split in the tunnelling variant waits for that variant.
-   * - 2
+   * - 12
      - The plan let the playback bound widen to 10% for a class of cells after a measured reason.
      - not built yet
      - The playback bound is 5% for every kit. A cell or corner that misses is left out of the library and listed with its measured error.
      - The playback step (step 5). The rule stands in the ``plan:playback`` row of ``signoff/pending``.
+
+Review of the timing plan
+-------------------------
+
+None of these parts is built yet. Each stands in ``signoff/pending`` under the row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 13
+     - CI ran only ``signoff/sky130.toml``, so a reader that dropped the extracted wiring capacitors would pass CI.
+     - ``make test`` runs every configuration under ``signoff/``, and ``.ci/run`` fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN.
+     - Not built yet (``plan:kit_crosscheck``, ``plan:fault:dropped_capacitors``).
+   * - 14
+     - Every PMOS of the kit cells is sky130_fd_pr__pfet_01v8_hvt, which the kit record does not list.
+     - The kit record lists the hvt PMOS.
+     - Not built yet (``plan:kit_crosscheck``).
+   * - 15
+     - A delay comparison against a plain capacitor fails a correct pin capacitance, because the Miller charge arrives after the 50% crossing.
+     - The check compares the charge that an inverter delivers into the pin over its whole edge.
+     - Not built yet (``plan:timing``).
+   * - 16
+     - A timed path run with an arbitrary side state sits under the table, which holds the slowest side state.
+     - Each path's vector puts every cell in the side state that set its table value.
+     - Not built yet (``plan:timed_paths``).
+   * - 17
+     - A path miss would remove the cells that mapping needs, and no check could run again.
+     - A path miss fails CI and lists the path. Only an arc that its own unseen-point figure shows wrong is left out.
+     - Not built yet (``plan:timed_paths``).
+
+Review of the NAND2 sweep
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 1
+     - ``.lib`` on the kit's combined library makes ngspice read the whole file, which was most of each state deck's time.
+     - The kit record reads the corner's section from the library file and writes its ``.param`` and ``.include`` lines into the deck with absolute paths. A missing section, a missing included file and a section that holds a further ``.lib`` are refused with the file and section named.
+     - ``tests/test_decks.py`` runs the state deck of fl_nand2_atop both ways and requires every vector of every operating point to be identical. ``tests/test_kits.py`` refuses each bad section of a made-up library under ``tests/cases/models/``.
+   * - 2
+     - ngspice 45 started a second thread in a transient deck with ``OMP_NUM_THREADS=1`` set.
+     - Every deck template sets ``set num_threads=1`` in its control block.
+     - ``tests/test_decks.py`` reads the control block of every template under ``decks/``.
+   * - 3
+     - ``make study CELLS=fl_nor9`` characterised every cell, and the unknown cell was printed with the quotes of a Python repr.
+     - ``make study`` passes ``CELLS`` on, and an unknown cell exits 2 with one plain line that names it and the known cells.
+     - ``tests/test_cli.py``, for both ``states`` and ``study``.
+   * - 4
+     - The ``gate_in_i_sub`` fault patch applied only with fuzz.
+     - The patch was made again against the current ``direct.py``.
+     - The patch applies with ``patch -F0``, and signoff's fault run must still fail the split test on it.
+   * - 5
+     - The reported KCL and device residuals are picked as the largest, with no test of unequal values in both orders.
+     - The pick is one function, ``largest_residuals``.
+     - ``tests/test_direct.py`` gives unequal values in both orders, and an empty state, which must fail.
+   * - 6
+     - The README pointed at an architecture document that is not in the project.
+     - The README names the deck templates and this table until the method document comes.
+     - The README.
