@@ -151,7 +151,7 @@ Review of the NAND2 sweep
    * - 4
      - The ``gate_in_i_sub`` fault patch applied only with fuzz.
      - The patch was made again against the current ``direct.py``.
-     - The patch applies with ``patch -F0``, and signoff's fault run must still fail the split test on it.
+     - The patch applied with ``patch -F0`` when it was made, and the split test failed on the patched copy. No test keeps it free of fuzz later, and signoff's fault run applies it with ``patch -p1``, which allows fuzz.
    * - 5
      - The reported KCL and device residuals are picked as the largest, with no test of unequal values in both orders.
      - The pick is one function, ``largest_residuals``.
