@@ -5,11 +5,7 @@ from fixedleak.cells import load_netlist
 from fixedleak.decks import states_deck
 from fixedleak.direct import analyse
 from fixedleak.jobs import Job, run_job
-
-# The shipped sky130 cards have igcmod = igbmod = 0, so this test switches gate tunnelling on
-# in the one bin that a 0.42 by 0.15 um NMOS binds (nshort_model.48), with the BSIM4 defaults
-# for the exponents that the cards leave at zero. It is a test overlay, not the study's variant.
-OVERLAY = ["igcmod=1", "igbmod=1", "nigc=1", "nigbinv=3", "nigbacc=1"]
+from fixedleak.tunnelling import variant_models
 
 
 @pytest.fixture(scope="module")
@@ -21,10 +17,8 @@ def tunnelling_run(tmp_path_factory):
     corner = kit.corner("tt_025C_1v80")
     entry = read_library(ROOT / "cells" / "sky130" / "cells.toml")["fl_nand2_atop"]
     cell = load_netlist(entry, kit, ROOT / "cells" / "sky130")
-    deck = states_deck(cell, kit, corner, "gate-test")
-    lines = [f"altermod {device}:nshort_model.48 {setting}" for device in ("xmna", "xmnb") for setting in OVERLAY]
-    deck = deck.replace(".control\n", ".control\n" + "\n".join(lines) + "\n", 1)
-    job = Job("gate_test", tmp_path_factory.mktemp("gate"), deck)
+    models = variant_models(kit, corner, "tunnelling", tmp_path_factory.mktemp("models"))
+    job = Job("gate_test", tmp_path_factory.mktemp("gate"), states_deck(cell, kit, corner, "tunnelling", models))
     run_job(job)
     return analyse(cell, entry, kit, corner, job.raw, job.log)
 
@@ -36,6 +30,14 @@ def test_gate_probe_against_the_model_gate_current(tunnelling_run):
     assert foot.i_g == pytest.approx(foot.i_g_model, rel=0.01, abs=0)
     top = devices[(devices.state == "11") & (devices.device == "XMNA")].iloc[0]
     assert top.i_g == pytest.approx(top.i_g_model, rel=0.01, abs=0)
+
+
+def test_pmos_gate_probe_against_the_model_gate_current(tunnelling_run):
+    _, devices = tunnelling_run
+    # ngspice gives the PMOS gate terms with the sign of the device type, opposite to the probe
+    pull_up = devices[(devices.state == "00") & (devices.device == "XMPA")].iloc[0]
+    assert abs(pull_up.i_g) > 1e-18
+    assert -pull_up.i_g == pytest.approx(pull_up.i_g_model, rel=0.01, abs=0)
 
 
 def test_state_01_split_keeps_the_foot_gate_current_out_of_i_sub(tunnelling_run):

@@ -36,6 +36,8 @@ class Kit:
     minimum_length: float
     corners: dict
     shipped_liberty: dict = field(default_factory=dict)
+    # the model library's .option scale, which the bin edges of its cards do not carry
+    scale: float = 1.0
 
     def corner(self, name):
         if name not in self.corners:
@@ -126,6 +128,7 @@ SKY130 = Kit(
     shipped_liberty={
         "tt_025C_1v80": "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
     },
+    scale=1e-6,
 )
 
 KITS = {SKY130.name: SKY130}
