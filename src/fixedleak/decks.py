@@ -42,8 +42,12 @@ def probe_node(device, terminal):
 
 
 def device_lines(cell):
+    return transistor_lines(cell.transistors)
+
+
+def transistor_lines(transistors):
     lines = []
-    for device in cell.transistors:
+    for device in transistors:
         nodes = " ".join(probe_node(device.name, terminal) for terminal in "dgsb")
         lines.append(f"{device.name.lower()} {nodes} {device.model} w={device.width:g} l={device.length:g}")
         for terminal, net in device.terminals.items():
