@@ -34,7 +34,7 @@ First review
      - A hand-count row expected NAND3 below NOR3 in the paper's set of states, which holds for C on top, while fl_nand3 has A on top.
      - serious
      - The row expects 100, 101 and 110 for A on top.
-     - Not built yet. The classifier's hand-count test comes with the structure estimate (step 2).
+     - ``tests/test_structure.py``: NAND3 and NOR3 case netlists with A on top, where NAND3 is below NOR3 in exactly 100, 101 and 110 with k_p 0.1. The ``floating_nmos`` fault in ``signoff/sky130.toml`` must fail the floating case, NAND3 state 010.
    * - 5
      - A transient of one state from the previous one had not settled after 100 µs, because the stack node charges through subthreshold current only.
      - serious
@@ -66,7 +66,7 @@ First review
      - Each step records its measured CI time on 2 and 8 cores.
      - ``doc/budgets.rst``.
 
-With a gate-tunnelling overlay on sky130 the whole gate term of a NAND2 state lies below p_total's own change between the two gmin sweeps. The gate term is therefore reported from the gate probes, and the probes are compared with the gate current that BSIM4 reports. ``tests/test_gate_probe.py`` does this on one model bin with tunnelling switched on in the test deck, where the foot NMOS of fl_nand2_atop in state 11 draws 8.29e-18 A through its gate and the model reports the same.
+With a gate-tunnelling overlay on sky130 the whole gate term of a NAND2 state lies below p_total's own change between the two gmin sweeps. The gate term is therefore reported from the gate probes, and the probes are compared with the gate current that BSIM4 reports. ``tests/test_gate_probe.py`` does this in the tunnelling variant, where the foot NMOS of fl_nand2_atop in state 11 draws 8.29e-18 A through its gate and the model reports the same, and on a PMOS of state 00.
 
 Second review
 -------------
@@ -84,7 +84,7 @@ Second review
      - An on device at the foot of the off network passes its own gate current out through its source on the rail, so the rail sum gave i_sub as the channel current plus that gate current, which i_gate also holds.
      - fixed
      - For an on device whose drain or source sits on the rail, ``direct.py`` adds its signed gate and bulk probe currents back, so that only its channel current counts.
-     - ``tests/test_direct.py`` with 1e-13 A of gate current in fl_nand2_atop state 01, and ``tests/test_gate_probe.py``, where the simulated foot device's i_sub equals its drain current. The ``gate_in_i_sub`` fault in ``signoff/sky130.toml`` removes the fix and must fail the first of these. The hand split in the tunnelling variant waits for that variant.
+     - ``tests/test_direct.py`` with 1e-13 A of gate current in fl_nand2_atop state 01, and ``tests/test_gate_probe.py``, where the simulated foot device's i_sub equals its drain current. The ``gate_in_i_sub`` fault in ``signoff/sky130.toml`` removes the fix and must fail the first of these. The simulated case runs in the tunnelling variant.
    * - 12
      - The plan let the playback bound widen to 10% for a class of cells after a measured reason.
      - not built yet
@@ -159,4 +159,38 @@ Review of the NAND2 sweep
    * - 6
      - The README pointed at an architecture document that is not in the project.
      - The README names the deck templates and this table until the method document comes.
-     - The README.
+     - The README, which now names ``doc/method.rst``.
+
+Findings of the structure-estimate step
+---------------------------------------
+
+These came up while the classifier, the single-device runs and the tunnelling variant were built and run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 1
+     - Two bins of a device share an edge in W or L. A W of 1.00 µm at L 0.20 µm lies on the edge of nshort_model.31 and nshort_model.39, and ngspice 45 binds .39, the card defined later, with both edges counted in.
+     - The bin reader counts both edges in and takes the last card that holds the size.
+     - ``tests/test_tunnelling.py`` compares the reader's bin with the card that ngspice's ``showmod`` names for nine sizes of each device type, and a made-up pair of cards with a shared edge.
+   * - 2
+     - The single-device deck did not converge with the default sparse solver at abstol 1e-18, and the transient operating point that ngspice fell back to gave off currents of the wrong sign.
+     - The device deck sets ``.option klu``. The state decks keep the default solver, and a larger cell that falls back the same way fails on the log check.
+     - ``tests/test_devices.py`` reads the log of every run, and a log with an ngspice error fails the reader.
+   * - 3
+     - In the tunnelling variant the PMOS gate current does not follow W·L across bins.
+     - None. The fit is reported with its residual, the check size's miss stands in ``signoff/pending`` as ``devices:k_p_check:pmos``, and the estimate also runs with the size-exact weighting.
+     - ``tests/test_devices.py``, whose PMOS check-size case is a listed miss.
+   * - 4
+     - The fault patch ``bulk_ahead_of_probe`` no longer applied after the device lines of a deck became one function for cells and single devices.
+     - The patch was made again against the current ``decks.py``. It now binds the bulk of the first NMOS of each deck.
+     - signoff's fault run, which must fail the own KCL bound of fl_nand2_atop.
+   * - 5
+     - An input that reaches a drain or source (a pass gate) has no level in the switch-level analysis.
+     - The classifier refuses it with the cell and the state named.
+     - ``tests/test_structure.py`` with a case netlist that holds a pass gate.

@@ -3,28 +3,34 @@ import sys
 
 from .cells import CellError
 from .decks import DeckError
+from .devices import DeviceError
 from .direct import StateFailure
 from .jobs import JobError, ToolError, require_tool
 from .kits import KitError, get_kit
 from .liberty import LibertyError
 from .netlist import NetlistError
 from .rawfile import RawFileError
+from .report import ReportError, write_tunnelling
+from .structure import StructureError
 from .study import build_library, characterise
+from .tunnelling import TunnellingError
 
-INPUT_ERRORS = (KitError, ToolError, NetlistError, CellError, DeckError, FileNotFoundError)
-RUN_ERRORS = (JobError, StateFailure, RawFileError, LibertyError)
+INPUT_ERRORS = (KitError, ToolError, NetlistError, CellError, DeckError, StructureError, TunnellingError,
+                FileNotFoundError)
+RUN_ERRORS = (JobError, StateFailure, RawFileError, LibertyError, DeviceError, ReportError)
 
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="fixedleak")
     steps = parser.add_subparsers(dest="step", required=True)
-    for name, text in (("study", "characterise the cells and write the Liberty"),
+    for name, text in (("study", "characterise the cells, estimate their states, write the Liberty and the report"),
                        ("states", "run and check the state sweeps"),
-                       ("liberty", "write the Liberty from the checked state tables")):
+                       ("liberty", "write the Liberty from the checked state tables"),
+                       ("report", "write tunnelling.md from the study's results")):
         step = steps.add_parser(name, help=text)
         step.add_argument("--kit", default="sky130")
         step.add_argument("--corner", default="tt_025C_1v80")
-        if name != "liberty":
+        if name not in ("liberty", "report"):
             step.add_argument("--cells", nargs="*", default=None)
             step.add_argument("--workers", type=int, default=None)
     return parser.parse_args(argv)
@@ -36,15 +42,17 @@ def main(argv=None):
         kit = get_kit(options.kit)
         corner = kit.corner(options.corner)
         kit.resolve(kit.model_file)
+        names = getattr(options, "cells", None)
+        command = f"fixedleak study --kit {options.kit} --corner {options.corner}"
+        if names:
+            command += " --cells " + " ".join(names)
         if options.step in ("study", "states"):
             require_tool("ngspice")
-            characterise(kit, corner, options.cells, options.workers)
+            characterise(kit, corner, names, options.workers, single_devices=options.step == "study")
         if options.step in ("study", "liberty"):
-            names = getattr(options, "cells", None)
-            command = f"fixedleak study --kit {options.kit} --corner {options.corner}"
-            if names:
-                command += " --cells " + " ".join(names)
             build_library(kit, corner, command, names)
+        if options.step in ("study", "report"):
+            write_tunnelling(kit, corner, command, names)
     except INPUT_ERRORS as error:
         print(f"fixedleak: {error}", file=sys.stderr)
         return 2

@@ -2,14 +2,20 @@ from pathlib import Path
 
 import pandas as pd
 
+from . import devices
 from .cells import CellError, load_netlist, read_library
 from .decks import states_deck
 from .direct import analyse
 from .jobs import Job, run_jobs
 from .liberty import library_name, write_library
+from .structure import cell_estimates
+from .tunnelling import VARIANTS, variant_models
 
 ROOT = Path(__file__).resolve().parents[2]
-VARIANT = "shipped"
+BUILD = ROOT / "build"
+# the written library holds the kit's models as shipped; the tunnelling variant is a study of the models
+LIBRARY_VARIANT = "shipped"
+DEVICE_TABLE = "single_devices.csv"
 
 
 def cell_folder(kit):
@@ -17,15 +23,19 @@ def cell_folder(kit):
 
 
 def run_folder(kit, corner, variant):
-    return ROOT / "build" / "runs" / kit.name / corner.name / variant
+    return BUILD / "runs" / kit.name / corner.name / variant
 
 
 def result_folder(kit, corner, variant):
-    return ROOT / "build" / "results" / kit.name / corner.name / variant
+    return BUILD / "results" / kit.name / corner.name / variant
+
+
+def model_folder(kit, corner, variant):
+    return BUILD / "models" / kit.name / corner.name / variant
 
 
 def library_path(kit, corner):
-    return ROOT / "build" / "lib" / f"{library_name(kit, corner)}.lib"
+    return BUILD / "lib" / f"{library_name(kit, corner)}.lib"
 
 
 def load_cells(kit, names=None):
@@ -39,27 +49,89 @@ def load_cells(kit, names=None):
     return entries, netlists
 
 
-def state_jobs(kit, corner, netlists, variant=VARIANT):
+def state_jobs(kit, corner, netlists, variant, models):
     folder = run_folder(kit, corner, variant)
-    return [Job(f"states_{name}", folder / f"states_{name}", states_deck(netlist, kit, corner, variant))
+    return [Job(f"states_{name}", folder / f"states_{name}", states_deck(netlist, kit, corner, variant, models))
             for name, netlist in netlists.items()]
 
 
-def characterise(kit, corner, names=None, workers=None, variant=VARIANT):
-    entries, netlists = load_cells(kit, names)
-    jobs = state_jobs(kit, corner, netlists, variant)
-    run_jobs(jobs, workers)
+def cell_sizes(netlists):
+    return sorted({(device.polarity, device.width, device.length)
+                   for netlist in netlists.values() for device in netlist.transistors})
+
+
+def write_table(table, path):
+    table.to_csv(path, index=False, float_format="%.9e")
+
+
+def analyse_states(kit, corner, variant, entries, netlists, jobs):
     output = result_folder(kit, corner, variant)
     output.mkdir(parents=True, exist_ok=True)
     for job, (name, netlist) in zip(jobs, netlists.items()):
-        states, devices = analyse(netlist, entries[name], kit, corner, job.raw, job.log)
-        states.to_csv(output / f"{name}.states.csv", index=False, float_format="%.9e")
-        devices.to_csv(output / f"{name}.devices.csv", index=False, float_format="%.9e")
-        print(f"{name}: {len(states)} states pass; p_total "
+        states, per_device = analyse(netlist, entries[name], kit, corner, job.raw, job.log)
+        write_table(states, output / f"{name}.states.csv")
+        write_table(per_device, output / f"{name}.devices.csv")
+        print(f"{name} {variant}: {len(states)} states pass; p_total "
               + ", ".join(f"{row.state} {row.p_total:.4e} W" for row in states.itertuples()), flush=True)
 
 
-def read_states(kit, corner, names, variant=VARIANT):
+def characterise(kit, corner, names=None, workers=None, single_devices=True):
+    entries, netlists = load_cells(kit, names)
+    sizes = devices.device_sizes(cell_sizes(netlists))
+    cell_jobs, device_jobs = {}, {}
+    for variant in VARIANTS:
+        models = variant_models(kit, corner, variant, model_folder(kit, corner, variant))
+        cell_jobs[variant] = state_jobs(kit, corner, netlists, variant, models)
+        if single_devices:
+            device_jobs[variant] = devices.device_job(kit, corner, variant, models, run_folder(kit, corner, variant), sizes)
+    run_jobs([job for jobs in cell_jobs.values() for job in jobs] + list(device_jobs.values()), workers)
+    for variant in VARIANTS:
+        analyse_states(kit, corner, variant, entries, netlists, cell_jobs[variant])
+    for variant, job in device_jobs.items():
+        table = devices.read_devices(job.raw, job.log, sizes)
+        write_table(table, result_folder(kit, corner, variant) / DEVICE_TABLE)
+    if single_devices:
+        write_estimates(kit, corner, netlists)
+
+
+def read_device_tables(kit, corner):
+    tables = {}
+    for variant in VARIANTS:
+        path = result_folder(kit, corner, variant) / DEVICE_TABLE
+        if not path.is_file():
+            raise FileNotFoundError(f"no single-device table for {variant}: {path} (run fixedleak study)")
+        tables[variant] = pd.read_csv(path)
+    return tables
+
+
+def estimate_fit(kit, corner):
+    fits = {variant: devices.fit_devices(table, kit) for variant, table in read_device_tables(kit, corner).items()}
+    # k_p and I_unit come from the first variant whose models carry gate current
+    defined = [variant for variant in VARIANTS if fits[variant].defined]
+    if not defined:
+        raise devices.DeviceError("no variant has gate current, so k_p and I_unit are not defined and no estimate is made")
+    return fits, defined[0]
+
+
+def estimate_folder(kit, corner):
+    return BUILD / "results" / kit.name / corner.name
+
+
+def write_estimates(kit, corner, netlists):
+    fits, source = estimate_fit(kit, corner)
+    fit = fits[source]
+    for name, netlist in netlists.items():
+        states, per_device = cell_estimates(netlist, kit, fit.k_p, fit.weights)
+        states["variant"] = source
+        states["estimate"] = states.units * fit.i_unit
+        states["exact_estimate"] = states.exact_units * fit.i_unit_simulated
+        write_table(states, estimate_folder(kit, corner) / f"{name}.estimate.csv")
+        write_table(per_device, estimate_folder(kit, corner) / f"{name}.channels.csv")
+        print(f"{name}: estimate with k_p {fit.k_p:.4g} from the {source} variant; units "
+              + ", ".join(f"{row.state} {row.units:.4g}" for row in states.itertuples()), flush=True)
+
+
+def read_states(kit, corner, names, variant=LIBRARY_VARIANT):
     folder = result_folder(kit, corner, variant)
     tables = []
     for name in names:
@@ -74,5 +146,5 @@ def build_library(kit, corner, command, names=None):
     entries, netlists = load_cells(kit, names)
     table = read_states(kit, corner, entries)
     path = write_library(kit, corner, entries, netlists, table, library_path(kit, corner), command)
-    print(f"wrote {path.relative_to(ROOT)} with {', '.join(entries)}", flush=True)
+    print(f"wrote {path} with {', '.join(entries)}", flush=True)
     return path

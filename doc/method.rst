@@ -1,0 +1,113 @@
+Method
+======
+
+The study runs two methods on the same transistor netlists and compares them state by state. The direct method simulates every input state of a cell in ngspice and splits the current that each source delivers. The structure estimate classifies each transistor from its place in the network and the input vector, as in "Design Techniques for Gate-Leakage Reduction in CMOS Circuits", sections 2 to 4, and counts the strongly inverted ones. Single-device runs give the two numbers that turn the count into a current, k_p and I_unit.
+
+Both methods read the cell files under ``cells/<kit>/`` with the same netlist reader. Each file holds one ``.subckt`` with the kit's port order (inputs, VGND, VNB, VPB, VPWR, Y), and ``cells.toml`` gives each cell its function and interchangeable pins.
+
+Model variants
+--------------
+
+Every deck of the study runs in two variants of the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - variant
+     - models
+   * - shipped
+     - The corner's section of the kit's model library, written into the deck as its own ``.param`` and ``.include`` lines with absolute paths. The written Liberty comes from this variant.
+   * - tunnelling
+     - The same section, with the file that holds the kit's transistor cards replaced by a copy that ``src/fixedleak/tunnelling.py`` writes under ``build/models/`` at run time. In the copy every card of the kit's NMOS and PMOS has igcmod and igbmod set to 1. Every gate-current exponent that BSIM4 refuses at zero once its switch is on (nigc, poxedge and pigcd with igcmod, nigbinv and nigbacc with igbmod) is set to its BSIM4 default where the card gives zero. A card without igcmod or igbmod is an error.
+
+The sky130 cards as shipped have igcmod = igbmod = 0, so that variant has no gate current at all. The report ``reports/<kit>_<corner>/tunnelling.md`` lists the flags of every card that a cell binds, each key that the overlay changes with its old and new value, and the gate term of every state in both variants.
+
+A device binds the card whose lmin to lmax and wmin to wmax hold its L and W, with the kit's ``.option scale`` applied and both edges counted in. Where two cards share an edge, ngspice 45 takes the one defined last, and so does the reader. A test compares the reader's choice with the card that ngspice's ``showmod`` names, at every size of the device grid.
+
+Direct method
+-------------
+
+``decks/states.sp`` is the deck template. The deck writer flattens the cell into the deck and puts a 0 V probe in series with each terminal of each device. Each supply and each input has its own source. A control loop visits every state, sets the inputs with ``alter``, runs ``op`` and appends the vectors to one binary raw file, once at gmin 1e-18 and once at 1e-20. ``src/fixedleak/direct.py`` reads the raw file and gives one row per state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - column
+     - definition
+   * - i_gate
+     - sum over devices of the magnitude of the gate probe current
+   * - i_sub
+     - channel current of the off network where it reaches its rail, from the drain and source probes on that rail, with the gate and bulk current of an on device at the rail taken out
+   * - i_junction
+     - sum over devices of the magnitude of the bulk probe current
+   * - p_total
+     - sum over every supply and input source of its voltage times the current it delivers
+   * - resolution
+     - the change of p_total between the two gmin sweeps, at least 1e-4 of p_total
+
+A state passes only if its operating point converged, its output lies within 10% of the rail that the function gives, p_total moves by at most 1% between the gmin sweeps, and the currents of every source and of every device's four probes balance within 1% or 1e-16 A. Any failed state fails the cell. The study also keeps each device's V_GS, V_DS and four probe currents in every state, so that the classifier's channel state can be set beside its bias.
+
+The Liberty value of a state is p_total of the shipped variant.
+
+Structure estimate
+------------------
+
+``src/fixedleak/structure.py`` classifies each transistor of a cell for one input state by switch-level analysis.
+
+1. A transistor is on when its gate is at its turn-on level (1 for an NMOS, 0 for a PMOS).
+2. Drain and source nets joined by on transistors form groups. A group is driven high if it holds a power net, driven low if it holds a ground net, and floating if it holds neither.
+3. An on NMOS is in strong inversion if its group is driven low or floating, and at threshold if it is driven high. An on PMOS is in strong inversion if its group is driven high or floating, and at threshold if it is driven low. An off transistor is off.
+
+A gate on an internal net takes the level of the group that drives it, so the stages are evaluated in order from the inputs until every transistor has a class.
+
+The estimate of a state, in units of one minimum NMOS in strong inversion, is the sum over its strongly inverted transistors of (W·L)/(W·L)min, times k_p for a PMOS. Threshold and off transistors count zero, as in Table 1 of the paper. The absolute estimate is the units times I_unit. A second weighting, size-exact, gives each strongly inverted transistor the single-device gate current of its own type, W and L, over that of the minimum NMOS, and its absolute estimate is those units times the minimum NMOS's simulated gate current.
+
+The classifier refuses a state in which a group holds both a power and a ground net, a state whose output floats, a gate net that floats or is never driven, and an input that reaches a drain or source. Each refusal names the cell and the state.
+
+Single-device runs
+------------------
+
+``decks/device.sp`` biases every size of each device type in the three regions of section 2 of the paper, each device on its own nets with a probe on every terminal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - region
+     - bias (NMOS; a PMOS has the rails exchanged)
+   * - strong inversion
+     - gate at the supply, drain, source and bulk at ground
+   * - threshold
+     - gate and drain at the supply, bulk at ground, source on a net shared with the drain of an off device of the same size, so that it settles as the middle of an off stack does
+   * - off
+     - gate, source and bulk at ground, drain at the supply
+
+The fit grid is W 0.42, 0.84 and 1.68 µm by L 0.15 and 0.30 µm. The deck also runs a check size outside the grid and every size that a cell uses. ``src/fixedleak/devices.py`` fits the strong-inversion gate current of each type over the grid as a line through the origin in W·L, by SciPy least squares, and reports the root-mean-square and the largest relative residual. k_p is the PMOS slope over the NMOS slope, and I_unit is the NMOS line at the minimum size. The check size's simulated current is compared with the line.
+
+Where every strong-inversion gate current of a variant is exactly zero, the fit is not defined and the report gives that reason in place of a number. A variant in which some sizes have gate current and others have none is an error. The estimate takes k_p and I_unit from the first variant, shipped before tunnelling, whose fit is defined.
+
+Outputs
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - file
+     - contents
+   * - ``build/results/<kit>/<corner>/<variant>/<cell>.states.csv``
+     - one row per state, with the columns of the direct method and its checks
+   * - ``build/results/<kit>/<corner>/<variant>/<cell>.devices.csv``
+     - one row per state and device, with V_GS, V_DS and the four probe currents
+   * - ``build/results/<kit>/<corner>/<variant>/single_devices.csv``
+     - one row per type, size and region, with the gate and drain current and the bias
+   * - ``build/results/<kit>/<corner>/<cell>.estimate.csv``
+     - one row per state, with the units of both weightings and the absolute estimates
+   * - ``build/results/<kit>/<corner>/<cell>.channels.csv``
+     - one row per state and device, with its group and channel state
+   * - ``build/lib/fixedleak_<kit>_<corner>.lib``
+     - the Liberty library of the shipped variant
+   * - ``reports/<kit>_<corner>/tunnelling.md``
+     - the bins and their flags, the overlay's changes, k_p and I_unit, the gate term and estimate of every state, and every device's class beside its bias

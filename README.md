@@ -1,8 +1,8 @@
 # fixedleak
 
-fixedleak measures the leakage of static CMOS cells in each fixed input state and asks whether a count of strongly inverted transistors, as in "Design Techniques for Gate-Leakage Reduction in CMOS Circuits", predicts it as well as simulating every state in ngspice. The direct method runs one ngspice deck per cell that sweeps every input state with a 0 V probe on every device terminal, checks each state, and writes a Liberty library with one `leakage_power` group per state. Until doc/method.rst comes with the structure estimate, the method is described by the deck templates under `decks/` and by doc/design_review.rst, which lists the review findings with the fix and the test or run that covers each.
+fixedleak measures the leakage of static CMOS cells in each fixed input state and asks whether a count of strongly inverted transistors, as in "Design Techniques for Gate-Leakage Reduction in CMOS Circuits", predicts it as well as simulating every state in ngspice. The direct method runs one ngspice deck per cell that sweeps every input state with a 0 V probe on every device terminal, checks each state, and writes a Liberty library with one `leakage_power` group per state. The structure estimate classifies each transistor by switch-level analysis and counts the strongly inverted ones, weighted by W·L and by k_p for a PMOS, with k_p and I_unit fitted from single-device runs. doc/method.rst describes both methods. doc/design_review.rst lists the review findings with the fix and the test or run that covers each.
 
-This release characterises fl_nand2_atop and fl_nand2_btop on sky130 at tt_025C_1v80 with the kit's shipped models. The structure estimate, the other cells, the study reports and the cross-checks are later steps, listed in `signoff/pending`.
+This release characterises fl_nand2_atop and fl_nand2_btop on sky130 at tt_025C_1v80, in two variants of the kit's models. The shipped variant is the kit's models as they are, and the Liberty comes from it. The tunnelling variant switches on BSIM4 gate tunnelling in a copy of the kit's transistor cards written under `build/`, because the shipped cards have none. The other cells, the rank agreement, the pin assignment and the cross-checks are later steps, listed in `signoff/pending`.
 
 ## Requirements
 
@@ -22,10 +22,10 @@ Both commands do all set-up on a fresh machine.
 
 | command | result |
 | --- | --- |
-| `make study` | runs the state sweeps of every cell in `cells/sky130/cells.toml` on the embedded default (sky130, tt_025C_1v80) and writes `build/lib/fixedleak_sky130_tt_025C_1v80.lib` |
+| `make study` | runs the state sweeps of every cell in `cells/sky130/cells.toml` and the single-device deck in both variants on the embedded default (sky130, tt_025C_1v80), fits k_p and I_unit, estimates every state, and writes `build/lib/fixedleak_sky130_tt_025C_1v80.lib` and `reports/sky130_tt_025C_1v80/tunnelling.md` |
 | `make test` | runs pytest, characterises every cell afresh, runs `signoff run signoff/sky130.toml` whole and prints `signoff/pending` |
 
-`KIT`, `CORNER` and `CELLS` select other kits, corners or cells, for example `make states CELLS=fl_nand2_atop`. `make study CELLS=...` writes a library of the named cells only, so the rebuilt check of signoff then fails. An unknown cell stops either command with exit 2 and the list of known cells. Each ngspice run has its own folder under `build/runs/<kit>/<corner>/<variant>/` with its deck, log and raw file. Each deck carries the lines of the corner's model section, read from the kit's library file and written with absolute paths, because a `.lib` line makes ngspice read the whole file. Each deck runs ngspice with one thread. A run whose deck is unchanged is kept and not run again, and `make test` removes them first.
+`KIT`, `CORNER` and `CELLS` select other kits, corners or cells, for example `make states CELLS=fl_nand2_atop`. `make states` runs the state sweeps of both variants and their checks only. `make study CELLS=...` writes a library of the named cells only, so the rebuilt check of signoff then fails. An unknown cell stops either command with exit 2 and the list of known cells. Each ngspice run has its own folder under `build/runs/<kit>/<corner>/<variant>/` with its deck, log and raw file. Each deck carries the lines of the corner's model section, read from the kit's library file and written with absolute paths, because a `.lib` line makes ngspice read the whole file. Each deck runs ngspice with one thread. A run whose deck is unchanged is kept and not run again, and `make test` removes them first.
 
 ## Sign-off
 
