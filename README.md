@@ -43,3 +43,16 @@ The state powers below are the `leakage_power` values of the committed sample `l
 | 11 | 45.4780 | 45.4780 |
 
 The order of the mixed states follows the input at the top of the NMOS stack. In state 10 of fl_nand2_atop the stack node rises to 1.49 V, so the drain and source junctions at that node leak (i_junction 30.0 fA against 10.0 fA in state 01), while the channel current is lower (i_sub 22.2 fA against 30.2 fA). State 11 is dominated by the two off PMOS devices.
+
+### Gate tunnelling and the estimate
+
+The figures below come from `make study` at commit 6bbfa74, and `reports/sky130_tt_025C_1v80/tunnelling.md` holds them all. As shipped, every card that the cells bind has igcmod = igbmod = 0, and every gate probe reads 0 A, so k_p and I_unit are not defined for the shipped models. With the tunnelling overlay a minimum NMOS in strong inversion draws 8.289e-18 A of gate current, and the fit gives I_unit 8.88e-18 A and k_p 0.650, not the 0.1 that the paper assumes. The PMOS gate current does not follow W·L across the kit's bins, so its check size misses the fitted line by 17.7%, and that miss stands in `signoff/pending`.
+
+| state (A B) | fl_nand2_atop gate term (A) | units | fl_nand2_btop gate term (A) | units |
+| --- | --- | --- | --- | --- |
+| 00 | 1.526e-17 | 1.301 | 1.526e-17 | 1.301 |
+| 01 | 1.592e-17 | 1.650 | 7.848e-18 | 0.650 |
+| 10 | 7.848e-18 | 0.650 | 1.592e-17 | 1.650 |
+| 11 | 1.658e-17 | 2.000 | 1.658e-17 | 2.000 |
+
+The count ranks the four states of each cell in the same order as the gate probes, with state 11 highest and the state that puts the top NMOS at threshold lowest. The gate term changes p_total by at most 0.03%, which lies inside the resolution of every state, so the tunnelling variant leaves the Liberty values where they are.
