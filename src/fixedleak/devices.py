@@ -6,7 +6,7 @@ import pandas as pd
 from scipy.linalg import lstsq
 
 from .decks import DECK_FOLDER, GMIN_STEPS, RAW_NAME, fill, probe_name, source_name, transistor_lines
-from .direct import log_failures
+from .direct import gmin_step, log_failures
 from .jobs import Job
 from .netlist import Transistor
 from .rawfile import RawFileError, read_raw
@@ -160,14 +160,7 @@ def device_job(kit, corner, variant, models, run_folder, sizes):
 def gmin_points(plots, path):
     found = {}
     for plot in plots:
-        if plot.name != "Operating Point":
-            raise RawFileError(f"{path}: plot '{plot.name}' is not an operating point")
-        if "gmin_value" not in plot:
-            raise RawFileError(f"{path}: plot '{plot.name}' has no vector gmin_value (its operating point did not run)")
-        gmin = plot.scalar("gmin_value")
-        step = next((step for step in GMIN_STEPS if abs(gmin - step) <= 1e-6 * step), None)
-        if step is None:
-            raise RawFileError(f"{path}: plot at gmin {gmin:g} is not one of the deck's sweeps")
+        step = gmin_step(plot, path)
         if step in found:
             raise RawFileError(f"{path}: gmin {step:g} appears twice")
         found[step] = plot

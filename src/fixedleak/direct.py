@@ -29,18 +29,23 @@ def log_failures(log_path):
     return [line.strip() for line in text.splitlines() if any(word in line.lower() for word in FAILURE_WORDS)]
 
 
+def gmin_step(plot, path, vectors=("gmin_value",)):
+    for vector in vectors:
+        if vector not in plot:
+            raise RawFileError(f"{path}: plot '{plot.name}' has no vector {vector} (its operating point did not run)")
+    if plot.name != "Operating Point":
+        raise RawFileError(f"{path}: plot '{plot.name}' is not an operating point")
+    gmin = plot.scalar("gmin_value")
+    step = next((step for step in GMIN_STEPS if abs(gmin - step) <= 1e-6 * step), None)
+    if step is None:
+        raise RawFileError(f"{path}: plot at gmin {gmin:g} is not one of the deck's sweeps")
+    return step
+
+
 def operating_points(plots, state_count, path):
     found = {}
     for plot in plots:
-        for vector in ("state_index", "gmin_value"):
-            if vector not in plot:
-                raise RawFileError(f"{path}: plot '{plot.name}' has no vector {vector} (its operating point did not run)")
-        if plot.name != "Operating Point":
-            raise RawFileError(f"{path}: plot '{plot.name}' is not an operating point")
-        gmin = plot.scalar("gmin_value")
-        step = next((step for step in GMIN_STEPS if abs(gmin - step) <= 1e-6 * step), None)
-        if step is None:
-            raise RawFileError(f"{path}: plot at gmin {gmin:g} is not one of the deck's sweeps")
+        step = gmin_step(plot, path, ("state_index", "gmin_value"))
         key = (step, int(round(plot.scalar("state_index"))))
         if key in found:
             raise RawFileError(f"{path}: state {key[1]} at gmin {step:g} appears twice")
