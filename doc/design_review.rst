@@ -194,3 +194,16 @@ These came up while the classifier, the single-device runs and the tunnelling va
      - An input that reaches a drain or source (a pass gate) has no level in the switch-level analysis.
      - The classifier refuses it with the cell and the state named.
      - ``tests/test_structure.py`` with a case netlist that holds a pass gate.
+   * - 6
+     - The own bound on each device's four probe currents is 1e-16 A, about twelve times the gate current of a minimum NMOS in strong inversion with tunnelling on. A gate probe bound to the wrong net would pass it. In state 00 of fl_nand2_atop each PMOS's probes already miss their sum by 1.1e-17 A.
+     - Every gate probe is compared, in every state and at both gmin steps, with the gate current that BSIM4 reports for the device, within 1% or 1e-22 A.
+     - ``tests/test_direct.py`` with values just inside and just past the bound for both device types, and the tunnelling runs of ``tests/test_gate_probe.py`` and ``tests/test_report.py``, whose states must pass it.
+   * - 7
+     - The report stamped the commit and date at the time of writing, so after ``fixedleak states`` or a changed cell file it could name a run whose single devices and estimate were older.
+     - Each characterisation writes ``run.toml`` with its command, commit, date, whether it ran the single devices, and a digest of each cell file. The report names that run and refuses results that are not from a whole study of the current cell files.
+     - ``tests/test_report.py`` with a record from a states run and with a changed digest, and ``tests/test_cli.py`` for the report step without a record.
+   * - 8
+     - k_p from the overlay could be read as a property of the kit's PMOS oxide. The NMOS and PMOS cards carry the same aigc, bigc, cigc and other tunnelling coefficients.
+     - tunnelling.md lists the coefficients of every bound card and names the ones that the two types share.
+     - ``tests/test_report.py`` reads the generated report.
+

@@ -47,7 +47,7 @@ Direct method
    * - resolution
      - the change of p_total between the two gmin sweeps, at least 1e-4 of p_total
 
-A state passes only if its operating point converged, its output lies within 10% of the rail that the function gives, p_total moves by at most 1% between the gmin sweeps, and the currents of every source and of every device's four probes balance within 1% or 1e-16 A. Any failed state fails the cell. The study also keeps each device's V_GS, V_DS and four probe currents in every state, so that the classifier's channel state can be set beside its bias.
+A state passes only if its operating point converged, its output lies within 10% of the rail that the function gives, p_total moves by at most 1% between the gmin sweeps, the currents of every source and of every device's four probes balance within 1% or 1e-16 A, and every gate probe agrees with the gate current that BSIM4 reports for its device (igs, igd, igb, igcs and igcd) within 1% or 1e-22 A. The last bound is the one that can catch a lost gate current, because a minimum NMOS in strong inversion draws less than a tenth of 1e-16 A through its gate. Any failed state fails the cell. The study also keeps each device's V_GS, V_DS and four probe currents in every state, so that the classifier's channel state can be set beside its bias.
 
 The Liberty value of a state is p_total of the shipped variant.
 
@@ -84,7 +84,7 @@ Single-device runs
    * - off
      - gate, source and bulk at ground, drain at the supply
 
-The fit grid is W 0.42, 0.84 and 1.68 µm by L 0.15 and 0.30 µm. The deck also runs a check size outside the grid and every size that a cell uses. ``src/fixedleak/devices.py`` fits the strong-inversion gate current of each type over the grid as a line through the origin in W·L, by SciPy least squares, and reports the root-mean-square and the largest relative residual. k_p is the PMOS slope over the NMOS slope, and I_unit is the NMOS line at the minimum size. The check size's simulated current is compared with the line.
+The fit grid is W 0.42, 0.84 and 1.68 µm by L 0.15 and 0.30 µm. The deck also runs a check size outside the grid and every size that a cell uses. ``src/fixedleak/devices.py`` fits the strong-inversion gate current of each type over the grid as a line through the origin in W·L, by SciPy least squares, and reports the root-mean-square and the largest relative residual. k_p is the PMOS slope over the NMOS slope, and I_unit is the NMOS line at the minimum size. The check size's simulated current must lie within 5% of the line, and a miss is reported with its error and stands in ``signoff/pending``. A strong-inversion gate current that moves by more than 1% between the gmin sweeps fails the fit.
 
 Where every strong-inversion gate current of a variant is exactly zero, the fit is not defined and the report gives that reason in place of a number. A variant in which some sizes have gate current and others have none is an error. The estimate takes k_p and I_unit from the first variant, shipped before tunnelling, whose fit is defined.
 
@@ -109,5 +109,9 @@ Outputs
      - one row per state and device, with its group and channel state
    * - ``build/lib/fixedleak_<kit>_<corner>.lib``
      - the Liberty library of the shipped variant
+   * - ``build/results/<kit>/<corner>/run.toml``
+     - the command, commit and date of the last characterisation, whether it ran the single devices, and a digest of each cell file
    * - ``reports/<kit>_<corner>/tunnelling.md``
      - the bins and their flags, the overlay's changes, k_p and I_unit, the gate term and estimate of every state, and every device's class beside its bias
+
+The report names the run in ``run.toml``. It refuses results whose last characterisation ran no single devices (``fixedleak states``), holds other cells, or read a cell file that has changed since.

@@ -38,3 +38,12 @@ def test_unknown_cell_exits_2_with_one_plain_line(step):
     result = run([step, "--cells", "fl_nor9"])
     assert result.returncode == 2
     assert result.stderr == "fixedleak: unknown cell fl_nor9; known cells: fl_nand2_atop, fl_nand2_btop\n"
+
+
+def test_report_without_a_study_exits_2_naming_the_run_record(tmp_path, monkeypatch, capsys):
+    import fixedleak.study as study
+    from fixedleak.cli import main
+
+    monkeypatch.setattr(study, "BUILD", tmp_path / "build")
+    assert main(["report"]) == 2
+    assert capsys.readouterr().err.startswith(f"fixedleak: no run record: {tmp_path}/build/results/sky130/tt_025C_1v80/run.toml")

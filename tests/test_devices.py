@@ -39,8 +39,10 @@ def tunnelling(tmp_path_factory):
                        lambda kit, corner, folder: variant_models(kit, corner, "tunnelling", folder))
 
 
-def table_of(currents):
-    rows = [{"polarity": polarity, "width": width, "length": length, "region": "strong", "i_gate": current}
+def table_of(currents, moves=None):
+    moves = moves or {}
+    rows = [{"polarity": polarity, "width": width, "length": length, "region": "strong", "i_gate": current,
+             "gate_gmin_change": moves.get((polarity, width, length), 0.0) * current}
             for (polarity, width, length), current in currents.items()]
     return pd.DataFrame(rows)
 
@@ -77,13 +79,32 @@ def test_an_exact_line_has_zero_residual():
     assert fit.largest_residual == pytest.approx(0.0, abs=1e-12)
 
 
-def test_largest_residual_is_reported_with_its_size():
+@pytest.mark.parametrize("larger, smaller", [(3, 0), (0, 3)])
+def test_largest_residual_is_reported_with_its_size(larger, smaller):
     currents = [2.0e-16 * width * length for width, length in fit_grid()]
-    currents[3] *= 1.5
+    currents[larger] *= 1.5
+    currents[smaller] *= 1.2
     fit = fit_line("nmos", fit_grid(), currents)
-    assert fit.largest_size == fit_grid()[3]
+    assert fit.largest_size == fit_grid()[larger]
     assert fit.largest_residual > 0.2
     assert fit.rms_residual < abs(fit.largest_residual)
+
+
+@pytest.mark.parametrize("move, passes", [(0.0099, True), (0.0101, False)])
+def test_a_strong_gate_current_that_moves_with_gmin_fails_the_fit(kit, move, passes):
+    currents = line_currents(1.5e-16, 6.0e-17)
+    table = table_of(currents, {("pmos", 0.84, 0.30): move})
+    if passes:
+        assert fit_devices(table, kit).defined
+    else:
+        with pytest.raises(DeviceError, match=r"pmos W 0.84 L 0.3 moves by .* between the gmin sweeps"):
+            fit_devices(table, kit)
+
+
+@pytest.mark.parametrize("factor, passes", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
+def test_check_size_verdict_is_the_5_percent_bound(kit, factor, passes):
+    result = fit_devices(table_of(line_currents(1.5e-16, 6.0e-17, check={"pmos": factor})), kit)
+    assert result.check_passes == {"nmos": True, "pmos": passes}
 
 
 def test_all_zero_currents_leave_the_fit_not_defined(kit):

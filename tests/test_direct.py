@@ -4,7 +4,8 @@ import pytest
 
 from conftest import CASES, ROOT
 from fixedleak.cells import load_netlist
-from fixedleak.direct import StateFailure, analyse, channel_groups, largest_residuals, state_checks, state_terms
+from fixedleak.direct import (StateFailure, analyse, channel_groups, gate_model_problems, largest_residuals,
+                              state_checks, state_terms)
 from fixedleak.netlist import read_cell
 from fixedleak.rawfile import RawFileError
 
@@ -118,6 +119,22 @@ def test_kcl_bounds(corner, entries, residual, reference, passes, words):
 def test_device_probe_sum_bound(corner, entries, residual, passes):
     problems = state_checks(entries["fl_nand2_atop"], corner, 0, terms(device=residual))
     assert (not problems) == passes
+
+
+@pytest.mark.parametrize("polarity, probe, model, passes", [
+    ("nmos", 8.289e-18 * 1.0099, 8.289e-18, True),
+    ("nmos", 8.289e-18 * 1.0101, 8.289e-18, False),
+    ("nmos", 8.289e-18 * 0.9899, 8.289e-18, False),
+    ("pmos", -7.631e-18 * 1.0099, 7.631e-18, True),
+    ("pmos", 7.631e-18, 7.631e-18, False),
+    ("nmos", 0.99e-22, 0.0, True),
+    ("nmos", 1.01e-22, 0.0, False),
+])
+def test_gate_probe_against_the_model_gate_current_bound(polarity, probe, model, passes):
+    problems = gate_model_problems({"XMNA": (polarity, probe, model)}, 1e-18)
+    assert (not problems) == passes
+    if not passes:
+        assert problems[0].startswith("device XMNA: gate probe")
 
 
 def test_failed_operating_point_fails_the_cell(kit, corner, entries, nand2, tmp_path):

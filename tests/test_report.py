@@ -18,8 +18,8 @@ def study_run(tmp_path_factory):
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(study, "BUILD", folder / "build")
         patch.setattr(report, "REPORTS", folder / "reports")
-        study.characterise(kit, corner, [CELL])
-        path = report.write_tunnelling(kit, corner, "fixedleak study --cells fl_nand2_atop", [CELL])
+        study.characterise(kit, corner, [CELL], command="fixedleak study --cells fl_nand2_atop")
+        path = report.write_tunnelling(kit, corner, [CELL])
     return kit, corner, folder, path
 
 
@@ -75,6 +75,9 @@ def test_the_report_names_the_run_and_holds_every_section(study_run):
                         "## Channel state and bias of every device"]
     assert "| shipped | not defined: every strong-inversion gate current" in text
     assert "| sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | nshort_model.48 | 0 | 0 | fl_nand2_atop |" in text
+    assert "| aigc | 0.43 | 0.43 |" in text
+    assert "The NMOS and PMOS cards that the cells bind carry the same aigc, bigc, cigc," in text
+    assert "so the PMOS check misses the bound of 5%." in text
 
 
 def test_a_missing_result_fails_the_report_naming_the_file(study_run, tmp_path):
@@ -85,5 +88,50 @@ def test_a_missing_result_fails_the_report_naming_the_file(study_run, tmp_path):
         patch.setattr(study, "BUILD", tmp_path / "build")
         patch.setattr(report, "REPORTS", tmp_path / "reports")
         with pytest.raises(report.ReportError, match=f"no channels of {CELL}: .*{CELL}.channels.csv"):
-            report.write_tunnelling(kit, corner, "fixedleak study", [CELL])
+            report.write_tunnelling(kit, corner, [CELL])
     assert not (tmp_path / "reports").exists()
+
+
+@pytest.mark.parametrize("change, words", [
+    ("single_devices = true", "runs no single devices and no estimate"),
+    ('fl_nand2_atop = "', "the cell file of fl_nand2_atop changed after"),
+])
+def test_results_that_are_not_the_last_study_fail_the_report(study_run, tmp_path, change, words):
+    kit, corner, folder, _ = study_run
+    shutil.copytree(folder / "build", tmp_path / "build")
+    record = tmp_path / "build" / "results" / "sky130" / "tt_025C_1v80" / "run.toml"
+    replacement = "single_devices = false" if change.startswith("single") else change + "0"
+    record.write_text(record.read_text().replace(change, replacement))
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(study, "BUILD", tmp_path / "build")
+        patch.setattr(report, "REPORTS", tmp_path / "reports")
+        with pytest.raises(report.ReportError, match=words):
+            report.write_tunnelling(kit, corner, [CELL])
+
+
+class Fit:
+    def __init__(self, defined):
+        self.defined = defined
+
+
+@pytest.mark.parametrize("shipped, tunnelling, chosen", [(False, True, "tunnelling"), (True, True, "shipped"),
+                                                         (True, False, "shipped")])
+def test_the_estimate_takes_the_first_variant_with_gate_current(shipped, tunnelling, chosen):
+    assert study.estimate_variant({"shipped": Fit(shipped), "tunnelling": Fit(tunnelling)}) == chosen
+
+
+def test_no_variant_with_gate_current_gives_no_estimate():
+    with pytest.raises(study.devices.DeviceError, match="no variant has gate current"):
+        study.estimate_variant({"shipped": Fit(False), "tunnelling": Fit(False)})
+
+
+@pytest.mark.parametrize("values, state", [([1.0e-17, 2.0e-17], "11"), ([2.0e-17, 1.0e-17], "00")])
+def test_the_summary_picks_the_largest_value_in_either_order(values, state):
+    frame = pd.DataFrame({"state": ["00", "11"], "value": values})
+    assert report.largest_row(frame, frame.value).state == state
+
+
+def test_the_summary_refuses_an_empty_column():
+    frame = pd.DataFrame({"state": [], "value": []})
+    with pytest.raises(report.ReportError, match="no largest value"):
+        report.largest_row(frame, frame.value)

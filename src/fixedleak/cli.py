@@ -12,12 +12,12 @@ from .netlist import NetlistError
 from .rawfile import RawFileError
 from .report import ReportError, write_tunnelling
 from .structure import StructureError
-from .study import build_library, characterise
+from .study import RunError, build_library, characterise
 from .tunnelling import TunnellingError
 
 INPUT_ERRORS = (KitError, ToolError, NetlistError, CellError, DeckError, StructureError, TunnellingError,
                 FileNotFoundError)
-RUN_ERRORS = (JobError, StateFailure, RawFileError, LibertyError, DeviceError, ReportError)
+RUN_ERRORS = (JobError, StateFailure, RawFileError, LibertyError, DeviceError, ReportError, RunError)
 
 
 def arguments(argv):
@@ -43,16 +43,16 @@ def main(argv=None):
         corner = kit.corner(options.corner)
         kit.resolve(kit.model_file)
         names = getattr(options, "cells", None)
-        command = f"fixedleak study --kit {options.kit} --corner {options.corner}"
+        command = f"fixedleak {options.step} --kit {options.kit} --corner {options.corner}"
         if names:
             command += " --cells " + " ".join(names)
         if options.step in ("study", "states"):
             require_tool("ngspice")
-            characterise(kit, corner, names, options.workers, single_devices=options.step == "study")
+            characterise(kit, corner, names, options.workers, options.step == "study", command)
         if options.step in ("study", "liberty"):
-            build_library(kit, corner, command, names)
+            build_library(kit, corner, command.replace("fixedleak liberty", "fixedleak study", 1), names)
         if options.step in ("study", "report"):
-            write_tunnelling(kit, corner, command, names)
+            write_tunnelling(kit, corner, names)
     except INPUT_ERRORS as error:
         print(f"fixedleak: {error}", file=sys.stderr)
         return 2

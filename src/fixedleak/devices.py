@@ -15,6 +15,8 @@ POLARITIES = ("nmos", "pmos")
 FIT_WIDTHS = (0.42, 0.84, 1.68)
 FIT_LENGTHS = (0.15, 0.30)
 CHECK_SIZE = (1.00, 0.20)
+CHECK_BOUND = 0.05
+GMIN_BOUND = 0.01
 REGIONS = ("strong", "threshold", "off")
 JOB_NAME = "devices"
 NOT_DEFINED = ("not defined: every strong-inversion gate current of the variant is exactly 0 A, "
@@ -71,6 +73,10 @@ class DeviceFit:
     @property
     def defined(self):
         return self.reason is None
+
+    @property
+    def check_passes(self):
+        return {polarity: abs(error) <= CHECK_BOUND for polarity, error in self.check_errors.items()}
 
 
 def fit_grid():
@@ -251,10 +257,22 @@ def size_exact_weights(table, kit):
     return {key: current / unit for key, current in currents.items()}
 
 
+def gmin_moves(table):
+    if "gate_gmin_change" not in table:
+        raise DeviceError("the device table has no gate_gmin_change column")
+    strong = table[table.region == "strong"]
+    moved = strong[strong.gate_gmin_change > GMIN_BOUND * strong.i_gate]
+    return [f"{describe(row.polarity, (row.width, row.length))} moves by {row.gate_gmin_change:.3e} A "
+            f"of {row.i_gate:.3e} A between the gmin sweeps" for row in moved.itertuples()]
+
+
 def fit_devices(table, kit):
     currents = strong_currents(table)
     if not currents:
         raise DeviceError("the device table has no strong-inversion row")
+    moved = gmin_moves(table)
+    if moved:
+        raise DeviceError("strong-inversion gate current depends on gmin by more than 1%: " + "; ".join(moved))
     for key, value in currents.items():
         if not math.isfinite(value) or value < 0:
             raise DeviceError(f"{describe(key[0], key[1:])}: strong-inversion gate current {value:g} A "

@@ -10,6 +10,8 @@ RELATIVE_BOUND = 0.01
 SPECIFICATION_FLOOR = 1e-12
 OWN_FLOOR = 1e-16
 DEVICE_FLOOR = 1e-16
+# three decades below the gate current of a minimum NMOS at threshold with tunnelling on (2.2e-19 A)
+GATE_MODEL_FLOOR = 1e-22
 GMIN_BOUND = 0.01
 LEVEL_BOUND = 0.10
 RESOLUTION_FLOOR = 1e-4
@@ -178,6 +180,17 @@ def state_checks(entry, corner, state, terms_by_gmin):
     return problems
 
 
+def gate_model_problems(gates, gmin):
+    problems = []
+    for name, (polarity, probe, model) in gates.items():
+        # ngspice gives a PMOS's gate terms with the sign of the device type, opposite to the probe
+        expected = model if polarity == "nmos" else -model
+        if not within(abs(probe - expected), abs(expected), GATE_MODEL_FLOOR):
+            problems.append(f"device {name}: gate probe {probe:.3e} A against the model's own {expected:.3e} A, "
+                            f"outside 1% or 1e-22 A (gmin {gmin:g})")
+    return problems
+
+
 def largest_residuals(terms):
     if not terms["kcl"] or not terms["device_sums"]:
         raise StateFailure("a state without sources or devices has no residual to report")
@@ -201,7 +214,12 @@ def analyse(cell, entry, kit, corner, raw_path, log_path):
     for state in range(state_count):
         terms = {gmin: state_terms(points[gmin, state], cell, kit, corner, stage_outputs) for gmin in GMIN_STEPS}
         bits = state_bits(entry.inputs, state)
-        for problem in state_checks(entry, corner, state, terms):
+        problems = state_checks(entry, corner, state, terms)
+        for gmin in GMIN_STEPS:
+            gates = {device.name: (device.polarity, terms[gmin]["probes"][device.name, "g"],
+                                   model_gate_current(points[gmin, state], device, kit)) for device in cell.transistors}
+            problems += gate_model_problems(gates, gmin)
+        for problem in problems:
             failures.append(f"{cell.name}: state {bits}: {problem}; log {log_path}")
         primary = terms[GMIN_STEPS[0]]
         first, second = (terms[gmin]["p_total"] for gmin in GMIN_STEPS)

@@ -1,3 +1,7 @@
+import hashlib
+import subprocess
+import tomllib
+from datetime import datetime, timezone
 from pathlib import Path
 
 import pandas as pd
@@ -16,6 +20,11 @@ BUILD = ROOT / "build"
 # the written library holds the kit's models as shipped; the tunnelling variant is a study of the models
 LIBRARY_VARIANT = "shipped"
 DEVICE_TABLE = "single_devices.csv"
+RUN_RECORD = "run.toml"
+
+
+class RunError(Exception):
+    pass
 
 
 def cell_folder(kit):
@@ -75,7 +84,49 @@ def analyse_states(kit, corner, variant, entries, netlists, jobs):
               + ", ".join(f"{row.state} {row.p_total:.4e} W" for row in states.itertuples()), flush=True)
 
 
-def characterise(kit, corner, names=None, workers=None, single_devices=True):
+def commit_name():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RunError(f"cannot name the commit of the run: {error}") from None
+    # the generated reports are written by this run, so they do not count as changes
+    changed = [line[3:] for line in status.stdout.splitlines() if not line[3:].startswith("reports/")]
+    return head.stdout.strip() + (" with uncommitted changes" if changed else "")
+
+
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def run_record_path(kit, corner):
+    return BUILD / "results" / kit.name / corner.name / RUN_RECORD
+
+
+def write_run_record(kit, corner, command, netlists, single_devices):
+    cells = "\n".join(f'{name} = "{file_digest(netlist.path)}"' for name, netlist in netlists.items())
+    date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
+    path = run_record_path(kit, corner)
+    path.write_text(f'command = "{command}"\ncommit = "{commit_name()}"\ndate = "{date}"\n'
+                    f"single_devices = {'true' if single_devices else 'false'}\n\n[cells]\n{cells}\n")
+
+
+def read_run_record(kit, corner):
+    path = run_record_path(kit, corner)
+    if not path.is_file():
+        raise FileNotFoundError(f"no run record: {path} (run fixedleak study)")
+    try:
+        record = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise RunError(f"{path}: {error}") from None
+    missing = [key for key in ("command", "commit", "date", "single_devices", "cells") if key not in record]
+    if missing:
+        raise RunError(f"{path}: no {', '.join(missing)}")
+    return record
+
+
+def characterise(kit, corner, names=None, workers=None, single_devices=True, command="fixedleak study"):
     entries, netlists = load_cells(kit, names)
     sizes = devices.device_sizes(cell_sizes(netlists))
     cell_jobs, device_jobs = {}, {}
@@ -92,6 +143,7 @@ def characterise(kit, corner, names=None, workers=None, single_devices=True):
         write_table(table, result_folder(kit, corner, variant) / DEVICE_TABLE)
     if single_devices:
         write_estimates(kit, corner, netlists)
+    write_run_record(kit, corner, command, netlists, single_devices)
 
 
 def read_device_tables(kit, corner):
@@ -106,11 +158,15 @@ def read_device_tables(kit, corner):
 
 def estimate_fit(kit, corner):
     fits = {variant: devices.fit_devices(table, kit) for variant, table in read_device_tables(kit, corner).items()}
+    return fits, estimate_variant(fits)
+
+
+def estimate_variant(fits):
     # k_p and I_unit come from the first variant whose models carry gate current
     defined = [variant for variant in VARIANTS if fits[variant].defined]
     if not defined:
         raise devices.DeviceError("no variant has gate current, so k_p and I_unit are not defined and no estimate is made")
-    return fits, defined[0]
+    return defined[0]
 
 
 def estimate_folder(kit, corner):

@@ -190,9 +190,11 @@ def cell_bins(kit, netlists):
                 "cell": name,
                 "device": device.name,
                 "model": device.model,
+                "polarity": device.polarity,
                 "w": device.width,
                 "l": device.length,
                 "card": card.name,
                 **{switch: card.number(switch, binding) for switch in SWITCHES},
+                "parameters": card.parameters,
             })
     return rows

@@ -46,7 +46,7 @@ The order of the mixed states follows the input at the top of the NMOS stack. In
 
 ### Gate tunnelling and the estimate
 
-The figures below come from `make study` at commit 6bbfa74, and `reports/sky130_tt_025C_1v80/tunnelling.md` holds them all. As shipped, every card that the cells bind has igcmod = igbmod = 0, and every gate probe reads 0 A, so k_p and I_unit are not defined for the shipped models. With the tunnelling overlay a minimum NMOS in strong inversion draws 8.289e-18 A of gate current, and the fit gives I_unit 8.88e-18 A and k_p 0.650, not the 0.1 that the paper assumes. The PMOS gate current does not follow W·L across the kit's bins, so its check size misses the fitted line by 17.7%, and that miss stands in `signoff/pending`.
+The figures below come from `make study` at commit COMMIT, and `reports/sky130_tt_025C_1v80/tunnelling.md` holds them all. As shipped, every card that the cells bind has igcmod = igbmod = 0, and every gate probe reads 0 A, so k_p and I_unit are not defined for the shipped models. With the tunnelling overlay a minimum NMOS in strong inversion draws 8.289e-18 A of gate current, and the fit gives I_unit 8.88e-18 A and k_p 0.650, not the 0.1 that the paper assumes. The NMOS and PMOS cards carry the same tunnelling coefficients (aigc, bigc, cigc and others), so this k_p says what those cards give and not what a PMOS oxide draws. The PMOS gate current does not follow W·L across the kit's bins, so its check size lies 17.7% off the fitted line against a bound of 5%, and that miss stands in `signoff/pending`.
 
 | state (A B) | fl_nand2_atop gate term (A) | units | fl_nand2_btop gate term (A) | units |
 | --- | --- | --- | --- | --- |
@@ -55,4 +55,4 @@ The figures below come from `make study` at commit 6bbfa74, and `reports/sky130_
 | 10 | 7.848e-18 | 0.650 | 1.592e-17 | 1.650 |
 | 11 | 1.658e-17 | 2.000 | 1.658e-17 | 2.000 |
 
-The count ranks the four states of each cell in the same order as the gate probes, with state 11 highest and the state that puts the top NMOS at threshold lowest. The gate term changes p_total by at most 0.03%, which lies inside the resolution of every state, so the tunnelling variant leaves the Liberty values where they are.
+The count ranks the four states of each cell in the same order as the gate probes, with state 11 highest and the state that puts the top NMOS at threshold lowest. The gate term cannot be read from p_total. In state 00 of fl_nand2_atop the two PMOS gates draw 2 × 7.63e-18 A from VPWR at 1.8 V, which is 2.75e-17 W, while p_total of that state is resolved only to 3.43e-17 W. The study therefore takes the gate term from the gate probes, and each probe must agree with the gate current that BSIM4 reports for its device within 1% or 1e-22 A in every state.
