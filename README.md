@@ -46,7 +46,7 @@ The order of the mixed states follows the input at the top of the NMOS stack. In
 
 ### Gate tunnelling and the estimate
 
-The figures below come from `make study` at commit COMMIT, and `reports/sky130_tt_025C_1v80/tunnelling.md` holds them all. As shipped, every card that the cells bind has igcmod = igbmod = 0, and every gate probe reads 0 A, so k_p and I_unit are not defined for the shipped models. With the tunnelling overlay a minimum NMOS in strong inversion draws 8.289e-18 A of gate current, and the fit gives I_unit 8.88e-18 A and k_p 0.650, not the 0.1 that the paper assumes. The NMOS and PMOS cards carry the same tunnelling coefficients (aigc, bigc, cigc and others), so this k_p says what those cards give and not what a PMOS oxide draws. The PMOS gate current does not follow W·L across the kit's bins, so its check size lies 17.7% off the fitted line against a bound of 5%, and that miss stands in `signoff/pending`.
+The figures below come from `make study` at commit 987be09, and `reports/sky130_tt_025C_1v80/tunnelling.md` holds them all. As shipped, every card that the cells bind has igcmod = igbmod = 0, and every gate probe reads 0 A, so k_p and I_unit are not defined for the shipped models. With the tunnelling overlay a minimum NMOS in strong inversion draws 8.289e-18 A of gate current, and the fit gives I_unit 8.88e-18 A and k_p 0.650, not the 0.1 that the paper assumes. The NMOS and PMOS cards carry the same tunnelling coefficients (aigc, bigc, cigc and others), so this k_p says what those cards give and not what a PMOS oxide draws. The PMOS gate current does not follow W·L across the kit's bins, so its check size lies 17.7% off the fitted line against a bound of 5%, and that miss stands in `signoff/pending`.
 
 | state (A B) | fl_nand2_atop gate term (A) | units | fl_nand2_btop gate term (A) | units |
 | --- | --- | --- | --- | --- |
