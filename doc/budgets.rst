@@ -6,7 +6,7 @@ The plan gives CI at most 60 minutes and expects the first release to take under
 Current figures
 ---------------
 
-These were measured at commit 516b437, whose decks carry the written model section and run with one thread.
+These were measured at commit a2fe501, whose study runs the state decks of both cells and the single-device deck in the shipped and the tunnelling variant, writes the overlay of the FET cards, fits k_p and I_unit, and writes tunnelling.md. ``make study`` on a fresh clone was not measured again at this commit.
 
 .. list-table::
    :header-rows: 1
@@ -16,32 +16,26 @@ These were measured at commit 516b437, whose decks carry the written model secti
      - Cores
      - Wall time
      - CPU time (user and system)
-   * - ``make study`` on a fresh clone, with the virtual environment
-     - 8
-     - 72 s
-     - 73 s
-   * - ``make study`` on a fresh clone, with the virtual environment
-     - 2
-     - 86 s
-     - 85 s
    * - ``make study`` with the environment ready and ``build/`` removed
      - 8
-     - 2.2 to 2.5 s
-     - 3.5 to 3.9 s
+     - 5.6 to 6.5 s
+     - 9.7 to 10.3 s
    * - ``make study`` with the environment ready and ``build/`` removed
      - 2
-     - 2.6 to 3.1 s
-     - 3.2 to 3.7 s
+     - 5.5 to 6.8 s
+     - 7.4 to 9.3 s
    * - ``.ci/run`` on a fresh clone
      - 8
-     - 133 s
-     - 162 s
+     - 147 s
+     - 204 s
    * - ``.ci/run`` on a fresh clone
      - 2
-     - 130 s
-     - 149 s
+     - 153 s
+     - 182 s
 
-Each state deck now takes 0.4 to 0.5 s of ngspice time. The rest of a ``make study`` with the environment ready is the start of Python and its imports. Creating the virtual environment takes 70 to 83 s of a fresh run, and it varied with the download. In ``.ci/run`` pytest takes 23 s. The test that runs one state deck both through ``.lib`` and with the written section took 12 s of that in a run with ``--durations``, and signoff takes 20 to 26 s for its three planted faults.
+Each state deck takes 0.4 to 0.5 s of ngspice time, and the single-device deck about 1.2 s. That deck holds 56 devices, 14 sizes each in three regions and the off companion of each threshold device. The plan's budget of under 1 s a deck holds for the state decks and not for the device deck. In a profile of one ``make study`` on six cores, importing SciPy took 1.8 s, the overlay of the 2 MB FET file, which the study writes and the report writes again, took about 0.5 s each time, and reading the device deck's raw file took 0.9 s. In ``.ci/run`` on 8 cores pytest took 32 s and signoff's four planted faults 25 s. On two cores the faults took 39 s.
+
+At commit 516b437, before the tunnelling variant and the single-device runs, ``make study`` with the environment ready took 2.2 to 2.5 s on 8 cores and 2.6 to 3.1 s on two, and a fresh ``make study`` took 72 s and 86 s. ``.ci/run`` on a fresh clone took 133 s and 130 s.
 
 Before the model section was written out
 ----------------------------------------
