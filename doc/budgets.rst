@@ -33,7 +33,7 @@ These were measured at commit a2fe501, whose study runs the state decks of both 
      - 153 s
      - 182 s
 
-Each state deck takes 0.4 to 0.5 s of ngspice time, and the single-device deck about 1.2 s. That deck holds 56 devices, 14 sizes each in three regions and the off companion of each threshold device. The plan's budget of under 1 s a deck holds for the state decks and not for the device deck. In a profile of one ``make study`` on six cores, importing SciPy took 1.8 s, the overlay of the 2 MB FET file, which the study writes and the report writes again, took about 0.5 s each time, and reading the device deck's raw file took 0.9 s. In ``.ci/run`` on 8 cores pytest took 32 s and signoff's four planted faults 25 s. On two cores the faults took 39 s.
+Each state deck takes 0.4 to 0.5 s of ngspice time, and the single-device deck about 1.2 s. That deck holds 56 devices, 14 sizes each in three regions and the off companion of each threshold device. The plan's budget of under 1 s a deck holds for the state decks and not for the device deck. In a profile of one ``make study`` on six cores, importing SciPy took 1.8 s, writing the overlay of the 2 MB FET file took about 0.5 s, the report built the overlay a second time in 0.4 s (it now reads only the changes), and reading the device deck's raw file took 0.9 s. In ``.ci/run`` on 8 cores pytest took 32 s and signoff's four planted faults 25 s. On two cores the faults took 39 s.
 
 At commit 516b437, before the tunnelling variant and the single-device runs, ``make study`` with the environment ready took 2.2 to 2.5 s on 8 cores and 2.6 to 3.1 s on two, and a fresh ``make study`` took 72 s and 86 s. ``.ci/run`` on a fresh clone took 133 s and 130 s.
 

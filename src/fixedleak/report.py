@@ -3,9 +3,9 @@ from collections import Counter
 import pandas as pd
 
 from . import devices
-from .study import (ROOT, estimate_fit, estimate_folder, file_digest, load_cells, model_folder, read_device_tables,
+from .study import (ROOT, estimate_fit, estimate_folder, file_digest, load_cells, read_device_tables,
                     read_run_record, read_states, result_folder)
-from .tunnelling import VARIANTS, cell_bins, overlay
+from .tunnelling import VARIANTS, cell_bins, overlay_changes
 
 COEFFICIENTS = ("toxe", "aigc", "bigc", "cigc", "aigsd", "bigsd", "cigsd", "aigbacc", "bigbacc", "cigbacc",
                 "aigbinv", "bigbinv", "cigbinv", "eigbinv", "nigc", "nigbinv", "nigbacc", "dlcig")
@@ -116,8 +116,8 @@ def bins_section(kit, bins):
     return lines + coefficient_lines(bins)
 
 
-def overlay_section(kit, corner):
-    models, changes = overlay(kit, corner, model_folder(kit, corner, "tunnelling"))
+def overlay_section(kit):
+    _, changes = overlay_changes(kit)
     binding = kit.resolve(kit.model_binding)
     counts = Counter((change.device, change.key, change.old, change.new) for change in changes)
     lines = ["## The tunnelling overlay", "",
@@ -273,7 +273,7 @@ def write_tunnelling(kit, corner, names=None):
     bins = cell_bins(kit, netlists)
     lines += summary_section(kit, bins, tables, fits, merged) + [""]
     lines += bins_section(kit, bins) + [""]
-    lines += overlay_section(kit, corner) + [""]
+    lines += overlay_section(kit) + [""]
     lines += fit_section(kit, tables, fits) + [""]
     lines += gate_lines + [""]
     lines += estimate_section(estimates, states) + [""]

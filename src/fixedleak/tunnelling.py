@@ -152,14 +152,19 @@ def rewrite(lines, cards, changes):
     return rewritten
 
 
+def overlay_changes(kit):
+    binding = kit.resolve(kit.model_binding)
+    cards = read_cards(binding, list(kit.devices))
+    return cards, [change for group in cards.values() for card in group for change in card_changes(card, binding)]
+
+
 def overlay(kit, corner, folder):
     binding = kit.resolve(kit.model_binding)
     section = kit.model_lines(corner)
     included = f'.include "{binding}"'
     if included not in section.splitlines():
         raise TunnellingError(f"the {corner.process} section of {kit.model_file} does not include {binding}")
-    cards = read_cards(binding, list(kit.devices))
-    changes = [change for group in cards.values() for card in group for change in card_changes(card, binding)]
+    cards, changes = overlay_changes(kit)
     lines = binding.read_text().splitlines()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
