@@ -9,18 +9,28 @@ CORNER ?= tt_025C_1v80
 CELLS ?=
 PYTEST_ARGS ?=
 
-.PHONY: study lib states test pytest signoff clean
+.PHONY: study lib states sizing map test pytest signoff clean
 
 $(READY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test]"
 	touch $@
 
-study lib: $(READY)
+study: $(READY)
+	$(RUN) sizing --kit $(KIT) --corner $(CORNER)
 	$(RUN) study --kit $(KIT) --corner $(CORNER) $(if $(CELLS),--cells $(CELLS))
+
+lib: $(READY)
+	$(RUN) study --kit $(KIT) --corner $(CORNER) $(if $(CELLS),--cells $(CELLS))
+
+sizing: $(READY)
+	$(RUN) sizing --kit $(KIT) --corner $(CORNER)
 
 states: $(READY)
 	$(RUN) states --kit $(KIT) --corner $(CORNER) $(if $(CELLS),--cells $(CELLS))
+
+map: $(READY)
+	$(RUN) map --kit $(KIT) --corner $(CORNER)
 
 pytest: $(READY)
 	PYTHONPATH=src $(VENV)/bin/python -m pytest -q $(PYTEST_ARGS)
@@ -33,6 +43,7 @@ signoff:
 test: pytest
 	rm -rf build/runs build/results build/lib
 	$(MAKE) --no-print-directory study
+	$(MAKE) --no-print-directory map
 	$(MAKE) --no-print-directory signoff
 
 clean:

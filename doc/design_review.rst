@@ -29,7 +29,7 @@ First review
      - ABC refuses a small library. It stopped with status B on NAND2, NAND3, NOR3, o21ai and inverter classes until a buffer was added, and it prints a combinational-network warning on every run.
      - serious
      - fl_buf joins the cell set, and Yosys is judged by its own warning count.
-     - Not built yet. On the two NAND2 cells of this release ABC stops with "Library with only 1 cell classes cannot be used". The mapping test comes with the cell-set step (step 3).
+     - ``tests/test_mapping.py`` maps every design under ``designs/`` onto the committed library with no Yosys warning, and a library without fl_buf must fail. ``make test`` maps the same designs onto the library that it has just built.
    * - 4
      - A hand-count row expected NAND3 below NOR3 in the paper's set of states, which holds for C on top, while fl_nand3 has A on top.
      - serious
@@ -207,3 +207,41 @@ These came up while the classifier, the single-device runs and the tunnelling va
      - tunnelling.md lists the coefficients of every bound card and names the ones that the two types share.
      - ``tests/test_report.py`` reads the generated report.
 
+
+Findings of the cell-set step
+-----------------------------
+
+These came up while the reference inverter was sized and the eight further cells were built and run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 1
+     - At abstol 1e-18 A, Newton needed gmin or source stepping in seven of the twenty state decks, and the log check failed them. In fl_nand3_sized and fl_nor3_sized at gmin 1e-20 every stepping failed and ngspice fell back to the transient operating point, whose p_total lay a factor of 6e4 to 2e6 away from the gmin 1e-18 sweep. The single-device deck failed the same way once it held the 3.57 µm PMOS.
+     - The state and single-device decks set abstol to 1e-17 A. Every state deck then converged without stepping. The NAND2, NOR3 and o21ai states that had converged both ways moved by less than 1e-4 of p_total, and the tunnelling variant's single-device gate currents by less than 1e-7.
+     - The log check of every study run, which fails a cell on any stepping or transient operating point warning. The comparison at both abstol values was run once, outside the tests.
+   * - 2
+     - In the tunnelling variant the gate probe of fl_buf's second-stage NMOS, whose gate is the internal net between the stages, reads 8.674e-18 A at gmin 1e-18 and 1.214e-17 A at 1e-20, while BSIM4 gives 8.289e-18 A for the device at both. Both readings are whole multiples of 2^-60 A. The gates of the other cells sit on input sources and pass.
+     - None yet. The cell misses in the tunnelling variant and stands in ``signoff/pending`` as ``states:fl_buf:tunnelling``. It passes in the shipped variant and stays in the Liberty.
+     - The gate-model check of every study run.
+   * - 3
+     - The first failed cell stopped the whole study, so one miss kept every other cell out of the library and the reports.
+     - A failed cell is a miss of its variant. The study records it in ``run.toml``, leaves a cell that misses in the shipped variant out of the Liberty, and exits non-zero for a miss without its row in ``signoff/pending`` or a row without its miss.
+     - ``tests/test_pending.py`` and ``tests/test_report.py``.
+   * - 4
+     - The pair of NAND2 cells was checked only through the committed Liberty, after the fact.
+     - The study compares each state of fl_nand2_atop with the state of fl_nand2_btop that has A and B exchanged, within the two states' resolutions, and the cell reader refuses a pair with another function or other pull-up devices. The stack-swap fault now fails this check during the build, so its ``[[fault]]`` entry names the command and the message instead of the rebuilt check.
+     - ``tests/test_pairs.py`` and signoff's fault run of ``nand2_stack_swap``.
+   * - 5
+     - The off current of the kit's pfet_01v8 at L 0.15 µm does not scale with W across its bins. The shipped single-device run gives 12.6 pA at W 0.42 µm, 211 pA at 0.84, 297 pA at 1.19 and 419 pA at 3.57.
+     - None. It is what the kit's cards give. It makes the state of fl_inv with its PMOS off 534 pW.
+     - ``reports/sky130_tt_025C_1v80/tunnelling.md`` and the README's results.
+   * - 6
+     - ABC in Yosys 0.69 crashes with status B on a library without a buffer, and Yosys prints only "ABC failed with status B". Yosys also caches the library that it hands to ABC under TMPDIR, keyed by path and fresh to the whole second, so a library rewritten within a second mapped onto the old cells.
+     - The mapping error adds that the library has no buffer cell. Each mapping run has its own TMPDIR inside its run folder, cleared before the run.
+     - ``tests/test_mapping.py`` with the committed library less fl_buf.

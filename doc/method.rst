@@ -5,6 +5,52 @@ The study runs two methods on the same transistor netlists and compares them sta
 
 Both methods read the cell files under ``cells/<kit>/`` with the same netlist reader. Each file holds one ``.subckt`` with the kit's port order (inputs, VGND, VNB, VPB, VPWR, Y), and ``cells.toml`` gives each cell its function and interchangeable pins.
 
+Cells and sizing
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 30 30
+
+   * - cell
+     - function
+     - pull-down (Y to VGND)
+     - pull-up (Y to VPWR)
+   * - fl_inv
+     - !A
+     - A
+     - A
+   * - fl_buf
+     - A
+     - two inverters
+     - two inverters
+   * - fl_nand2_atop, fl_nand2_btop
+     - !(A&B)
+     - series, A or B at the top
+     - parallel
+   * - fl_nand3, fl_nand3_sized
+     - !(A&B&C)
+     - series A, B, C with A at the top
+     - parallel
+   * - fl_nor3, fl_nor3_sized
+     - !(A|B|C)
+     - parallel
+     - series A, B, C with A at the top
+   * - fl_o21ai_parfoot
+     - !((A1|A2)&B1)
+     - B1 on top of A1 and A2 in parallel at the rail
+     - B1 in parallel with A1 in series with A2, A1 at the output
+   * - fl_o21ai_serfoot
+     - !((A1|A2)&B1)
+     - A1 and A2 in parallel on top of B1 at the rail
+     - as fl_o21ai_parfoot
+
+Every device has L 0.15 µm and, unless the sizing rule says otherwise, W 0.42 µm. ``src/fixedleak/sizing.py`` finds β, the PMOS width of the reference inverter over its NMOS width. The inverter drives four copies of itself, its input ramps over the whole swing in 100 ps, and ``decks/delay.sp`` measures the rise and fall delay from 50% of the input to 50% of the output with ``meas``. The PMOS width is searched by bisection on a 0.01 µm grid between one and five times the NMOS width, and rise and fall agree when their difference is at most 2% of their mean. A bracket whose ends do not lie on either side of equal delays, or a grid with no point inside 2%, stops the search with both delays named. fl_inv and both stages of fl_buf take the found width. fl_nand3_sized has three times the minimum NMOS width and the reference PMOS, and fl_nor3_sized the minimum NMOS and three times the reference PMOS width, which is the paper's rule of equal series resistance. ``fixedleak sizing`` runs the search, fails when a committed netlist does not hold the width that the rule gives, and then switches every input of fl_inv, the NAND3 and the NOR3 cells in every side state that lets it move the output, with the same load of four reference inverters and the same ramp. ``reports/<kit>_<corner>/sizing.md`` gives the search, β, the widths and every delay.
+
+Area is an estimate, because the cells have no layout. It is the number of 0.46 µm placement sites, one more than the larger of the NMOS and PMOS device counts with a device wider than 1.0 µm counting as two, times the row height of 2.72 µm.
+
+Two pairs are checked. The partners of a pair must have the same function and the same pull-up devices, compared by gate, width, length and connection with the internal nets renamed, or the cells are refused when they are read. fl_nand2_atop and fl_nand2_btop also carry ``exchange = ["A", "B"]`` in ``cells.toml``. In each variant, each state of one must equal the state of the other with A and B exchanged within the sum of the two states' resolutions, or the pair misses.
+
 Model variants
 --------------
 
@@ -28,7 +74,7 @@ A device binds the card whose lmin to lmax and wmin to wmax hold its L and W, wi
 Direct method
 -------------
 
-``decks/states.sp`` is the deck template. The deck writer flattens the cell into the deck and puts a 0 V probe in series with each terminal of each device. Each supply and each input has its own source. A control loop visits every state, sets the inputs with ``alter``, runs ``op`` and appends the vectors to one binary raw file, once at gmin 1e-18 and once at 1e-20. ``src/fixedleak/direct.py`` reads the raw file and gives one row per state.
+``decks/states.sp`` is the deck template. The deck writer flattens the cell into the deck and puts a 0 V probe in series with each terminal of each device. Each supply and each input has its own source. A control loop visits every state, sets the inputs with ``alter``, runs ``op`` and appends the vectors to one binary raw file, once at gmin 1e-18 and once at 1e-20. ``src/fixedleak/direct.py`` reads the raw file and gives one row per state. The deck sets abstol to 1e-17 A. At 1e-18 A Newton needed gmin or source stepping in seven of the twenty state decks, and in the sized NAND3 and NOR3 at gmin 1e-20 only the transient operating point was left, whose currents the study does not accept.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +93,7 @@ Direct method
    * - resolution
      - the change of p_total between the two gmin sweeps, at least 1e-4 of p_total
 
-A state passes only if its operating point converged, its output lies within 10% of the rail that the function gives, p_total moves by at most 1% between the gmin sweeps, the currents of every source and of every device's four probes balance within 1% or 1e-16 A, and every gate probe agrees with the gate current that BSIM4 reports for its device (igs, igd, igb, igcs and igcd) within 1% or 1e-22 A. The last bound is the one that can catch a lost gate current, because a minimum NMOS in strong inversion draws less than a tenth of 1e-16 A through its gate. Any failed state fails the cell. The study also keeps each device's V_GS, V_DS and four probe currents in every state, so that the classifier's channel state can be set beside its bias.
+A state passes only if its operating point converged, its output lies within 10% of the rail that the function gives, p_total moves by at most 1% between the gmin sweeps, the currents of every source and of every device's four probes balance within 1% or 1e-16 A, and every gate probe agrees with the gate current that BSIM4 reports for its device (igs, igd, igb, igcs and igcd) within 1% or 1e-22 A. The last bound is the one that can catch a lost gate current, because a minimum NMOS in strong inversion draws less than a tenth of 1e-16 A through its gate. A failed state fails the cell in that variant. The study goes on with the other cells, writes the failure into ``run.toml`` as a miss, leaves a cell that misses in the shipped variant out of the Liberty and a cell that misses in either variant out of the tunnelling report, and exits non-zero when a miss has no row in ``signoff/pending`` or a row stands for a cell and variant that no longer misses. The study also keeps each device's V_GS, V_DS and four probe currents in every state, so that the classifier's channel state can be set beside its bias.
 
 The Liberty value of a state is p_total of the shipped variant.
 
@@ -110,7 +156,9 @@ Outputs
    * - ``build/lib/fixedleak_<kit>_<corner>.lib``
      - the Liberty library of the shipped variant
    * - ``build/results/<kit>/<corner>/run.toml``
-     - the command, commit and date of the last characterisation, whether it ran the single devices, and a digest of each cell file
+     - the command, commit and date of the last characterisation, whether it ran the single devices, a digest of each cell file, and each miss with the first line of its failure
+   * - ``reports/<kit>_<corner>/sizing.md``
+     - the search for β, the widths of the sized cells and the delays of fl_inv, the NAND3 and the NOR3 cells
    * - ``reports/<kit>_<corner>/tunnelling.md``
      - the bins and their flags, the overlay's changes, k_p and I_unit, the gate term and estimate of every state, and every device's class beside its bias
 

@@ -37,7 +37,9 @@ def test_missing_ngspice_exits_2(tmp_path):
 def test_unknown_cell_exits_2_with_one_plain_line(step):
     result = run([step, "--cells", "fl_nor9"])
     assert result.returncode == 2
-    assert result.stderr == "fixedleak: unknown cell fl_nor9; known cells: fl_nand2_atop, fl_nand2_btop\n"
+    assert result.stderr == ("fixedleak: unknown cell fl_nor9; known cells: fl_inv, fl_buf, fl_nand2_atop, "
+                             "fl_nand2_btop, fl_nand3, fl_nand3_sized, fl_nor3, fl_nor3_sized, fl_o21ai_parfoot, "
+                             "fl_o21ai_serfoot\n")
 
 
 def test_report_without_a_study_exits_2_naming_the_run_record(tmp_path, monkeypatch, capsys):

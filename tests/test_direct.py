@@ -26,20 +26,20 @@ def terms(level=1.8, power=1e-13, second_power=1e-13, kcl=(0.0, 1e-11), device=0
 
 def test_state_00_split_against_its_probe_currents(kit, corner, entries, nand2):
     # probe currents of state 00 at gmin 1e-18, read off the committed raw file:
-    # XMNA d 2.206655e-14 g 0 s -6.679255e-15 b -1.538806e-14
-    # XMNB d 6.679255e-15 g 0 s -1.300639e-15 b -5.378638e-15
-    # XMPA and XMPB b -6.938894e-18 each; VPWR delivers 2.206655e-14, VPB takes 1.387779e-17
+    # XMNA d 2.206742e-14 g 0 s -6.679268e-15 b -1.538806e-14
+    # XMNB d 6.679268e-15 g 0 s -1.300640e-15 b -5.378642e-15
+    # XMPA and XMPB s 1.103241e-14 b -6.938894e-18 each; VPWR delivers 2.206482e-14, VPB takes 1.387779e-17
     # Y is high, so the off network meets its rail at the source of XMNB (off):
-    # i_sub = 1.300639e-15, i_junction = 1.538806e-14 + 5.378638e-15 + 2 * 6.938894e-18 = 2.078058e-14
-    # i_supply = 2.206655e-14 - 1.387779e-17 = 2.205267e-14, p_total = 1.8 * i_supply = 3.969481e-14
+    # i_sub = 1.300640e-15, i_junction = 1.538806e-14 + 5.378642e-15 + 2 * 6.938894e-18 = 2.078058e-14
+    # i_supply = 2.206482e-14 - 1.387779e-17 = 2.205094e-14, p_total = 1.8 * i_supply = 3.969169e-14
     states, _ = analyse(nand2, entries["fl_nand2_atop"], kit, corner, RAW, LOG)
     row = states.iloc[0]
     assert row.state == "00" and row.when == "!A&!B"
     assert row.i_gate == 0.0
-    assert row.i_sub == pytest.approx(1.300639e-15, rel=0.01, abs=0)
+    assert row.i_sub == pytest.approx(1.300640e-15, rel=0.01, abs=0)
     assert row.i_junction == pytest.approx(2.078058e-14, rel=0.01, abs=0)
-    assert row.i_supply == pytest.approx(2.205267e-14, rel=0.01, abs=0)
-    assert row.p_total == pytest.approx(3.969481e-14, rel=0.01, abs=0)
+    assert row.i_supply == pytest.approx(2.205094e-14, rel=0.01, abs=0)
+    assert row.p_total == pytest.approx(3.969169e-14, rel=0.01, abs=0)
     assert abs(row.split_residual) < 0.01 * row.i_supply
 
 

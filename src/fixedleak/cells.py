@@ -18,6 +18,7 @@ class CellEntry:
     footprint: str
     interchangeable: tuple
     partner: str | None
+    exchange: tuple = ()
 
 
 def read_library(path):
@@ -28,14 +29,16 @@ def read_library(path):
         raise CellError(f"{path}: {error}") from None
     entries = {}
     for name, entry in table.items():
-        unknown = set(entry) - {"inputs", "output", "function", "footprint", "interchangeable", "partner"}
+        unknown = set(entry) - {"inputs", "output", "function", "footprint", "interchangeable", "partner",
+                                "exchange"}
         if unknown:
             raise CellError(f"{path}: [{name}] has unknown keys {', '.join(sorted(unknown))}")
         for key in ("inputs", "output", "function", "footprint"):
             if key not in entry:
                 raise CellError(f"{path}: [{name}] has no {key}")
         cell = CellEntry(name, tuple(entry["inputs"]), entry["output"], entry["function"], entry["footprint"],
-                         tuple(tuple(group) for group in entry.get("interchangeable", [])), entry.get("partner"))
+                         tuple(tuple(group) for group in entry.get("interchangeable", [])), entry.get("partner"),
+                         tuple(entry.get("exchange", ())))
         used = function_inputs(cell.function)
         if used - set(cell.inputs):
             raise CellError(f"{path}: [{name}] function uses {', '.join(sorted(used - set(cell.inputs)))}, not an input")
@@ -43,6 +46,8 @@ def read_library(path):
     for cell in entries.values():
         if cell.partner is not None and cell.partner not in entries:
             raise CellError(f"{path}: [{cell.name}] partner {cell.partner} is not in the library")
+        if cell.exchange and (cell.partner is None or len(cell.exchange) != 2 or set(cell.exchange) - set(cell.inputs)):
+            raise CellError(f"{path}: [{cell.name}] exchange needs a partner and two of its inputs")
     return entries
 
 
@@ -179,4 +184,8 @@ def when_string(inputs, state):
 
 
 def output_level(entry, state):
-    return evaluate(Parser(entry.function).parse(), state_levels(entry.inputs, state))
+    return function_level(entry, state_levels(entry.inputs, state))
+
+
+def function_level(entry, levels):
+    return evaluate(Parser(entry.function).parse(), levels)

@@ -8,29 +8,35 @@ from .direct import StateFailure
 from .jobs import JobError, ToolError, require_tool
 from .kits import KitError, get_kit
 from .liberty import LibertyError
+from .mapping import MappingError, map_designs
 from .netlist import NetlistError
 from .rawfile import RawFileError
-from .report import ReportError, write_tunnelling
+from .pending import PendingError
+from .report import ReportError, write_sizing, write_tunnelling
+from .sizing import SizingError, size_cells
 from .structure import StructureError
 from .study import RunError, build_library, characterise
 from .tunnelling import TunnellingError
 
 INPUT_ERRORS = (KitError, ToolError, NetlistError, CellError, DeckError, StructureError, TunnellingError,
-                FileNotFoundError)
-RUN_ERRORS = (JobError, StateFailure, RawFileError, LibertyError, DeviceError, ReportError, RunError)
+                PendingError, FileNotFoundError)
+RUN_ERRORS = (JobError, StateFailure, RawFileError, LibertyError, DeviceError, ReportError, RunError, SizingError,
+              MappingError)
 
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="fixedleak")
     steps = parser.add_subparsers(dest="step", required=True)
-    for name, text in (("study", "characterise the cells, estimate their states, write the Liberty and the report"),
+    for name, text in (("sizing", "search the reference inverter's PMOS width and check the sized netlists"),
+                       ("study", "characterise the cells, estimate their states, write the Liberty and the report"),
                        ("states", "run and check the state sweeps"),
                        ("liberty", "write the Liberty from the checked state tables"),
-                       ("report", "write tunnelling.md from the study's results")):
+                       ("report", "write tunnelling.md from the study's results"),
+                       ("map", "map every design under designs/ onto the built Liberty with Yosys and ABC")):
         step = steps.add_parser(name, help=text)
         step.add_argument("--kit", default="sky130")
         step.add_argument("--corner", default="tt_025C_1v80")
-        if name not in ("liberty", "report"):
+        if name not in ("liberty", "report", "sizing", "map"):
             step.add_argument("--cells", nargs="*", default=None)
             step.add_argument("--workers", type=int, default=None)
     return parser.parse_args(argv)
@@ -46,6 +52,10 @@ def main(argv=None):
         command = f"fixedleak {options.step} --kit {options.kit} --corner {options.corner}"
         if names:
             command += " --cells " + " ".join(names)
+        if options.step == "sizing":
+            require_tool("ngspice")
+            result, entries, netlists, delays = size_cells(kit, corner)
+            write_sizing(kit, corner, command, result, entries, netlists, delays)
         if options.step in ("study", "states"):
             require_tool("ngspice")
             characterise(kit, corner, names, options.workers, options.step == "study", command)
@@ -53,6 +63,10 @@ def main(argv=None):
             build_library(kit, corner, command.replace("fixedleak liberty", "fixedleak study", 1), names)
         if options.step in ("study", "report"):
             write_tunnelling(kit, corner, names)
+        if options.step == "map":
+            require_tool("yosys")
+            for mapping in map_designs(kit, corner):
+                print(mapping.line(), flush=True)
     except INPUT_ERRORS as error:
         print(f"fixedleak: {error}", file=sys.stderr)
         return 2

@@ -1,10 +1,12 @@
 from collections import Counter
+from datetime import datetime, timezone
 
 import pandas as pd
 
 from . import devices
-from .study import (ROOT, estimate_fit, estimate_folder, file_digest, load_cells, read_device_tables,
-                    read_run_record, read_states, result_folder)
+from . import sizing
+from .study import (ROOT, commit_name, estimate_fit, estimate_folder, file_digest, load_cells, passing_cells,
+                    read_device_tables, read_run_record, read_states, result_folder)
 from .tunnelling import VARIANTS, cell_bins, overlay_changes
 
 COEFFICIENTS = ("toxe", "aigc", "bigc", "cigc", "aigsd", "bigsd", "cigsd", "aigbacc", "bigbacc", "cigbacc",
@@ -262,14 +264,18 @@ def summary_section(kit, bins, tables, fits, merged):
 
 def write_tunnelling(kit, corner, names=None):
     entries, netlists = load_cells(kit, names)
-    names = list(entries)
     record = current_record(kit, corner, netlists)
+    names = [name for name in entries if all(name in passing_cells(entries, record, variant) for variant in VARIANTS)]
+    left_out = [name for name in entries if name not in names]
     states = {variant: read_states(kit, corner, names, variant) for variant in VARIANTS}
     tables = read_device_tables(kit, corner)
     fits, _ = estimate_fit(kit, corner)
     estimates, channels = estimate_tables(kit, corner, names)
     gate_lines, merged = gate_section(states)
     lines = [f"# Gate tunnelling in the {kit.name} models", "", run_line(kit, corner, record, VARIANTS), ""]
+    if left_out:
+        lines += [f"The state run of {', '.join(left_out)} missed a check in at least one variant, so the tables "
+                  "below leave it out. The miss and its measured error stand in signoff/pending.", ""]
     bins = cell_bins(kit, netlists)
     lines += summary_section(kit, bins, tables, fits, merged) + [""]
     lines += bins_section(kit, bins) + [""]
@@ -282,5 +288,64 @@ def write_tunnelling(kit, corner, names=None):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "tunnelling.md"
     path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {path}", flush=True)
+    return path
+
+
+def picoseconds(value):
+    return f"{value * 1e12:.2f}"
+
+
+def sizing_lines(kit, corner, command, result, entries, netlists, delays):
+    minimum = kit.minimum_width
+    date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
+    lines = [f"# Sizing of the reference inverter", "",
+             f"Made by `{command}` at commit {commit_name()} on {date}, kit {kit.name}, corner {corner.name} "
+             f"({corner.temperature:g} °C, {corner.voltage:g} V), the kit's models as shipped. The file is generated "
+             "by src/fixedleak/report.py from that run.", "",
+             "## Search", "",
+             f"The reference inverter has an NMOS of W {minimum:g} µm and drives {sizing.FAN_OUT} copies of itself. "
+             f"Its input ramps over the whole swing in {sizing.RAMP * 1e12:g} ps, once up and once down, and the delays "
+             "are taken from 50% of the input to 50% of the output. The PMOS width is searched by bisection on a "
+             f"{sizing.WIDTH_GRID:g} µm grid between {sizing.BRACKET[0]:g} and {sizing.BRACKET[1]:g} times the NMOS "
+             "width, and the grid point with the smaller difference is kept. Rise and fall agree when their difference "
+             f"is at most {sizing.TOLERANCE:.0%} of their mean.", ""]
+    rows = [(f"{width:.2f}", f"{width / minimum:.3f}", picoseconds(step.rise), picoseconds(step.fall),
+             f"{step.mismatch:.2%}") for width, step in sorted(result.steps)]
+    lines += [table(("PMOS W (µm)", "β", "rise (ps)", "fall (ps)", "difference"), rows), ""]
+    lines += [f"β is {result.beta:.4g}: a PMOS of W {result.width_p:g} µm gives {picoseconds(result.delays.rise)} ps "
+              f"rise and {picoseconds(result.delays.fall)} ps fall, {result.delays.mismatch:.2%} apart.", "",
+              "## Sized cells", "",
+              "The sized NAND3 has three times the minimum NMOS width in its stack and the reference PMOS. The sized "
+              "NOR3 has three times the reference PMOS width in its stack and the minimum NMOS. The committed "
+              "netlists were read and hold these widths.", ""]
+    rows = []
+    for name in sizing.SIZED_PMOS:
+        widths = sorted({(device.polarity, device.width) for device in netlists[name].transistors})
+        rows.append((name, ", ".join(f"{width:g}" for polarity, width in widths if polarity == "nmos"),
+                     ", ".join(f"{width:g}" for polarity, width in widths if polarity == "pmos")))
+    lines += [table(("cell", "NMOS W (µm)", "PMOS W (µm)"), rows), ""]
+    lines += ["## Delays", "",
+              f"Each cell drives {sizing.FAN_OUT} reference inverters with the same ramp. Every input is switched "
+              "in every state of the other inputs that lets it move the output. The worst rise and fall are the "
+              "largest over these runs.", ""]
+    worst = {}
+    rows = []
+    for name, pin, side, measured in delays:
+        label = " ".join(f"{other}={int(level)}" for other, level in side.items()) or "none"
+        rows.append((name, pin, label, picoseconds(measured.rise), picoseconds(measured.fall)))
+        rise, fall = worst.get(name, (0.0, 0.0))
+        worst[name] = (max(rise, measured.rise), max(fall, measured.fall))
+    summary = [(name, picoseconds(rise), picoseconds(fall)) for name, (rise, fall) in worst.items()]
+    lines += [table(("cell", "worst rise (ps)", "worst fall (ps)"), summary), ""]
+    lines += [table(("cell", "input", "other inputs", "rise (ps)", "fall (ps)"), rows)]
+    return lines
+
+
+def write_sizing(kit, corner, command, result, entries, netlists, delays):
+    folder = report_folder(kit, corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "sizing.md"
+    path.write_text("\n".join(sizing_lines(kit, corner, command, result, entries, netlists, delays)) + "\n")
     print(f"wrote {path}", flush=True)
     return path

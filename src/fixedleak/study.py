@@ -1,4 +1,5 @@
 import hashlib
+import json
 import subprocess
 import tomllib
 from datetime import datetime, timezone
@@ -9,9 +10,11 @@ import pandas as pd
 from . import devices
 from .cells import CellError, load_netlist, read_library
 from .decks import states_deck
-from .direct import analyse
+from .direct import StateFailure, analyse
 from .jobs import Job, run_jobs
 from .liberty import library_name, write_library
+from .pairs import exchange_problems, structure_problems
+from .pending import listing_problems, miss_key, read_pending
 from .structure import cell_estimates
 from .tunnelling import VARIANTS, variant_models
 
@@ -21,6 +24,9 @@ BUILD = ROOT / "build"
 LIBRARY_VARIANT = "shipped"
 DEVICE_TABLE = "single_devices.csv"
 RUN_RECORD = "run.toml"
+PENDING = ROOT / "signoff" / "pending"
+STATE_CHECK = "states"
+PAIR_CHECK = "pair"
 
 
 class RunError(Exception):
@@ -55,6 +61,9 @@ def load_cells(kit, names=None):
             raise CellError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(entries)}")
         entries = {name: entries[name] for name in names}
     netlists = {name: load_netlist(entry, kit, cell_folder(kit)) for name, entry in entries.items()}
+    problems = structure_problems(kit, entries, netlists)
+    if problems:
+        raise CellError("; ".join(problems))
     return entries, netlists
 
 
@@ -76,12 +85,42 @@ def write_table(table, path):
 def analyse_states(kit, corner, variant, entries, netlists, jobs):
     output = result_folder(kit, corner, variant)
     output.mkdir(parents=True, exist_ok=True)
+    tables, misses = {}, {}
     for job, (name, netlist) in zip(jobs, netlists.items()):
-        states, per_device = analyse(netlist, entries[name], kit, corner, job.raw, job.log)
+        for suffix in ("states", "devices"):
+            (output / f"{name}.{suffix}.csv").unlink(missing_ok=True)
+        try:
+            states, per_device = analyse(netlist, entries[name], kit, corner, job.raw, job.log)
+        except StateFailure as failure:
+            misses[miss_key(STATE_CHECK, name, variant)] = str(failure)
+            print(f"{name} {variant}: misses\n{failure}", flush=True)
+            continue
         write_table(states, output / f"{name}.states.csv")
         write_table(per_device, output / f"{name}.devices.csv")
+        tables[name] = states
         print(f"{name} {variant}: {len(states)} states pass; p_total "
               + ", ".join(f"{row.state} {row.p_total:.4e} W" for row in states.itertuples()), flush=True)
+    for name, states in tables.items():
+        entry = entries[name]
+        if entry.partner in tables:
+            problems = exchange_problems(entry, states, tables[entry.partner])
+            if problems:
+                misses[miss_key(PAIR_CHECK, name, variant)] = "; ".join(problems)
+                print(f"{name} {variant}: pair check misses: " + "; ".join(problems), flush=True)
+    return misses
+
+
+def judged_keys(entries, variant):
+    keys = {miss_key(STATE_CHECK, name, variant) for name in entries}
+    keys |= {miss_key(PAIR_CHECK, name, variant) for name, entry in entries.items()
+             if entry.exchange and entry.partner in entries}
+    return keys
+
+
+def check_listing(misses, judged, pending=PENDING):
+    problems = listing_problems(misses, judged, read_pending(pending), (STATE_CHECK, PAIR_CHECK))
+    if problems:
+        raise RunError("\n".join(problems))
 
 
 def commit_name():
@@ -104,12 +143,14 @@ def run_record_path(kit, corner):
     return BUILD / "results" / kit.name / corner.name / RUN_RECORD
 
 
-def write_run_record(kit, corner, command, netlists, single_devices):
+def write_run_record(kit, corner, command, netlists, single_devices, misses):
     cells = "\n".join(f'{name} = "{file_digest(netlist.path)}"' for name, netlist in netlists.items())
+    missed = "\n".join(f'"{key}" = {json.dumps(problem.splitlines()[0])}' for key, problem in misses.items())
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
     path = run_record_path(kit, corner)
     path.write_text(f'command = "{command}"\ncommit = "{commit_name()}"\ndate = "{date}"\n'
-                    f"single_devices = {'true' if single_devices else 'false'}\n\n[cells]\n{cells}\n")
+                    f"single_devices = {'true' if single_devices else 'false'}\n\n[cells]\n{cells}\n\n"
+                    f"[misses]\n{missed}\n")
 
 
 def read_run_record(kit, corner):
@@ -120,7 +161,7 @@ def read_run_record(kit, corner):
         record = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise RunError(f"{path}: {error}") from None
-    missing = [key for key in ("command", "commit", "date", "single_devices", "cells") if key not in record]
+    missing = [key for key in ("command", "commit", "date", "single_devices", "cells", "misses") if key not in record]
     if missing:
         raise RunError(f"{path}: no {', '.join(missing)}")
     return record
@@ -136,14 +177,17 @@ def characterise(kit, corner, names=None, workers=None, single_devices=True, com
         if single_devices:
             device_jobs[variant] = devices.device_job(kit, corner, variant, models, run_folder(kit, corner, variant), sizes)
     run_jobs([job for jobs in cell_jobs.values() for job in jobs] + list(device_jobs.values()), workers)
+    misses, judged = {}, set()
     for variant in VARIANTS:
-        analyse_states(kit, corner, variant, entries, netlists, cell_jobs[variant])
+        misses |= analyse_states(kit, corner, variant, entries, netlists, cell_jobs[variant])
+        judged |= judged_keys(entries, variant)
     for variant, job in device_jobs.items():
         table = devices.read_devices(job.raw, job.log, sizes)
         write_table(table, result_folder(kit, corner, variant) / DEVICE_TABLE)
     if single_devices:
         write_estimates(kit, corner, netlists)
-    write_run_record(kit, corner, command, netlists, single_devices)
+    write_run_record(kit, corner, command, netlists, single_devices, misses)
+    check_listing(misses, judged)
 
 
 def read_device_tables(kit, corner):
@@ -198,9 +242,23 @@ def read_states(kit, corner, names, variant=LIBRARY_VARIANT):
     return pd.concat(tables, ignore_index=True)
 
 
+def passing_cells(entries, record, variant):
+    return [name for name in entries if miss_key(STATE_CHECK, name, variant) not in record["misses"]]
+
+
 def build_library(kit, corner, command, names=None):
     entries, netlists = load_cells(kit, names)
+    record = read_run_record(kit, corner)
+    kept = passing_cells(entries, record, LIBRARY_VARIANT)
+    for name in entries:
+        if name not in kept:
+            print(f"{name} is left out of the library: "
+                  f"{record['misses'][miss_key(STATE_CHECK, name, LIBRARY_VARIANT)]}", flush=True)
+    if not kept:
+        raise RunError(f"no cell passes in the {LIBRARY_VARIANT} run, so no library is written")
+    entries = {name: entries[name] for name in kept}
     table = read_states(kit, corner, entries)
-    path = write_library(kit, corner, entries, netlists, table, library_path(kit, corner), command)
+    path = write_library(kit, corner, entries, {name: netlists[name] for name in kept}, table,
+                         library_path(kit, corner), command)
     print(f"wrote {path} with {', '.join(entries)}", flush=True)
     return path

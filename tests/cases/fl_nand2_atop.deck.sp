@@ -18,7 +18,10 @@
 .include "/opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice"
 .include "/opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice"
 .temp 25
-.option gmin=1e-18 abstol=1e-18 reltol=1e-6 itl1=500
+.option gmin=1e-18 abstol=1e-17 reltol=1e-6 itl1=500
+* at abstol 1e-18 Newton failed from the zero start in several cells, and in the sized NAND3 and NOR3 at gmin
+* 1e-20 only the transient operating point was left. At 1e-17 every state converged without stepping, and the
+* NAND2, NOR3 and o21ai states that converged both ways moved by less than 1e-4 of p_total.
 
 * supplies and inputs
 vsrc_vpwr VPWR 0 1.8

@@ -1,0 +1,5 @@
+* inverter whose PMOS is exactly 1.0 um wide, the widest that counts as one site
+.subckt case_inverter_at_the_wide_limit A VGND VNB VPB VPWR Y
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends case_inverter_at_the_wide_limit
