@@ -33,7 +33,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/sky130.toml` is sig
 
 ## Results
 
-The figures below come from `make study` at commit COMMIT, tt_025C_1v80. The state powers are the `leakage_power` values of the committed sample `lib/fixedleak_sky130_tt_025C_1v80.lib`, from the shipped models. Each is the power of every supply and input source at the state's operating point, at gmin 1e-18.
+The figures below come from `make study` at commit 8e7d38b, tt_025C_1v80. The state powers are the `leakage_power` values of the committed sample `lib/fixedleak_sky130_tt_025C_1v80.lib`, from the shipped models. Each is the power of every supply and input source at the state's operating point, at gmin 1e-18.
 
 | cell | lowest state | p_total (pW) | highest state | p_total (pW) |
 | --- | --- | --- | --- | --- |
@@ -80,7 +80,7 @@ Where two cells have the same function ABC keeps one, so fl_nand2_btop, fl_nand3
 
 ### Gate tunnelling and the estimate
 
-The figures below come from `make study` at commit 987be09, and `reports/sky130_tt_025C_1v80/tunnelling.md` holds them all. As shipped, every card that the cells bind has igcmod = igbmod = 0, and every gate probe reads 0 A, so k_p and I_unit are not defined for the shipped models. With the tunnelling overlay a minimum NMOS in strong inversion draws 8.289e-18 A of gate current, and the fit gives I_unit 8.88e-18 A and k_p 0.650, not the 0.1 that the paper assumes. The NMOS and PMOS cards carry the same tunnelling coefficients (aigc, bigc, cigc and others), so this k_p says what those cards give and not what a PMOS oxide draws. The PMOS gate current does not follow W·L across the kit's bins, so its check size lies 17.7% off the fitted line against a bound of 5%, and that miss stands in `signoff/pending`.
+The figures below come from `make study` at commit 8e7d38b, and `reports/sky130_tt_025C_1v80/tunnelling.md` holds them all. As shipped, every card that the cells bind has igcmod = igbmod = 0, and every gate probe reads 0 A, so k_p and I_unit are not defined for the shipped models. With the tunnelling overlay a minimum NMOS in strong inversion draws 8.289e-18 A of gate current, and the fit gives I_unit 8.88e-18 A and k_p 0.650, not the 0.1 that the paper assumes. The NMOS and PMOS cards carry the same tunnelling coefficients (aigc, bigc, cigc and others), so this k_p says what those cards give and not what a PMOS oxide draws. The PMOS gate current does not follow W·L across the kit's bins, so its check size lies 17.7% off the fitted line against a bound of 5%, and that miss stands in `signoff/pending`.
 
 | state (A B) | fl_nand2_atop gate term (A) | units | fl_nand2_btop gate term (A) | units |
 | --- | --- | --- | --- | --- |
@@ -90,3 +90,5 @@ The figures below come from `make study` at commit 987be09, and `reports/sky130_
 | 11 | 1.658e-17 | 2.000 | 1.658e-17 | 2.000 |
 
 The count ranks the four states of each cell in the same order as the gate probes, with state 11 highest and the state that puts the top NMOS at threshold lowest. The gate term cannot be read from p_total. In state 00 of fl_nand2_atop the two PMOS gates draw 2 × 7.63e-18 A from VPWR at 1.8 V, which is 2.75e-17 W, while p_total of that state is resolved only to 3.43e-17 W. The study therefore takes the gate term from the gate probes, and each probe must agree with the gate current that BSIM4 reports for its device within 1% or 1e-22 A in every state.
+
+fl_buf misses in the tunnelling variant and is left out of that report. The gate probe of its second-stage NMOS, whose gate is the net between the stages, reads 8.674e-18 A at gmin 1e-18 and 1.214e-17 A at 1e-20, against the 8.289e-18 A that BSIM4 gives for the device. Both readings are whole multiples of 2^-60 A. The miss stands in `signoff/pending`, and fl_buf stays in the Liberty because its shipped run passes.
