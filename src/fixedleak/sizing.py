@@ -1,6 +1,6 @@
 import math
 import re
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 from .cells import CellEntry, function_level, state_levels
@@ -125,11 +125,11 @@ def instance_line(name, cell, connections):
     return f"x{name} {' '.join(connections[port] for port in cell.ports)} {cell.name}"
 
 
-def delay_deck(kit, corner, cell, function, pin, side, reference):
+def delay_deck(kit, corner, cell, entry, pin, side, reference):
     supplies = kit.supplies(corner)
     rails = {net: net for net in supplies}
     levels = dict(side, **{pin: False})
-    low, high = function_level(function, levels), function_level(function, dict(levels, **{pin: True}))
+    low, high = function_level(entry, levels), function_level(entry, dict(levels, **{pin: True}))
     if low == high:
         raise SizingError(f"{cell.name}: input {pin} does not move the output with the others at "
                           + " ".join(f"{name}={int(level)}" for name, level in side.items()))
@@ -291,12 +291,6 @@ def measure_cells(kit, corner, entries, netlists, folder, workers=None):
     jobs = cell_delay_jobs(kit, corner, entries, netlists, folder)
     run_jobs([job for *_, job in jobs], workers)
     return [(name, pin, side, read_delays(job.log, job.name)) for name, pin, side, job in jobs]
-
-
-def with_widths(cell, width_n, width_p):
-    devices = tuple(replace(device, width=width_n if device.polarity == "nmos" else width_p)
-                    for device in cell.transistors)
-    return replace(cell, transistors=devices)
 
 
 def size_cells(kit, corner, workers=None):

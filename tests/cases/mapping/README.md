@@ -1,6 +1,6 @@
 # Mapping cases
 
-The files here were written by hand for `tests/test_mapping.py`. A test copies a log and a netlist into a run folder under the names that `fixedleak.mapping` writes (`yosys.log`, `mapped.v` and `mapped.json`) and checks that folder. The logs hold only the lines that the checks read, in the form that Yosys 0.69 prints them.
+The files here are inputs that the project wrote for `tests/test_mapping.py`. A test copies a log and a netlist into a run folder under the names that `fixedleak.mapping` writes (`yosys.log`, `mapped.v` and `mapped.json`) and checks that folder. The logs hold only the lines that the checks read, in the form that Yosys 0.69 prints them.
 
 | file | content |
 | --- | --- |
