@@ -134,6 +134,11 @@ The fit grid is W 0.42, 0.84 and 1.68 µm by L 0.15 and 0.30 µm. The deck also 
 
 Where every strong-inversion gate current of a variant is exactly zero, the fit is not defined and the report gives that reason in place of a number. A variant in which some sizes have gate current and others have none is an error. The estimate takes k_p and I_unit from the first variant, shipped before tunnelling, whose fit is defined.
 
+Mapping with Yosys
+------------------
+
+``fixedleak map`` maps every design under ``designs/`` onto the library just written. ``synth/map.ys`` is the script template: Yosys reads the design, runs ``synth`` and maps with ``abc -liberty``, then writes the mapped netlist as Verilog and JSON. A mapping fails when Yosys exits with an error, when its log holds a warning of its own or its closing warning count, when the log has no end of script, and when the netlist holds no cell or a cell that the library lacks. Lines that ABC prints begin with ``ABC:`` and are not Yosys warnings. Each design runs in its own folder with its own TMPDIR, because Yosys caches the library that it hands to ABC there.
+
 Outputs
 -------
 
