@@ -119,3 +119,11 @@ def test_an_input_that_cannot_move_the_output_is_refused(kit, corner, entries):
     inverter = sizing.reference_inverter(kit, 0.42, 1.19)
     with pytest.raises(SizingError, match="input A does not move the output with the others at B=0 C=1"):
         sizing.delay_deck(kit, corner, netlist, entries["fl_nand3"], "A", {"B": False, "C": True}, inverter)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_rise_and_fall_of_a_cell_may_come_from_different_inputs(order):
+    runs = [("fl_nand3", "A", {}, Delays(70e-12, 55e-12)), ("fl_nand3", "C", {}, Delays(90e-12, 50e-12)),
+            ("fl_nand3", "B", {}, Delays(80e-12, 60e-12)), ("fl_inv", "A", {}, Delays(65e-12, 66e-12))][::order]
+    worst = sizing.worst_delays(runs)
+    assert worst == {"fl_nand3": Delays(90e-12, 60e-12), "fl_inv": Delays(65e-12, 66e-12)}

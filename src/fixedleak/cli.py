@@ -54,8 +54,8 @@ def main(argv=None):
             command += " --cells " + " ".join(names)
         if options.step == "sizing":
             require_tool("ngspice")
-            result, entries, netlists, delays = size_cells(kit, corner)
-            write_sizing(kit, corner, command, result, entries, netlists, delays)
+            result, netlists, delays = size_cells(kit, corner)
+            write_sizing(kit, corner, command, result, netlists, delays)
         if options.step in ("study", "states"):
             require_tool("ngspice")
             characterise(kit, corner, names, options.workers, options.step == "study", command)

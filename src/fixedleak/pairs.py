@@ -1,7 +1,7 @@
 from collections import Counter
 from itertools import permutations
 
-from .cells import state_bits, state_levels, function_level
+from .cells import function_level, state_bits, state_levels
 
 
 class PairError(Exception):

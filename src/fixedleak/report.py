@@ -265,8 +265,9 @@ def summary_section(kit, bins, tables, fits, merged):
 def write_tunnelling(kit, corner, names=None):
     entries, netlists = load_cells(kit, names)
     record = current_record(kit, corner, netlists)
-    names = [name for name in entries if all(name in passing_cells(entries, record, variant) for variant in VARIANTS)]
-    left_out = [name for name in entries if name not in names]
+    passing = set.intersection(*(set(passing_cells(entries, record, variant)) for variant in VARIANTS))
+    names = [name for name in entries if name in passing]
+    left_out = [name for name in entries if name not in passing]
     states = {variant: read_states(kit, corner, names, variant) for variant in VARIANTS}
     tables = read_device_tables(kit, corner)
     fits, _ = estimate_fit(kit, corner)
@@ -296,7 +297,7 @@ def picoseconds(value):
     return f"{value * 1e12:.2f}"
 
 
-def sizing_lines(kit, corner, command, result, entries, netlists, delays):
+def sizing_lines(kit, corner, command, result, netlists, delays):
     minimum = kit.minimum_width
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
     lines = [f"# Sizing of the reference inverter", "",
@@ -329,23 +330,21 @@ def sizing_lines(kit, corner, command, result, entries, netlists, delays):
               f"Each cell drives {sizing.FAN_OUT} reference inverters with the same ramp. Every input is switched "
               "in every state of the other inputs that lets it move the output. The worst rise and fall are the "
               "largest over these runs.", ""]
-    worst = {}
     rows = []
     for name, pin, side, measured in delays:
         label = " ".join(f"{other}={int(level)}" for other, level in side.items()) or "none"
         rows.append((name, pin, label, picoseconds(measured.rise), picoseconds(measured.fall)))
-        rise, fall = worst.get(name, (0.0, 0.0))
-        worst[name] = (max(rise, measured.rise), max(fall, measured.fall))
-    summary = [(name, picoseconds(rise), picoseconds(fall)) for name, (rise, fall) in worst.items()]
+    summary = [(name, picoseconds(worst.rise), picoseconds(worst.fall))
+               for name, worst in sizing.worst_delays(delays).items()]
     lines += [table(("cell", "worst rise (ps)", "worst fall (ps)"), summary), ""]
     lines += [table(("cell", "input", "other inputs", "rise (ps)", "fall (ps)"), rows)]
     return lines
 
 
-def write_sizing(kit, corner, command, result, entries, netlists, delays):
+def write_sizing(kit, corner, command, result, netlists, delays):
     folder = report_folder(kit, corner)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "sizing.md"
-    path.write_text("\n".join(sizing_lines(kit, corner, command, result, entries, netlists, delays)) + "\n")
+    path.write_text("\n".join(sizing_lines(kit, corner, command, result, netlists, delays)) + "\n")
     print(f"wrote {path}", flush=True)
     return path

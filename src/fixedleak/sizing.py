@@ -293,6 +293,15 @@ def measure_cells(kit, corner, entries, netlists, folder, workers=None):
     return [(name, pin, side, read_delays(job.log, job.name)) for name, pin, side, job in jobs]
 
 
+def worst_delays(delays):
+    worst = {}
+    for name, _, _, measured in delays:
+        if name in worst:
+            measured = Delays(max(worst[name].rise, measured.rise), max(worst[name].fall, measured.fall))
+        worst[name] = measured
+    return worst
+
+
 def size_cells(kit, corner, workers=None):
     folder = run_folder(kit, corner, "sizing")
     result = size_reference(kit, corner, folder)
@@ -302,4 +311,4 @@ def size_cells(kit, corner, workers=None):
         raise SizingError(f"the committed netlists do not follow the measured PMOS width {result.width_p:g} µm: "
                           + "; ".join(problems))
     delays = measure_cells(kit, corner, entries, netlists, folder, workers)
-    return result, entries, netlists, delays
+    return result, netlists, delays
