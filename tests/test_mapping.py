@@ -1,15 +1,27 @@
+import re
 import shutil
+import subprocess
+import time
+from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
 from conftest import CASES, ROOT
-from fixedleak.mapping import (JSON_NAME, LOG_NAME, NETLIST_NAME, MappingError, check_run, design_files,
-                               library_cells, log_warnings, map_design)
+from fixedleak.mapping import (ABC_PROGRAM, JSON_NAME, LOG_NAME, NETLIST_NAME, TEMPORARY_NAME, MappingError,
+                               check_run, design_files, library_cells, log_warnings, map_design)
 
 LIBRARY = ROOT / "lib" / "fixedleak_sky130_tt_025C_1v80.lib"
 MAPPING = CASES / "mapping"
 DESIGNS = design_files()
+# Yosys's own ABC process hung with TERM unset or dumb once TMPDIR was 36 characters or longer
+LONG_FOLDER = "a_run_folder_whose_path_is_long_enough_to_scroll_abc"
+SCROLLING_LENGTH = 36
+# a hang fails its case after 30 s rather than the 120 s of the project
+TERMINAL_DEADLINE = 30
+RUN_LINE = "Running ABC script: "
+PROCESS_LINE = re.compile(r"ABC: abc_run\.sh: process (\d+) runs yosys-abc -s -f ")
+ABC_PROMPT = re.compile(r"abc \d+> ")
 
 
 def library_without(cell, folder):
@@ -30,6 +42,26 @@ def run_folder(folder, log="abc_warning_only.log", netlist="and_gate"):
     return folder
 
 
+def abc_processes(log):
+    lines = Path(log).read_text().splitlines()
+    processes = []
+    for index, line in enumerate(lines):
+        if line.startswith(RUN_LINE):
+            match = PROCESS_LINE.match(lines[index + 1]) if index + 1 < len(lines) else None
+            assert match, f"{log}: the ABC run at line {index + 1} names no process"
+            processes.append(int(match.group(1)))
+    return processes
+
+
+def process_ended(pid):
+    try:
+        status = Path(f"/proc/{pid}/stat").read_text()
+    except FileNotFoundError:
+        return True
+    # a killed child of a killed parent may stay a zombie where nothing reaps orphans
+    return status.rsplit(")", 1)[1].split()[0] == "Z"
+
+
 def test_there_are_at_least_three_designs():
     assert len(DESIGNS) >= 3
 
@@ -43,13 +75,83 @@ def test_every_design_maps_onto_the_committed_library_with_only_its_cells(design
     assert log_warnings(tmp_path / design.stem / LOG_NAME) == []
 
 
+@pytest.mark.parametrize("term", [None, "dumb", "xterm"], ids=["unset", "dumb", "xterm"])
+@pytest.mark.parametrize("design", DESIGNS, ids=[design.stem for design in DESIGNS])
+def test_every_design_maps_under_any_terminal_with_a_long_temporary_folder(design, term, tmp_path, monkeypatch):
+    if term is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", term)
+    folder = tmp_path / LONG_FOLDER / design.stem
+    assert len(str(folder / TEMPORARY_NAME)) > SCROLLING_LENGTH
+    mapping = map_design(design, LIBRARY, folder, deadline=TERMINAL_DEADLINE)
+    assert mapping.total > 0
+    assert log_warnings(folder / LOG_NAME) == []
+
+
+def test_each_abc_run_is_a_process_of_its_own_that_reads_no_command_line(tmp_path):
+    processes = []
+    for design in DESIGNS:
+        map_design(design, LIBRARY, tmp_path / design.stem)
+        log = tmp_path / design.stem / LOG_NAME
+        runs = abc_processes(log)
+        assert runs, f"{log}: no ABC run"
+        assert not any(ABC_PROMPT.search(line) for line in log.read_text().splitlines())
+        processes += runs
+    assert len(set(processes)) == len(processes)
+
+
+def test_an_abc_run_that_never_answers_is_stopped_at_the_deadline(tmp_path):
+    folder = tmp_path / "run"
+    start = time.monotonic()
+    with pytest.raises(MappingError) as error:
+        map_design(DESIGNS[0], LIBRARY, folder, abc=MAPPING / "abc_silent.sh", deadline=2)
+    elapsed = time.monotonic() - start
+    message = str(error.value)
+    assert f"mapping of {DESIGNS[0].stem} failed" in message
+    assert "did not finish within the deadline of 2 s" in message
+    assert str(folder / LOG_NAME) in message
+    assert elapsed < 12
+    assert process_ended(int((folder / "abc_silent.pid").read_text()))
+
+
+def test_an_abc_run_that_exits_non_zero_fails_the_mapping(tmp_path):
+    with pytest.raises(MappingError) as error:
+        map_design(DESIGNS[0], LIBRARY, tmp_path / "run", abc=MAPPING / "abc_exit_3.sh")
+    message = str(error.value)
+    assert f"mapping of {DESIGNS[0].stem} failed: yosys exited with 1" in message
+    assert "ABC: execution of script" in message and "failed: return code 3 " in message
+    assert str(tmp_path / "run" / LOG_NAME) in message
+
+
+def test_an_abc_program_whose_path_holds_a_space_is_refused_before_yosys_runs(tmp_path):
+    program = tmp_path / "with space" / "abc_run.sh"
+    program.parent.mkdir()
+    shutil.copy(ABC_PROGRAM, program)
+    with pytest.raises(MappingError, match=r"the ABC program's path .*with space.* holds a space or a quote"):
+        map_design(DESIGNS[0], LIBRARY, tmp_path / "run", abc=program)
+    assert not (tmp_path / "run" / LOG_NAME).exists()
+
+
+@pytest.mark.parametrize("arguments", [[], ["-s"], ["-f", "abc.script"], ["-s", "-f"],
+                                       ["-s", "-f", "abc.script", "more"], ["-c"], ["-c", "read_lib", "more"],
+                                       ["-x", "abc.script"]])
+def test_the_abc_wrapper_refuses_any_other_call(arguments, tmp_path):
+    result = subprocess.run([ABC_PROGRAM, *arguments], cwd=tmp_path, input="empty\nsource abc.script\n",
+                            capture_output=True, text=True, timeout=20)
+    assert result.returncode == 2
+    assert result.stderr.startswith("abc_run.sh: refused arguments")
+    assert result.stdout == ""
+
+
 def test_a_library_without_a_buffer_stops_abc(tmp_path):
     library = library_without("fl_buf", tmp_path)
     with pytest.raises(MappingError) as error:
         map_design(DESIGNS[0], library, tmp_path / "run")
     message = str(error.value)
     assert f"mapping of {DESIGNS[0].stem} failed" in message
-    assert "ABC failed with status B" in message
+    # the sh that Yosys starts ABC from reports its SIGSEGV as 128 + 11
+    assert "ABC: execution of script" in message and "failed: return code 139 " in message
     assert "no buffer cell" in message
     assert str(tmp_path / "run" / LOG_NAME) in message
 

@@ -2,6 +2,7 @@ import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 from collections import Counter
 from dataclasses import dataclass
@@ -14,6 +15,9 @@ from .decks import fill
 
 DESIGN_FOLDER = study.ROOT / "designs"
 SCRIPT_TEMPLATE = study.ROOT / "synth" / "map.ys"
+ABC_PROGRAM = study.ROOT / "synth" / "abc_run.sh"
+# A fault guard far above the half second or less that a mapping takes. A run that reaches it fails.
+MAPPING_DEADLINE = 120
 SCRIPT_NAME = "map.ys"
 LOG_NAME = "yosys.log"
 NETLIST_NAME = "mapped.v"
@@ -24,6 +28,7 @@ ABC_PREFIX = "ABC: "
 YOSYS_WARNING = re.compile(r"(?:[^\s:][^:]*:\d+: )?Warning: ")
 WARNING_SUMMARY = "Warnings: "
 SCRIPT_END = "End of script."
+ABC_FAILURE = "ABC: execution of script"
 
 
 class MappingError(Exception):
@@ -112,13 +117,28 @@ def check_run(name, folder, library, cells):
     return Mapping(name, counts)
 
 
-def map_design(design, library, folder):
+def stop_group(process):
+    try:
+        os.killpg(process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    process.communicate()
+
+
+def map_design(design, library, folder, *, abc=ABC_PROGRAM, deadline=MAPPING_DEADLINE):
     design, library, folder = Path(design).resolve(), Path(library).resolve(), Path(folder).resolve()
+    abc = Path(abc).resolve()
     name = design.stem
     log = folder / LOG_NAME
-    for path in (design, library):
+    for path in (design, library, abc):
         if not path.is_file():
             raise FileNotFoundError(f"{path} not found")
+    if not os.access(abc, os.X_OK):
+        raise MappingError(f"mapping of {name} failed: {abc} is not executable; log {log} not written")
+    # Yosys puts the program after -exe into a shell command line in quotes of its own
+    if any(character.isspace() or character in "\"'$`\\" for character in str(abc)):
+        raise MappingError(f"mapping of {name} failed: the ABC program's path {abc} holds a space or a quote, "
+                           f"which the shell command line of Yosys would split; log {log} not written")
     cells = library_cells(library)
     if shutil.which("yosys") is None:
         raise MappingError(f"mapping of {name} failed: yosys is not on PATH; log {log} not written")
@@ -129,21 +149,32 @@ def map_design(design, library, folder):
     temporary = folder / TEMPORARY_NAME
     shutil.rmtree(temporary, ignore_errors=True)
     temporary.mkdir()
-    script = fill(SCRIPT_TEMPLATE.read_text(), {"design": design, "top": name, "liberty": library,
+    script = fill(SCRIPT_TEMPLATE.read_text(), {"design": design, "top": name, "liberty": library, "abc": abc,
                                                 "netlist": folder / NETLIST_NAME, "json": folder / JSON_NAME})
     (folder / SCRIPT_NAME).write_text(script)
     # Yosys caches the Liberty that it hands to ABC under TMPDIR, keyed by path and fresh by whole seconds of
     # mtime, so a library rewritten within a second of an earlier run would map onto the old cells.
     environment = dict(os.environ, TMPDIR=str(temporary))
-    # run yosys
-    result = subprocess.run(["yosys", "-l", LOG_NAME, "-s", SCRIPT_NAME], cwd=folder, env=environment,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if result.returncode != 0:
-        errors = [line for line in result.stderr.splitlines() if line.strip()]
+    # Every ABC run inherits the pipes of Yosys, so the deadline stops the whole process group. Killing Yosys
+    # alone would leave communicate waiting on a pipe that ABC still holds.
+    process = subprocess.Popen(["yosys", "-l", LOG_NAME, "-s", SCRIPT_NAME], cwd=folder, env=environment,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               start_new_session=True)
+    try:
+        _, stderr = process.communicate(timeout=deadline)
+    except subprocess.TimeoutExpired:
+        stop_group(process)
+        raise MappingError(f"mapping of {name} failed: yosys did not finish within the deadline of {deadline} s "
+                           f"and was stopped with its ABC runs; log {log}") from None
+    except BaseException:
+        stop_group(process)
+        raise
+    if process.returncode != 0:
+        errors = [line for line in stderr.splitlines() if line.strip()]
         reason = errors[-1] if errors else "no message"
-        if "ABC failed" in reason and not has_buffer(cells):
+        if ABC_FAILURE in reason and not has_buffer(cells):
             reason += "; the library has no buffer cell, without which the ABC of Yosys 0.69 crashes"
-        raise MappingError(f"mapping of {name} failed: yosys exited with {result.returncode} ({reason}); log {log}")
+        raise MappingError(f"mapping of {name} failed: yosys exited with {process.returncode} ({reason}); log {log}")
     shutil.rmtree(temporary, ignore_errors=True)
     return check_run(name, folder, library, cells)
 

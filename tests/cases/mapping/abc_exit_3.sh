@@ -1,0 +1,3 @@
+#!/bin/sh
+yosys-abc "$@" < /dev/null
+exit 3
