@@ -24,12 +24,16 @@ foreach gmin_step {{gmin_steps}}
   option gmin=$gmin_step
   let state = 0
   while state < {{state_count}}
+    * each state is solved twice, with 0 V at the ground rail and at the power rail
+    foreach reference {{references}}
 {{levels}}
-    op
-    let state_index = const.state
-    let gmin_value = $gmin_step
-    write {{raw}}
-    setplot const
+      op
+      let state_index = const.state
+      let gmin_value = $gmin_step
+      let reference_level = $reference
+      write {{raw}}
+      setplot const
+    end
     let state = state + 1
   end
 end

@@ -49,3 +49,15 @@ def test_report_without_a_study_exits_2_naming_the_run_record(tmp_path, monkeypa
     monkeypatch.setattr(study, "BUILD", tmp_path / "build")
     assert main(["report"]) == 2
     assert capsys.readouterr().err.startswith(f"fixedleak: no run record: {tmp_path}/build/results/sky130/tt_025C_1v80/run.toml")
+
+
+@pytest.mark.parametrize("step", ["lib", "study"])
+def test_the_liberty_names_the_command_that_wrote_it(step, monkeypatch):
+    import fixedleak.cli as cli
+
+    written = []
+    monkeypatch.setattr(cli, "characterise", lambda *arguments: None)
+    monkeypatch.setattr(cli, "write_tunnelling", lambda *arguments: None)
+    monkeypatch.setattr(cli, "build_library", lambda kit, corner, command, names: written.append(command))
+    assert cli.main([step]) == 0
+    assert written == [f"fixedleak {step} --kit sky130 --corner tt_025C_1v80"]

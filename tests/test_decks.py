@@ -28,7 +28,7 @@ def test_written_section_gives_the_same_currents_as_lib(kit, corner, entries, tm
     for job in (written, library):
         run_job(job)
     plots = read_raw(written.raw), read_raw(library.raw)
-    assert len(plots[0]) == len(plots[1]) == 8
+    assert len(plots[0]) == len(plots[1]) == 16
     sources = [f"i({source_name(net)})" for net in list(kit.supplies(corner)) + list(cell.inputs)]
     for first, second in zip(*plots):
         assert first.names == second.names

@@ -5,22 +5,23 @@ import pandas as pd
 import pytest
 
 from conftest import CASES
-from fixedleak.devices import (CHECK_SIZE, NOT_DEFINED, REGIONS, DeviceError, Size, device_job, device_sizes,
+from fixedleak.devices import (NOT_DEFINED, OUTSIDE_SIZE, REGIONS, DeviceError, Size, device_job, device_sizes,
                                fit_devices, fit_grid, fit_line, read_devices, size_exact_weights)
 from fixedleak.jobs import run_job
 from fixedleak.kits import get_kit
 from fixedleak.rawfile import RawFileError, read_raw
 
-# Measured in the tunnelling variant at tt_025C_1v80. Much of the PMOS gate current is gate to bulk, whose
-# parameters change from bin to bin (W 0.84 draws more of it at L 0.15 than at L 0.30), so it does not follow W.L.
-PMOS_CHECK_MISS = "PMOS check size lies 17.7% above the fitted line (tunnelling, tt_025C_1v80)"
+STORED_TABLE = CASES / "single_devices_tunnelling.csv"
+HAND_GRID = ((0.42, 0.15), (0.42, 0.30), (0.84, 0.15), (0.84, 0.30), (1.68, 0.15), (1.68, 0.30))
+# the size farthest from its fitted line in the tunnelling variant, whose PMOS lies 38.5% above it
+RESIMULATED = Size("pmos", 0.84, 0.15)
 
 
-def run_variant(factory, variant, models_for):
+def run_variant(factory, variant, models_for, sizes=None):
     kit = get_kit("sky130")
     corner = kit.corner("tt_025C_1v80")
     folder = factory.mktemp(variant)
-    sizes = device_sizes()
+    sizes = sizes or device_sizes()
     job = device_job(kit, corner, variant, models_for(kit, corner, folder / "models"), folder, sizes)
     run_job(job)
     return kit, corner, sizes, job, read_devices(job.raw, job.log, sizes)
@@ -39,6 +40,19 @@ def tunnelling(tmp_path_factory):
                        lambda kit, corner, folder: variant_models(kit, corner, "tunnelling", folder))
 
 
+@pytest.fixture(scope="module")
+def tunnelling_alone(tmp_path_factory):
+    from fixedleak.tunnelling import variant_models
+
+    return run_variant(tmp_path_factory, "tunnelling_alone",
+                       lambda kit, corner, folder: variant_models(kit, corner, "tunnelling", folder), (RESIMULATED,))
+
+
+@pytest.fixture(scope="module")
+def stored():
+    return pd.read_csv(STORED_TABLE)
+
+
 def table_of(currents, moves=None):
     moves = moves or {}
     rows = [{"polarity": polarity, "width": width, "length": length, "region": "strong", "i_gate": current,
@@ -47,15 +61,32 @@ def table_of(currents, moves=None):
     return pd.DataFrame(rows)
 
 
-def line_currents(nmos_slope, pmos_slope, check=None):
+def line_currents(nmos_slope, pmos_slope, outside=None):
     currents = {}
     for polarity, slope in (("nmos", nmos_slope), ("pmos", pmos_slope)):
-        for width, length in fit_grid() + [CHECK_SIZE]:
+        for width, length in fit_grid() + [OUTSIDE_SIZE]:
             currents[polarity, width, length] = slope * width * length
-    if check:
-        for polarity, factor in check.items():
-            currents[(polarity, *CHECK_SIZE)] *= factor
+    if outside:
+        for polarity, factor in outside.items():
+            currents[(polarity, *OUTSIDE_SIZE)] *= factor
     return currents
+
+
+def strong_current(table, polarity, width, length):
+    rows = table[(table.region == "strong") & (table.polarity == polarity) & (table.width == width)
+                 & (table.length == length)]
+    assert len(rows) == 1, f"{polarity} W {width:g} L {length:g}: {len(rows)} strong-inversion rows"
+    return float(rows.i_gate.iloc[0])
+
+
+def hand_slope(table, polarity):
+    # least squares through the origin: slope = sum(a I) / sum(a a), with a = W L
+    products, squares = 0.0, 0.0
+    for width, length in HAND_GRID:
+        area = width * length
+        products += area * strong_current(table, polarity, width, length)
+        squares += area * area
+    return products / squares
 
 
 def test_two_sizes_in_either_order_give_the_same_slope():
@@ -101,10 +132,16 @@ def test_a_strong_gate_current_that_moves_with_gmin_fails_the_fit(kit, move, pas
             fit_devices(table, kit)
 
 
-@pytest.mark.parametrize("factor, passes", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
-def test_check_size_verdict_is_the_5_percent_bound(kit, factor, passes):
-    result = fit_devices(table_of(line_currents(1.5e-16, 6.0e-17, check={"pmos": factor})), kit)
-    assert result.check_passes == {"nmos": True, "pmos": passes}
+@pytest.mark.parametrize("factors, errors", [
+    ({"pmos": 1.10}, {"nmos": 0.0, "pmos": 0.10}),
+    ({"nmos": 0.80, "pmos": 3.0}, {"nmos": -0.20, "pmos": 2.0}),
+], ids=["pmos 10% above", "nmos below and pmos far above"])
+def test_weighting_error_is_reported_with_its_sign_for_both_types_and_has_no_bound(kit, factors, errors):
+    result = fit_devices(table_of(line_currents(1.5e-16, 6.0e-17, outside=factors)), kit)
+    assert result.defined
+    assert set(result.weighting_errors) == {"nmos", "pmos"}
+    for polarity, error in errors.items():
+        assert result.weighting_errors[polarity] == pytest.approx(error, rel=1e-9, abs=1e-12)
 
 
 def test_all_zero_currents_leave_the_fit_not_defined(kit):
@@ -114,7 +151,7 @@ def test_all_zero_currents_leave_the_fit_not_defined(kit):
     result = fit_devices(table_of(line_currents(0.0, 0.0)), kit)
     assert not result.defined and result.reason.startswith("not defined")
     assert result.k_p is None and result.i_unit is None and result.i_unit_simulated is None
-    assert result.weights is None and set(result.check_errors.values()) == {None}
+    assert result.weights is None and set(result.weighting_errors.values()) == {None}
 
 
 def test_zero_beside_non_zero_currents_fails(kit):
@@ -146,7 +183,7 @@ def test_a_single_size_fails(sizes):
 
 
 def test_k_p_is_the_slope_ratio_and_i_unit_the_nmos_line_at_minimum_size(kit):
-    currents = line_currents(1.5e-16, 6.0e-17, check={"nmos": 1.02, "pmos": 0.9})
+    currents = line_currents(1.5e-16, 6.0e-17, outside={"nmos": 1.02, "pmos": 0.9})
     currents["nmos", 0.42, 0.15] *= 1.01
     result = fit_devices(table_of(currents), kit)
     assert result.defined
@@ -154,7 +191,7 @@ def test_k_p_is_the_slope_ratio_and_i_unit_the_nmos_line_at_minimum_size(kit):
     assert result.fits["pmos"].slope == pytest.approx(6.0e-17, rel=1e-12, abs=0)
     assert result.i_unit == pytest.approx(result.fits["nmos"].slope * 0.42 * 0.15, rel=1e-12, abs=0)
     assert result.i_unit_simulated == pytest.approx(1.01 * 1.5e-16 * 0.42 * 0.15, rel=1e-12, abs=0)
-    assert result.check_errors["pmos"] == pytest.approx(-0.1, rel=1e-9, abs=0)
+    assert result.weighting_errors["pmos"] == pytest.approx(-0.1, rel=1e-9, abs=0)
 
 
 def test_size_exact_weights_are_relative_to_the_minimum_nmos(kit):
@@ -166,10 +203,10 @@ def test_size_exact_weights_are_relative_to_the_minimum_nmos(kit):
     assert weights["pmos", 1.0, 0.2] == pytest.approx(6.0e-17 * 0.2 / (1.5e-16 * 0.063), rel=1e-12, abs=0)
 
 
-def test_check_size_is_fixed_and_outside_the_fit_grid():
-    assert CHECK_SIZE == (1.00, 0.20)
-    assert CHECK_SIZE not in fit_grid()
-    assert len(fit_grid()) == 6
+def test_outside_size_is_fixed_and_not_in_the_fit_grid():
+    assert OUTSIDE_SIZE == (1.00, 0.20)
+    assert OUTSIDE_SIZE not in fit_grid()
+    assert sorted(fit_grid()) == sorted(HAND_GRID)
 
 
 def test_a_size_given_twice_is_run_once():
@@ -255,14 +292,54 @@ def test_tunnelling_gate_current_is_positive_and_gmin_independent(tunnelling):
     assert result.weights["nmos", 0.42, 0.15] == 1.0
 
 
-@pytest.mark.parametrize("polarity", [
-    "nmos",
-    pytest.param("pmos", marks=pytest.mark.xfail(strict=True, reason=PMOS_CHECK_MISS)),
-])
-def test_tunnelling_check_size_lies_within_5_percent_of_the_fitted_line(tunnelling, polarity):
-    kit, _, _, _, table = tunnelling
-    error = fit_devices(table, kit).check_errors[polarity]
-    assert abs(error) <= 0.05, f"{polarity} check size lies {error:.1%} off the fitted line"
+def test_stored_table_holds_the_tunnelling_grid_and_outside_size_of_both_types(stored):
+    found = set(zip(stored.polarity, stored.width, stored.length, stored.region))
+    expected = {(polarity, width, length, region) for polarity in ("nmos", "pmos")
+                for width, length in HAND_GRID + ((1.00, 0.20),) for region in REGIONS}
+    assert found == expected and len(stored) == len(expected)
+    assert (stored[stored.region == "strong"].i_gate > 1e-18).all()
+
+
+@pytest.mark.parametrize("polarity", ["nmos", "pmos"])
+def test_fitted_slope_of_the_stored_table_is_the_hand_least_squares_slope(kit, stored, polarity):
+    fit = fit_devices(stored, kit).fits[polarity]
+    assert fit.slope == pytest.approx(hand_slope(stored, polarity), rel=0.01, abs=0)
+
+
+def test_k_p_and_i_unit_of_the_stored_table_follow_the_hand_slopes(kit, stored):
+    nmos, pmos = hand_slope(stored, "nmos"), hand_slope(stored, "pmos")
+    result = fit_devices(stored, kit)
+    assert result.k_p == pytest.approx(pmos / nmos, rel=0.01, abs=0)
+    assert result.i_unit == pytest.approx(nmos * 0.42 * 0.15, rel=0.01, abs=0)
+    # the two slopes lie far enough apart that swapped types or a doubled slope would miss by far more than 1%
+    for wrong in (nmos / pmos, 2 * pmos / nmos, pmos / (2 * nmos)):
+        assert result.k_p != pytest.approx(wrong, rel=0.01, abs=0)
+    for wrong in (pmos * 0.42 * 0.15, 2 * nmos * 0.42 * 0.15):
+        assert result.i_unit != pytest.approx(wrong, rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("doubled, k_p_factor, i_unit_factor", [("pmos", 2.0, 1.0), ("nmos", 0.5, 2.0)])
+def test_k_p_is_pmos_over_nmos_and_i_unit_follows_the_nmos_alone(kit, stored, doubled, k_p_factor, i_unit_factor):
+    changed = stored.copy()
+    changed.loc[changed.polarity == doubled, ["i_gate", "gate_gmin_change"]] *= 2
+    before, after = fit_devices(stored, kit), fit_devices(changed, kit)
+    assert after.k_p == pytest.approx(k_p_factor * before.k_p, rel=1e-9, abs=0)
+    assert after.i_unit == pytest.approx(i_unit_factor * before.i_unit, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("polarity", ["nmos", "pmos"])
+def test_weighting_error_of_the_stored_table_is_the_distance_from_the_hand_line(kit, stored, polarity):
+    line = hand_slope(stored, polarity) * 1.00 * 0.20
+    distance = (strong_current(stored, polarity, 1.00, 0.20) - line) / line
+    assert fit_devices(stored, kit).weighting_errors[polarity] == pytest.approx(distance, rel=0.01, abs=0)
+
+
+def test_a_pmos_of_the_fit_grid_simulated_alone_draws_what_the_whole_deck_gives(tunnelling, tunnelling_alone):
+    _, _, _, _, whole = tunnelling
+    _, _, sizes, _, alone = tunnelling_alone
+    assert sizes == (RESIMULATED,) and len(alone) == len(REGIONS)
+    size = (RESIMULATED.polarity, RESIMULATED.width, RESIMULATED.length)
+    assert strong_current(alone, *size) == pytest.approx(strong_current(whole, *size), rel=0.01, abs=0)
 
 
 def copy_run(job, folder):

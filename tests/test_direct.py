@@ -4,10 +4,10 @@ import pytest
 
 from conftest import CASES, ROOT
 from fixedleak.cells import load_netlist
-from fixedleak.direct import (StateFailure, analyse, channel_groups, gate_model_problems, largest_residuals,
-                              state_checks, state_terms)
+from fixedleak.direct import (Reading, StateFailure, analyse, channel_groups, gate_model_problems, largest_residuals,
+                              operating_points, state_checks, state_terms)
 from fixedleak.netlist import read_cell
-from fixedleak.rawfile import RawFileError
+from fixedleak.rawfile import RawFileError, read_raw
 
 RAW = CASES / "fl_nand2_atop.states.raw"
 LOG = CASES / "fl_nand2_atop.ngspice.log"
@@ -25,21 +25,22 @@ def terms(level=1.8, power=1e-13, second_power=1e-13, kcl=(0.0, 1e-11), device=0
 
 
 def test_state_00_split_against_its_probe_currents(kit, corner, entries, nand2):
-    # probe currents of state 00 at gmin 1e-18, read off the committed raw file:
-    # XMNA d 2.206742e-14 g 0 s -6.679268e-15 b -1.538806e-14
-    # XMNB d 6.679268e-15 g 0 s -1.300640e-15 b -5.378642e-15
-    # XMPA and XMPB s 1.103241e-14 b -6.938894e-18 each; VPWR delivers 2.206482e-14, VPB takes 1.387779e-17
+    # probe currents of state 00 at gmin 1e-18, read off the committed raw file, each from the solve in which its
+    # net lies nearest 0 V (Y, VPWR and VPB with the reference at the power rail, stack, VGND and VNB at ground):
+    # XMNA d 2.915525e-15 g 0 s -2.296720e-15 b -6.187909e-16
+    # XMNB d 2.296720e-15 g 0 s -2.146162e-15 b -1.505261e-16
+    # XMPA and XMPB d -1.457762e-15 s 1.457762e-15 b 5.359336e-26 each; VPWR delivers 2.915525e-15, VPB 1.071867e-25
     # Y is high, so the off network meets its rail at the source of XMNB (off):
-    # i_sub = 1.300640e-15, i_junction = 1.538806e-14 + 5.378642e-15 + 2 * 6.938894e-18 = 2.078058e-14
-    # i_supply = 2.206482e-14 - 1.387779e-17 = 2.205094e-14, p_total = 1.8 * i_supply = 3.969169e-14
+    # i_sub = 2.146162e-15, i_junction = 6.187909e-16 + 1.505261e-16 + 2 * 5.359336e-26 = 7.693170e-16
+    # i_supply = 2.915525e-15 + 1.071867e-25 = 2.915525e-15, p_total = 1.8 * i_supply = 5.247945e-15
     states, _ = analyse(nand2, entries["fl_nand2_atop"], kit, corner, RAW, LOG)
     row = states.iloc[0]
     assert row.state == "00" and row.when == "!A&!B"
     assert row.i_gate == 0.0
-    assert row.i_sub == pytest.approx(1.300640e-15, rel=0.01, abs=0)
-    assert row.i_junction == pytest.approx(2.078058e-14, rel=0.01, abs=0)
-    assert row.i_supply == pytest.approx(2.205094e-14, rel=0.01, abs=0)
-    assert row.p_total == pytest.approx(3.969169e-14, rel=0.01, abs=0)
+    assert row.i_sub == pytest.approx(2.146162e-15, rel=0.01, abs=0)
+    assert row.i_junction == pytest.approx(7.693170e-16, rel=0.01, abs=0)
+    assert row.i_supply == pytest.approx(2.915525e-15, rel=0.01, abs=0)
+    assert row.p_total == pytest.approx(5.247945e-15, rel=0.01, abs=0)
     assert abs(row.split_residual) < 0.01 * row.i_supply
 
 
@@ -58,6 +59,46 @@ class FakePlot:
 
     def scalar(self, name):
         return self.values[name.lower()]
+
+
+def levels_of(reference, stack=0.07):
+    return {"v(y)": 1.8 - reference, "v(stack)": stack - reference, "v(a)": -reference, "v(b)": -reference,
+            "v(vpwr)": 1.8 - reference, "v(vpb)": 1.8 - reference, "v(vgnd)": -reference, "v(vnb)": -reference}
+
+
+def probe_plot(reference, current, stack=0.07):
+    values = {name.lower(): current for name in ("i(vsrc_vpwr)", "i(vsrc_vgnd)", "i(vsrc_vpb)", "i(vsrc_vnb)")}
+    values.update({f"i(vprobe_{device}_{terminal})": current for device in ("xmna", "xmnb", "xmpa", "xmpb")
+                   for terminal in "dgsb"})
+    values.update(levels_of(reference, stack))
+    return FakePlot(values)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_current_is_read_from_the_solve_where_its_net_lies_nearest_0_v(kit, nand2, order):
+    plots = dict([(0.0, probe_plot(0.0, 1e-15)), (1.8, probe_plot(1.8, 2e-15))][::order])
+    reading = Reading(plots, nand2, kit)
+    assert reading.scalar("i(vprobe_xmna_d)") == 2e-15
+    assert reading.scalar("i(vsrc_vpwr)") == 2e-15 and reading.scalar("i(vsrc_vpb)") == 2e-15
+    assert reading.scalar("i(vprobe_xmnb_s)") == 1e-15 and reading.scalar("i(vsrc_vnb)") == 1e-15
+    assert reading.scalar("i(vprobe_xmna_s)") == 1e-15
+    assert reading.scalar("v(y)") == 1.8 and reading.scalar("v(vgnd)") == 0.0
+
+
+def test_a_net_at_mid_rail_is_read_from_the_solve_at_ground(kit, nand2):
+    reading = Reading({1.8: probe_plot(1.8, 2e-15, stack=0.9), 0.0: probe_plot(0.0, 1e-15, stack=0.9)}, nand2, kit)
+    assert reading.scalar("i(vprobe_xmnb_d)") == 1e-15
+
+
+def test_a_raw_file_without_the_solve_at_the_power_rail_fails(corner):
+    plots = [plot for plot in read_raw(RAW) if not (plot.scalar("state_index") == 2 and plot.scalar("reference_level") > 0)]
+    with pytest.raises(RawFileError, match=r"no operating point for state 2 at gmin 1e-18 and reference 1.8 V"):
+        operating_points(plots, 4, RAW, (0.0, 1.8))
+
+
+def test_a_solve_at_an_unknown_reference_fails():
+    with pytest.raises(RawFileError, match=r"plot at reference 1.8 V is not one of the deck's references"):
+        operating_points(read_raw(RAW), 4, RAW, (0.0, 1.2))
 
 
 def test_on_device_gate_current_stays_out_of_i_sub(kit, corner, nand2):

@@ -29,6 +29,7 @@ def test_good_file(kit):
     ("port_order", r"port_order.spice:2: ports .* are not in the kit's order"),
     ("garbled_width", r"garbled_width.spice:3: value of w is not a number: '0.4x'"),
     ("no_ends", r"no_ends.spice:2: .subckt no_ends has no .ends"),
+    ("no_geometry", r"no_geometry.spice:4: transistor XMPB needs ps; without ad, as, pd and ps"),
 ])
 def test_refused(kit, name, message):
     with pytest.raises(NetlistError, match=message):

@@ -8,21 +8,23 @@ RAW = CASES / "fl_nand2_atop.states.raw"
 
 def test_reads_every_plot_of_the_project_deck():
     plots = read_raw(RAW)
-    assert len(plots) == 8
+    assert len(plots) == 16
     assert all(plot.name == "Operating Point" for plot in plots)
-    states = [(plot.scalar("gmin_value"), plot.scalar("state_index")) for plot in plots]
-    assert states == [(gmin, float(state)) for gmin in (1e-18, 1e-20) for state in range(4)]
+    states = [(plot.scalar("gmin_value"), plot.scalar("state_index"), plot.scalar("reference_level")) for plot in plots]
+    assert states == [(gmin, float(state), reference) for gmin in (1e-18, 1e-20) for state in range(4)
+                      for reference in (0.0, 1.8)]
     first = plots[0]
     assert first.scalar("v(y)") == pytest.approx(1.8, abs=1e-6)
-    assert first.scalar("i(vprobe_xmnb_s)") == pytest.approx(-1.300639e-15, rel=1e-6, abs=0)
-    assert plots[3].scalar("v(y)") < 0.01
+    assert first.scalar("i(vprobe_xmnb_s)") == pytest.approx(-2.146162e-15, rel=1e-6, abs=0)
+    assert plots[1].scalar("v(y)") == pytest.approx(0.0, abs=1e-6)
+    assert plots[6].scalar("v(y)") < 0.01
 
 
 def test_truncated_copy(tmp_path):
     data = RAW.read_bytes()
     cut = tmp_path / "cut.raw"
     cut.write_bytes(data[: len(data) - 100])
-    with pytest.raises(RawFileError, match=r"cut.raw: plot 8 \('Operating Point'\) is truncated"):
+    with pytest.raises(RawFileError, match=r"cut.raw: plot 16 \('Operating Point'\) is truncated"):
         read_raw(cut)
 
 

@@ -77,7 +77,8 @@ def test_the_report_names_the_run_and_holds_every_section(study_run):
     assert "| sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | nshort_model.48 | 0 | 0 | fl_nand2_atop |" in text
     assert "| aigc | 0.43 | 0.43 |" in text
     assert "The NMOS and PMOS cards that the cells bind carry the same aigc, bigc, cigc," in text
-    assert "so the PMOS check misses the bound of 5%." in text
+    assert "It is a study result with no bound." in text
+    assert "within 5%" not in text
 
 
 def test_a_missing_result_fails_the_report_naming_the_file(study_run, tmp_path):

@@ -3,14 +3,14 @@ import pytest
 
 from conftest import ROOT
 from fixedleak.cells import load_netlist
-from fixedleak.decks import SETTLE_STOP, source_name, states_deck
+from fixedleak.decks import SETTLE_STOP, settle_reference, source_name, states_deck
 from fixedleak.direct import analyse
 from fixedleak.jobs import Job, run_job
 from fixedleak.rawfile import RawFileError
 from fixedleak.settle import DRIFT_BOUND, SettleError, last_decade, read_settling, settle
 
 OPERATING_POINT_BOUND = 0.01
-TIME = np.array([0.0, 1e-9, 1.1e-9, 1e-6, 1e-3, 1e-2, 5e-2, 1e-1])
+TIME = np.array([0.0, 1e-9, 1.1e-9, 1e-6, 1e-3, SETTLE_STOP / 10, SETTLE_STOP / 2, SETTLE_STOP])
 FINAL = 9.4e-14
 
 
@@ -27,7 +27,9 @@ def write_transient(path, cell, kit, corner, time, power, leave_out=None):
     nets = sorted(cell.nets)
     sources = list(kit.supplies(corner)) + list(cell.inputs)
     columns = {"time": time}
-    columns.update({f"v({net.lower()})": np.full_like(time, corner.voltage if net in kit.power else 0.0) for net in nets})
+    # the deck solves with 0 V at the power rail
+    level = {net: (corner.voltage if net in kit.power else 0.0) - settle_reference(corner) for net in nets}
+    columns.update({f"v({net.lower()})": np.full_like(time, level[net]) for net in nets})
     columns.update({f"i({source_name(net)})": np.zeros_like(time) for net in sources})
     columns[f"i({source_name(kit.power_rail)})"] = -power / corner.voltage
     columns.pop(leave_out, None)

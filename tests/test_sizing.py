@@ -32,6 +32,13 @@ def linear_inverter(crossing):
     return measure
 
 
+def series_stack(crossing):
+    # a wider series NMOS slows the rise and speeds the fall, the opposite sense to the inverter's PMOS
+    def measure(width):
+        return Delays(80e-12 + 10e-12 * (width - crossing), 80e-12 - 10e-12 * (width - crossing))
+    return measure
+
+
 def test_search_keeps_the_grid_point_nearest_equal_delays():
     width, delays, steps = search(linear_inverter(1.187), 0.42, 2.10)
     assert width == pytest.approx(1.19)
@@ -41,19 +48,46 @@ def test_search_keeps_the_grid_point_nearest_equal_delays():
     assert width == pytest.approx(1.18)
 
 
-def test_a_bracket_without_a_crossing_fails_naming_both_ends():
-    with pytest.raises(SizingError, match=r"the bracket 0.42 to 2.1 µm holds no crossing of the rise and fall delays: "
-                                          r"rise minus fall is -\d+\.\d+ ps at 0.42 µm and -\d+\.\d+ ps at 2.1 µm"):
-        search(linear_inverter(0.30), 0.42, 2.10)
-    with pytest.raises(SizingError, match="holds no crossing"):
-        search(linear_inverter(2.50), 0.42, 2.10)
+def test_search_finds_a_crossing_where_rise_grows_with_the_width():
+    width, delays, steps = search(series_stack(0.797), 0.42, 2.10)
+    assert width == pytest.approx(0.80)
+    assert agrees(delays)
+    assert len(steps) <= sizing.STEP_LIMIT
 
 
-def test_a_crossing_between_grid_points_that_misses_the_tolerance_fails():
-    def jump(width):
-        return Delays(70e-12, 60e-12) if width < 1.195 else Delays(60e-12, 70e-12)
-    with pytest.raises(SizingError, match=r"no PMOS width on the 0.01 µm grid brings rise and fall within 2%"):
-        search(jump, 0.42, 2.10)
+def test_the_widest_bracket_of_the_sized_nor3_closes_within_the_step_limit():
+    width, _, steps = search(series_stack(5.123), 1.18, 5.90)
+    assert width == pytest.approx(5.12)
+    assert len(steps) <= sizing.STEP_LIMIT
+
+
+@pytest.mark.parametrize("measure", [linear_inverter(0.30), linear_inverter(2.50), series_stack(0.30)],
+                         ids=["below", "above", "rising below"])
+def test_a_bracket_without_a_crossing_fails_naming_both_delays_at_both_ends(measure):
+    with pytest.raises(SizingError, match=r"fl_x: the bracket 0.42 to 2.1 µm holds no crossing of the rise and fall "
+                                          r"delays, with rise \d+\.\d+ ps and fall \d+\.\d+ ps at 0.42 µm and "
+                                          r"rise \d+\.\d+ ps and fall \d+\.\d+ ps at 2.1 µm"):
+        search(measure, 0.42, 2.10, what="fl_x")
+
+
+def jump(mismatch):
+    # rise and fall trade places between 1.19 and 1.20 µm, at the given share of their mean on both sides
+    def measure(width):
+        return pair_at(mismatch, rise_first=width < 1.195)
+    return measure
+
+
+@pytest.mark.parametrize("mismatch, passes", [(0.0199, True), (0.0201, False)])
+def test_a_crossing_passes_only_with_a_grid_point_inside_2_percent(mismatch, passes):
+    if passes:
+        width, delays, _ = search(jump(mismatch), 0.42, 2.10)
+        assert width == pytest.approx(1.19) and delays.mismatch == pytest.approx(mismatch, rel=1e-9, abs=0)
+    else:
+        with pytest.raises(SizingError, match=r"no width on the 0.01 µm grid brings rise and fall within 2% of their "
+                                              r"mean; the two widths beside the crossing give rise 60.603 ps and fall "
+                                              r"59.397 ps at 1.19 µm \(2.01%\) and rise 59.397 ps and fall 60.603 ps "
+                                              r"at 1.2 µm \(2.01%\)"):
+            search(jump(mismatch), 0.42, 2.10)
 
 
 def test_the_search_stops_at_its_simulation_count():
@@ -97,13 +131,68 @@ def test_meas_delays_match_the_crossings_of_the_written_waveform(kit, corner, tm
     assert measured.rise > 1.5 * measured.fall
 
 
-def test_committed_netlists_follow_the_sizing_rule(kit, entries):
+def committed_widths(netlists):
+    return {name: {device.polarity: device.width for device in netlists[name].transistors}
+            for name in (sizing.REFERENCE_CELL,) + tuple(sizing.SIZED_CELLS)}
+
+
+def results_from(widths):
+    return {name: sizing.SearchResult(name, polarity, widths[name][polarity],
+                                      widths[name]["nmos" if polarity == "pmos" else "pmos"], Delays(1.0, 1.0), ())
+            for name, polarity in [(sizing.REFERENCE_CELL, "pmos")] + list(sizing.SIZED_CELLS.items())}
+
+
+def test_committed_netlists_hold_the_searched_widths_and_nothing_else(kit, entries):
     netlists = {name: load_netlist(entry, kit, ROOT / "cells" / "sky130") for name, entry in entries.items()}
+    widths = committed_widths(netlists)
+    assert sizing.netlist_problems(kit, netlists, sizing.rule_widths(kit, results_from(widths))) == []
+    inverter = dict(widths, fl_inv={"nmos": 0.42, "pmos": widths["fl_inv"]["pmos"] + 0.01})
+    problems = sizing.netlist_problems(kit, netlists, sizing.rule_widths(kit, results_from(inverter)))
+    assert {problem.split(":")[0] for problem in problems} == {"fl_inv", "fl_buf"}
+    for name, polarity in sizing.SIZED_CELLS.items():
+        moved = dict(widths, **{name: dict(widths[name], **{polarity: widths[name][polarity] + 0.01})})
+        problems = sizing.netlist_problems(kit, netlists, sizing.rule_widths(kit, results_from(moved)))
+        assert {problem.split(":")[0] for problem in problems} == {name}
+        assert f"the sizing gives W {widths[name][polarity] + 0.01:g}" in problems[0]
+
+
+@pytest.fixture(scope="module")
+def committed(tmp_path_factory):
+    from fixedleak.cells import read_library
+    from fixedleak.kits import get_kit
+
+    kit = get_kit("sky130")
+    entries = read_library(ROOT / "cells" / "sky130" / "cells.toml")
+    netlists = {name: load_netlist(entries[name], kit, ROOT / "cells" / "sky130")
+                for name in (sizing.REFERENCE_CELL,) + tuple(sizing.SIZED_CELLS)}
+    return kit, kit.corner("tt_025C_1v80"), entries, netlists, tmp_path_factory.mktemp("sizing")
+
+
+def assert_search_ends_at(measure, width):
+    # the bisection ends between two neighbours whose delays cross, and keeps the one nearer equal delays
+    below, here, above = (measure(round(width + step, 6)) for step in (-0.01, 0.0, 0.01))
+    sign = [(delays.rise > delays.fall) - (delays.rise < delays.fall) for delays in (below, here, above)]
+    neighbours = [other for other, other_sign in ((below, sign[0]), (above, sign[2])) if other_sign != sign[1]]
+    assert neighbours, f"no crossing beside W {width:g} µm"
+    assert agrees(here)
+    assert all(here.mismatch <= other.mismatch for other in neighbours)
+
+
+def test_the_committed_reference_inverter_holds_the_width_that_the_search_ends_at(committed):
+    kit, corner, _, netlists, folder = committed
     width = next(device.width for device in netlists["fl_inv"].transistors if device.polarity == "pmos")
-    assert sizing.netlist_problems(kit, netlists, width) == []
-    problems = sizing.netlist_problems(kit, netlists, width + 0.01)
-    assert {problem.split(":")[0] for problem in problems} == {"fl_inv", "fl_buf", "fl_nand3_sized", "fl_nor3_sized"}
-    assert f"the sizing rule gives W {3 * (width + 0.01):g}" in " ".join(problems)
+    assert_search_ends_at(sizing.inverter_measure(kit, corner, folder), width)
+
+
+@pytest.mark.parametrize("name", list(sizing.SIZED_CELLS))
+def test_the_committed_sized_cell_holds_the_series_width_that_the_search_ends_at(committed, name):
+    kit, corner, entries, netlists, folder = committed
+    inverter = netlists[sizing.REFERENCE_CELL]
+    polarity = sizing.SIZED_CELLS[name]
+    width = next(device.width for device in netlists[name].transistors if device.polarity == polarity)
+    parallel = {device.width for device in netlists[name].transistors if device.polarity != polarity}
+    assert parallel == {device.width for device in inverter.transistors if device.polarity != polarity}
+    assert_search_ends_at(sizing.cell_measure(kit, corner, entries[name], netlists[name], inverter, folder), width)
 
 
 def test_each_input_switches_in_every_side_state_that_lets_it_move_the_output(entries):

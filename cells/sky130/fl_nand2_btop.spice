@@ -1,7 +1,7 @@
 * two-input NAND, B at the top of the NMOS stack
 .subckt fl_nand2_btop A B VGND VNB VPB VPWR Y
-XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMPB Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMNB Y B stack VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNA stack A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0567 as=0.1092 pd=0.69 ps=1.36
+XMPB Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0567 as=0.1092 pd=0.69 ps=1.36
+XMNB Y B stack VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1092 as=0.0567 pd=1.36 ps=0.69
+XMNA stack A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0567 as=0.1092 pd=0.69 ps=1.36
 .ends fl_nand2_btop

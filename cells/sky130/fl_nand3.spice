@@ -1,9 +1,9 @@
 * three-input NAND, A at the top of the NMOS stack, minimum devices
 .subckt fl_nand3 A B C VGND VNB VPB VPWR Y
-XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMPB Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMPC Y C VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMNA Y A stack1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNB stack1 B stack2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNC stack2 C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1092 as=0.0567 pd=1.36 ps=0.69
+XMPB Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0567 as=0.0567 pd=0.69 ps=0.69
+XMPC Y C VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0567 as=0.1092 pd=0.69 ps=1.36
+XMNA Y A stack1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1092 as=0.0567 pd=1.36 ps=0.69
+XMNB stack1 B stack2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0567 as=0.0567 pd=0.69 ps=0.69
+XMNC stack2 C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0567 as=0.1092 pd=0.69 ps=1.36
 .ends fl_nand3

@@ -1,9 +1,9 @@
-* three-input NOR, A at the top of the PMOS stack, sized for equal series resistance
+* three-input NOR, A at the top of the PMOS stack, series width searched for equal rise and fall
 .subckt fl_nor3_sized A B C VGND VNB VPB VPWR Y
-XMPA Y A stack1 VPB sky130_fd_pr__pfet_01v8 w=3.57 l=0.15
-XMPB stack1 B stack2 VPB sky130_fd_pr__pfet_01v8 w=3.57 l=0.15
-XMPC stack2 C VPWR VPB sky130_fd_pr__pfet_01v8 w=3.57 l=0.15
-XMNA Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNB Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNC Y C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPA Y A stack1 VPB sky130_fd_pr__pfet_01v8 w=2.62 l=0.15 ad=0.6812 as=0.3537 pd=5.76 ps=2.89
+XMPB stack1 B stack2 VPB sky130_fd_pr__pfet_01v8 w=2.62 l=0.15 ad=0.3537 as=0.3537 pd=2.89 ps=2.89
+XMPC stack2 C VPWR VPB sky130_fd_pr__pfet_01v8 w=2.62 l=0.15 ad=0.3537 as=0.6812 pd=2.89 ps=5.76
+XMNA Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1092 as=0.0567 pd=1.36 ps=0.69
+XMNB Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0567 as=0.0567 pd=0.69 ps=0.69
+XMNC Y C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0567 as=0.1092 pd=0.69 ps=1.36
 .ends fl_nor3_sized

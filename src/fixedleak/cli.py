@@ -30,13 +30,13 @@ def arguments(argv):
     for name, text in (("sizing", "search the reference inverter's PMOS width and check the sized netlists"),
                        ("study", "characterise the cells, estimate their states, write the Liberty and the report"),
                        ("states", "run and check the state sweeps"),
-                       ("liberty", "write the Liberty from the checked state tables"),
+                       ("lib", "write the Liberty from the checked state tables"),
                        ("report", "write tunnelling.md from the study's results"),
                        ("map", "map every design under designs/ onto the built Liberty with Yosys and ABC")):
         step = steps.add_parser(name, help=text)
         step.add_argument("--kit", default="sky130")
         step.add_argument("--corner", default="tt_025C_1v80")
-        if name not in ("liberty", "report", "sizing", "map"):
+        if name not in ("lib", "report", "sizing", "map"):
             step.add_argument("--cells", nargs="*", default=None)
             step.add_argument("--workers", type=int, default=None)
     return parser.parse_args(argv)
@@ -54,13 +54,13 @@ def main(argv=None):
             command += " --cells " + " ".join(names)
         if options.step == "sizing":
             require_tool("ngspice")
-            result, netlists, delays = size_cells(kit, corner)
-            write_sizing(kit, corner, command, result, netlists, delays)
+            results, netlists, delays = size_cells(kit, corner)
+            write_sizing(kit, corner, command, results, netlists, delays)
         if options.step in ("study", "states"):
             require_tool("ngspice")
             characterise(kit, corner, names, options.workers, options.step == "study", command)
-        if options.step in ("study", "liberty"):
-            build_library(kit, corner, command.replace("fixedleak liberty", "fixedleak study", 1), names)
+        if options.step in ("study", "lib"):
+            build_library(kit, corner, command, names)
         if options.step in ("study", "report"):
             write_tunnelling(kit, corner, names)
         if options.step == "map":

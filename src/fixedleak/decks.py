@@ -49,7 +49,7 @@ def transistor_lines(transistors):
     lines = []
     for device in transistors:
         nodes = " ".join(probe_node(device.name, terminal) for terminal in "dgsb")
-        lines.append(f"{device.name.lower()} {nodes} {device.model} w={device.width:g} l={device.length:g}")
+        lines.append(f"{device.name.lower()} {nodes} {device.model} {device.parameters()}")
         for terminal, net in device.terminals.items():
             lines.append(f"{probe_name(device.name, terminal)} {net} {probe_node(device.name, terminal)} 0")
     return lines
@@ -63,14 +63,25 @@ def model_saves(cell, kit):
     return ".save " + " ".join(saves)
 
 
-def level_lines(cell, corner):
+def reference_levels(corner):
+    return (0.0, corner.voltage)
+
+
+def settle_reference(corner):
+    return corner.voltage
+
+
+def level_lines(cell, kit, corner):
     lines = []
+    for net, level in kit.supplies(corner).items():
+        lines.append(f"      let level_{net.lower()} = {level:g} - $reference")
+        lines.append(f"      alter {source_name(net)} dc = $&level_{net.lower()}")
     count = len(cell.inputs)
     for index, pin in enumerate(cell.inputs):
         weight = 2 ** (count - 1 - index)
-        lines.append(f"    let level_{pin.lower()} = {corner.voltage:g} * "
-                     f"(floor(state / {weight}) - 2 * floor(state / {2 * weight}))")
-        lines.append(f"    alter {source_name(pin)} dc = $&level_{pin.lower()}")
+        lines.append(f"      let level_{pin.lower()} = {corner.voltage:g} * "
+                     f"(floor(state / {weight}) - 2 * floor(state / {2 * weight})) - $reference")
+        lines.append(f"      alter {source_name(pin)} dc = $&level_{pin.lower()}")
     return lines
 
 
@@ -98,12 +109,13 @@ def states_deck(cell, kit, corner, variant="shipped", models=None):
         "inputs": "\n".join(sources),
         "saves": model_saves(cell, kit),
         "state_count": 2 ** len(cell.inputs),
-        "levels": "\n".join(level_lines(cell, corner)),
+        "references": " ".join(f"{level:g}" for level in reference_levels(corner)),
+        "levels": "\n".join(level_lines(cell, kit, corner)),
     })
 
 
-def input_source(pin, before, after, voltage):
-    start, end = (voltage if level else 0.0 for level in (before, after))
+def input_source(pin, before, after, voltage, reference=0.0):
+    start, end = ((voltage if level else 0.0) - reference for level in (before, after))
     if start == end:
         return f"{source_name(pin)} {pin} 0 {start:g}"
     edge = f"{EDGE_START:g} {start:g} {EDGE_START + EDGE_TIME:g} {end:g}"
@@ -115,7 +127,11 @@ def settle_deck(cell, kit, corner, previous_state, state, variant="shipped", mod
         raise DeckError(f"{cell.name}: settling from state {state_bits(cell.inputs, state)} to itself steps no input")
     before = state_levels(cell.inputs, previous_state)
     after = state_levels(cell.inputs, state)
-    sources = [input_source(pin, before[pin], after[pin], corner.voltage) for pin in cell.inputs]
+    # the transient is solved with 0 V at the power rail, where the currents of every source that delivers power
+    # are read to below 1e-25 A (see direct.Reading)
+    reference = settle_reference(corner)
+    sources = [input_source(pin, before[pin], after[pin], corner.voltage, reference) for pin in cell.inputs]
+    supplies = [f"{source_name(net)} {net} 0 {level - reference:g}" for net, level in kit.supplies(corner).items()]
     saves = [f"v({net.lower()})" for net in sorted(cell.nets)]
     saves += [f"i({source_name(net)})" for net in list(kit.supplies(corner)) + list(cell.inputs)]
     template = (DECK_FOLDER / "settle.sp").read_text()
@@ -123,6 +139,7 @@ def settle_deck(cell, kit, corner, previous_state, state, variant="shipped", mod
         "previous_state": state_bits(cell.inputs, previous_state),
         "state": state_bits(cell.inputs, state),
         "gmin": f"{GMIN_STEPS[0]:g}",
+        "supplies": "\n".join(supplies),
         "inputs": "\n".join(sources),
         "saves": " ".join(saves),
         "time_step": f"{SETTLE_TIME_STEP:g}",

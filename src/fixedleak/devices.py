@@ -6,6 +6,7 @@ import pandas as pd
 from scipy.linalg import lstsq
 
 from .decks import DECK_FOLDER, GMIN_STEPS, RAW_NAME, fill, probe_name, source_name, transistor_lines
+from .diffusion import apply_rule
 from .direct import gmin_step, log_failures
 from .jobs import Job
 from .netlist import Transistor
@@ -14,8 +15,7 @@ from .rawfile import RawFileError, read_raw
 POLARITIES = ("nmos", "pmos")
 FIT_WIDTHS = (0.42, 0.84, 1.68)
 FIT_LENGTHS = (0.15, 0.30)
-CHECK_SIZE = (1.00, 0.20)
-CHECK_BOUND = 0.05
+OUTSIDE_SIZE = (1.00, 0.20)
 GMIN_BOUND = 0.01
 REGIONS = ("strong", "threshold", "off")
 JOB_NAME = "devices"
@@ -66,7 +66,7 @@ class DeviceFit:
     k_p: float | None
     i_unit: float | None
     i_unit_simulated: float | None
-    check_errors: dict
+    weighting_errors: dict
     weights: dict | None
     reason: str | None = None
 
@@ -74,17 +74,13 @@ class DeviceFit:
     def defined(self):
         return self.reason is None
 
-    @property
-    def check_passes(self):
-        return {polarity: abs(error) <= CHECK_BOUND for polarity, error in self.check_errors.items()}
-
 
 def fit_grid():
     return [(width, length) for width in FIT_WIDTHS for length in FIT_LENGTHS]
 
 
 def device_sizes(further=()):
-    wanted = [(polarity, width, length) for polarity in POLARITIES for width, length in fit_grid() + [CHECK_SIZE]]
+    wanted = [(polarity, width, length) for polarity in POLARITIES for width, length in fit_grid() + [OUTSIDE_SIZE]]
     wanted += list(further)
     sizes, seen = [], set()
     for polarity, width, length in wanted:
@@ -137,7 +133,7 @@ def bias_circuit(kit, corner, sizes):
             for terminal, level in levels.items():
                 if level is not None:
                     sources.append(f"{source_name(nets[terminal])} {nets[terminal]} 0 {rails[level]:g}")
-    return transistors, sources
+    return apply_rule(transistors, kit), sources
 
 
 def device_deck(kit, corner, variant, models, sizes):
@@ -284,19 +280,19 @@ def fit_devices(table, kit):
     if zero:
         raise DeviceError("strong-inversion gate current is exactly 0 A at "
                           f"{', '.join(describe(key[0], key[1:]) for key in zero)} but not at the other sizes")
-    fits, check_errors = {}, {}
+    fits, weighting_errors = {}, {}
     for polarity in POLARITIES:
         grid = fit_grid()
         fit = fit_line(polarity, grid, [simulated(currents, polarity, size) for size in grid])
         fits[polarity] = fit
-        line = fit.slope * CHECK_SIZE[0] * CHECK_SIZE[1]
-        check_errors[polarity] = (simulated(currents, polarity, CHECK_SIZE) - line) / line
+        line = fit.slope * OUTSIDE_SIZE[0] * OUTSIDE_SIZE[1]
+        weighting_errors[polarity] = (simulated(currents, polarity, OUTSIDE_SIZE) - line) / line
     minimum = (kit.minimum_width, kit.minimum_length)
     return DeviceFit(
         fits=fits,
         k_p=fits["pmos"].slope / fits["nmos"].slope,
         i_unit=fits["nmos"].slope * minimum[0] * minimum[1],
         i_unit_simulated=simulated(currents, "nmos", minimum),
-        check_errors=check_errors,
+        weighting_errors=weighting_errors,
         weights=size_exact_weights(table, kit),
     )

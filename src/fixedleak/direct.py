@@ -3,7 +3,7 @@ from pathlib import Path
 import pandas as pd
 
 from .cells import output_level, state_bits, when_string
-from .decks import GMIN_STEPS, probe_name, source_name
+from .decks import GMIN_STEPS, probe_name, reference_levels, source_name
 from .rawfile import RawFileError, read_raw
 
 RELATIVE_BOUND = 0.01
@@ -44,19 +44,51 @@ def gmin_step(plot, path, vectors=("gmin_value",)):
     return step
 
 
-def operating_points(plots, state_count, path):
+def operating_points(plots, state_count, path, references):
     found = {}
     for plot in plots:
-        step = gmin_step(plot, path, ("state_index", "gmin_value"))
-        key = (step, int(round(plot.scalar("state_index"))))
+        step = gmin_step(plot, path, ("state_index", "gmin_value", "reference_level"))
+        level = plot.scalar("reference_level")
+        reference = next((known for known in references if abs(level - known) <= 1e-9), None)
+        if reference is None:
+            raise RawFileError(f"{path}: plot at reference {level:g} V is not one of the deck's references")
+        key = (step, int(round(plot.scalar("state_index"))), reference)
         if key in found:
-            raise RawFileError(f"{path}: state {key[1]} at gmin {step:g} appears twice")
+            raise RawFileError(f"{path}: state {key[1]} at gmin {step:g} and reference {reference:g} V appears twice")
         found[key] = plot
     for gmin in GMIN_STEPS:
         for state in range(state_count):
-            if (gmin, state) not in found:
-                raise RawFileError(f"{path}: no operating point for state {state} at gmin {gmin:g}")
+            for reference in references:
+                if (gmin, state, reference) not in found:
+                    raise RawFileError(f"{path}: no operating point for state {state} at gmin {gmin:g} "
+                                       f"and reference {reference:g} V")
     return found
+
+
+# ngspice resolves a current only to about 2^-52 of the conductance times voltage products on its node, so a probe
+# on a node at 1.8 V read steps of 2^-60 A, and the body resistors of the kit's cards put steps of about 1e-17 A into
+# every bulk current at VPB. Each current is therefore read from the solve in which its net lies nearest 0 V.
+class Reading:
+    def __init__(self, plots, cell, kit):
+        self.plots = plots
+        self.plain = plots[min(plots)]
+        choice = {}
+
+        def nearest(net):
+            return min(plots, key=lambda reference: (abs(plots[reference].scalar(f"v({net})")), reference))
+
+        for device in cell.transistors:
+            for terminal, net in device.terminals.items():
+                choice[f"i({probe_name(device.name, terminal)})"] = nearest(net)
+            path = kit.devices[device.model].model_path.format(instance=device.name.lower())
+            for term in MODEL_GATE_TERMS:
+                choice[f"i(@{path}[{term}])"] = nearest(device.gate)
+        for net in list(kit.power) + list(kit.ground) + list(cell.inputs):
+            choice[f"i({source_name(net)})"] = nearest(net)
+        self.choice = choice
+
+    def scalar(self, name):
+        return self.plots[self.choice.get(name, min(self.plots))].scalar(name)
 
 
 def source_nets(cell, kit, corner):
@@ -208,7 +240,10 @@ def analyse(cell, entry, kit, corner, raw_path, log_path):
     failures = [f"{cell.name}: ngspice reported '{line}'; log {log_path}" for line in log_failures(log_path)]
     if failures:
         raise StateFailure("\n".join(failures))
-    points = operating_points(read_raw(raw_path), state_count, raw_path)
+    references = reference_levels(corner)
+    plots = operating_points(read_raw(raw_path), state_count, raw_path, references)
+    points = {(gmin, state): Reading({reference: plots[gmin, state, reference] for reference in references}, cell, kit)
+              for gmin in GMIN_STEPS for state in range(state_count)}
     stage_outputs = channel_groups(cell, kit)
     rows, devices = [], []
     for state in range(state_count):

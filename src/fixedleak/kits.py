@@ -35,6 +35,9 @@ class Kit:
     minimum_width: float
     minimum_length: float
     corners: dict
+    # diffusion beyond the gate in µm, for a diffusion of one device and for each device of a shared one
+    end_diffusion: float
+    shared_diffusion: float
     shipped_liberty: dict = field(default_factory=dict)
     # the model library's .option scale, which the bin edges of its cards do not carry
     scale: float = 1.0
@@ -122,6 +125,8 @@ SKY130 = Kit(
     },
     minimum_width=0.42,
     minimum_length=0.15,
+    end_diffusion=0.26,
+    shared_diffusion=0.135,
     corners={
         "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 25.0, 1.80),
     },

@@ -1,5 +1,7 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
+
+GEOMETRY_KEYS = ("ad", "as", "pd", "ps")
 
 
 class NetlistError(Exception):
@@ -18,10 +20,27 @@ class Transistor:
     width: float
     length: float
     line: int
+    drain_area: float | None = None
+    source_area: float | None = None
+    drain_perimeter: float | None = None
+    source_perimeter: float | None = None
 
     @property
     def terminals(self):
         return {"d": self.drain, "g": self.gate, "s": self.source, "b": self.bulk}
+
+    @property
+    def geometry(self):
+        return (self.drain_area, self.source_area, self.drain_perimeter, self.source_perimeter)
+
+    def with_geometry(self, geometry):
+        return replace(self, **dict(zip(("drain_area", "source_area", "drain_perimeter", "source_perimeter"), geometry)))
+
+    def parameters(self):
+        if None in self.geometry:
+            raise NetlistError(f"device {self.name} has no diffusion geometry, so no deck line is written for it")
+        values = (self.width, self.length) + self.geometry
+        return " ".join(f"{key}={value:g}" for key, value in zip(("w", "l") + GEOMETRY_KEYS, values))
 
 
 @dataclass(frozen=True)
@@ -109,14 +128,20 @@ def read_cell(path, kit, inputs, outputs):
         if model not in kit.devices:
             raise NetlistError(f"{where}: unknown device model '{model}'; kit {kit.name} has {', '.join(kit.devices)}")
         parameters = parse_parameters([word for word in words if "=" in word], where)
-        if "w" not in parameters or "l" not in parameters:
-            raise NetlistError(f"{where}: transistor {name} needs w and l")
+        missing = [key for key in ("w", "l") + GEOMETRY_KEYS if key not in parameters]
+        if missing:
+            raise NetlistError(f"{where}: transistor {name} needs {', '.join(missing)}; without ad, as, pd and ps "
+                               "the kit's models give each diffusion a fixed 1e-14 A")
+        unknown = sorted(set(parameters) - {"w", "l"} - set(GEOMETRY_KEYS))
+        if unknown:
+            raise NetlistError(f"{where}: transistor {name} has parameters {', '.join(unknown)}, which are not read")
         key = name.lower()
         if key in seen:
             raise NetlistError(f"{where}: duplicate device name {name} (first at line {seen[key]})")
         seen[key] = number
         transistors.append(Transistor(name, kit.devices[model].polarity, model, drain, gate, source, bulk,
-                                      parameters["w"], parameters["l"], number))
+                                      parameters["w"], parameters["l"], number, parameters["ad"], parameters["as"],
+                                      parameters["pd"], parameters["ps"]))
     if subckt is None:
         raise NetlistError(f"{path}:1: no .subckt in the file")
     number, name, ports = subckt

@@ -136,8 +136,10 @@ def fit_section(kit, tables, fits):
     lines = ["## Single devices, k_p and I_unit", "",
              "Each device type is biased in strong inversion, at threshold and off, at W 0.42, 0.84 and 1.68 µm "
              f"and L 0.15 and 0.30 µm. The strong-inversion gate current of each type is fitted as a line through "
-             f"the origin in W·L. The check size, W {devices.CHECK_SIZE[0]:.2f} µm by L {devices.CHECK_SIZE[1]:.2f} µm, "
-             "is not in the fit and is compared with the line.", ""]
+             f"the origin in W·L. The size outside the fit grid, W {devices.OUTSIDE_SIZE[0]:.2f} µm by "
+             f"L {devices.OUTSIDE_SIZE[1]:.2f} µm, is simulated too, and the relative distance of its current from "
+             "the line is the error of W·L weighting. That error is a study result with no bound. It measures the "
+             "paper's assumption that gate current follows W·L, not the project's fit.", ""]
     rows = []
     for variant in VARIANTS:
         fit = fits[variant]
@@ -146,14 +148,13 @@ def fit_section(kit, tables, fits):
         else:
             rows.append((variant, fit.reason, "not defined", "not defined"))
     lines.append(table(["variant", "k_p", "I_unit, fitted (A)", "I_unit, simulated (A)"], rows))
-    lines += ["", table(["variant", "type", "slope (A/µm²)", "RMS residual", "largest residual", "check size error",
-                         f"within {100 * devices.CHECK_BOUND:g}%"],
+    lines += ["", table(["variant", "type", "slope (A/µm²)", "RMS residual", "largest residual",
+                         "error of W·L weighting"],
                         [(variant, polarity, f"{fits[variant].fits[polarity].slope:.4g}",
                           percent(fits[variant].fits[polarity].rms_residual),
                           f"{percent(fits[variant].fits[polarity].largest_residual)} at W "
                           f"{fits[variant].fits[polarity].largest_size[0]:g} L {fits[variant].fits[polarity].largest_size[1]:g}",
-                          percent(fits[variant].check_errors[polarity]),
-                          "yes" if fits[variant].check_passes[polarity] else "no")
+                          percent(fits[variant].weighting_errors[polarity]))
                          for variant in VARIANTS if fits[variant].defined for polarity in devices.POLARITIES])]
     minimum = tables["tunnelling"]
     minimum = minimum[(minimum.width == kit.minimum_width) & (minimum.length == kit.minimum_length)]
@@ -242,15 +243,14 @@ def summary_section(kit, bins, tables, fits, merged):
     change = (merged.p_total_tunnelling - merged.p_total_shipped).abs()
     worst = largest_row(merged, change / merged.p_total_shipped)
     inside = int(change.le(merged.resolution_shipped).sum())
-    checks = [f"{percent(fit.check_errors[polarity])} for the {polarity.upper()}" for polarity in devices.POLARITIES]
-    missed = [polarity for polarity, passes in fit.check_passes.items() if not passes]
+    errors = [f"{percent(fit.weighting_errors[polarity])} for the {polarity.upper()}"
+              for polarity in devices.POLARITIES]
     shared = shared_coefficients(bins)
-    bound = f"{100 * devices.CHECK_BOUND:g}%"
+    outside = f"W {devices.OUTSIDE_SIZE[0]:.2f} µm by L {devices.OUTSIDE_SIZE[1]:.2f} µm"
     lines += ["", f"With the overlay, a minimum NMOS in strong inversion draws {amps(fit.i_unit_simulated)} A of gate "
-              f"current. The fitted I_unit is {amps(fit.i_unit)} A and k_p is {fit.k_p:.3g}. At the check size the "
-              f"simulated gate current lies off the fitted line by {' and '.join(checks)}, so "
-              + (f"the {' and '.join(polarity.upper() for polarity in missed)} check misses the bound of {bound}."
-                 if missed else f"both checks hold the bound of {bound}.")]
+              f"current. The fitted I_unit is {amps(fit.i_unit)} A and k_p is {fit.k_p:.3g}. The error of W·L "
+              f"weighting at {outside}, outside the fit grid, is {' and '.join(errors)}, positive where the "
+              "simulated gate current lies above the fitted line. It is a study result with no bound."]
     if shared:
         lines += ["", f"The NMOS and PMOS cards that the cells bind carry the same {', '.join(shared)}. k_p here "
                   "is what these shared coefficients give with each type's own oxide thickness and bias."]
@@ -297,31 +297,47 @@ def picoseconds(value):
     return f"{value * 1e12:.2f}"
 
 
-def sizing_lines(kit, corner, command, result, netlists, delays):
+def search_rows(result, reference_width):
+    return [(f"{width:.2f}", f"{width / reference_width:.3f}", picoseconds(step.rise), picoseconds(step.fall),
+             f"{step.mismatch:.2%}") for width, step in sorted(result.steps)]
+
+
+def sizing_lines(kit, corner, command, results, netlists, delays):
     minimum = kit.minimum_width
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
-    lines = [f"# Sizing of the reference inverter", "",
+    inverter = results[sizing.REFERENCE_CELL]
+    grid = f"on a {sizing.WIDTH_GRID:g} µm grid between {sizing.BRACKET[0]:g} and {sizing.BRACKET[1]:g} times"
+    lines = [f"# Sizing of the reference inverter and the sized cells", "",
              f"Made by `{command}` at commit {commit_name()} on {date}, kit {kit.name}, corner {corner.name} "
              f"({corner.temperature:g} °C, {corner.voltage:g} V), the kit's models as shipped. The file is generated "
              "by src/fixedleak/report.py from that run.", "",
-             "## Search", "",
+             "## Reference inverter", "",
              f"The reference inverter has an NMOS of W {minimum:g} µm and drives {sizing.FAN_OUT} copies of itself. "
              f"Its input ramps over the whole swing in {sizing.RAMP * 1e12:g} ps, once up and once down, and the delays "
-             "are taken from 50% of the input to 50% of the output. The PMOS width is searched by bisection on a "
-             f"{sizing.WIDTH_GRID:g} µm grid between {sizing.BRACKET[0]:g} and {sizing.BRACKET[1]:g} times the NMOS "
-             "width, and the grid point with the smaller difference is kept. Rise and fall agree when their difference "
-             f"is at most {sizing.TOLERANCE:.0%} of their mean.", ""]
-    rows = [(f"{width:.2f}", f"{width / minimum:.3f}", picoseconds(step.rise), picoseconds(step.fall),
-             f"{step.mismatch:.2%}") for width, step in sorted(result.steps)]
-    lines += [table(("PMOS W (µm)", "β", "rise (ps)", "fall (ps)", "difference"), rows), ""]
-    lines += [f"β is {result.beta:.4g}: a PMOS of W {result.width_p:g} µm gives {picoseconds(result.delays.rise)} ps "
-              f"rise and {picoseconds(result.delays.fall)} ps fall, {result.delays.mismatch:.2%} apart.", "",
+             "are taken from 50% of the input to 50% of the output. The PMOS width is searched by bisection "
+             f"{grid} the NMOS width, and the grid point with the smaller difference is kept. Rise and fall agree when their "
+             f"difference is at most {sizing.TOLERANCE:.0%} of their mean.", ""]
+    lines += [table(("PMOS W (µm)", "β", "rise (ps)", "fall (ps)", "difference"), search_rows(inverter, minimum)), ""]
+    lines += [f"β is {inverter.width / inverter.other_width:.4g}: a PMOS of W {inverter.width:g} µm gives "
+              f"{picoseconds(inverter.delays.rise)} ps rise and {picoseconds(inverter.delays.fall)} ps fall, "
+              f"{inverter.delays.mismatch:.2%} apart.", "",
               "## Sized cells", "",
-              "The sized NAND3 has three times the minimum NMOS width in its stack and the reference PMOS. The sized "
-              "NOR3 has three times the reference PMOS width in its stack and the minimum NMOS. The committed "
-              "netlists were read and hold these widths.", ""]
+              "Each sized cell keeps the reference inverter's width in its parallel devices, and the width of its "
+              f"series devices is searched by bisection {grid} the reference inverter's width of the same type. A width is judged by the worst rise and the worst fall "
+              "over every input and every state of the other inputs that lets it move the output, with the "
+              "inverter's load and ramp.", ""]
+    for name in sizing.SIZED_CELLS:
+        result = results[name]
+        polarity = result.polarity.upper()
+        reference_width = inverter.widths[result.polarity]
+        lines += [f"### {name}", "", table((f"{polarity} W (µm)", "times the reference", "worst rise (ps)",
+                                            "worst fall (ps)", "difference"), search_rows(result, reference_width)),
+                  "", f"The series {polarity} takes W {result.width:g} µm, with a worst rise of "
+                      f"{picoseconds(result.delays.rise)} ps and a worst fall of {picoseconds(result.delays.fall)} ps, "
+                      f"{result.delays.mismatch:.2%} apart.", ""]
+    lines += ["The committed netlists were read and hold these widths.", ""]
     rows = []
-    for name in sizing.SIZED_PMOS:
+    for name in sizing.REFERENCE_WIDTHS + tuple(sizing.SIZED_CELLS):
         widths = sorted({(device.polarity, device.width) for device in netlists[name].transistors})
         rows.append((name, ", ".join(f"{width:g}" for polarity, width in widths if polarity == "nmos"),
                      ", ".join(f"{width:g}" for polarity, width in widths if polarity == "pmos")))
@@ -331,20 +347,20 @@ def sizing_lines(kit, corner, command, result, netlists, delays):
               "in every state of the other inputs that lets it move the output. The worst rise and fall are the "
               "largest over these runs.", ""]
     rows = []
-    for name, pin, side, measured in delays:
+    for name, pin, side, found in delays:
         label = " ".join(f"{other}={int(level)}" for other, level in side.items()) or "none"
-        rows.append((name, pin, label, picoseconds(measured.rise), picoseconds(measured.fall)))
-    summary = [(name, picoseconds(worst.rise), picoseconds(worst.fall))
+        rows.append((name, pin, label, picoseconds(found.rise), picoseconds(found.fall)))
+    summary = [(name, picoseconds(worst.rise), picoseconds(worst.fall), f"{worst.mismatch:.2%}")
                for name, worst in sizing.worst_delays(delays).items()]
-    lines += [table(("cell", "worst rise (ps)", "worst fall (ps)"), summary), ""]
+    lines += [table(("cell", "worst rise (ps)", "worst fall (ps)", "difference"), summary), ""]
     lines += [table(("cell", "input", "other inputs", "rise (ps)", "fall (ps)"), rows)]
     return lines
 
 
-def write_sizing(kit, corner, command, result, netlists, delays):
+def write_sizing(kit, corner, command, results, netlists, delays):
     folder = report_folder(kit, corner)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "sizing.md"
-    path.write_text("\n".join(sizing_lines(kit, corner, command, result, netlists, delays)) + "\n")
+    path.write_text("\n".join(sizing_lines(kit, corner, command, results, netlists, delays)) + "\n")
     print(f"wrote {path}", flush=True)
     return path

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from .cells import state_bits
-from .decks import SETTLE_STOP, settle_deck
+from .decks import SETTLE_STOP, settle_deck, settle_reference
 from .direct import delivered_power, log_failures, source_nets
 from .jobs import Job, run_job
 from .rawfile import read_raw
@@ -32,8 +32,13 @@ def settle_job(cell, kit, corner, previous_state, state, folder, variant="shippe
 
 
 def power_trace(plot, cell, kit, corner):
+    reference = settle_reference(corner)
+
+    def read(name):
+        return plot.vector(name) + reference if name.startswith("v(") else plot.vector(name)
+
     time = plot.vector("time")
-    power = delivered_power(plot.vector, source_nets(cell, kit, corner))
+    power = delivered_power(read, source_nets(cell, kit, corner))
     return time, power
 
 

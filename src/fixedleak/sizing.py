@@ -1,11 +1,14 @@
 import math
+import os
 import re
-from dataclasses import dataclass
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .cells import CellEntry, function_level, state_levels
 from .decks import DECK_FOLDER, RAW_NAME, fill, source_name
 from .devices import kit_devices
+from .diffusion import apply_rule
 from .jobs import Job, run_job, run_jobs
 from .netlist import CellNetlist, Transistor
 from .rawfile import read_raw
@@ -22,12 +25,13 @@ STOP_TIME = 2.1e-9
 TIME_STEP = 0.1e-12
 MAXIMUM_STEP = 1e-12
 SENTINEL = -1
-# the PMOS width is searched on this grid, in µm, from BRACKET[0] to BRACKET[1] times the NMOS width
+# a searched width lies on this grid, in µm, from BRACKET[0] to BRACKET[1] times the reference width of its type
 WIDTH_GRID = 0.01
 BRACKET = (1.0, 5.0)
-STEP_LIMIT = 12
-SIZED_NMOS = {"fl_nand3_sized": 3}
-SIZED_PMOS = {"fl_inv": 1, "fl_buf": 1, "fl_nand3_sized": 1, "fl_nor3_sized": 3}
+STEP_LIMIT = 14
+# the series devices of each sized cell are searched, and the parallel ones keep the reference inverter's width
+SIZED_CELLS = {"fl_nand3_sized": "nmos", "fl_nor3_sized": "pmos"}
+REFERENCE_WIDTHS = ("fl_inv", "fl_buf")
 REPORTED_CELLS = ("fl_inv", "fl_nand3", "fl_nand3_sized", "fl_nor3", "fl_nor3_sized")
 
 
@@ -47,14 +51,17 @@ class Delays:
 
 @dataclass(frozen=True)
 class SearchResult:
-    width_n: float
-    width_p: float
+    cell: str
+    polarity: str
+    width: float
+    other_width: float
     delays: Delays
     steps: tuple
 
     @property
-    def beta(self):
-        return self.width_p / self.width_n
+    def widths(self):
+        other = "nmos" if self.polarity == "pmos" else "pmos"
+        return {self.polarity: self.width, other: self.other_width}
 
 
 def agrees(delays, tolerance=TOLERANCE):
@@ -65,28 +72,32 @@ def grid_units(width):
     return int(round(width / WIDTH_GRID))
 
 
-def search(measure, low, high, tolerance=TOLERANCE, step_limit=STEP_LIMIT):
+def describe(width, delays):
+    return f"rise {delays.rise * 1e12:.3f} ps and fall {delays.fall * 1e12:.3f} ps at {width:g} µm"
+
+
+def search(measure, low, high, tolerance=TOLERANCE, step_limit=STEP_LIMIT, what="the width"):
     steps = {}
 
     def probe(units):
         if units not in steps:
             if len(steps) == step_limit:
-                raise SizingError(f"the search used its {step_limit} simulations without closing the bracket")
+                raise SizingError(f"{what}: the search used its {step_limit} simulations without closing the bracket")
             steps[units] = measure(round(units * WIDTH_GRID, 6))
-        return steps[units].rise - steps[units].fall
+        difference = steps[units].rise - steps[units].fall
+        return (difference > 0) - (difference < 0)
 
     lower, upper = grid_units(low), grid_units(high)
     if lower >= upper:
-        raise SizingError(f"the bracket {low:g} to {high:g} µm is empty on the {WIDTH_GRID:g} µm grid")
+        raise SizingError(f"{what}: the bracket {low:g} to {high:g} µm is empty on the {WIDTH_GRID:g} µm grid")
     at_lower, at_upper = probe(lower), probe(upper)
-    if at_lower <= 0 or at_upper >= 0:
+    if at_lower * at_upper >= 0:
         raise SizingError(
-            f"the bracket {low:g} to {high:g} µm holds no crossing of the rise and fall delays: "
-            f"rise minus fall is {at_lower * 1e12:.3f} ps at {low:g} µm and {at_upper * 1e12:.3f} ps at {high:g} µm, "
-            "where a wider PMOS should take it from positive to negative")
+            f"{what}: the bracket {low:g} to {high:g} µm holds no crossing of the rise and fall delays, with "
+            f"{describe(lower * WIDTH_GRID, steps[lower])} and {describe(upper * WIDTH_GRID, steps[upper])}")
     while upper - lower > 1:
         middle = (lower + upper) // 2
-        if probe(middle) > 0:
+        if probe(middle) == at_lower:
             lower = middle
         else:
             upper = middle
@@ -94,9 +105,10 @@ def search(measure, low, high, tolerance=TOLERANCE, step_limit=STEP_LIMIT):
     trail = tuple((round(units * WIDTH_GRID, 6), steps[units]) for units in steps)
     if not agrees(steps[best], tolerance):
         raise SizingError(
-            f"no PMOS width on the {WIDTH_GRID:g} µm grid brings rise and fall within {tolerance:.0%}: "
-            f"the closest, {best * WIDTH_GRID:g} µm, gives {steps[best].rise * 1e12:.3f} ps rise "
-            f"and {steps[best].fall * 1e12:.3f} ps fall ({steps[best].mismatch:.2%})")
+            f"{what}: no width on the {WIDTH_GRID:g} µm grid brings rise and fall within {tolerance:.0%} of their "
+            f"mean; the two widths beside the crossing give {describe(lower * WIDTH_GRID, steps[lower])} "
+            f"({steps[lower].mismatch:.2%}) and {describe(upper * WIDTH_GRID, steps[upper])} "
+            f"({steps[upper].mismatch:.2%})")
     return best * WIDTH_GRID, steps[best], trail
 
 
@@ -104,10 +116,10 @@ def reference_inverter(kit, width_n, width_p):
     names = kit_devices(kit)
     nmos, pmos = names["nmos"], names["pmos"]
     length = kit.minimum_length
-    devices = (
+    devices = apply_rule((
         Transistor("XMP", "pmos", pmos, "Y", "A", kit.power_rail, kit.nwell, width_p, length, 0),
         Transistor("XMN", "nmos", nmos, "Y", "A", kit.ground_rail, kit.pwell, width_n, length, 0),
-    )
+    ), kit)
     ports = ("A",) + tuple(kit.port_supplies) + ("Y",)
     return CellNetlist(REFERENCE_CELL, Path(f"{REFERENCE_CELL}.spice"), ports, ("A",), ("Y",), devices)
 
@@ -116,7 +128,7 @@ def subcircuit_lines(cell):
     lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
     for device in cell.transistors:
         lines.append(f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
-                     f"w={device.width:g} l={device.length:g}")
+                     f"{device.parameters()}")
     lines.append(f".ends {cell.name}")
     return lines
 
@@ -225,41 +237,35 @@ def measure_job(folder, name, deck):
     return job
 
 
-def size_reference(kit, corner, folder, tolerance=TOLERANCE):
+def inverter_measure(kit, corner, folder):
     width_n = kit.minimum_width
 
     def measure(width_p):
         inverter = reference_inverter(kit, width_n, width_p)
         deck = delay_deck(kit, corner, inverter, inverter_function(), "A", {}, inverter)
-        job = measure_job(folder, f"search_{width_p:.2f}", deck)
+        job = measure_job(folder, f"search_{REFERENCE_CELL}_{width_p:.2f}", deck)
         delays = read_delays(job.log, job.name)
-        print(f"search: PMOS {width_p:.2f} µm, rise {delays.rise * 1e12:.2f} ps, fall {delays.fall * 1e12:.2f} ps",
-              flush=True)
+        print(f"search {REFERENCE_CELL}: PMOS {width_p:.2f} µm, rise {delays.rise * 1e12:.2f} ps, "
+              f"fall {delays.fall * 1e12:.2f} ps", flush=True)
         return delays
 
-    width_p, delays, steps = search(measure, BRACKET[0] * width_n, BRACKET[1] * width_n, tolerance)
-    return SearchResult(width_n, width_p, delays, steps)
+    return measure
+
+
+def size_reference(kit, corner, folder, tolerance=TOLERANCE):
+    width_n = kit.minimum_width
+    width_p, delays, steps = search(inverter_measure(kit, corner, folder), BRACKET[0] * width_n,
+                                    BRACKET[1] * width_n, tolerance, what=f"{REFERENCE_CELL} PMOS")
+    return SearchResult(REFERENCE_CELL, "pmos", width_p, width_n, delays, steps)
 
 
 def inverter_function():
     return CellEntry(REFERENCE_CELL, ("A",), "Y", "!A", "inv", (), None)
 
 
-def rule_widths(kit, name, width_p):
-    minimum = kit.minimum_width
-    return (round(SIZED_NMOS.get(name, 1) * minimum, 6),
-            round(SIZED_PMOS[name] * width_p, 6) if name in SIZED_PMOS else minimum)
-
-
-def netlist_problems(kit, netlists, width_p):
-    problems = []
-    for name, netlist in netlists.items():
-        expected = dict(zip(("nmos", "pmos"), rule_widths(kit, name, width_p)))
-        for device in netlist.transistors:
-            if abs(device.width - expected[device.polarity]) > 1e-9 or abs(device.length - kit.minimum_length) > 1e-9:
-                problems.append(f"{name}: {device.name} is W {device.width:g} L {device.length:g} µm, "
-                                f"the sizing rule gives W {expected[device.polarity]:g} L {kit.minimum_length:g}")
-    return problems
+def resized(cell, widths, kit):
+    devices = tuple(replace(device, width=widths[device.polarity]) for device in cell.transistors)
+    return replace(cell, transistors=apply_rule(devices, kit))
 
 
 def side_states(entry, pin):
@@ -273,42 +279,93 @@ def side_states(entry, pin):
     return found
 
 
-def cell_delay_jobs(kit, corner, entries, netlists, folder):
-    reference = netlists[REFERENCE_CELL]
+def delay_jobs(kit, corner, entry, cell, reference, folder, prefix="delay"):
     jobs = []
-    for name in REPORTED_CELLS:
-        entry, cell = entries[name], netlists[name]
-        for pin in entry.inputs:
-            for side in side_states(entry, pin):
-                label = "".join(str(int(level)) for level in side.values())
-                job_name = f"delay_{name}_{pin}" + (f"_{label}" if label else "")
-                deck = delay_deck(kit, corner, cell, entry, pin, side, reference)
-                jobs.append((name, pin, side, Job(job_name, Path(folder) / job_name, deck)))
+    for pin in entry.inputs:
+        for side in side_states(entry, pin):
+            label = "".join(str(int(level)) for level in side.values())
+            name = f"{prefix}_{cell.name}_{pin}" + (f"_{label}" if label else "")
+            deck = delay_deck(kit, corner, cell, entry, pin, side, reference)
+            jobs.append((cell.name, pin, side, Job(name, Path(folder) / name, deck)))
     return jobs
 
 
-def measure_cells(kit, corner, entries, netlists, folder, workers=None):
-    jobs = cell_delay_jobs(kit, corner, entries, netlists, folder)
+def measured(jobs, workers=None):
     run_jobs([job for *_, job in jobs], workers)
     return [(name, pin, side, read_delays(job.log, job.name)) for name, pin, side, job in jobs]
 
 
 def worst_delays(delays):
     worst = {}
-    for name, _, _, measured in delays:
+    for name, _, _, found in delays:
         if name in worst:
-            measured = Delays(max(worst[name].rise, measured.rise), max(worst[name].fall, measured.fall))
-        worst[name] = measured
+            found = Delays(max(worst[name].rise, found.rise), max(worst[name].fall, found.fall))
+        worst[name] = found
     return worst
+
+
+def cell_measure(kit, corner, entry, cell, reference, folder, workers=None):
+    polarity = SIZED_CELLS[cell.name]
+    other = "nmos" if polarity == "pmos" else "pmos"
+    fixed = next(device.width for device in reference.transistors if device.polarity == other)
+
+    def measure(width):
+        trial = resized(cell, {polarity: width, other: fixed}, kit)
+        jobs = delay_jobs(kit, corner, entry, trial, reference, folder, prefix=f"search_{width:.2f}")
+        worst = worst_delays(measured(jobs, workers))[cell.name]
+        print(f"search {cell.name}: {polarity.upper()} {width:.2f} µm, worst rise {worst.rise * 1e12:.2f} ps, "
+              f"worst fall {worst.fall * 1e12:.2f} ps", flush=True)
+        return worst
+
+    return measure
+
+
+def size_cell(kit, corner, entry, cell, reference, folder, workers=None, tolerance=TOLERANCE):
+    polarity = SIZED_CELLS[cell.name]
+    widths = {device.polarity: device.width for device in reference.transistors}
+    other = "nmos" if polarity == "pmos" else "pmos"
+    low, high = (factor * widths[polarity] for factor in BRACKET)
+    width, delays, steps = search(cell_measure(kit, corner, entry, cell, reference, folder, workers), low, high,
+                                  tolerance, what=f"{cell.name} {polarity.upper()}")
+    return SearchResult(cell.name, polarity, width, widths[other], delays, steps)
+
+
+def rule_widths(kit, results):
+    inverter = results[REFERENCE_CELL].widths
+    widths = {name: inverter for name in REFERENCE_WIDTHS}
+    widths.update({name: results[name].widths for name in SIZED_CELLS if name in results})
+    return widths
+
+
+def netlist_problems(kit, netlists, widths):
+    problems = []
+    for name, netlist in netlists.items():
+        expected = widths.get(name, {"nmos": kit.minimum_width, "pmos": kit.minimum_width})
+        for device in netlist.transistors:
+            want = expected[device.polarity]
+            if abs(device.width - want) > 1e-9 or abs(device.length - kit.minimum_length) > 1e-9:
+                problems.append(f"{name}: {device.name} is W {device.width:g} L {device.length:g} µm, "
+                                f"the sizing gives W {want:g} L {kit.minimum_length:g}")
+    return problems
 
 
 def size_cells(kit, corner, workers=None):
     folder = run_folder(kit, corner, "sizing")
-    result = size_reference(kit, corner, folder)
+    workers = workers or os.cpu_count() or 1
+    results = {REFERENCE_CELL: size_reference(kit, corner, folder)}
     entries, netlists = load_cells(kit)
-    problems = netlist_problems(kit, netlists, result.width_p)
+    inverter = results[REFERENCE_CELL]
+    reference = reference_inverter(kit, inverter.other_width, inverter.width)
+    # the two searches run side by side and share the cores
+    share = max(1, workers // len(SIZED_CELLS))
+    with ThreadPoolExecutor(max_workers=len(SIZED_CELLS)) as pool:
+        futures = {name: pool.submit(size_cell, kit, corner, entries[name], netlists[name], reference, folder, share)
+                   for name in SIZED_CELLS}
+        results.update({name: future.result() for name, future in futures.items()})
+    problems = netlist_problems(kit, netlists, rule_widths(kit, results))
     if problems:
-        raise SizingError(f"the committed netlists do not follow the measured PMOS width {result.width_p:g} µm: "
-                          + "; ".join(problems))
-    delays = measure_cells(kit, corner, entries, netlists, folder, workers)
-    return result, netlists, delays
+        raise SizingError("the committed netlists do not hold the searched widths: " + "; ".join(problems))
+    jobs = [job for name in REPORTED_CELLS
+            for job in delay_jobs(kit, corner, entries[name], netlists[name], netlists[REFERENCE_CELL], folder)]
+    delays = measured(jobs, workers)
+    return results, netlists, delays

@@ -10,6 +10,7 @@ import pandas as pd
 from . import devices
 from .cells import CellError, load_netlist, read_library
 from .decks import states_deck
+from .diffusion import geometry_problems
 from .direct import StateFailure, analyse
 from .jobs import Job, run_jobs
 from .liberty import library_name, write_library
@@ -61,7 +62,8 @@ def load_cells(kit, names=None):
             raise CellError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(entries)}")
         entries = {name: entries[name] for name in names}
     netlists = {name: load_netlist(entry, kit, cell_folder(kit)) for name, entry in entries.items()}
-    problems = structure_problems(kit, entries, netlists)
+    problems = [problem for netlist in netlists.values() for problem in geometry_problems(netlist, kit)]
+    problems += structure_problems(kit, entries, netlists)
     if problems:
         raise CellError("; ".join(problems))
     return entries, netlists

@@ -32,22 +32,22 @@ vsrc_a A 0 0
 vsrc_b B 0 0
 
 * devices with a 0 V probe on every terminal
-xmpa probe_xmpa_d probe_xmpa_g probe_xmpa_s probe_xmpa_b sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xmpa probe_xmpa_d probe_xmpa_g probe_xmpa_s probe_xmpa_b sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0567 as=0.1092 pd=0.69 ps=1.36
 vprobe_xmpa_d Y probe_xmpa_d 0
 vprobe_xmpa_g A probe_xmpa_g 0
 vprobe_xmpa_s VPWR probe_xmpa_s 0
 vprobe_xmpa_b VPB probe_xmpa_b 0
-xmpb probe_xmpb_d probe_xmpb_g probe_xmpb_s probe_xmpb_b sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xmpb probe_xmpb_d probe_xmpb_g probe_xmpb_s probe_xmpb_b sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0567 as=0.1092 pd=0.69 ps=1.36
 vprobe_xmpb_d Y probe_xmpb_d 0
 vprobe_xmpb_g B probe_xmpb_g 0
 vprobe_xmpb_s VPWR probe_xmpb_s 0
 vprobe_xmpb_b VPB probe_xmpb_b 0
-xmna probe_xmna_d probe_xmna_g probe_xmna_s probe_xmna_b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmna probe_xmna_d probe_xmna_g probe_xmna_s probe_xmna_b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1092 as=0.0567 pd=1.36 ps=0.69
 vprobe_xmna_d Y probe_xmna_d 0
 vprobe_xmna_g A probe_xmna_g 0
 vprobe_xmna_s stack probe_xmna_s 0
 vprobe_xmna_b VNB probe_xmna_b 0
-xmnb probe_xmnb_d probe_xmnb_g probe_xmnb_s probe_xmnb_b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmnb probe_xmnb_d probe_xmnb_g probe_xmnb_s probe_xmnb_b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0567 as=0.1092 pd=0.69 ps=1.36
 vprobe_xmnb_d stack probe_xmnb_d 0
 vprobe_xmnb_g B probe_xmnb_g 0
 vprobe_xmnb_s VGND probe_xmnb_s 0
@@ -64,15 +64,27 @@ foreach gmin_step 1e-18 1e-20
   option gmin=$gmin_step
   let state = 0
   while state < 4
-    let level_a = 1.8 * (floor(state / 2) - 2 * floor(state / 4))
-    alter vsrc_a dc = $&level_a
-    let level_b = 1.8 * (floor(state / 1) - 2 * floor(state / 2))
-    alter vsrc_b dc = $&level_b
-    op
-    let state_index = const.state
-    let gmin_value = $gmin_step
-    write states.raw
-    setplot const
+    * each state is solved twice, with 0 V at the ground rail and at the power rail
+    foreach reference 0 1.8
+      let level_vpwr = 1.8 - $reference
+      alter vsrc_vpwr dc = $&level_vpwr
+      let level_vpb = 1.8 - $reference
+      alter vsrc_vpb dc = $&level_vpb
+      let level_vgnd = 0 - $reference
+      alter vsrc_vgnd dc = $&level_vgnd
+      let level_vnb = 0 - $reference
+      alter vsrc_vnb dc = $&level_vnb
+      let level_a = 1.8 * (floor(state / 2) - 2 * floor(state / 4)) - $reference
+      alter vsrc_a dc = $&level_a
+      let level_b = 1.8 * (floor(state / 1) - 2 * floor(state / 2)) - $reference
+      alter vsrc_b dc = $&level_b
+      op
+      let state_index = const.state
+      let gmin_value = $gmin_step
+      let reference_level = $reference
+      write states.raw
+      setplot const
+    end
     let state = state + 1
   end
 end

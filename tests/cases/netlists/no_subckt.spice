@@ -1,2 +1,2 @@
 * reader case: devices with no .subckt around them
-XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1092 as=0.1092 pd=1.36 ps=1.36

@@ -1,5 +1,5 @@
 * reader case: an element that is not a transistor
 .subckt resistor A B VGND VNB VPB VPWR Y
-XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1092 as=0.1092 pd=1.36 ps=1.36
 R1 Y VPWR 1e6
 .ends resistor
