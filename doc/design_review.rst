@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before design and read a second time against the specification. Its timing sections had a review of their own, and the built NAND2 sweep was reviewed as a new user would try it. This table holds each finding in the project's terms, with the fix that the design carries and the test or run that covers it. A finding whose part is not built yet names the step that builds it, and that part stands in ``signoff/pending``.
+The plan was reviewed once before design and read a second time against the specification. Its timing sections had a review of their own, the built NAND2 sweep was reviewed as a new user would try it, and the built cell set had a review of its own with a probe outside the project. This table holds each finding in the project's terms, with the fix that the design carries and the test or run that covers it. A finding whose part is not built yet names the step that builds it, and that part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - The KCL check compared each supply with its own probes, which MNA makes equal, and the 1 pA floor lay above the whole supply current of most NAND2 states. i_sub averaged a drain probe that carries junction current with a source probe, so the parts of fl_nand2_atop state 10 summed to 9.7% more than the supply gave. A deck that tied a bulk ahead of its probe still passed.
      - serious
      - i_sub takes only the drain and source probes that sit on the rail of the off network, with a fixed sign. Every source (VPWR, VPB, VGND, VNB and each input) is checked against the probes of the terminals that the cell netlist puts on its net, and each device's four probes must sum to zero. The own bound is 1% or 1e-16 A. The specification's 1% or 1 pA is reported beside it.
-     - ``tests/test_direct.py``: the split of fl_nand2_atop state 00 from its probe currents, and each bound just inside and just past its limit. The ``bulk_ahead_of_probe`` fault in ``signoff/sky130.toml`` fails the own bound on fl_nand2_atop state 00, where VNB's residual is 1.54e-14 A against 2.08e-14 A.
+     - ``tests/test_direct.py``: the split of fl_nand2_atop state 00 from its probe currents, and each bound just inside and just past its limit. The ``bulk_ahead_of_probe`` fault in ``signoff/sky130.toml`` fails the own bound on fl_nand2_atop state 00, where VNB's residual is 6.19e-16 A against 7.69e-16 A (signoff's fault run at commit 73a5003).
    * - 2
      - ``set_power_activity -activity`` stops OpenSTA on a design without a clock, and three printed digits of ``report_power`` cannot meet a bound of 1e-6.
      - serious
@@ -66,7 +66,7 @@ First review
      - Each step records its measured CI time on 2 and 8 cores.
      - ``doc/budgets.rst``.
 
-With a gate-tunnelling overlay on sky130 the whole gate term of a NAND2 state lies below p_total's own change between the two gmin sweeps. The gate term is therefore reported from the gate probes, and the probes are compared with the gate current that BSIM4 reports. ``tests/test_gate_probe.py`` does this in the tunnelling variant, where the foot NMOS of fl_nand2_atop in state 11 draws 8.29e-18 A through its gate and the model reports the same, and on a PMOS of state 00.
+With a gate-tunnelling overlay on sky130 the whole gate term of a NAND2 state lay below p_total's own change between the two gmin sweeps. The gate term is therefore reported from the gate probes, and the probes are compared with the gate current that BSIM4 reports. Since each state is solved at both rails (finding 7 of the repairs below), the gate term of the lowest states also shows in p_total. ``tests/test_gate_probe.py`` does this in the tunnelling variant, where the foot NMOS of fl_nand2_atop in state 11 draws 8.29e-18 A through its gate and the model reports the same, and on a PMOS of state 00.
 
 Second review
 -------------
@@ -184,8 +184,8 @@ These came up while the classifier, the single-device runs and the tunnelling va
      - ``tests/test_devices.py`` reads the log of every run, and a log with an ngspice error fails the reader.
    * - 3
      - In the tunnelling variant the PMOS gate current does not follow W·L across bins.
-     - None. The fit is reported with its residual, the check size's miss stands in ``signoff/pending`` as ``devices:k_p_check:pmos``, and the estimate also runs with the size-exact weighting.
-     - ``tests/test_devices.py``, whose PMOS check-size case is a listed miss.
+     - The fit is reported with its residual, and the estimate also runs with the size-exact weighting. The check size's distance from the line is now reported as the error of W·L weighting, with no bound (finding 21 below).
+     - ``tests/test_devices.py`` and ``reports/sky130_tt_025C_1v80/tunnelling.md``.
    * - 4
      - The fault patch ``bulk_ahead_of_probe`` no longer applied after the device lines of a deck became one function for cells and single devices.
      - The patch was made again against the current ``decks.py``. It now binds the bulk of the first NMOS of each deck.
@@ -227,8 +227,8 @@ These came up while the reference inverter was sized and the eight further cells
      - The log check of every study run, which fails a cell on any stepping or transient operating point warning. The comparison at both abstol values was run once, outside the tests.
    * - 2
      - In the tunnelling variant the gate probe of fl_buf's second-stage NMOS, whose gate is the internal net between the stages, reads 8.674e-18 A at gmin 1e-18 and 1.214e-17 A at 1e-20, while BSIM4 gives 8.289e-18 A for the device at both. Both readings are whole multiples of 2^-60 A. The gates of the other cells sit on input sources and pass.
-     - None yet. The cell misses in the tunnelling variant and stands in ``signoff/pending`` as ``states:fl_buf:tunnelling``. It passes in the shipped variant and stays in the Liberty.
-     - The gate-model check of every study run.
+     - Fixed by reading each current from the solve in which its net lies nearest 0 V (finding 7 of the repairs below). The probe now reads 8.289e-18 A, as BSIM4 does, and the row has left ``signoff/pending``.
+     - ``tests/test_gate_probe.py`` on the tunnelling run of fl_buf, and the gate-model check of every study run.
    * - 3
      - The first failed cell stopped the whole study, so one miss kept every other cell out of the library and the reports.
      - A failed cell is a miss of its variant. The study records it in ``run.toml``, leaves a cell that misses in the shipped variant out of the Liberty, and exits non-zero for a miss without its row in ``signoff/pending`` or a row without its miss.
@@ -245,3 +245,60 @@ These came up while the reference inverter was sized and the eight further cells
      - ABC in Yosys 0.69 crashes with status B on a library without a buffer, and Yosys prints only "ABC failed with status B". Yosys also caches the library that it hands to ABC under TMPDIR, keyed by path and fresh to the whole second, so a library rewritten within a second mapped onto the old cells.
      - The mapping error adds that the library has no buffer cell. Each mapping run has its own TMPDIR inside its run folder, cleared before the run.
      - ``tests/test_mapping.py`` with the committed library less fl_buf.
+
+Review after the cell-set step
+------------------------------
+
+The review tried the project on a fresh clone as a new user would, and a probe outside the project measured the junction current of the own cells. Each finding has its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 18
+     - The rule of equal series resistance gave fl_nand3_sized a worst rise of 91.8 ps against a worst fall of 59.3 ps, and fl_nor3_sized 92.8 ps against 128.0 ps, and no pending row named it.
+     - The series width of each sized cell is bisected on a 0.01 µm grid between one and five times the reference width of its type, and the parallel devices keep the inverter's widths. fl_nand3_sized takes an NMOS of 0.8 µm (87.67 ps rise, 87.42 ps fall) and fl_nor3_sized a PMOS of 2.62 µm (117.73 ps, 117.65 ps), from ``make study`` at commit 73a5003.
+     - ``tests/test_sizing.py``: made-up delay curves in both senses, a crossing just inside and just past 2%, a bracket with no crossing naming both delays at both ends, and the committed widths of fl_inv and both sized cells simulated with their grid neighbours. ``fixedleak sizing`` in every ``make study`` fails when a committed netlist does not hold the searched widths.
+   * - 19
+     - With TERM unset, Yosys 0.69 and its kept yosys-abc waited on each other for ever. strace showed readline in yosys-abc, on its 80-column dumb terminal, printing the echoed ``source <TMPDIR>/...`` line as ``<`` and its tail once it reached 79 columns, after which Yosys never took the end line. A TMPDIR of 36 characters hung and one of 35 did not. No guard turned the hang into a failure.
+     - ``synth -noabc``, and ``abc -liberty`` with ``-exe synth/abc_run.sh``, so that Yosys starts each ABC run as a process of its own with the script in its arguments. A Yosys run that has not ended after 120 s is stopped with its process group and fails naming the design and log.
+     - ``tests/test_mapping.py``: every design with TERM unset, dumb and xterm and a TMPDIR of over 36 characters, a made-up ABC program that never answers and one that exits with 3, and the log showing one process for each ABC run.
+   * - 21
+     - The check size outside the fit grid judged the paper's assumption that gate current follows W·L, not the fit, and its 17.7% PMOS miss stood in ``signoff/pending``.
+     - The fit is checked against a least-squares slope written out in a test from a stored device table and one fit-grid size simulated again, within 1%. The outside size's distance is reported as the error of W·L weighting with no bound.
+     - ``tests/test_devices.py``, where the hand slopes agree with the fit to 2e-16 and PMOS W 0.84 L 0.15 simulated alone gives the whole deck's value, and ``reports/sky130_tt_025C_1v80/tunnelling.md``.
+   * - 23
+     - The own cells carried no ad, as, pd or ps, so each diffusion drew BSIM4's fixed 1e-14 A, which made up 2.19e-14 A of fl_nand3's 2.196e-14 A in state 000.
+     - Every device carries the geometry of the rule read from the kit's extracted inv_1 and nand2_1, 0.26 µm beyond the gate for a diffusion of one device and 0.135 µm for each device of a shared one. The reader refuses a device without it and the study a cell that departs from the rule. fl_nand3 state 000 now has i_junction 0.922 fA and p_total 0.00341 pW, against 21.9 fA and 0.0395 pW at commit dd72ffa.
+     - ``tests/test_diffusion.py`` on every device of the extracted inv_1 and nand2_1, ``tests/test_netlist.py`` with a device that lacks ps, and ``tests/test_junction.py``, where a reverse-biased NMOS drain of W 0.42 µm draws 4.670e-16 A against a hand calculation of 4.671e-16 A from its card's jss, jsws, njs and xtis at 25 °C.
+
+Findings of the repairs
+-----------------------
+
+These came up while the repairs above were built and run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 7
+     - Once the diffusions had their geometry, the lowest states fell to a few femtoamperes, and in a study of the working tree with one solve per state, not committed, 14 states of the NAND2, NAND3 and o21ai cells moved by 1.5% to 4.2% between the gmin sweeps. Most of that move was noise. In fl_nand2_atop state 00 the bulk current at VPB read −1.39e-17 A at gmin 1e-18 and −3.47e-17 A at 1e-20, both whole multiples of 2^-57 A, while p_total at gmin 1e-15 to 1e-22 showed no trend below 1e-18. With the kit's body resistors switched off in a copy of the cards, outside the project, VPB read 1.07e-25 A. The same resolution set the steps of 2^-60 A in the gate probe of fl_buf's second stage, whose net sits at 1.8 V. A lower abstol did not help. At 1e-19 A Newton needed gmin stepping, which failed, in 19 of the 20 state decks.
+     - The deck solves each state twice, with 0 V at the ground rail and with 0 V at the power rail, and each current is read from the solve in which its net lies nearer 0 V. No bound changed. At commit 73a5003 no state moves by more than 0.25% between the gmin sweeps, and fl_buf passes in both variants.
+     - ``tests/test_direct.py`` with made-up solves in both orders and with a net at mid-rail, a raw file that lacks one solve, and the hand split of fl_nand2_atop state 00. ``tests/test_gate_probe.py`` on fl_buf, where the probe agrees with the model from the solve at the power rail and reads whole steps of 2^-60 A from the other.
+   * - 8
+     - The settling transient of fl_nand2_atop from state 11 to 10 drifted 0.207% over its last decade, above the bound of 0.1%. Its p_total was flat from 10 ms on, but the VPB current jumped by 4.9e-17 A at the last point.
+     - The transient is solved with 0 V at the power rail, where every source that delivers power sits, and the reader adds the rail back to the voltages.
+     - ``tests/test_settle.py``, whose transient now settles and ends within 1% of the operating point.
+   * - 9
+     - With ``synth -noabc`` the comparator maps onto 13 cells, one inverter fewer than with the ABC call inside ``synth``.
+     - None. The README's mapping table gives the new count.
+     - ``make map`` in ``make test``.
+

@@ -45,7 +45,35 @@ Cells and sizing
      - A1 and A2 in parallel on top of B1 at the rail
      - as fl_o21ai_parfoot
 
-Every device has L 0.15 µm and, unless the sizing rule says otherwise, W 0.42 µm. ``src/fixedleak/sizing.py`` finds β, the PMOS width of the reference inverter over its NMOS width. The inverter drives four copies of itself, its input ramps over the whole swing in 100 ps, and ``decks/delay.sp`` measures the rise and fall delay from 50% of the input to 50% of the output with ``meas``. The PMOS width is searched by bisection on a 0.01 µm grid between one and five times the NMOS width, and rise and fall agree when their difference is at most 2% of their mean. A bracket whose ends do not lie on either side of equal delays, or a grid with no point inside 2%, stops the search with both delays named. fl_inv and both stages of fl_buf take the found width. fl_nand3_sized has three times the minimum NMOS width and the reference PMOS, and fl_nor3_sized the minimum NMOS and three times the reference PMOS width, which is the paper's rule of equal series resistance. ``fixedleak sizing`` runs the search, fails when a committed netlist does not hold the width that the rule gives, and then switches every input of fl_inv, the NAND3 and the NOR3 cells in every side state that lets it move the output, with the same load of four reference inverters and the same ramp. ``reports/<kit>_<corner>/sizing.md`` gives the search, β, the widths and every delay.
+Every device has L 0.15 µm and, unless the sizing rule says otherwise, W 0.42 µm. ``src/fixedleak/sizing.py`` finds β, the PMOS width of the reference inverter over its NMOS width. The inverter drives four copies of itself, its input ramps over the whole swing in 100 ps, and ``decks/delay.sp`` measures the rise and fall delay from 50% of the input to 50% of the output with ``meas``. The PMOS width is searched by bisection on a 0.01 µm grid between one and five times the NMOS width, and rise and fall agree when their difference is at most 2% of their mean. A bracket whose ends do not lie on either side of equal delays, or a grid with no point inside 2%, stops the search with both delays named. fl_inv and both stages of fl_buf take the found width.
+
+The sized cells keep the reference inverter's widths in their parallel devices, the PMOS of fl_nand3_sized and the NMOS of fl_nor3_sized. The width of their three series devices is searched by bisection on the same grid, between one and five times the reference width of the same type. A width is judged by the worst rise and the worst fall over every input and every state of the other inputs that lets it move the output, with the inverter's load and ramp, and the search ends as the inverter's does. Once β is known the two searches run side by side, and the delay decks of one width run in parallel. ``fixedleak sizing`` runs the three searches, fails when a committed netlist does not hold the widths that they give, and then switches every input of fl_inv, the NAND3 and the NOR3 cells in every side state that lets it move the output, with the same load of four reference inverters and the same ramp. ``reports/<kit>_<corner>/sizing.md`` gives the searches, β, the widths and every delay.
+
+Diffusion geometry
+------------------
+
+Every device carries ad, as, pd and ps, and the netlist reader refuses a device without them. Without them the kit's subcircuits set the geometry to zero, and BSIM4 then gives each junction a fixed saturation current of 1e-14 A whatever its width or bias. The rule is read from the kit's own layouts of sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1, extracted with ``signoff extract``, whose netlists are kept under ``tests/fixtures/extracted/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - diffusion
+     - beyond the gate
+     - area
+     - perimeter
+   * - of one device, at the end of a row
+     - 0.26 µm
+     - 0.26·W
+     - 2·(W + 0.26)
+   * - shared by two devices, contacted or not, for each of them
+     - 0.135 µm
+     - 0.135·W
+     - W + 0.27
+
+The perimeter holds the gate edge, as BSIM4 expects with permod 1. In the extraction the NMOS of inv_1 (W 0.65 µm) has ad 0.169 µm² and pd 1.82 µm, and the stack node of nand2_1 has ad 0.08775 µm² and pd 0.92 µm for each of its two devices, the same strip as the output between the two parallel PMOS of nand2_1. ``src/fixedleak/diffusion.py`` lays the devices of each type out in rows. The drain and source nets are the vertices and the devices the edges of a graph, and a walk that uses each device once, with a break at each added link between two nets of odd degree, gives the fewest rows. A net between two devices of one row is shared, and the net at each end of a row belongs to one device. fl_nand2_atop then has its stack node shared and its output shared between the two PMOS, as nand2_1 has. The study refuses a cell whose geometry is not the rule's, naming the device and the values that the rule gives.
+
+The rule does not follow every kit cell. In the same extraction nand3_1 and o21ai_1 have some shared diffusions of 0.165 µm for each device, and buf_1 of 0.145 µm. The rule treats every device as one finger, while the area estimate below counts a device wider than 1.0 µm as two sites.
 
 Area is an estimate, because the cells have no layout. It is the number of 0.46 µm placement sites, one more than the larger of the NMOS and PMOS device counts with a device wider than 1.0 µm counting as two, times the row height of 2.72 µm.
 
@@ -74,7 +102,7 @@ A device binds the card whose lmin to lmax and wmin to wmax hold its L and W, wi
 Direct method
 -------------
 
-``decks/states.sp`` is the deck template. The deck writer flattens the cell into the deck and puts a 0 V probe in series with each terminal of each device. Each supply and each input has its own source. A control loop visits every state, sets the inputs with ``alter``, runs ``op`` and appends the vectors to one binary raw file, once at gmin 1e-18 and once at 1e-20. ``src/fixedleak/direct.py`` reads the raw file and gives one row per state. The deck sets abstol to 1e-17 A. At 1e-18 A Newton needed gmin or source stepping in seven of the twenty state decks, and in the sized NAND3 and NOR3 at gmin 1e-20 only the transient operating point was left, whose currents the study does not accept.
+``decks/states.sp`` is the deck template. The deck writer flattens the cell into the deck and puts a 0 V probe in series with each terminal of each device. Each supply and each input has its own source. A control loop visits every state, sets the supplies and inputs with ``alter``, runs ``op`` and appends the vectors to one binary raw file, once at gmin 1e-18 and once at 1e-20. Each state is solved twice, once with 0 V at the ground rail and once with every source lowered by the supply voltage, so that 0 V lies at the power rail. ``src/fixedleak/direct.py`` reads the raw file and gives one row per state. Voltages come from the first solve. Each probe and source current comes from the solve in which its net lies nearer 0 V, and the model's own gate current of a device from the solve in which its gate does. ngspice resolves a current only to about 2^-52 of the conductance and voltage products on its node. On a net at 1.8 V a gate probe read whole steps of 2^-60 A, and the body resistors of the kit's cards put about 1e-17 A of noise into each bulk current at VPB. In fl_nand2_atop state 00 the bulk current at VPB read −1.39e-17 A with 0 V at ground and 1.07e-25 A with 0 V at the power rail, where no PMOS junction is biased. The deck sets abstol to 1e-17 A. At 1e-18 A Newton needed gmin or source stepping in seven of the twenty state decks, and in the sized NAND3 and NOR3 at gmin 1e-20 only the transient operating point was left, whose currents the study does not accept.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +123,7 @@ Direct method
 
 A state passes only if its operating point converged, its output lies within 10% of the rail that the function gives, p_total moves by at most 1% between the gmin sweeps, the currents of every source and of every device's four probes balance within 1% or 1e-16 A, and every gate probe agrees with the gate current that BSIM4 reports for its device (igs, igd, igb, igcs and igcd) within 1% or 1e-22 A. The last bound is the one that can catch a lost gate current, because a minimum NMOS in strong inversion draws less than a tenth of 1e-16 A through its gate. A failed state fails the cell in that variant. The study goes on with the other cells, writes the failure into ``run.toml`` as a miss, leaves a cell that misses in the shipped variant out of the Liberty and a cell that misses in either variant out of the tunnelling report, and exits non-zero when a miss has no row in ``signoff/pending`` or a row stands for a cell and variant that no longer misses. The study also keeps each device's V_GS, V_DS and four probe currents in every state, so that the classifier's channel state can be set beside its bias.
 
-The Liberty value of a state is p_total of the shipped variant.
+The Liberty value of a state is p_total of the shipped variant. The first line of the Liberty names the command that wrote it, ``fixedleak study`` or ``fixedleak lib``, which writes the Liberty again from the checked results of the last study.
 
 Structure estimate
 ------------------
@@ -130,14 +158,35 @@ Single-device runs
    * - off
      - gate, source and bulk at ground, drain at the supply
 
-The fit grid is W 0.42, 0.84 and 1.68 µm by L 0.15 and 0.30 µm. The deck also runs a check size outside the grid and every size that a cell uses. ``src/fixedleak/devices.py`` fits the strong-inversion gate current of each type over the grid as a line through the origin in W·L, by SciPy least squares, and reports the root-mean-square and the largest relative residual. k_p is the PMOS slope over the NMOS slope, and I_unit is the NMOS line at the minimum size. The check size's simulated current must lie within 5% of the line, and a miss is reported with its error and stands in ``signoff/pending``. A strong-inversion gate current that moves by more than 1% between the gmin sweeps fails the fit.
+The fit grid is W 0.42, 0.84 and 1.68 µm by L 0.15 and 0.30 µm. The deck also runs one size outside the grid, W 1.00 µm by L 0.20 µm on sky130, and every size that a cell uses. ``src/fixedleak/devices.py`` fits the strong-inversion gate current of each type over the grid as a line through the origin in W·L, by SciPy least squares, and reports the root-mean-square and the largest relative residual. k_p is the PMOS slope over the NMOS slope, and I_unit is the NMOS line at the minimum size. A strong-inversion gate current that moves by more than 1% between the gmin sweeps fails the fit.
+
+The fit is checked against a least-squares slope that a test writes out by hand from a stored device table of the tunnelling variant, and one size of the fit grid is simulated again in a deck of its own. The fitted slopes must agree with the hand slopes, and the single size's gate current with the whole deck's, within 1%. The relative distance of the outside size's current from the fitted line is reported as the error of W·L weighting. It is a study result with no bound. It measures the paper's assumption that gate current follows W·L, not the project's fit.
 
 Where every strong-inversion gate current of a variant is exactly zero, the fit is not defined and the report gives that reason in place of a number. A variant in which some sizes have gate current and others have none is an error. The estimate takes k_p and I_unit from the first variant, shipped before tunnelling, whose fit is defined.
 
 Mapping with Yosys
 ------------------
 
-``fixedleak map`` maps every design under ``designs/`` onto the library just written. ``synth/map.ys`` is the script template: Yosys reads the design, runs ``synth`` and maps with ``abc -liberty``, then writes the mapped netlist as Verilog and JSON. A mapping fails when Yosys exits with an error, when its log holds a warning of its own or its closing warning count, when the log has no end of script, and when the netlist holds no cell or a cell that the library lacks. Lines that ABC prints begin with ``ABC:`` and are not Yosys warnings. Each design runs in its own folder with its own TMPDIR, because Yosys caches the library that it hands to ABC there.
+``fixedleak map`` maps every design under ``designs/`` onto the library just written. ``synth/map.ys`` is the script template. Yosys reads the design, runs ``synth -noabc``, maps with ``abc -liberty`` and writes the mapped netlist as Verilog and JSON. The ``-exe`` option of ``abc`` names ``synth/abc_run.sh`` as the ABC program. Each design runs in its own folder with its own TMPDIR, because Yosys caches the library that it hands to ABC there.
+
+Yosys 0.69 starts the program of ``-exe`` through sh once for each ABC run, with one of the two sets of arguments in the table. The wrapper prints one line that names its process id and then replaces itself with ``yosys-abc`` on the same arguments, with its input from ``/dev/null``. The line therefore names the process of that ABC run. The wrapper refuses any other call with a message and exit status 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - arguments
+     - ABC run
+   * - ``-s -f <script>``
+     - the mapping of one module, whose output reaches the log as lines that begin with ``ABC:``
+   * - ``-c <commands>``
+     - the conversion of the library into the binary form that ABC reads, whose output does not reach the log
+
+Without ``-exe``, Yosys 0.69 keeps one ``yosys-abc`` process, sends it ``source <script>`` on a pipe and reads its output until a line that begins with ``YOSYS_ABC_DONE``. ABC reads that command with GNU readline, which echoes it after the prompt. With TERM unset or ``dumb``, readline scrolls a line sideways once it reaches 79 columns and prints ``<`` and the end of the line in its place. Yosys then does not recognise the end line and waits on the pipe, while ABC waits at its next prompt. With the ``synth`` and ``abc`` of ``designs/adder_slice.v`` this happened with a TMPDIR of 36 characters and not with one of 35, and the run folders under ``build/runs`` and under pytest are longer. With ``-exe`` each run takes its script from its arguments, so readline reads no command, and Yosys reads the output until the program exits. The script that Yosys writes for ``-exe`` has no ``YOSYS_ABC_DONE`` line.
+
+Yosys runs in a session of its own. A run that has not ended after 120 s, the value of ``MAPPING_DEADLINE`` in ``src/fixedleak/mapping.py``, is stopped with its whole process group, because every ABC run holds the output pipes of Yosys. The mapping then fails with a message that names the design and the log. The deadline guards against a fault and lies far above the half second or less that each design under ``designs/`` took to map, so no run that reaches it passes.
+
+A mapping fails when Yosys exits with an error, which includes an ABC run that exits non-zero, when its log holds a warning of its own or its closing warning count, when the log has no end of script, when the netlist holds no cell or a cell that the library lacks, and at the deadline. Lines that ABC prints begin with ``ABC:`` and are not Yosys warnings. ABC exits with 0 when a command of its script fails, and Yosys then stops because the mapped netlist that ABC should have written is missing.
 
 Outputs
 -------

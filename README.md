@@ -2,7 +2,7 @@
 
 fixedleak measures the leakage of static CMOS cells in each fixed input state and asks whether a count of strongly inverted transistors, as in "Design Techniques for Gate-Leakage Reduction in CMOS Circuits", predicts it as well as simulating every state in ngspice. The direct method runs one ngspice deck per cell that sweeps every input state with a 0 V probe on every device terminal, checks each state, and writes a Liberty library with one `leakage_power` group per state. The structure estimate classifies each transistor by switch-level analysis and counts the strongly inverted ones, weighted by W·L and by k_p for a PMOS, with k_p and I_unit fitted from single-device runs. doc/method.rst describes both methods. doc/design_review.rst lists the review findings with the fix and the test or run that covers each.
 
-This release characterises ten cells on sky130 at tt_025C_1v80, in two variants of the kit's models: fl_inv, fl_buf, fl_nand2_atop, fl_nand2_btop, fl_nand3, fl_nand3_sized, fl_nor3, fl_nor3_sized, fl_o21ai_parfoot and fl_o21ai_serfoot. The shipped variant is the kit's models as they are, and the Liberty comes from it. The tunnelling variant switches on BSIM4 gate tunnelling in a copy of the kit's transistor cards written under `build/`, because the shipped cards have none. The reference inverter is sized by simulation, and Yosys maps the small designs under `designs/` onto the written library. The rank agreement, the pin assignment, the timing views and the cross-checks with OpenSTA and ngspice are later steps, listed in `signoff/pending`.
+This release characterises ten cells on sky130 at tt_025C_1v80, in two variants of the kit's models: fl_inv, fl_buf, fl_nand2_atop, fl_nand2_btop, fl_nand3, fl_nand3_sized, fl_nor3, fl_nor3_sized, fl_o21ai_parfoot and fl_o21ai_serfoot. The shipped variant is the kit's models as they are, and the Liberty comes from it. The tunnelling variant switches on BSIM4 gate tunnelling in a copy of the kit's transistor cards written under `build/`, because the shipped cards have none. Every device carries the diffusion geometry of the kit's own layouts. The reference inverter and the series devices of the two sized cells are sized by simulation, and Yosys maps the small designs under `designs/` onto the written library. The rank agreement, the pin assignment, the timing views and the cross-checks with OpenSTA and ngspice are later steps, listed in `signoff/pending`.
 
 ## Requirements
 
@@ -22,10 +22,10 @@ Both commands do all set-up on a fresh machine.
 
 | command | result |
 | --- | --- |
-| `make study` | searches the reference inverter's PMOS width, checks the committed netlists against it and measures the delays of the inverter, NAND3 and NOR3 cells (`reports/sky130_tt_025C_1v80/sizing.md`), then runs the state sweeps of every cell in `cells/sky130/cells.toml` and the single-device deck in both variants on the embedded default (sky130, tt_025C_1v80), fits k_p and I_unit, estimates every state, and writes `build/lib/fixedleak_sky130_tt_025C_1v80.lib` and `reports/sky130_tt_025C_1v80/tunnelling.md` |
+| `make study` | searches the reference inverter's PMOS width and the series widths of the sized NAND3 and NOR3, checks the committed netlists against them and measures the delays of the inverter, NAND3 and NOR3 cells (`reports/sky130_tt_025C_1v80/sizing.md`), then runs the state sweeps of every cell in `cells/sky130/cells.toml` and the single-device deck in both variants on the embedded default (sky130, tt_025C_1v80), fits k_p and I_unit, estimates every state, and writes `build/lib/fixedleak_sky130_tt_025C_1v80.lib` and `reports/sky130_tt_025C_1v80/tunnelling.md` |
 | `make test` | runs pytest, characterises every cell afresh, maps every design under `designs/` onto the new library with Yosys, runs `signoff run signoff/sky130.toml` whole and prints `signoff/pending` |
 
-`KIT`, `CORNER` and `CELLS` select other kits, corners or cells, for example `make states CELLS=fl_nand2_atop`. `make states` runs the state sweeps of both variants and their checks only. `make sizing` runs the sizing step alone, `make lib` the study without it, and `make map` the mapping of the designs onto the library last built. `make study CELLS=...` writes a library of the named cells only, so the rebuilt check of signoff then fails. An unknown cell stops either command with exit 2 and the list of known cells. Each ngspice run has its own folder under `build/runs/<kit>/<corner>/<variant>/` with its deck, log and raw file. Each deck carries the lines of the corner's model section, read from the kit's library file and written with absolute paths, because a `.lib` line makes ngspice read the whole file. Each deck runs ngspice with one thread. A run whose deck is unchanged is kept and not run again, and `make test` removes them first.
+`KIT`, `CORNER` and `CELLS` select other kits, corners or cells, for example `make states CELLS=fl_nand2_atop`. `make states` runs the state sweeps of both variants and their checks only. `make sizing` runs the sizing step alone, `make lib` the study without it, and `make map` the mapping of the designs onto the library last built. `fixedleak lib` writes the Liberty again from the checked results of the last study, and the first line of the Liberty names the command that wrote it. `make study CELLS=...` writes a library of the named cells only, so the rebuilt check of signoff then fails. An unknown cell stops either command with exit 2 and the list of known cells. Each ngspice run has its own folder under `build/runs/<kit>/<corner>/<variant>/` with its deck, log and raw file. Each deck carries the lines of the corner's model section, read from the kit's library file and written with absolute paths, because a `.lib` line makes ngspice read the whole file. Each deck runs ngspice with one thread. Each Yosys run that does not end within 120 s is stopped and fails. A run whose deck is unchanged is kept and not run again, and `make test` removes them first.
 
 ## Sign-off
 
@@ -33,54 +33,56 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/sky130.toml` is sig
 
 ## Results
 
-The figures below come from `make study` at commit 8e7d38b, tt_025C_1v80. The state powers are the `leakage_power` values of the committed sample `lib/fixedleak_sky130_tt_025C_1v80.lib`, from the shipped models. Each is the power of every supply and input source at the state's operating point, at gmin 1e-18.
+The figures below come from `make study` at commit 73a5003, tt_025C_1v80. The state powers are the `leakage_power` values of the committed sample `lib/fixedleak_sky130_tt_025C_1v80.lib`, from the shipped models. Each is the power of every supply and input source at the state's operating point, at gmin 1e-18.
 
 | cell | lowest state | p_total (pW) | highest state | p_total (pW) |
 | --- | --- | --- | --- | --- |
-| fl_inv | 0 | 0.0723577 | 1 | 534.172 |
-| fl_buf | 0 and 1 | 534.244 | 0 and 1 | 534.244 |
-| fl_nand2_atop | 00 | 0.0396917 | 11 | 45.478 |
-| fl_nand2_btop | 00 | 0.0396917 | 11 | 45.478 |
-| fl_nand3 | 000 | 0.039495 | 111 | 68.217 |
-| fl_nand3_sized | 000 | 0.0804513 | 111 | 1602.51 |
-| fl_nor3 | 000 | 0.217075 | 100 | 22.7389 |
-| fl_nor3_sized | 000 | 0.217051 | 100 | 753.952 |
-| fl_o21ai_parfoot | 000 | 0.045384 | 101 | 45.4779 |
-| fl_o21ai_serfoot | 000 | 0.0715264 | 101 | 45.4779 |
+| fl_inv | 0 | 0.0552223 | 1 | 532.654 |
+| fl_buf | 0 and 1 | 532.71 | 0 and 1 | 532.71 |
+| fl_nand2_atop | 00 | 0.00524794 | 11 | 45.4424 |
+| fl_nand2_btop | 00 | 0.00524794 | 11 | 45.4424 |
+| fl_nand3 | 000 | 0.00340969 | 111 | 68.1641 |
+| fl_nand3_sized | 000 | 0.0136164 | 111 | 1597.95 |
+| fl_nor3 | 000 | 0.164608 | 100 | 22.7216 |
+| fl_nor3_sized | 000 | 0.164608 | 100 | 781.506 |
+| fl_o21ai_parfoot | 000 | 0.0089532 | 101 | 45.4423 |
+| fl_o21ai_serfoot | 000 | 0.00607709 | 101 | 45.4423 |
 
-The states with an off PMOS of 0.84 µm or wider dominate. The kit's pfet_01v8 at L 0.15 µm does not scale its off current with W across its bins: the shipped single-device run gives 12.6 pA at W 0.42 µm, 211 pA at 0.84, 297 pA at 1.19 and 419 pA at 3.57. So fl_inv, whose PMOS is 1.19 µm wide, draws 534 pW with its PMOS off, nearly twelve times the 45.5 pW of fl_nand2_atop's two 0.42 µm PMOS. In fl_nor3 and its sized copy the highest state is 100, where the top PMOS is off and the two below it are on.
+The states with an off PMOS of 0.84 µm or wider dominate. The kit's pfet_01v8 at L 0.15 µm does not scale its off current with W across its bins: the shipped single-device run gives 12.6 pA at W 0.42 µm, 211 pA at 0.84, 296 pA at 1.18 and 434 pA at 2.62. So fl_inv, whose PMOS is 1.18 µm wide, draws 533 pW with its PMOS off, nearly twelve times the 45.4 pW of fl_nand2_atop's two 0.42 µm PMOS. In fl_nor3 and its sized copy the highest state is 100, where the top PMOS is off and the two below it are on.
 
-The order of the mixed NAND2 states follows the input at the top of the NMOS stack. In state 10 of fl_nand2_atop the stack node rises to 1.49 V, so the drain and source junctions at that node leak (i_junction 30.0 fA against 10.0 fA in state 01), while the channel current is lower (i_sub 22.2 fA against 30.2 fA). fl_o21ai_parfoot leaks less than fl_o21ai_serfoot in the four states with B1 low and more in state 001 (0.151 against 0.145 pW), and the two agree to six digits in the three states whose output is low.
+Each diffusion now carries its own area and perimeter, and the lowest states fell by a factor of 1.3 to 12 against `make study` at commit dd72ffa, whose diffusions each drew BSIM4's fixed 1e-14 A. fl_nand3 in state 000 went from 0.0395 to 0.00341 pW, with i_junction from 21.9 fA to 0.922 fA. The highest states, set by the off PMOS channel and its gate-induced drain leakage, moved by less than 0.1% in the cells whose widths did not change.
+
+The order of the mixed NAND2 states follows the input at the top of the NMOS stack. In state 01 of fl_nand2_atop the top NMOS is off with the stack node held at ground by the foot, and the channel leaks 30.2 fA. In state 10 the foot is off and the stack node rises to 1.50 V through the top device, and the channel leaks 22.6 fA, so state 01 is the higher (0.0552 against 0.0422 pW). The junction current of the stack node is 0.815 fA in state 10 against 0.489 fA in state 01, too small to change that order. fl_o21ai_parfoot leaks more than fl_o21ai_serfoot in the four states with B1 low (0.0552 against 0.0428 pW in states 010 and 100) and less in state 001 (0.0823 against 0.109 pW), and the two agree to six digits in the three states whose output is low.
 
 ### Sizing
 
-`reports/sky130_tt_025C_1v80/sizing.md` holds the search and every delay. The reference inverter drives four copies of itself from a 100 ps ramp. A PMOS of W 1.19 µm against the NMOS of 0.42 µm gives β 2.833, with a rise of 65.41 ps and a fall of 65.36 ps.
+`reports/sky130_tt_025C_1v80/sizing.md` holds the searches and every delay, from `make study` at commit 73a5003. The reference inverter drives four copies of itself from a 100 ps ramp. A PMOS of W 1.18 µm against the NMOS of 0.42 µm gives β 2.81, with a rise of 67.44 ps and a fall of 67.55 ps. The sized cells keep the inverter's widths in their parallel devices, and the width of their three series devices is searched until the worst rise and the worst fall over every input and side state agree within 2%.
 
 | cell | NMOS W (µm) | PMOS W (µm) | worst rise (ps) | worst fall (ps) |
 | --- | --- | --- | --- | --- |
-| fl_inv | 0.42 | 1.19 | 65.41 | 65.36 |
-| fl_nand3 | 0.42 | 0.42 | 164.67 | 125.14 |
-| fl_nand3_sized | 1.26 | 1.19 | 91.83 | 59.32 |
-| fl_nor3 | 0.42 | 0.42 | 450.34 | 69.27 |
-| fl_nor3_sized | 0.42 | 3.57 | 92.78 | 127.97 |
+| fl_inv | 0.42 | 1.18 | 67.44 | 67.55 |
+| fl_nand3 | 0.42 | 0.42 | 171.09 | 131.79 |
+| fl_nand3_sized | 0.8 | 1.18 | 87.67 | 87.42 |
+| fl_nor3 | 0.42 | 0.42 | 466.30 | 71.49 |
+| fl_nor3_sized | 0.42 | 2.62 | 117.73 | 117.65 |
 
-The sized NAND3 rises 40% slower than the inverter and the sized NOR3 falls 96% slower. The rule equalises the series resistance of the stacks only, and no further sizing was tried.
+The rule of equal series resistance, three times the reference width in the stack, had given fl_nand3_sized a worst rise of 91.83 ps against a worst fall of 59.32 ps, and fl_nor3_sized 92.78 ps against 127.97 ps (`make study` at commit dd72ffa, without diffusion geometry). The search gives a stack of 1.9 and 2.2 times the reference width, less than the rule's three times. The sized cells are slower than the inverter by 30% and 74%, a cost of their three-device stacks that the search does not address.
 
 ### Mapping
 
-`make test` maps each design under `designs/` onto the library that it has just built with `abc -liberty`, and every mapped netlist holds only library cells with no Yosys warning.
+`make test` maps each design under `designs/` onto the library that it has just built, with `synth -noabc` and `abc -liberty`, and every mapped netlist holds only library cells with no Yosys warning. Each ABC run is a process of its own, started through `synth/abc_run.sh`, because the ABC process that Yosys 0.69 otherwise keeps hung whenever TERM was unset and the temporary folder's path was long. The counts below are from `make map` after `make study` at commit 73a5003.
 
 | design | cells | by type |
 | --- | --- | --- |
 | adder_slice, a 4-bit ripple adder | 41 | fl_inv 13, fl_nand2_atop 21, fl_nand3 7 |
-| comparator, 2 bits | 14 | fl_inv 7, fl_nand2_atop 4, fl_nor3 1, fl_o21ai_parfoot 2 |
+| comparator, 2 bits | 13 | fl_inv 6, fl_nand2_atop 4, fl_nor3 1, fl_o21ai_parfoot 2 |
 | parity_select, a 4-bit 2:1 multiplexer with parity | 26 | fl_inv 5, fl_nand2_atop 11, fl_nand3 6, fl_o21ai_parfoot 4 |
 
 Where two cells have the same function ABC keeps one, so fl_nand2_btop, fl_nand3_sized, fl_nor3_sized and fl_o21ai_serfoot are never used.
 
 ### Gate tunnelling and the estimate
 
-The figures below come from `make study` at commit 8e7d38b, and `reports/sky130_tt_025C_1v80/tunnelling.md` holds them all. As shipped, every card that the cells bind has igcmod = igbmod = 0, and every gate probe reads 0 A, so k_p and I_unit are not defined for the shipped models. With the tunnelling overlay a minimum NMOS in strong inversion draws 8.289e-18 A of gate current, and the fit gives I_unit 8.88e-18 A and k_p 0.650, not the 0.1 that the paper assumes. The NMOS and PMOS cards carry the same tunnelling coefficients (aigc, bigc, cigc and others), so this k_p says what those cards give and not what a PMOS oxide draws. The PMOS gate current does not follow W·L across the kit's bins, so its check size lies 17.7% off the fitted line against a bound of 5%, and that miss stands in `signoff/pending`.
+The figures below come from `make study` at commit 73a5003, and `reports/sky130_tt_025C_1v80/tunnelling.md` holds them all. As shipped, every card that the cells bind has igcmod = igbmod = 0, and no gate probe reads more than 4.2e-25 A, so k_p and I_unit are not defined for the shipped models. With the tunnelling overlay a minimum NMOS in strong inversion draws 8.289e-18 A of gate current, and the fit gives I_unit 8.88e-18 A and k_p 0.650, not the 0.1 that the paper assumes. The NMOS and PMOS cards carry the same tunnelling coefficients (aigc, bigc, cigc and others), so this k_p says what those cards give and not what a PMOS oxide draws. The PMOS gate current does not follow W·L across the kit's bins. At W 1.00 µm by L 0.20 µm, outside the fit grid, it lies 17.7% above the fitted line, against 0.55% for the NMOS. This error of W·L weighting is a study result with no bound.
 
 | state (A B) | fl_nand2_atop gate term (A) | units | fl_nand2_btop gate term (A) | units |
 | --- | --- | --- | --- | --- |
@@ -89,6 +91,6 @@ The figures below come from `make study` at commit 8e7d38b, and `reports/sky130_
 | 10 | 7.848e-18 | 0.650 | 1.592e-17 | 1.650 |
 | 11 | 1.658e-17 | 2.000 | 1.658e-17 | 2.000 |
 
-The count ranks the four states of each cell in the same order as the gate probes, with state 11 highest and the state that puts the top NMOS at threshold lowest. The gate term cannot be read from p_total. In state 00 of fl_nand2_atop the two PMOS gates draw 2 × 7.63e-18 A from VPWR at 1.8 V, which is 2.75e-17 W, while p_total of that state is resolved only to 3.43e-17 W. The study therefore takes the gate term from the gate probes, and each probe must agree with the gate current that BSIM4 reports for its device within 1% or 1e-22 A in every state.
+The count ranks the four states of each cell in the same order as the gate probes, with state 11 highest and the state that puts the top NMOS at threshold lowest. Each probe must agree with the gate current that BSIM4 reports for its device within 1% or 1e-22 A in every state, and the study takes the gate term from the probes. In the lowest states the gate term now also shows in p_total. In state 00 of fl_nand2_atop the two PMOS gates draw 2 × 7.63e-18 A from VPWR at 1.8 V, which is 2.75e-17 W, and p_total rises by 2.81e-17 W from the shipped to the tunnelling variant, with a resolution of 2.9e-18 W in the shipped run. In 27 of the 60 states the change lies inside that resolution.
 
-fl_buf misses in the tunnelling variant and is left out of that report. The gate probe of its second-stage NMOS, whose gate is the net between the stages, reads 8.674e-18 A at gmin 1e-18 and 1.214e-17 A at 1e-20, against the 8.289e-18 A that BSIM4 gives for the device. Both readings are whole multiples of 2^-60 A. The miss stands in `signoff/pending`, and fl_buf stays in the Liberty because its shipped run passes.
+Each state is solved twice, with 0 V at the ground rail and with 0 V at the power rail, and each current is read from the solve in which its net lies nearest 0 V. A current on a net at 1.8 V came out only in steps of 2^-60 A, about 8.7e-19 A, and the body resistors of the kit's cards put about 1e-17 A of noise into each bulk current at VPB. The gate probe of fl_buf's second-stage NMOS, on the net between the stages, had read 8.674e-18 A against the 8.289e-18 A that BSIM4 gives, and now agrees with it. In a study of the same netlists with one solve per state, run on the working tree before the second solve was added and not committed, 14 of the lowest states of the NAND2, NAND3 and o21ai cells moved by 1.5% to 4.2% between the gmin sweeps and failed the 1% check. At commit 73a5003 no state moves by more than 0.25%.
