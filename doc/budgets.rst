@@ -6,7 +6,7 @@ The plan gives CI at most 60 minutes and expects the first release to take under
 Current figures
 ---------------
 
-``make study`` now runs the sizing step and then the study of ten cells. The sizing step runs ten transient decks of the reference inverter one after another for the search, and thirteen delay decks in parallel. The study runs twenty state decks and two single-device decks. ``.ci/run`` also maps three designs with Yosys. The 8-core ``.ci/run`` was measured at commit 76361e8, and every other row at commit 9ad46d8, which differs from it only in an unused function, a parameter name and the text of the mapping cases. ``make study`` on a fresh clone was not measured at these commits.
+``make study`` runs the sizing step and then the study of ten cells. The sizing step runs nine decks of the reference inverter one after another for its search, then the searches of fl_nand3_sized and fl_nor3_sized side by side, ten and eleven widths with the three delay decks of each width in parallel, and last the thirteen delay decks of the reported cells in parallel, 85 transient decks in all. The study runs twenty state decks, each of which now solves every state at both rails, and two single-device decks. ``.ci/run`` also maps three designs with Yosys. Every row below was measured at commit e4f649e on a fresh clone, the ``.ci/run`` rows under ``env -i`` with no TERM.
 
 .. list-table::
    :header-rows: 1
@@ -16,24 +16,36 @@ Current figures
      - Cores
      - Wall time
      - CPU time (user and system)
+   * - ``make sizing`` with the environment ready and the sizing runs removed
+     - 8
+     - 17.7 to 19.1 s
+     - 66.9 to 69.0 s
+   * - ``make sizing`` with the environment ready and the sizing runs removed
+     - 2
+     - 35.6 to 40.9 s
+     - 62.5 to 73.1 s
    * - ``make study`` with the environment ready and ``build/`` removed
      - 8
-     - 15.3 to 16.3 s
-     - 37.0 to 39.4 s
+     - 26.8 to 29.0 s
+     - 90.6 to 93.2 s
    * - ``make study`` with the environment ready and ``build/`` removed
      - 2
-     - 25.8 to 27.5 s
-     - 37.6 to 39.9 s
+     - 53.7 to 54.5 s
+     - 92.1 to 93.5 s
    * - ``.ci/run`` on a fresh clone
      - 8
-     - 179 s
-     - 283 s
+     - 209 s
+     - 355 s
    * - ``.ci/run`` on a fresh clone
      - 2
-     - 199 s
-     - 253 s
+     - 234 s
+     - 317 s
 
-Of the 8-core ``make study``, the sizing step took 11.8 s, most of it the search, whose ten decks of about 0.75 s each run in turn because each width follows from the last. The study alone took 8.0 s and the mapping of the three designs 3.5 s. The plan's figure of under 10 s on two cores was for the study of the cells and does not hold the sizing step. In ``.ci/run`` on 8 cores pytest took 41 s and signoff's four planted faults 34 s. On two cores pytest took 35 s and the faults 46 s.
+In ``.ci/run`` on 8 cores pytest took 55 s and signoff's four planted faults 37 s. On two cores pytest took 53 s and the faults 48 s. ``.ci/run`` with the usual environment, TERM=xterm included, also passed on a fresh clone on 8 cores, in a run that was not timed.
+
+Before the sized cells were searched, at commit dd72ffa, the sizing step ran ten search decks of the inverter in turn and thirteen delay decks in parallel. ``fixedleak sizing`` alone, called without make, took 10.2 to 10.5 s of wall time and 20.5 to 21.2 s of CPU on 8 cores, and 12.6 to 14.8 s of wall time and 17.4 to 20.8 s of CPU on two, each run three times. The searches of the sized cells add about 47 s of CPU. On 8 cores most of the added wall time is the two searches, which follow one another width by width because each width follows from the last.
+
+At commit 76361e8 and 9ad46d8, before the sized cells were searched and before the diffusion geometry, ``make study`` with the environment ready took 15.3 to 16.3 s on 8 cores and 25.8 to 27.5 s on two, and ``.ci/run`` on a fresh clone 179 s on 8 cores and 199 s on two. In that ``.ci/run`` pytest took 41 s and 35 s, and the faults 34 s and 46 s.
 
 At commit a2fe501, with the two NAND2 cells in both variants and no sizing, ``make study`` with the environment ready took 5.6 to 6.5 s on 8 cores and 5.5 to 6.8 s on two, and ``.ci/run`` on a fresh clone 147 s and 153 s. Each state deck took 0.4 to 0.5 s of ngspice time and the single-device deck about 1.2 s. In a profile of one ``make study`` on six cores, importing SciPy took 1.8 s, writing the overlay of the 2 MB FET file about 0.5 s, and reading the device deck's raw file 0.9 s.
 
@@ -51,6 +63,6 @@ Each command was run from the root of a fresh clone, and ``taskset -c 0,1`` was 
 
 .. code-block:: sh
 
-   HOME=$(mktemp -d) /usr/bin/time make study
-   rm -rf build && HOME=$(mktemp -d) /usr/bin/time make study
-   CI=true HOME=$(mktemp -d) /usr/bin/time bash .ci/run
+   rm -rf build/runs/sky130/tt_025C_1v80/sizing && /usr/bin/time make sizing
+   rm -rf build && /usr/bin/time make study
+   env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" HOME=$(mktemp -d) CI=true /usr/bin/time bash .ci/run
