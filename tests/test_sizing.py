@@ -145,13 +145,13 @@ def results_from(widths):
 def test_committed_netlists_hold_the_searched_widths_and_nothing_else(kit, entries):
     netlists = {name: load_netlist(entry, kit, ROOT / "cells" / "sky130") for name, entry in entries.items()}
     widths = committed_widths(netlists)
-    assert sizing.netlist_problems(kit, netlists, sizing.rule_widths(kit, results_from(widths))) == []
+    assert sizing.netlist_problems(kit, netlists, sizing.searched_widths(results_from(widths))) == []
     inverter = dict(widths, fl_inv={"nmos": 0.42, "pmos": widths["fl_inv"]["pmos"] + 0.01})
-    problems = sizing.netlist_problems(kit, netlists, sizing.rule_widths(kit, results_from(inverter)))
+    problems = sizing.netlist_problems(kit, netlists, sizing.searched_widths(results_from(inverter)))
     assert {problem.split(":")[0] for problem in problems} == {"fl_inv", "fl_buf"}
     for name, polarity in sizing.SIZED_CELLS.items():
         moved = dict(widths, **{name: dict(widths[name], **{polarity: widths[name][polarity] + 0.01})})
-        problems = sizing.netlist_problems(kit, netlists, sizing.rule_widths(kit, results_from(moved)))
+        problems = sizing.netlist_problems(kit, netlists, sizing.searched_widths(results_from(moved)))
         assert {problem.split(":")[0] for problem in problems} == {name}
         assert f"the sizing gives W {widths[name][polarity] + 0.01:g}" in problems[0]
 

@@ -4,6 +4,7 @@ import sys
 from .cells import CellError
 from .decks import DeckError
 from .devices import DeviceError
+from .diffusion import DiffusionError
 from .direct import StateFailure
 from .jobs import JobError, ToolError, require_tool
 from .kits import KitError, get_kit
@@ -19,7 +20,7 @@ from .study import RunError, build_library, characterise
 from .tunnelling import TunnellingError
 
 INPUT_ERRORS = (KitError, ToolError, NetlistError, CellError, DeckError, StructureError, TunnellingError,
-                PendingError, FileNotFoundError)
+                PendingError, DiffusionError, FileNotFoundError)
 RUN_ERRORS = (JobError, StateFailure, RawFileError, LibertyError, DeviceError, ReportError, RunError, SizingError,
               MappingError)
 

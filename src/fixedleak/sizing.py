@@ -330,7 +330,7 @@ def size_cell(kit, corner, entry, cell, reference, folder, workers=None, toleran
     return SearchResult(cell.name, polarity, width, widths[other], delays, steps)
 
 
-def rule_widths(kit, results):
+def searched_widths(results):
     inverter = results[REFERENCE_CELL].widths
     widths = {name: inverter for name in REFERENCE_WIDTHS}
     widths.update({name: results[name].widths for name in SIZED_CELLS if name in results})
@@ -362,7 +362,7 @@ def size_cells(kit, corner, workers=None):
         futures = {name: pool.submit(size_cell, kit, corner, entries[name], netlists[name], reference, folder, share)
                    for name in SIZED_CELLS}
         results.update({name: future.result() for name, future in futures.items()})
-    problems = netlist_problems(kit, netlists, rule_widths(kit, results))
+    problems = netlist_problems(kit, netlists, searched_widths(results))
     if problems:
         raise SizingError("the committed netlists do not hold the searched widths: " + "; ".join(problems))
     jobs = [job for name in REPORTED_CELLS
