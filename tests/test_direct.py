@@ -75,9 +75,9 @@ def probe_plot(reference, current, stack=0.07):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_each_current_is_read_from_the_solve_where_its_net_lies_nearest_0_v(kit, nand2, order):
+def test_each_current_is_read_from_the_solve_where_its_net_lies_nearest_0_v(kit, corner, nand2, order):
     plots = dict([(0.0, probe_plot(0.0, 1e-15)), (1.8, probe_plot(1.8, 2e-15))][::order])
-    reading = Reading(plots, nand2, kit)
+    reading = Reading(plots, nand2, kit, corner)
     assert reading.scalar("i(vprobe_xmna_d)") == 2e-15
     assert reading.scalar("i(vsrc_vpwr)") == 2e-15 and reading.scalar("i(vsrc_vpb)") == 2e-15
     assert reading.scalar("i(vprobe_xmnb_s)") == 1e-15 and reading.scalar("i(vsrc_vnb)") == 1e-15
@@ -85,8 +85,9 @@ def test_each_current_is_read_from_the_solve_where_its_net_lies_nearest_0_v(kit,
     assert reading.scalar("v(y)") == 1.8 and reading.scalar("v(vgnd)") == 0.0
 
 
-def test_a_net_at_mid_rail_is_read_from_the_solve_at_ground(kit, nand2):
-    reading = Reading({1.8: probe_plot(1.8, 2e-15, stack=0.9), 0.0: probe_plot(0.0, 1e-15, stack=0.9)}, nand2, kit)
+def test_a_net_at_mid_rail_is_read_from_the_solve_at_ground(kit, corner, nand2):
+    plots = {1.8: probe_plot(1.8, 2e-15, stack=0.9), 0.0: probe_plot(0.0, 1e-15, stack=0.9)}
+    reading = Reading(plots, nand2, kit, corner)
     assert reading.scalar("i(vprobe_xmnb_d)") == 1e-15
 
 

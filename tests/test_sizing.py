@@ -138,7 +138,7 @@ def committed_widths(netlists):
 
 def results_from(widths):
     return {name: sizing.SearchResult(name, polarity, widths[name][polarity],
-                                      widths[name]["nmos" if polarity == "pmos" else "pmos"], Delays(1.0, 1.0), ())
+                                      widths[name][sizing.other_type(polarity)], Delays(1.0, 1.0), ())
             for name, polarity in [(sizing.REFERENCE_CELL, "pmos")] + list(sizing.SIZED_CELLS.items())}
 
 

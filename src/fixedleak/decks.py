@@ -127,8 +127,8 @@ def settle_deck(cell, kit, corner, previous_state, state, variant="shipped", mod
         raise DeckError(f"{cell.name}: settling from state {state_bits(cell.inputs, state)} to itself steps no input")
     before = state_levels(cell.inputs, previous_state)
     after = state_levels(cell.inputs, state)
-    # the transient is solved with 0 V at the power rail, where the currents of every source that delivers power
-    # are read to below 1e-25 A (see direct.Reading)
+    # the transient is solved with 0 V at the power rail, where every source that delivers power sits, for the
+    # resolution that direct.Reading explains
     reference = settle_reference(corner)
     sources = [input_source(pin, before[pin], after[pin], corner.voltage, reference) for pin in cell.inputs]
     supplies = [f"{source_name(net)} {net} 0 {level - reference:g}" for net, level in kit.supplies(corner).items()]

@@ -69,9 +69,8 @@ def operating_points(plots, state_count, path, references):
 # on a node at 1.8 V read steps of 2^-60 A, and the body resistors of the kit's cards put steps of about 1e-17 A into
 # every bulk current at VPB. Each current is therefore read from the solve in which its net lies nearest 0 V.
 class Reading:
-    def __init__(self, plots, cell, kit):
+    def __init__(self, plots, cell, kit, corner):
         self.plots = plots
-        self.plain = plots[min(plots)]
         choice = {}
 
         def nearest(net):
@@ -83,7 +82,7 @@ class Reading:
             path = kit.devices[device.model].model_path.format(instance=device.name.lower())
             for term in MODEL_GATE_TERMS:
                 choice[f"i(@{path}[{term}])"] = nearest(device.gate)
-        for net in list(kit.power) + list(kit.ground) + list(cell.inputs):
+        for net in source_nets(cell, kit, corner):
             choice[f"i({source_name(net)})"] = nearest(net)
         self.choice = choice
 
@@ -242,7 +241,8 @@ def analyse(cell, entry, kit, corner, raw_path, log_path):
         raise StateFailure("\n".join(failures))
     references = reference_levels(corner)
     plots = operating_points(read_raw(raw_path), state_count, raw_path, references)
-    points = {(gmin, state): Reading({reference: plots[gmin, state, reference] for reference in references}, cell, kit)
+    points = {(gmin, state): Reading({reference: plots[gmin, state, reference] for reference in references}, cell, kit,
+                                       corner)
               for gmin in GMIN_STEPS for state in range(state_count)}
     stage_outputs = channel_groups(cell, kit)
     rows, devices = [], []

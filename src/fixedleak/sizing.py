@@ -9,7 +9,7 @@ from .cells import CellEntry, function_level, state_levels
 from .decks import DECK_FOLDER, RAW_NAME, fill, source_name
 from .devices import kit_devices
 from .diffusion import apply_rule
-from .jobs import Job, run_job, run_jobs
+from .jobs import Job, run_jobs
 from .netlist import CellNetlist, Transistor
 from .rawfile import read_raw
 from .study import load_cells, run_folder
@@ -60,8 +60,11 @@ class SearchResult:
 
     @property
     def widths(self):
-        other = "nmos" if self.polarity == "pmos" else "pmos"
-        return {self.polarity: self.width, other: self.other_width}
+        return {self.polarity: self.width, other_type(self.polarity): self.other_width}
+
+
+def other_type(polarity):
+    return "nmos" if polarity == "pmos" else "pmos"
 
 
 def agrees(delays, tolerance=TOLERANCE):
@@ -231,20 +234,15 @@ def waveform_delays(raw_path, pin, output, voltage, follows=False):
     return Delays(rise_at - (first if follows else second), fall_at - (second if follows else first))
 
 
-def measure_job(folder, name, deck):
-    job = Job(name, Path(folder) / name, deck)
-    run_job(job)
-    return job
+def search_prefix(width):
+    return f"search_{width:.2f}"
 
 
 def inverter_measure(kit, corner, folder):
-    width_n = kit.minimum_width
-
     def measure(width_p):
-        inverter = reference_inverter(kit, width_n, width_p)
-        deck = delay_deck(kit, corner, inverter, inverter_function(), "A", {}, inverter)
-        job = measure_job(folder, f"search_{REFERENCE_CELL}_{width_p:.2f}", deck)
-        delays = read_delays(job.log, job.name)
+        inverter = reference_inverter(kit, kit.minimum_width, width_p)
+        jobs = delay_jobs(kit, corner, inverter_function(), inverter, inverter, folder, search_prefix(width_p))
+        delays = measured(jobs)[0][3]
         print(f"search {REFERENCE_CELL}: PMOS {width_p:.2f} µm, rise {delays.rise * 1e12:.2f} ps, "
               f"fall {delays.fall * 1e12:.2f} ps", flush=True)
         return delays
@@ -304,14 +302,17 @@ def worst_delays(delays):
     return worst
 
 
+def reference_widths(reference):
+    return {device.polarity: device.width for device in reference.transistors}
+
+
 def cell_measure(kit, corner, entry, cell, reference, folder, workers=None):
     polarity = SIZED_CELLS[cell.name]
-    other = "nmos" if polarity == "pmos" else "pmos"
-    fixed = next(device.width for device in reference.transistors if device.polarity == other)
+    fixed = reference_widths(reference)[other_type(polarity)]
 
     def measure(width):
-        trial = resized(cell, {polarity: width, other: fixed}, kit)
-        jobs = delay_jobs(kit, corner, entry, trial, reference, folder, prefix=f"search_{width:.2f}")
+        trial = resized(cell, {polarity: width, other_type(polarity): fixed}, kit)
+        jobs = delay_jobs(kit, corner, entry, trial, reference, folder, search_prefix(width))
         worst = worst_delays(measured(jobs, workers))[cell.name]
         print(f"search {cell.name}: {polarity.upper()} {width:.2f} µm, worst rise {worst.rise * 1e12:.2f} ps, "
               f"worst fall {worst.fall * 1e12:.2f} ps", flush=True)
@@ -322,12 +323,11 @@ def cell_measure(kit, corner, entry, cell, reference, folder, workers=None):
 
 def size_cell(kit, corner, entry, cell, reference, folder, workers=None, tolerance=TOLERANCE):
     polarity = SIZED_CELLS[cell.name]
-    widths = {device.polarity: device.width for device in reference.transistors}
-    other = "nmos" if polarity == "pmos" else "pmos"
+    widths = reference_widths(reference)
     low, high = (factor * widths[polarity] for factor in BRACKET)
     width, delays, steps = search(cell_measure(kit, corner, entry, cell, reference, folder, workers), low, high,
                                   tolerance, what=f"{cell.name} {polarity.upper()}")
-    return SearchResult(cell.name, polarity, width, widths[other], delays, steps)
+    return SearchResult(cell.name, polarity, width, widths[other_type(polarity)], delays, steps)
 
 
 def searched_widths(results):
@@ -365,7 +365,9 @@ def size_cells(kit, corner, workers=None):
     problems = netlist_problems(kit, netlists, searched_widths(results))
     if problems:
         raise SizingError("the committed netlists do not hold the searched widths: " + "; ".join(problems))
+    # a searched cell's decks at its found width are the search's own, and are kept from it
     jobs = [job for name in REPORTED_CELLS
-            for job in delay_jobs(kit, corner, entries[name], netlists[name], netlists[REFERENCE_CELL], folder)]
+            for job in delay_jobs(kit, corner, entries[name], netlists[name], netlists[REFERENCE_CELL], folder,
+                                  search_prefix(results[name].width) if name in results else "delay")]
     delays = measured(jobs, workers)
     return results, netlists, delays
