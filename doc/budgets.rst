@@ -6,7 +6,7 @@ The plan gives CI at most 60 minutes and expects the first release to take under
 Current figures
 ---------------
 
-``make study`` runs the sizing step and then the study of ten cells. The sizing step runs nine decks of the reference inverter one after another for its search, then the searches of fl_nand3_sized and fl_nor3_sized side by side, ten and eleven widths with the three delay decks of each width in parallel, and last the thirteen delay decks of the reported cells in parallel, 85 transient decks in all. The study runs twenty state decks, each of which now solves every state at both rails, and two single-device decks. ``.ci/run`` also maps three designs with Yosys. Every row below was measured at commit e4f649e on a fresh clone, the ``.ci/run`` rows under ``env -i`` with no TERM.
+``make study`` runs the sizing step and then the study of ten cells. The sizing step runs nine decks of the reference inverter one after another for its search, then the searches of fl_nand3_sized and fl_nor3_sized side by side, ten and eleven widths with the three delay decks of each width in parallel, and last the thirteen delay decks of the reported cells in parallel, 85 transient decks in all at commit e4f649e. Since commit f7f1a8f, the seven delay decks of fl_inv and the sized cells at their found widths are the search's own decks and are kept, so the step runs 78. That change was not timed. The study runs twenty state decks, each of which now solves every state at both rails, and two single-device decks. ``.ci/run`` also maps three designs with Yosys. Every row below was measured at commit e4f649e on a fresh clone, the ``.ci/run`` rows under ``env -i`` with no TERM.
 
 .. list-table::
    :header-rows: 1
