@@ -44,7 +44,7 @@ First review
      - States closer than the deck resolves were ranked as distinct. fl_o21ai_parfoot states 010, 100 and 110 change order between the two gmin sweeps.
      - serious
      - Each state has a resolution, the larger of its change between gmin 1e-18 and 1e-20 and 1e-4 of p_total. States within their combined resolution are tied.
-     - The resolution column is built and checked against its floor in ``tests/test_direct.py``. Ties in ranks, tau-b and pin assignment come with the ranking step (step 4).
+     - The resolution column is checked against its floor in ``tests/test_direct.py``. ``tests/test_ranking.py`` ties two states 5e-5 apart and parts two just past their combined resolution, and ``tests/test_assignment.py`` gives no preference to a margin just inside the resolution. ``reports/sky130_tt_025C_1v80/agreement.md`` lists the ties, fl_o21ai_parfoot 010, 100 and 110 among them.
    * - 7
      - On IHP SG13G2 every NMOS bulk sits on VSS, so a rule that took devices with any terminal on the rail counted each stack twice.
      - serious
@@ -54,7 +54,7 @@ First review
      - With igcmod and igbmod at 0 the gate term is zero in every state, and rank correlations of a constant vector are undefined.
      - minor
      - Agreement with the gate term is not computed where it is zero in every state, and the report says why.
-     - Not built yet. The ranking step (step 4) brings the all-zero test.
+     - ``tests/test_ranking.py``: an all-zero gate vector gives the reason and no number, and one just above the floor of 1e-22 A is ranked. ``reports/sky130_tt_025C_1v80/agreement.md`` gives the reason for every cell of the shipped variant.
    * - 9
      - The kit ships no Liberty at several of the later corners.
      - minor

@@ -164,6 +164,28 @@ The fit is checked against a least-squares slope that a test writes out by hand 
 
 Where every strong-inversion gate current of a variant is exactly zero, the fit is not defined and the report gives that reason in place of a number. A variant in which some sizes have gate current and others have none is an error. The estimate takes k_p and I_unit from the first variant, shipped before tunnelling, whose fit is defined.
 
+Ranks and agreement
+-------------------
+
+``src/fixedleak/ranking.py`` ranks each cell's states from the lowest, rank 1, in each variant: by p_total, by the direct gate term and by the estimate in each weighting. Two neighbouring states whose direct values differ by less than the sum of their resolutions are tied, and a chain of such neighbours is one tie, so a tie can span more than any one pair's resolution. Tied states share their mean rank. The resolution of the gate term is found as that of p_total, from the gate probes' change between the gmin sweeps, with the same floor of 1e-4 of its value. Estimates are tied where they agree within 1e-9 of their value, because equal counts can differ in the last bits of their sums.
+
+Kendall's tau-b and Spearman's rho come from SciPy, taken on the tied ranks of the direct values and of the estimate, for each cell, variant, weighting and direct figure. One estimate serves both variants, because k_p and I_unit come from the variant whose models carry gate current. A state's rank differs when the ranks that its tie spans in the direct order and in the estimate's order do not overlap, so a swap inside a tie is no difference.
+
+Agreement is not computed, and the report gives the reason in place of a number, where the gate term is at most 1e-22 A in every state of a cell, the floor of the gate-probe check in the direct method. The gate probes of the shipped sky130 models read exactly zero except on the net between the stages of fl_buf, where they read about 4e-25 A. Agreement is also not computed where every state lies inside the resolution of the others or where the estimate gives every state the same value, as in fl_buf. NaN from SciPy, a missing value, a negative resolution and unequal lengths are errors.
+
+The relative error of a state is the estimate less the direct value, over the direct value. Against p_total the estimate is taken as a current drawn from the supply, so it is multiplied by the corner's voltage. A state whose direct gate term is at most 1e-22 A has no relative error, and the report counts and names it.
+
+Pin assignment
+--------------
+
+``study/probabilities.toml`` holds the probability sets. Each set gives, for every cell with interchangeable pins, the probability of 1 on each input. A probability outside 0 to 1 or not a number, an unknown cell or pin, a cell without interchangeable pins, a missing pin and a set that leaves out a cell are refused, naming the set, the cell and the pin.
+
+``src/fixedleak/assignment.py`` takes every permutation within each interchangeable group as an assignment. Signal x is the one stated for pin X, and an assignment lists the signal on each pin in the cell's pin order. For fl_nand2_atop the two assignments are the two pin orders, and ``b a`` on fl_nand2_atop is fl_nand2_btop. The inputs are independent, so a state's probability is the product of p or 1 − p over the inputs, and an assignment's expected value is the sum over states of that probability times the state's value. This is done for p_total in each variant, the gate term in each variant where it is not zero, and the estimate in both weightings.
+
+Two assignments differ only through the states whose probability differs between them. The resolution of their difference is the sum over states of that difference in probability times the state's resolution. The resolution of the whole expected value would be far wider, because the highest state, whose probability no assignment changes, carries most of it. Where the best assignment beats the next by less than the resolution of their difference, the report gives no preference.
+
+The rule of section 5, guideline 4, of "Design Techniques for Gate-Leakage Reduction in CMOS Circuits" connects the signal with the highest probability to the top-most transistor of the stack and the rest in descending order. The stack of a group is read from the netlist as the network in which its pins gate devices at different distances from the output, counted in devices. The rule is taken in two readings. In its own words the probability is that of 1, for an NMOS and a PMOS stack alike. By the device's on level a PMOS stack takes the probability of 0, because a PMOS is on at 0 and an on device next to the output is held at threshold (section 3.1). Equal probabilities let the rule allow every order among them. The rule picks the best when one of the assignments it allows is the best or lies within the resolution of their difference. A group with no series stack has no rule.
+
 Mapping with Yosys
 ------------------
 
@@ -215,5 +237,13 @@ Outputs
      - the search for β, the widths of the sized cells and the delays of fl_inv, the NAND3 and the NOR3 cells
    * - ``reports/<kit>_<corner>/tunnelling.md``
      - the bins and their flags, the overlay's changes, k_p and I_unit, the gate term and estimate of every state, and every device's class beside its bias
+   * - ``reports/<kit>_<corner>/states.csv``
+     - one row per cell, state and variant, with the direct terms, both resolutions, the estimate in both weightings and the four ranks, below a first line that names the run
+   * - ``reports/<kit>_<corner>/agreement.md``
+     - tau-b and rho per cell, variant and weighting against the gate term and p_total, the states whose rank differs, the ties, and the estimate's relative error
+   * - ``reports/<kit>_<corner>/assignment.md``
+     - for each probability set, every assignment's expected values, the best and the worst, the saving, the preference and both readings of the rule
+   * - ``reports/<kit>_<corner>/error_gate.png``, ``error_total.png``
+     - histograms of the estimate's relative error against the gate term and p_total, per variant and weighting, with the run in the caption and in the PNG's Description
 
-The report names the run in ``run.toml``. It refuses results whose last characterisation ran no single devices (``fixedleak states``), holds other cells, or read a cell file that has changed since.
+Each report names the run in ``run.toml``. They refuse results whose last characterisation ran no single devices (``fixedleak states``), holds other cells, or read a cell file that has changed since.

@@ -1,6 +1,7 @@
 import argparse
 import sys
 
+from .assignment import AssignmentError
 from .cells import CellError
 from .decks import DeckError
 from .devices import DeviceError
@@ -13,16 +14,17 @@ from .mapping import MappingError, map_designs
 from .netlist import NetlistError
 from .rawfile import RawFileError
 from .pending import PendingError
-from .report import ReportError, write_sizing, write_tunnelling
+from .ranking import RankingError
+from .report import ReportError, write_sizing, write_study, write_tunnelling
 from .sizing import SizingError, size_cells
 from .structure import StructureError
 from .study import RunError, build_library, characterise
 from .tunnelling import TunnellingError
 
 INPUT_ERRORS = (KitError, ToolError, NetlistError, CellError, DeckError, StructureError, TunnellingError,
-                PendingError, DiffusionError, FileNotFoundError)
+                PendingError, DiffusionError, AssignmentError, FileNotFoundError)
 RUN_ERRORS = (JobError, StateFailure, RawFileError, LibertyError, DeviceError, ReportError, RunError, SizingError,
-              MappingError)
+              MappingError, RankingError)
 
 
 def arguments(argv):
@@ -32,7 +34,7 @@ def arguments(argv):
                        ("study", "characterise the cells, estimate their states, write the Liberty and the report"),
                        ("states", "run and check the state sweeps"),
                        ("lib", "write the Liberty from the checked state tables"),
-                       ("report", "write tunnelling.md from the study's results"),
+                       ("report", "write the study reports from the study's results"),
                        ("map", "map every design under designs/ onto the built Liberty with Yosys and ABC")):
         step = steps.add_parser(name, help=text)
         step.add_argument("--kit", default="sky130")
@@ -64,6 +66,7 @@ def main(argv=None):
             build_library(kit, corner, command, names)
         if options.step in ("study", "report"):
             write_tunnelling(kit, corner, names)
+            write_study(kit, corner, names)
         if options.step == "map":
             require_tool("yosys")
             for mapping in map_designs(kit, corner):

@@ -258,6 +258,7 @@ def analyse(cell, entry, kit, corner, raw_path, log_path):
             failures.append(f"{cell.name}: state {bits}: {problem}; log {log_path}")
         primary = terms[GMIN_STEPS[0]]
         first, second = (terms[gmin]["p_total"] for gmin in GMIN_STEPS)
+        gate_first, gate_second = (terms[gmin]["i_gate"] for gmin in GMIN_STEPS)
         kcl_residual, device_residual = largest_residuals(primary)
         rows.append({
             "cell": cell.name,
@@ -277,6 +278,7 @@ def analyse(cell, entry, kit, corner, raw_path, log_path):
             "device_residual": device_residual,
             "gmin_change": abs(first - second) / abs(first),
             "resolution": max(abs(first - second), RESOLUTION_FLOOR * abs(first)),
+            "gate_resolution": max(abs(gate_first - gate_second), RESOLUTION_FLOOR * abs(gate_first)),
         })
         voltages = primary["voltages"]
         for device in cell.transistors:
