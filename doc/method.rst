@@ -182,7 +182,7 @@ Pin assignment
 
 ``src/fixedleak/assignment.py`` takes every permutation within each interchangeable group as an assignment. Signal x is the one stated for pin X, and an assignment lists the signal on each pin in the cell's pin order. For fl_nand2_atop the two assignments are the two pin orders, and ``b a`` on fl_nand2_atop is fl_nand2_btop. The inputs are independent, so a state's probability is the product of p or 1 − p over the inputs, and an assignment's expected value is the sum over states of that probability times the state's value. This is done for p_total in each variant, the gate term in each variant where it is not zero, and the estimate in both weightings.
 
-Two assignments differ only through the states whose probability differs between them. The resolution of their difference is the sum over states of that difference in probability times the state's resolution. The resolution of the whole expected value would be far wider, because the highest state, whose probability no assignment changes, carries most of it. Where the best assignment beats the next by less than the resolution of their difference, the report gives no preference.
+Two assignments differ only through the states whose probability differs between them. The resolution of their difference is the sum over states of that difference in probability times the state's resolution. The resolution of the whole expected value would be far wider, because the highest state, whose probability no assignment changes, carries most of it. Where the best assignment beats the next by less than the resolution of their difference, the report gives no preference. Two expected values within 1e-12 of each other are equal, because a uniform set changes no state's probability and leaves only rounding between the sums.
 
 The rule of section 5, guideline 4, of "Design Techniques for Gate-Leakage Reduction in CMOS Circuits" connects the signal with the highest probability to the top-most transistor of the stack and the rest in descending order. The stack of a group is read from the netlist as the network in which its pins gate devices at different distances from the output, counted in devices. The rule is taken in two readings. In its own words the probability is that of 1, for an NMOS and a PMOS stack alike. By the device's on level a PMOS stack takes the probability of 0, because a PMOS is on at 0 and an on device next to the output is held at threshold (section 3.1). Equal probabilities let the rule allow every order among them. The rule picks the best when one of the assignments it allows is the best or lies within the resolution of their difference. A group with no series stack has no rule.
 

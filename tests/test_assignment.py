@@ -145,3 +145,17 @@ def test_a_state_without_a_value_is_refused(entries):
     with pytest.raises(AssignmentError, match="no value for state 10"):
         choose(entries["fl_nand2_atop"], PROBABILITIES, Figure("p_total", values, {s: 0.0 for s in values}),
                {"words": None})
+
+
+def test_uniform_probabilities_give_no_preference(entries):
+    entry = entries["fl_nand3"]
+    values = {format(state, "03b"): (state + 1) * 1.0e-14 for state in range(8)}
+    choice = choose(entry, {"A": 0.5, "B": 0.5, "C": 0.5}, figure(values), {"words": None})
+    assert choice.preference is False
+    assert choice.saving == pytest.approx(0.0, abs=1e-27)
+
+
+def test_a_margin_of_a_part_in_1e11_with_no_resolution_is_a_preference(entries):
+    values = dict(VALUES, **{"01": 4.0e-14 * (1 + 1e-9), "10": 4.0e-14})
+    choice = choose(entries["fl_nand2_atop"], {"A": 0.9, "B": 0.1}, figure(values), {"words": None})
+    assert choice.preference is True

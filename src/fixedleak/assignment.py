@@ -48,6 +48,7 @@ class Stack:
 
 
 READINGS = ("words", "on_level")
+SUM_TIE = 1e-12
 
 
 def read_probabilities(path, entries):
@@ -127,7 +128,11 @@ def margin_resolution(first, second, figure):
 def within(first, second, figure):
     if first.signals == second.signals:
         return True
-    return abs(first.value - second.value) < margin_resolution(first, second, figure)
+    difference = abs(first.value - second.value)
+    # equal state probabilities give a zero resolution, and their sums may still differ in the last bits
+    if difference <= SUM_TIE * max(abs(first.value), abs(second.value)):
+        return True
+    return difference < margin_resolution(first, second, figure)
 
 
 def choose(entry, probabilities, figure, picks):
