@@ -1,0 +1,127 @@
+Results
+=======
+
+The study asks whether the count of strongly inverted transistors predicts the leakage of each input state as well as simulating every state. Every figure on this page comes from ``make study`` at commit b92317d on sky130 at tt_025C_1v80, and the reports under ``reports/sky130_tt_025C_1v80/`` hold them in full. The estimate takes k_p 0.650 and I_unit 8.88e-18 A from the tunnelling variant, because the shipped cards carry no gate current.
+
+State ranks
+-----------
+
+Kendall's tau-b below is taken between the estimate and the direct method over each cell's states, with states inside their combined resolution tied. Against the gate term the direct values come from the tunnelling variant. Against p_total both variants give the same tau-b to three decimals, and the table gives the shipped one, from which the Liberty is written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - cell
+     - gate term, paper weighting
+     - gate term, size-exact
+     - p_total, paper weighting
+     - p_total, size-exact
+   * - fl_inv
+     - 1.000
+     - 1.000
+     - −1.000
+     - −1.000
+   * - fl_buf
+     - not computed
+     - not computed
+     - not computed
+     - not computed
+   * - fl_nand2_atop
+     - 1.000
+     - 1.000
+     - 0.667
+     - 0.667
+   * - fl_nand2_btop
+     - 1.000
+     - 1.000
+     - 0.667
+     - 0.667
+   * - fl_nand3
+     - 0.909
+     - 0.909
+     - 0.296
+     - 0.296
+   * - fl_nand3_sized
+     - 0.182
+     - 0.982
+     - 0.327
+     - −0.473
+   * - fl_nor3
+     - 0.909
+     - 0.982
+     - −0.111
+     - −0.185
+   * - fl_nor3_sized
+     - 0.618
+     - 0.618
+     - −0.037
+     - −0.037
+   * - fl_o21ai_parfoot
+     - 0.923
+     - 1.000
+     - 0.235
+     - 0.157
+   * - fl_o21ai_serfoot
+     - 0.926
+     - 1.000
+     - 0.407
+     - 0.333
+
+The count predicts the order of the gate term. With each device weighted by its own single-device gate current, tau-b is 0.909 or more in every cell where it is computed, except fl_nor3_sized. The paper's W·L weighting loses most in fl_nand3_sized, 0.182, whose 1.18 µm PMOS and 0.8 µm NMOS carry the error of W·L weighting that tunnelling.md reports. In fl_nor3_sized neither weighting helps, because the count gives zero to a device at threshold. In state 001 its two upper PMOS, 2.62 µm wide, sit at threshold with V_GS of −0.35 and −0.40 V and draw 1.49e-17 A of gate current each, nearly twice a minimum NMOS in strong inversion (8.29e-18 A). In state 010 the top PMOS does the same.
+
+The count does not predict p_total. Tau-b lies between −1.000 and 0.667, and in fl_inv the order is reversed, because the state with the PMOS off leaks through the PMOS channel while the count sees only which device is strongly inverted. On the shipped models every state's gate term is below 1e-22 A, so the count can only rank p_total there, and agreement with the gate term is not computed. fl_buf has no tau-b at all: its two states lie within their resolution of each other, and the count gives both the same value.
+
+Ties within the resolution are found in six cells. fl_o21ai_parfoot states 010, 100 and 110 lie within 0.002% of each other in p_total and share rank 3.
+
+Values
+------
+
+The absolute estimate is units times I_unit. Against the tunnelling variant's gate term its relative error has a median of −14.1% in the paper weighting, between −76.7% and +7.1%, and a median of 0.00% in the size-exact weighting, between −78.3% and +14.2%. The worst state in both is fl_nor3_sized 001, for the reason above. Against p_total, with the estimate taken as a current from the 1.8 V supply, the error lies between −100.0% and −98.8% in every state and both variants. In the tunnelling variant the gate term times 1.8 V is a median 3.3e-4 of p_total and at most 1.2%, and the rest is channel and junction current that the count does not model. error_gate.png and error_total.png show the distributions.
+
+Pin assignment
+--------------
+
+Four probability sets are stated in ``study/probabilities.toml``. The uniform set gives no preference in any cell, as no assignment changes a state's probability. In the other three sets the best assignment of p_total in the shipped variant, of the gate term in the tunnelling variant and of the estimate in both weightings is the same in every cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - cell
+     - mostly_high
+     - mostly_low
+     - spread
+   * - fl_nand2_atop
+     - a b, saves 0.016%
+     - b a, saves 0.21%
+     - b a, saves 0.11%
+   * - fl_nand3
+     - a b c, saves 0.012%
+     - c b a, saves 0.33%
+     - a c b, saves 0.18%
+   * - fl_nand3_sized
+     - a b c, saves 0.0028%
+     - c b a, saves 0.081%
+     - a c b, saves 0.041%
+   * - fl_nor3
+     - c b a, saves 17.5%
+     - a b c, saves 22.6%
+     - b c a, saves 29.5%
+   * - fl_nor3_sized
+     - c b a, saves 50.7%
+     - a b c, saves 50.7%
+     - b c a, saves 60.7%
+   * - fl_o21ai_parfoot
+     - a2 a1 b1, saves 6.08%
+     - a1 a2 b1, saves 10.2%
+     - a1 a2 b1, saves 12.4%
+
+The saving is that of p_total against the worst assignment. fl_nand2_btop and fl_o21ai_serfoot follow their partners. In the NAND cells an assignment moves only the mixed states, which are three orders of magnitude below state 11, so the saving is under 0.4%. In the NOR3 cells the states with one input high differ by the place of the off PMOS in the stack, and state 100, with the top PMOS off, is the highest.
+
+The rule of section 5, guideline 4, read in its own words, puts the signal most often 1 on top of every stack. In the three sets that are not uniform it picks the best in every NAND cell and in no NOR3 or o21ai cell, whose interchangeable pins form a PMOS stack. Read by the device's on level, which puts the signal most often 0 on top of a PMOS stack, it picks the best in every cell and set, for every figure.
+
+Not run
+-------
+
+The IHP SG13G2 copy, whose models carry gate current as shipped and so decide the study's question, is a later step, as are the other corners and the off-network estimate. The probability sets are stated, not taken from a design, and inputs are taken as independent. The count's prediction of the gate term is judged here only on the overlay's BSIM4 gate current, whose NMOS and PMOS cards share their tunnelling coefficients.

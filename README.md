@@ -1,6 +1,6 @@
 # fixedleak
 
-fixedleak measures the leakage of static CMOS cells in each fixed input state and asks whether a count of strongly inverted transistors, as in "Design Techniques for Gate-Leakage Reduction in CMOS Circuits", predicts it as well as simulating every state in ngspice. The direct method runs one ngspice deck per cell that sweeps every input state with a 0 V probe on every device terminal, checks each state, and writes a Liberty library with one `leakage_power` group per state. The structure estimate classifies each transistor by switch-level analysis and counts the strongly inverted ones, weighted by W·L and by k_p for a PMOS, with k_p and I_unit fitted from single-device runs. doc/method.rst describes both methods. doc/design_review.rst lists the review findings with the fix and the test or run that covers each.
+fixedleak measures the leakage of static CMOS cells in each fixed input state and asks whether a count of strongly inverted transistors, as in "Design Techniques for Gate-Leakage Reduction in CMOS Circuits", predicts it as well as simulating every state in ngspice. The direct method runs one ngspice deck per cell that sweeps every input state with a 0 V probe on every device terminal, checks each state, and writes a Liberty library with one `leakage_power` group per state. The structure estimate classifies each transistor by switch-level analysis and counts the strongly inverted ones, weighted by W·L and by k_p for a PMOS, with k_p and I_unit fitted from single-device runs. doc/method.rst describes both methods. doc/design_review.rst lists the review findings with the fix and the test or run that covers each. doc/results.rst gives the study's answer on sky130.
 
 This release characterises ten cells on sky130 at tt_025C_1v80, in two variants of the kit's models: fl_inv, fl_buf, fl_nand2_atop, fl_nand2_btop, fl_nand3, fl_nand3_sized, fl_nor3, fl_nor3_sized, fl_o21ai_parfoot and fl_o21ai_serfoot. The shipped variant is the kit's models as they are, and the Liberty comes from it. The tunnelling variant switches on BSIM4 gate tunnelling in a copy of the kit's transistor cards written under `build/`, because the shipped cards have none. Every device carries the diffusion geometry of the kit's own layouts. The reference inverter and the series devices of the two sized cells are sized by simulation, and Yosys maps the small designs under `designs/` onto the written library. The study ranks every cell's states by both methods, gives their rank agreement and the estimate's error, and finds the best assignment of signals to interchangeable pins for stated signal probabilities. The timing views and the cross-checks with OpenSTA and ngspice are later steps, listed in `signoff/pending`.
 
@@ -94,3 +94,7 @@ The figures below come from `make study` at commit 73a5003, and `reports/sky130_
 The count ranks the four states of each cell in the same order as the gate probes, with state 11 highest and the state that puts the top NMOS at threshold lowest. Each probe must agree with the gate current that BSIM4 reports for its device within 1% or 1e-22 A in every state, and the study takes the gate term from the probes. In the lowest states the gate term now also shows in p_total. In state 00 of fl_nand2_atop the two PMOS gates draw 2 × 7.63e-18 A from VPWR at 1.8 V, which is 2.75e-17 W, and p_total rises by 2.81e-17 W from the shipped to the tunnelling variant, with a resolution of 2.9e-18 W in the shipped run. In 27 of the 60 states the change lies inside that resolution.
 
 Each state is solved twice, with 0 V at the ground rail and with 0 V at the power rail, and each current is read from the solve in which its net lies nearest 0 V. A current on a net at 1.8 V came out only in steps of 2^-60 A, about 8.7e-19 A, and the body resistors of the kit's cards put about 1e-17 A of noise into each bulk current at VPB. The gate probe of fl_buf's second-stage NMOS, on the net between the stages, had read 8.674e-18 A against the 8.289e-18 A that BSIM4 gives, and now agrees with it. In a study of the same netlists with one solve per state, run on the working tree before the second solve was added and not committed, 14 of the lowest states of the NAND2, NAND3 and o21ai cells moved by 1.5% to 4.2% between the gmin sweeps and failed the 1% check. At commit 73a5003 no state moves by more than 0.25%.
+
+### State ranks and pin assignment
+
+`make study` at commit b92317d wrote `states.csv`, `agreement.md`, `assignment.md`, `error_gate.png` and `error_total.png` under `reports/sky130_tt_025C_1v80/`, and doc/results.rst sums them up. With the tunnelling overlay the count ranks the gate term with a Kendall tau-b of 0.909 or more in every cell where it is computed except fl_nor3_sized (0.618) when each device is weighted by its own single-device gate current, and 0.182 in fl_nand3_sized with the paper's W·L weighting. It does not rank p_total, with tau-b from −1.000 to 0.667, and its value lies 98.8% to 100% below p_total. The paper's pin-assignment rule picks the best assignment in the NAND cells, and in the NOR3 and o21ai cells only when a PMOS stack takes the probability of 0.
