@@ -41,7 +41,7 @@ Current figures
      - 234 s
      - 317 s
 
-At commit cbf8b2b, which adds the ranks, the agreement, the histograms and the pin assignment to the study's reports, ``.ci/run`` on a fresh clone under ``env -i`` took 252 s of wall time and 410 s of CPU on 8 cores, and 317 s of wall time and 410 s of CPU on two, each run once. pytest took 74 s and 81 s, and signoff's four planted faults 53 s and 73 s. ``make study`` with the environment ready and ``build/`` removed took 36.2 s of wall time and 98.0 s of CPU on 8 cores at commit 96b826b, in one run. The wall times of this step were not separated from the pip downloads, which differ from run to run.
+At commit cbf8b2b, which adds the ranks, the agreement, the histograms and the pin assignment to the study's reports, ``.ci/run`` on a fresh clone under ``env -i`` took 252 s of wall time and 410 s of CPU on 8 cores, and 317 s of wall time and 410 s of CPU on two, each run once. pytest took 74 s and 81 s, and signoff's four planted faults 53 s and 73 s. ``make study`` with the environment ready and ``build/`` removed took 36.2 s of wall time and 98.0 s of CPU on 8 cores at commit 96b826b, in one run. Part of the rise from the 209 s at commit e4f649e may be the pip downloads, which were not timed apart.
 
 In ``.ci/run`` on 8 cores pytest took 55 s and signoff's four planted faults 37 s. On two cores pytest took 53 s and the faults 48 s. ``.ci/run`` with the usual environment, TERM=xterm included, also passed on a fresh clone on 8 cores, in a run that was not timed.
 
