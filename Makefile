@@ -9,7 +9,7 @@ CORNER ?= tt_025C_1v80
 CELLS ?=
 PYTEST_ARGS ?=
 
-.PHONY: study lib states sizing map test pytest signoff clean
+.PHONY: study lib states sizing map power test pytest signoff clean
 
 $(READY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -32,6 +32,9 @@ states: $(READY)
 map: $(READY)
 	$(RUN) map --kit $(KIT) --corner $(CORNER)
 
+power: $(READY)
+	$(RUN) power --kit $(KIT) --corner $(CORNER)
+
 pytest: $(READY)
 	PYTHONPATH=src $(VENV)/bin/python -m pytest -q $(PYTEST_ARGS)
 
@@ -44,6 +47,7 @@ test: pytest
 	rm -rf build/runs build/results build/lib
 	$(MAKE) --no-print-directory study
 	$(MAKE) --no-print-directory map
+	$(MAKE) --no-print-directory power
 	$(MAKE) --no-print-directory signoff
 
 clean:

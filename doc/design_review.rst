@@ -24,7 +24,7 @@ First review
      - ``set_power_activity -activity`` stops OpenSTA on a design without a clock, and three printed digits of ``report_power`` cannot meet a bound of 1e-6.
      - serious
      - ``-density 0 -duty p`` and ``report_power -digits 12``, total and per instance.
-     - Not built yet. The report_power step (step 5) brings its test.
+     - ``sta/power.tcl`` and ``tests/test_power.py``: one NAND2 at P(A) 0.3 and P(B) 0.6 against its hand sum, and ``make test`` compares every design under ``designs/`` and every probability set, total and per instance, within 1e-6.
    * - 3
      - ABC refuses a small library. It stopped with status B on NAND2, NAND3, NOR3, o21ai and inverter classes until a buffer was added, and it prints a combinational-network warning on every run.
      - serious
@@ -87,9 +87,9 @@ Second review
      - ``tests/test_direct.py`` with 1e-13 A of gate current in fl_nand2_atop state 01, and ``tests/test_gate_probe.py``, where the simulated foot device's i_sub equals its drain current. The ``gate_in_i_sub`` fault in ``signoff/sky130.toml`` removes the fix and must fail the first of these. The simulated case runs in the tunnelling variant.
    * - 12
      - The plan let the playback bound widen to 10% for a class of cells after a measured reason.
-     - not built yet
+     - serious
      - The playback bound is 5% for every kit. A cell or corner that misses is left out of the library and listed with its measured error.
-     - The playback step (step 5). The rule stands in the ``plan:playback`` row of ``signoff/pending``.
+     - ``src/fixedleak/playback.py`` holds the one bound of 5%, and ``tests/test_playback.py`` tests it just inside and just outside. ``make test`` fails when the playback of adder_slice misses it, and the planted ``when_swap`` fault must make it miss.
 
 Review of the timing plan
 -------------------------

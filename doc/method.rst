@@ -210,6 +210,19 @@ Yosys runs in a session of its own. A run that has not ended after 120 s, the va
 
 A mapping fails when Yosys exits with an error, which includes an ABC run that exits non-zero, when its log holds a warning of its own or its closing warning count, when the log has no end of script, when the netlist holds no cell or a cell that the library lacks, and at the deadline. Lines that ABC prints begin with ``ABC:`` and are not Yosys warnings. ABC exits with 0 when a command of its script fails, and Yosys then stops because the mapped netlist that ABC should have written is missing.
 
+Leakage of mapped designs
+-------------------------
+
+``fixedleak power`` reads the Liberty that the study last wrote and the netlists that the mapping last wrote, and adds one design of its own, every_cell, with one instance of every cell in the Liberty and inputs of its own. ``study/design_probabilities.toml`` holds the probability sets. Each gives a default duty for every input and may give inputs of a design a duty of their own. A duty outside 0 to 1 or not a number, an unknown design or input, and a set without a default are refused, naming the entry.
+
+``src/fixedleak/power.py`` reads the netlists that Yosys writes with ``write_verilog -noattr``: one module, its input and output declarations with their bus ranges, wires, and instances connected by pin name. Each bus bit is a net of its own, such as ``a[0]``. An ``assign``, an open or unnamed pin, a whole bus on a pin and any other statement are refused. The Python sum orders the instances from the inputs and refuses a loop, a net with two drivers and a net with none. It gives each cell output the probability that the cell's function is 1, found over every input state with independent inputs, and each instance the sum over its states of that state's probability times its Liberty value. Each state must be covered by exactly one ``when``.
+
+``sta/power.tcl`` has OpenSTA read the same Liberty and netlist, set each input's duty with ``set_power_activity -input_ports ... -density 0 -duty p``, and run ``report_power -digits 12``, whole and per instance. OpenSTA 3.1.0 carries activity from an input pin to the output only along a timing arc, and the Liberty has no arcs yet. Every cell output then keeps OpenSTA's default duty of 0.5. In a probe on the comparator with a copy of the Liberty that held one made-up scalar arc per input, OpenSTA found the duty 0.790 that the function gives. Until the timing views bring arcs, each input pin on an internal net is set with ``set_power_activity -pins`` to the duty that the Python propagation gives its net. The comparison then judges OpenSTA's reading of the Liberty, its weighting of the ``when`` conditions and its sums, and not its propagation, and ``signoff/pending`` holds the rest. The total and every instance must agree with the Python sum within 1e-6 of the Python value. A warning or an error from OpenSTA, a non-zero exit, internal or switching power, a missing Total row, an instance missing from the report or reported twice, and any line of the report that is not read fail the check. OpenSTA sums in single precision, and its largest difference over the designs is reported.
+
+``src/fixedleak/playback.py`` plays the tables back against ngspice. ``study/playback.toml`` names the design, the number of vectors and the seed. The design must hold at least 20 cells and the list at least 16 vectors. The vectors are drawn without repeats from the design's input states with NumPy's default generator. ``decks/playback.sp`` holds the model section, an ``.include`` of each committed cell netlist, the supplies, one source per input and one instance per mapped cell. Its control block sets the inputs of each vector from a ``compose`` list and solves the operating point at gmin 1e-18. Each vector's power is the sum over every supply and input source of its voltage times the current it delivers. The table sum finds each cell's state from the cells' functions and adds its Liberty value. Every net must lie within 10% of its logic level. The error is the table sum less the ngspice power, over the ngspice power, and the worst over the vectors must be within 5%. A vector list that is empty, names an unknown input, leaves an input out or gives a level that is not 0 or 1 is refused.
+
+Both checks are accuracy gates. ``fixedleak power`` writes ``reports/<kit>_<corner>/power.md`` and exits 1 when either misses, and ``make test`` runs it after the mapping.
+
 Outputs
 -------
 
@@ -237,6 +250,10 @@ Outputs
      - the search for β, the widths of the sized cells and the delays of fl_inv, the NAND3 and the NOR3 cells
    * - ``reports/<kit>_<corner>/tunnelling.md``
      - the bins and their flags, the overlay's changes, k_p and I_unit, the gate term and estimate of every state, and every device's class beside its bias
+   * - ``reports/<kit>_<corner>/power.md``
+     - OpenSTA's leakage against the Python sum for every design and probability set, and the playback of every vector with its error
+   * - ``build/runs/<kit>/<corner>/power/<design>_<set>/``, ``build/runs/<kit>/<corner>/playback/<design>/``
+     - the OpenSTA script, activities and log of each comparison, and the playback deck, log and raw file
    * - ``reports/<kit>_<corner>/states.csv``
      - one row per cell, state and variant, with the direct terms, both resolutions, the estimate in both weightings and the four ranks, below a first line that names the run
    * - ``reports/<kit>_<corner>/agreement.md``

@@ -14,17 +14,19 @@ from .mapping import MappingError, map_designs
 from .netlist import NetlistError
 from .rawfile import RawFileError
 from .pending import PendingError
+from .playback import BOUND as PLAYBACK_BOUND, PlaybackError, play_back
+from .power import AGREEMENT, PowerError, read_liberty_cells, report_power
 from .ranking import RankingError
-from .report import ReportError, write_sizing, write_study, write_tunnelling
+from .report import ReportError, write_power, write_sizing, write_study, write_tunnelling
 from .sizing import SizingError, size_cells
 from .structure import StructureError
-from .study import RunError, build_library, characterise
+from .study import RunError, build_library, characterise, library_path, load_cells
 from .tunnelling import TunnellingError
 
 INPUT_ERRORS = (KitError, ToolError, NetlistError, CellError, DeckError, StructureError, TunnellingError,
                 PendingError, DiffusionError, AssignmentError, FileNotFoundError)
 RUN_ERRORS = (JobError, StateFailure, RawFileError, LibertyError, DeviceError, ReportError, RunError, SizingError,
-              MappingError, RankingError)
+              MappingError, RankingError, PowerError, PlaybackError)
 
 
 def arguments(argv):
@@ -35,14 +37,30 @@ def arguments(argv):
                        ("states", "run and check the state sweeps"),
                        ("lib", "write the Liberty from the checked state tables"),
                        ("report", "write the study reports from the study's results"),
-                       ("map", "map every design under designs/ onto the built Liberty with Yosys and ABC")):
+                       ("map", "map every design under designs/ onto the built Liberty with Yosys and ABC"),
+                       ("power", "compare report_power with the Python sum and play the tables back in ngspice")):
         step = steps.add_parser(name, help=text)
         step.add_argument("--kit", default="sky130")
         step.add_argument("--corner", default="tt_025C_1v80")
-        if name not in ("lib", "report", "sizing", "map"):
+        if name not in ("lib", "report", "sizing", "map", "power"):
             step.add_argument("--cells", nargs="*", default=None)
             step.add_argument("--workers", type=int, default=None)
     return parser.parse_args(argv)
+
+
+def check_power(kit, corner, command):
+    _, _, comparisons = report_power(kit, corner)
+    cells = read_liberty_cells(library_path(kit, corner))
+    _, netlists = load_cells(kit)
+    result = play_back(kit, corner, cells, netlists)
+    write_power(kit, corner, command, comparisons, result)
+    misses = [f"report_power of {item.design} with the set {item.probability_set} misses: largest difference "
+              f"{item.worst_error:.2e} against {AGREEMENT:g}" for item in comparisons if not item.passes]
+    if not result.passes:
+        misses.append(f"playback of {result.design} misses the {PLAYBACK_BOUND:.0%} bound: worst error "
+                      f"{result.worst.error:+.3%} at vector {result.worst.bits}")
+    if misses:
+        raise RunError("\n".join(misses))
 
 
 def main(argv=None):
@@ -71,6 +89,10 @@ def main(argv=None):
             require_tool("yosys")
             for mapping in map_designs(kit, corner):
                 print(mapping.line(), flush=True)
+        if options.step == "power":
+            require_tool("sta")
+            require_tool("ngspice")
+            check_power(kit, corner, command)
     except INPUT_ERRORS as error:
         print(f"fixedleak: {error}", file=sys.stderr)
         return 2

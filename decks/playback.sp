@@ -1,0 +1,35 @@
+* {{design}} playback of the leakage tables, {{kit}} {{corner}}
+{{models}}
+.temp {{temperature}}
+.option gmin={{gmin}} abstol=1e-17 reltol=1e-6 itl1=500
+
+* the committed cell netlists
+{{cells}}
+
+* supplies and inputs
+{{supplies}}
+{{inputs}}
+
+* mapped instances
+{{instances}}
+
+.save all
+
+.control
+set num_threads=1
+set filetype=binary
+set appendwrite
+* the level of each input in each vector, in volts
+{{levels}}
+let vector = 0
+while vector < {{vector_count}}
+{{alters}}
+  op
+  let vector_index = const.vector
+  write {{raw}}
+  setplot const
+  let vector = vector + 1
+end
+quit
+.endc
+.end
