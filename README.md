@@ -98,3 +98,7 @@ Each state is solved twice, with 0 V at the ground rail and with 0 V at the powe
 ### State ranks and pin assignment
 
 `make study` at commit b92317d wrote `states.csv`, `agreement.md`, `assignment.md`, `error_gate.png` and `error_total.png` under `reports/sky130_tt_025C_1v80/`, and doc/results.rst sums them up. With the tunnelling overlay the count ranks the gate term with a Kendall tau-b of 0.909 or more in every cell where it is computed except fl_nor3_sized (0.618) when each device is weighted by its own single-device gate current, and 0.182 in fl_nand3_sized with the paper's W·L weighting. It does not rank p_total, with tau-b from −1.000 to 0.667, and its value lies 98.8% to 100% below p_total. The paper's pin-assignment rule picks the best assignment in the NAND cells, and in the NOR3 and o21ai cells only when a PMOS stack takes the probability of 0.
+
+### Leakage of the mapped designs
+
+`make power` at commit d69783a wrote `reports/sky130_tt_025C_1v80/power.md`. Over the three mapped designs, the every_cell design and four probability sets, OpenSTA's `report_power` differs from the Python sum by at most 3.24e-7 of the Python value, in parity_select with the uniform set, against a bound of 1e-6. OpenSTA sums in single precision. Each input pin on an internal net takes its duty from the Python propagation, because OpenSTA 3.1.0 carries activity along timing arcs only and the library has none yet. The playback of adder_slice, 41 cells, over 16 vectors drawn with seed 20261220 gives a worst error of −0.0003% at vector 100011000 (inputs a[3] to a[0], b[3] to b[0], carry_in) and a median absolute error of 0.0002%, against a bound of 5%. The shipped models carry no gate current, so no cell draws current from another cell's output.
