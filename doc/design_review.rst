@@ -115,11 +115,11 @@ None of these parts is built yet. Each stands in ``signoff/pending`` under the r
    * - 15
      - A delay comparison against a plain capacitor fails a correct pin capacitance, because the Miller charge arrives after the 50% crossing.
      - The check compares the charge that an inverter delivers into the pin over its whole edge.
-     - Not built yet (``plan:timing``).
+     - ``tests/test_timing.py``: fl_inv drives fl_nand2_atop pin A through a 0 V probe, and the charge over the swing agrees with the written rise and fall capacitance within 3%.
    * - 16
      - A timed path run with an arbitrary side state sits under the table, which holds the slowest side state.
      - Each path's vector puts every cell in the side state that set its table value.
-     - Not built yet (``plan:timed_paths``).
+     - The timing record keeps every side state's tables, from which the side state that set each point is read, and ``timing.md`` counts them. The timed paths are not built yet (``plan:timed_paths``).
    * - 17
      - A path miss would remove the cells that mapping needs, and no check could run again.
      - A path miss fails CI and lists the path. Only an arc that its own unseen-point figure shows wrong is left out.

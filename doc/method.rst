@@ -210,6 +210,23 @@ Yosys runs in a session of its own. A run that has not ended after 120 s, the va
 
 A mapping fails when Yosys exits with an error, which includes an ABC run that exits non-zero, when its log holds a warning of its own or its closing warning count, when the log has no end of script, when the netlist holds no cell or a cell that the library lacks, and at the deadline. Lines that ABC prints begin with ``ABC:`` and are not Yosys warnings. ABC exits with 0 when a command of its script fails, and Yosys then stops because the mapped netlist that ABC should have written is missing.
 
+Timing views
+------------
+
+``src/fixedleak/timing.py`` gives every cell delay and slew tables, pin capacitance and max_capacitance, with the shipped models. An arc runs from an input to the output in each side state of the other inputs that lets the input move the output. The inverter, the buffer and the NAND and NOR cells have one side state per input. fl_o21ai_parfoot and fl_o21ai_serfoot have three for B1 (A1 A2 at 01, 10 and 11) and one for each of A1 and A2. An input that moves the output both ways is refused.
+
+``decks/arc.sp`` is the deck of one arc and side state. The switching input is a ``pulse`` that rises and then falls, each ramp taking the slew over 0.6 for its whole swing, so that 20% to 80% of it takes the slew. A capacitor loads the output. The control block visits the deck's points with ``alter`` on the capacitor and the pulse and runs ``tran`` with a maximum step of 1 ps. For each edge it measures the delay from 50% of the input to 50% of the output, the output slew from 20% to 80%, the charge that the input source delivers, and the output level at the end of the edge's window. Each window lasts the ramp and a settling time of 0.4 ns plus four times 1.5 ns scaled by the load over max_capacitance. Every measurement starts at a sentinel of −1. A point whose sentinel survives, whose output ends a window more than 1% from its rail, whose input took no charge, or whose line in the log is missing or holds an unread value fails the arc, naming the cell, the input, the side state and the point. ngspice 45 stopped a few runs with "timestep too small" where an edge of the pulse began, at a maximum step of exactly 1 ps and not at 0.99 or 1.01 ps. The deck runs such a point once more at 0.99 ps.
+
+max_capacitance is the load at which the slower output slew of the slowest arc reaches 1.5 ns at an input slew of 1.5 ns, rounded down to 0.1 fF. The search measures 5 fF and 20 fF, extrapolates to 1.5 ns, brackets the guess at 0.8 and 1.25 times, and splits the bracket into quarters on the 0.1 fF grid until its ends are one step apart.
+
+The grid has the kit's seven slews (0.01 to 1.5 ns) and seven loads from 0.5 fF, geometric up to max_capacitance. Every grid-cell centre and the middle of the last interval of each axis at every point of the other axis are simulated too. At each of these check points, for each arc and table, the bilinear value of the grid must lie within 5% or 2 ps of the simulation, whichever is larger. While a check point misses, the worst missed point's slew joins the grid, and the load of the worst missed point whose load is off the grid, at most four points per axis. An arc that still misses is left out of the Liberty and stands in ``signoff/pending`` as ``timing:<cell>:<input>`` with its worst error. The check points are the project's unseen-point figure, because the tables never saw them, and ``reports/<kit>_<corner>/timing.md`` gives the worst before and after refinement.
+
+A written table holds at each point the slowest of the arc's side states, because the tables carry no ``when``. The record under ``build/results/<kit>/<corner>/timing/`` keeps every side state's values, so the side state that set each point can be read back. Pin capacitance is charge over swing: the charge that the input source delivers over the rising or falling edge, over the supply voltage, gives rise_capacitance and fall_capacitance at the first grid point (0.01 ns and 0.5 fF), the largest over side states, and ``capacitance`` is the larger of the two.
+
+The Liberty carries one ``lu_table_template`` per cell, with input_net_transition in ns and total_output_net_capacitance in pF, and one timing group per written arc with related_pin, timing_sense, timing_type combinational, cell_rise, rise_transition, cell_fall and fall_transition, each with six significant digits. ``verilog/<cell>.v`` gives each cell's function as a continuous assignment. ``fixedleak verilog`` writes these files from ``cells.toml``, and signoff reads them.
+
+Two checks of the timing method run as tests. A hand-written deck with a ``pwl`` source measures fl_nand2_atop pin A at 0.1 ns and 5 fF, and each of the four values must agree with the arc deck within 1%. fl_inv drives pin A through a 0 V probe, and the charge through the probe over the whole edge, over the swing, must agree with the written rise and fall capacitance within 3%.
+
 Leakage of mapped designs
 -------------------------
 
@@ -217,7 +234,7 @@ Leakage of mapped designs
 
 ``src/fixedleak/power.py`` reads the netlists that Yosys writes with ``write_verilog -noattr``: one module, its input and output declarations with their bus ranges, wires, and instances connected by pin name. Each bus bit is a net of its own, such as ``a[0]``. An ``assign``, an open or unnamed pin, a whole bus on a pin and any other statement are refused. The Python sum orders the instances from the inputs and refuses a loop, a net with two drivers and a net with none. It gives each cell output the probability that the cell's function is 1, found over every input state with independent inputs, and each instance the sum over its states of that state's probability times its Liberty value. Each state must be covered by exactly one ``when``.
 
-``sta/power.tcl`` has OpenSTA read the same Liberty and netlist, set each input's duty with ``set_power_activity -input_ports ... -density 0 -duty p``, and run ``report_power -digits 12``, whole and per instance. OpenSTA 3.1.0 carries activity from an input pin to the output only along a timing arc, and the Liberty has no arcs yet. Every cell output then keeps OpenSTA's default duty of 0.5. In a probe on the comparator with a copy of the Liberty that held one made-up scalar arc per input, OpenSTA found the duty 0.790 that the function gives. Until the timing views bring arcs, each input pin on an internal net is set with ``set_power_activity -pins`` to the duty that the Python propagation gives its net. The comparison then judges OpenSTA's reading of the Liberty, its weighting of the ``when`` conditions and its sums, and not its propagation, and ``signoff/pending`` holds the rest. The total and every instance must agree with the Python sum within 1e-6 of the Python value. A warning or an error from OpenSTA, a non-zero exit, internal or switching power, a missing Total row, an instance missing from the report or reported twice, and any line of the report that is not read fail the check. OpenSTA sums in single precision, and its largest difference over the designs is reported.
+``sta/power.tcl`` has OpenSTA read the same Liberty and netlist, set each primary input's duty with ``set_power_activity -input_ports ... -density 0 -duty p``, and run ``report_power -digits 12``, whole and per instance. OpenSTA 3.1.0 carries a duty from an input pin to the output only along a timing arc, so the comparison needs the timing views. Without arcs every cell output kept OpenSTA's default duty of 0.5. The total and every instance must agree with the Python sum within 1e-6 of the Python value. A warning or an error from OpenSTA, a non-zero exit, internal or switching power, a missing Total row, an instance missing from the report or reported twice, and any line of the report that is not read fail the check. OpenSTA sums in single precision, and its largest difference over the designs is reported.
 
 ``src/fixedleak/playback.py`` plays the tables back against ngspice. ``study/playback.toml`` names the design, the number of vectors and the seed. The design must hold at least 20 cells and the list at least 16 vectors. The vectors are drawn without repeats from the design's input states with NumPy's default generator. ``decks/playback.sp`` holds the model section, an ``.include`` of each committed cell netlist, the supplies, one source per input and one instance per mapped cell. Its control block sets the inputs of each vector from a ``compose`` list and solves the operating point at gmin 1e-18. Each vector's power is the sum over every supply and input source of its voltage times the current it delivers. The table sum finds each cell's state from the cells' functions and adds its Liberty value. Every net must lie within 10% of its logic level. The error is the table sum less the ngspice power, over the ngspice power, and the worst over the vectors must be within 5%. A vector list that is empty, names an unknown input, leaves an input out or gives a level that is not 0 or 1 is refused.
 
@@ -250,6 +267,10 @@ Outputs
      - the search for β, the widths of the sized cells and the delays of fl_inv, the NAND3 and the NOR3 cells
    * - ``reports/<kit>_<corner>/tunnelling.md``
      - the bins and their flags, the overlay's changes, k_p and I_unit, the gate term and estimate of every state, and every device's class beside its bias
+   * - ``build/results/<kit>/<corner>/timing/<cell>.timing.json``
+     - the grid, max_capacitance, every side state's tables, the pin capacitances and the errors between the grid points of each arc
+   * - ``reports/<kit>_<corner>/timing.md``
+     - the grid sizes, max_capacitance, the pin capacitances, the worst error between the grid points before and after refinement, and the side state that set each table's points
    * - ``reports/<kit>_<corner>/power.md``
      - OpenSTA's leakage against the Python sum for every design and probability set, and the playback of every vector with its error
    * - ``build/runs/<kit>/<corner>/power/<design>_<set>/``, ``build/runs/<kit>/<corner>/playback/<design>/``

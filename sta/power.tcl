@@ -2,7 +2,7 @@ read_liberty {{liberty}}
 read_verilog {{netlist}}
 link_design {{top}}
 
-# duty of every input, and of every input pin on an internal net
+# duty of every primary input
 source {{activities}}
 
 # the default of three digits cannot meet the comparison's bound

@@ -59,6 +59,7 @@ def test_the_liberty_names_the_command_that_wrote_it(step, monkeypatch):
     monkeypatch.setattr(cli, "characterise", lambda *arguments: None)
     monkeypatch.setattr(cli, "write_tunnelling", lambda *arguments: None)
     monkeypatch.setattr(cli, "write_study", lambda *arguments: None)
+    monkeypatch.setattr(cli, "write_timing", lambda *arguments: None)
     monkeypatch.setattr(cli, "build_library", lambda kit, corner, command, names: written.append(command))
     assert cli.main([step]) == 0
     assert written == [f"fixedleak {step} --kit sky130 --corner tt_025C_1v80"]

@@ -1,3 +1,4 @@
+import subprocess
 import pandas as pd
 import pytest
 from liberty.parser import parse_liberty
@@ -72,7 +73,7 @@ def test_non_positive_state_fails_the_writer(kit, corner, pair, netlists, tmp_pa
 def test_read_back_catches_a_changed_value(kit, corner, pair, netlists, tmp_path):
     path = write_library(kit, corner, pair, netlists, table(POWERS), tmp_path / "test.lib", "fixedleak study")
     expected = {name: (3.7536, {w: float(f"{p * 1e12:.6g}") for w, p in zip(WHENS, powers)},
-                       float(f"{sum(powers) / 4 * 1e12:.6g}"), "!(A&B)") for name, powers in POWERS.items()}
+                       float(f"{sum(powers) / 4 * 1e12:.6g}"), "!(A&B)", []) for name, powers in POWERS.items()}
     compare_library(path, kit, corner, expected)
     path.write_text(path.read_text().replace("value : 45.478;", "value : 45.479;", 1))
     with pytest.raises(LibertyError, match="fl_nand2_atop: leakage_power"):
@@ -103,3 +104,51 @@ def test_sized_nor3_area_counts_each_wide_pmos_twice(kit, entries):
     cell = load_netlist(entries["fl_nor3_sized"], kit, ROOT / "cells" / "sky130")
     # three PMOS of 3.57 um take six sites against three NMOS, plus one
     assert cell_area(cell) == pytest.approx(7 * 0.46 * 2.72, rel=1e-12, abs=0)
+
+
+def made_up_record(left_out=()):
+    # two side-state-free arcs on a 2 by 2 grid; every value differs so that a swap would show
+    def tables(offset):
+        return {table: {"1": [[offset + 0.01 * index, offset + 0.02 * index], [offset + 0.03 * index,
+                                                                             offset + 0.05 * index]]}
+                for index, table in enumerate(("cell_rise", "rise_transition", "cell_fall", "fall_transition"),
+                                              start=1)}
+    return {"max_capacitance": 0.005, "slews": [0.01, 0.1], "loads": [0.0005, 0.005],
+            "pins": {pin: {"sense": "negative_unate", "sides": ["1"], "side_pins": ["B" if pin == "A" else "A"],
+                           "tables": tables(offset), "rise_capacitance": 0.0011, "fall_capacitance": 0.00105,
+                           "left_out": pin in left_out}
+                     for pin, offset in (("A", 0.1), ("B", 0.2))}}
+
+
+def test_the_timing_views_read_back_and_opensta_reads_them(kit, corner, pair, netlists, tmp_path):
+    records = {name: made_up_record() for name in pair}
+    path = write_library(kit, corner, pair, netlists, table(POWERS), tmp_path / "test.lib", "fixedleak study", records)
+    text = path.read_text()
+    assert "lu_table_template (fl_nand2_atop_grid)" in text and "max_capacitance : 0.005;" in text
+    assert "rise_capacitance : 0.0011;" in text and "capacitance : 0.0011;" in text
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "Warning" not in result.stdout + result.stderr and "Error" not in result.stdout + result.stderr
+
+
+def test_an_arc_left_out_is_not_written(kit, corner, pair, netlists, tmp_path):
+    records = {name: made_up_record(("B",)) for name in pair}
+    path = write_library(kit, corner, pair, netlists, table(POWERS), tmp_path / "test.lib", "fixedleak study", records)
+    assert path.read_text().count('related_pin : "A";') == 2
+    assert 'related_pin : "B";' not in path.read_text()
+
+
+def test_the_rise_table_is_the_rise_of_the_record(kit, corner, pair, netlists, tmp_path):
+    from liberty.parser import parse_liberty
+
+    records = {name: made_up_record() for name in pair}
+    path = write_library(kit, corner, pair, netlists, table(POWERS), tmp_path / "test.lib", "fixedleak study", records)
+    cell = next(group for group in parse_liberty(path.read_text()).get_groups("cell") if group.args[0] == "fl_nand2_atop")
+    output = next(pin for pin in cell.get_groups("pin") if pin.args[0] == "Y")
+    arc = next(group for group in output.get_groups("timing") if str(group["related_pin"]).strip('"') == "A")
+    values = {group.group_name: str(group["values"]) for group in arc.groups}
+    assert values["cell_rise"] == '["0.11, 0.12", "0.13, 0.15"]'
+    assert values["cell_fall"] == '["0.13, 0.16", "0.19, 0.25"]'
+    assert values["fall_transition"] == '["0.14, 0.18", "0.22, 0.3"]'

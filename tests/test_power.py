@@ -45,8 +45,9 @@ def test_report_power_of_one_nand2_against_the_hand_sum(cells, tmp_path):
 def test_report_power_of_the_chain_agrees_per_instance(cells, tmp_path):
     design = read_verilog(NETLISTS / "chain.v", "chain")
     comparison = compare(design, cells, LIBERTY, "hand", {"a": 0.3, "b": 0.6}, tmp_path)
+    # OpenSTA carries the duty of a through the inverter's arc to u_nand/A
     assert comparison.passes and set(comparison.instances) == {"u_inv", "u_nand"}
-    assert "get_pins {u_nand/A}" in (tmp_path / "activity.tcl").read_text()
+    assert "get_pins" not in (tmp_path / "activity.tcl").read_text()
 
 
 def test_a_design_with_a_cell_missing_from_the_liberty_fails(cells, tmp_path):
@@ -60,18 +61,18 @@ def test_a_design_with_a_cell_missing_from_the_liberty_fails(cells, tmp_path):
 def test_an_opensta_warning_fails_the_check(cells, tmp_path):
     design = read_verilog(NETLISTS / "nand2.v", "nand2")
     nets, _ = propagate(design, cells, {"a": 0.5, "b": 0.5})
-    lines = activity_lines(design, cells, nets) + ["set_power_activity -pins [get_pins {u_nand/Q}] -density 0 -duty 0.5"]
+    lines = activity_lines(design, nets) + ["set_power_activity -pins [get_pins {u_nand/Q}] -density 0 -duty 0.5"]
     with pytest.raises(PowerError, match="nand2: OpenSTA: .*Warning"):
         run_sta(design, LIBERTY, lines, tmp_path)
 
 
-def test_internal_input_pins_take_the_propagated_duty(cells):
+def test_only_the_primary_inputs_take_a_duty(cells):
     design = read_verilog(NETLISTS / "chain.v", "chain")
     nets, _ = propagate(design, cells, {"a": 0.25, "b": 0.5})
-    lines = activity_lines(design, cells, nets)
-    assert "set_power_activity -input_ports [get_ports {a}] -density 0 -duty 0.25" in lines
-    assert "set_power_activity -pins [get_pins {u_nand/A}] -density 0 -duty 0.75" in lines
-    assert not any("u_inv/A" in line or "u_nand/B" in line for line in lines)
+    assert activity_lines(design, nets) == [
+        "set_power_activity -input_ports [get_ports {a}] -density 0 -duty 0.25",
+        "set_power_activity -input_ports [get_ports {b}] -density 0 -duty 0.5",
+    ]
 
 
 @pytest.mark.parametrize("name, words", [

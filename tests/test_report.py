@@ -18,7 +18,7 @@ def study_run(tmp_path_factory):
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(study, "BUILD", folder / "build")
         patch.setattr(report, "REPORTS", folder / "reports")
-        study.characterise(kit, corner, [CELL], command="fixedleak study --cells fl_nand2_atop")
+        study.characterise(kit, corner, [CELL], command="fixedleak study --cells fl_nand2_atop", timing=False)
         path = report.write_tunnelling(kit, corner, [CELL])
     return kit, corner, folder, path
 

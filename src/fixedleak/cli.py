@@ -17,16 +17,18 @@ from .pending import PendingError
 from .playback import BOUND as PLAYBACK_BOUND, PlaybackError, play_back
 from .power import AGREEMENT, PowerError, read_liberty_cells, report_power
 from .ranking import RankingError
-from .report import ReportError, write_power, write_sizing, write_study, write_tunnelling
+from .report import ReportError, write_power, write_sizing, write_study, write_timing, write_tunnelling
 from .sizing import SizingError, size_cells
 from .structure import StructureError
-from .study import RunError, build_library, characterise, library_path, load_cells
+from .study import RunError, build_library, characterise, library_path, load_cells, timing_folder
+from .timing import TimingError, read_record
 from .tunnelling import TunnellingError
+from .views import write_views
 
 INPUT_ERRORS = (KitError, ToolError, NetlistError, CellError, DeckError, StructureError, TunnellingError,
                 PendingError, DiffusionError, AssignmentError, FileNotFoundError)
 RUN_ERRORS = (JobError, StateFailure, RawFileError, LibertyError, DeviceError, ReportError, RunError, SizingError,
-              MappingError, RankingError, PowerError, PlaybackError)
+              MappingError, RankingError, PowerError, PlaybackError, TimingError)
 
 
 def arguments(argv):
@@ -38,11 +40,12 @@ def arguments(argv):
                        ("lib", "write the Liberty from the checked state tables"),
                        ("report", "write the study reports from the study's results"),
                        ("map", "map every design under designs/ onto the built Liberty with Yosys and ABC"),
-                       ("power", "compare report_power with the Python sum and play the tables back in ngspice")):
+                       ("power", "compare report_power with the Python sum and play the tables back in ngspice"),
+                       ("verilog", "write the Verilog view of every cell under verilog/ from the last study's timing")):
         step = steps.add_parser(name, help=text)
         step.add_argument("--kit", default="sky130")
         step.add_argument("--corner", default="tt_025C_1v80")
-        if name not in ("lib", "report", "sizing", "map", "power"):
+        if name not in ("lib", "report", "sizing", "map", "power", "verilog"):
             step.add_argument("--cells", nargs="*", default=None)
             step.add_argument("--workers", type=int, default=None)
     return parser.parse_args(argv)
@@ -85,10 +88,16 @@ def main(argv=None):
         if options.step in ("study", "report"):
             write_tunnelling(kit, corner, names)
             write_study(kit, corner, names)
+            write_timing(kit, corner, names)
         if options.step == "map":
             require_tool("yosys")
             for mapping in map_designs(kit, corner):
                 print(mapping.line(), flush=True)
+        if options.step == "verilog":
+            entries, _ = load_cells(kit)
+            records = {name: read_record(timing_folder(kit, corner), name) for name in entries}
+            for path in write_views(entries, records):
+                print(f"wrote {path}", flush=True)
         if options.step == "power":
             require_tool("sta")
             require_tool("ngspice")

@@ -389,18 +389,10 @@ def tcl_name(text):
     return "{" + text + "}"
 
 
-def activity_lines(design, cells, nets):
-    lines = [f"set_power_activity -input_ports [get_ports {tcl_name(net)}] -density 0 -duty {nets[net]!r}"
-             for net in design.inputs]
-    # OpenSTA 3.1.0 carries activity along timing arcs only, and a library without arcs leaves every cell output at
-    # its default duty of 0.5, so each input pin on an internal net takes the duty found here
-    for instance in design.instances:
-        for pin in cells[instance.cell].inputs:
-            net = instance.connections[pin]
-            if net not in design.inputs:
-                lines.append(f"set_power_activity -pins [get_pins {tcl_name(instance.name + '/' + pin)}] "
-                             f"-density 0 -duty {nets[net]!r}")
-    return lines
+def activity_lines(design, nets):
+    # OpenSTA carries each duty through the cells' timing arcs from here, as the Python propagation does
+    return [f"set_power_activity -input_ports [get_ports {tcl_name(net)}] -density 0 -duty {nets[net]!r}"
+            for net in design.inputs]
 
 
 def parse_report(text, design, where):
@@ -467,7 +459,7 @@ def run_sta(design, liberty, lines, folder):
 
 def compare(design, cells, liberty, set_name, inputs, folder):
     nets, leakage = propagate(design, cells, inputs)
-    sta_total, rows = run_sta(design, liberty, activity_lines(design, cells, nets), folder)
+    sta_total, rows = run_sta(design, liberty, activity_lines(design, nets), folder)
     return Comparison(design.name, set_name, sta_total, sum(leakage.values()),
                       {name: (rows[name], value) for name, value in leakage.items()})
 

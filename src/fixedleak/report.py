@@ -11,11 +11,11 @@ import matplotlib.pyplot as plt
 import numpy as np
 import pandas as pd
 
-from . import assignment, devices, playback, power, ranking, sizing
+from . import assignment, devices, playback, power, ranking, sizing, timing
 from .cells import read_library
 from .direct import GATE_MODEL_FLOOR
 from .study import (ROOT, cell_folder, commit_name, estimate_fit, estimate_folder, file_digest, load_cells,
-                    passing_cells, read_device_tables, read_run_record, read_states, result_folder)
+                    passing_cells, read_device_tables, read_run_record, read_states, result_folder, timing_folder)
 from .tunnelling import VARIANTS, cell_bins, overlay_changes
 
 COEFFICIENTS = ("toxe", "aigc", "bigc", "cigc", "aigsd", "bigsd", "cigsd", "aigbacc", "bigbacc", "cigbacc",
@@ -762,11 +762,9 @@ def write_power(kit, corner, command, comparisons, result):
              "OpenSTA reads the written Liberty and each design's netlist, takes the duty of each input from the "
              "probability set with a density of 0, and reports leakage with `report_power -digits 12`, whole and per "
              "instance. The Python sum reads the same Liberty, propagates the probabilities through the cells' "
-             "functions with independent inputs, and weights each state's value by its probability. OpenSTA 3.1.0 "
-             "carries activity along timing arcs only, and the library has none yet, so every input pin on an "
-             "internal net is given the duty that the Python propagation finds for its net. The comparison therefore "
-             "covers OpenSTA's reading of the Liberty, its weighting of the when conditions and its sums, and not "
-             f"its propagation. The bound is {power.AGREEMENT:g} of the Python value, total and per instance. "
+             "functions with independent inputs, and weights each state's value by its probability. Only the "
+             "primary inputs are given a duty, and OpenSTA carries it through the cells' timing arcs itself. "
+             f"The bound is {power.AGREEMENT:g} of the Python value, total and per instance. "
              f"{power.EVERY_CELL} holds one instance of every cell in the Liberty, each with inputs of its own.", ""]
     rows = [(item.design, item.probability_set, len(item.instances), f"{item.sta_total:.9e}", f"{item.python_total:.9e}",
              f"{item.total_error:.2e}", f"{power.relative(*item.instances[item.worst_instance]):.2e} "
@@ -784,5 +782,74 @@ def write_power(kit, corner, command, comparisons, result):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "power.md"
     path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {path}", flush=True)
+    return path
+
+
+def error_text(error):
+    return (f"{100 * error['relative']:.2f}% ({error['error'] * 1e3:.2f} ps) at {error['slew']:g} ns, "
+            f"{error['load'] * 1e3:g} fF")
+
+
+def timing_lines(kit, corner, record, records):
+    lines = ["# Timing views of the own cells", "", run_line(kit, corner, record, ("shipped",)), "",
+             "## Method", "",
+             "Each arc and side state is one deck that ramps its input up and down at every point of the grid, "
+             "with delays from 50% to 50% and slews from 20% to 80%, and a ramp whose whole swing takes the slew over "
+             f"{timing.SWING:g}. The loads run from {timing.FIRST_LOAD * 1e3:g} fF, geometric in "
+             f"{timing.LOAD_POINTS} points, up to max_capacitance, the load at which the slower output slew of the "
+             f"slowest arc reaches {timing.SLEW_LIMIT:g} ns at an input slew of {timing.SLEW_LIMIT:g} ns, rounded "
+             f"down to {timing.LOAD_STEP * 1e3:g} fF. Every grid-cell centre and the middle of the last interval of "
+             "each axis at every point of the other are simulated, and the table's bilinear value must lie within "
+             f"{timing.RELATIVE_MISS:.0%} or {timing.ABSOLUTE_MISS * 1e3:g} ps of the simulation. Where it misses, the "
+             "worst missed point's slew and load join the grid, at most "
+             f"{timing.ADDED_LIMIT} points per axis. An arc that still misses is left out of the Liberty. The error "
+             "below is the check point whose error is the largest share of that bound. The tables hold at each "
+             "point the slowest side state. Pin capacitance is the charge that the input source delivers over each "
+             "edge, over the supply voltage, at the first grid point, the largest over side states.", "",
+             "## Grids and capacitances", ""]
+    rows = []
+    for name, data in records.items():
+        caps = "; ".join(f"{pin} {data['pins'][pin]['rise_capacitance'] * 1e3:.4g} / "
+                         f"{data['pins'][pin]['fall_capacitance'] * 1e3:.4g}" for pin in data["pins"])
+        rows.append((name, f"{len(data['slews'])} by {len(data['loads'])}",
+                     f"{data['added']['slew']} and {data['added']['load']}", f"{data['max_capacitance'] * 1e3:.1f}",
+                     caps))
+    lines.append(table(["cell", "grid (slews by loads)", "added slews and loads", "max_capacitance (fF)",
+                        "rise / fall capacitance (fF)"], rows))
+    lines += ["", "## Error between the grid points", "",
+              "The unseen-point figure of each arc and table, before and after refinement.", ""]
+    rows = []
+    for name, data in records.items():
+        for pin, arc in data["pins"].items():
+            for table_name in timing.TABLES:
+                rows.append((name, pin, table_name, error_text(arc["before"][table_name]),
+                             error_text(arc["after"][table_name]), "left out" if arc["left_out"] else "written"))
+    lines.append(table(["cell", "pin", "table", "worst before refinement", "worst after refinement", "arc"], rows))
+    lines += ["", "## Side states", "",
+              "Where an arc has more than one side state, the number of table points that each side state set.", ""]
+    rows = []
+    for name, data in records.items():
+        for pin, arc in data["pins"].items():
+            if len(arc["sides"]) < 2:
+                continue
+            for table_name in timing.TABLES:
+                _, winners = timing.slowest(arc["tables"][table_name])
+                counts = Counter(label for row in winners for label in row)
+                side = " ".join(arc["side_pins"])
+                rows.append((name, pin, table_name, ", ".join(f"{side} = {label}: {counts.get(label, 0)}"
+                                                              for label in arc["sides"])))
+    lines.append(table(["cell", "pin", "table", "points set"], rows) if rows else "No arc has more than one side state.")
+    return lines
+
+
+def write_timing(kit, corner, names=None):
+    entries, netlists = load_cells(kit, names)
+    record = current_record(kit, corner, netlists)
+    records = {name: timing.read_record(timing_folder(kit, corner), name) for name in entries}
+    folder = report_folder(kit, corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "timing.md"
+    path.write_text("\n".join(timing_lines(kit, corner, record, records)) + "\n")
     print(f"wrote {path}", flush=True)
     return path

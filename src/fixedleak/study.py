@@ -17,6 +17,8 @@ from .liberty import library_name, write_library
 from .pairs import exchange_problems, structure_problems
 from .pending import listing_problems, miss_key, read_pending
 from .structure import cell_estimates
+from .timing import characterise_timing, read_record, write_records
+from .views import write_views
 from .tunnelling import VARIANTS, variant_models
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -28,6 +30,7 @@ RUN_RECORD = "run.toml"
 PENDING = ROOT / "signoff" / "pending"
 STATE_CHECK = "states"
 PAIR_CHECK = "pair"
+TIMING_CHECK = "timing"
 
 
 class RunError(Exception):
@@ -44,6 +47,10 @@ def run_folder(kit, corner, variant):
 
 def result_folder(kit, corner, variant):
     return BUILD / "results" / kit.name / corner.name / variant
+
+
+def timing_folder(kit, corner):
+    return BUILD / "results" / kit.name / corner.name / "timing"
 
 
 def model_folder(kit, corner, variant):
@@ -120,7 +127,7 @@ def judged_keys(entries, variant):
 
 
 def check_listing(misses, judged, pending=PENDING):
-    problems = listing_problems(misses, judged, read_pending(pending), (STATE_CHECK, PAIR_CHECK))
+    problems = listing_problems(misses, judged, read_pending(pending), (STATE_CHECK, PAIR_CHECK, TIMING_CHECK))
     if problems:
         raise RunError("\n".join(problems))
 
@@ -143,6 +150,21 @@ def file_digest(path):
 
 def run_record_path(kit, corner):
     return BUILD / "results" / kit.name / corner.name / RUN_RECORD
+
+
+def timing_misses(records):
+    misses, judged = {}, set()
+    for name, record in records.items():
+        for pin, data in record["pins"].items():
+            key = miss_key(TIMING_CHECK, name, pin)
+            judged.add(key)
+            worst = data["worst_miss"]
+            if data["left_out"]:
+                misses[key] = (f"{name} {pin}: {worst['table']} between the grid points misses 5% or 2 ps by "
+                               f"{worst['relative']:.1%} ({worst['error'] * 1e3:.2f} ps) at slew {worst['slew']:g} ns "
+                               f"and load {worst['load'] * 1e3:g} fF after refinement, so the arc is left out")
+                print(misses[key], flush=True)
+    return misses, judged
 
 
 def write_run_record(kit, corner, command, netlists, single_devices, misses):
@@ -169,7 +191,7 @@ def read_run_record(kit, corner):
     return record
 
 
-def characterise(kit, corner, names=None, workers=None, single_devices=True, command="fixedleak study"):
+def characterise(kit, corner, names=None, workers=None, single_devices=True, command="fixedleak study", timing=True):
     entries, netlists = load_cells(kit, names)
     sizes = devices.device_sizes(cell_sizes(netlists))
     cell_jobs, device_jobs = {}, {}
@@ -188,6 +210,12 @@ def characterise(kit, corner, names=None, workers=None, single_devices=True, com
         write_table(table, result_folder(kit, corner, variant) / DEVICE_TABLE)
     if single_devices:
         write_estimates(kit, corner, netlists)
+    if single_devices and timing:
+        records = characterise_timing(kit, corner, entries, netlists, run_folder(kit, corner, "timing"), workers)
+        write_records(records, timing_folder(kit, corner))
+        found, timed = timing_misses(records)
+        misses |= found
+        judged |= timed
     write_run_record(kit, corner, command, netlists, single_devices, misses)
     check_listing(misses, judged)
 
@@ -260,7 +288,9 @@ def build_library(kit, corner, command, names=None):
         raise RunError(f"no cell passes in the {LIBRARY_VARIANT} run, so no library is written")
     entries = {name: entries[name] for name in kept}
     table = read_states(kit, corner, entries)
+    records = {name: read_record(timing_folder(kit, corner), name) for name in kept}
     path = write_library(kit, corner, entries, {name: netlists[name] for name in kept}, table,
-                         library_path(kit, corner), command)
+                         library_path(kit, corner), command, records)
+    write_views(entries, records, BUILD / "verilog")
     print(f"wrote {path} with {', '.join(entries)}", flush=True)
     return path

@@ -1,0 +1,73 @@
+* {{cell}} input {{pin}} to {{output}} with {{side}}, {{kit}} {{corner}}
+{{models}}
+.temp {{temperature}}
+
+{{subcircuit}}
+
+* supplies
+{{supplies}}
+
+* the switching input ramps up and then down, whole swing in slew / 0.6; side inputs held
+{{inputs}}
+
+* cell and its load
+{{cell_line}}
+cload {{output}} 0 1f
+
+.control
+set num_threads=1
+* the points of this deck: input slew in ns, load in pF and settling time in ns
+* compose makes a scalar of a single value, which cannot be indexed, so each list ends in an unused 0
+compose slews values {{slews}} 0
+compose loads values {{loads}} 0
+compose settles values {{settles}} 0
+let point = 0
+while point < {{point_count}}
+  let ramp = slews[point] * 1e-9 / {{swing}}
+  let load = loads[point] * 1e-12
+  let settle = settles[point] * 1e-9
+  let width = ramp + settle
+  let first_edge = {{start}}
+  let second_edge = first_edge + ramp + width
+  let stop = second_edge + ramp + width
+  let first_end = second_edge
+  let finish = stop + 10e-12
+  alter cload = $&load
+  alter @{{source}}[pulse] = [ 0 {{voltage}} $&first_edge $&ramp $&ramp $&width 1 ]
+  * each measurement keeps its sentinel when it fails
+  let first_delay = {{sentinel}}
+  let first_transition = {{sentinel}}
+  let first_charge = {{sentinel}}
+  let first_level = {{sentinel}}
+  let second_delay = {{sentinel}}
+  let second_transition = {{sentinel}}
+  let second_charge = {{sentinel}}
+  let second_level = {{sentinel}}
+  tran {{time_step}} $&finish 0 {{maximum_step}}
+  * ngspice 45 stopped some runs with "timestep too small" where an edge of the pulse began, at a maximum step
+  * of exactly 1 ps; such a point is run once more at a maximum step of {{retry_step}} s
+  let reached = time[length(time) - 1]
+  if reached < stop
+    echo "retry $&point"
+    setplot const
+    destroy all
+    tran {{time_step}} $&finish 0 {{retry_step}}
+  end
+  meas tran first_delay trig v({{pin}}) val={{half}} rise=1 targ v({{output}}) val={{half}} {{first_output}}=1
+  meas tran first_transition trig v({{output}}) val={{first_from}} {{first_output}}=1 targ v({{output}}) val={{first_to}} {{first_output}}=1
+  meas tran first_charge integ i({{source}}) from=$&first_edge to=$&first_end
+  meas tran first_level find v({{output}}) at=$&first_end
+  meas tran second_delay trig v({{pin}}) val={{half}} fall=1 targ v({{output}}) val={{half}} {{second_output}}=1
+  meas tran second_transition trig v({{output}}) val={{second_from}} {{second_output}}=1 targ v({{output}}) val={{second_to}} {{second_output}}=1
+  meas tran second_charge integ i({{source}}) from=$&second_edge to=$&stop
+  meas tran second_level find v({{output}}) at=$&stop
+  echo "point $&point $&first_delay $&first_transition $&first_charge $&first_level $&second_delay $&second_transition $&second_charge $&second_level"
+  setplot const
+  destroy all
+  let point = point + 1
+end
+* the job's raw file holds the points of the deck
+write {{raw}} slews loads settles
+quit
+.endc
+.end

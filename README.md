@@ -2,7 +2,7 @@
 
 fixedleak measures the leakage of static CMOS cells in each fixed input state and asks whether a count of strongly inverted transistors, as in "Design Techniques for Gate-Leakage Reduction in CMOS Circuits", predicts it as well as simulating every state in ngspice. The direct method runs one ngspice deck per cell that sweeps every input state with a 0 V probe on every device terminal, checks each state, and writes a Liberty library with one `leakage_power` group per state. The structure estimate classifies each transistor by switch-level analysis and counts the strongly inverted ones, weighted by W·L and by k_p for a PMOS, with k_p and I_unit fitted from single-device runs. doc/method.rst describes both methods. doc/design_review.rst lists the review findings with the fix and the test or run that covers each. doc/results.rst gives the study's answer on sky130.
 
-This release characterises ten cells on sky130 at tt_025C_1v80, in two variants of the kit's models: fl_inv, fl_buf, fl_nand2_atop, fl_nand2_btop, fl_nand3, fl_nand3_sized, fl_nor3, fl_nor3_sized, fl_o21ai_parfoot and fl_o21ai_serfoot. The shipped variant is the kit's models as they are, and the Liberty comes from it. The tunnelling variant switches on BSIM4 gate tunnelling in a copy of the kit's transistor cards written under `build/`, because the shipped cards have none. Every device carries the diffusion geometry of the kit's own layouts. The reference inverter and the series devices of the two sized cells are sized by simulation, and Yosys maps the small designs under `designs/` onto the written library. The study ranks every cell's states by both methods, gives their rank agreement and the estimate's error, and finds the best assignment of signals to interchangeable pins for stated signal probabilities. OpenSTA's `report_power` on the mapped designs is compared with the project's own sum of the tables, and the tables are played back against a transistor-level ngspice run of a mapped design. The timing views are a later step, listed in `signoff/pending`.
+This release characterises ten cells on sky130 at tt_025C_1v80, in two variants of the kit's models: fl_inv, fl_buf, fl_nand2_atop, fl_nand2_btop, fl_nand3, fl_nand3_sized, fl_nor3, fl_nor3_sized, fl_o21ai_parfoot and fl_o21ai_serfoot. The shipped variant is the kit's models as they are, and the Liberty comes from it. The tunnelling variant switches on BSIM4 gate tunnelling in a copy of the kit's transistor cards written under `build/`, because the shipped cards have none. Every device carries the diffusion geometry of the kit's own layouts. The reference inverter and the series devices of the two sized cells are sized by simulation, and Yosys maps the small designs under `designs/` onto the written library. The study ranks every cell's states by both methods, gives their rank agreement and the estimate's error, and finds the best assignment of signals to interchangeable pins for stated signal probabilities. OpenSTA's `report_power` on the mapped designs is compared with the project's own sum of the tables, and the tables are played back against a transistor-level ngspice run of a mapped design. Every cell has pin capacitance, max_capacitance and delay and slew tables for every arc, each table holding the slowest side state at each point, and a Verilog view under `verilog/` with the function and a `specify` block.
 
 ## Requirements
 
@@ -22,14 +22,14 @@ Both commands do all set-up on a fresh machine.
 
 | command | result |
 | --- | --- |
-| `make study` | searches the reference inverter's PMOS width and the series widths of the sized NAND3 and NOR3, checks the committed netlists against them and measures the delays of the inverter, NAND3 and NOR3 cells (`reports/sky130_tt_025C_1v80/sizing.md`), then runs the state sweeps of every cell in `cells/sky130/cells.toml` and the single-device deck in both variants on the embedded default (sky130, tt_025C_1v80), fits k_p and I_unit, estimates every state, and writes `build/lib/fixedleak_sky130_tt_025C_1v80.lib` and the study reports under `reports/sky130_tt_025C_1v80/` (`tunnelling.md`, `states.csv`, `agreement.md`, `assignment.md`, `error_gate.png` and `error_total.png`) |
+| `make study` | searches the reference inverter's PMOS width and the series widths of the sized NAND3 and NOR3, checks the committed netlists against them and measures the delays of the inverter, NAND3 and NOR3 cells (`reports/sky130_tt_025C_1v80/sizing.md`), then runs the state sweeps of every cell in `cells/sky130/cells.toml` and the single-device deck in both variants on the embedded default (sky130, tt_025C_1v80), fits k_p and I_unit, estimates every state, characterises every arc of every cell for delay, slew and pin capacitance on a grid that it refines until the tables hold between their points, and writes `build/lib/fixedleak_sky130_tt_025C_1v80.lib`, the Verilog views under `build/verilog/` and the study reports under `reports/sky130_tt_025C_1v80/` (`tunnelling.md`, `states.csv`, `agreement.md`, `assignment.md`, `error_gate.png`, `error_total.png` and `timing.md`) |
 | `make test` | runs pytest, characterises every cell afresh, maps every design under `designs/` onto the new library with Yosys, compares OpenSTA's `report_power` with the Python sum and plays the tables back in ngspice (`make power`), runs `signoff run signoff/sky130.toml` whole and prints `signoff/pending` |
 
 `KIT`, `CORNER` and `CELLS` select other kits, corners or cells, for example `make states CELLS=fl_nand2_atop`. `make states` runs the state sweeps of both variants and their checks only. `make sizing` runs the sizing step alone, `make lib` the study without it, `make map` the mapping of the designs onto the library last built, and `make power` the report_power comparison and the playback on the mapped designs, writing `reports/sky130_tt_025C_1v80/power.md`. `fixedleak lib` writes the Liberty again from the checked results of the last study, and the first line of the Liberty names the command that wrote it. `fixedleak report` writes the study reports again from the same results, with the signal probabilities of `study/probabilities.toml`. `make study CELLS=...` writes a library of the named cells only, so the rebuilt check of signoff then fails. An unknown cell stops either command with exit 2 and the list of known cells. Each ngspice run has its own folder under `build/runs/<kit>/<corner>/<variant>/` with its deck, log and raw file. Each deck carries the lines of the corner's model section, read from the kit's library file and written with absolute paths, because a `.lib` line makes ngspice read the whole file. Each deck runs ngspice with one thread. Each Yosys run that does not end within 120 s is stopped and fails. A run whose deck is unchanged is kept and not run again, and `make test` removes them first.
 
 ## Sign-off
 
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/sky130.toml` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. CI (`.ci/run`) runs `make test` and fails on any other verdict and on a pending row that holds an accuracy check. The committed sample `lib/fixedleak_sky130_tt_025C_1v80.lib` must equal the library just built.
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/sky130.toml` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. CI (`.ci/run`) runs `make test` and fails on any other verdict and on a pending row that holds an accuracy check. The committed sample `lib/fixedleak_sky130_tt_025C_1v80.lib` and the Verilog views under `verilog/` must equal those just built. `fixedleak verilog` writes the views under `verilog/` again from the last study.
 
 ## Results
 

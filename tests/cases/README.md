@@ -10,6 +10,7 @@ The files here are inputs that the project wrote for its own tests.
 | `sizing/*.log` | the lines of an ngspice log of `decks/delay.sp` that the delay reader reads: one measured, one whose fall measurement failed so its sentinel survived, one with a garbled number and one with no delay line |
 | `mapping/` | mapped netlists and Yosys logs for the mapping checks, described in `mapping/README.md` |
 | `power/*.v` | structural netlists of library cells for the report_power and playback tests: one NAND2, an inverter into a NAND2 written in reverse order, a bus, and the refusal cases (a cell that the Liberty lacks, a loop, an undriven net and a statement that the reader does not take) |
+| `timing/*.log` | the point lines of an ngspice log of `decks/arc.sp` that the arc reader reads, for fl_nand2_atop A with B high at two points: both measured, one whose second edge kept its sentinels, one with the second point missing, one with an unread value and one whose output ends 0.1 V short of its rail |
 | `single_devices_tunnelling.csv` | the single-device table of the tunnelling variant at tt_025C_1v80, over the fit grid and the outside size of both types. It is generated. `devices.read_devices` read it from a run of `devices.device_job` with ngspice 45 in `build/cases/single_devices/`, and `study.write_table` wrote it. Write it again with the command below, from the top of the repository, after a change to the device deck or the models. The run folder must be absolute, because the deck names the overlay's model file by that path and ngspice reads it from the run folder. |
 
 ```sh
