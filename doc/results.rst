@@ -124,9 +124,9 @@ The rule of section 5, guideline 4, read in its own words, puts the signal most 
 Leakage of mapped designs
 -------------------------
 
-``make power`` at commit d69783a compared OpenSTA's ``report_power`` with the project's own sum of the tables and played the tables back in ngspice. Its report is ``power.md``. OpenSTA differs from the Python sum by at most 3.24e-7 of the Python value, total or per instance, over the mapped adder_slice, comparator and parity_select, the every_cell design and four probability sets. On the 41 cells of adder_slice, the sum of the table values of each cell's state lies within 0.0003% of the transistor-level ngspice power in all 16 vectors. The tables therefore add up to a design's leakage on these models, where no cell draws gate current from another cell's output.
+``make power`` at commit 119a396 compared OpenSTA's ``report_power`` with the project's own sum of the tables and played the tables back in ngspice. Its report is ``power.md``. OpenSTA, carrying the duty of the primary inputs through the cells' timing arcs, differs from the Python sum by at most 4.89e-7 of the Python value, total or per instance, over the mapped adder_slice, comparator and parity_select, the every_cell design and four probability sets. On the 41 cells of adder_slice, the sum of the table values of each cell's state lies within 0.0003% of the transistor-level ngspice power in all 16 vectors. The tables therefore add up to a design's leakage on these models, where no cell draws gate current from another cell's output.
 
 Not run
 -------
 
-The IHP SG13G2 copy, whose models carry gate current as shipped and so decide the study's question, is a later step, as are the other corners and the off-network estimate. The playback has not been run with the tunnelling overlay, where each cell's input would draw gate current from the output that drives it. OpenSTA's own propagation of duty through the cells has not been compared, because the library has no timing arcs yet. The probability sets are stated, not taken from a design, and inputs are taken as independent. The count's prediction of the gate term is judged here only on the overlay's BSIM4 gate current, whose NMOS and PMOS cards share their tunnelling coefficients.
+The IHP SG13G2 copy, whose models carry gate current as shipped and so decide the study's question, is a later step, as are the other corners and the off-network estimate. The playback has not been run with the tunnelling overlay, where each cell's input would draw gate current from the output that drives it. The probability sets are stated, not taken from a design, and inputs are taken as independent. The count's prediction of the gate term is judged here only on the overlay's BSIM4 gate current, whose NMOS and PMOS cards share their tunnelling coefficients.

@@ -101,4 +101,18 @@ Each state is solved twice, with 0 V at the ground rail and with 0 V at the powe
 
 ### Leakage of the mapped designs
 
-`make power` at commit d69783a wrote `reports/sky130_tt_025C_1v80/power.md`. Over the three mapped designs, the every_cell design and four probability sets, OpenSTA's `report_power` differs from the Python sum by at most 3.24e-7 of the Python value, in parity_select with the uniform set, against a bound of 1e-6. OpenSTA sums in single precision. Each input pin on an internal net takes its duty from the Python propagation, because OpenSTA 3.1.0 carries activity along timing arcs only and the library has none yet. The playback of adder_slice, 41 cells, over 16 vectors drawn with seed 20261220 gives a worst error of −0.0003% at vector 100011000 (inputs a[3] to a[0], b[3] to b[0], carry_in) and a median absolute error of 0.0002%, against a bound of 5%. The shipped models carry no gate current, so no cell draws current from another cell's output.
+`make power` at commit 119a396 wrote `reports/sky130_tt_025C_1v80/power.md`. Over the three mapped designs, the every_cell design and four probability sets, OpenSTA's `report_power` differs from the Python sum by at most 4.89e-7 of the Python value, in adder_slice with the set mostly_low, against a bound of 1e-6. Only the primary inputs are given a duty, and OpenSTA carries it through the cells' timing arcs. OpenSTA sums in single precision. The playback of adder_slice, 41 cells, over 16 vectors drawn with seed 20261220 gives a worst error of −0.0003% at vector 100011000 (inputs a[3] to a[0], b[3] to b[0], carry_in) and a median absolute error of 0.0002%, against a bound of 5%. The shipped models carry no gate current, so no cell draws current from another cell's output.
+
+### Timing views
+
+`make study` at commit 119a396 wrote `reports/sky130_tt_025C_1v80/timing.md`. Every arc of the ten cells is written, none is left out.
+
+| figure | value |
+| --- | --- |
+| grid after refinement | 7 by 7 (fl_buf, fl_nand3) to 9 by 9 (fl_inv) |
+| max_capacitance | 23.2 fF (fl_nor3) to 217.1 fF (fl_buf) |
+| pin capacitance | 1.05 fF (fl_o21ai_parfoot A2, falling) to 3.60 fF (fl_nor3_sized A) |
+| worst error between the grid points before refinement | 9.88% (3.80 ps), fl_nor3 A cell_fall at 1.075 ns and 0.724 fF |
+| worst error between the grid points after refinement | 4.77% (12.51 ps), fl_nand3_sized A cell_rise at 0.467 ns and 17.6 fF, 0.95 of the bound of 5% or 2 ps |
+
+signoff's arcs check passed 253 of 253 items in the run of `make test` on that build, with each table compared with ngspice at one grid point and one point between. The planted first_side_state fault, which writes each table from the first side state of its arc, was caught at fl_o21ai_serfoot B1, whose cell_rise at 0.282 ns and 1.02 fF held 146.3 ps against 156.1 ps in the slowest side state, A1 A2 = 11. At fl_o21ai_parfoot B1 the first side state, A1 A2 = 01, is the slowest at every point, so the fault leaves those tables unchanged.
