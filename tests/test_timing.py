@@ -209,3 +209,25 @@ def test_pin_capacitance_against_the_charge_an_inverter_delivers(tmp_path, kit, 
     # the probe's current flows from the driver into the pin while the pin rises
     assert float(found["rising"]) / 1.8 * 1e12 == pytest.approx(measured.rise_capacitance, rel=0.03)
     assert -float(found["falling"]) / 1.8 * 1e12 == pytest.approx(measured.fall_capacitance, rel=0.03)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_worst_check_point_is_the_largest_share_of_the_bound_in_either_order(reverse):
+    from fixedleak.timing import Miss, worst_errors
+
+    # 40 ps off 1 ns is 0.8 of its 5% bound, and 1.5 ps off 10 ps, though 15%, is 0.75 of its 2 ps bound
+    found = [Miss("A", "cell_rise", (0.2, 0.001), 1.04, 1.0), Miss("A", "cell_rise", (0.4, 0.001), 0.0115, 0.010)]
+    picked = worst_errors(found[::-1] if reverse else found)["A", "cell_rise"]
+    assert picked.point == (0.2, 0.001)
+    assert picked.share == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 1.2), (1.2, 0.9)])
+def test_the_search_follows_the_slowest_edge_of_the_slowest_arc_in_either_order(first, second):
+    from fixedleak.timing import CellTiming, Measurement
+
+    cell = CellTiming.__new__(CellTiming)
+    point = (1.5, 0.01)
+    found = {"arc_one": {point: Measurement(0.1, first, 0.1, 0.5, 0.001, 0.001)},
+             "arc_two": {point: Measurement(0.1, 0.4, 0.1, second, 0.001, 0.001)}}
+    assert cell.worst_slews(found) == {0.01: 1.2}

@@ -8,7 +8,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import study
-from .cells import CellError, Parser, evaluate
+from .cells import CellError, Parser, evaluate, state_levels
 from .decks import fill
 
 SCRIPT_TEMPLATE = study.ROOT / "sta" / "power.tcl"
@@ -113,10 +113,6 @@ def power_unit(library, path):
     if not match:
         raise PowerError(f"{path}: leakage_power_unit '{text}' is not read")
     return float(match.group(1)) * POWER_UNITS[match.group(2)]
-
-
-def state_levels(inputs, state):
-    return {pin: bool((state >> (len(inputs) - 1 - index)) & 1) for index, pin in enumerate(inputs)}
 
 
 def read_liberty_cells(path):

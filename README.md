@@ -115,4 +115,4 @@ Each state is solved twice, with 0 V at the ground rail and with 0 V at the powe
 | worst error between the grid points before refinement | 9.88% (3.80 ps), fl_nor3 A cell_fall at 1.075 ns and 0.724 fF |
 | worst error between the grid points after refinement | 4.77% (12.51 ps), fl_nand3_sized A cell_rise at 0.467 ns and 17.6 fF, 0.95 of the bound of 5% or 2 ps |
 
-signoff's arcs check passed 253 of 253 items in the run of `make test` on that build, with each table compared with ngspice at one grid point and one point between. The planted first_side_state fault, which writes each table from the first side state of its arc, was caught at fl_o21ai_serfoot B1, whose cell_rise at 0.282 ns and 1.02 fF held 146.3 ps against 156.1 ps in the slowest side state, A1 A2 = 11. At fl_o21ai_parfoot B1 the first side state, A1 A2 = 01, is the slowest at every point, so the fault leaves those tables unchanged.
+signoff's arcs check passed 253 of 253 items in `.ci/run` on a fresh clone of commit 40b7d78, whose build gave the same Liberty, with each delay and slew table compared with ngspice at one grid point and at one point between. The planted first_side_state fault, which writes each table from the first side state of its arc, was caught at fl_o21ai_serfoot B1, whose cell_rise at 0.282 ns and 1.02 fF held 146.3 ps against 156.1 ps in the slowest side state, A1 A2 = 11. At fl_o21ai_parfoot B1 the first side state, A1 A2 = 01, is the slowest at every point, so the fault leaves those tables unchanged.
