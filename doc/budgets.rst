@@ -41,6 +41,10 @@ Current figures
      - 234 s
      - 317 s
 
+With the timing views, ``make study`` also characterises 28 arc and side-state decks per refinement round, about 36 CPU-minutes. At commit 119a396 ``make study`` with the environment ready and ``build/`` removed, followed by ``make map`` and ``make power``, took 6 min 18 s of wall time and 39 min of CPU on 8 cores, in one run. ``.ci/run`` on a fresh clone of commit 40b7d78 under ``env -i`` took 684 s of wall time and 50.5 min of CPU on 8 cores, and 1657 s (27.6 min) of wall time and 51.1 min of CPU with ``taskset -c 0,1``, each run once. pytest took 72 s and 86 s, signoff's arcs check 5 s and 13 s, and its six planted faults 151 s and 201 s. In that 2-core run the job pool still took ``os.cpu_count()`` workers, eight processes on two cores. The pool now takes the cores that the process may use.
+
+At commit 81ab6a9, with report_power and the playback and before the timing views, ``.ci/run`` on a fresh clone took 313 s on 8 cores and 316 s with ``taskset -c 0,1``, each run once, with the five faults at 85 s and 125 s.
+
 At commit cbf8b2b, which adds the ranks, the agreement, the histograms and the pin assignment to the study's reports, ``.ci/run`` on a fresh clone under ``env -i`` took 252 s of wall time and 410 s of CPU on 8 cores, and 317 s of wall time and 410 s of CPU on two, each run once. pytest took 74 s and 81 s, and signoff's four planted faults 53 s and 73 s. ``make study`` with the environment ready and ``build/`` removed took 36.2 s of wall time and 98.0 s of CPU on 8 cores at commit 96b826b, in one run. Part of the rise from the 209 s at commit e4f649e may be the pip downloads, which were not timed apart.
 
 In ``.ci/run`` on 8 cores pytest took 55 s and signoff's four planted faults 37 s. On two cores pytest took 53 s and the faults 48 s. ``.ci/run`` with the usual environment, TERM=xterm included, also passed on a fresh clone on 8 cores, in a run that was not timed.

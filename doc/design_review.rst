@@ -302,3 +302,33 @@ These came up while the repairs above were built and run.
      - None. The README's mapping table gives the new count.
      - ``make map`` in ``make test``.
 
+
+Findings of the power and timing steps
+--------------------------------------
+
+These came up while report_power, the playback and the timing views were built and run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 10
+     - OpenSTA 3.1.0 carries a duty from an input pin to the output only along a timing arc. With the leakage-only library every cell output kept the default duty of 0.5, so an inverter on the comparator's internal net took 266.4 pW against the 420.8 pW that the duty 0.79 of its input gives. A copy of the Liberty with one made-up arc per input, outside the project, gave 0.790.
+     - Until the timing views landed, each input pin on an internal net took its duty from the Python propagation, and a pending row said so. With the timing views the primary inputs alone take a duty.
+     - ``tests/test_power.py`` on an inverter into a NAND2, whose comparison with the hand propagation now passes through OpenSTA's own propagation.
+   * - 11
+     - With the planted when_swap fault, report_power of adder_slice and comparator in the spread set missed 1e-6, by 5.4e-6 and 1.1e-6, because the swapped 45.4 pW then sat on a state whose probability OpenSTA forms from 1 − p in single precision. The clean library stays within 4.89e-7.
+     - None. The gate stands at 1e-6, and ``power.md`` gives OpenSTA's largest difference.
+     - ``make power`` in ``make test``.
+   * - 12
+     - ngspice 45 stopped some arc runs with "timestep too small" where an edge of the pulse began, at a maximum step of exactly 1 ps, for example at 13.1435 ns on fl_nand2_atop A. The same point ran at 0.99 and at 1.01 ps. A ``compose`` list of one value also made a scalar that the deck could not index.
+     - The deck runs a point whose transient ended early once more at 0.99 ps, and every ``compose`` list ends in an unused 0.
+     - Every timing run of the study, whose reader fails a point that lacks a measurement.
+   * - 13
+     - The planted first_side_state fault cannot change fl_o21ai_parfoot B1, where the issue expected it to be caught. With the diffusion geometry the first side state, A1 A2 = 01, is the slowest at every point of that arc.
+     - None. signoff's arcs check catches the fault at fl_o21ai_serfoot B1, whose cell_rise falls from 156.1 to 146.3 ps at 0.282 ns and 1.02 fF.
+     - The ``first_side_state`` entry in ``signoff/sky130.toml``, and the side-state counts in ``timing.md``.

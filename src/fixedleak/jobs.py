@@ -67,9 +67,14 @@ def run_job(job):
     return elapsed, False
 
 
+def usable_cores():
+    # the cores this process may run on, which taskset or a CI container can limit below os.cpu_count()
+    return len(os.sched_getaffinity(0))
+
+
 def run_jobs(jobs, workers=None):
     require_tool("ngspice")
-    workers = workers or os.cpu_count() or 1
+    workers = workers or usable_cores()
     total = len(jobs)
     done = 0
     with ThreadPoolExecutor(max_workers=workers) as pool:
