@@ -41,7 +41,7 @@ Current figures
      - 234 s
      - 317 s
 
-With the timing views, ``make study`` also characterises 28 arc and side-state decks per refinement round, about 36 CPU-minutes. At commit 119a396 ``make study`` with the environment ready and ``build/`` removed, followed by ``make map`` and ``make power``, took 6 min 18 s of wall time and 39 min of CPU on 8 cores, in one run. ``.ci/run`` on a fresh clone of commit 40b7d78 under ``env -i`` took 684 s of wall time and 50.5 min of CPU on 8 cores, and 1657 s (27.6 min) of wall time and 51.1 min of CPU with ``taskset -c 0,1``, each run once. pytest took 72 s and 86 s, signoff's arcs check 5 s and 13 s, and its six planted faults 151 s and 201 s. In that 2-core run the job pool still took ``os.cpu_count()`` workers, eight processes on two cores. The pool now takes the cores that the process may use.
+With the timing views, ``make study`` also characterises 28 arc and side-state decks per refinement round, about 36 CPU-minutes. At commit 119a396 ``make study`` with the environment ready and ``build/`` removed, followed by ``make map`` and ``make power``, took 6 min 18 s of wall time and 39 min of CPU on 8 cores, in one run. ``.ci/run`` on a fresh clone of commit 40b7d78 under ``env -i`` took 684 s of wall time and 50.5 min of CPU on 8 cores, and 1657 s (27.6 min) of wall time and 51.1 min of CPU with ``taskset -c 0,1``, each run once. pytest took 72 s and 86 s, signoff's arcs check 5 s and 13 s, and its six planted faults 151 s and 201 s. In that 2-core run the job pool still took ``os.cpu_count()`` workers, eight processes on two cores. The pool now takes the cores that the process may use. With that change, at commit 92f8d65, ``.ci/run`` on a fresh clone took 640 s of wall time and 48.1 min of CPU on 8 cores, and 1496 s (24.9 min) of wall time and 45.8 min of CPU with ``taskset -c 0,1``, each run once. pytest took 84 s and 77 s, signoff's arcs check 11 s with two cores, and the faults 98 s and 201 s.
 
 At commit 81ab6a9, with report_power and the playback and before the timing views, ``.ci/run`` on a fresh clone took 313 s on 8 cores and 316 s with ``taskset -c 0,1``, each run once, with the five faults at 85 s and 125 s.
 

@@ -223,7 +223,7 @@ The grid has the kit's seven slews (0.01 to 1.5 ns) and seven loads from 0.5 fF,
 
 A written table holds at each point the slowest of the arc's side states, because the tables carry no ``when``. The record under ``build/results/<kit>/<corner>/timing/`` keeps every side state's values, so the side state that set each point can be read back. Pin capacitance is charge over swing: the charge that the input source delivers over the rising or falling edge, over the supply voltage, gives rise_capacitance and fall_capacitance at the first grid point (0.01 ns and 0.5 fF), the largest over side states, and ``capacitance`` is the larger of the two.
 
-The Liberty carries one ``lu_table_template`` per cell, with input_net_transition in ns and total_output_net_capacitance in pF, and one timing group per written arc with related_pin, timing_sense, timing_type combinational, cell_rise, rise_transition, cell_fall and fall_transition, each with six significant digits. ``verilog/<cell>.v`` gives each cell's function as a continuous assignment. ``fixedleak verilog`` writes these files from ``cells.toml``, and signoff reads them.
+The Liberty carries one ``lu_table_template`` per cell, with input_net_transition in ns and total_output_net_capacitance in pF, and one timing group per written arc with related_pin, timing_sense, timing_type combinational, cell_rise, rise_transition, cell_fall and fall_transition, each with six significant digits. ``verilog/<cell>.v`` gives each cell's function as a continuous assignment and a ``specify`` block with each written arc's rise and fall delay, the tables' values at the kit's middle slew (0.122474 ns) and the fourth of the first seven loads. The study writes the views under ``build/verilog/``, signoff compares the committed copies with them, and ``fixedleak verilog`` writes the committed copies again from the last study.
 
 Two checks of the timing method run as tests. A hand-written deck with a ``pwl`` source measures fl_nand2_atop pin A at 0.1 ns and 5 fF, and each of the four values must agree with the arc deck within 1%. fl_inv drives pin A through a 0 V probe, and the charge through the probe over the whole edge, over the swing, must agree with the written rise and fall capacitance within 3%.
 
@@ -269,6 +269,8 @@ Outputs
      - the bins and their flags, the overlay's changes, k_p and I_unit, the gate term and estimate of every state, and every device's class beside its bias
    * - ``build/results/<kit>/<corner>/timing/<cell>.timing.json``
      - the grid, max_capacitance, every side state's tables, the pin capacitances and the errors between the grid points of each arc
+   * - ``build/verilog/<cell>.v``
+     - the Verilog view of each cell, which signoff compares with the committed copy under ``verilog/``
    * - ``reports/<kit>_<corner>/timing.md``
      - the grid sizes, max_capacitance, the pin capacitances, the worst error between the grid points before and after refinement, and the side state that set each table's points
    * - ``reports/<kit>_<corner>/power.md``

@@ -231,3 +231,14 @@ def test_the_search_follows_the_slowest_edge_of_the_slowest_arc_in_either_order(
     found = {"arc_one": {point: Measurement(0.1, first, 0.1, 0.5, 0.001, 0.001)},
              "arc_two": {point: Measurement(0.1, 0.4, 0.1, second, 0.001, 0.001)}}
     assert cell.worst_slews(found) == {0.01: 1.2}
+
+
+def test_an_arc_left_out_stands_as_a_miss_with_its_worst_error():
+    worst = {"table": "cell_fall", "slew": 1.07537, "load": 0.000723907, "table_value": 0.0422, "simulated": 0.0384,
+             "error": 0.0038, "relative": 0.0988, "share": 1.9}
+    records = {"fl_nor3": {"pins": {"A": {"left_out": True, "worst_miss": worst},
+                                    "B": {"left_out": False, "worst_miss": None}}}}
+    misses, judged = study.timing_misses(records)
+    assert judged == {"timing:fl_nor3:A", "timing:fl_nor3:B"}
+    assert list(misses) == ["timing:fl_nor3:A"]
+    assert "cell_fall between the grid points misses 5% or 2 ps by 9.9% (3.80 ps)" in misses["timing:fl_nor3:A"]
