@@ -3,7 +3,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from fixedleak import sizing
-from fixedleak.cells import load_netlist
+from fixedleak.cells import load_netlist, side_states
 from fixedleak.jobs import Job, run_job
 from fixedleak.sizing import Delays, SizingError, agrees, read_delays, search
 
@@ -196,11 +196,11 @@ def test_the_committed_sized_cell_holds_the_series_width_that_the_search_ends_at
 
 
 def test_each_input_switches_in_every_side_state_that_lets_it_move_the_output(entries):
-    assert sizing.side_states(entries["fl_o21ai_parfoot"], "B1") == [
+    assert side_states(entries["fl_o21ai_parfoot"], "B1") == [
         {"A1": False, "A2": True}, {"A1": True, "A2": False}, {"A1": True, "A2": True}]
-    assert sizing.side_states(entries["fl_o21ai_parfoot"], "A1") == [{"A2": False, "B1": True}]
-    assert sizing.side_states(entries["fl_nor3"], "C") == [{"A": False, "B": False}]
-    assert sizing.side_states(entries["fl_inv"], "A") == [{}]
+    assert side_states(entries["fl_o21ai_parfoot"], "A1") == [{"A2": False, "B1": True}]
+    assert side_states(entries["fl_nor3"], "C") == [{"A": False, "B": False}]
+    assert side_states(entries["fl_inv"], "A") == [{}]
 
 
 def test_an_input_that_cannot_move_the_output_is_refused(kit, corner, entries):

@@ -159,7 +159,7 @@ def project_point(tmp_path, kit, corner, nand2, point):
 
 
 def test_one_arc_point_against_a_hand_written_deck(tmp_path, kit, corner, nand2):
-    from fixedleak.sizing import subcircuit_lines
+    from fixedleak.decks import subcircuit_lines
 
     measured = project_point(tmp_path, kit, corner, nand2, (0.1, 0.005))
     # the input ramps over its whole swing in 0.1 ns / 0.6, up at 1 ns and down at 3 ns
@@ -187,7 +187,7 @@ def test_one_arc_point_against_a_hand_written_deck(tmp_path, kit, corner, nand2)
 
 
 def test_pin_capacitance_against_the_charge_an_inverter_delivers(tmp_path, kit, corner, nand2):
-    from fixedleak.sizing import instance_line, subcircuit_lines
+    from fixedleak.decks import instance_line, subcircuit_lines
 
     measured = project_point(tmp_path, kit, corner, nand2, (0.01, 0.0005))
     rails = {net: net for net in ("VGND", "VNB", "VPB", "VPWR")}

@@ -189,3 +189,14 @@ def output_level(entry, state):
 
 def function_level(entry, levels):
     return evaluate(Parser(entry.function).parse(), levels)
+
+
+def side_states(entry, pin):
+    others = [name for name in entry.inputs if name != pin]
+    found = []
+    for state in range(2 ** len(others)):
+        side = state_levels(others, state) if others else {}
+        levels = dict(side, **{pin: False})
+        if function_level(entry, levels) != function_level(entry, dict(levels, **{pin: True})):
+            found.append(side)
+    return found

@@ -15,12 +15,12 @@ from .netlist import NetlistError
 from .rawfile import RawFileError
 from .pending import PendingError
 from .playback import BOUND as PLAYBACK_BOUND, PlaybackError, play_back
-from .power import AGREEMENT, PowerError, read_liberty_cells, report_power
+from .power import AGREEMENT, PowerError, built_liberty, report_power
 from .ranking import RankingError
 from .report import ReportError, write_power, write_sizing, write_study, write_timing, write_tunnelling
 from .sizing import SizingError, size_cells
 from .structure import StructureError
-from .study import RunError, build_library, characterise, library_path, load_cells, timing_folder
+from .study import RunError, build_library, characterise, load_cells, timing_folder
 from .timing import TimingError, read_record
 from .tunnelling import TunnellingError
 from .views import write_views
@@ -52,8 +52,8 @@ def arguments(argv):
 
 
 def check_power(kit, corner, command):
-    _, _, comparisons = report_power(kit, corner)
-    cells = read_liberty_cells(library_path(kit, corner))
+    liberty, cells = built_liberty(kit, corner)
+    _, _, comparisons = report_power(kit, corner, liberty, cells)
     _, netlists = load_cells(kit)
     result = play_back(kit, corner, cells, netlists)
     write_power(kit, corner, command, comparisons, result)

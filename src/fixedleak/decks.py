@@ -29,6 +29,19 @@ def fill(template, values):
     return text
 
 
+def subcircuit_lines(cell):
+    lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
+    for device in cell.transistors:
+        lines.append(f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
+                     f"{device.parameters()}")
+    lines.append(f".ends {cell.name}")
+    return lines
+
+
+def instance_line(name, cell, connections):
+    return f"x{name} {' '.join(connections[port] for port in cell.ports)} {cell.name}"
+
+
 def source_name(net):
     return f"vsrc_{net}".lower()
 

@@ -476,11 +476,14 @@ def power_designs(kit, corner, cells, folder):
     return designs
 
 
-def report_power(kit, corner):
+def built_liberty(kit, corner):
     liberty = study.library_path(kit, corner)
     if not liberty.is_file():
         raise PowerError(f"no Liberty: {liberty} (run fixedleak study)")
-    cells = read_liberty_cells(liberty)
+    return liberty, read_liberty_cells(liberty)
+
+
+def report_power(kit, corner, liberty, cells):
     folder = study.run_folder(kit, corner, "power")
     designs = power_designs(kit, corner, cells, folder)
     sets = read_probability_sets(PROBABILITY_SETS, designs)

@@ -33,6 +33,15 @@ def report_folder(kit, corner):
     return REPORTS / f"{kit.name}_{corner.name}"
 
 
+def write_report(kit, corner, name, lines):
+    folder = report_folder(kit, corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / name
+    path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {path}", flush=True)
+    return path
+
+
 def run_line(kit, corner, record, variants):
     return (f"Made by `{record['command']}` at commit {record['commit']} on {record['date']}, kit {kit.name}, corner "
             f"{corner.name} ({corner.temperature:g} °C, {corner.voltage:g} V), variants {' and '.join(variants)}. "
@@ -294,12 +303,7 @@ def write_tunnelling(kit, corner, names=None):
     lines += gate_lines + [""]
     lines += estimate_section(estimates, states) + [""]
     lines += channel_section(channels, per_device_tables(kit, corner, names))
-    folder = report_folder(kit, corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "tunnelling.md"
-    path.write_text("\n".join(lines) + "\n")
-    print(f"wrote {path}", flush=True)
-    return path
+    return write_report(kit, corner, "tunnelling.md", lines)
 
 
 def picoseconds(value):
@@ -367,12 +371,7 @@ def sizing_lines(kit, corner, command, results, netlists, delays):
 
 
 def write_sizing(kit, corner, command, results, netlists, delays):
-    folder = report_folder(kit, corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "sizing.md"
-    path.write_text("\n".join(sizing_lines(kit, corner, command, results, netlists, delays)) + "\n")
-    print(f"wrote {path}", flush=True)
-    return path
+    return write_report(kit, corner, "sizing.md", sizing_lines(kit, corner, command, results, netlists, delays))
 
 
 STATE_COLUMNS = ("cell", "state", "when", "i_gate", "i_sub", "i_junction", "i_supply", "p_total", "resolution",
@@ -778,12 +777,7 @@ def write_power(kit, corner, command, comparisons, result):
               table(["set", "default", "inputs with their own duty"], probability_set_rows(power.PROBABILITY_SETS)),
               ""]
     lines += playback_lines(result)
-    folder = report_folder(kit, corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "power.md"
-    path.write_text("\n".join(lines) + "\n")
-    print(f"wrote {path}", flush=True)
-    return path
+    return write_report(kit, corner, "power.md", lines)
 
 
 def error_text(error):
@@ -847,9 +841,4 @@ def write_timing(kit, corner, names=None):
     entries, netlists = load_cells(kit, names)
     record = current_record(kit, corner, netlists)
     records = {name: timing.read_record(timing_folder(kit, corner), name) for name in entries}
-    folder = report_folder(kit, corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "timing.md"
-    path.write_text("\n".join(timing_lines(kit, corner, record, records)) + "\n")
-    print(f"wrote {path}", flush=True)
-    return path
+    return write_report(kit, corner, "timing.md", timing_lines(kit, corner, record, records))

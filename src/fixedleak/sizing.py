@@ -5,8 +5,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .cells import CellEntry, function_level, state_levels
-from .decks import DECK_FOLDER, RAW_NAME, fill, source_name
+from .cells import CellEntry, function_level, side_states, state_levels
+from .decks import DECK_FOLDER, RAW_NAME, fill, instance_line, source_name, subcircuit_lines
 from .devices import kit_devices
 from .diffusion import apply_rule
 from .jobs import Job, run_jobs
@@ -125,19 +125,6 @@ def reference_inverter(kit, width_n, width_p):
     ), kit)
     ports = ("A",) + tuple(kit.port_supplies) + ("Y",)
     return CellNetlist(REFERENCE_CELL, Path(f"{REFERENCE_CELL}.spice"), ports, ("A",), ("Y",), devices)
-
-
-def subcircuit_lines(cell):
-    lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
-    for device in cell.transistors:
-        lines.append(f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
-                     f"{device.parameters()}")
-    lines.append(f".ends {cell.name}")
-    return lines
-
-
-def instance_line(name, cell, connections):
-    return f"x{name} {' '.join(connections[port] for port in cell.ports)} {cell.name}"
 
 
 def delay_deck(kit, corner, cell, entry, pin, side, reference):
@@ -264,17 +251,6 @@ def inverter_function():
 def resized(cell, widths, kit):
     devices = tuple(replace(device, width=widths[device.polarity]) for device in cell.transistors)
     return replace(cell, transistors=apply_rule(devices, kit))
-
-
-def side_states(entry, pin):
-    others = [name for name in entry.inputs if name != pin]
-    found = []
-    for state in range(2 ** len(others)):
-        side = state_levels(others, state) if others else {}
-        levels = dict(side, **{pin: False})
-        if function_level(entry, levels) != function_level(entry, dict(levels, **{pin: True})):
-            found.append(side)
-    return found
 
 
 def delay_jobs(kit, corner, entry, cell, reference, folder, prefix="delay"):

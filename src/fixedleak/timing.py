@@ -5,8 +5,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .cells import function_level
-from .decks import DECK_FOLDER, RAW_NAME, fill, source_name
+from .cells import function_level, side_states
+from .decks import DECK_FOLDER, RAW_NAME, fill, instance_line, source_name, subcircuit_lines
 from .jobs import Job, run_jobs
 
 # the kit's seven input slews in ns
@@ -77,9 +77,6 @@ class Measurement:
 
 
 def cell_arcs(entry):
-    # sizing reaches the study, whose Liberty writer reads this module, so it is imported here
-    from .sizing import side_states
-
     arcs = []
     for pin in entry.inputs:
         for side in side_states(entry, pin):
@@ -111,8 +108,6 @@ def settle_times(loads, max_capacitance):
 
 
 def arc_deck(cell, arc, kit, corner, points, settles):
-    from .sizing import instance_line, subcircuit_lines
-
     if not points:
         raise TimingError(f"{arc.describe()}: a deck without points")
     supplies = kit.supplies(corner)
