@@ -39,7 +39,7 @@ def test_best_and_worst_follow_the_values_in_either_order(entries, mixed, best, 
     values = dict(VALUES, **{"01": mixed[0], "10": mixed[1]})
     choice = choose(entries["fl_nand2_atop"], PROBABILITIES, figure(values), {"words": None})
     assert (choice.best.signals, choice.worst.signals) == (best, worst)
-    assert choice.saving == pytest.approx(0.5 * 1.0e-14, rel=1e-9)
+    assert choice.saving == pytest.approx(0.5 * 1.0e-14, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("scale, preference", [(0.99, False), (1.01, True)])
@@ -49,7 +49,7 @@ def test_a_margin_inside_the_resolution_is_no_preference(entries, scale, prefere
     gap = scale * 2 * resolution
     values = dict(VALUES, **{"01": 4.0e-14 + gap, "10": 4.0e-14})
     choice = choose(entries["fl_nand2_atop"], PROBABILITIES, figure(values, resolution), {"words": None})
-    assert choice.ordered[1].value - choice.best.value == pytest.approx(0.5 * gap, rel=1e-6)
+    assert choice.ordered[1].value - choice.best.value == pytest.approx(0.5 * gap, rel=1e-6, abs=0)
     assert choice.preference is preference
 
 

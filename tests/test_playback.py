@@ -53,7 +53,7 @@ def test_the_table_sum_of_one_vector_by_hand(cells, chain):
     # a = 0 puts the inverter in state 0 and drives A of the NAND2 high; with b = 1 the NAND2 is in state 11
     levels, total = simulate(chain, cells, {"a": False, "b": True})
     assert levels["inverted"] is True and levels["y"] is False
-    assert total == pytest.approx((0.0552223 + 45.4424) * 1e-12, rel=1e-12)
+    assert total == pytest.approx((0.0552223 + 45.4424) * 1e-12, rel=1e-12, abs=0)
 
 
 def settings(tmp_path, text):
@@ -119,6 +119,6 @@ def test_the_deck_of_the_chain_plays_back_its_tables(kit, corner, cells, chain, 
     expected = [simulate(chain, cells, vector) for vector in vectors]
     powers = simulated_powers(job, chain, kit, corner, vectors, [levels for levels, _ in expected])
     for power, (_, tables) in zip(powers, expected):
-        assert power == pytest.approx(tables, rel=0.001)
+        assert power == pytest.approx(tables, rel=0.001, abs=0)
     # state 11 of the NAND2 and state 0 of the inverter against state 10 of the NAND2 and state 1 of the inverter
     assert powers[0] < powers[1]

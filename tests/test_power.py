@@ -19,7 +19,7 @@ def cells():
 
 def test_the_liberty_values_are_read_in_watts(cells):
     values = dict(zip(("00", "01", "10", "11"), cells["fl_nand2_atop"].values))
-    assert values == {state: pytest.approx(value * 1e-12, rel=1e-12) for state, value in NAND2.items()}
+    assert values == {state: pytest.approx(value * 1e-12, rel=1e-12, abs=0) for state, value in NAND2.items()}
 
 
 def test_propagation_through_an_inverter_and_a_nand2_by_hand(cells):
@@ -27,9 +27,9 @@ def test_propagation_through_an_inverter_and_a_nand2_by_hand(cells):
     nets, leakage = propagate(design, cells, {"a": 0.3, "b": 0.6})
     assert nets["inverted"] == pytest.approx(0.7, abs=1e-15)
     assert nets["y"] == pytest.approx(1 - 0.7 * 0.6, abs=1e-15)
-    assert leakage["u_inv"] == pytest.approx((0.7 * INVERTER["0"] + 0.3 * INVERTER["1"]) * 1e-12, rel=1e-12)
+    assert leakage["u_inv"] == pytest.approx((0.7 * INVERTER["0"] + 0.3 * INVERTER["1"]) * 1e-12, rel=1e-12, abs=0)
     nand = 0.3 * 0.4 * NAND2["00"] + 0.3 * 0.6 * NAND2["01"] + 0.7 * 0.4 * NAND2["10"] + 0.7 * 0.6 * NAND2["11"]
-    assert leakage["u_nand"] == pytest.approx(nand * 1e-12, rel=1e-12)
+    assert leakage["u_nand"] == pytest.approx(nand * 1e-12, rel=1e-12, abs=0)
 
 
 def test_report_power_of_one_nand2_against_the_hand_sum(cells, tmp_path):
@@ -37,9 +37,9 @@ def test_report_power_of_one_nand2_against_the_hand_sum(cells, tmp_path):
     hand = (0.28 * NAND2["00"] + 0.42 * NAND2["01"] + 0.12 * NAND2["10"] + 0.18 * NAND2["11"]) * 1e-12
     design = read_verilog(NETLISTS / "nand2.v", "nand2")
     comparison = compare(design, cells, LIBERTY, "hand", {"a": 0.3, "b": 0.6}, tmp_path)
-    assert comparison.python_total == pytest.approx(hand, rel=1e-12)
-    assert comparison.sta_total == pytest.approx(hand, rel=AGREEMENT)
-    assert comparison.instances["u_nand"][0] == pytest.approx(hand, rel=AGREEMENT)
+    assert comparison.python_total == pytest.approx(hand, rel=1e-12, abs=0)
+    assert comparison.sta_total == pytest.approx(hand, rel=AGREEMENT, abs=0)
+    assert comparison.instances["u_nand"][0] == pytest.approx(hand, rel=AGREEMENT, abs=0)
 
 
 def test_report_power_of_the_chain_agrees_per_instance(cells, tmp_path):
