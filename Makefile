@@ -3,13 +3,15 @@ PYTHON ?= python3.11
 VENV := .venv
 READY := $(VENV)/ready
 RUN := PYTHONPATH=src $(VENV)/bin/python -m fixedleak
-CONFIG := signoff/sky130.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KIT_LIBRARY := sky130_fd_sc_hd
+KIT_CELLS := $(shell sed -n 's/^\[\(.*\)\]$$/\1/p' cells/$(KIT_LIBRARY)/cells.toml)
 KIT ?= sky130
 CORNER ?= tt_025C_1v80
 CELLS ?=
 PYTEST_ARGS ?=
 
-.PHONY: study lib states sizing map power test pytest signoff clean
+.PHONY: study lib states sizing map power kit test pytest signoff clean
 
 $(READY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -35,19 +37,29 @@ map: $(READY)
 power: $(READY)
 	$(RUN) power --kit $(KIT) --corner $(CORNER)
 
+kit: $(READY)
+	signoff extract signoff/$(KIT_LIBRARY).toml $(or $(CELLS),$(KIT_CELLS))
+	$(RUN) kit --kit $(KIT) --corner $(CORNER) $(if $(CELLS),--cells $(CELLS))
+
 pytest: $(READY)
 	PYTHONPATH=src $(VENV)/bin/python -m pytest -q $(PYTEST_ARGS)
 
+# every configuration runs, and the verdicts are judged after the last
 signoff:
-	mkdir -p build
-	signoff run $(CONFIG) | tee build/signoff.txt; status=$${PIPESTATUS[0]}; \
+	mkdir -p build/verdicts
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config | tee build/verdicts/$$name.txt; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: pytest
-	rm -rf build/runs build/results build/lib
+	rm -rf build/runs build/results build/lib build/extracted build/verdicts
 	$(MAKE) --no-print-directory study
 	$(MAKE) --no-print-directory map
 	$(MAKE) --no-print-directory power
+	$(MAKE) --no-print-directory kit
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -107,11 +107,11 @@ None of these parts is built yet. Each stands in ``signoff/pending`` under the r
    * - 13
      - CI ran only ``signoff/sky130.toml``, so a reader that dropped the extracted wiring capacitors would pass CI.
      - ``make test`` runs every configuration under ``signoff/``, and ``.ci/run`` fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN.
-     - Not built yet (``plan:kit_crosscheck``, ``plan:fault:dropped_capacitors``).
+     - The ``dropped_capacitors`` entry in ``signoff/sky130_fd_sc_hd.toml``. With the reader patched to drop the capacitors and nand2_1 characterised again, signoff's arcs check fails five items of nand2_1, the worst a rise slew 8.5% under ngspice.
    * - 14
      - Every PMOS of the kit cells is sky130_fd_pr__pfet_01v8_hvt, which the kit record does not list.
      - The kit record lists the hvt PMOS.
-     - Not built yet (``plan:kit_crosscheck``).
+     - ``tests/test_netlist.py`` reads the extracted nand2_1 as ``signoff extract`` wrote it, with its two hvt PMOS, its geometry and its 23 capacitors, and refuses five garbled copies. ``tests/test_crosscheck.py`` refuses an own cell on the hvt PMOS.
    * - 15
      - A delay comparison against a plain capacitor fails a correct pin capacitance, because the Miller charge arrives after the 50% crossing.
      - The check compares the charge that an inverter delivers into the pin over its whole edge.
@@ -332,3 +332,30 @@ These came up while report_power, the playback and the timing views were built a
      - The planted first_side_state fault cannot change fl_o21ai_parfoot B1, where the issue expected it to be caught. With the diffusion geometry the first side state, A1 A2 = 01, is the slowest at every point of that arc.
      - None. signoff's arcs check catches the fault at fl_o21ai_serfoot B1, whose cell_rise falls from 156.1 to 146.3 ps at 0.282 ns and 1.02 fF.
      - The ``first_side_state`` entry in ``signoff/sky130.toml``, and the side-state counts in ``timing.md``.
+
+
+Findings of the kit cross-check step
+------------------------------------
+
+These came up while the kit cross-check library was built and run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 14
+     - The extracted sky130_fd_sc_hd__nor3_1 needed between 5500 and 6000 Newton iterations from the zero start of its first state. At the state deck's limit of 500, ngspice fell back to gmin and source stepping, which failed, and then to the transient operating point, and the log check failed the cell.
+     - The state deck's iteration limit is 20000. The own cells converge within the former limit, so their solves are unchanged.
+     - The log check of every state run, own and kit cells alike.
+   * - 15
+     - ``pytest.approx`` adds an absolute tolerance of 1e-12 unless told otherwise, so ten comparisons of picowatt values in the assignment, playback and power tests would have passed any value within 1e-12 W of the expected one, a factor of 2 included.
+     - Each of them sets ``abs=0``. All ten still pass.
+     - The tests themselves.
+   * - 16
+     - liberty-parser gives a quoted name, as in the kit's Liberty, as an EscapedString whose ``str`` keeps the quotes and which ``join`` refuses. The power reader's message for an uncovered state then stopped with a TypeError instead of naming the state.
+     - The reader unquotes cell and pin names.
+     - ``tests/test_crosscheck.py``, where a kit cell that lacks a state fails with the state named.

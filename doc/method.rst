@@ -240,6 +240,19 @@ Leakage of mapped designs
 
 Both checks are accuracy gates. ``fixedleak power`` writes ``reports/<kit>_<corner>/power.md`` and exits 1 when either misses, and ``make test`` runs it after the mapping.
 
+Kit cross-check library
+-----------------------
+
+``fixedleak kit`` characterises six of the kit's own cells, sky130_fd_sc_hd__inv_1, buf_1, nand2_1, nand3_1, nor3_1 and o21ai_1, with the same deck writers and code as the own cells, and writes ``build/lib/fixedleak_sky130_fd_sc_hd_<corner>.lib``. ``cells/sky130_fd_sc_hd/cells.toml`` gives their inputs, outputs and functions. Their netlists are the kit's layouts extracted by ``signoff extract``, which ``make kit`` runs first and which writes ``build/extracted/<cell>.spice`` with the schematic's port order, the diffusion areas and perimeters of every device, and 15 to 35 wiring capacitors per cell. signoff simulates the same extraction when the configuration sets ``parasitics = "c"``, so its arcs check and its reference check judge the very netlist that was characterised.
+
+The netlist reader keeps every capacitor with its two nets and its value in farads, and the state, arc and settling decks write them beside the devices. A capacitor without a value, with a value that is not a positive number, joining a net that no device or port reaches, or named twice is refused with its file and line. Every PMOS of these cells is sky130_fd_pr__pfet_01v8_hvt, which the kit record lists as a device of the kit's cells only. An own cell that uses it is refused, because the structure estimate, the single-device runs and the tunnelling overlay cover nfet_01v8 and pfet_01v8 alone.
+
+The kit cells take part in the direct method, in the shipped variant, and in the timing views. They have no estimate, no ranks and no pin assignment. Their area is the size of the cell's MACRO in the kit's LEF, and their footprint is the cell's name without its drive. A miss of a state or an arc is listed in ``signoff/pending`` under the kit cell's name, as for the own cells. The results are kept under ``build/results/<kit>/<corner>/sky130_fd_sc_hd/`` with a run record of their own. ``fixedleak kit --cells`` characterises the named cells again, keeps the other cells' results, and writes the library of all six.
+
+``reports/<kit>_<corner>/kit_leakage.md`` gives each kit cell's states beside the kit's own ``leakage_power`` states, with the ratio of the project's value to the kit's and the share of the project's current that leaves through bulk terminals. The kit's Liberty is read with liberty-parser for this report only, and only its header and the six cell groups are given to the parser. No value from it enters a written library. A kit cell that the kit's Liberty lacks, a state that no ``when`` of the kit's covers, a missing ``leakage_power_unit`` and a group that does not close fail the report. The report gives what the project knows of both runs and claims no reason for the ratios.
+
+``signoff/sky130_fd_sc_hd.toml`` configures the library with the locked limits file of the own cells, ``parasitics = "c"`` and the same gmin. signoff's reference check gives the median error of delays and slews against the kit's tables at each corner that the kit ships, and a median above 10% fails the configuration. ``make test`` runs ``signoff run`` whole on every configuration under ``signoff/`` other than the limits files, and ``.ci/run`` fails when any ends in a verdict other than SIGNOFF PASS or SIGNOFF OPEN.
+
 Outputs
 -------
 
@@ -285,5 +298,11 @@ Outputs
      - for each probability set, every assignment's expected values, the best and the worst, the saving, the preference and both readings of the rule
    * - ``reports/<kit>_<corner>/error_gate.png``, ``error_total.png``
      - histograms of the estimate's relative error against the gate term and p_total, per variant and weighting, with the run in the caption and in the PNG's Description
+   * - ``build/lib/fixedleak_sky130_fd_sc_hd_<corner>.lib``
+     - the kit cross-check library of the six kit cells on their extracted netlists
+   * - ``build/results/<kit>/<corner>/sky130_fd_sc_hd/``
+     - the state tables, timing records and run record of the kit cells
+   * - ``reports/<kit>_<corner>/kit_leakage.md``
+     - each kit cell's states beside the kit's ``leakage_power`` states, with their ratio and the bulk share
 
 Each report names the run in ``run.toml``. They refuse results whose last characterisation ran no single devices (``fixedleak states``), holds other cells, or read a cell file that has changed since.

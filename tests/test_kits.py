@@ -31,7 +31,7 @@ def test_missing_pdk_root(kit, monkeypatch):
 
 def test_missing_model_file(kit, monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(KitError, match="model file not found"):
+    with pytest.raises(KitError, match="kit file not found"):
         kit.model_lines(kit.corner("tt_025C_1v80"))
 
 

@@ -5,7 +5,7 @@ from liberty.parser import parse_liberty
 
 from conftest import CASES, ROOT
 from fixedleak.cells import load_netlist, when_string
-from fixedleak.liberty import LibertyError, cell_area, compare_library, write_library
+from fixedleak.liberty import LibertyError, cell_area, compare_library, library_name, write_library
 from fixedleak.netlist import read_cell
 
 WHENS = ["!A&!B", "!A&B", "A&!B", "A&B"]
@@ -74,13 +74,13 @@ def test_read_back_catches_a_changed_value(kit, corner, pair, netlists, tmp_path
     path = write_library(kit, corner, pair, netlists, table(POWERS), tmp_path / "test.lib", "fixedleak study")
     expected = {name: (3.7536, {w: float(f"{p * 1e12:.6g}") for w, p in zip(WHENS, powers)},
                        float(f"{sum(powers) / 4 * 1e12:.6g}"), "!(A&B)", []) for name, powers in POWERS.items()}
-    compare_library(path, kit, corner, expected)
+    compare_library(path, library_name(kit, corner), expected)
     path.write_text(path.read_text().replace("value : 45.478;", "value : 45.479;", 1))
     with pytest.raises(LibertyError, match="fl_nand2_atop: leakage_power"):
-        compare_library(path, kit, corner, expected)
+        compare_library(path, library_name(kit, corner), expected)
     path.write_text("library (broken {")
     with pytest.raises(LibertyError, match="cannot be read back"):
-        compare_library(path, kit, corner, expected)
+        compare_library(path, library_name(kit, corner), expected)
 
 
 def test_area_rule(kit, netlists):

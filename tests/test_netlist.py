@@ -1,9 +1,11 @@
 import pytest
 
-from conftest import CASES
+from conftest import CASES, ROOT
+from fixedleak.decks import states_deck, subcircuit_lines
 from fixedleak.netlist import NetlistError, read_cell
 
 NETLISTS = CASES / "netlists"
+EXTRACTED = ROOT / "tests" / "fixtures" / "extracted"
 
 
 def read(kit, name, inputs=("A", "B")):
@@ -34,6 +36,38 @@ def test_good_file(kit):
 def test_refused(kit, name, message):
     with pytest.raises(NetlistError, match=message):
         read(kit, name)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled_capacitor", r"garbled_capacitor.spice:12: value of capacitor Cw5 is not a number in farads: '8.548e-17x'"),
+    ("capacitor_without_value", r"capacitor_without_value.spice:12: a capacitor needs name, two nets and a value"),
+    ("loose_capacitor", r"loose_capacitor.spice:29: capacitor Cw22 joins a_113_48, which no transistor or port reaches"),
+    ("negative_capacitor", r"negative_capacitor.spice:12: capacitor Cw5 has value -8.548e-17, not a positive"),
+    ("duplicate_capacitor", r"duplicate_capacitor.spice:13: duplicate device name Cw5 \(first at line 12\)"),
+])
+def test_garbled_extracted_netlist_is_refused(kit, name, message):
+    with pytest.raises(NetlistError, match=message):
+        read(kit, name)
+
+
+def test_extracted_kit_netlist_keeps_its_hvt_pmos_geometry_and_wiring_capacitors(kit):
+    cell = read_cell(EXTRACTED / "sky130_fd_sc_hd__nand2_1.spice", kit, ("A", "B"), ("Y",))
+    assert [device.model for device in cell.transistors] == ["sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__nfet_01v8",
+                                                             "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
+    assert [device.polarity for device in cell.transistors] == ["pmos", "nmos", "nmos", "pmos"]
+    assert cell.transistors[0].geometry == (0.26, 0.135, 2.52, 1.27)
+    assert len(cell.capacitors) == 23
+    assert (cell.capacitors[0].first, cell.capacitors[0].second, cell.capacitors[0].value) == ("A", "B", 5.096e-17)
+    assert sum(capacitor.value for capacitor in cell.capacitors) == pytest.approx(1.97431e-15, rel=1e-6, abs=0)
+
+
+def test_every_deck_keeps_the_wiring_capacitors(kit, corner):
+    cell = read_cell(EXTRACTED / "sky130_fd_sc_hd__nand2_1.spice", kit, ("A", "B"), ("Y",))
+    for text in ("\n".join(subcircuit_lines(cell)), states_deck(cell, kit, corner)):
+        lines = text.splitlines()
+        assert "Cw0 A B 5.096e-17" in lines
+        assert "Cw22 Y a_113_47 9.37e-18" in lines
+        assert sum(line.startswith("Cw") for line in lines) == 23
 
 
 def test_missing_file(kit):

@@ -118,9 +118,9 @@ def test_the_overlay_changes_every_card_of_both_devices(kit_overlay):
 
 def test_the_bins_read_from_the_cards_are_the_bins_ngspice_binds(kit, corner, tmp_path):
     binding = kit.resolve(kit.model_binding)
-    cards = read_cards(binding, list(kit.devices))
+    cards = read_cards(binding, list(kit.own_devices))
     lines, expected, shows = [kit.model_lines(corner), "vsupply high 0 1.8"], [], []
-    for model, device in kit.devices.items():
+    for model, device in kit.own_devices.items():
         for index, (width, length) in enumerate(SIZES):
             # ngspice cuts the printed model name at 20 characters, so instance names stay short
             name = f"x{device.polarity[0]}{index}"

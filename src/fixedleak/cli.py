@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from .assignment import AssignmentError
+from .crosscheck import CrossCheckError, build_kit_library, characterise_kit_library
 from .cells import CellError
 from .decks import DeckError
 from .devices import DeviceError
@@ -17,7 +18,7 @@ from .pending import PendingError
 from .playback import BOUND as PLAYBACK_BOUND, PlaybackError, play_back
 from .power import AGREEMENT, PowerError, built_liberty, report_power
 from .ranking import RankingError
-from .report import ReportError, write_power, write_sizing, write_study, write_timing, write_tunnelling
+from .report import ReportError, write_kit_leakage, write_power, write_sizing, write_study, write_timing, write_tunnelling
 from .sizing import SizingError, size_cells
 from .structure import StructureError
 from .study import RunError, build_library, characterise, load_cells, timing_folder
@@ -28,7 +29,7 @@ from .views import write_views
 INPUT_ERRORS = (KitError, ToolError, NetlistError, CellError, DeckError, StructureError, TunnellingError,
                 PendingError, DiffusionError, AssignmentError, FileNotFoundError)
 RUN_ERRORS = (JobError, StateFailure, RawFileError, LibertyError, DeviceError, ReportError, RunError, SizingError,
-              MappingError, RankingError, PowerError, PlaybackError, TimingError)
+              MappingError, RankingError, PowerError, PlaybackError, TimingError, CrossCheckError)
 
 
 def arguments(argv):
@@ -41,7 +42,9 @@ def arguments(argv):
                        ("report", "write the study reports from the study's results"),
                        ("map", "map every design under designs/ onto the built Liberty with Yosys and ABC"),
                        ("power", "compare report_power with the Python sum and play the tables back in ngspice"),
-                       ("verilog", "write the Verilog view of every cell under verilog/ from the last study's timing")):
+                       ("verilog", "write the Verilog view of every cell under verilog/ from the last study's timing"),
+                       ("kit", "characterise the kit's own cells on their extracted netlists, write the kit cross-check "
+                               "library and compare its leakage states with the kit's")):
         step = steps.add_parser(name, help=text)
         step.add_argument("--kit", default="sky130")
         step.add_argument("--corner", default="tt_025C_1v80")
@@ -102,6 +105,11 @@ def main(argv=None):
             require_tool("sta")
             require_tool("ngspice")
             check_power(kit, corner, command)
+        if options.step == "kit":
+            require_tool("ngspice")
+            characterise_kit_library(kit, corner, names, options.workers, command)
+            build_kit_library(kit, corner, command)
+            write_kit_leakage(kit, corner)
     except INPUT_ERRORS as error:
         print(f"fixedleak: {error}", file=sys.stderr)
         return 2

@@ -34,6 +34,7 @@ def subcircuit_lines(cell):
     for device in cell.transistors:
         lines.append(f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
                      f"{device.parameters()}")
+    lines += [capacitor.deck_line() for capacitor in cell.capacitors]
     lines.append(f".ends {cell.name}")
     return lines
 
@@ -55,7 +56,7 @@ def probe_node(device, terminal):
 
 
 def device_lines(cell):
-    return transistor_lines(cell.transistors)
+    return transistor_lines(cell.transistors) + [capacitor.deck_line() for capacitor in cell.capacitors]
 
 
 def transistor_lines(transistors):

@@ -98,7 +98,7 @@ def device_sizes(further=()):
 
 def kit_devices(kit):
     found = {}
-    for device in kit.devices.values():
+    for device in kit.own_devices.values():
         if device.polarity in found:
             raise DeviceError(f"kit {kit.name} has two {device.polarity} devices, "
                               f"{found[device.polarity]} and {device.name}")

@@ -1,5 +1,5 @@
 import os
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 
@@ -20,6 +20,15 @@ class Device:
     name: str
     polarity: str
     model_path: str
+    # the kit's own cells use devices that the own cells, and so the structure estimate, do not
+    own_cells: bool = True
+
+
+@dataclass(frozen=True)
+class KitLibrary:
+    name: str
+    lef: str
+    liberty: dict
 
 
 @dataclass(frozen=True)
@@ -38,9 +47,13 @@ class Kit:
     # diffusion beyond the gate in µm, for a diffusion of one device and for each device of a shared one
     end_diffusion: float
     shared_diffusion: float
-    shipped_liberty: dict = field(default_factory=dict)
     # the model library's .option scale, which the bin edges of its cards do not carry
     scale: float = 1.0
+    kit_library: KitLibrary | None = None
+
+    @property
+    def own_devices(self):
+        return {name: device for name, device in self.devices.items() if device.own_cells}
 
     def corner(self, name):
         if name not in self.corners:
@@ -60,7 +73,7 @@ class Kit:
             raise KitError("PDK_ROOT is not set")
         resolved = Path(path.replace("$PDK_ROOT", root))
         if not resolved.is_file():
-            raise KitError(f"model file not found: {resolved}")
+            raise KitError(f"kit file not found: {resolved}")
         return resolved
 
     def supplies(self, corner):
@@ -122,6 +135,8 @@ SKY130 = Kit(
     devices={
         "sky130_fd_pr__nfet_01v8": Device("sky130_fd_pr__nfet_01v8", "nmos", "m.{instance}.msky130_fd_pr__nfet_01v8"),
         "sky130_fd_pr__pfet_01v8": Device("sky130_fd_pr__pfet_01v8", "pmos", "m.{instance}.msky130_fd_pr__pfet_01v8"),
+        "sky130_fd_pr__pfet_01v8_hvt": Device("sky130_fd_pr__pfet_01v8_hvt", "pmos",
+                                              "m.{instance}.msky130_fd_pr__pfet_01v8_hvt", own_cells=False),
     },
     minimum_width=0.42,
     minimum_length=0.15,
@@ -130,10 +145,14 @@ SKY130 = Kit(
     corners={
         "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 25.0, 1.80),
     },
-    shipped_liberty={
-        "tt_025C_1v80": "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
-    },
     scale=1e-6,
+    kit_library=KitLibrary(
+        name="sky130_fd_sc_hd",
+        lef="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
+        liberty={
+            "tt_025C_1v80": "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+        },
+    ),
 )
 
 KITS = {SKY130.name: SKY130}

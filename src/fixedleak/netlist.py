@@ -44,6 +44,18 @@ class Transistor:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    name: str
+    first: str
+    second: str
+    value: float
+    line: int
+
+    def deck_line(self):
+        return f"{self.name} {self.first} {self.second} {self.value!r}"
+
+
+@dataclass(frozen=True)
 class CellNetlist:
     name: str
     path: Path
@@ -51,6 +63,7 @@ class CellNetlist:
     inputs: tuple
     outputs: tuple
     transistors: tuple
+    capacitors: tuple = ()
 
     @property
     def nets(self):
@@ -98,6 +111,7 @@ def read_cell(path, kit, inputs, outputs):
     subckt = None
     ended = False
     transistors = []
+    capacitors = []
     seen = {}
     for number, line in logical_lines(path.read_text()):
         where = f"{path}:{number}"
@@ -119,8 +133,11 @@ def read_cell(path, kit, inputs, outputs):
             raise NetlistError(f"{where}: no .subckt before this line")
         if ended:
             raise NetlistError(f"{where}: statement after .ends: '{line}'")
+        if keyword[0] == "c":
+            capacitors.append(read_capacitor(words, where, number, seen))
+            continue
         if keyword[0] != "x":
-            raise NetlistError(f"{where}: unknown device '{words[0]}'; cells hold transistor instances only")
+            raise NetlistError(f"{where}: unknown device '{words[0]}'; cells hold transistor instances and capacitors only")
         positional = [word for word in words if "=" not in word]
         if len(positional) != 6:
             raise NetlistError(f"{where}: a transistor needs name, drain, gate, source, bulk and model")
@@ -157,4 +174,29 @@ def read_cell(path, kit, inputs, outputs):
         raise NetlistError(f"{path}:{number}: ports {' '.join(ports)} are not in the kit's order {' '.join(expected)}")
     if not transistors:
         raise NetlistError(f"{path}:{number}: .subckt {name} holds no transistor")
-    return CellNetlist(name, path, ports, tuple(inputs), tuple(outputs), tuple(transistors))
+    cell = CellNetlist(name, path, ports, tuple(inputs), tuple(outputs), tuple(transistors), tuple(capacitors))
+    for capacitor in capacitors:
+        loose = [net for net in (capacitor.first, capacitor.second) if net not in cell.nets]
+        if loose:
+            raise NetlistError(f"{path}:{capacitor.line}: capacitor {capacitor.name} joins {', '.join(loose)}, "
+                               "which no transistor or port reaches")
+    return cell
+
+
+def read_capacitor(words, where, number, seen):
+    if len(words) != 4:
+        raise NetlistError(f"{where}: a capacitor needs name, two nets and a value")
+    name, first, second, text = words
+    try:
+        value = float(text)
+    except ValueError:
+        raise NetlistError(f"{where}: value of capacitor {name} is not a number in farads: '{text}'") from None
+    if not value > 0:
+        raise NetlistError(f"{where}: capacitor {name} has value {text}, not a positive capacitance")
+    if first == second:
+        raise NetlistError(f"{where}: capacitor {name} joins {first} to itself")
+    key = name.lower()
+    if key in seen:
+        raise NetlistError(f"{where}: duplicate device name {name} (first at line {seen[key]})")
+    seen[key] = number
+    return Capacitor(name, first, second, value, number)

@@ -115,19 +115,24 @@ def power_unit(library, path):
     return float(match.group(1)) * POWER_UNITS[match.group(2)]
 
 
-def read_liberty_cells(path):
+def unquoted(name):
+    # liberty-parser gives a quoted group name as an EscapedString, which str() returns with its quotes
+    return str(name).strip('"')
+
+
+def read_liberty_cells(path, text=None):
     path = Path(path)
     try:
-        library = parse_liberty(path.read_text())
+        library = parse_liberty(path.read_text() if text is None else text)
     except Exception as error:
         raise PowerError(f"{path}: cannot be read: {error}") from None
     unit = power_unit(library, path)
     cells = {}
     for group in library.get_groups("cell"):
-        name = group.args[0]
+        name = unquoted(group.args[0])
         where = f"{path}: cell {name}"
         pins = group.get_groups("pin")
-        inputs = tuple(pin.args[0] for pin in pins if pin["direction"] == "input")
+        inputs = tuple(unquoted(pin.args[0]) for pin in pins if pin["direction"] == "input")
         outputs = [pin for pin in pins if pin["direction"] == "output"]
         if len(outputs) != 1 or outputs[0]["function"] is None:
             raise PowerError(f"{where}: needs one output pin with a function")
@@ -153,7 +158,7 @@ def read_liberty_cells(path):
                 raise PowerError(f"{where}: state {bits} of {' '.join(inputs)} is covered by {covered}, "
                                  "not by exactly one when")
             values.append(matched[0][1])
-        cells[name] = LibertyCell(name, inputs, outputs[0].args[0], function, tuple(values))
+        cells[name] = LibertyCell(name, inputs, unquoted(outputs[0].args[0]), function, tuple(values))
     if not cells:
         raise PowerError(f"{path}: holds no cell")
     return cells

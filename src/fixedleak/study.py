@@ -69,7 +69,10 @@ def load_cells(kit, names=None):
             raise CellError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(entries)}")
         entries = {name: entries[name] for name in names}
     netlists = {name: load_netlist(entry, kit, cell_folder(kit)) for name, entry in entries.items()}
-    problems = [problem for netlist in netlists.values() for problem in geometry_problems(netlist, kit)]
+    problems = [f"{netlist.name}: device {device.name} is a {device.model}, which only the kit's own cells use"
+                for netlist in netlists.values() for device in netlist.transistors
+                if not kit.devices[device.model].own_cells]
+    problems += [problem for netlist in netlists.values() for problem in geometry_problems(netlist, kit)]
     problems += structure_problems(kit, entries, netlists)
     if problems:
         raise CellError("; ".join(problems))
@@ -91,8 +94,8 @@ def write_table(table, path):
     table.to_csv(path, index=False, float_format="%.9e")
 
 
-def analyse_states(kit, corner, variant, entries, netlists, jobs):
-    output = result_folder(kit, corner, variant)
+def analyse_states(kit, corner, variant, entries, netlists, jobs, output=None):
+    output = result_folder(kit, corner, variant) if output is None else output
     output.mkdir(parents=True, exist_ok=True)
     tables, misses = {}, {}
     for job, (name, netlist) in zip(jobs, netlists.items()):
@@ -167,18 +170,18 @@ def timing_misses(records):
     return misses, judged
 
 
-def write_run_record(kit, corner, command, netlists, single_devices, misses):
+def write_run_record(kit, corner, command, netlists, single_devices, misses, path=None):
     cells = "\n".join(f'{name} = "{file_digest(netlist.path)}"' for name, netlist in netlists.items())
     missed = "\n".join(f'"{key}" = {json.dumps(problem.splitlines()[0])}' for key, problem in misses.items())
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
-    path = run_record_path(kit, corner)
+    path = run_record_path(kit, corner) if path is None else path
     path.write_text(f'command = "{command}"\ncommit = "{commit_name()}"\ndate = "{date}"\n'
                     f"single_devices = {'true' if single_devices else 'false'}\n\n[cells]\n{cells}\n\n"
                     f"[misses]\n{missed}\n")
 
 
-def read_run_record(kit, corner):
-    path = run_record_path(kit, corner)
+def read_run_record(kit, corner, path=None):
+    path = run_record_path(kit, corner) if path is None else path
     if not path.is_file():
         raise FileNotFoundError(f"no run record: {path} (run fixedleak study)")
     try:
@@ -261,8 +264,8 @@ def write_estimates(kit, corner, netlists):
               + ", ".join(f"{row.state} {row.units:.4g}" for row in states.itertuples()), flush=True)
 
 
-def read_states(kit, corner, names, variant=LIBRARY_VARIANT):
-    folder = result_folder(kit, corner, variant)
+def read_states(kit, corner, names, variant=LIBRARY_VARIANT, folder=None):
+    folder = result_folder(kit, corner, variant) if folder is None else folder
     tables = []
     for name in names:
         path = folder / f"{name}.states.csv"

@@ -154,7 +154,7 @@ def rewrite(lines, cards, changes):
 
 def overlay_changes(kit):
     binding = kit.resolve(kit.model_binding)
-    cards = read_cards(binding, list(kit.devices))
+    cards = read_cards(binding, list(kit.own_devices))
     return cards, [change for group in cards.values() for card in group for change in card_changes(card, binding)]
 
 
@@ -186,7 +186,7 @@ def variant_models(kit, corner, variant, folder):
 
 def cell_bins(kit, netlists):
     binding = kit.resolve(kit.model_binding)
-    cards = read_cards(binding, list(kit.devices))
+    cards = read_cards(binding, list(kit.own_devices))
     rows = []
     for name, cell in netlists.items():
         for device in cell.transistors:
