@@ -43,9 +43,9 @@ def test_a_macro_without_size_or_missing_fails():
 def test_kit_states_are_read_in_watts_by_pin_name_whatever_the_pin_order():
     found = kit_states(KIT_LIBERTY, {name: nand2(name) for name in ("case_nand2", "case_nand2_swapped")})
     for name in ("case_nand2", "case_nand2_swapped"):
-        assert found[name, "!A&B"] == pytest.approx(0.2796e-12, rel=1e-12, abs=0)
-        assert found[name, "A&!B"] == pytest.approx(0.2199e-12, rel=1e-12, abs=0)
-        assert found[name, "!A&!B"] == pytest.approx(0.0300588e-12, rel=1e-12, abs=0)
+        assert found[name, "!A&B"] == pytest.approx(0.4e-12, rel=1e-12, abs=0)
+        assert found[name, "A&!B"] == pytest.approx(0.25e-12, rel=1e-12, abs=0)
+        assert found[name, "!A&!B"] == pytest.approx(0.025e-12, rel=1e-12, abs=0)
 
 
 def test_only_the_named_cells_reach_the_parser():
@@ -81,7 +81,7 @@ def test_kit_conditions_are_read_and_their_absence_fails(tmp_path):
 
 
 def test_ratio_of_one_state_is_the_hand_quotient(kit, corner):
-    # 0.20487 pW from the project against 0.0002796 nW from the kit is 0.20487 / 0.2796 = 0.732725
+    # 0.20487 pW from the project against 0.0004 nW from the kit is 0.20487 / 0.4 = 0.512175
     entry = nand2("case_nand2")
     shipped = kit_states(KIT_LIBERTY, {"case_nand2": entry})
     netlist = load_kit_cells(kit, ["sky130_fd_sc_hd__nand2_1"], EXTRACTED)[1]["sky130_fd_sc_hd__nand2_1"]
@@ -89,8 +89,8 @@ def test_ratio_of_one_state_is_the_hand_quotient(kit, corner):
     lines = kit_leakage_lines(kit, corner, RECORD, table, shipped, {"case_nand2": netlist}, "kit.lib",
                               kit_conditions(KIT_LIBERTY))
     text = "\n".join(lines)
-    assert "| case_nand2 | !A&B | 0.2049 | 0.2796 | 0.733 | 25.0% |" in text.splitlines()
-    assert leakage_ratio(2.0487e-13, 0.2796e-12) == pytest.approx(0.732725, rel=1e-6, abs=0)
+    assert "| case_nand2 | !A&B | 0.2049 | 0.4 | 0.512 | 25.0% |" in text.splitlines()
+    assert leakage_ratio(2.0487e-13, 0.4e-12) == pytest.approx(0.512175, rel=1e-6, abs=0)
     assert "p_total moves by at most 0.004% at 1e-20" in text
 
 

@@ -5,19 +5,19 @@ library ("case_kit") {
     nom_voltage : 1.8000000000;
     cell ("case_nand2") {
         leakage_power () {
-            value : 0.0002796000;
+            value : 0.0004000000;
             when : "!A&B";
         }
         leakage_power () {
-            value : 0.0000300588;
+            value : 0.0000250000;
             when : "!A&!B";
         }
         leakage_power () {
-            value : 0.0079423000;
+            value : 0.0080000000;
             when : "A&B";
         }
         leakage_power () {
-            value : 0.0002199000;
+            value : 0.0002500000;
             when : "A&!B";
         }
         area : 3.7536000000;
@@ -35,15 +35,15 @@ library ("case_kit") {
     }
     cell ("case_nand2_short") {
         leakage_power () {
-            value : 0.0002796000;
+            value : 0.0004000000;
             when : "!A&B";
         }
         leakage_power () {
-            value : 0.0000300588;
+            value : 0.0000250000;
             when : "!A&!B";
         }
         leakage_power () {
-            value : 0.0079423000;
+            value : 0.0080000000;
             when : "A&B";
         }
         pin ("A") {
@@ -59,19 +59,19 @@ library ("case_kit") {
     }
     cell ("case_nand2_swapped") {
         leakage_power () {
-            value : 0.0002796000;
+            value : 0.0004000000;
             when : "!A&B";
         }
         leakage_power () {
-            value : 0.0000300588;
+            value : 0.0000250000;
             when : "!A&!B";
         }
         leakage_power () {
-            value : 0.0079423000;
+            value : 0.0080000000;
             when : "A&B";
         }
         leakage_power () {
-            value : 0.0002199000;
+            value : 0.0002500000;
             when : "A&!B";
         }
         pin ("B") {
