@@ -249,7 +249,7 @@ The netlist reader keeps every capacitor with its two nets and its value in fara
 
 The kit cells take part in the direct method, in the shipped variant, and in the timing views. They have no estimate, no ranks and no pin assignment. Their area is the size of the cell's MACRO in the kit's LEF, and their footprint is the cell's name without its drive. A miss of a state or an arc is listed in ``signoff/pending`` under the kit cell's name, as for the own cells. The results are kept under ``build/results/<kit>/<corner>/sky130_fd_sc_hd/`` with a run record of their own. ``fixedleak kit --cells`` characterises the named cells again, keeps the other cells' results, and writes the library of all six.
 
-``reports/<kit>_<corner>/kit_leakage.md`` gives each kit cell's states beside the kit's own ``leakage_power`` states, with the ratio of the project's value to the kit's and the share of the project's current that leaves through bulk terminals. The kit's Liberty is read with liberty-parser for this report only, and only its header and the six cell groups are given to the parser. No value from it enters a written library. A kit cell that the kit's Liberty lacks, a state that no ``when`` of the kit's covers, a missing ``leakage_power_unit`` and a group that does not close fail the report. The report gives what the project knows of both runs and claims no reason for the ratios.
+``reports/<kit>_<corner>/kit_timing.md`` gives the kit cells' grids, capacitances and unseen-point figures in the form of ``timing.md``. ``reports/<kit>_<corner>/kit_leakage.md`` gives each kit cell's states beside the kit's own ``leakage_power`` states, with the ratio of the project's value to the kit's and the share of the project's current that leaves through bulk terminals. The kit's Liberty is read with liberty-parser for this report only, and only its header and the six cell groups are given to the parser. No value from it enters a written library. A kit cell that the kit's Liberty lacks, a state that no ``when`` of the kit's covers, a missing ``leakage_power_unit`` and a group that does not close fail the report. The report gives what the project knows of both runs and claims no reason for the ratios.
 
 ``signoff/sky130_fd_sc_hd.toml`` configures the library with the locked limits file of the own cells, ``parasitics = "c"`` and the same gmin. signoff's reference check gives the median error of delays and slews against the kit's tables at each corner that the kit ships, and a median above 10% fails the configuration. ``make test`` runs ``signoff run`` whole on every configuration under ``signoff/`` other than the limits files, and ``.ci/run`` fails when any ends in a verdict other than SIGNOFF PASS or SIGNOFF OPEN.
 
@@ -304,5 +304,7 @@ Outputs
      - the state tables, timing records and run record of the kit cells
    * - ``reports/<kit>_<corner>/kit_leakage.md``
      - each kit cell's states beside the kit's ``leakage_power`` states, with their ratio and the bulk share
+   * - ``reports/<kit>_<corner>/kit_timing.md``
+     - the kit cells' grids, max_capacitance, pin capacitances and errors between the grid points
 
 Each report names the run in ``run.toml``. They refuse results whose last characterisation ran no single devices (``fixedleak states``), holds other cells, or read a cell file that has changed since.

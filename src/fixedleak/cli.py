@@ -18,7 +18,8 @@ from .pending import PendingError
 from .playback import BOUND as PLAYBACK_BOUND, PlaybackError, play_back
 from .power import AGREEMENT, PowerError, built_liberty, report_power
 from .ranking import RankingError
-from .report import ReportError, write_kit_leakage, write_power, write_sizing, write_study, write_timing, write_tunnelling
+from .report import (ReportError, write_kit_leakage, write_kit_timing, write_power, write_sizing, write_study, write_timing,
+                     write_tunnelling)
 from .sizing import SizingError, size_cells
 from .structure import StructureError
 from .study import RunError, build_library, characterise, load_cells, timing_folder
@@ -110,6 +111,7 @@ def main(argv=None):
             characterise_kit_library(kit, corner, names, options.workers, command)
             build_kit_library(kit, corner, command)
             write_kit_leakage(kit, corner)
+            write_kit_timing(kit, corner)
     except INPUT_ERRORS as error:
         print(f"fixedleak: {error}", file=sys.stderr)
         return 2

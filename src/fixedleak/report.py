@@ -787,8 +787,8 @@ def error_text(error):
             f"{error['load'] * 1e3:g} fF")
 
 
-def timing_lines(kit, corner, record, records):
-    lines = ["# Timing views of the own cells", "", run_line(kit, corner, record, ("shipped",)), "",
+def timing_lines(kit, corner, record, records, title="Timing views of the own cells"):
+    lines = [f"# {title}", "", run_line(kit, corner, record, ("shipped",)), "",
              "## Method", "",
              "Each arc and side state is one deck that ramps its input up and down at every point of the grid, "
              "with delays from 50% to 50% and slews from 20% to 80%, and a ramp whose whole swing takes the slew over "
@@ -896,6 +896,15 @@ def kit_leakage_lines(kit, corner, record, states, shipped, netlists, source, co
                   ("simulator", "ngspice 45", "not stated"),
               ])]
     return lines
+
+
+def write_kit_timing(kit, corner):
+    entries, _ = crosscheck.load_kit_cells(kit)
+    output = crosscheck.result_folder(kit, corner)
+    record = read_run_record(kit, corner, output / RUN_RECORD)
+    records = {name: timing.read_record(output / "timing", name) for name in entries}
+    title = f"Timing views of the {crosscheck.kit_library(kit).name} cells on their extracted netlists"
+    return write_report(kit, corner, "kit_timing.md", timing_lines(kit, corner, record, records, title))
 
 
 def write_kit_leakage(kit, corner):
