@@ -9,7 +9,7 @@ CORNER ?= tt_025C_1v80
 CELLS ?=
 PYTEST_ARGS ?=
 
-.PHONY: study lib states sizing map power test pytest signoff clean
+.PHONY: study lib states sizing map power paths test pytest signoff clean
 
 $(READY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -35,6 +35,9 @@ map: $(READY)
 power: $(READY)
 	$(RUN) power --kit $(KIT) --corner $(CORNER)
 
+paths: $(READY)
+	$(RUN) paths --kit $(KIT) --corner $(CORNER)
+
 pytest: $(READY)
 	PYTHONPATH=src $(VENV)/bin/python -m pytest -q $(PYTEST_ARGS)
 
@@ -48,6 +51,7 @@ test: pytest
 	$(MAKE) --no-print-directory study
 	$(MAKE) --no-print-directory map
 	$(MAKE) --no-print-directory power
+	$(MAKE) --no-print-directory paths
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -119,11 +119,11 @@ None of these parts is built yet. Each stands in ``signoff/pending`` under the r
    * - 16
      - A timed path run with an arbitrary side state sits under the table, which holds the slowest side state.
      - Each path's vector puts every cell in the side state that set its table value.
-     - The timing record keeps every side state's tables, from which the side state that set each point is read, and ``timing.md`` counts them. The timed paths are not built yet (``plan:timed_paths``).
+     - The timing record keeps every side state's tables, and ``timing.md`` counts the points that each side state set. ``tests/test_paths.py`` derives vectors with two side states tied and just apart, fails a path with no legal vector, and refuses a vector that leaves fl_o21ai_parfoot's B1 arc in another side state. The ``path_side_state`` fault in ``signoff/sky130.toml`` makes the derivation take every side state as legal, and ``make paths`` must refuse the vector of parity_select's path through that arc. ``paths.md`` names each cell's side state and the legal ones.
    * - 17
      - A path miss would remove the cells that mapping needs, and no check could run again.
      - A path miss fails CI and lists the path. Only an arc that its own unseen-point figure shows wrong is left out.
-     - Not built yet (``plan:timed_paths``).
+     - ``fixedleak paths`` exits 1 listing each path that misses with its error and removes no cell, and ``make test`` runs it. ``tests/test_paths.py`` holds the bound just inside and just past 10%.
 
 Review of the NAND2 sweep
 -------------------------

@@ -240,6 +240,23 @@ Leakage of mapped designs
 
 Both checks are accuracy gates. ``fixedleak power`` writes ``reports/<kit>_<corner>/power.md`` and exits 1 when either misses, and ``make test`` runs it after the mapping.
 
+Timed paths
+-----------
+
+``fixedleak paths`` times a fixed list of paths through the mapped designs in OpenSTA and at transistor level in ngspice, and reads each design's SDF back into OpenSTA. ``study/paths.toml`` gives the input slew, 0.1 ns from 20% to 80%, the load on every output, 5 fF, and each path by design, launching input and edge, and capturing output. It lists eleven paths from among the longest of each design at that slew and load that have a legal vector, chosen to cover several launching inputs and both edges, four of them through the B1 arc of fl_o21ai_parfoot.
+
+``sta/paths.tcl`` has OpenSTA read the Liberty that the study last wrote and one mapped netlist, set the slew with ``set_input_transition`` and the load with ``set_load``, and report each path with ``report_checks -unconstrained`` and the fields fanout, cap, slew and input_pins at six digits, between two lines that name the path. The first run ends with ``write_sdf -digits 6``. A second run reads the same Liberty and netlist and the SDF with ``read_sdf``, reports ``report_annotated_delay`` and then the same paths. A warning or an error in either log, a non-zero exit, a line that is not read, a path that is missing or not on the list, a delay that the SDF does not annotate, and an arrival that moves by more than 0.01 ps after ``read_sdf`` fail the command.
+
+``src/fixedleak/paths.py`` reads each path cell by cell, with the input and output pin, their edges, the slew at the input and the load on the output. The cells must connect in the netlist from the launching input to the capturing output. Each cell's delay, read from its timing record at that slew and load with the slowest side state at every table point, must equal OpenSTA's within 0.01 ps, or the Liberty and the records come from different runs. Each side state's own table of the arc, cell_rise or cell_fall by the output's edge, is then interpolated bilinearly at the same slew and load. The side states within 0.1 ps of the slowest are legal, twice the 0.05 ps by which a 1 ps maximum step differed from 0.2 ps in the plan's trial of the arc deck.
+
+The vector gives a level to every input but the launching one. The search counts those inputs in binary in the design's input order, the first as the most significant bit, and takes the first vector under which, before and after the launching edge, every net of the path switches in the edge that OpenSTA reports and every cell on it holds one legal side state. A path without such a vector fails, naming the path and whether no vector switches it or which cell leaves its side state. A separate check evaluates the vector against the netlist again and refuses it when a cell sits in another side state, naming the path, the vector, the instance and its cell, the pin, the side state and the legal ones.
+
+``decks/path.sp`` runs the mapped netlist with an ``.include`` of each committed cell netlist that it uses, the shipped models, a DC source on each held input, a ``pwl`` source on the launching input whose whole swing takes the slew over 0.6, and the load on every output. ``tran`` runs with a maximum step of 1 ps, once more at 0.99 ps after "timestep too small" as in the arc deck, for the ramp, 1 ns and three times OpenSTA's delay. The delay runs from 50% of the launching input to the last 50% crossing of the capturing output in its edge. Every net of the path and every side input of its cells must lie within 1% of its level before the edge and at the end, and a side input that crosses half the supply during the run fails the path. Each path is a job of its own.
+
+The error of a path is OpenSTA's delay less the ngspice delay, over the ngspice delay, and each path must lie within 10%. This is an accuracy gate. ``fixedleak paths`` writes ``reports/<kit>_<corner>/paths.md`` and exits 1 listing every path that misses with its error, and no cell is removed for a miss. ``make test`` runs it after ``fixedleak power``.
+
+Paths that have no legal vector stand under ``[[no_vector]]`` in the same file, with the reason in the report. OpenSTA's longest paths of adder_slice run through the carry chain from a falling input, and no vector switches them. Some paths through the B1 arc of fl_o21ai_parfoot in comparator and parity_select are refused, because their own logic cannot hold A1 A2 at 01, the slowest side state there, or moves A1 A2 with the launching edge. This is the case of finding 16 in Design review findings. Each of these paths is timed and derived in every run, and one that finds a legal vector fails the command.
+
 Outputs
 -------
 
@@ -275,6 +292,10 @@ Outputs
      - the grid sizes, max_capacitance, the pin capacitances, the worst error between the grid points before and after refinement, and the side state that set each table's points
    * - ``reports/<kit>_<corner>/power.md``
      - OpenSTA's leakage against the Python sum for every design and probability set, and the playback of every vector with its error
+   * - ``reports/<kit>_<corner>/paths.md``
+     - every timed path with its cells, side states, vector, OpenSTA and ngspice delays and error, the paths with no legal vector, and the SDF read-back of each design
+   * - ``build/runs/<kit>/<corner>/paths/<design>/``, ``build/runs/<kit>/<corner>/paths/path_<n>/``
+     - the two OpenSTA scripts, their logs and the SDF of each design, and the deck, log and raw file of each path
    * - ``build/runs/<kit>/<corner>/power/<design>_<set>/``, ``build/runs/<kit>/<corner>/playback/<design>/``
      - the OpenSTA script, activities and log of each comparison, and the playback deck, log and raw file
    * - ``reports/<kit>_<corner>/states.csv``

@@ -13,11 +13,12 @@ from .liberty import LibertyError
 from .mapping import MappingError, map_designs
 from .netlist import NetlistError
 from .rawfile import RawFileError
+from .paths import BOUND as PATH_BOUND, PathError, run_paths
 from .pending import PendingError
 from .playback import BOUND as PLAYBACK_BOUND, PlaybackError, play_back
 from .power import AGREEMENT, PowerError, built_liberty, report_power
 from .ranking import RankingError
-from .report import ReportError, write_power, write_sizing, write_study, write_timing, write_tunnelling
+from .report import ReportError, write_paths, write_power, write_sizing, write_study, write_timing, write_tunnelling
 from .sizing import SizingError, size_cells
 from .structure import StructureError
 from .study import RunError, build_library, characterise, load_cells, timing_folder
@@ -28,7 +29,7 @@ from .views import write_views
 INPUT_ERRORS = (KitError, ToolError, NetlistError, CellError, DeckError, StructureError, TunnellingError,
                 PendingError, DiffusionError, AssignmentError, FileNotFoundError)
 RUN_ERRORS = (JobError, StateFailure, RawFileError, LibertyError, DeviceError, ReportError, RunError, SizingError,
-              MappingError, RankingError, PowerError, PlaybackError, TimingError)
+              MappingError, RankingError, PowerError, PlaybackError, TimingError, PathError)
 
 
 def arguments(argv):
@@ -41,11 +42,12 @@ def arguments(argv):
                        ("report", "write the study reports from the study's results"),
                        ("map", "map every design under designs/ onto the built Liberty with Yosys and ABC"),
                        ("power", "compare report_power with the Python sum and play the tables back in ngspice"),
+                       ("paths", "time the listed paths in OpenSTA and ngspice, and read each design's SDF back"),
                        ("verilog", "write the Verilog view of every cell under verilog/ from the last study's timing")):
         step = steps.add_parser(name, help=text)
         step.add_argument("--kit", default="sky130")
         step.add_argument("--corner", default="tt_025C_1v80")
-        if name not in ("lib", "report", "sizing", "map", "power", "verilog"):
+        if name not in ("lib", "report", "sizing", "map", "power", "paths", "verilog"):
             step.add_argument("--cells", nargs="*", default=None)
             step.add_argument("--workers", type=int, default=None)
     return parser.parse_args(argv)
@@ -62,6 +64,17 @@ def check_power(kit, corner, command):
     if not result.passes:
         misses.append(f"playback of {result.design} misses the {PLAYBACK_BOUND:.0%} bound: worst error "
                       f"{result.worst.error:+.3%} at vector {result.worst.bits}")
+    if misses:
+        raise RunError("\n".join(misses))
+
+
+def check_paths(kit, corner, command):
+    liberty, cells = built_liberty(kit, corner)
+    _, netlists = load_cells(kit)
+    slew, load, results, refused, readbacks = run_paths(kit, corner, liberty, cells, netlists)
+    write_paths(kit, corner, command, slew, load, results, refused, readbacks)
+    misses = [f"{item.path.entry.name} misses the {PATH_BOUND:.0%} bound: OpenSTA {item.sta * 1e3:.2f} ps, ngspice "
+              f"{item.ngspice * 1e3:.2f} ps, error {item.error:+.2%}" for item in results if not item.passes]
     if misses:
         raise RunError("\n".join(misses))
 
@@ -102,6 +115,10 @@ def main(argv=None):
             require_tool("sta")
             require_tool("ngspice")
             check_power(kit, corner, command)
+        if options.step == "paths":
+            require_tool("sta")
+            require_tool("ngspice")
+            check_paths(kit, corner, command)
     except INPUT_ERRORS as error:
         print(f"fixedleak: {error}", file=sys.stderr)
         return 2

@@ -125,7 +125,7 @@ def node_names(design):
     return names
 
 
-def playback_deck(design, netlists, kit, corner, vectors):
+def instance_lines(design, netlists, kit):
     names = node_names(design)
     constants = {"0": kit.ground_rail, "1": kit.power_rail}
     used = sorted({instance.cell for instance in design.instances})
@@ -139,6 +139,12 @@ def playback_deck(design, netlists, kit, corner, vectors):
             net = instance.connections.get(port)
             ports.append(port if net is None else constants.get(net) or names[net])
         instances.append(f"x{re.sub(r'[^A-Za-z0-9_]', '_', instance.name).lower()} {' '.join(ports)} {instance.cell}")
+    return used, instances
+
+
+def playback_deck(design, netlists, kit, corner, vectors):
+    names = node_names(design)
+    used, instances = instance_lines(design, netlists, kit)
     levels, alters = [], []
     for net in design.inputs:
         values = " ".join(f"{corner.voltage if vector[net] else 0.0:g}" for vector in vectors)

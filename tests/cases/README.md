@@ -11,6 +11,10 @@ The files here are inputs that the project wrote for its own tests.
 | `mapping/` | mapped netlists and Yosys logs for the mapping checks, described in `mapping/README.md` |
 | `power/*.v` | structural netlists of library cells for the report_power and playback tests: one NAND2, an inverter into a NAND2 written in reverse order, a bus, and the refusal cases (a cell that the Liberty lacks, a loop, an undriven net and a statement that the reader does not take) |
 | `timing/*.log` | the point lines of an ngspice log of `decks/arc.sp` that the arc reader reads, for fl_nand2_atop A with B high at two points: both measured, one whose second edge kept its sentinels, one with the second point missing, one with an unread value and one whose output ends 0.1 V short of its rail |
+| `paths/*.v` | structural netlists for the timed-path tests: an inverter into pin A of a NAND2 (`two_stage.v`), one fl_o21ai_parfoot (`o21ai.v`), one with A1 and A2 on one net so that B1 sees the side state 11 only (`o21ai_shared.v`), and an inverter and a NAND2 that both take the same input so that the output never moves (`blocked.v`) |
+| `paths/two_stage.paths.log`, `paths/two_stage.readback.log` | the logs of OpenSTA 3.1.0 running the two scripts that `paths.report_paths` writes for `two_stage.v` with the committed Liberty, an input slew of 0.1 ns and a load of 5 fF: the paths from a rising and from b falling to y, and the read-back run with its annotation report. Write them again with the second command below after a change to `sta/paths.tcl` or the Liberty. |
+| `paths/unknown_instance.sdf` | the SDF that the first of those runs wrote, with its date emptied and the instance u_inv renamed u_gone, which `read_sdf` warns about |
+| `paths/records/*/*.timing.json` | made-up timing records in the layout of `timing.cell_record`, holding only the grid and each arc's side pins, side states and cell_rise and cell_fall tables in ns: flat tables of fl_inv and fl_nand2_atop (`plain`), fl_o21ai_parfoot B1 with 01, 10 and 11 at 90, 100 and 100.05 ps (`tied`) and at 90, 100 and 100.11 ps (`apart`), and a 3 by 3 table of B1 whose corners all differ (`corners`) |
 | `single_devices_tunnelling.csv` | the single-device table of the tunnelling variant at tt_025C_1v80, over the fit grid and the outside size of both types. It is generated. `devices.read_devices` read it from a run of `devices.device_job` with ngspice 45 in `build/cases/single_devices/`, and `study.write_table` wrote it. Write it again with the command below, from the top of the repository, after a change to the device deck or the models. The run folder must be absolute, because the deck names the overlay's model file by that path and ngspice reads it from the run folder. |
 
 ```sh
@@ -27,5 +31,20 @@ sizes = devices.device_sizes()
 job = devices.device_job(kit, corner, "tunnelling", variant_models(kit, corner, "tunnelling", folder / "models"), folder, sizes)
 run_job(job)
 study.write_table(devices.read_devices(job.raw, job.log, sizes), Path("tests/cases/single_devices_tunnelling.csv"))
+END
+```
+
+```sh
+PYTHONPATH=src .venv/bin/python - <<'END'
+import shutil
+from pathlib import Path
+from fixedleak import paths
+from fixedleak.power import read_verilog
+design = read_verilog("tests/cases/paths/two_stage.v", "two_stage")
+entries = [paths.PathEntry(1, "two_stage", "a", "rise", "y"), paths.PathEntry(2, "two_stage", "b", "fall", "y")]
+folder = Path("build/cases/two_stage")
+paths.report_paths(design, "lib/fixedleak_sky130_tt_025C_1v80.lib", entries, 0.1, 0.005, folder)
+for name in ("paths", "readback"):
+    shutil.copy(folder / f"{name}.log", f"tests/cases/paths/two_stage.{name}.log")
 END
 ```
