@@ -78,8 +78,8 @@ def test_a_path_with_no_legal_vector_fails_naming_the_path(cells):
     design = read_verilog(FOLDER / "o21ai_shared.v", "o21ai_shared")
     assert derive_vector(design, cells, records("tied", "fl_o21ai_parfoot"), b1_path("o21ai_shared")) == {"a": True}
     words = (r"path 1 \(o21ai_shared b1 rise to y\) has no legal vector: of the 2 vectors of the other inputs, 1 "
-             r"switches the path, and each leaves a cell out of the side state that sets its table value, the first "
-             r"because u_o21ai \(fl_o21ai_parfoot\) pin B1 sits in side state 11 of A1 A2 before the edge, another "
+             r"switches the path, none of them with every cell in the side state that sets its table value. In the "
+             r"first, u_o21ai \(fl_o21ai_parfoot\) pin B1 sits in side state 11 of A1 A2 before the edge, another "
              r"side state than 10")
     with pytest.raises(NoVectorError, match=words):
         derive_vector(design, cells, records("corners", "fl_o21ai_parfoot"), b1_path("o21ai_shared", 0.07, 0.0013))

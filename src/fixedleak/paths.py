@@ -500,8 +500,8 @@ def derive_vector(design, cells, records, path):
     tried = f"of the {2 ** len(others)} vectors of the other inputs"
     if sides:
         raise NoVectorError(path, f"{tried}, {len(sides)} {'switches' if len(sides) == 1 else 'switch'} the path, "
-                                  "and each leaves a cell out of the side state that sets its table value, the first "
-                                  f"because {sides[0]}")
+                                  "none of them with every cell in the side state that sets its table value. In the "
+                                  f"first, {sides[0]}")
     raise NoVectorError(path, f"{tried}, none switches the path")
 
 
