@@ -126,6 +126,13 @@ Leakage of mapped designs
 
 ``make power`` at commit 119a396 compared OpenSTA's ``report_power`` with the project's own sum of the tables and played the tables back in ngspice. Its report is ``power.md``. OpenSTA, carrying the duty of the primary inputs through the cells' timing arcs, differs from the Python sum by at most 4.89e-7 of the Python value, total or per instance, over the mapped adder_slice, comparator and parity_select, the every_cell design and four probability sets. On the 41 cells of adder_slice, the sum of the table values of each cell's state lies within 0.0003% of the transistor-level ngspice power in all 16 vectors. The tables therefore add up to a design's leakage on these models, where no cell draws gate current from another cell's output.
 
+Timed paths
+-----------
+
+``make paths`` at commit 0a25122 timed eleven paths of the three mapped designs at an input slew of 0.1 ns and a load of 5 fF, in OpenSTA and at transistor level in ngspice. Its report is ``paths.md``. OpenSTA's delay lies within 10% of the ngspice delay on every path, from −1.12% to +6.65%. The worst is the path of parity_select from second[2] rising to parity, 521.13 ps in OpenSTA against 488.64 ps in ngspice, which runs through the B1 arc of fl_o21ai_parfoot. On the three comparator paths OpenSTA is 0.21% to 1.12% faster than ngspice, and on the other eight 0.39% to 6.65% slower. OpenSTA read each design's SDF back with every delay annotated and no warning.
+
+Four paths have no legal vector and were not simulated. No vector switches the longest path of adder_slice, from b[0] falling to sum[3] (787.56 ps in OpenSTA). On comparator from b[1] rising to less and on parity_select from second[3] falling to parity, the logic holds A1 A2 of the B1 arc at 11 or 10 while 01 sets the table value, and on parity_select from choose_second rising to parity A1 A2 move with the edge.
+
 Not run
 -------
 
