@@ -11,7 +11,7 @@ CORNER ?= tt_025C_1v80
 CELLS ?=
 PYTEST_ARGS ?=
 
-.PHONY: study lib states sizing map power kit test pytest signoff clean
+.PHONY: study lib states sizing map power kit paths test pytest signoff clean
 
 $(READY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -41,6 +41,9 @@ kit: $(READY)
 	signoff extract signoff/$(KIT_LIBRARY).toml $(or $(CELLS),$(KIT_CELLS))
 	$(RUN) kit --kit $(KIT) --corner $(CORNER) $(if $(CELLS),--cells $(CELLS))
 
+paths: $(READY)
+	$(RUN) paths --kit $(KIT) --corner $(CORNER)
+
 pytest: $(READY)
 	PYTHONPATH=src $(VENV)/bin/python -m pytest -q $(PYTEST_ARGS)
 
@@ -60,6 +63,7 @@ test: pytest
 	$(MAKE) --no-print-directory map
 	$(MAKE) --no-print-directory power
 	$(MAKE) --no-print-directory kit
+	$(MAKE) --no-print-directory paths
 	$(MAKE) --no-print-directory signoff
 
 clean:
