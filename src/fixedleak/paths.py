@@ -1,5 +1,4 @@
 import re
-import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +8,7 @@ from .decks import DECK_FOLDER, RAW_NAME, fill, source_name
 from .direct import log_failures
 from .jobs import Job, run_jobs
 from .playback import PlaybackError, instance_lines, node_names
-from .power import STA_DEADLINE, STA_PROBLEM, PowerError, instance_order, mapped_netlist, read_verilog, tcl_name
+from .power import PowerError, instance_order, mapped_netlist, opensta, read_verilog, tcl_name
 
 SETTINGS = study.ROOT / "study" / "paths.toml"
 SCRIPT_TEMPLATE = study.ROOT / "sta" / "paths.tcl"
@@ -219,21 +218,10 @@ def script_text(design, liberty, entries, slew, load, sdf, read_back):
 
 def run_sta(design, script, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.tcl").write_text(script)
+    path = folder / f"{name}.tcl"
+    path.write_text(script)
     log = folder / f"{name}.log"
-    try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", f"{name}.tcl"], cwd=folder,
-                                capture_output=True, text=True, timeout=STA_DEADLINE)
-    except FileNotFoundError:
-        raise PathError("sta is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise PathError(f"{design.name}: OpenSTA did not end within {STA_DEADLINE} s; script {folder / name}.tcl") from None
-    log.write_text(result.stdout + result.stderr)
-    problems = [line for line in (result.stdout + result.stderr).splitlines() if STA_PROBLEM.search(line)]
-    if result.returncode != 0 or problems:
-        first = problems[0] if problems else f"exit status {result.returncode}"
-        raise PathError(f"{design.name}: OpenSTA: {first}; log {log}")
-    return result.stdout, log
+    return opensta(design, path, log, PathError), log
 
 
 def split_blocks(text, where):

@@ -443,19 +443,24 @@ def run_sta(design, liberty, lines, folder):
                                                          "netlist": Path(design.path).resolve(), "top": design.name,
                                                          "activities": activities.name}))
     log = folder / "sta.log"
+    output = opensta(design, script, log, PowerError)
+    return parse_report(output, design, f"{design.name}: OpenSTA log {log}")
+
+
+def opensta(design, script, log, error):
     try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=script.parent,
                                 capture_output=True, text=True, timeout=STA_DEADLINE)
     except FileNotFoundError:
-        raise PowerError("sta is not on PATH") from None
+        raise error("sta is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise PowerError(f"{design.name}: OpenSTA did not end within {STA_DEADLINE} s; script {script}") from None
+        raise error(f"{design.name}: OpenSTA did not end within {STA_DEADLINE} s; script {script}") from None
     log.write_text(result.stdout + result.stderr)
     problems = [line for line in (result.stdout + result.stderr).splitlines() if STA_PROBLEM.search(line)]
     if result.returncode != 0 or problems:
         first = problems[0] if problems else f"exit status {result.returncode}"
-        raise PowerError(f"{design.name}: OpenSTA: {first}; log {log}")
-    return parse_report(result.stdout, design, f"{design.name}: OpenSTA log {log}")
+        raise error(f"{design.name}: OpenSTA: {first}; log {log}")
+    return result.stdout
 
 
 def compare(design, cells, liberty, set_name, inputs, folder):
