@@ -1,7 +1,7 @@
 Results
 =======
 
-The study asks whether the count of strongly inverted transistors predicts the leakage of each input state as well as simulating every state. Every figure on this page comes from ``make study`` at commit b92317d on sky130 at tt_025C_1v80, and the reports under ``reports/sky130_tt_025C_1v80/`` hold them in full. The estimate takes k_p 0.650 and I_unit 8.88e-18 A from the tunnelling variant, because the shipped cards carry no gate current.
+The study asks whether the count of strongly inverted transistors predicts the leakage of each input state as well as simulating every state. Every figure on this page comes from ``make study`` at commit b92317d on sky130 at tt_025C_1v80 unless its section names another run, and the reports under ``reports/sky130_tt_025C_1v80/`` hold them in full. The estimate takes k_p 0.650 and I_unit 8.88e-18 A from the tunnelling variant, because the shipped cards carry no gate current.
 
 State ranks
 -----------
@@ -133,7 +133,14 @@ Timed paths
 
 Four paths have no legal vector and were not simulated. No vector switches the longest path of adder_slice, from b[0] falling to sum[3] (787.56 ps in OpenSTA). On comparator from b[1] rising to less and on parity_select from second[3] falling to parity, the logic holds A1 A2 of the B1 arc at 11 or 10 while 01 sets the table value, and on parity_select from choose_second rising to parity A1 A2 move with the edge.
 
+Kit cross-check library
+-----------------------
+
+``make kit`` at commit fd3baae characterised six of the kit's own cells on the netlists that ``signoff extract`` writes from their layouts. Its reports are ``kit_leakage.md`` and ``kit_timing.md``. In ``.ci/run`` on a fresh clone of commit 778f849, signoff's reference check gave a median error of 8.95% for their delays and slews against the kit's own tables, within the bound of 10% for extracted netlists. The project's characterisation method therefore reproduces the kit's timing to within that median on the kit's own layouts.
+
+The leakage states do not agree in the same way. Over the 32 states the project's value runs from 0.054 to 35.5 times the kit's, with a median of 0.657. nand2_1 lies at 0.585 to 0.733 of the kit in every state, and nand3_1 at 0.440 to 1.126. The largest ratios are in nor3_1, whose four states with C high each draw 2.70 pW, nearly all of it through the devices' bulk terminals, where the kit gives 0.076 to 3.00 pW. The kit's Liberty states neither its netlist nor its gmin, and the project has not measured why the two differ.
+
 Not run
 -------
 
-The IHP SG13G2 copy, whose models carry gate current as shipped and so decide the study's question, is a later step, as are the other corners and the off-network estimate. The playback has not been run with the tunnelling overlay, where each cell's input would draw gate current from the output that drives it. The probability sets are stated, not taken from a design, and inputs are taken as independent. The count's prediction of the gate term is judged here only on the overlay's BSIM4 gate current, whose NMOS and PMOS cards share their tunnelling coefficients.
+The IHP SG13G2 copy, whose models carry gate current as shipped and so decide the study's question, is a later step, as are the other corners, the kit cross-check at the kit's other corners, and the off-network estimate. The playback has not been run with the tunnelling overlay, where each cell's input would draw gate current from the output that drives it. The probability sets are stated, not taken from a design, and inputs are taken as independent. The count's prediction of the gate term is judged here only on the overlay's BSIM4 gate current, whose NMOS and PMOS cards share their tunnelling coefficients.

@@ -2,7 +2,7 @@
 
 fixedleak measures the leakage of static CMOS cells in each fixed input state and asks whether a count of strongly inverted transistors, as in "Design Techniques for Gate-Leakage Reduction in CMOS Circuits", predicts it as well as simulating every state in ngspice. The direct method runs one ngspice deck per cell that sweeps every input state with a 0 V probe on every device terminal, checks each state, and writes a Liberty library with one `leakage_power` group per state. The structure estimate classifies each transistor by switch-level analysis and counts the strongly inverted ones, weighted by W·L and by k_p for a PMOS, with k_p and I_unit fitted from single-device runs. doc/method.rst describes both methods. doc/design_review.rst lists the review findings with the fix and the test or run that covers each. doc/results.rst gives the study's answer on sky130.
 
-This release characterises ten cells on sky130 at tt_025C_1v80, in two variants of the kit's models: fl_inv, fl_buf, fl_nand2_atop, fl_nand2_btop, fl_nand3, fl_nand3_sized, fl_nor3, fl_nor3_sized, fl_o21ai_parfoot and fl_o21ai_serfoot. The shipped variant is the kit's models as they are, and the Liberty comes from it. The tunnelling variant switches on BSIM4 gate tunnelling in a copy of the kit's transistor cards written under `build/`, because the shipped cards have none. Every device carries the diffusion geometry of the kit's own layouts. The reference inverter and the series devices of the two sized cells are sized by simulation, and Yosys maps the small designs under `designs/` onto the written library. The study ranks every cell's states by both methods, gives their rank agreement and the estimate's error, and finds the best assignment of signals to interchangeable pins for stated signal probabilities. OpenSTA's `report_power` on the mapped designs is compared with the project's own sum of the tables, and the tables are played back against a transistor-level ngspice run of a mapped design. Every cell has pin capacitance, max_capacitance and delay and slew tables for every arc, each table holding the slowest side state at each point, and a Verilog view under `verilog/` with the function and a `specify` block.
+This release characterises ten cells on sky130 at tt_025C_1v80, in two variants of the kit's models: fl_inv, fl_buf, fl_nand2_atop, fl_nand2_btop, fl_nand3, fl_nand3_sized, fl_nor3, fl_nor3_sized, fl_o21ai_parfoot and fl_o21ai_serfoot. The shipped variant is the kit's models as they are, and the Liberty comes from it. The tunnelling variant switches on BSIM4 gate tunnelling in a copy of the kit's transistor cards written under `build/`, because the shipped cards have none. Every device carries the diffusion geometry of the kit's own layouts. The reference inverter and the series devices of the two sized cells are sized by simulation, and Yosys maps the small designs under `designs/` onto the written library. The study ranks every cell's states by both methods, gives their rank agreement and the estimate's error, and finds the best assignment of signals to interchangeable pins for stated signal probabilities. OpenSTA's `report_power` on the mapped designs is compared with the project's own sum of the tables, and the tables are played back against a transistor-level ngspice run of a mapped design. Every cell has pin capacitance, max_capacitance and delay and slew tables for every arc, each table holding the slowest side state at each point, and a Verilog view under `verilog/` with the function and a `specify` block. A fixed list of paths through the mapped designs is timed in OpenSTA and at transistor level in ngspice. A second library, the kit cross-check library, characterises six of the kit's own cells (sky130_fd_sc_hd__inv_1, buf_1, nand2_1, nand3_1, nor3_1 and o21ai_1) with the same code on the netlists that `signoff extract` writes from their layouts, and signoff judges its delays and slews against the kit's own tables.
 
 ## Requirements
 
@@ -10,9 +10,9 @@ This release characterises ten cells on sky130 at tt_025C_1v80, in two variants 
 | --- | --- |
 | Python 3.11 (`python3.11`) | the package and its tests, in a virtual environment that the Makefile creates |
 | ngspice 45 | state sweeps |
-| sky130A under `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`) |
+| sky130A under `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`), and the LEF and tt_025C_1v80 Liberty of sky130_fd_sc_hd for the kit cells' areas and the leakage comparison |
 | OpenSTA (`sta`) and Yosys | read the written Liberty inside signoff; Yosys maps the designs under `designs/`, and OpenSTA reports their leakage |
-| `signoff` | the project's sign-off; it is required and is not installed by the Makefile |
+| `signoff` | the project's sign-off, and `signoff extract`, which extracts the kit cells' netlists; it is required and is not installed by the Makefile |
 
 The Makefile installs NumPy, SciPy, pandas, matplotlib, pytest and liberty-parser from PyPI into `.venv`.
 
@@ -23,13 +23,13 @@ Both commands do all set-up on a fresh machine.
 | command | result |
 | --- | --- |
 | `make study` | searches the reference inverter's PMOS width and the series widths of the sized NAND3 and NOR3, checks the committed netlists against them and measures the delays of the inverter, NAND3 and NOR3 cells (`reports/sky130_tt_025C_1v80/sizing.md`), then runs the state sweeps of every cell in `cells/sky130/cells.toml` and the single-device deck in both variants on the embedded default (sky130, tt_025C_1v80), fits k_p and I_unit, estimates every state, characterises every arc of every cell for delay, slew and pin capacitance on a grid that it refines until the tables hold between their points, and writes `build/lib/fixedleak_sky130_tt_025C_1v80.lib`, the Verilog views under `build/verilog/` and the study reports under `reports/sky130_tt_025C_1v80/` (`tunnelling.md`, `states.csv`, `agreement.md`, `assignment.md`, `error_gate.png`, `error_total.png` and `timing.md`) |
-| `make test` | runs pytest, characterises every cell afresh, maps every design under `designs/` onto the new library with Yosys, compares OpenSTA's `report_power` with the Python sum and plays the tables back in ngspice (`make power`), runs `signoff run signoff/sky130.toml` whole and prints `signoff/pending` |
+| `make test` | runs pytest, characterises every cell afresh, maps every design under `designs/` onto the new library with Yosys, compares OpenSTA's `report_power` with the Python sum and plays the tables back in ngspice (`make power`), characterises the kit cross-check library (`make kit`), times the paths listed in `study/paths.toml` in OpenSTA and ngspice and reads each design's SDF back (`make paths`), runs `signoff run` whole on every configuration under `signoff/` and prints `signoff/pending` |
 
-`KIT`, `CORNER` and `CELLS` select other kits, corners or cells, for example `make states CELLS=fl_nand2_atop`. `make states` runs the state sweeps of both variants and their checks only. `make sizing` runs the sizing step alone, `make lib` the study without it, `make map` the mapping of the designs onto the library last built, and `make power` the report_power comparison and the playback on the mapped designs, writing `reports/sky130_tt_025C_1v80/power.md`. `fixedleak lib` writes the Liberty again from the checked results of the last study, and the first line of the Liberty names the command that wrote it. `fixedleak report` writes the study reports again from the same results, with the signal probabilities of `study/probabilities.toml`. `make study CELLS=...` writes a library of the named cells only, so the rebuilt check of signoff then fails. An unknown cell stops either command with exit 2 and the list of known cells. Each ngspice run has its own folder under `build/runs/<kit>/<corner>/<variant>/` with its deck, log and raw file. Each deck carries the lines of the corner's model section, read from the kit's library file and written with absolute paths, because a `.lib` line makes ngspice read the whole file. Each deck runs ngspice with one thread. Each Yosys run that does not end within 120 s is stopped and fails. A run whose deck is unchanged is kept and not run again, and `make test` removes them first.
+`KIT`, `CORNER` and `CELLS` select other kits, corners or cells, for example `make states CELLS=fl_nand2_atop`. `make states` runs the state sweeps of both variants and their checks only. `make sizing` runs the sizing step alone, `make lib` the study without it, `make map` the mapping of the designs onto the library last built, and `make power` the report_power comparison and the playback on the mapped designs, writing `reports/sky130_tt_025C_1v80/power.md`. `make kit` runs `signoff extract signoff/sky130_fd_sc_hd.toml` on the six kit cells, characterises them into `build/lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib`, and writes `reports/sky130_tt_025C_1v80/kit_leakage.md` and `kit_timing.md`. `make kit CELLS=...` characterises the named kit cells again and keeps the others' results. `make paths` times each path of `study/paths.toml` in OpenSTA and at transistor level in ngspice, with a vector that holds every cell on the path in the side state that sets its table value, reads each design's SDF back with `read_sdf`, and writes `reports/sky130_tt_025C_1v80/paths.md`. It exits 1 when a path's OpenSTA delay is more than 10% from its ngspice delay. `fixedleak lib` writes the Liberty again from the checked results of the last study, and the first line of the Liberty names the command that wrote it. `fixedleak report` writes the study reports again from the same results, with the signal probabilities of `study/probabilities.toml`. `make study CELLS=...` writes a library of the named cells only, so the rebuilt check of signoff then fails. An unknown cell stops either command with exit 2 and the list of known cells. Each ngspice run has its own folder under `build/runs/<kit>/<corner>/<variant>/` with its deck, log and raw file. Each deck carries the lines of the corner's model section, read from the kit's library file and written with absolute paths, because a `.lib` line makes ngspice read the whole file. Each deck runs ngspice with one thread. Each Yosys run that does not end within 120 s is stopped and fails. A run whose deck is unchanged is kept and not run again, and `make test` removes them first.
 
 ## Sign-off
 
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/sky130.toml` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. CI (`.ci/run`) runs `make test` and fails on any other verdict and on a pending row that holds an accuracy check. The committed sample `lib/fixedleak_sky130_tt_025C_1v80.lib` and the Verilog views under `verilog/` must equal those just built. `fixedleak verilog` writes the views under `verilog/` again from the last study.
+There are two configurations. `signoff/sky130.toml` judges the own cells' library and `signoff/sky130_fd_sc_hd.toml` the kit cross-check library, whose reference check bounds the median error of delays and slews against the kit's own tables at 10%. Only a last line of `SIGNOFF PASS` from `signoff run` on a configuration signs it off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. CI (`.ci/run`) runs `make test`, which runs every configuration, and fails on any verdict other than these two for any of them and on a pending row that holds an accuracy check. The committed samples `lib/fixedleak_sky130_tt_025C_1v80.lib` and `lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib` and the Verilog views under `verilog/` must equal those just built. `fixedleak verilog` writes the views under `verilog/` again from the last study.
 
 ## Results
 
@@ -116,3 +116,24 @@ Each state is solved twice, with 0 V at the ground rail and with 0 V at the powe
 | worst error between the grid points after refinement | 4.77% (12.51 ps), fl_nand3_sized A cell_rise at 0.467 ns and 17.6 fF, 0.95 of the bound of 5% or 2 ps |
 
 signoff's arcs check passed 253 of 253 items in `.ci/run` on a fresh clone of commit 40b7d78, whose build gave the same Liberty, with each delay and slew table compared with ngspice at one grid point and at one point between. The planted first_side_state fault, which writes each table from the first side state of its arc, was caught at fl_o21ai_serfoot B1, whose cell_rise at 0.282 ns and 1.02 fF held 146.3 ps against 156.1 ps in the slowest side state, A1 A2 = 11. At fl_o21ai_parfoot B1 the first side state, A1 A2 = 01, is the slowest at every point, so the fault leaves those tables unchanged.
+
+### Timed paths
+
+`make paths` at commit 0a25122 wrote `reports/sky130_tt_025C_1v80/paths.md`, and `.ci/run` on a fresh clone of commit 778f849 gave the same figures. At an input slew of 0.1 ns and a load of 5 fF, OpenSTA's delay of the eleven listed paths lies between −1.12% and +6.65% of the transistor-level ngspice delay, against a bound of 10%. The worst is parity_select from second[2] rising to parity, 521.13 ps against 488.64 ps, through the B1 arc of fl_o21ai_parfoot. Each design's SDF reads back with every delay annotated and no warning. Four of the longest paths have no legal vector and are not simulated. They stand under `[[no_vector]]` in `study/paths.toml`, and every run derives them again and fails if one finds a vector. No vector switches the longest path of adder_slice, from b[0] falling to sum[3], and on the other three the logic cannot hold the B1 arc's A1 A2 at 01, the side state that sets the table value, through the edge.
+
+### Kit cross-check library
+
+`make kit` at commit fd3baae wrote `reports/sky130_tt_025C_1v80/kit_leakage.md` and `kit_timing.md`, and `.ci/run` on a fresh clone of commit 778f849 built the same library. In that run signoff's reference check gave a median error of 8.95% for the kit cells' delays and slews against the kit's own tables at tt_025C_1v80, against the bound of 10% for extracted netlists, and its arcs check passed 138 of 138 items. Every arc is written. max_capacitance runs from 44.4 fF (nor3_1) to 140.3 fF (inv_1), and the worst error between the grid points after refinement is 4.87% (11.46 ps), nand2_1 A cell_fall at 0.467 ns and 14.8 fF. The planted dropped_capacitors fault, which reads the netlists without their wiring capacitors and characterises nand2_1 again, fails five of signoff's arcs items of nand2_1, the worst a rise slew 8.5% under ngspice.
+
+The project's leakage of each state against the kit's `leakage_power` of the same state, as a ratio:
+
+| cell | lowest ratio (state) | highest ratio (state) | median |
+| --- | --- | --- | --- |
+| sky130_fd_sc_hd__inv_1 | 0.259 (A) | 1.046 (!A) | 0.653 |
+| sky130_fd_sc_hd__buf_1 | 2.329 (!A) | 2.329 (A) | 2.329 |
+| sky130_fd_sc_hd__nand2_1 | 0.585 (!A&!B) | 0.733 (!A&B) | 0.698 |
+| sky130_fd_sc_hd__nand3_1 | 0.440 (!A&!B&!C) | 1.126 (A&B&C) | 0.521 |
+| sky130_fd_sc_hd__nor3_1 | 0.054 (A&!B&!C) | 35.462 (A&B&C) | 0.769 |
+| sky130_fd_sc_hd__o21ai_1 | 0.528 (!A1&!A2&!B1) | 4.970 (A1&A2&B1) | 0.657 |
+
+nand2_1 draws 0.0176, 0.205, 0.157 and 5.41 pW in states 00, 01, 10 and 11, against the kit's 0.0301, 0.280, 0.220 and 7.94 pW. In the four states of nor3_1 with C high the project gives 2.70 to 2.71 pW, of which 99.7% to 100% leaves through the devices' bulk terminals, against the kit's 0.076 to 3.00 pW. The kit's Liberty states neither its netlist nor its gmin, and the project has not measured the reason for any ratio.
