@@ -132,3 +132,15 @@ def test_an_own_cell_on_the_hvt_pmos_is_refused(kit, tmp_path, monkeypatch):
     monkeypatch.setattr("fixedleak.study.cell_folder", lambda kit: folder)
     with pytest.raises(StudyCellError, match="fl_inv: device XMP is a sky130_fd_pr__pfet_01v8_hvt, which only the kit's"):
         load_cells(kit)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_lowest_and_highest_ratio_are_picked_in_either_order(kit, corner, reverse):
+    shipped = kit_states(KIT_LIBERTY, {"case_nand2": nand2("case_nand2")})
+    table = states("case_nand2", [0.02e-12, 0.8e-12, 0.1e-12, 8.0e-12])
+    if reverse:
+        table = table.iloc[::-1].reset_index(drop=True)
+    text = "\n".join(kit_leakage_lines(kit, corner, RECORD, table, shipped, {}, "kit.lib", kit_conditions(KIT_LIBERTY)))
+    # ratios 0.8, 2.0, 0.4 and 1.0 for !A&!B, !A&B, A&!B and A&B
+    assert "| case_nand2 | 0.400 (A&!B) | 2.000 (!A&B) | 0.900 |" in text.splitlines()
+    assert "the ratio runs from 0.400 to 2.000, with a median of 0.900" in text
