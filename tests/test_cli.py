@@ -16,7 +16,7 @@ def run(arguments, **environment):
 def test_unknown_kit_exits_2():
     result = run(["study", "--kit", "nokit"])
     assert result.returncode == 2
-    assert "unknown kit 'nokit'; known kits: sky130" in result.stderr
+    assert "unknown kit 'nokit'; known kits: ihp-sg13g2, sky130" in result.stderr
 
 
 def test_missing_pdk_root_exits_2():

@@ -4,7 +4,8 @@ from conftest import CASES, ROOT
 from fixedleak.cells import load_netlist
 from fixedleak.diffusion import (DiffusionError, end_diffusion, geometry_problems, rule_geometry, shared_diffusion,
                                  trails)
-from fixedleak.netlist import Transistor, read_cell
+from fixedleak.kits import get_kit
+from fixedleak.netlist import Transistor, read_cell, spice_number
 
 EXTRACTED = ROOT / "tests" / "fixtures" / "extracted"
 POLARITY = {"sky130_fd_pr__nfet_01v8": "nmos", "sky130_fd_pr__pfet_01v8_hvt": "pmos"}
@@ -83,3 +84,26 @@ def test_a_netlist_whose_geometry_is_not_the_rule_is_named_with_the_rule_values(
     problems = geometry_problems(cell, kit)
     assert problems == [f"{cell.path}:6: XMNA has ad=0.1092 as=0.1092 pd=1.36 ps=1.36, "
                         "the diffusion rule gives ad=0.1092 as=0.0567 pd=1.36 ps=0.69"]
+
+
+def test_every_ihp_diffusion_reaches_0_34_um_beyond_the_gate_as_in_the_kits_nand2_1():
+    kit = get_kit("ihp-sg13g2")
+    polarity = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+    devices, given = [], {}
+    for line in (ROOT / "tests" / "fixtures" / "ihp" / "sg13g2_nand2_1.spice").read_text().splitlines():
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        values = {key: spice_number(value) for key, value in (word.split("=") for word in words[6:])}
+        devices.append(Transistor(words[0], polarity[words[5]], words[5], words[1], words[2], words[3], words[4],
+                                  values["w"] * 1e6, values["l"] * 1e6, 0))
+        given[words[0]] = (values["ad"], values["as"], values["pd"], values["ps"])
+    found = rule_geometry(devices, kit)
+    # the stack node net1 is shared by XN0 and XN1, and the kit still gives each of them a whole 0.34 um
+    assert given["XP0"][0] == 3.808e-13
+    for name, (ad, source_area, pd, ps) in given.items():
+        area_d, area_s, perimeter_d, perimeter_s = found[name]
+        assert (area_d * 1e-12, area_s * 1e-12) == (pytest.approx(ad, rel=1e-9, abs=0),
+                                                    pytest.approx(source_area, rel=1e-9, abs=0))
+        assert (perimeter_d * 1e-6, perimeter_s * 1e-6) == (pytest.approx(pd, rel=1e-9, abs=0),
+                                                           pytest.approx(ps, rel=1e-9, abs=0))

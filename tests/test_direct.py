@@ -3,7 +3,10 @@ import shutil
 import pytest
 
 from conftest import CASES, ROOT
-from fixedleak.cells import load_netlist
+from fixedleak.cells import CellEntry, load_netlist
+from fixedleak.decks import states_deck
+from fixedleak.jobs import Job, run_jobs
+from fixedleak.kits import get_kit
 from fixedleak.direct import (Reading, StateFailure, analyse, channel_groups, gate_model_problems, largest_residuals,
                               operating_points, state_checks, state_terms)
 from fixedleak.netlist import read_cell
@@ -221,3 +224,18 @@ def test_reported_residuals_are_the_largest_over_sources_and_devices(order):
 def test_residuals_of_an_empty_state_fail():
     with pytest.raises(StateFailure, match="no residual to report"):
         largest_residuals({"kcl": {}, "device_sums": {"XMNA": 1e-17}})
+
+
+def test_ihp_nand2_states_pass_every_check_with_the_psp_gate_current(tmp_path):
+    # the plan's trial of a minimum NAND2 with A on top gave 3.51, 6.08, 4.48 and 7.38 pW
+    kit = get_kit("ihp-sg13g2")
+    corner = kit.corner("tt_025C_1v20")
+    cell = read_cell(CASES / "ihp" / "fl_nand2_atop.spice", kit, ("A", "B"), ("Y",))
+    entry = CellEntry("fl_nand2_atop", ("A", "B"), "Y", "!(A&B)", "nand2", (), None)
+    job = Job("states", tmp_path / "states", states_deck(cell, kit, corner), kit)
+    run_jobs([job], 1)
+    states, devices = analyse(cell, entry, kit, corner, job.raw, job.log)
+    assert list(states.p_total * 1e12) == pytest.approx([3.51, 6.08, 4.48, 7.38], rel=0.01, abs=0)
+    assert (devices.i_g != 0).all()
+    assert list(devices.i_g_model) == pytest.approx(list(devices.i_g.where(devices.polarity == "nmos", -devices.i_g)),
+                                                    rel=0.01, abs=0)

@@ -14,7 +14,7 @@ def made_up(kit, monkeypatch, section):
 
 
 def test_unknown_kit_is_refused_with_the_known_kits():
-    with pytest.raises(KitError, match=r"unknown kit 'nokit'; known kits: sky130"):
+    with pytest.raises(KitError, match=r"unknown kit 'nokit'; known kits: ihp-sg13g2, sky130"):
         get_kit("nokit")
 
 
@@ -71,3 +71,43 @@ def test_section_refused(kit, monkeypatch, section, message):
     kit, corner = made_up(kit, monkeypatch, section)
     with pytest.raises(KitError, match=message):
         kit.model_lines(corner)
+
+
+def test_ihp_record():
+    kit = get_kit("ihp-sg13g2")
+    corner = kit.corner("tt_025C_1v20")
+    assert kit.supplies(corner) == {"VDD": 1.2, "VSS": 0.0}
+    assert kit.port_supplies == ["VDD", "VSS"]
+    assert (kit.pmos_bulk, kit.nmos_bulk) == ("VDD", "VSS")
+    assert (kit.minimum_width, kit.minimum_length) == (0.15, 0.13)
+    assert dict(kit.environment) == {"PDK": "ihp-sg13g2"}
+
+
+def test_ihp_model_section_is_written_out_with_an_absolute_include():
+    kit = get_kit("ihp-sg13g2")
+    lines = kit.model_lines(kit.corner("tt_025C_1v20")).splitlines()
+    includes = [line for line in lines if line.lower().startswith(".include")]
+    models = kit.resolve(kit.model_file).parent
+    assert includes == [f'.include "{models / "sg13g2_moslv_mod.lib"}"']
+    assert all(line.startswith(".param") for line in lines if line not in includes)
+    assert any(line.startswith(".param sg13g2_lv_pmos_ctl") for line in lines)
+
+
+def test_a_missing_spiceinit_is_refused_with_its_path(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match=rf"kit file not found: {tmp_path}/ihp-sg13g2/libs.tech/ngspice/.spiceinit"):
+        get_kit("ihp-sg13g2").run_files()
+
+
+def test_a_missing_osdi_file_is_refused_with_its_path(monkeypatch, tmp_path):
+    folder = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi'\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "sky130A")
+    with pytest.raises(KitError, match=rf"OSDI file not found: {tmp_path}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"):
+        get_kit("ihp-sg13g2").run_files()
+
+
+def test_a_kit_without_an_init_file_copies_none(kit):
+    assert kit.run_files() == []

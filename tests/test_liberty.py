@@ -4,7 +4,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import CASES, ROOT
-from fixedleak.cells import load_netlist, when_string
+from fixedleak.cells import CellEntry, load_netlist, when_string
+from fixedleak.kits import get_kit
 from fixedleak.liberty import LibertyError, cell_area, compare_library, library_name, write_library
 from fixedleak.netlist import read_cell
 
@@ -84,10 +85,10 @@ def test_read_back_catches_a_changed_value(kit, corner, pair, netlists, tmp_path
 
 
 def test_area_rule(kit, netlists):
-    assert cell_area(netlists["fl_nand2_atop"]) == pytest.approx(3 * 0.46 * 2.72)
+    assert cell_area(netlists["fl_nand2_atop"], kit) == pytest.approx(3 * 0.46 * 2.72)
     wide = read_cell(CASES / "netlists" / "wide_nand3.spice", kit, ("A", "B", "C"), ("Y",))
     # three NMOS of 1.26 um count six sites against three PMOS, plus one
-    assert cell_area(wide) == pytest.approx(7 * 0.46 * 2.72)
+    assert cell_area(wide, kit) == pytest.approx(7 * 0.46 * 2.72)
 
 
 @pytest.mark.parametrize("case, sites", [
@@ -97,13 +98,13 @@ def test_area_rule(kit, netlists):
 def test_a_device_wider_than_one_micron_takes_two_sites(kit, case, sites):
     cell = read_cell(CASES / "netlists" / f"{case}.spice", kit, ("A",), ("Y",))
     # one PMOS of 1.0 um is one site and of 1.01 um two, plus the one site every cell has
-    assert cell_area(cell) == pytest.approx(sites * 0.46 * 2.72, rel=1e-12, abs=0)
+    assert cell_area(cell, kit) == pytest.approx(sites * 0.46 * 2.72, rel=1e-12, abs=0)
 
 
 def test_sized_nor3_area_counts_each_wide_pmos_twice(kit, entries):
     cell = load_netlist(entries["fl_nor3_sized"], kit, ROOT / "cells" / "sky130")
     # three PMOS of 3.57 um take six sites against three NMOS, plus one
-    assert cell_area(cell) == pytest.approx(7 * 0.46 * 2.72, rel=1e-12, abs=0)
+    assert cell_area(cell, kit) == pytest.approx(7 * 0.46 * 2.72, rel=1e-12, abs=0)
 
 
 def made_up_record(left_out=()):
@@ -152,3 +153,19 @@ def test_the_rise_table_is_the_rise_of_the_record(kit, corner, pair, netlists, t
     assert values["cell_rise"] == '["0.11, 0.12", "0.13, 0.15"]'
     assert values["cell_fall"] == '["0.13, 0.16", "0.19, 0.25"]'
     assert values["fall_transition"] == '["0.14, 0.18", "0.22, 0.3"]'
+
+
+def test_ihp_cells_take_the_kits_site_and_vdd_vss_pg_pins(tmp_path):
+    kit = get_kit("ihp-sg13g2")
+    corner = kit.corner("tt_025C_1v20")
+    cell = read_cell(CASES / "ihp" / "fl_nand2_atop.spice", kit, ("A", "B"), ("Y",))
+    assert cell_area(cell, kit) == pytest.approx(3 * 0.48 * 3.78, rel=1e-12, abs=0)
+    entry = {"fl_nand2_atop": CellEntry("fl_nand2_atop", ("A", "B"), "Y", "!(A&B)", "nand2", (), None)}
+    rows = table({"fl_nand2_atop": [3.51e-12, 6.08e-12, 4.48e-12, 7.38e-12]})
+    path = write_library(kit, corner, entry, {"fl_nand2_atop": cell}, rows, tmp_path / "ihp.lib", "fixedleak study")
+    library = parse_liberty(path.read_text())
+    group = library.get_groups("cell")[0]
+    assert {pin.args[0]: pin["pg_type"] for pin in group.get_groups("pg_pin")} == {"VDD": "primary_power",
+                                                                                     "VSS": "primary_ground"}
+    assert library["nom_voltage"] == 1.2
+    assert str(group.get_groups("pin")[-1]["power_down_function"]).strip('"') == "(!VDD + VSS)"

@@ -2,7 +2,8 @@ import pytest
 
 from conftest import CASES, ROOT
 from fixedleak.decks import states_deck, subcircuit_lines
-from fixedleak.netlist import NetlistError, read_cell
+from fixedleak.kits import get_kit
+from fixedleak.netlist import NetlistError, read_cell, spice_number
 
 NETLISTS = CASES / "netlists"
 EXTRACTED = ROOT / "tests" / "fixtures" / "extracted"
@@ -78,3 +79,26 @@ def test_missing_file(kit):
 def test_input_missing_from_ports(kit):
     with pytest.raises(NetlistError, match="missing port C"):
         read(kit, "fl_nand2_good", inputs=("A", "B", "C"))
+
+
+@pytest.mark.parametrize("text, value", [("0.15u", 1.5e-7), ("130.00n", 1.3e-7), ("3.808e-13", 3.808e-13),
+                                         ("2.92e-06", 2.92e-6), ("1meg", 1e6), ("2.5", 2.5), ("5f", 5e-15)])
+def test_spice_numbers_take_their_suffix(text, value):
+    assert spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("text", ["0.15x", "u", "1.2.3", ""])
+def test_a_garbled_spice_number_is_refused(text):
+    with pytest.raises(ValueError):
+        spice_number(text)
+
+
+def test_an_ihp_cell_is_read_in_metres_held_in_micrometres_and_written_in_metres():
+    kit = get_kit("ihp-sg13g2")
+    cell = read_cell(CASES / "ihp" / "fl_nand2_atop.spice", kit, ("A", "B"), ("Y",))
+    assert cell.ports == ("A", "B", "VDD", "VSS", "Y")
+    top = cell.transistors[2]
+    assert (top.width, top.length) == (pytest.approx(0.15, rel=1e-12, abs=0), pytest.approx(0.13, rel=1e-12, abs=0))
+    assert top.geometry == pytest.approx((0.051, 0.051, 0.98, 0.98), rel=1e-12, abs=0)
+    assert top.parameters() == "w=1.5e-07 l=1.3e-07 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07"
+    assert cell.transistors[0].model == "sg13_lv_pmos" and cell.transistors[0].bulk == "VDD"

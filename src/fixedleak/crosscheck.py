@@ -87,7 +87,7 @@ def characterise_kit_library(kit, corner, names=None, workers=None, command="fix
     entries, netlists = load_kit_cells(kit, names)
     folder, output = run_folder(kit, corner), result_folder(kit, corner)
     models = kit.model_lines(corner)
-    jobs = [Job(f"states_{name}", folder / VARIANT / f"states_{name}", states_deck(netlist, kit, corner, VARIANT, models))
+    jobs = [Job(f"states_{name}", folder / VARIANT / f"states_{name}", states_deck(netlist, kit, corner, VARIANT, models), kit)
             for name, netlist in netlists.items()]
     run_jobs(jobs, workers)
     misses = analyse_states(kit, corner, VARIANT, entries, netlists, jobs, output)

@@ -72,8 +72,9 @@ def transistor_lines(transistors):
 def model_saves(cell, kit):
     saves = []
     for device in cell.transistors:
-        path = kit.devices[device.model].model_path.format(instance=device.name.lower())
-        saves.extend(f"@{path}[{quantity}]" for quantity in ("igs", "igd", "igb", "igcs", "igcd"))
+        model = kit.devices[device.model]
+        path = model.model_path.format(instance=device.name.lower())
+        saves.extend(f"@{path}[{quantity}]" for quantity in model.gate_terms)
     return ".save " + " ".join(saves)
 
 

@@ -156,7 +156,7 @@ def device_deck(kit, corner, variant, models, sizes):
 
 
 def device_job(kit, corner, variant, models, run_folder, sizes):
-    return Job(JOB_NAME, run_folder / JOB_NAME, device_deck(kit, corner, variant, models, sizes))
+    return Job(JOB_NAME, run_folder / JOB_NAME, device_deck(kit, corner, variant, models, sizes), kit)
 
 
 def gmin_points(plots, path):

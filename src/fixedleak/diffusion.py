@@ -1,4 +1,5 @@
 from collections import defaultdict
+from dataclasses import replace
 
 from .structure import groups_of
 
@@ -97,8 +98,10 @@ def rule_geometry(devices, kit):
                     before, device, after = trail[2 * index: 2 * index + 3]
                     sides = {}
                     for net, shared in ((before, index > 0), (after, index < count - 1)):
-                        rule = shared_diffusion if shared else end_diffusion
-                        sides[net] = rule(device.width, kit.shared_diffusion if shared else kit.end_diffusion)
+                        if shared and kit.shared_diffusion is not None:
+                            sides[net] = shared_diffusion(device.width, kit.shared_diffusion)
+                        else:
+                            sides[net] = end_diffusion(device.width, kit.end_diffusion)
                     drain, source = sides[device.drain], sides[device.source]
                     geometry[device.name] = (drain[0], source[0], drain[1], source[1])
     return geometry
@@ -106,7 +109,7 @@ def rule_geometry(devices, kit):
 
 def apply_rule(devices, kit):
     geometry = rule_geometry(devices, kit)
-    return tuple(device.with_geometry(geometry[device.name]) for device in devices)
+    return tuple(replace(device.with_geometry(geometry[device.name]), unit=kit.netlist_micrometres) for device in devices)
 
 
 def geometry_problems(cell, kit):

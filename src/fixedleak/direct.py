@@ -16,7 +16,6 @@ GMIN_BOUND = 0.01
 LEVEL_BOUND = 0.10
 RESOLUTION_FLOOR = 1e-4
 FAILURE_WORDS = ("aborted", "error", "fail", "singular", "too small", "no convergence", "not converge")
-MODEL_GATE_TERMS = ("igs", "igd", "igb", "igcs", "igcd")
 
 
 class StateFailure(Exception):
@@ -79,8 +78,9 @@ class Reading:
         for device in cell.transistors:
             for terminal, net in device.terminals.items():
                 choice[f"i({probe_name(device.name, terminal)})"] = nearest(net)
-            path = kit.devices[device.model].model_path.format(instance=device.name.lower())
-            for term in MODEL_GATE_TERMS:
+            model = kit.devices[device.model]
+            path = model.model_path.format(instance=device.name.lower())
+            for term in model.gate_terms:
                 choice[f"i(@{path}[{term}])"] = nearest(device.gate)
         for net in source_nets(cell, kit, corner):
             choice[f"i({source_name(net)})"] = nearest(net)
@@ -230,8 +230,9 @@ def largest_residuals(terms):
 
 
 def model_gate_current(plot, device, kit):
-    path = kit.devices[device.model].model_path.format(instance=device.name.lower())
-    return sum(plot.scalar(f"i(@{path}[{term}])") for term in MODEL_GATE_TERMS)
+    model = kit.devices[device.model]
+    path = model.model_path.format(instance=device.name.lower())
+    return sum(plot.scalar(f"i(@{path}[{term}])") for term in model.gate_terms)
 
 
 def analyse(cell, entry, kit, corner, raw_path, log_path):

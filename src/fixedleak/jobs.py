@@ -26,6 +26,7 @@ class Job:
     name: str
     folder: Path
     deck: str
+    kit: object = None
 
     @property
     def log(self):
@@ -54,6 +55,10 @@ def run_job(job):
         (job.folder / name).unlink(missing_ok=True)
     (job.folder / DECK_NAME).write_text(job.deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if job.kit is not None:
+        environment.update(job.kit.environment)
+        for source, name in job.kit.run_files():
+            shutil.copyfile(source, job.folder / name)
     start = time.monotonic()
     with open(job.log, "w") as log:
         result = subprocess.run(["ngspice", "-b", DECK_NAME], cwd=job.folder, stdout=log, stderr=subprocess.STDOUT,

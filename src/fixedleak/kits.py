@@ -1,4 +1,5 @@
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,6 +23,9 @@ class Device:
     model_path: str
     # the kit's own cells use devices that the own cells, and so the structure estimate, do not
     own_cells: bool = True
+    # the model's own gate current, as the sum of these terms of the instance: BSIM4 splits it five ways, while
+    # PSP's igs and igd already hold its channel parts igcs and igcd, and ige is their sum with igb
+    gate_terms: tuple = ("igs", "igd", "igb", "igcs", "igcd")
 
 
 @dataclass(frozen=True)
@@ -38,18 +42,34 @@ class Kit:
     model_binding: str
     power: tuple
     ground: tuple
-    nwell: str
-    pwell: str
+    nwell: str | None
+    pwell: str | None
     devices: dict
     minimum_width: float
     minimum_length: float
     corners: dict
-    # diffusion beyond the gate in µm, for a diffusion of one device and for each device of a shared one
+    # diffusion beyond the gate in µm, for a diffusion of one device and for each device of a shared one; a kit
+    # without a shared value gives every diffusion the rule of one device, as its own cell netlists do
     end_diffusion: float
-    shared_diffusion: float
+    shared_diffusion: float | None
+    # the placement site and row height in µm
+    site_width: float
+    row_height: float
     # the model library's .option scale, which the bin edges of its cards do not carry
     scale: float = 1.0
+    # micrometres in one length unit of a netlist: sky130's library scales its numbers to µm, IHP's are in metres
+    netlist_micrometres: float = 1.0
     kit_library: KitLibrary | None = None
+    environment: tuple = ()
+    init_file: str | None = None
+
+    @property
+    def pmos_bulk(self):
+        return self.nwell or self.power_rail
+
+    @property
+    def nmos_bulk(self):
+        return self.pwell or self.ground_rail
 
     @property
     def own_devices(self):
@@ -75,6 +95,20 @@ class Kit:
         if not resolved.is_file():
             raise KitError(f"kit file not found: {resolved}")
         return resolved
+
+    def run_files(self):
+        if self.init_file is None:
+            return []
+        init = self.resolve(self.init_file)
+        variables = dict(os.environ, **dict(self.environment))
+        for number, line in enumerate(init.read_text().splitlines(), start=1):
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == "osdi":
+                path = Path(re.sub(r"\$(\w+)", lambda match: variables.get(match.group(1), match.group(0)),
+                                   words[1].strip("'\"")))
+                if not path.is_file():
+                    raise KitError(f"{init}:{number}: OSDI file not found: {path}")
+        return [(init, ".spiceinit")]
 
     def supplies(self, corner):
         levels = {name: corner.voltage for name in self.power}
@@ -142,6 +176,8 @@ SKY130 = Kit(
     minimum_length=0.15,
     end_diffusion=0.26,
     shared_diffusion=0.135,
+    site_width=0.46,
+    row_height=2.72,
     corners={
         "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 25.0, 1.80),
     },
@@ -155,7 +191,34 @@ SKY130 = Kit(
     ),
 )
 
-KITS = {SKY130.name: SKY130}
+IHP_SG13G2 = Kit(
+    name="ihp-sg13g2",
+    model_file="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
+    model_binding="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
+    power=("VDD",),
+    ground=("VSS",),
+    nwell=None,
+    pwell=None,
+    devices={
+        "sg13_lv_nmos": Device("sg13_lv_nmos", "nmos", "n.{instance}.nsg13_lv_nmos", gate_terms=("ige",)),
+        "sg13_lv_pmos": Device("sg13_lv_pmos", "pmos", "n.{instance}.nsg13_lv_pmos", gate_terms=("ige",)),
+    },
+    minimum_width=0.15,
+    minimum_length=0.13,
+    end_diffusion=0.34,
+    shared_diffusion=None,
+    site_width=0.48,
+    row_height=3.78,
+    netlist_micrometres=1e6,
+    corners={
+        "tt_025C_1v20": Corner("tt_025C_1v20", "mos_tt", 25.0, 1.20),
+    },
+    # the kit's .spiceinit loads the PSP OSDI files through $PDK_ROOT/$PDK, and the machine's PDK names sky130A
+    environment=(("PDK", "ihp-sg13g2"),),
+    init_file="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit",
+)
+
+KITS = {SKY130.name: SKY130, IHP_SG13G2.name: IHP_SG13G2}
 
 
 def get_kit(name):

@@ -6,8 +6,6 @@ from liberty.types import Attribute, EscapedString, Group
 from .cells import when_string
 from .timing import TABLES, slowest
 
-SITE_WIDTH = 0.46
-ROW_HEIGHT = 2.72
 WIDE_DEVICE = 1.0
 SIGNIFICANT_DIGITS = 6
 PICOWATT = 1e12
@@ -17,11 +15,11 @@ class LibertyError(Exception):
     pass
 
 
-def cell_area(netlist):
+def cell_area(netlist, kit):
     counts = {"nmos": 0, "pmos": 0}
     for device in netlist.transistors:
         counts[device.polarity] += 2 if device.width > WIDE_DEVICE else 1
-    return round((1 + max(counts.values())) * SITE_WIDTH * ROW_HEIGHT, 6)
+    return round((1 + max(counts.values())) * kit.site_width * kit.row_height, 6)
 
 
 def rounded(value):
@@ -69,7 +67,7 @@ def header(kit, corner):
 def pg_pins(kit):
     kinds = [(kit.ground_rail, "primary_ground"), (kit.pwell, "pwell"), (kit.nwell, "nwell"), (kit.power_rail, "primary_power")]
     groups = []
-    for net, kind in kinds:
+    for net, kind in sorted((net, kind) for net, kind in kinds if net is not None):
         attributes = [Attribute("pg_type", kind), Attribute("voltage_name", net)]
         if kind in ("nwell", "pwell"):
             attributes.append(Attribute("physical_connection", "device_layer"))
@@ -176,7 +174,7 @@ def timed_pins(entry, record):
 
 def write_library(kit, corner, entries, netlists, table, path, command, records=None, name=None, areas=None):
     name = library_name(kit, corner) if name is None else name
-    areas = {cell: cell_area(netlist) for cell, netlist in netlists.items()} if areas is None else areas
+    areas = {cell: cell_area(netlist, kit) for cell, netlist in netlists.items()} if areas is None else areas
     attributes, groups = header(kit, corner)
     expected = {}
     for cell, entry in entries.items():

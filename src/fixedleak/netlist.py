@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -24,6 +25,8 @@ class Transistor:
     source_area: float | None = None
     drain_perimeter: float | None = None
     source_perimeter: float | None = None
+    # micrometres in one length unit of the deck, by which every value is written back
+    unit: float = 1.0
 
     @property
     def terminals(self):
@@ -39,7 +42,9 @@ class Transistor:
     def parameters(self):
         if None in self.geometry:
             raise NetlistError(f"device {self.name} has no diffusion geometry, so no deck line is written for it")
-        values = (self.width, self.length) + self.geometry
+        unit = self.unit
+        values = (self.width / unit, self.length / unit, self.drain_area / unit ** 2, self.source_area / unit ** 2,
+                  self.drain_perimeter / unit, self.source_perimeter / unit)
         return " ".join(f"{key}={value:g}" for key, value in zip(("w", "l") + GEOMETRY_KEYS, values))
 
 
@@ -91,6 +96,17 @@ def logical_lines(text):
         yield pending
 
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.fullmatch(text)
+    if match is None:
+        raise ValueError(text)
+    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+
+
 def parse_parameters(words, where):
     parameters = {}
     for word in words:
@@ -98,7 +114,7 @@ def parse_parameters(words, where):
             raise NetlistError(f"{where}: expected name=value, found '{word}'")
         key, value = word.split("=", 1)
         try:
-            parameters[key.lower()] = float(value)
+            parameters[key.lower()] = spice_number(value)
         except ValueError:
             raise NetlistError(f"{where}: value of {key} is not a number: '{value}'") from None
     return parameters
@@ -156,9 +172,11 @@ def read_cell(path, kit, inputs, outputs):
         if key in seen:
             raise NetlistError(f"{where}: duplicate device name {name} (first at line {seen[key]})")
         seen[key] = number
+        unit = kit.netlist_micrometres
         transistors.append(Transistor(name, kit.devices[model].polarity, model, drain, gate, source, bulk,
-                                      parameters["w"], parameters["l"], number, parameters["ad"], parameters["as"],
-                                      parameters["pd"], parameters["ps"]))
+                                      parameters["w"] * unit, parameters["l"] * unit, number,
+                                      parameters["ad"] * unit ** 2, parameters["as"] * unit ** 2,
+                                      parameters["pd"] * unit, parameters["ps"] * unit, unit))
     if subckt is None:
         raise NetlistError(f"{path}:1: no .subckt in the file")
     number, name, ports = subckt

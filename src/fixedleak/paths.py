@@ -683,7 +683,7 @@ def run_paths(kit, corner, liberty, cells, netlists, settings=SETTINGS, workers=
             vector = derive_vector(design, cells, records, path)
             sides = check_vector(design, cells, records, path, vector)
             text, stop, expected = path_deck(design, netlists, kit, corner, path, vector, slew, load, records, cells)
-            job = Job(f"path_{entry.number}", folder / f"path_{entry.number}", text)
+            job = Job(f"path_{entry.number}", folder / f"path_{entry.number}", text, kit)
             jobs.append(job)
             plans.append((path, design, vector, sides, stop, expected, job))
     except (PowerError, PlaybackError) as error:

@@ -214,7 +214,7 @@ def play_back(kit, corner, cells, netlists, settings=SETTINGS, workers=None):
     except PowerError as error:
         raise PlaybackError(str(error)) from None
     job = Job(f"playback_{name}", study.run_folder(kit, corner, "playback") / name,
-              playback_deck(design, netlists, kit, corner, vectors))
+              playback_deck(design, netlists, kit, corner, vectors), kit)
     run_jobs([job], workers)
     powers = simulated_powers(job, design, kit, corner, vectors, [levels for levels, _ in expected])
     result = Result(name, design.inputs, seed, tuple(Playback(bit_string(design, vector), power, tables)

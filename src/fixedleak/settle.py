@@ -28,7 +28,7 @@ class Settling:
 
 def settle_job(cell, kit, corner, previous_state, state, folder, variant="shipped", models=None):
     name = f"settle_{cell.name}_{state_bits(cell.inputs, previous_state)}_{state_bits(cell.inputs, state)}"
-    return Job(name, Path(folder), settle_deck(cell, kit, corner, previous_state, state, variant, models))
+    return Job(name, Path(folder), settle_deck(cell, kit, corner, previous_state, state, variant, models), kit)
 
 
 def power_trace(plot, cell, kit, corner):

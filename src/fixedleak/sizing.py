@@ -120,8 +120,8 @@ def reference_inverter(kit, width_n, width_p):
     nmos, pmos = names["nmos"], names["pmos"]
     length = kit.minimum_length
     devices = apply_rule((
-        Transistor("XMP", "pmos", pmos, "Y", "A", kit.power_rail, kit.nwell, width_p, length, 0),
-        Transistor("XMN", "nmos", nmos, "Y", "A", kit.ground_rail, kit.pwell, width_n, length, 0),
+        Transistor("XMP", "pmos", pmos, "Y", "A", kit.power_rail, kit.pmos_bulk, width_p, length, 0),
+        Transistor("XMN", "nmos", nmos, "Y", "A", kit.ground_rail, kit.nmos_bulk, width_n, length, 0),
     ), kit)
     ports = ("A",) + tuple(kit.port_supplies) + ("Y",)
     return CellNetlist(REFERENCE_CELL, Path(f"{REFERENCE_CELL}.spice"), ports, ("A",), ("Y",), devices)
@@ -260,7 +260,7 @@ def delay_jobs(kit, corner, entry, cell, reference, folder, prefix="delay"):
             label = "".join(str(int(level)) for level in side.values())
             name = f"{prefix}_{cell.name}_{pin}" + (f"_{label}" if label else "")
             deck = delay_deck(kit, corner, cell, entry, pin, side, reference)
-            jobs.append((cell.name, pin, side, Job(name, Path(folder) / name, deck)))
+            jobs.append((cell.name, pin, side, Job(name, Path(folder) / name, deck, kit)))
     return jobs
 
 

@@ -81,7 +81,7 @@ def load_cells(kit, names=None):
 
 def state_jobs(kit, corner, netlists, variant, models):
     folder = run_folder(kit, corner, variant)
-    return [Job(f"states_{name}", folder / f"states_{name}", states_deck(netlist, kit, corner, variant, models))
+    return [Job(f"states_{name}", folder / f"states_{name}", states_deck(netlist, kit, corner, variant, models), kit)
             for name, netlist in netlists.items()]
 
 

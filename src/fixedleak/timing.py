@@ -403,7 +403,7 @@ class CellTiming:
         for arc in self.arcs:
             name = f"{self.entry.name}_{arc.name}_{round_number}"
             deck = arc_deck(self.netlist, arc, self.kit, self.corner, points, settles)
-            jobs.append((arc, points, Job(name, self.folder / name, deck)))
+            jobs.append((arc, points, Job(name, self.folder / name, deck, self.kit)))
         return jobs
 
     def read(self, jobs):
