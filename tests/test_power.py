@@ -1,6 +1,9 @@
+import pandas as pd
 import pytest
 
 from fixedleak import power
+from fixedleak.cells import load_netlist, read_library, when_string
+from fixedleak.liberty import write_library
 from fixedleak.power import (AGREEMENT, Comparison, PowerError, activity_lines, compare, parse_report, propagate,
                              read_liberty_cells, read_probability_sets, read_verilog, run_sta)
 
@@ -61,7 +64,7 @@ def test_a_design_with_a_cell_missing_from_the_liberty_fails(cells, tmp_path):
 def test_an_opensta_warning_fails_the_check(cells, tmp_path):
     design = read_verilog(NETLISTS / "nand2.v", "nand2")
     nets, _ = propagate(design, cells, {"a": 0.5, "b": 0.5})
-    lines = activity_lines(design, nets) + ["set_power_activity -pins [get_pins {u_nand/Q}] -density 0 -duty 0.5"]
+    lines = activity_lines(design, cells, nets) + ["set_power_activity -pins [get_pins {u_nand/Q}] -density 0 -duty 0.5"]
     with pytest.raises(PowerError, match="nand2: OpenSTA: .*Warning"):
         run_sta(design, LIBERTY, lines, tmp_path)
 
@@ -69,7 +72,7 @@ def test_an_opensta_warning_fails_the_check(cells, tmp_path):
 def test_only_the_primary_inputs_take_a_duty(cells):
     design = read_verilog(NETLISTS / "chain.v", "chain")
     nets, _ = propagate(design, cells, {"a": 0.25, "b": 0.5})
-    assert activity_lines(design, nets) == [
+    assert activity_lines(design, cells, nets) == [
         "set_power_activity -input_ports [get_ports {a}] -density 0 -duty 0.25",
         "set_power_activity -input_ports [get_ports {b}] -density 0 -duty 0.5",
     ]
@@ -193,3 +196,30 @@ def test_the_committed_probability_sets_read_for_every_design(cells, tmp_path):
     sets = read_probability_sets(sets_file(tmp_path, "\n".join(
         line for line in text.splitlines() if line.startswith(("[", "default")))), designs)
     assert set(sets) == {"uniform", "mostly_high", "mostly_low", "spread"}
+
+
+def leakage_only_library(kit, corner, folder):
+    entries = {name: entry for name, entry in read_library(ROOT / "cells" / "sky130" / "cells.toml").items()
+               if name in ("fl_inv", "fl_nand2_atop")}
+    netlists = {name: load_netlist(entry, kit, ROOT / "cells" / "sky130") for name, entry in entries.items()}
+    rows = [{"cell": "fl_inv", "when": when, "p_total": value * 1e-12} for when, value in (("!A", INVERTER["0"]),
+                                                                                           ("A", INVERTER["1"]))]
+    rows += [{"cell": "fl_nand2_atop", "when": when_string(("A", "B"), state), "p_total": NAND2[bits] * 1e-12}
+             for state, bits in enumerate(("00", "01", "10", "11"))]
+    return write_library(kit, corner, entries, netlists, pd.DataFrame(rows), folder / "leakage_only.lib", "test")
+
+
+def test_without_arcs_each_pin_on_a_net_of_an_untimed_cell_takes_its_duty(kit, corner, tmp_path):
+    path = leakage_only_library(kit, corner, tmp_path)
+    cells = read_liberty_cells(path)
+    assert not cells["fl_inv"].carries_duty and cells["fl_inv"].timed_inputs == ()
+    design = read_verilog(NETLISTS / "chain.v", "chain")
+    nets, _ = propagate(design, cells, {"a": 0.3, "b": 0.6})
+    assert activity_lines(design, cells, nets)[2:] == [
+        "set_power_activity -pins [get_pins {u_nand/A}] -density 0 -duty 0.7"]
+    comparison = compare(design, cells, path, "hand", {"a": 0.3, "b": 0.6}, tmp_path / "sta")
+    assert comparison.passes
+
+
+def test_with_arcs_the_committed_cells_carry_duty(cells):
+    assert cells["fl_inv"].carries_duty and cells["fl_o21ai_parfoot"].timed_inputs == ("A1", "A2", "B1")

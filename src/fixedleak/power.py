@@ -40,6 +40,11 @@ class LibertyCell:
     output: str
     function: tuple
     values: tuple
+    timed_inputs: tuple = ()
+
+    @property
+    def carries_duty(self):
+        return set(self.inputs) <= set(self.timed_inputs)
 
     def output_level(self, levels):
         return evaluate(self.function, levels)
@@ -158,7 +163,8 @@ def read_liberty_cells(path, text=None):
                 raise PowerError(f"{where}: state {bits} of {' '.join(inputs)} is covered by {covered}, "
                                  "not by exactly one when")
             values.append(matched[0][1])
-        cells[name] = LibertyCell(name, inputs, unquoted(outputs[0].args[0]), function, tuple(values))
+        timed = tuple(sorted({str(arc["related_pin"]).strip('"') for arc in outputs[0].get_groups("timing")}))
+        cells[name] = LibertyCell(name, inputs, unquoted(outputs[0].args[0]), function, tuple(values), timed)
     if not cells:
         raise PowerError(f"{path}: holds no cell")
     return cells
@@ -390,10 +396,21 @@ def tcl_name(text):
     return "{" + text + "}"
 
 
-def activity_lines(design, nets):
+def activity_lines(design, cells, nets):
     # OpenSTA carries each duty through the cells' timing arcs from here, as the Python propagation does
-    return [f"set_power_activity -input_ports [get_ports {tcl_name(net)}] -density 0 -duty {nets[net]!r}"
-            for net in design.inputs]
+    lines = [f"set_power_activity -input_ports [get_ports {tcl_name(net)}] -density 0 -duty {nets[net]!r}"
+             for net in design.inputs]
+    # OpenSTA 3.1.0 leaves the output of a cell without arcs at its default duty of 0.5, so each input pin on a
+    # net that such a cell drives takes the duty found here
+    unpropagated = {instance.connections[cells[instance.cell].output] for instance in design.instances
+                    if not cells[instance.cell].carries_duty}
+    for instance in design.instances:
+        for pin in cells[instance.cell].inputs:
+            net = instance.connections[pin]
+            if net in unpropagated:
+                lines.append(f"set_power_activity -pins [get_pins {tcl_name(instance.name + '/' + pin)}] "
+                             f"-density 0 -duty {nets[net]!r}")
+    return lines
 
 
 def parse_report(text, design, where):
@@ -465,7 +482,7 @@ def opensta(design, script, log, error):
 
 def compare(design, cells, liberty, set_name, inputs, folder):
     nets, leakage = propagate(design, cells, inputs)
-    sta_total, rows = run_sta(design, liberty, activity_lines(design, nets), folder)
+    sta_total, rows = run_sta(design, liberty, activity_lines(design, cells, nets), folder)
     return Comparison(design.name, set_name, sta_total, sum(leakage.values()),
                       {name: (rows[name], value) for name, value in leakage.items()})
 
