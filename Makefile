@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_LIBRARY := sky130_fd_sc_hd
 KIT_CELLS := $(shell sed -n 's/^\[\(.*\)\]$$/\1/p' cells/$(KIT_LIBRARY)/cells.toml)
 KIT ?= sky130
-CORNER ?= tt_025C_1v80
+CORNER ?=
 CELLS ?=
 PYTEST_ARGS ?=
 
@@ -19,30 +19,30 @@ $(READY): pyproject.toml
 	touch $@
 
 study: $(READY)
-	$(RUN) sizing --kit $(KIT) --corner $(CORNER)
-	$(RUN) study --kit $(KIT) --corner $(CORNER) $(if $(CELLS),--cells $(CELLS))
+	$(RUN) sizing --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
+	$(RUN) study --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
 
 lib: $(READY)
-	$(RUN) study --kit $(KIT) --corner $(CORNER) $(if $(CELLS),--cells $(CELLS))
+	$(RUN) study --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
 
 sizing: $(READY)
-	$(RUN) sizing --kit $(KIT) --corner $(CORNER)
+	$(RUN) sizing --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
 
 states: $(READY)
-	$(RUN) states --kit $(KIT) --corner $(CORNER) $(if $(CELLS),--cells $(CELLS))
+	$(RUN) states --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
 
 map: $(READY)
-	$(RUN) map --kit $(KIT) --corner $(CORNER)
+	$(RUN) map --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
 
 power: $(READY)
-	$(RUN) power --kit $(KIT) --corner $(CORNER)
+	$(RUN) power --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
 
 kit: $(READY)
 	signoff extract signoff/$(KIT_LIBRARY).toml $(or $(CELLS),$(KIT_CELLS))
-	$(RUN) kit --kit $(KIT) --corner $(CORNER) $(if $(CELLS),--cells $(CELLS))
+	$(RUN) kit --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
 
 paths: $(READY)
-	$(RUN) paths --kit $(KIT) --corner $(CORNER)
+	$(RUN) paths --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
 
 pytest: $(READY)
 	PYTHONPATH=src $(VENV)/bin/python -m pytest -q $(PYTEST_ARGS)

@@ -50,7 +50,7 @@ def arguments(argv):
                                "library and compare its leakage states with the kit's")):
         step = steps.add_parser(name, help=text)
         step.add_argument("--kit", default="sky130")
-        step.add_argument("--corner", default="tt_025C_1v80")
+        step.add_argument("--corner", default=None, help="the kit's first corner if not given")
         if name not in ("lib", "report", "sizing", "map", "power", "paths", "verilog"):
             step.add_argument("--cells", nargs="*", default=None)
             step.add_argument("--workers", type=int, default=None)
@@ -87,10 +87,10 @@ def main(argv=None):
     options = arguments(sys.argv[1:] if argv is None else argv)
     try:
         kit = get_kit(options.kit)
-        corner = kit.corner(options.corner)
+        corner = kit.corner(options.corner or next(iter(kit.corners)))
         kit.resolve(kit.model_file)
         names = getattr(options, "cells", None)
-        command = f"fixedleak {options.step} --kit {options.kit} --corner {options.corner}"
+        command = f"fixedleak {options.step} --kit {options.kit} --corner {corner.name}"
         if names:
             command += " --cells " + " ".join(names)
         if options.step == "sizing":
