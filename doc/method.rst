@@ -3,7 +3,43 @@ Method
 
 The study runs two methods on the same transistor netlists and compares them state by state. The direct method simulates every input state of a cell in ngspice and splits the current that each source delivers. The structure estimate classifies each transistor from its place in the network and the input vector, as in "Design Techniques for Gate-Leakage Reduction in CMOS Circuits", sections 2 to 4, and counts the strongly inverted ones. Single-device runs give the two numbers that turn the count into a current, k_p and I_unit.
 
-Both methods read the cell files under ``cells/<kit>/`` with the same netlist reader. Each file holds one ``.subckt`` with the kit's port order (inputs, VGND, VNB, VPB, VPWR, Y), and ``cells.toml`` gives each cell its function and interchangeable pins.
+Both methods read the cell files under ``cells/<kit>/`` with the same netlist reader. Each file holds one ``.subckt`` with the kit's port order (the inputs, the kit's supplies in name order, and Y), and ``cells.toml`` gives each cell its function and interchangeable pins.
+
+Kits
+----
+
+``src/fixedleak/kits.py`` holds one record per kit. Each deck carries the lines of the corner's section of the kit's model library, written out with absolute paths, because a ``.lib`` line makes ngspice read the whole file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - item
+     - sky130
+     - ihp-sg13g2
+   * - corner and section
+     - tt_025C_1v80, section ``tt`` of ``libs.tech/combined/sky130.lib.spice``
+     - tt_025C_1v20, section ``mos_tt`` of ``libs.tech/ngspice/models/cornerMOSlv.lib``
+   * - supplies
+     - VPWR and VPB at 1.8 V, VGND and VNB at 0 V
+     - VDD at 1.2 V, VSS at 0 V, with the bulks tied to them inside each cell
+   * - devices of the own cells
+     - sky130_fd_pr__nfet_01v8 and pfet_01v8, BSIM4
+     - sg13_lv_nmos and sg13_lv_pmos, PSP 103 through OSDI
+   * - least W and L
+     - 0.42 and 0.15 µm
+     - 0.15 and 0.13 µm
+   * - lengths in a netlist
+     - µm, which the library's ``.option scale`` makes metres
+     - metres, with SPICE suffixes
+   * - the model's own gate current
+     - igs + igd + igb + igcs + igcd of the instance
+     - ige of the instance, which holds the other terms
+   * - placement site
+     - 0.46 by 2.72 µm
+     - 0.48 by 3.78 µm
+
+The reader holds every length in µm and every area in µm², and the deck writer writes them back in the kit's unit. On IHP SG13G2 each job's folder gets a copy of the kit's ``.spiceinit``, which loads the PSP OSDI files through ``$PDK_ROOT/$PDK``, and each ngspice process runs with PDK set to ihp-sg13g2 whatever the calling environment holds. A missing ``.spiceinit`` or OSDI file stops the run with its path named. With no corner named, a command takes the kit's first.
 
 Cells and sizing
 ----------------
@@ -73,9 +109,11 @@ Every device carries ad, as, pd and ps, and the netlist reader refuses a device 
 
 The perimeter holds the gate edge, as BSIM4 expects with permod 1. In the extraction the NMOS of inv_1 (W 0.65 µm) has ad 0.169 µm² and pd 1.82 µm, and the stack node of nand2_1 has ad 0.08775 µm² and pd 0.92 µm for each of its two devices, the same strip as the output between the two parallel PMOS of nand2_1. ``src/fixedleak/diffusion.py`` lays the devices of each type out in rows. The drain and source nets are the vertices and the devices the edges of a graph, and a walk that uses each device once, with a break at each added link between two nets of odd degree, gives the fewest rows. A net between two devices of one row is shared, and the net at each end of a row belongs to one device. fl_nand2_atop then has its stack node shared and its output shared between the two PMOS, as nand2_1 has. The study refuses a cell whose geometry is not the rule's, naming the device and the values that the rule gives.
 
-The rule does not follow every kit cell. In the same extraction nand3_1 and o21ai_1 have some shared diffusions of 0.165 µm for each device, and buf_1 of 0.145 µm. The rule treats every device as one finger, while the area estimate below counts a device wider than 1.0 µm as two sites.
+On IHP SG13G2 every diffusion, shared or not, reaches 0.34 µm beyond the gate and has area 0.34·W and perimeter 2·(W + 0.34), as in the kit's own netlist of sg13g2_nand2_1, whose devices of W 1.12 µm carry ad 3.808e-13 m² and whose stack node gives each of its two devices a whole 0.34 µm. A copy of that netlist is kept under ``tests/fixtures/ihp/``. PSP's junction current follows these areas as BSIM4's does.
 
-Area is an estimate, because the cells have no layout. It is the number of 0.46 µm placement sites, one more than the larger of the NMOS and PMOS device counts with a device wider than 1.0 µm counting as two, times the row height of 2.72 µm.
+The sky130 rule does not follow every kit cell. In the same extraction nand3_1 and o21ai_1 have some shared diffusions of 0.165 µm for each device, and buf_1 of 0.145 µm. The rule treats every device as one finger, while the area estimate below counts a device wider than 1.0 µm as two sites.
+
+Area is an estimate, because the cells have no layout. It is the number of placement sites, one more than the larger of the NMOS and PMOS device counts with a device wider than 1.0 µm counting as two, times the area of the kit's site.
 
 Two pairs are checked. The partners of a pair must have the same function and the same pull-up devices, compared by gate, width, length and connection with the internal nets renamed, or the cells are refused when they are read. fl_nand2_atop and fl_nand2_btop also carry ``exchange = ["A", "B"]`` in ``cells.toml``. In each variant, each state of one must equal the state of the other with A and B exchanged within the sum of the two states' resolutions, or the pair misses.
 
