@@ -105,7 +105,8 @@ def main(argv=None):
         if options.step in ("study", "report"):
             write_tunnelling(kit, corner, names)
             write_study(kit, corner, names)
-            write_timing(kit, corner, names)
+            if kit.timing_views:
+                write_timing(kit, corner, names)
         if options.step == "map":
             require_tool("yosys")
             for mapping in map_designs(kit, corner):

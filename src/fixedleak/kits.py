@@ -62,6 +62,8 @@ class Kit:
     kit_library: KitLibrary | None = None
     environment: tuple = ()
     init_file: str | None = None
+    # whether the study characterises delay and slew tables on this kit
+    timing_views: bool = True
 
     @property
     def pmos_bulk(self):
@@ -216,6 +218,7 @@ IHP_SG13G2 = Kit(
     # the kit's .spiceinit loads the PSP OSDI files through $PDK_ROOT/$PDK, and the machine's PDK names sky130A
     environment=(("PDK", "ihp-sg13g2"),),
     init_file="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit",
+    timing_views=False,
 )
 
 KITS = {SKY130.name: SKY130, IHP_SG13G2.name: IHP_SG13G2}
