@@ -74,7 +74,7 @@ def model_saves(cell, kit):
     for device in cell.transistors:
         model = kit.devices[device.model]
         path = model.model_path.format(instance=device.name.lower())
-        saves.extend(f"@{path}[{quantity}]" for quantity in model.gate_terms)
+        saves.extend(f"@{path}[{quantity}]" for quantity in model.saved_terms)
     return ".save " + " ".join(saves)
 
 

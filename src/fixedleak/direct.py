@@ -10,6 +10,7 @@ RELATIVE_BOUND = 0.01
 SPECIFICATION_FLOOR = 1e-12
 OWN_FLOOR = 1e-16
 DEVICE_FLOOR = 1e-16
+SPLIT_FLOOR = 1e-16
 # three decades below the gate current of a minimum NMOS at threshold with tunnelling on (2.2e-19 A)
 GATE_MODEL_FLOOR = 1e-22
 GMIN_BOUND = 0.01
@@ -80,7 +81,7 @@ class Reading:
                 choice[f"i({probe_name(device.name, terminal)})"] = nearest(net)
             model = kit.devices[device.model]
             path = model.model_path.format(instance=device.name.lower())
-            for term in model.gate_terms:
+            for term in model.saved_terms:
                 choice[f"i(@{path}[{term}])"] = nearest(device.gate)
         for net in source_nets(cell, kit, corner):
             choice[f"i({source_name(net)})"] = nearest(net)
@@ -135,6 +136,50 @@ def device_is_on(device, voltages, corner):
     return gate > corner.voltage / 2 if device.polarity == "nmos" else gate < corner.voltage / 2
 
 
+def rail_bounds(cell, kit, corner, voltages, stage_outputs):
+    bounds, beyond = [], []
+    for output in sorted(set(stage_outputs.values())):
+        stage = [device for device in cell.transistors if stage_outputs[device.name] == output]
+        on = [device for device in stage if device_is_on(device, voltages, corner)]
+        high = voltages[output] > corner.voltage / 2
+        rail, sense = (kit.ground_rail, -1.0) if high else (kit.power_rail, 1.0)
+        # the rail's group
+        group, grown = {rail}, True
+        while grown:
+            grown = False
+            for device in on:
+                ends = {device.drain, device.source}
+                if ends & group and not ends <= group:
+                    group |= ends
+                    grown = True
+        # devices with one end in it, which are off
+        for device in stage:
+            inside = [terminal for terminal in "ds" if device.terminals[terminal] in group]
+            if len(inside) == 1:
+                bounds.append((device, inside[0], sense))
+        # on devices of the off network's type outside it, whose gate current passes through the off devices
+        beyond += [device for device in on if device.polarity == ("nmos" if high else "pmos")
+                   and not {device.drain, device.source} & group]
+    return bounds, beyond
+
+
+def model_terms(plot, device, kit, names):
+    model = kit.devices[device.model]
+    path = model.model_path.format(instance=device.name.lower())
+    return sum(plot.scalar(f"i(@{path}[{term}])") for term in names)
+
+
+def gate_current_out_of(plot, device, kit, terminal, voltages):
+    model = kit.devices[device.model]
+    sign = 1.0 if device.polarity == "nmos" else -1.0
+    # both models take the lower end of an NMOS channel and the higher end of a PMOS channel as the source
+    reverse = sign * (voltages[device.drain] - voltages[device.source]) < 0
+    role = {"d": "s", "s": "d"}.get(terminal, terminal) if reverse else terminal
+    names = dict(model.terminal_gate_terms).get(terminal, ()) + dict(model.role_gate_terms).get(role, ())
+    # ngspice gives a PMOS's gate terms with the sign of the device type
+    return sign * model_terms(plot, device, kit, names)
+
+
 def state_terms(plot, cell, kit, corner, stage_outputs):
     nets = sorted(cell.nets)
     voltages = {net: plot.scalar(f"v({net})") for net in nets}
@@ -145,21 +190,17 @@ def state_terms(plot, cell, kit, corner, stage_outputs):
 
     i_gate = sum(abs(probes[device.name, "g"]) for device in cell.transistors)
     i_junction = sum(abs(probes[device.name, "b"]) for device in cell.transistors)
+    bounds, beyond = rail_bounds(cell, kit, corner, voltages, stage_outputs)
     i_sub = 0.0
-    for device in cell.transistors:
-        stage_high = voltages[stage_outputs[device.name]] > corner.voltage / 2
-        rail, sense = (kit.ground_rail, -1.0) if stage_high else (kit.power_rail, 1.0)
-        for terminal in "ds":
-            if device.terminals[terminal] != rail:
-                continue
-            current = probes[device.name, terminal]
-            if device_is_on(device, voltages, corner):
-                # an on device at the rail also passes its own gate and bulk current; keep only its channel
-                current += probes[device.name, "g"] + probes[device.name, "b"]
-            i_sub += sense * current
+    for device, terminal, sense in bounds:
+        # the device's own gate current at that terminal is in i_gate already
+        i_sub += sense * (probes[device.name, terminal] + gate_current_out_of(plot, device, kit, terminal, voltages))
+    i_sub -= sum(abs(probes[device.name, "g"]) for device in beyond)
     i_supply = sum(delivered[net] for net in kit.power)
     p_total = delivered_power(plot.scalar, sources)
-    split_residual = i_supply + sum(delivered[pin] for pin in cell.inputs) - i_gate - i_sub - i_junction
+    # an input at 0 V takes back the gate current of an on PMOS, which the supply has delivered already
+    i_delivered = sum(max(current, 0.0) for current in delivered.values())
+    split_residual = i_delivered - i_gate - i_sub - i_junction
 
     kcl = {}
     for net in sources:
@@ -176,6 +217,7 @@ def state_terms(plot, cell, kit, corner, stage_outputs):
         "i_junction": i_junction,
         "i_supply": i_supply,
         "p_total": p_total,
+        "i_delivered": i_delivered,
         "split_residual": split_residual,
         "kcl": kcl,
         "device_sums": device_sums,
@@ -204,6 +246,9 @@ def state_checks(entry, corner, state, terms_by_gmin):
             if residual > DEVICE_FLOOR:
                 problems.append(f"device {name}: its four probe currents sum to {residual:.3e} A, "
                                 f"above the own bound of 1e-16 A (gmin {gmin:g})")
+        if not within(abs(terms["split_residual"]), terms["i_delivered"], SPLIT_FLOOR):
+            problems.append(f"split residual {terms['split_residual']:.3e} A against {terms['i_delivered']:.3e} A "
+                            f"delivered, outside 1% or 1e-16 A (gmin {gmin:g})")
     first, second = (terms_by_gmin[gmin]["p_total"] for gmin in GMIN_STEPS)
     change = abs(first - second) / abs(first) if first != 0 else float("inf")
     if change > GMIN_BOUND:
@@ -230,12 +275,17 @@ def largest_residuals(terms):
 
 
 def model_gate_current(plot, device, kit):
-    model = kit.devices[device.model]
-    path = model.model_path.format(instance=device.name.lower())
-    return sum(plot.scalar(f"i(@{path}[{term}])") for term in model.gate_terms)
+    return model_terms(plot, device, kit, kit.devices[device.model].gate_terms)
 
 
 def analyse(cell, entry, kit, corner, raw_path, log_path):
+    states, devices, failures = state_tables(cell, entry, kit, corner, raw_path, log_path)
+    if failures:
+        raise StateFailure("\n".join(failures))
+    return states, devices
+
+
+def state_tables(cell, entry, kit, corner, raw_path, log_path):
     state_count = 2 ** len(entry.inputs)
     failures = [f"{cell.name}: ngspice reported '{line}'; log {log_path}" for line in log_failures(log_path)]
     if failures:
@@ -271,6 +321,7 @@ def analyse(cell, entry, kit, corner, raw_path, log_path):
             "i_sub": primary["i_sub"],
             "i_junction": primary["i_junction"],
             "i_supply": primary["i_supply"],
+            "i_delivered": primary["i_delivered"],
             "p_total": first,
             "split_residual": primary["split_residual"],
             "kcl_residual": kcl_residual,
@@ -282,6 +333,7 @@ def analyse(cell, entry, kit, corner, raw_path, log_path):
             "gate_resolution": max(abs(gate_first - gate_second), RESOLUTION_FLOOR * abs(gate_first)),
         })
         voltages = primary["voltages"]
+        point = points[GMIN_STEPS[0], state]
         for device in cell.transistors:
             probes = {terminal: primary["probes"][device.name, terminal] for terminal in "dgsb"}
             devices.append({
@@ -296,8 +348,8 @@ def analyse(cell, entry, kit, corner, raw_path, log_path):
                 "i_g": probes["g"],
                 "i_s": probes["s"],
                 "i_b": probes["b"],
-                "i_g_model": model_gate_current(points[GMIN_STEPS[0], state], device, kit),
+                "i_g_model": model_gate_current(point, device, kit),
+                "i_g_drain_model": gate_current_out_of(point, device, kit, "d", voltages),
+                "i_g_source_model": gate_current_out_of(point, device, kit, "s", voltages),
             })
-    if failures:
-        raise StateFailure("\n".join(failures))
-    return pd.DataFrame(rows), pd.DataFrame(devices)
+    return pd.DataFrame(rows), pd.DataFrame(devices), failures

@@ -26,6 +26,18 @@ class Device:
     # the model's own gate current, as the sum of these terms of the instance: BSIM4 splits it five ways, while
     # PSP's igs and igd already hold its channel parts igcs and igcd, and ige is their sum with igb
     gate_terms: tuple = ("igs", "igd", "igb", "igcs", "igcd")
+    # the same current by the terminal it leaves at: terms tied to a terminal, and terms named for the model's own
+    # source and drain, which are the drain and source terminals while the device conducts in reverse (BSIM4's
+    # channel parts, and the whole of PSP's igs and igd)
+    terminal_gate_terms: tuple = (("d", ("igd",)), ("s", ("igs",)), ("b", ("igb",)))
+    role_gate_terms: tuple = (("d", ("igcd",)), ("s", ("igcs",)))
+
+    @property
+    def saved_terms(self):
+        terms = list(self.gate_terms)
+        for _, names in self.terminal_gate_terms + self.role_gate_terms:
+            terms += [name for name in names if name not in terms]
+        return tuple(terms)
 
 
 @dataclass(frozen=True)
@@ -200,8 +212,12 @@ IHP_SG13G2 = Kit(
     nwell=None,
     pwell=None,
     devices={
-        "sg13_lv_nmos": Device("sg13_lv_nmos", "nmos", "n.{instance}.nsg13_lv_nmos", gate_terms=("ige",)),
-        "sg13_lv_pmos": Device("sg13_lv_pmos", "pmos", "n.{instance}.nsg13_lv_pmos", gate_terms=("ige",)),
+        "sg13_lv_nmos": Device("sg13_lv_nmos", "nmos", "n.{instance}.nsg13_lv_nmos", gate_terms=("ige",),
+                               terminal_gate_terms=(("b", ("igb",)),),
+                               role_gate_terms=(("d", ("igd",)), ("s", ("igs",)))),
+        "sg13_lv_pmos": Device("sg13_lv_pmos", "pmos", "n.{instance}.nsg13_lv_pmos", gate_terms=("ige",),
+                               terminal_gate_terms=(("b", ("igb",)),),
+                               role_gate_terms=(("d", ("igd",)), ("s", ("igs",)))),
     },
     minimum_width=0.15,
     minimum_length=0.13,

@@ -8,6 +8,7 @@ The files here are inputs that the project wrote for its own tests.
 | `netlists/*.spice` | cell files for the netlist reader, the area rule, the stage rule of i_sub and the switch-level classifier (`case_*.spice`: NAND3 and NOR3 with A on top, a wide inverter, inverters at and just past the 1.0 µm limit of the area rule, o21ai pull-ups for the pair check, and the refusal cases), each with a first line that says what it holds. Every device carries the ad, as, pd and ps that the diffusion rule gives it, except in `no_geometry.spice`, where one device lacks ps, in `wrong_geometry.spice`, whose stack node has the geometry of an end diffusion, and in `garbled_width.spice`, which the reader refuses first |
 | `netlists/garbled_capacitor.spice`, `capacitor_without_value.spice`, `loose_capacitor.spice`, `negative_capacitor.spice`, `duplicate_capacitor.spice` | garbled copies of the extracted nand2_1 under `tests/fixtures/extracted/`, renamed to match their file names, each with one wiring capacitor changed as its first line says |
 | `ihp/fl_nand2_atop.spice` | a minimum NAND2 on IHP SG13G2 with A on top, in the kit's metres and with the geometry of the kit's diffusion rule, for the reader, the jobs, the area rule and the direct method on PSP |
+| `ihp/fl_nor3.spice` | a minimum NOR3 on IHP SG13G2 with A nearest Y in the PMOS stack, written the same way, for the split of the direct method |
 | `crosscheck/cells.lef` | made-up LEF macros for the area of the kit cells: two with a SIZE and one without |
 | `crosscheck/kit.lib` | a made-up Liberty in the layout of the kit's, with made-up `leakage_power` values of a NAND2 in nW: one cell with its pins in order, one with B listed before A, and one that lacks the state `A&!B` |
 | `models/made_up_cards.spice` | made-up BSIM4 cards in the layout of the kit's FET file, for the tunnelling overlay: one card with both switches at 0 and exponents at 0, one with both already at 1, one PMOS card without igbmod, and one card of a device that is not the kit's |
