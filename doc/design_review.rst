@@ -48,8 +48,8 @@ First review
    * - 7
      - On IHP SG13G2 every NMOS bulk sits on VSS, so a rule that took devices with any terminal on the rail counted each stack twice.
      - serious
-     - Only drain and source terminals on the rail count, never a bulk.
-     - The rule is in ``direct.py`` and the state 00 split shows that the bulk currents on VNB stay out of i_sub. The IHP split test comes with the IHP step (step 8).
+     - Only drain and source terminals count, never a bulk.
+     - The state 00 split shows that the bulk currents on VNB stay out of i_sub. On IHP SG13G2 the hand splits of fl_nand2_atop and fl_nor3 in ``tests/test_direct.py`` cover it, and the ``bulk_in_i_sub`` fault of finding 20 must fail the first of them.
    * - 8
      - With igcmod and igbmod at 0 the gate term is zero in every state, and rank correlations of a constant vector are undefined.
      - minor
@@ -267,6 +267,10 @@ The review tried the project on a fresh clone as a new user would, and a probe o
      - With TERM unset, Yosys 0.69 and its kept yosys-abc waited on each other for ever. strace showed readline in yosys-abc, on its 80-column dumb terminal, printing the echoed ``source <TMPDIR>/...`` line as ``<`` and its tail once it reached 79 columns, after which Yosys never took the end line. A TMPDIR of 36 characters hung and one of 35 did not. No guard turned the hang into a failure.
      - ``synth -noabc``, and ``abc -liberty`` with ``-exe synth/abc_run.sh``, so that Yosys starts each ABC run as a process of its own with the script in its arguments. A Yosys run that has not ended after 120 s is stopped with its process group and fails naming the design and log.
      - ``tests/test_mapping.py``: every design with TERM unset, dumb and xterm and a TMPDIR of over 36 characters, a made-up ABC program that never answers and one that exits with 3, and the log showing one process for each ABC run.
+   * - 20
+     - On IHP SG13G2, fl_nor3 with A nearest Y in state 100: i_sub was taken at the rail device XMPC with only its own gate current added back, so it held the gate current of the on PMOS B, 2.845 pA against 1.917 pA through the off PMOS A. The 3.77 pA of the review is XMPC's whole rail probe. The split residual was reported and never judged.
+     - i_sub is taken at the off devices that bound the rail's group, less each one's own gate current at that terminal from its model, and less the gate current of each on device of the off network's type outside the group, which passes through the off devices as well. In state 101 the on PMOS B between the off A and C draws 0.668 pA of the 0.706 pA that C passes, and without that term the split missed by 23%. The split residual is judged against the current that the sources deliver, within 1% or 1e-16 A, a source that takes current in counting as zero. The ``gate_in_i_sub`` patch was made again against the new rule.
+     - ``tests/test_direct.py``: hand splits of IHP fl_nand2_atop states 01 and 10 and fl_nor3 states 100 and 101 from their device tables, every state of both IHP cases within the KCL and split bounds, made-up sky130 NOR3 states 100 and 101 with gate current in the stack, the bounding devices of nine states, the split bound just inside and just past 1% and 1e-16 A in both signs, a split that fails the cell with its state and values, and an IHP run without the model's gate current at a terminal, which must fail. The ``bulk_in_i_sub`` fault counts bulk terminals in the rail's group and makes the IHP split test of fl_nand2_atop state 01 fail. No i_sub of the sky130 shipped variant moved, and in the tunnelling variant the largest move was fl_nand3 state 010, from 2.1145e-15 to 2.1069e-15 A.
    * - 21
      - The check size outside the fit grid judged the paper's assumption that gate current follows W·L, not the fit, and its 17.7% PMOS miss stood in ``signoff/pending``.
      - The fit is checked against a least-squares slope written out in a test from a stored device table and one fit-grid size simulated again, within 1%. The outside size's distance is reported as the error of W·L weighting with no bound.

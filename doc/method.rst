@@ -113,15 +113,50 @@ Direct method
    * - i_gate
      - sum over devices of the magnitude of the gate probe current
    * - i_sub
-     - channel current of the off network where it reaches its rail, from the drain and source probes on that rail, with the gate and bulk current of an on device at the rail taken out
+     - channel current of the off network, taken at the off devices that bound the rail's group
    * - i_junction
      - sum over devices of the magnitude of the bulk probe current
+   * - i_delivered
+     - sum over every supply and input source of the current it delivers, a source that takes current in counting as zero
+   * - split_residual
+     - i_delivered less i_gate, i_sub and i_junction
    * - p_total
      - sum over every supply and input source of its voltage times the current it delivers
    * - resolution
      - the change of p_total between the two gmin sweeps, at least 1e-4 of p_total
 
-A state passes only if its operating point converged, its output lies within 10% of the rail that the function gives, p_total moves by at most 1% between the gmin sweeps, the currents of every source and of every device's four probes balance within 1% or 1e-16 A, and every gate probe agrees with the gate current that BSIM4 reports for its device (igs, igd, igb, igcs and igcd) within 1% or 1e-22 A. The last bound is the one that can catch a lost gate current, because a minimum NMOS in strong inversion draws less than a tenth of 1e-16 A through its gate. A failed state fails the cell in that variant. The study goes on with the other cells, writes the failure into ``run.toml`` as a miss, leaves a cell that misses in the shipped variant out of the Liberty and a cell that misses in either variant out of the tunnelling report, and exits non-zero when a miss has no row in ``signoff/pending`` or a row stands for a cell and variant that no longer misses. The study also keeps each device's V_GS, V_DS and four probe currents in every state, so that the classifier's channel state can be set beside its bias.
+The off network of a stage meets its rail, the ground rail when the stage output is high and the power rail when it is low, through the rail's group. The group holds the rail and every net that on devices of the stage join to it. An off device with one drain or source in the group and the other outside it bounds the group. i_sub is the sum over these devices of the probe current at the terminal in the group, taken positive in the direction of the leakage, less the gate current that the device's own model reports leaving at that terminal. BSIM4 gives that current as igs or igd with the channel part igcs or igcd, and PSP as igs or igd. Both models name the channel parts for their own source and drain, which are the drain and source terminals while the device conducts in reverse.
+
+The gate current of an on device inside the group reaches the rail without passing an off device, so it stays in i_gate alone. An on device of the off network's type outside the group draws its gate current out of the current that the bounding devices pass, or puts it into that current, so the magnitude of its gate probe is taken off i_sub. Bulk terminals never count, which matters on IHP SG13G2, where every bulk sits on a rail. In fl_buf each stage is taken with its own output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 20 24
+
+   * - state, with A nearest the output
+     - rail's group
+     - bounded by
+     - gate current taken off
+   * - fl_nand2_atop 10, foot off
+     - ground rail
+     - source of B
+     - on NMOS A
+   * - fl_nand2_atop 01, top off and foot on
+     - ground rail and stack node
+     - source of A
+     - none
+   * - fl_nor3 100, PMOS A off, B and C on below it
+     - power rail and both stack nodes
+     - source of A
+     - none
+   * - fl_nor3 101, PMOS B on between A and C
+     - power rail
+     - source of C
+     - on PMOS B
+
+An input at 0 V takes back the gate current of an on PMOS, which the supply has delivered already, so i_delivered counts a source that takes current in as zero. A signed sum would count that current twice. On IHP SG13G2 it left fl_nand2_atop state 00 with a residual of −2.04 pA against 2.93 pA from VDD.
+
+A state passes only if its operating point converged, its output lies within 10% of the rail that the function gives, p_total moves by at most 1% between the gmin sweeps, the currents of every source and of every device's four probes balance within 1% or 1e-16 A, the split residual is at most 1% of i_delivered or 1e-16 A, whichever is larger, and every gate probe agrees with the gate current that BSIM4 reports for its device (igs, igd, igb, igcs and igcd) within 1% or 1e-22 A. The last bound is the one that can catch a lost gate current, because a minimum NMOS in strong inversion draws less than a tenth of 1e-16 A through its gate. A failed state fails the cell in that variant. The study goes on with the other cells, writes the failure into ``run.toml`` as a miss, leaves a cell that misses in the shipped variant out of the Liberty and a cell that misses in either variant out of the tunnelling report, and exits non-zero when a miss has no row in ``signoff/pending`` or a row stands for a cell and variant that no longer misses. The study also keeps each device's V_GS, V_DS and four probe currents in every state, so that the classifier's channel state can be set beside its bias.
 
 The Liberty value of a state is p_total of the shipped variant. The first line of the Liberty names the command that wrote it, ``fixedleak study`` or ``fixedleak lib``, which writes the Liberty again from the checked results of the last study.
 
