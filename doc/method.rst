@@ -183,7 +183,7 @@ The gate current of an on device inside the group reaches the rail without passi
      - ground rail and stack node
      - source of A
      - none
-   * - fl_nor3 100, PMOS A off, B and C on below it
+   * - fl_nor3 100, PMOS A off, B and C on between it and the power rail
      - power rail and both stack nodes
      - source of A
      - none
