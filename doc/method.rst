@@ -45,7 +45,7 @@ Cells and sizing
      - A1 and A2 in parallel on top of B1 at the rail
      - as fl_o21ai_parfoot
 
-Every device has L 0.15 µm and, unless the sizing rule says otherwise, W 0.42 µm. ``src/fixedleak/sizing.py`` finds β, the PMOS width of the reference inverter over its NMOS width. The inverter drives four copies of itself, its input ramps over the whole swing in 100 ps, and ``decks/delay.sp`` measures the rise and fall delay from 50% of the input to 50% of the output with ``meas``. The PMOS width is searched by bisection on a 0.01 µm grid between one and five times the NMOS width, and rise and fall agree when their difference is at most 2% of their mean. A bracket whose ends do not lie on either side of equal delays, or a grid with no point inside 2%, stops the search with both delays named. fl_inv and both stages of fl_buf take the found width.
+Every device has L 0.15 µm and, unless the sizing rule says otherwise, W 0.42 µm. ``src/fixedleak/sizing.py`` finds β, the PMOS width of the reference inverter over its NMOS width. The inverter drives four copies of itself, its input ramps over the whole swing in 100 ps, and ``decks/delay.sp`` measures the rise and fall delay from 50% of the input to 50% of the output with ``meas``. The PMOS width is searched by bisection on the kit's width grid between one and five times the NMOS width. The grid is 0.01 µm on sky130 and 0.005 µm, the kit's manufacturing grid, on IHP SG13G2, whose minimum width of 0.15 µm is a third of sky130's. Rise and fall agree when their difference is at most 2% of their mean. A bracket whose ends do not lie on either side of equal delays, or a grid with no point inside 2%, stops the search with both delays named. fl_inv and both stages of fl_buf take the found width.
 
 The sized cells keep the reference inverter's widths in their parallel devices, the PMOS of fl_nand3_sized and the NMOS of fl_nor3_sized. The width of their three series devices is searched by bisection on the same grid, between one and five times the reference width of the same type. A width is judged by the worst rise and the worst fall over every input and every state of the other inputs that lets it move the output, with the inverter's load and ramp, and the search ends as the inverter's does. Once β is known the two searches run side by side, and the delay decks of one width run in parallel. ``fixedleak sizing`` runs the three searches, fails when a committed netlist does not hold the widths that they give, and then switches every input of fl_inv, the NAND3 and the NOR3 cells in every side state that lets it move the output, with the same load of four reference inverters and the same ramp. ``reports/<kit>_<corner>/sizing.md`` gives the searches, β, the widths and every delay.
 

@@ -5,9 +5,11 @@ from conftest import CASES, ROOT
 from fixedleak import sizing
 from fixedleak.cells import load_netlist, side_states
 from fixedleak.jobs import Job, run_job
+from fixedleak.kits import get_kit
 from fixedleak.sizing import Delays, SizingError, agrees, read_delays, search
 
 LOGS = CASES / "sizing"
+GRID = get_kit("sky130").width_grid
 
 
 def pair_at(mismatch, rise_first):
@@ -40,25 +42,47 @@ def series_stack(crossing):
 
 
 def test_search_keeps_the_grid_point_nearest_equal_delays():
-    width, delays, steps = search(linear_inverter(1.187), 0.42, 2.10)
+    width, delays, steps = search(linear_inverter(1.187), 0.42, 2.10, grid=GRID)
     assert width == pytest.approx(1.19)
     assert agrees(delays)
     assert len(steps) <= sizing.STEP_LIMIT
-    width, _, _ = search(linear_inverter(1.183), 0.42, 2.10)
+    width, _, _ = search(linear_inverter(1.183), 0.42, 2.10, grid=GRID)
     assert width == pytest.approx(1.18)
 
 
 def test_search_finds_a_crossing_where_rise_grows_with_the_width():
-    width, delays, steps = search(series_stack(0.797), 0.42, 2.10)
+    width, delays, steps = search(series_stack(0.797), 0.42, 2.10, grid=GRID)
     assert width == pytest.approx(0.80)
     assert agrees(delays)
     assert len(steps) <= sizing.STEP_LIMIT
 
 
 def test_the_widest_bracket_of_the_sized_nor3_closes_within_the_step_limit():
-    width, _, steps = search(series_stack(5.123), 1.18, 5.90)
+    width, _, steps = search(series_stack(5.123), 1.18, 5.90, grid=GRID)
     assert width == pytest.approx(5.12)
     assert len(steps) <= sizing.STEP_LIMIT
+
+
+def test_an_ihp_search_keeps_the_nearest_point_of_its_finer_grid():
+    grid = get_kit("ihp-sg13g2").width_grid
+    width, delays, steps = search(linear_inverter(0.4612), 0.15, 0.75, grid=grid)
+    assert width == pytest.approx(0.46)
+    assert agrees(delays)
+    assert len(steps) <= sizing.STEP_LIMIT
+    width, _, _ = search(linear_inverter(0.4638), 0.15, 0.75, grid=grid)
+    assert width == pytest.approx(0.465)
+
+
+def test_the_widest_ihp_bracket_closes_within_the_step_limit():
+    width, _, steps = search(series_stack(2.2963), 0.46, 2.30, grid=get_kit("ihp-sg13g2").width_grid)
+    assert width == pytest.approx(2.295)
+    assert len(steps) <= sizing.STEP_LIMIT
+
+
+def test_a_search_folder_names_its_width_to_the_grid_of_its_kit():
+    assert [sizing.search_prefix(width, GRID) for width in (0.8, 1.18)] == ["search_0.80", "search_1.18"]
+    grid = get_kit("ihp-sg13g2").width_grid
+    assert [sizing.search_prefix(width, grid) for width in (0.46, 0.585)] == ["search_0.460", "search_0.585"]
 
 
 @pytest.mark.parametrize("measure", [linear_inverter(0.30), linear_inverter(2.50), series_stack(0.30)],
@@ -67,7 +91,7 @@ def test_a_bracket_without_a_crossing_fails_naming_both_delays_at_both_ends(meas
     with pytest.raises(SizingError, match=r"fl_x: the bracket 0.42 to 2.1 µm holds no crossing of the rise and fall "
                                           r"delays, with rise \d+\.\d+ ps and fall \d+\.\d+ ps at 0.42 µm and "
                                           r"rise \d+\.\d+ ps and fall \d+\.\d+ ps at 2.1 µm"):
-        search(measure, 0.42, 2.10, what="fl_x")
+        search(measure, 0.42, 2.10, what="fl_x", grid=GRID)
 
 
 def jump(mismatch):
@@ -80,19 +104,19 @@ def jump(mismatch):
 @pytest.mark.parametrize("mismatch, passes", [(0.0199, True), (0.0201, False)])
 def test_a_crossing_passes_only_with_a_grid_point_inside_2_percent(mismatch, passes):
     if passes:
-        width, delays, _ = search(jump(mismatch), 0.42, 2.10)
+        width, delays, _ = search(jump(mismatch), 0.42, 2.10, grid=GRID)
         assert width == pytest.approx(1.19) and delays.mismatch == pytest.approx(mismatch, rel=1e-9, abs=0)
     else:
         with pytest.raises(SizingError, match=r"no width on the 0.01 µm grid brings rise and fall within 2% of their "
                                               r"mean; the two widths beside the crossing give rise 60.603 ps and fall "
                                               r"59.397 ps at 1.19 µm \(2.01%\) and rise 59.397 ps and fall 60.603 ps "
                                               r"at 1.2 µm \(2.01%\)"):
-            search(jump(mismatch), 0.42, 2.10)
+            search(jump(mismatch), 0.42, 2.10, grid=GRID)
 
 
 def test_the_search_stops_at_its_simulation_count():
     with pytest.raises(SizingError, match="used its 3 simulations"):
-        search(linear_inverter(1.187), 0.42, 2.10, step_limit=3)
+        search(linear_inverter(1.187), 0.42, 2.10, step_limit=3, grid=GRID)
 
 
 def test_the_delay_line_of_the_log_is_read():

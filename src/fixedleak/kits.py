@@ -55,6 +55,8 @@ class Kit:
     # the placement site and row height in µm
     site_width: float
     row_height: float
+    # a width that the sizing searches is a multiple of this, in µm
+    width_grid: float
     # the model library's .option scale, which the bin edges of its cards do not carry
     scale: float = 1.0
     # micrometres in one length unit of a netlist: sky130's library scales its numbers to µm, IHP's are in metres
@@ -178,6 +180,7 @@ SKY130 = Kit(
     shared_diffusion=0.135,
     site_width=0.46,
     row_height=2.72,
+    width_grid=0.01,
     corners={
         "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 25.0, 1.80),
     },
@@ -209,6 +212,8 @@ IHP_SG13G2 = Kit(
     shared_diffusion=None,
     site_width=0.48,
     row_height=3.78,
+    # the kit's manufacturing grid: its widths are a third of sky130's, and 0.01 µm is 7% of the minimum
+    width_grid=0.005,
     netlist_micrometres=1e6,
     corners={
         "tt_025C_1v20": Corner("tt_025C_1v20", "mos_tt", 25.0, 1.20),

@@ -312,16 +312,16 @@ def picoseconds(value):
     return f"{value * 1e12:.2f}"
 
 
-def search_rows(result, reference_width):
-    return [(f"{width:.2f}", f"{width / reference_width:.3f}", picoseconds(step.rise), picoseconds(step.fall),
-             f"{step.mismatch:.2%}") for width, step in sorted(result.steps)]
+def search_rows(result, reference_width, grid):
+    return [(sizing.width_text(width, grid), f"{width / reference_width:.3f}", picoseconds(step.rise),
+             picoseconds(step.fall), f"{step.mismatch:.2%}") for width, step in sorted(result.steps)]
 
 
 def sizing_lines(kit, corner, command, results, netlists, delays):
     minimum = kit.minimum_width
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
     inverter = results[sizing.REFERENCE_CELL]
-    grid = f"on a {sizing.WIDTH_GRID:g} µm grid between {sizing.BRACKET[0]:g} and {sizing.BRACKET[1]:g} times"
+    grid = f"on a {kit.width_grid:g} µm grid between {sizing.BRACKET[0]:g} and {sizing.BRACKET[1]:g} times"
     lines = [f"# Sizing of the reference inverter and the sized cells", "",
              f"Made by `{command}` at commit {commit_name()} on {date}, kit {kit.name}, corner {corner.name} "
              f"({corner.temperature:g} °C, {corner.voltage:g} V), the kit's models as shipped. The file is generated "
@@ -332,7 +332,7 @@ def sizing_lines(kit, corner, command, results, netlists, delays):
              "are taken from 50% of the input to 50% of the output. The PMOS width is searched by bisection "
              f"{grid} the NMOS width, and the grid point with the smaller difference is kept. Rise and fall agree when their "
              f"difference is at most {sizing.TOLERANCE:.0%} of their mean.", ""]
-    lines += [table(("PMOS W (µm)", "β", "rise (ps)", "fall (ps)", "difference"), search_rows(inverter, minimum)), ""]
+    lines += [table(("PMOS W (µm)", "β", "rise (ps)", "fall (ps)", "difference"), search_rows(inverter, minimum, kit.width_grid)), ""]
     lines += [f"β is {inverter.width / inverter.other_width:.4g}: a PMOS of W {inverter.width:g} µm gives "
               f"{picoseconds(inverter.delays.rise)} ps rise and {picoseconds(inverter.delays.fall)} ps fall, "
               f"{inverter.delays.mismatch:.2%} apart.", "",
@@ -346,7 +346,7 @@ def sizing_lines(kit, corner, command, results, netlists, delays):
         polarity = result.polarity.upper()
         reference_width = inverter.widths[result.polarity]
         lines += [f"### {name}", "", table((f"{polarity} W (µm)", "times the reference", "worst rise (ps)",
-                                            "worst fall (ps)", "difference"), search_rows(result, reference_width)),
+                                            "worst fall (ps)", "difference"), search_rows(result, reference_width, kit.width_grid)),
                   "", f"The series {polarity} takes W {result.width:g} µm, with a worst rise of "
                       f"{picoseconds(result.delays.rise)} ps and a worst fall of {picoseconds(result.delays.fall)} ps, "
                       f"{result.delays.mismatch:.2%} apart.", ""]

@@ -1,5 +1,4 @@
 import math
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -9,7 +8,7 @@ from .cells import CellEntry, function_level, side_states, state_levels
 from .decks import DECK_FOLDER, RAW_NAME, fill, instance_line, source_name, subcircuit_lines
 from .devices import kit_devices
 from .diffusion import apply_rule
-from .jobs import Job, run_jobs
+from .jobs import Job, run_jobs, usable_cores
 from .netlist import CellNetlist, Transistor
 from .rawfile import read_raw
 from .study import load_cells, run_folder
@@ -25,8 +24,7 @@ STOP_TIME = 2.1e-9
 TIME_STEP = 0.1e-12
 MAXIMUM_STEP = 1e-12
 SENTINEL = -1
-# a searched width lies on this grid, in µm, from BRACKET[0] to BRACKET[1] times the reference width of its type
-WIDTH_GRID = 0.01
+# a searched width lies on the kit's width grid, from BRACKET[0] to BRACKET[1] times the reference width of its type
 BRACKET = (1.0, 5.0)
 STEP_LIMIT = 14
 # the series devices of each sized cell are searched, and the parallel ones keep the reference inverter's width
@@ -71,33 +69,37 @@ def agrees(delays, tolerance=TOLERANCE):
     return delays.mismatch <= tolerance
 
 
-def grid_units(width):
-    return int(round(width / WIDTH_GRID))
+def grid_units(width, grid):
+    return int(round(width / grid))
+
+
+def width_text(width, grid):
+    return f"{width:.{len(f'{grid:g}'.partition('.')[2])}f}"
 
 
 def describe(width, delays):
     return f"rise {delays.rise * 1e12:.3f} ps and fall {delays.fall * 1e12:.3f} ps at {width:g} µm"
 
 
-def search(measure, low, high, tolerance=TOLERANCE, step_limit=STEP_LIMIT, what="the width"):
+def search(measure, low, high, tolerance=TOLERANCE, step_limit=STEP_LIMIT, what="the width", *, grid):
     steps = {}
 
     def probe(units):
         if units not in steps:
             if len(steps) == step_limit:
                 raise SizingError(f"{what}: the search used its {step_limit} simulations without closing the bracket")
-            steps[units] = measure(round(units * WIDTH_GRID, 6))
+            steps[units] = measure(round(units * grid, 6))
         difference = steps[units].rise - steps[units].fall
         return (difference > 0) - (difference < 0)
 
-    lower, upper = grid_units(low), grid_units(high)
+    lower, upper = grid_units(low, grid), grid_units(high, grid)
     if lower >= upper:
-        raise SizingError(f"{what}: the bracket {low:g} to {high:g} µm is empty on the {WIDTH_GRID:g} µm grid")
+        raise SizingError(f"{what}: the bracket {low:g} to {high:g} µm is empty on the {grid:g} µm grid")
     at_lower, at_upper = probe(lower), probe(upper)
     if at_lower * at_upper >= 0:
         raise SizingError(
             f"{what}: the bracket {low:g} to {high:g} µm holds no crossing of the rise and fall delays, with "
-            f"{describe(lower * WIDTH_GRID, steps[lower])} and {describe(upper * WIDTH_GRID, steps[upper])}")
+            f"{describe(lower * grid, steps[lower])} and {describe(upper * grid, steps[upper])}")
     while upper - lower > 1:
         middle = (lower + upper) // 2
         if probe(middle) == at_lower:
@@ -105,14 +107,14 @@ def search(measure, low, high, tolerance=TOLERANCE, step_limit=STEP_LIMIT, what=
         else:
             upper = middle
     best = min((lower, upper), key=lambda units: (steps[units].mismatch, units))
-    trail = tuple((round(units * WIDTH_GRID, 6), steps[units]) for units in steps)
+    trail = tuple((round(units * grid, 6), steps[units]) for units in steps)
     if not agrees(steps[best], tolerance):
         raise SizingError(
-            f"{what}: no width on the {WIDTH_GRID:g} µm grid brings rise and fall within {tolerance:.0%} of their "
-            f"mean; the two widths beside the crossing give {describe(lower * WIDTH_GRID, steps[lower])} "
-            f"({steps[lower].mismatch:.2%}) and {describe(upper * WIDTH_GRID, steps[upper])} "
+            f"{what}: no width on the {grid:g} µm grid brings rise and fall within {tolerance:.0%} of their "
+            f"mean; the two widths beside the crossing give {describe(lower * grid, steps[lower])} "
+            f"({steps[lower].mismatch:.2%}) and {describe(upper * grid, steps[upper])} "
             f"({steps[upper].mismatch:.2%})")
-    return best * WIDTH_GRID, steps[best], trail
+    return round(best * grid, 6), steps[best], trail
 
 
 def reference_inverter(kit, width_n, width_p):
@@ -221,17 +223,18 @@ def waveform_delays(raw_path, pin, output, voltage, follows=False):
     return Delays(rise_at - (first if follows else second), fall_at - (second if follows else first))
 
 
-def search_prefix(width):
-    return f"search_{width:.2f}"
+def search_prefix(width, grid):
+    return f"search_{width_text(width, grid)}"
 
 
 def inverter_measure(kit, corner, folder):
     def measure(width_p):
         inverter = reference_inverter(kit, kit.minimum_width, width_p)
-        jobs = delay_jobs(kit, corner, inverter_function(), inverter, inverter, folder, search_prefix(width_p))
+        jobs = delay_jobs(kit, corner, inverter_function(), inverter, inverter, folder,
+                          search_prefix(width_p, kit.width_grid))
         delays = measured(jobs)[0][3]
-        print(f"search {REFERENCE_CELL}: PMOS {width_p:.2f} µm, rise {delays.rise * 1e12:.2f} ps, "
-              f"fall {delays.fall * 1e12:.2f} ps", flush=True)
+        print(f"search {REFERENCE_CELL}: PMOS {width_text(width_p, kit.width_grid)} µm, "
+              f"rise {delays.rise * 1e12:.2f} ps, fall {delays.fall * 1e12:.2f} ps", flush=True)
         return delays
 
     return measure
@@ -240,7 +243,8 @@ def inverter_measure(kit, corner, folder):
 def size_reference(kit, corner, folder, tolerance=TOLERANCE):
     width_n = kit.minimum_width
     width_p, delays, steps = search(inverter_measure(kit, corner, folder), BRACKET[0] * width_n,
-                                    BRACKET[1] * width_n, tolerance, what=f"{REFERENCE_CELL} PMOS")
+                                    BRACKET[1] * width_n, tolerance, what=f"{REFERENCE_CELL} PMOS",
+                                    grid=kit.width_grid)
     return SearchResult(REFERENCE_CELL, "pmos", width_p, width_n, delays, steps)
 
 
@@ -288,10 +292,10 @@ def cell_measure(kit, corner, entry, cell, reference, folder, workers=None):
 
     def measure(width):
         trial = resized(cell, {polarity: width, other_type(polarity): fixed}, kit)
-        jobs = delay_jobs(kit, corner, entry, trial, reference, folder, search_prefix(width))
+        jobs = delay_jobs(kit, corner, entry, trial, reference, folder, search_prefix(width, kit.width_grid))
         worst = worst_delays(measured(jobs, workers))[cell.name]
-        print(f"search {cell.name}: {polarity.upper()} {width:.2f} µm, worst rise {worst.rise * 1e12:.2f} ps, "
-              f"worst fall {worst.fall * 1e12:.2f} ps", flush=True)
+        print(f"search {cell.name}: {polarity.upper()} {width_text(width, kit.width_grid)} µm, "
+              f"worst rise {worst.rise * 1e12:.2f} ps, worst fall {worst.fall * 1e12:.2f} ps", flush=True)
         return worst
 
     return measure
@@ -302,7 +306,7 @@ def size_cell(kit, corner, entry, cell, reference, folder, workers=None, toleran
     widths = reference_widths(reference)
     low, high = (factor * widths[polarity] for factor in BRACKET)
     width, delays, steps = search(cell_measure(kit, corner, entry, cell, reference, folder, workers), low, high,
-                                  tolerance, what=f"{cell.name} {polarity.upper()}")
+                                  tolerance, what=f"{cell.name} {polarity.upper()}", grid=kit.width_grid)
     return SearchResult(cell.name, polarity, width, widths[other_type(polarity)], delays, steps)
 
 
@@ -327,7 +331,7 @@ def netlist_problems(kit, netlists, widths):
 
 def size_cells(kit, corner, workers=None):
     folder = run_folder(kit, corner, "sizing")
-    workers = workers or os.cpu_count() or 1
+    workers = workers or usable_cores()
     results = {REFERENCE_CELL: size_reference(kit, corner, folder)}
     entries, netlists = load_cells(kit)
     inverter = results[REFERENCE_CELL]
@@ -344,6 +348,6 @@ def size_cells(kit, corner, workers=None):
     # a searched cell's decks at its found width are the search's own, and are kept from it
     jobs = [job for name in REPORTED_CELLS
             for job in delay_jobs(kit, corner, entries[name], netlists[name], netlists[REFERENCE_CELL], folder,
-                                  search_prefix(results[name].width) if name in results else "delay")]
+                                  search_prefix(results[name].width, kit.width_grid) if name in results else "delay")]
     delays = measured(jobs, workers)
     return results, netlists, delays
