@@ -102,7 +102,7 @@ A device binds the card whose lmin to lmax and wmin to wmax hold its L and W, wi
 Direct method
 -------------
 
-``decks/states.sp`` is the deck template. The deck writer flattens the cell into the deck and puts a 0 V probe in series with each terminal of each device. Each supply and each input has its own source. A control loop visits every state, sets the supplies and inputs with ``alter``, runs ``op`` and appends the vectors to one binary raw file, once at gmin 1e-18 and once at 1e-20. Each state is solved twice, once with 0 V at the ground rail and once with every source lowered by the supply voltage, so that 0 V lies at the power rail. ``src/fixedleak/direct.py`` reads the raw file and gives one row per state. Voltages come from the first solve. Each probe and source current comes from the solve in which its net lies nearer 0 V, and the model's own gate current of a device from the solve in which its gate does. ngspice resolves a current only to about 2^-52 of the conductance and voltage products on its node. On a net at 1.8 V a gate probe read whole steps of 2^-60 A, and the body resistors of the kit's cards put about 1e-17 A of noise into each bulk current at VPB. In fl_nand2_atop state 00 the bulk current at VPB read −1.39e-17 A with 0 V at ground and 1.07e-25 A with 0 V at the power rail, where no PMOS junction is biased. The deck sets abstol to 1e-17 A. At 1e-18 A Newton needed gmin or source stepping in seven of the twenty state decks, and in the sized NAND3 and NOR3 at gmin 1e-20 only the transient operating point was left, whose currents the study does not accept.
+``decks/states.sp`` is the deck template. The deck writer flattens the cell into the deck and puts a 0 V probe in series with each terminal of each device. Each supply and each input has its own source. A control loop visits every state, sets the supplies and inputs with ``alter``, runs ``op`` and appends the vectors to one binary raw file, once at gmin 1e-18 and once at 1e-20. Each state is solved twice, once with 0 V at the ground rail and once with every source lowered by the supply voltage, so that 0 V lies at the power rail. ``src/fixedleak/direct.py`` reads the raw file and gives one row per state. Voltages come from the first solve. Each probe and source current comes from the solve in which its net lies nearer 0 V, and the model's own gate current of a device from the solve in which its gate does. ngspice resolves a current only to about 2^-52 of the conductance and voltage products on its node. On a net at 1.8 V a gate probe read whole steps of 2^-60 A, and the body resistors of the kit's cards put about 1e-17 A of noise into each bulk current at VPB. In fl_nand2_atop state 00 the bulk current at VPB read −1.39e-17 A with 0 V at ground and 1.07e-25 A with 0 V at the power rail, where no PMOS junction is biased. The kit record gives the deck's abstol, 1e-17 A on sky130. At 1e-18 A Newton needed gmin or source stepping in seven of the twenty state decks, and in the sized NAND3 and NOR3 at gmin 1e-20 only the transient operating point was left, whose currents the study does not accept. On IHP SG13G2 it is 1e-16 A. There a gate probe on a net at 1.2 V read whole steps of 2^-54 A (5.6e-17 A) in fl_nor3_sized, and at 1e-17 A Newton fell back to stepping in the four cells with devices wider than the minimum. The six minimum-size cells, which converge at both values, moved by less than 2e-11 of p_total between them.
 
 .. list-table::
    :header-rows: 1

@@ -2,10 +2,12 @@ import re
 
 import numpy as np
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 from fixedleak.cells import load_netlist
 from fixedleak.decks import DECK_FOLDER, source_name, states_deck
 from fixedleak.jobs import Job, run_job
+from fixedleak.kits import get_kit
+from fixedleak.netlist import read_cell
 from fixedleak.rawfile import read_raw
 
 
@@ -35,3 +37,14 @@ def test_written_section_gives_the_same_currents_as_lib(kit, corner, entries, tm
         for name in sources:
             assert np.array_equal(first.vector(name), second.vector(name)), name
         assert np.array_equal(first.values, second.values)
+
+
+def test_the_state_deck_takes_the_abstol_of_its_kit(kit, corner, entries):
+    ihp = get_kit("ihp-sg13g2")
+    decks = {
+        "1e-17": states_deck(load_netlist(entries["fl_nand2_atop"], kit, ROOT / "cells" / "sky130"), kit, corner),
+        "1e-16": states_deck(read_cell(CASES / "ihp" / "fl_nand2_atop.spice", ihp, ("A", "B"), ("Y",)), ihp,
+                             ihp.corner("tt_025C_1v20")),
+    }
+    for abstol, deck in decks.items():
+        assert f".option gmin=1e-18 abstol={abstol} reltol=1e-6 itl1=20000" in deck.splitlines()

@@ -120,6 +120,7 @@ def states_deck(cell, kit, corner, variant="shipped", models=None):
     template = (DECK_FOLDER / "states.sp").read_text()
     return fill(template, common_fields(cell, kit, corner, variant, models) | {
         "first_gmin": f"{GMIN_STEPS[0]:g}",
+        "abstol": f"{kit.state_abstol:g}",
         "gmin_steps": " ".join(f"{step:g}" for step in GMIN_STEPS),
         "inputs": "\n".join(sources),
         "saves": model_saves(cell, kit),

@@ -57,6 +57,8 @@ class Kit:
     row_height: float
     # a width that the sizing searches is a multiple of this, in µm
     width_grid: float
+    # abstol of the state decks, in A
+    state_abstol: float
     # the model library's .option scale, which the bin edges of its cards do not carry
     scale: float = 1.0
     # micrometres in one length unit of a netlist: sky130's library scales its numbers to µm, IHP's are in metres
@@ -181,6 +183,7 @@ SKY130 = Kit(
     site_width=0.46,
     row_height=2.72,
     width_grid=0.01,
+    state_abstol=1e-17,
     corners={
         "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 25.0, 1.80),
     },
@@ -214,6 +217,8 @@ IHP_SG13G2 = Kit(
     row_height=3.78,
     # the kit's manufacturing grid: its widths are a third of sky130's, and 0.01 µm is 7% of the minimum
     width_grid=0.005,
+    # PSP's gate current on a net at 1.2 V moves by a step larger than 1e-17 A, as the state deck says
+    state_abstol=1e-16,
     netlist_micrometres=1e6,
     corners={
         "tt_025C_1v20": Corner("tt_025C_1v20", "mos_tt", 25.0, 1.20),
