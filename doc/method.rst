@@ -49,6 +49,8 @@ Every device has L 0.15 µm and, unless the sizing rule says otherwise, W 0.42 �
 
 The sized cells keep the reference inverter's widths in their parallel devices, the PMOS of fl_nand3_sized and the NMOS of fl_nor3_sized. The width of their three series devices is searched by bisection on the same grid, between one and five times the reference width of the same type. A width is judged by the worst rise and the worst fall over every input and every state of the other inputs that lets it move the output, with the inverter's load and ramp, and the search ends as the inverter's does. Once β is known the two searches run side by side, and the delay decks of one width run in parallel. ``fixedleak sizing`` runs the three searches, fails when a committed netlist does not hold the widths that they give, and then switches every input of fl_inv, the NAND3 and the NOR3 cells in every side state that lets it move the output, with the same load of four reference inverters and the same ramp. ``reports/<kit>_<corner>/sizing.md`` gives the searches, β, the widths and every delay.
 
+The IHP SG13G2 copy under ``cells/ihp-sg13g2/`` holds the same ten cells with the same names, functions, pin orders and pairs, and its own ``cells.toml``. Its devices are sg13_lv_nmos and sg13_lv_pmos with L 0.13 µm and, unless the sizing rule says otherwise, W 0.15 µm. Its ports are the inputs, VDD, VSS and Y, and every bulk is tied to VDD or VSS inside the cell, as in the kit's own cells. Its β and its series widths come from the same three searches run on IHP SG13G2 at 1.2 V, and nothing is carried over from sky130.
+
 Diffusion geometry
 ------------------
 

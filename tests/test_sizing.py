@@ -3,7 +3,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from fixedleak import sizing
-from fixedleak.cells import load_netlist, side_states
+from fixedleak.cells import load_netlist, read_library, side_states
 from fixedleak.jobs import Job, run_job
 from fixedleak.kits import get_kit
 from fixedleak.sizing import Delays, SizingError, agrees, read_delays, search
@@ -166,35 +166,42 @@ def results_from(widths):
             for name, polarity in [(sizing.REFERENCE_CELL, "pmos")] + list(sizing.SIZED_CELLS.items())}
 
 
-def test_committed_netlists_hold_the_searched_widths_and_nothing_else(kit, entries):
-    netlists = {name: load_netlist(entry, kit, ROOT / "cells" / "sky130") for name, entry in entries.items()}
+KITS = [("sky130", "tt_025C_1v80"), ("ihp-sg13g2", "tt_025C_1v20")]
+
+
+def kit_cells(kit, names=None):
+    entries = read_library(ROOT / "cells" / kit.name / "cells.toml")
+    return entries, {name: load_netlist(entries[name], kit, ROOT / "cells" / kit.name) for name in names or entries}
+
+
+@pytest.mark.parametrize("kit_name", [kit_name for kit_name, _ in KITS])
+def test_committed_netlists_hold_the_searched_widths_and_nothing_else(kit_name):
+    kit = get_kit(kit_name)
+    step = kit.width_grid
+    _, netlists = kit_cells(kit)
     widths = committed_widths(netlists)
     assert sizing.netlist_problems(kit, netlists, sizing.searched_widths(results_from(widths))) == []
-    inverter = dict(widths, fl_inv={"nmos": 0.42, "pmos": widths["fl_inv"]["pmos"] + 0.01})
+    inverter = dict(widths, fl_inv={"nmos": kit.minimum_width, "pmos": widths["fl_inv"]["pmos"] + step})
     problems = sizing.netlist_problems(kit, netlists, sizing.searched_widths(results_from(inverter)))
     assert {problem.split(":")[0] for problem in problems} == {"fl_inv", "fl_buf"}
     for name, polarity in sizing.SIZED_CELLS.items():
-        moved = dict(widths, **{name: dict(widths[name], **{polarity: widths[name][polarity] + 0.01})})
+        moved = dict(widths, **{name: dict(widths[name], **{polarity: widths[name][polarity] + step})})
         problems = sizing.netlist_problems(kit, netlists, sizing.searched_widths(results_from(moved)))
         assert {problem.split(":")[0] for problem in problems} == {name}
-        assert f"the sizing gives W {widths[name][polarity] + 0.01:g}" in problems[0]
+        assert f"the sizing gives W {widths[name][polarity] + step:g}" in problems[0]
 
 
-@pytest.fixture(scope="module")
-def committed(tmp_path_factory):
-    from fixedleak.cells import read_library
-    from fixedleak.kits import get_kit
-
-    kit = get_kit("sky130")
-    entries = read_library(ROOT / "cells" / "sky130" / "cells.toml")
-    netlists = {name: load_netlist(entries[name], kit, ROOT / "cells" / "sky130")
-                for name in (sizing.REFERENCE_CELL,) + tuple(sizing.SIZED_CELLS)}
-    return kit, kit.corner("tt_025C_1v80"), entries, netlists, tmp_path_factory.mktemp("sizing")
+@pytest.fixture(scope="module", params=KITS, ids=[kit_name for kit_name, _ in KITS])
+def committed(request, tmp_path_factory):
+    kit_name, corner_name = request.param
+    kit = get_kit(kit_name)
+    entries, netlists = kit_cells(kit, (sizing.REFERENCE_CELL,) + tuple(sizing.SIZED_CELLS))
+    return kit, kit.corner(corner_name), entries, netlists, tmp_path_factory.mktemp(f"sizing_{kit_name}")
 
 
-def assert_search_ends_at(measure, width):
+def assert_search_ends_at(measure, width, grid):
     # the bisection ends between two neighbours whose delays cross, and keeps the one nearer equal delays
-    below, here, above = (measure(round(width + step, 6)) for step in (-0.01, 0.0, 0.01))
+    below, here, above = (measure(round(width + step, 6)) for step in (-grid, 0.0, grid))
     sign = [(delays.rise > delays.fall) - (delays.rise < delays.fall) for delays in (below, here, above)]
     neighbours = [other for other, other_sign in ((below, sign[0]), (above, sign[2])) if other_sign != sign[1]]
     assert neighbours, f"no crossing beside W {width:g} µm"
@@ -205,7 +212,7 @@ def assert_search_ends_at(measure, width):
 def test_the_committed_reference_inverter_holds_the_width_that_the_search_ends_at(committed):
     kit, corner, _, netlists, folder = committed
     width = next(device.width for device in netlists["fl_inv"].transistors if device.polarity == "pmos")
-    assert_search_ends_at(sizing.inverter_measure(kit, corner, folder), width)
+    assert_search_ends_at(sizing.inverter_measure(kit, corner, folder), width, kit.width_grid)
 
 
 @pytest.mark.parametrize("name", list(sizing.SIZED_CELLS))
@@ -216,7 +223,8 @@ def test_the_committed_sized_cell_holds_the_series_width_that_the_search_ends_at
     width = next(device.width for device in netlists[name].transistors if device.polarity == polarity)
     parallel = {device.width for device in netlists[name].transistors if device.polarity != polarity}
     assert parallel == {device.width for device in inverter.transistors if device.polarity != polarity}
-    assert_search_ends_at(sizing.cell_measure(kit, corner, entries[name], netlists[name], inverter, folder), width)
+    assert_search_ends_at(sizing.cell_measure(kit, corner, entries[name], netlists[name], inverter, folder), width,
+                          kit.width_grid)
 
 
 def test_each_input_switches_in_every_side_state_that_lets_it_move_the_output(entries):

@@ -197,15 +197,17 @@ def read_run_record(kit, corner, path=None):
 def characterise(kit, corner, names=None, workers=None, single_devices=True, command="fixedleak study", timing=True):
     entries, netlists = load_cells(kit, names)
     sizes = devices.device_sizes(cell_sizes(netlists))
+    # the tunnelling overlay rewrites BSIM4 cards, and the PSP cards of IHP SG13G2 carry gate current as shipped
+    variants = VARIANTS if kit.name == "sky130" else (LIBRARY_VARIANT,)
     cell_jobs, device_jobs = {}, {}
-    for variant in VARIANTS:
+    for variant in variants:
         models = variant_models(kit, corner, variant, model_folder(kit, corner, variant))
         cell_jobs[variant] = state_jobs(kit, corner, netlists, variant, models)
         if single_devices:
             device_jobs[variant] = devices.device_job(kit, corner, variant, models, run_folder(kit, corner, variant), sizes)
     run_jobs([job for jobs in cell_jobs.values() for job in jobs] + list(device_jobs.values()), workers)
     misses, judged = {}, set()
-    for variant in VARIANTS:
+    for variant in variants:
         misses |= analyse_states(kit, corner, variant, entries, netlists, cell_jobs[variant])
         judged |= judged_keys(entries, variant)
     for variant, job in device_jobs.items():
