@@ -143,4 +143,4 @@ The leakage states do not agree in the same way. Over the 32 states the project'
 Not run
 -------
 
-The IHP SG13G2 copy, whose models carry gate current as shipped and so decide the study's question, is a later step, as are the other corners, the kit cross-check at the kit's other corners, and the off-network estimate. The playback has not been run with the tunnelling overlay, where each cell's input would draw gate current from the output that drives it. The probability sets are stated, not taken from a design, and inputs are taken as independent. The count's prediction of the gate term is judged here only on the overlay's BSIM4 gate current, whose NMOS and PMOS cards share their tunnelling coefficients.
+The IHP SG13G2 copy has its cells, its sizing and its state sweeps. Its single-device runs, estimate, reports and Liberty, which decide the study's question because its models carry gate current as shipped, are a later step, as are the other corners, the kit cross-check at the kit's other corners, and the off-network estimate. The playback has not been run with the tunnelling overlay, where each cell's input would draw gate current from the output that drives it. The probability sets are stated, not taken from a design, and inputs are taken as independent. The count's prediction of the gate term is judged here only on the overlay's BSIM4 gate current, whose NMOS and PMOS cards share their tunnelling coefficients.

@@ -68,6 +68,33 @@ The order of the mixed NAND2 states follows the input at the top of the NMOS sta
 
 The rule of equal series resistance, three times the reference width in the stack, had given fl_nand3_sized a worst rise of 91.83 ps against a worst fall of 59.32 ps, and fl_nor3_sized 92.78 ps against 127.97 ps (`make study` at commit dd72ffa, without diffusion geometry). The search gives a stack of 1.9 and 2.2 times the reference width, less than the rule's three times. The sized cells are slower than the inverter by 30% and 74%, a cost of their three-device stacks that the search does not address.
 
+### IHP SG13G2 cells
+
+`cells/ihp-sg13g2/` holds the ten cells on sg13_lv_nmos and sg13_lv_pmos at L 0.13 µm, with the bulks tied to VDD and VSS inside each cell and every diffusion 0.34 µm beyond its gate. `reports/ihp-sg13g2_tt_025C_1v20/sizing.md` holds the searches, run at 1.2 V on the kit's 0.005 µm grid by `make sizing KIT=ihp-sg13g2 CORNER=tt_025C_1v20` at commit d8f67ca. A PMOS of W 0.46 µm against the NMOS of 0.15 µm gives β 3.07. The series devices take 3.9 times the reference NMOS width in fl_nand3_sized and 2.27 times the reference PMOS width in fl_nor3_sized.
+
+| cell | NMOS W (µm) | PMOS W (µm) | worst rise (ps) | worst fall (ps) |
+| --- | --- | --- | --- | --- |
+| fl_inv | 0.15 | 0.46 | 57.71 | 57.72 |
+| fl_nand3 | 0.15 | 0.15 | 97.99 | 107.47 |
+| fl_nand3_sized | 0.585 | 0.46 | 84.21 | 84.09 |
+| fl_nor3 | 0.15 | 0.15 | 224.21 | 60.05 |
+| fl_nor3_sized | 0.15 | 1.045 | 94.61 | 94.41 |
+
+`make states KIT=ihp-sg13g2 CORNER=tt_025C_1v20` at the same commit passes every state of the ten cells in the shipped variant. The split residual is reported there and not yet judged. It reaches the size of the gate term, for example 1.73e-11 A in state 010 of fl_nand3_sized, whose gate term is 1.73e-11 A, because i_sub still counts gate current as the design review describes in finding 20. The single-device runs, the estimate, the reports and the Liberty of the copy have not been run.
+
+| cell | lowest state | p_total (pW) | highest state | p_total (pW) |
+| --- | --- | --- | --- | --- |
+| fl_inv | 0 | 11.254 | 1 | 27.518 |
+| fl_buf | 0 and 1, tied | 38.772 | 0 and 1, tied | 38.772 |
+| fl_nand2_atop | 00 | 3.512 | 11 | 7.384 |
+| fl_nand2_btop | 00 | 3.512 | 11 | 7.384 |
+| fl_nand3 | 100 | 3.406 | 111 | 11.076 |
+| fl_nand3_sized | 100 | 18.412 | 111 | 132.264 |
+| fl_nor3 | 011 | 3.188 | 000 | 14.507 |
+| fl_nor3_sized | 111 | 12.619 | 100 | 92.773 |
+| fl_o21ai_parfoot | 000 | 5.200 | 001 | 8.893 |
+| fl_o21ai_serfoot | 110 | 4.524 | 001 | 10.913 |
+
 ### Mapping
 
 `make test` maps each design under `designs/` onto the library that it has just built, with `synth -noabc` and `abc -liberty`, and every mapped netlist holds only library cells with no Yosys warning. Each ABC run is a process of its own, started through `synth/abc_run.sh`, because the ABC process that Yosys 0.69 otherwise keeps hung whenever TERM was unset and the temporary folder's path was long. The counts below are from `make map` after `make study` at commit 73a5003.
