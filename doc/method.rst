@@ -81,9 +81,11 @@ Cells and sizing
      - A1 and A2 in parallel on top of B1 at the rail
      - as fl_o21ai_parfoot
 
-Every device has L 0.15 µm and, unless the sizing rule says otherwise, W 0.42 µm. ``src/fixedleak/sizing.py`` finds β, the PMOS width of the reference inverter over its NMOS width. The inverter drives four copies of itself, its input ramps over the whole swing in 100 ps, and ``decks/delay.sp`` measures the rise and fall delay from 50% of the input to 50% of the output with ``meas``. The PMOS width is searched by bisection on a 0.01 µm grid between one and five times the NMOS width, and rise and fall agree when their difference is at most 2% of their mean. A bracket whose ends do not lie on either side of equal delays, or a grid with no point inside 2%, stops the search with both delays named. fl_inv and both stages of fl_buf take the found width.
+Every device has L 0.15 µm and, unless the sizing rule says otherwise, W 0.42 µm. ``src/fixedleak/sizing.py`` finds β, the PMOS width of the reference inverter over its NMOS width. The inverter drives four copies of itself, its input ramps over the whole swing in 100 ps, and ``decks/delay.sp`` measures the rise and fall delay from 50% of the input to 50% of the output with ``meas``. The PMOS width is searched by bisection on the kit's width grid between one and five times the NMOS width. The grid is 0.01 µm on sky130 and 0.005 µm, the kit's manufacturing grid, on IHP SG13G2, whose minimum width of 0.15 µm is a third of sky130's. Rise and fall agree when their difference is at most 2% of their mean. A bracket whose ends do not lie on either side of equal delays, or a grid with no point inside 2%, stops the search with both delays named. fl_inv and both stages of fl_buf take the found width.
 
 The sized cells keep the reference inverter's widths in their parallel devices, the PMOS of fl_nand3_sized and the NMOS of fl_nor3_sized. The width of their three series devices is searched by bisection on the same grid, between one and five times the reference width of the same type. A width is judged by the worst rise and the worst fall over every input and every state of the other inputs that lets it move the output, with the inverter's load and ramp, and the search ends as the inverter's does. Once β is known the two searches run side by side, and the delay decks of one width run in parallel. ``fixedleak sizing`` runs the three searches, fails when a committed netlist does not hold the widths that they give, and then switches every input of fl_inv, the NAND3 and the NOR3 cells in every side state that lets it move the output, with the same load of four reference inverters and the same ramp. ``reports/<kit>_<corner>/sizing.md`` gives the searches, β, the widths and every delay.
+
+The IHP SG13G2 copy under ``cells/ihp-sg13g2/`` holds the same ten cells with the same names, functions, pin orders and pairs, and its own ``cells.toml``. Its devices are sg13_lv_nmos and sg13_lv_pmos with L 0.13 µm and, unless the sizing rule says otherwise, W 0.15 µm. Its ports are the inputs, VDD, VSS and Y, and every bulk is tied to VDD or VSS inside the cell, as in the kit's own cells. Its β and its series widths come from the same three searches run on IHP SG13G2 at 1.2 V, and nothing is carried over from sky130.
 
 Diffusion geometry
 ------------------
@@ -140,7 +142,7 @@ A device binds the card whose lmin to lmax and wmin to wmax hold its L and W, wi
 Direct method
 -------------
 
-``decks/states.sp`` is the deck template. The deck writer flattens the cell into the deck and puts a 0 V probe in series with each terminal of each device. Each supply and each input has its own source. A control loop visits every state, sets the supplies and inputs with ``alter``, runs ``op`` and appends the vectors to one binary raw file, once at gmin 1e-18 and once at 1e-20. Each state is solved twice, once with 0 V at the ground rail and once with every source lowered by the supply voltage, so that 0 V lies at the power rail. ``src/fixedleak/direct.py`` reads the raw file and gives one row per state. Voltages come from the first solve. Each probe and source current comes from the solve in which its net lies nearer 0 V, and the model's own gate current of a device from the solve in which its gate does. ngspice resolves a current only to about 2^-52 of the conductance and voltage products on its node. On a net at 1.8 V a gate probe read whole steps of 2^-60 A, and the body resistors of the kit's cards put about 1e-17 A of noise into each bulk current at VPB. In fl_nand2_atop state 00 the bulk current at VPB read −1.39e-17 A with 0 V at ground and 1.07e-25 A with 0 V at the power rail, where no PMOS junction is biased. The deck sets abstol to 1e-17 A. At 1e-18 A Newton needed gmin or source stepping in seven of the twenty state decks, and in the sized NAND3 and NOR3 at gmin 1e-20 only the transient operating point was left, whose currents the study does not accept.
+``decks/states.sp`` is the deck template. The deck writer flattens the cell into the deck and puts a 0 V probe in series with each terminal of each device. Each supply and each input has its own source. A control loop visits every state, sets the supplies and inputs with ``alter``, runs ``op`` and appends the vectors to one binary raw file, once at gmin 1e-18 and once at 1e-20. Each state is solved twice, once with 0 V at the ground rail and once with every source lowered by the supply voltage, so that 0 V lies at the power rail. ``src/fixedleak/direct.py`` reads the raw file and gives one row per state. Voltages come from the first solve. Each probe and source current comes from the solve in which its net lies nearer 0 V, and the model's own gate current of a device from the solve in which its gate does. ngspice resolves a current only to about 2^-52 of the conductance and voltage products on its node. On a net at 1.8 V a gate probe read whole steps of 2^-60 A, and the body resistors of the kit's cards put about 1e-17 A of noise into each bulk current at VPB. In fl_nand2_atop state 00 the bulk current at VPB read −1.39e-17 A with 0 V at ground and 1.07e-25 A with 0 V at the power rail, where no PMOS junction is biased. The kit record gives the deck's abstol, 1e-17 A on sky130. At 1e-18 A Newton needed gmin or source stepping in seven of the twenty state decks, and in the sized NAND3 and NOR3 at gmin 1e-20 only the transient operating point was left, whose currents the study does not accept. On IHP SG13G2 it is 1e-16 A. There a gate probe on a net at 1.2 V read whole steps of 2^-54 A (5.6e-17 A) in fl_nor3_sized, and at 1e-17 A Newton fell back to stepping in the four cells with devices wider than the minimum. The six minimum-size cells, which converge at both values, moved by less than 2e-11 of p_total between them.
 
 .. list-table::
    :header-rows: 1

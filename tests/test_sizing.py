@@ -3,11 +3,13 @@ import pytest
 
 from conftest import CASES, ROOT
 from fixedleak import sizing
-from fixedleak.cells import load_netlist, side_states
+from fixedleak.cells import load_netlist, read_library, side_states
 from fixedleak.jobs import Job, run_job
+from fixedleak.kits import get_kit
 from fixedleak.sizing import Delays, SizingError, agrees, read_delays, search
 
 LOGS = CASES / "sizing"
+GRID = get_kit("sky130").width_grid
 
 
 def pair_at(mismatch, rise_first):
@@ -40,25 +42,47 @@ def series_stack(crossing):
 
 
 def test_search_keeps_the_grid_point_nearest_equal_delays():
-    width, delays, steps = search(linear_inverter(1.187), 0.42, 2.10)
+    width, delays, steps = search(linear_inverter(1.187), 0.42, 2.10, grid=GRID)
     assert width == pytest.approx(1.19)
     assert agrees(delays)
     assert len(steps) <= sizing.STEP_LIMIT
-    width, _, _ = search(linear_inverter(1.183), 0.42, 2.10)
+    width, _, _ = search(linear_inverter(1.183), 0.42, 2.10, grid=GRID)
     assert width == pytest.approx(1.18)
 
 
 def test_search_finds_a_crossing_where_rise_grows_with_the_width():
-    width, delays, steps = search(series_stack(0.797), 0.42, 2.10)
+    width, delays, steps = search(series_stack(0.797), 0.42, 2.10, grid=GRID)
     assert width == pytest.approx(0.80)
     assert agrees(delays)
     assert len(steps) <= sizing.STEP_LIMIT
 
 
 def test_the_widest_bracket_of_the_sized_nor3_closes_within_the_step_limit():
-    width, _, steps = search(series_stack(5.123), 1.18, 5.90)
+    width, _, steps = search(series_stack(5.123), 1.18, 5.90, grid=GRID)
     assert width == pytest.approx(5.12)
     assert len(steps) <= sizing.STEP_LIMIT
+
+
+def test_an_ihp_search_keeps_the_nearest_point_of_its_finer_grid():
+    grid = get_kit("ihp-sg13g2").width_grid
+    width, delays, steps = search(linear_inverter(0.4612), 0.15, 0.75, grid=grid)
+    assert width == pytest.approx(0.46)
+    assert agrees(delays)
+    assert len(steps) <= sizing.STEP_LIMIT
+    width, _, _ = search(linear_inverter(0.4638), 0.15, 0.75, grid=grid)
+    assert width == pytest.approx(0.465)
+
+
+def test_the_widest_ihp_bracket_closes_within_the_step_limit():
+    width, _, steps = search(series_stack(2.2963), 0.46, 2.30, grid=get_kit("ihp-sg13g2").width_grid)
+    assert width == pytest.approx(2.295)
+    assert len(steps) <= sizing.STEP_LIMIT
+
+
+def test_a_search_folder_names_its_width_to_the_grid_of_its_kit():
+    assert [sizing.search_prefix(width, GRID) for width in (0.8, 1.18)] == ["search_0.80", "search_1.18"]
+    grid = get_kit("ihp-sg13g2").width_grid
+    assert [sizing.search_prefix(width, grid) for width in (0.46, 0.585)] == ["search_0.460", "search_0.585"]
 
 
 @pytest.mark.parametrize("measure", [linear_inverter(0.30), linear_inverter(2.50), series_stack(0.30)],
@@ -67,7 +91,7 @@ def test_a_bracket_without_a_crossing_fails_naming_both_delays_at_both_ends(meas
     with pytest.raises(SizingError, match=r"fl_x: the bracket 0.42 to 2.1 µm holds no crossing of the rise and fall "
                                           r"delays, with rise \d+\.\d+ ps and fall \d+\.\d+ ps at 0.42 µm and "
                                           r"rise \d+\.\d+ ps and fall \d+\.\d+ ps at 2.1 µm"):
-        search(measure, 0.42, 2.10, what="fl_x")
+        search(measure, 0.42, 2.10, what="fl_x", grid=GRID)
 
 
 def jump(mismatch):
@@ -80,19 +104,19 @@ def jump(mismatch):
 @pytest.mark.parametrize("mismatch, passes", [(0.0199, True), (0.0201, False)])
 def test_a_crossing_passes_only_with_a_grid_point_inside_2_percent(mismatch, passes):
     if passes:
-        width, delays, _ = search(jump(mismatch), 0.42, 2.10)
+        width, delays, _ = search(jump(mismatch), 0.42, 2.10, grid=GRID)
         assert width == pytest.approx(1.19) and delays.mismatch == pytest.approx(mismatch, rel=1e-9, abs=0)
     else:
         with pytest.raises(SizingError, match=r"no width on the 0.01 µm grid brings rise and fall within 2% of their "
                                               r"mean; the two widths beside the crossing give rise 60.603 ps and fall "
                                               r"59.397 ps at 1.19 µm \(2.01%\) and rise 59.397 ps and fall 60.603 ps "
                                               r"at 1.2 µm \(2.01%\)"):
-            search(jump(mismatch), 0.42, 2.10)
+            search(jump(mismatch), 0.42, 2.10, grid=GRID)
 
 
 def test_the_search_stops_at_its_simulation_count():
     with pytest.raises(SizingError, match="used its 3 simulations"):
-        search(linear_inverter(1.187), 0.42, 2.10, step_limit=3)
+        search(linear_inverter(1.187), 0.42, 2.10, step_limit=3, grid=GRID)
 
 
 def test_the_delay_line_of_the_log_is_read():
@@ -142,35 +166,42 @@ def results_from(widths):
             for name, polarity in [(sizing.REFERENCE_CELL, "pmos")] + list(sizing.SIZED_CELLS.items())}
 
 
-def test_committed_netlists_hold_the_searched_widths_and_nothing_else(kit, entries):
-    netlists = {name: load_netlist(entry, kit, ROOT / "cells" / "sky130") for name, entry in entries.items()}
+KITS = [("sky130", "tt_025C_1v80"), ("ihp-sg13g2", "tt_025C_1v20")]
+
+
+def kit_cells(kit, names=None):
+    entries = read_library(ROOT / "cells" / kit.name / "cells.toml")
+    return entries, {name: load_netlist(entries[name], kit, ROOT / "cells" / kit.name) for name in names or entries}
+
+
+@pytest.mark.parametrize("kit_name", [kit_name for kit_name, _ in KITS])
+def test_committed_netlists_hold_the_searched_widths_and_nothing_else(kit_name):
+    kit = get_kit(kit_name)
+    step = kit.width_grid
+    _, netlists = kit_cells(kit)
     widths = committed_widths(netlists)
     assert sizing.netlist_problems(kit, netlists, sizing.searched_widths(results_from(widths))) == []
-    inverter = dict(widths, fl_inv={"nmos": 0.42, "pmos": widths["fl_inv"]["pmos"] + 0.01})
+    inverter = dict(widths, fl_inv={"nmos": kit.minimum_width, "pmos": widths["fl_inv"]["pmos"] + step})
     problems = sizing.netlist_problems(kit, netlists, sizing.searched_widths(results_from(inverter)))
     assert {problem.split(":")[0] for problem in problems} == {"fl_inv", "fl_buf"}
     for name, polarity in sizing.SIZED_CELLS.items():
-        moved = dict(widths, **{name: dict(widths[name], **{polarity: widths[name][polarity] + 0.01})})
+        moved = dict(widths, **{name: dict(widths[name], **{polarity: widths[name][polarity] + step})})
         problems = sizing.netlist_problems(kit, netlists, sizing.searched_widths(results_from(moved)))
         assert {problem.split(":")[0] for problem in problems} == {name}
-        assert f"the sizing gives W {widths[name][polarity] + 0.01:g}" in problems[0]
+        assert f"the sizing gives W {widths[name][polarity] + step:g}" in problems[0]
 
 
-@pytest.fixture(scope="module")
-def committed(tmp_path_factory):
-    from fixedleak.cells import read_library
-    from fixedleak.kits import get_kit
-
-    kit = get_kit("sky130")
-    entries = read_library(ROOT / "cells" / "sky130" / "cells.toml")
-    netlists = {name: load_netlist(entries[name], kit, ROOT / "cells" / "sky130")
-                for name in (sizing.REFERENCE_CELL,) + tuple(sizing.SIZED_CELLS)}
-    return kit, kit.corner("tt_025C_1v80"), entries, netlists, tmp_path_factory.mktemp("sizing")
+@pytest.fixture(scope="module", params=KITS, ids=[kit_name for kit_name, _ in KITS])
+def committed(request, tmp_path_factory):
+    kit_name, corner_name = request.param
+    kit = get_kit(kit_name)
+    entries, netlists = kit_cells(kit, (sizing.REFERENCE_CELL,) + tuple(sizing.SIZED_CELLS))
+    return kit, kit.corner(corner_name), entries, netlists, tmp_path_factory.mktemp(f"sizing_{kit_name}")
 
 
-def assert_search_ends_at(measure, width):
+def assert_search_ends_at(measure, width, grid):
     # the bisection ends between two neighbours whose delays cross, and keeps the one nearer equal delays
-    below, here, above = (measure(round(width + step, 6)) for step in (-0.01, 0.0, 0.01))
+    below, here, above = (measure(round(width + step, 6)) for step in (-grid, 0.0, grid))
     sign = [(delays.rise > delays.fall) - (delays.rise < delays.fall) for delays in (below, here, above)]
     neighbours = [other for other, other_sign in ((below, sign[0]), (above, sign[2])) if other_sign != sign[1]]
     assert neighbours, f"no crossing beside W {width:g} µm"
@@ -181,7 +212,7 @@ def assert_search_ends_at(measure, width):
 def test_the_committed_reference_inverter_holds_the_width_that_the_search_ends_at(committed):
     kit, corner, _, netlists, folder = committed
     width = next(device.width for device in netlists["fl_inv"].transistors if device.polarity == "pmos")
-    assert_search_ends_at(sizing.inverter_measure(kit, corner, folder), width)
+    assert_search_ends_at(sizing.inverter_measure(kit, corner, folder), width, kit.width_grid)
 
 
 @pytest.mark.parametrize("name", list(sizing.SIZED_CELLS))
@@ -192,7 +223,8 @@ def test_the_committed_sized_cell_holds_the_series_width_that_the_search_ends_at
     width = next(device.width for device in netlists[name].transistors if device.polarity == polarity)
     parallel = {device.width for device in netlists[name].transistors if device.polarity != polarity}
     assert parallel == {device.width for device in inverter.transistors if device.polarity != polarity}
-    assert_search_ends_at(sizing.cell_measure(kit, corner, entries[name], netlists[name], inverter, folder), width)
+    assert_search_ends_at(sizing.cell_measure(kit, corner, entries[name], netlists[name], inverter, folder), width,
+                          kit.width_grid)
 
 
 def test_each_input_switches_in_every_side_state_that_lets_it_move_the_output(entries):

@@ -25,7 +25,7 @@ Both commands do all set-up on a fresh machine.
 | `make study` | searches the reference inverter's PMOS width and the series widths of the sized NAND3 and NOR3, checks the committed netlists against them and measures the delays of the inverter, NAND3 and NOR3 cells (`reports/sky130_tt_025C_1v80/sizing.md`), then runs the state sweeps of every cell in `cells/sky130/cells.toml` and the single-device deck in both variants on the embedded default (sky130, tt_025C_1v80), fits k_p and I_unit, estimates every state, characterises every arc of every cell for delay, slew and pin capacitance on a grid that it refines until the tables hold between their points, and writes `build/lib/fixedleak_sky130_tt_025C_1v80.lib`, the Verilog views under `build/verilog/` and the study reports under `reports/sky130_tt_025C_1v80/` (`tunnelling.md`, `states.csv`, `agreement.md`, `assignment.md`, `error_gate.png`, `error_total.png` and `timing.md`) |
 | `make test` | runs pytest, characterises every cell afresh, maps every design under `designs/` onto the new library with Yosys, compares OpenSTA's `report_power` with the Python sum and plays the tables back in ngspice (`make power`), characterises the kit cross-check library (`make kit`), times the paths listed in `study/paths.toml` in OpenSTA and ngspice and reads each design's SDF back (`make paths`), runs `signoff run` whole on every configuration under `signoff/` and prints `signoff/pending` |
 
-`KIT`, `CORNER` and `CELLS` select other kits, corners or cells, for example `make states CELLS=fl_nand2_atop`. `make states` runs the state sweeps of both variants and their checks only. `make sizing` runs the sizing step alone, `make lib` the study without it, `make map` the mapping of the designs onto the library last built, and `make power` the report_power comparison and the playback on the mapped designs, writing `reports/sky130_tt_025C_1v80/power.md`. `make kit` runs `signoff extract signoff/sky130_fd_sc_hd.toml` on the six kit cells, characterises them into `build/lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib`, and writes `reports/sky130_tt_025C_1v80/kit_leakage.md` and `kit_timing.md`. `make kit CELLS=...` characterises the named kit cells again and keeps the others' results. `make paths` times each path of `study/paths.toml` in OpenSTA and at transistor level in ngspice, with a vector that holds every cell on the path in the side state that sets its table value, reads each design's SDF back with `read_sdf`, and writes `reports/sky130_tt_025C_1v80/paths.md`. It exits 1 when a path's OpenSTA delay is more than 10% from its ngspice delay. `fixedleak lib` writes the Liberty again from the checked results of the last study, and the first line of the Liberty names the command that wrote it. `fixedleak report` writes the study reports again from the same results, with the signal probabilities of `study/probabilities.toml`. `make study CELLS=...` writes a library of the named cells only, so the rebuilt check of signoff then fails. An unknown cell stops either command with exit 2 and the list of known cells. Each ngspice run has its own folder under `build/runs/<kit>/<corner>/<variant>/` with its deck, log and raw file. Each deck carries the lines of the corner's model section, read from the kit's library file and written with absolute paths, because a `.lib` line makes ngspice read the whole file. Each deck runs ngspice with one thread. Each Yosys run that does not end within 120 s is stopped and fails. A run whose deck is unchanged is kept and not run again, and `make test` removes them first.
+`KIT`, `CORNER` and `CELLS` select other kits, corners or cells, for example `make states CELLS=fl_nand2_atop`. `make states` runs the state sweeps of both variants and their checks only. On IHP SG13G2 it runs the shipped variant alone, because the tunnelling overlay rewrites BSIM4 cards and the kit's PSP cards carry gate current as shipped. `make sizing` runs the sizing step alone, `make lib` the study without it, `make map` the mapping of the designs onto the library last built, and `make power` the report_power comparison and the playback on the mapped designs, writing `reports/sky130_tt_025C_1v80/power.md`. `make kit` runs `signoff extract signoff/sky130_fd_sc_hd.toml` on the six kit cells, characterises them into `build/lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib`, and writes `reports/sky130_tt_025C_1v80/kit_leakage.md` and `kit_timing.md`. `make kit CELLS=...` characterises the named kit cells again and keeps the others' results. `make paths` times each path of `study/paths.toml` in OpenSTA and at transistor level in ngspice, with a vector that holds every cell on the path in the side state that sets its table value, reads each design's SDF back with `read_sdf`, and writes `reports/sky130_tt_025C_1v80/paths.md`. It exits 1 when a path's OpenSTA delay is more than 10% from its ngspice delay. `fixedleak lib` writes the Liberty again from the checked results of the last study, and the first line of the Liberty names the command that wrote it. `fixedleak report` writes the study reports again from the same results, with the signal probabilities of `study/probabilities.toml`. `make study CELLS=...` writes a library of the named cells only, so the rebuilt check of signoff then fails. An unknown cell stops either command with exit 2 and the list of known cells. Each ngspice run has its own folder under `build/runs/<kit>/<corner>/<variant>/` with its deck, log and raw file. Each deck carries the lines of the corner's model section, read from the kit's library file and written with absolute paths, because a `.lib` line makes ngspice read the whole file. Each deck runs ngspice with one thread. Each Yosys run that does not end within 120 s is stopped and fails. A run whose deck is unchanged is kept and not run again, and `make test` removes them first.
 
 ## Sign-off
 
@@ -67,6 +67,33 @@ The order of the mixed NAND2 states follows the input at the top of the NMOS sta
 | fl_nor3_sized | 0.42 | 2.62 | 117.73 | 117.65 |
 
 The rule of equal series resistance, three times the reference width in the stack, had given fl_nand3_sized a worst rise of 91.83 ps against a worst fall of 59.32 ps, and fl_nor3_sized 92.78 ps against 127.97 ps (`make study` at commit dd72ffa, without diffusion geometry). The search gives a stack of 1.9 and 2.2 times the reference width, less than the rule's three times. The sized cells are slower than the inverter by 30% and 74%, a cost of their three-device stacks that the search does not address.
+
+### IHP SG13G2 cells
+
+`cells/ihp-sg13g2/` holds the ten cells on sg13_lv_nmos and sg13_lv_pmos at L 0.13 µm, with the bulks tied to VDD and VSS inside each cell and every diffusion 0.34 µm beyond its gate. `reports/ihp-sg13g2_tt_025C_1v20/sizing.md` holds the searches, run at 1.2 V on the kit's 0.005 µm grid by `make sizing KIT=ihp-sg13g2 CORNER=tt_025C_1v20` at commit d8f67ca. A PMOS of W 0.46 µm against the NMOS of 0.15 µm gives β 3.07. The series devices take 3.9 times the reference NMOS width in fl_nand3_sized and 2.27 times the reference PMOS width in fl_nor3_sized.
+
+| cell | NMOS W (µm) | PMOS W (µm) | worst rise (ps) | worst fall (ps) |
+| --- | --- | --- | --- | --- |
+| fl_inv | 0.15 | 0.46 | 57.71 | 57.72 |
+| fl_nand3 | 0.15 | 0.15 | 97.99 | 107.47 |
+| fl_nand3_sized | 0.585 | 0.46 | 84.21 | 84.09 |
+| fl_nor3 | 0.15 | 0.15 | 224.21 | 60.05 |
+| fl_nor3_sized | 0.15 | 1.045 | 94.61 | 94.41 |
+
+`make states KIT=ihp-sg13g2 CORNER=tt_025C_1v20` at the same commit passes every state of the ten cells in the shipped variant. The split residual is reported there and not yet judged. It reaches the size of the gate term, for example 1.73e-11 A in state 010 of fl_nand3_sized, whose gate term is 1.73e-11 A, because i_sub still counts gate current as the design review describes in finding 20. The single-device runs, the estimate, the reports and the Liberty of the copy have not been run.
+
+| cell | lowest state | p_total (pW) | highest state | p_total (pW) |
+| --- | --- | --- | --- | --- |
+| fl_inv | 0 | 11.254 | 1 | 27.518 |
+| fl_buf | 0 and 1, tied | 38.772 | 0 and 1, tied | 38.772 |
+| fl_nand2_atop | 00 | 3.512 | 11 | 7.384 |
+| fl_nand2_btop | 00 | 3.512 | 11 | 7.384 |
+| fl_nand3 | 100 | 3.406 | 111 | 11.076 |
+| fl_nand3_sized | 100 | 18.412 | 111 | 132.264 |
+| fl_nor3 | 011 | 3.188 | 000 | 14.507 |
+| fl_nor3_sized | 111 | 12.619 | 100 | 92.773 |
+| fl_o21ai_parfoot | 000 | 5.200 | 001 | 8.893 |
+| fl_o21ai_serfoot | 110 | 4.524 | 001 | 10.913 |
 
 ### Mapping
 
