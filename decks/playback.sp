@@ -1,7 +1,8 @@
 * {{design}} playback of the leakage tables, {{kit}} {{corner}}
 {{models}}
 .temp {{temperature}}
-.option gmin={{gmin}} abstol=1e-17 reltol=1e-6 itl1=500
+.option gmin={{gmin}} abstol={{abstol}} reltol=1e-6 itl1=20000
+* abstol and the iteration limit are those of the state decks, for the same reasons
 
 * the committed cell netlists
 {{cells}}

@@ -159,6 +159,7 @@ def playback_deck(design, netlists, kit, corner, vectors):
         "models": kit.model_lines(corner),
         "temperature": f"{corner.temperature:g}",
         "gmin": f"{GMIN_STEPS[0]:g}",
+        "abstol": f"{kit.state_abstol:g}",
         "cells": "\n".join(f".include {netlists[cell].path.resolve()}" for cell in used),
         "supplies": "\n".join(f"{source_name(net)} {net} 0 {level:g}" for net, level in kit.supplies(corner).items()),
         "inputs": "\n".join(f"{source_name(names[net])} {names[net]} 0 0" for net in design.inputs),
