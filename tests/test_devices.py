@@ -5,12 +5,15 @@ import pandas as pd
 import pytest
 
 from conftest import CASES
-from fixedleak.devices import (NOT_DEFINED, OUTSIDE_SIZE, REGIONS, DeviceError, Size, device_job, device_sizes,
-                               fit_devices, fit_grid, fit_line, read_devices, size_exact_weights)
+from fixedleak.devices import (NOT_DEFINED, REGIONS, DeviceError, Size, device_job, device_sizes, fit_devices,
+                               fit_grid, fit_line, read_devices, size_exact_weights)
 from fixedleak.jobs import run_job
 from fixedleak.kits import get_kit
 from fixedleak.rawfile import RawFileError, read_raw
 
+SKY130 = get_kit("sky130")
+GRID = fit_grid(SKY130)
+OUTSIDE_SIZE = SKY130.fit_grid.outside
 STORED_TABLE = CASES / "single_devices_tunnelling.csv"
 HAND_GRID = ((0.42, 0.15), (0.42, 0.30), (0.84, 0.15), (0.84, 0.30), (1.68, 0.15), (1.68, 0.30))
 # the size farthest from its fitted line in the tunnelling variant, whose PMOS lies 38.5% above it
@@ -21,10 +24,10 @@ def run_variant(factory, variant, models_for, sizes=None):
     kit = get_kit("sky130")
     corner = kit.corner("tt_025C_1v80")
     folder = factory.mktemp(variant)
-    sizes = sizes or device_sizes()
+    sizes = sizes or device_sizes(kit)
     job = device_job(kit, corner, variant, models_for(kit, corner, folder / "models"), folder, sizes)
     run_job(job)
-    return kit, corner, sizes, job, read_devices(job.raw, job.log, sizes)
+    return kit, corner, sizes, job, read_devices(kit, job.raw, job.log, sizes)
 
 
 @pytest.fixture(scope="module")
@@ -64,7 +67,7 @@ def table_of(currents, moves=None):
 def line_currents(nmos_slope, pmos_slope, outside=None):
     currents = {}
     for polarity, slope in (("nmos", nmos_slope), ("pmos", pmos_slope)):
-        for width, length in fit_grid() + [OUTSIDE_SIZE]:
+        for width, length in GRID + [OUTSIDE_SIZE]:
             currents[polarity, width, length] = slope * width * length
     if outside:
         for polarity, factor in outside.items():
@@ -99,24 +102,24 @@ def test_two_sizes_in_either_order_give_the_same_slope():
 
 
 def test_a_line_through_the_origin_recovers_its_slope():
-    fit = fit_line("nmos", fit_grid(), [1.25e-16 * width * length for width, length in fit_grid()])
+    fit = fit_line("nmos", GRID, [1.25e-16 * width * length for width, length in GRID])
     assert fit.defined
     assert fit.slope == pytest.approx(1.25e-16, rel=1e-12, abs=0)
 
 
 def test_an_exact_line_has_zero_residual():
-    fit = fit_line("pmos", fit_grid(), [3.0e-17 * width * length for width, length in fit_grid()])
+    fit = fit_line("pmos", GRID, [3.0e-17 * width * length for width, length in GRID])
     assert fit.rms_residual == pytest.approx(0.0, abs=1e-12)
     assert fit.largest_residual == pytest.approx(0.0, abs=1e-12)
 
 
 @pytest.mark.parametrize("larger, smaller", [(3, 0), (0, 3)])
 def test_largest_residual_is_reported_with_its_size(larger, smaller):
-    currents = [2.0e-16 * width * length for width, length in fit_grid()]
+    currents = [2.0e-16 * width * length for width, length in GRID]
     currents[larger] *= 1.5
     currents[smaller] *= 1.2
-    fit = fit_line("nmos", fit_grid(), currents)
-    assert fit.largest_size == fit_grid()[larger]
+    fit = fit_line("nmos", GRID, currents)
+    assert fit.largest_size == GRID[larger]
     assert fit.largest_residual > 0.2
     assert fit.rms_residual < abs(fit.largest_residual)
 
@@ -145,7 +148,7 @@ def test_weighting_error_is_reported_with_its_sign_for_both_types_and_has_no_bou
 
 
 def test_all_zero_currents_leave_the_fit_not_defined(kit):
-    fit = fit_line("nmos", fit_grid(), [0.0] * len(fit_grid()))
+    fit = fit_line("nmos", GRID, [0.0] * len(GRID))
     assert not fit.defined and fit.reason == NOT_DEFINED
     assert fit.slope is None and fit.rms_residual is None and fit.largest_residual is None
     result = fit_devices(table_of(line_currents(0.0, 0.0)), kit)
@@ -156,7 +159,7 @@ def test_all_zero_currents_leave_the_fit_not_defined(kit):
 
 def test_zero_beside_non_zero_currents_fails(kit):
     with pytest.raises(DeviceError, match="exactly 0 A at nmos W 0.84 L 0.15 but not at the other sizes"):
-        fit_line("nmos", fit_grid(), [0.0 if size == (0.84, 0.15) else 1e-17 for size in fit_grid()])
+        fit_line("nmos", GRID, [0.0 if size == (0.84, 0.15) else 1e-17 for size in GRID])
     currents = {key: (0.0 if key[0] == "nmos" else current) for key, current in line_currents(1e-16, 5e-17).items()}
     with pytest.raises(DeviceError, match="exactly 0 A at nmos W 0.42 L 0.15, .* but not at the other sizes"):
         fit_devices(table_of(currents), kit)
@@ -164,12 +167,12 @@ def test_zero_beside_non_zero_currents_fails(kit):
 
 def test_a_negative_current_fails():
     with pytest.raises(DeviceError, match="pmos W 1.68 L 0.3: strong-inversion gate current -1e-17 A"):
-        fit_line("pmos", fit_grid(), [-1e-17 if size == (1.68, 0.30) else 1e-17 for size in fit_grid()])
+        fit_line("pmos", GRID, [-1e-17 if size == (1.68, 0.30) else 1e-17 for size in GRID])
 
 
 def test_a_current_that_is_not_finite_fails(kit):
     with pytest.raises(DeviceError, match="nmos W 0.42 L 0.15: strong-inversion gate current nan A"):
-        fit_line("nmos", fit_grid(), [float("nan")] + [1e-17] * (len(fit_grid()) - 1))
+        fit_line("nmos", GRID, [float("nan")] + [1e-17] * (len(GRID) - 1))
     currents = line_currents(0.0, 0.0)
     currents["pmos", 1.0, 0.2] = float("inf")
     with pytest.raises(DeviceError, match="pmos W 1 L 0.2: strong-inversion gate current inf A"):
@@ -205,21 +208,21 @@ def test_size_exact_weights_are_relative_to_the_minimum_nmos(kit):
 
 def test_outside_size_is_fixed_and_not_in_the_fit_grid():
     assert OUTSIDE_SIZE == (1.00, 0.20)
-    assert OUTSIDE_SIZE not in fit_grid()
-    assert sorted(fit_grid()) == sorted(HAND_GRID)
+    assert OUTSIDE_SIZE not in GRID
+    assert sorted(GRID) == sorted(HAND_GRID)
 
 
 def test_a_size_given_twice_is_run_once():
-    plain = device_sizes()
+    plain = device_sizes(SKY130)
     assert len(plain) == 14
-    further = device_sizes([("nmos", 0.42, 0.15), ("pmos", 1.26, 0.15), ("pmos", 1.260, 0.15), ("nmos", 0.65, 0.15)])
+    further = device_sizes(SKY130, [("nmos", 0.42, 0.15), ("pmos", 1.26, 0.15), ("pmos", 1.260, 0.15), ("nmos", 0.65, 0.15)])
     assert further[:14] == plain
     assert further[14:] == (Size("pmos", 1.26, 0.15), Size("nmos", 0.65, 0.15))
 
 
 def test_an_unknown_polarity_fails():
     with pytest.raises(DeviceError, match="size nfet 0.42 x 0.15: polarity is not one of nmos, pmos"):
-        device_sizes([("nfet", 0.42, 0.15)])
+        device_sizes(SKY130, [("nfet", 0.42, 0.15)])
 
 
 def control_block(text):
@@ -352,7 +355,7 @@ def copy_run(job, folder):
 def test_a_missing_raw_file_fails_the_reader(shipped, tmp_path):
     _, _, sizes, job, _ = shipped
     with pytest.raises(RawFileError, match="absent.raw"):
-        read_devices(tmp_path / "absent.raw", job.log, sizes)
+        read_devices(SKY130, tmp_path / "absent.raw", job.log, sizes)
 
 
 @pytest.mark.parametrize("damage, words", [
@@ -366,14 +369,14 @@ def test_a_garbled_raw_file_fails_the_reader(shipped, tmp_path, damage, words):
     raw, log = copy_run(job, tmp_path)
     raw.write_bytes(damage(raw.read_bytes()))
     with pytest.raises(RawFileError, match=re.escape(str(raw)) + ".*" + re.escape(words)):
-        read_devices(raw, log, sizes)
+        read_devices(SKY130, raw, log, sizes)
 
 
 def test_a_missing_vector_names_the_file_and_the_vector(shipped, tmp_path):
     _, _, sizes, job, _ = shipped
     raw, log = copy_run(job, tmp_path)
     with pytest.raises(RawFileError, match=re.escape(str(raw)) + ".*has no vector v\\(strong_nmos_w2_l0p15_d\\)"):
-        read_devices(raw, log, sizes + (Size("nmos", 2.0, 0.15),))
+        read_devices(SKY130, raw, log, sizes + (Size("nmos", 2.0, 0.15),))
 
 
 def test_a_log_with_an_ngspice_error_fails_the_reader(shipped, tmp_path):
@@ -382,4 +385,128 @@ def test_a_log_with_an_ngspice_error_fails_the_reader(shipped, tmp_path):
     log.write_text(log.read_text() + "\nError: no such vector vprobe_xstrong\n")
     words = f"ngspice reported 'Error: no such vector vprobe_xstrong'; log {re.escape(str(log))}"
     with pytest.raises(DeviceError, match=words):
-        read_devices(raw, log, sizes)
+        read_devices(SKY130, raw, log, sizes)
+
+
+IHP = get_kit("ihp-sg13g2")
+# the PMOS whose gate resistance kept Newton from abstol 1e-17, and the outside size of the kit's grid
+IHP_SIZE = Size("pmos", 1.20, 0.13)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["small first", "large first"])
+def test_k_p_of_two_sizes_with_unequal_currents_is_the_same_in_either_order(order):
+    sizes = [(0.15, 0.13), (0.60, 0.26)]
+    nmos, pmos = [1.035e-12, 7.471e-11], [9.282e-13, 1.419e-11]
+    areas = [width * length for width, length in sizes]
+
+    def slope(currents):
+        return sum(a * i for a, i in zip(areas, currents)) / sum(a * a for a in areas)
+
+    fitted = (fit_line("pmos", sizes[::order], pmos[::order]).slope
+              / fit_line("nmos", sizes[::order], nmos[::order]).slope)
+    assert fitted == pytest.approx(slope(pmos) / slope(nmos), rel=1e-12, abs=0)
+
+
+def test_ihp_fits_on_its_own_grid_and_takes_the_weighting_error_at_w_1_2_by_l_0_13():
+    currents = {}
+    for polarity, slope in (("nmos", 4.0e-10), ("pmos", 9.0e-11)):
+        for width, length in fit_grid(IHP) + [(1.20, 0.13)]:
+            currents[polarity, width, length] = slope * width * length
+    currents["pmos", 1.20, 0.13] *= 1.3
+    result = fit_devices(table_of(currents), IHP)
+    assert result.k_p == pytest.approx(9.0e-11 / 4.0e-10, rel=1e-12, abs=0)
+    assert result.i_unit == pytest.approx(4.0e-10 * 0.15 * 0.13, rel=1e-12, abs=0)
+    assert result.weighting_errors["pmos"] == pytest.approx(0.3, rel=1e-9, abs=0)
+    assert result.weighting_errors["nmos"] == pytest.approx(0.0, abs=1e-12)
+    del currents["nmos", 1.20, 0.13]
+    with pytest.raises(DeviceError, match="no strong-inversion row for nmos W 1.2 L 0.13"):
+        fit_devices(table_of(currents), IHP)
+
+
+class StubPlot:
+    def __init__(self, values):
+        self.values = values
+
+    def scalar(self, name):
+        return self.values[name]
+
+
+def stub_plot(size, probe, model):
+    from fixedleak.decks import probe_name
+    from fixedleak.devices import device_name, terminal_net
+
+    device = IHP.devices[f"sg13_lv_{size.polarity}"]
+    name = device_name("strong", size)
+    values = {f"v({terminal_net('strong', size, terminal)})": 0.0 for terminal in "dgs"}
+    values |= {f"i({probe_name(name, terminal)})": 0.0 for terminal in "dg"}
+    values[f"i({probe_name(name, 'g')})"] = probe
+    values[f"i(@{device.model_path.format(instance=name)}[ige])"] = model
+    values["gmin_value"] = 1e-18
+    return StubPlot(values), device
+
+
+@pytest.mark.parametrize("polarity, sign", [("nmos", 1.0), ("pmos", -1.0)])
+@pytest.mark.parametrize("probe, passes", [(1.0099e-12, True), (1.0101e-12, False), (0.9901e-12, True),
+                                           (0.9899e-12, False)])
+def test_a_gate_probe_more_than_1_percent_from_the_models_own_current_fails_the_reader(polarity, sign, probe, passes):
+    from fixedleak.devices import region_terms
+
+    size = Size(polarity, 0.15, 0.13)
+    # ngspice gives a PMOS's gate terms with the sign of the device type, opposite to the probe
+    plot, device = stub_plot(size, probe, sign * 1.0e-12)
+    if passes:
+        assert region_terms(plot, "strong", size, device)["i_gate_model"] == 1.0e-12
+    else:
+        with pytest.raises(DeviceError, match=rf"xstrong_{polarity}_w0p15_l0p13: gate probe .* outside 1%"):
+            region_terms(plot, "strong", size, device)
+
+
+@pytest.fixture(scope="module")
+def ihp_device(tmp_path_factory):
+    corner = IHP.corner("tt_025C_1v20")
+    folder = tmp_path_factory.mktemp("ihp")
+    job = device_job(IHP, corner, "shipped", IHP.model_lines(corner), folder, (IHP_SIZE,))
+    run_job(job)
+    return job, read_devices(IHP, job.raw, job.log, (IHP_SIZE,))
+
+
+@pytest.fixture(scope="module")
+def ihp_hand_deck(tmp_path_factory):
+    from fixedleak.decks import RAW_NAME
+    from fixedleak.jobs import Job
+
+    corner = IHP.corner("tt_025C_1v20")
+    # one PMOS in strong inversion and one off, written by hand in the kit's metres with its .lib line
+    deck = "\n".join([
+        "* IHP PMOS of W 1.2 by L 0.13 um, strong and off",
+        IHP.library_line(corner),
+        ".temp 25",
+        "vsource s 0 1.2",
+        "vbulk b 0 1.2",
+        "vgate g 0 0",
+        "vdrain d 0 1.2",
+        "xstrong d g s b sg13_lv_pmos w=1.2u l=0.13u ad=4.08e-13 as=4.08e-13 pd=3.08u ps=3.08u",
+        "vgateoff goff 0 1.2",
+        "vdrainoff doff 0 0",
+        "xoff doff goff s b sg13_lv_pmos w=1.2u l=0.13u ad=4.08e-13 as=4.08e-13 pd=3.08u ps=3.08u",
+        ".control", "set num_threads=1", "set filetype=binary", "op", f"write {RAW_NAME}", "quit", ".endc", ".end"])
+    job = Job("hand", tmp_path_factory.mktemp("hand") / "hand", deck + "\n", IHP)
+    run_job(job)
+    return read_raw(job.raw)[0]
+
+
+def test_the_ihp_device_deck_reads_every_region_with_the_psp_gate_term(ihp_device):
+    job, table = ihp_device
+    assert "abstol=1e-15" in job.deck and "[ige]" in job.deck
+    assert list(table.region) == list(REGIONS)
+    assert (table.i_gate > 0).all()
+    assert list(table.i_gate_model) == pytest.approx(list(table.i_gate), rel=0.01, abs=0)
+    strong = table[table.region == "strong"].iloc[0]
+    assert (strong.v_gs, strong.v_ds) == (pytest.approx(-1.2, abs=1e-12), 0.0)
+
+
+def test_an_ihp_pmos_draws_in_the_device_deck_what_a_hand_built_deck_gives(ihp_device, ihp_hand_deck):
+    _, table = ihp_device
+    rows = table.set_index("region")
+    assert rows.loc["strong", "i_gate"] == pytest.approx(abs(ihp_hand_deck.scalar("i(vgate)")), rel=0.01, abs=0)
+    assert abs(rows.loc["off", "i_drain"]) == pytest.approx(abs(ihp_hand_deck.scalar("i(vdrainoff)")), rel=0.01, abs=0)

@@ -111,3 +111,17 @@ def test_a_missing_osdi_file_is_refused_with_its_path(monkeypatch, tmp_path):
 
 def test_a_kit_without_an_init_file_copies_none(kit):
     assert kit.run_files() == []
+
+
+def test_each_kit_gives_its_single_device_fit_grid_and_outside_size(kit):
+    ihp = get_kit("ihp-sg13g2").fit_grid
+    assert (kit.fit_grid.widths, kit.fit_grid.lengths, kit.fit_grid.outside) == ((0.42, 0.84, 1.68), (0.15, 0.30),
+                                                                                   (1.00, 0.20))
+    assert (ihp.widths, ihp.lengths, ihp.outside) == ((0.15, 0.30, 0.60), (0.13, 0.26), (1.20, 0.13))
+    for grid in (kit.fit_grid, ihp):
+        assert grid.outside not in grid.sizes and len(grid.sizes) == 6
+
+
+def test_each_kit_lists_its_model_variants_with_the_shipped_models_first(kit):
+    assert kit.variants == ("shipped", "tunnelling")
+    assert get_kit("ihp-sg13g2").variants == ("shipped",)

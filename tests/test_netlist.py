@@ -102,3 +102,12 @@ def test_an_ihp_cell_is_read_in_metres_held_in_micrometres_and_written_in_metres
     assert top.geometry == pytest.approx((0.051, 0.051, 0.98, 0.98), rel=1e-12, abs=0)
     assert top.parameters() == "w=1.5e-07 l=1.3e-07 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07"
     assert cell.transistors[0].model == "sg13_lv_pmos" and cell.transistors[0].bulk == "VDD"
+
+
+def test_an_ihp_width_in_metres_is_held_as_the_micrometres_it_names():
+    # 0.45e-6 times 1e6 is 0.44999999999999996, which would match no size of the single-device table
+    kit = get_kit("ihp-sg13g2")
+    cell = read_cell(CASES / "ihp" / "fl_inv.spice", kit, ("A",), ("Y",))
+    pmos = cell.transistors[0]
+    assert (pmos.width, pmos.length, pmos.drain_area, pmos.drain_perimeter) == (0.45, 0.13, 0.153, 1.58)
+    assert pmos.parameters() == "w=4.5e-07 l=1.3e-07 ad=1.53e-13 as=1.53e-13 pd=1.58e-06 ps=1.58e-06"

@@ -5,6 +5,7 @@ import pytest
 
 import fixedleak.report as report
 import fixedleak.study as study
+from conftest import CASES
 from fixedleak.kits import get_kit
 
 CELL = "fl_nand2_atop"
@@ -118,12 +119,13 @@ class Fit:
 @pytest.mark.parametrize("shipped, tunnelling, chosen", [(False, True, "tunnelling"), (True, True, "shipped"),
                                                          (True, False, "shipped")])
 def test_the_estimate_takes_the_first_variant_with_gate_current(shipped, tunnelling, chosen):
-    assert study.estimate_variant({"shipped": Fit(shipped), "tunnelling": Fit(tunnelling)}) == chosen
+    fits = {"shipped": Fit(shipped), "tunnelling": Fit(tunnelling)}
+    assert study.estimate_variant(fits, ("shipped", "tunnelling")) == chosen
 
 
 def test_no_variant_with_gate_current_gives_no_estimate():
     with pytest.raises(study.devices.DeviceError, match="no variant has gate current"):
-        study.estimate_variant({"shipped": Fit(False), "tunnelling": Fit(False)})
+        study.estimate_variant({"shipped": Fit(False), "tunnelling": Fit(False)}, ("shipped", "tunnelling"))
 
 
 @pytest.mark.parametrize("values, state", [([1.0e-17, 2.0e-17], "11"), ([2.0e-17, 1.0e-17], "00")])
@@ -264,7 +266,7 @@ def test_relative_error_of_one_state_by_hand():
     frame = pd.DataFrame({"cell": ["fl_inv", "fl_inv"], "state": ["0", "1"], "variant": ["tunnelling", "shipped"],
                           "i_gate": [1.0e-17, 0.0], "p_total": [3.6e-17, 7.2e-17],
                           "estimate": [1.5e-17, 1.0e-17], "exact_estimate": [0.5e-17, 1.0e-17]})
-    errors = report.relative_errors(frame, 1.8)
+    errors = report.relative_errors(frame, 1.8, ("shipped", "tunnelling"))
     values, zero = errors["tunnelling", "gate term", "paper"]
     assert list(values) == [pytest.approx(0.5)] and zero == []
     assert list(errors["tunnelling", "gate term", "size-exact"][0]) == [pytest.approx(-0.5)]
@@ -273,3 +275,123 @@ def test_relative_error_of_one_state_by_hand():
     values, zero = errors["shipped", "gate term", "paper"]
     assert values.empty and zero == [("fl_inv", "1")]
     assert list(errors["shipped", "p_total", "paper"][0]) == [pytest.approx(1.8e-17 / 7.2e-17 - 1)]
+
+
+@pytest.fixture(scope="module")
+def ihp_run(tmp_path_factory):
+    kit = get_kit("ihp-sg13g2")
+    corner = kit.corner("tt_025C_1v20")
+    folder = tmp_path_factory.mktemp("ihp")
+    probabilities = folder / "probabilities.toml"
+    probabilities.write_text("[uneven]\nfl_nand2_atop = { A = 0.9, B = 0.2 }\n")
+    # the IHP copy of the cells is not in cells/ yet, so the run takes the two cells of the test cases
+    cells = study.load_cells(kit, folder=CASES / "ihp")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(study, "BUILD", folder / "build")
+        patch.setattr(report, "REPORTS", folder / "reports")
+        patch.setattr(report, "PROBABILITIES", probabilities)
+        study.characterise(kit, corner, command="fixedleak study", timing=False, cells=cells)
+        path = report.write_tunnelling(kit, corner, cells=cells)
+        written = report.write_study(kit, corner, cells=cells)
+    return kit, corner, folder, path, {item.name: item for item in written}
+
+
+def ihp_results(folder, name):
+    return pd.read_csv(folder / "build" / "results" / "ihp-sg13g2" / "tt_025C_1v20" / name, dtype={"state": str})
+
+
+def test_the_ihp_report_lists_the_psp_cards_and_states_that_no_overlay_is_used(ihp_run):
+    _, _, _, path, _ = ihp_run
+    text = path.read_text()
+    headings = [line for line in text.splitlines() if line.startswith("## ")]
+    assert headings == ["## Summary", "## Model cards and their gate-current parameters",
+                        "## Single devices, k_p and I_unit", "## Weights of every size", "## Gate term of every state",
+                        "## Estimate of every state", "## Channel state and bias of every device"]
+    assert "variants shipped. The file is generated" in text
+    assert "No overlay is used on ihp-sg13g2, because the shipped cards carry gate current" in text
+    assert "overlay" not in text.replace("No overlay is used", "")
+    assert "| sg13_lv_pmos | 0.45 | 0.13 | sg13g2_lv_pmos_psp | fl_inv |" in text
+    assert "| igovw | gate overlap current pre-factor for 1 µm of width (A) | 0 | 3026.8 | 1327.0 |" in text
+    assert "`121290.0 *(1+2.4761e-07 /l)*(1+-2.1167e-08 /w)`" in text
+    assert "the agreement of the sweeps is not informative and is not counted as a check" in text
+
+
+def test_ihp_k_p_and_i_unit_are_the_hand_slopes_over_the_kits_fit_grid(ihp_run):
+    kit, corner, folder, path, _ = ihp_run
+    single = ihp_results(folder, "shipped/single_devices.csv")
+    strong = single[single.region == "strong"]
+    slopes = {}
+    for polarity in ("nmos", "pmos"):
+        grid = strong[(strong.polarity == polarity) & strong.width.isin([0.15, 0.30, 0.60])
+                      & strong.length.isin([0.13, 0.26])]
+        assert len(grid) == 6
+        area = grid.width * grid.length
+        # least squares through the origin by hand: slope = sum(x y) / sum(x x)
+        slopes[polarity] = (area * grid.i_gate).sum() / (area * area).sum()
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(study, "BUILD", folder / "build")
+        fits, source = study.estimate_fit(kit, corner)
+    fit = fits["shipped"]
+    assert source == "shipped"
+    assert fit.k_p == pytest.approx(slopes["pmos"] / slopes["nmos"], rel=0.01, abs=0)
+    assert fit.i_unit == pytest.approx(slopes["nmos"] * 0.15 * 0.13, rel=0.01, abs=0)
+    outside = strong[(strong.polarity == "pmos") & (strong.width == 1.20) & (strong.length == 0.13)].i_gate.item()
+    line = slopes["pmos"] * 1.20 * 0.13
+    assert fit.weighting_errors["pmos"] == pytest.approx((outside - line) / line, rel=0.01, abs=0)
+    assert f"| shipped | {fit.k_p:.4g} | {fit.i_unit:.4g} |" in path.read_text()
+
+
+def test_every_size_that_the_ihp_cells_use_is_simulated_and_weighted(ihp_run):
+    _, _, folder, path, _ = ihp_run
+    single = ihp_results(folder, "shipped/single_devices.csv")
+    assert ((single.polarity == "pmos") & (single.width == 0.45) & (single.length == 0.13)).sum() == 3
+    estimate = ihp_results(folder, "fl_inv.estimate.csv").set_index("state")
+    assert (estimate.variant == "shipped").all()
+    pmos = single[(single.region == "strong") & (single.polarity == "pmos") & (single.width == 0.45)].i_gate.item()
+    nmos = single[(single.region == "strong") & (single.polarity == "nmos") & (single.width == 0.15)
+                  & (single.length == 0.13)].i_gate.item()
+    assert estimate.loc["0", "exact_units"] == pytest.approx(pmos / nmos, rel=1e-6, abs=0)
+    assert "| pmos | 0.45 | 0.13 |" in path.read_text()
+
+
+def test_the_ihp_study_reports_run_the_shipped_variant_alone(ihp_run):
+    _, _, _, _, written = ihp_run
+    states = pd.read_csv(written["states.csv"], comment="#", dtype={"state": str})
+    assert set(states.variant) == {"shipped"}
+    agreement = written["agreement.md"].read_text()
+    assert "variants shipped. The file" in agreement and "both variants" not in agreement
+    assert "| fl_nand2_atop | shipped |" in agreement
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["in order", "reversed"])
+def test_the_psp_summary_picks_the_largest_gate_term_and_the_extreme_shares_in_either_order(order):
+    frame = pd.DataFrame({"cell": ["fl_inv", "fl_inv", "fl_nand2_atop"], "state": ["0", "1", "00"],
+                          "i_gate": [6.0e-12, 1.5e-12, 2.0e-12], "p_total": [1.2e-11, 3.0e-11, 3.0e-12]})
+    frame = frame.iloc[::order].reset_index(drop=True)
+    frame["share"] = frame.i_gate * 1.2 / frame.p_total
+    text = "\n".join(report.psp_summary_section(get_kit("ihp-sg13g2"), psp_rows(1.0), fits_of_a_line(), "shipped",
+                                                frame))
+    assert "The largest gate term is 6e-12 A, in fl_inv state 0" in text
+    assert "between 6.00% (fl_inv state 1) and 80.00% (fl_nand2_atop state 00) of p_total" in text
+
+
+def test_a_card_without_gate_current_fails_the_psp_report():
+    frame = pd.DataFrame({"cell": ["fl_inv"], "state": ["0"], "i_gate": [1e-12], "p_total": [1e-11], "share": [0.12]})
+    with pytest.raises(report.ReportError, match="card made_up_psp carries no gate current as shipped"):
+        report.psp_summary_section(get_kit("ihp-sg13g2"), psp_rows(0.0), fits_of_a_line(), "shipped", frame)
+
+
+def psp_rows(swigate):
+    from fixedleak.tunnelling import PspCard
+
+    card = PspCard("made_up_psp", "psp103va", CASES / "models" / "made_up_psp_parm.lib", 2, {})
+    return [{"cell": "fl_inv", "card": card, "values": {"swigate": swigate, "iginvlw": 3.0e5, "igovw": 3026.8}}]
+
+
+def fits_of_a_line():
+    kit = get_kit("ihp-sg13g2")
+    rows = [{"polarity": polarity, "width": width, "length": length, "region": "strong", "i_gate": slope * width * length,
+             "gate_gmin_change": 0.0}
+            for polarity, slope in (("nmos", 4e-10), ("pmos", 9e-11))
+            for width, length in study.devices.fit_grid(kit) + [kit.fit_grid.outside]]
+    return {"shipped": study.devices.fit_devices(pd.DataFrame(rows), kit)}

@@ -69,9 +69,9 @@ def transistor_lines(transistors):
     return lines
 
 
-def model_saves(cell, kit):
+def model_saves(transistors, kit):
     saves = []
-    for device in cell.transistors:
+    for device in transistors:
         model = kit.devices[device.model]
         path = model.model_path.format(instance=device.name.lower())
         saves.extend(f"@{path}[{quantity}]" for quantity in model.gate_terms)
@@ -122,7 +122,7 @@ def states_deck(cell, kit, corner, variant="shipped", models=None):
         "first_gmin": f"{GMIN_STEPS[0]:g}",
         "gmin_steps": " ".join(f"{step:g}" for step in GMIN_STEPS),
         "inputs": "\n".join(sources),
-        "saves": model_saves(cell, kit),
+        "saves": model_saves(cell.transistors, kit),
         "state_count": 2 ** len(cell.inputs),
         "references": " ".join(f"{level:g}" for level in reference_levels(corner)),
         "levels": "\n".join(level_lines(cell, kit, corner)),

@@ -5,17 +5,14 @@ import numpy as np
 import pandas as pd
 from scipy.linalg import lstsq
 
-from .decks import DECK_FOLDER, GMIN_STEPS, RAW_NAME, fill, probe_name, source_name, transistor_lines
+from .decks import DECK_FOLDER, GMIN_STEPS, RAW_NAME, fill, model_saves, probe_name, source_name, transistor_lines
 from .diffusion import apply_rule
-from .direct import gmin_step, log_failures
+from .direct import GATE_MODEL_FLOOR, gmin_step, log_failures, within
 from .jobs import Job
 from .netlist import Transistor
 from .rawfile import RawFileError, read_raw
 
 POLARITIES = ("nmos", "pmos")
-FIT_WIDTHS = (0.42, 0.84, 1.68)
-FIT_LENGTHS = (0.15, 0.30)
-OUTSIDE_SIZE = (1.00, 0.20)
 GMIN_BOUND = 0.01
 REGIONS = ("strong", "threshold", "off")
 JOB_NAME = "devices"
@@ -75,12 +72,13 @@ class DeviceFit:
         return self.reason is None
 
 
-def fit_grid():
-    return [(width, length) for width in FIT_WIDTHS for length in FIT_LENGTHS]
+def fit_grid(kit):
+    return kit.fit_grid.sizes
 
 
-def device_sizes(further=()):
-    wanted = [(polarity, width, length) for polarity in POLARITIES for width, length in fit_grid() + [OUTSIDE_SIZE]]
+def device_sizes(kit, further=()):
+    wanted = [(polarity, width, length) for polarity in POLARITIES
+              for width, length in fit_grid(kit) + [kit.fit_grid.outside]]
     wanted += list(further)
     sizes, seen = [], set()
     for polarity, width, length in wanted:
@@ -148,9 +146,11 @@ def device_deck(kit, corner, variant, models, sizes):
         "models": models,
         "temperature": f"{corner.temperature:g}",
         "first_gmin": f"{GMIN_STEPS[0]:g}",
+        "abstol": f"{kit.device_abstol:g}",
         "gmin_steps": " ".join(f"{step:g}" for step in GMIN_STEPS),
         "bias": "\n".join(sources),
         "devices": "\n".join(transistor_lines(transistors)),
+        "saves": model_saves(transistors, kit),
         "raw": RAW_NAME,
     })
 
@@ -172,26 +172,36 @@ def gmin_points(plots, path):
     return found
 
 
-def region_terms(plot, region, size):
+def region_terms(plot, region, size, device):
     voltages = {terminal: plot.scalar(f"v({terminal_net(region, size, terminal)})") for terminal in "dgs"}
     name = device_name(region, size)
+    path = device.model_path.format(instance=name)
+    probe = plot.scalar(f"i({probe_name(name, 'g')})")
+    model = sum(plot.scalar(f"i(@{path}[{term}])") for term in device.gate_terms)
+    # ngspice gives a PMOS's gate terms with the sign of the device type, opposite to the probe
+    expected = model if size.polarity == "nmos" else -model
+    if not within(abs(probe - expected), abs(expected), GATE_MODEL_FLOOR):
+        raise DeviceError(f"{name}: gate probe {probe:.3e} A against the model's own {expected:.3e} A, outside 1% "
+                          f"or {GATE_MODEL_FLOOR:g} A (gmin {plot.scalar('gmin_value'):g})")
     return {
-        "i_gate": abs(plot.scalar(f"i({probe_name(name, 'g')})")),
+        "i_gate": abs(probe),
+        "i_gate_model": abs(expected),
         "i_drain": plot.scalar(f"i({probe_name(name, 'd')})"),
         "v_gs": voltages["g"] - voltages["s"],
         "v_ds": voltages["d"] - voltages["s"],
     }
 
 
-def read_devices(raw_path, log_path, sizes):
+def read_devices(kit, raw_path, log_path, sizes):
     failures = [f"ngspice reported '{line}'; log {log_path}" for line in log_failures(log_path)]
     if failures:
         raise DeviceError("\n".join(failures))
     points = gmin_points(read_raw(raw_path), raw_path)
+    models = {polarity: kit.devices[name] for polarity, name in kit_devices(kit).items()}
     rows = []
     for size in sizes:
         for region in REGIONS:
-            first, second = (region_terms(points[step], region, size) for step in GMIN_STEPS)
+            first, second = (region_terms(points[step], region, size, models[size.polarity]) for step in GMIN_STEPS)
             rows.append({
                 "polarity": size.polarity,
                 "width": size.width,
@@ -281,12 +291,13 @@ def fit_devices(table, kit):
         raise DeviceError("strong-inversion gate current is exactly 0 A at "
                           f"{', '.join(describe(key[0], key[1:]) for key in zero)} but not at the other sizes")
     fits, weighting_errors = {}, {}
+    outside = kit.fit_grid.outside
     for polarity in POLARITIES:
-        grid = fit_grid()
+        grid = fit_grid(kit)
         fit = fit_line(polarity, grid, [simulated(currents, polarity, size) for size in grid])
         fits[polarity] = fit
-        line = fit.slope * OUTSIDE_SIZE[0] * OUTSIDE_SIZE[1]
-        weighting_errors[polarity] = (simulated(currents, polarity, OUTSIDE_SIZE) - line) / line
+        line = fit.slope * outside[0] * outside[1]
+        weighting_errors[polarity] = (simulated(currents, polarity, outside) - line) / line
     minimum = (kit.minimum_width, kit.minimum_length)
     return DeviceFit(
         fits=fits,

@@ -36,6 +36,18 @@ class KitLibrary:
 
 
 @dataclass(frozen=True)
+class FitGrid:
+    widths: tuple
+    lengths: tuple
+    # simulated beside the grid, and its distance from the fitted line is the error of W·L weighting
+    outside: tuple
+
+    @property
+    def sizes(self):
+        return [(width, length) for width in self.widths for length in self.lengths]
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str
     model_file: str
@@ -55,6 +67,8 @@ class Kit:
     # the placement site and row height in µm
     site_width: float
     row_height: float
+    # the single-device sizes in µm that k_p and I_unit are fitted on
+    fit_grid: FitGrid
     # the model library's .option scale, which the bin edges of its cards do not carry
     scale: float = 1.0
     # micrometres in one length unit of a netlist: sky130's library scales its numbers to µm, IHP's are in metres
@@ -62,6 +76,12 @@ class Kit:
     kit_library: KitLibrary | None = None
     environment: tuple = ()
     init_file: str | None = None
+    # the model variants that the study runs, the kit's models as shipped first
+    variants: tuple = ("shipped",)
+    # bsim4 for binned BSIM4 cards in the binding file, psp103 for PSP cards that its subcircuits include
+    model_family: str = "bsim4"
+    # abstol of the single-device deck
+    device_abstol: float = 1e-17
 
     @property
     def pmos_bulk(self):
@@ -178,6 +198,7 @@ SKY130 = Kit(
     shared_diffusion=0.135,
     site_width=0.46,
     row_height=2.72,
+    fit_grid=FitGrid(widths=(0.42, 0.84, 1.68), lengths=(0.15, 0.30), outside=(1.00, 0.20)),
     corners={
         "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 25.0, 1.80),
     },
@@ -189,6 +210,8 @@ SKY130 = Kit(
             "tt_025C_1v80": "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
         },
     ),
+    # the shipped cards have no gate tunnelling, so the study also runs them with it switched on
+    variants=("shipped", "tunnelling"),
 )
 
 IHP_SG13G2 = Kit(
@@ -209,6 +232,7 @@ IHP_SG13G2 = Kit(
     shared_diffusion=None,
     site_width=0.48,
     row_height=3.78,
+    fit_grid=FitGrid(widths=(0.15, 0.30, 0.60), lengths=(0.13, 0.26), outside=(1.20, 0.13)),
     netlist_micrometres=1e6,
     corners={
         "tt_025C_1v20": Corner("tt_025C_1v20", "mos_tt", 25.0, 1.20),
@@ -216,6 +240,12 @@ IHP_SG13G2 = Kit(
     # the kit's .spiceinit loads the PSP OSDI files through $PDK_ROOT/$PDK, and the machine's PDK names sky130A
     environment=(("PDK", "ihp-sg13g2"),),
     init_file="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit",
+    model_family="psp103",
+    # At abstol 1e-17 and 1e-16 Newton did not converge on the PMOS of W 1.2 by L 0.13 µm with its gate at 1.2 V,
+    # whose gate resistance is 4.1 ohm (the model's lp_rg, 83 ohm for the NMOS), and did with its gate at 0 V.
+    # The deck converged at 3e-16 and 1e-15, and every NMOS, which converges at 1e-17 too, gave bit-identical
+    # currents there.
+    device_abstol=1e-15,
 )
 
 KITS = {SKY130.name: SKY130, IHP_SG13G2.name: IHP_SG13G2}

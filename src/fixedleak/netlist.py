@@ -173,10 +173,13 @@ def read_cell(path, kit, inputs, outputs):
             raise NetlistError(f"{where}: duplicate device name {name} (first at line {seen[key]})")
         seen[key] = number
         unit = kit.netlist_micrometres
+
+        # 0.45u in µm is 0.44999999999999996, which no size key of the single-device table would match
+        def held(key, power=1):
+            return float(f"{parameters[key] * unit ** power:.12g}")
         transistors.append(Transistor(name, kit.devices[model].polarity, model, drain, gate, source, bulk,
-                                      parameters["w"] * unit, parameters["l"] * unit, number,
-                                      parameters["ad"] * unit ** 2, parameters["as"] * unit ** 2,
-                                      parameters["pd"] * unit, parameters["ps"] * unit, unit))
+                                      held("w"), held("l"), number, held("ad", 2), held("as", 2), held("pd"),
+                                      held("ps"), unit))
     if subckt is None:
         raise NetlistError(f"{path}:1: no .subckt in the file")
     number, name, ports = subckt

@@ -18,10 +18,12 @@ from .decks import GMIN_STEPS
 from .direct import GATE_MODEL_FLOOR
 from .study import (ROOT, RUN_RECORD, cell_folder, commit_name, estimate_fit, estimate_folder, file_digest, load_cells,
                     passing_cells, read_device_tables, read_run_record, read_states, result_folder, timing_folder)
-from .tunnelling import VARIANTS, cell_bins, overlay_changes
+from .tunnelling import PSP_GATE_PARAMETERS, cell_bins, overlay_changes, psp_bindings
 
 COEFFICIENTS = ("toxe", "aigc", "bigc", "cigc", "aigsd", "bigsd", "cigsd", "aigbacc", "bigbacc", "cigbacc",
                 "aigbinv", "bigbinv", "cigbinv", "eigbinv", "nigc", "nigbinv", "nigbacc", "dlcig")
+# the PSP channel and overlap pre-factors, of which a card that carries gate current has at least one above zero
+PRE_FACTORS = ("iginvlw", "igovw")
 
 
 REPORTS = ROOT / "reports"
@@ -101,7 +103,7 @@ def per_device_tables(kit, corner, names):
     return {variant: pd.concat([read_result(result_folder(kit, corner, variant) / f"{name}.devices.csv",
                                             f"per-device table of {name}, {variant}") for name in names],
                                ignore_index=True)
-            for variant in VARIANTS}
+            for variant in kit.variants}
 
 
 def estimate_tables(kit, corner, names):
@@ -152,16 +154,22 @@ def overlay_section(kit):
     return lines
 
 
-def fit_section(kit, tables, fits):
+def size_list(values):
+    texts = [f"{value:.2f}" for value in values]
+    return texts[0] if len(texts) == 1 else ", ".join(texts[:-1]) + " and " + texts[-1]
+
+
+def fit_section(kit, tables, fits, source):
+    grid = kit.fit_grid
     lines = ["## Single devices, k_p and I_unit", "",
-             "Each device type is biased in strong inversion, at threshold and off, at W 0.42, 0.84 and 1.68 µm "
-             f"and L 0.15 and 0.30 µm. The strong-inversion gate current of each type is fitted as a line through "
-             f"the origin in W·L. The size outside the fit grid, W {devices.OUTSIDE_SIZE[0]:.2f} µm by "
-             f"L {devices.OUTSIDE_SIZE[1]:.2f} µm, is simulated too, and the relative distance of its current from "
+             f"Each device type is biased in strong inversion, at threshold and off, at W {size_list(grid.widths)} µm "
+             f"and L {size_list(grid.lengths)} µm. The strong-inversion gate current of each type is fitted as a line "
+             f"through the origin in W·L. The size outside the fit grid, W {grid.outside[0]:.2f} µm by "
+             f"L {grid.outside[1]:.2f} µm, is simulated too, and the relative distance of its current from "
              "the line is the error of W·L weighting. That error is a study result with no bound. It measures the "
              "paper's assumption that gate current follows W·L, not the project's fit.", ""]
     rows = []
-    for variant in VARIANTS:
+    for variant in kit.variants:
         fit = fits[variant]
         if fit.defined:
             rows.append((variant, f"{fit.k_p:.4g}", amps(fit.i_unit), amps(fit.i_unit_simulated)))
@@ -175,21 +183,25 @@ def fit_section(kit, tables, fits):
                           f"{percent(fits[variant].fits[polarity].largest_residual)} at W "
                           f"{fits[variant].fits[polarity].largest_size[0]:g} L {fits[variant].fits[polarity].largest_size[1]:g}",
                           percent(fits[variant].weighting_errors[polarity]))
-                         for variant in VARIANTS if fits[variant].defined for polarity in devices.POLARITIES])]
-    minimum = tables["tunnelling"]
+                         for variant in kit.variants if fits[variant].defined for polarity in devices.POLARITIES])]
+    # the bias is that of the variant that k_p and I_unit come from
+    minimum = tables[source]
     minimum = minimum[(minimum.width == kit.minimum_width) & (minimum.length == kit.minimum_length)]
     lines += ["", f"Gate current of a minimum device (W {kit.minimum_width:g} µm, L {kit.minimum_length:g} µm) "
                   "in each region, with its bias:", ""]
     rows = []
     for row in minimum.itertuples():
-        shipped = tables["shipped"]
-        match = shipped[(shipped.polarity == row.polarity) & (shipped.width == row.width)
-                        & (shipped.length == row.length) & (shipped.region == row.region)]
-        if len(match) != 1:
-            raise ReportError(f"no shipped row for {row.polarity} {row.region} at the minimum size")
-        rows.append((row.polarity, row.region, volts(row.v_gs), volts(row.v_ds),
-                     amps(match.iloc[0].i_gate), amps(row.i_gate)))
-    lines.append(table(["type", "region", "V_GS (V)", "V_DS (V)", "I_G shipped (A)", "I_G tunnelling (A)"], rows))
+        currents = []
+        for variant in kit.variants:
+            other = tables[variant]
+            match = other[(other.polarity == row.polarity) & (other.width == row.width)
+                          & (other.length == row.length) & (other.region == row.region)]
+            if len(match) != 1:
+                raise ReportError(f"no {variant} row for {row.polarity} {row.region} at the minimum size")
+            currents.append(amps(match.iloc[0].i_gate))
+        rows.append((row.polarity, row.region, volts(row.v_gs), volts(row.v_ds), *currents))
+    lines.append(table(["type", "region", "V_GS (V)", "V_DS (V)", *(f"I_G {variant} (A)" for variant in kit.variants)],
+                       rows))
     return lines
 
 
@@ -207,13 +219,13 @@ def gate_section(states):
     return lines, merged
 
 
-def estimate_section(estimates, states):
-    merged = estimates.merge(states["tunnelling"][["cell", "state", "i_gate"]], on=["cell", "state"])
+def estimate_section(estimates, states, source):
+    merged = estimates.merge(states[source][["cell", "state", "i_gate"]], on=["cell", "state"])
     lines = ["## Estimate of every state", "",
              "Units count the strongly inverted devices, each weighted by its W·L over the minimum NMOS's and by k_p "
              "for a PMOS. The size-exact units weight each device by its own single-device gate current over the "
              "minimum NMOS's. The absolute estimate is the units times I_unit. The direct gate term is from the "
-             "tunnelling run.", ""]
+             f"{source} run.", ""]
     lines.append(table(["cell", "state", "units", "estimate (A)", "size-exact units", "size-exact estimate (A)",
                         "direct gate term (A)", "estimate over direct", "size-exact over direct"],
                        [(row.cell, row.state, f"{row.units:.4g}", amps(row.estimate), f"{row.exact_units:.4g}",
@@ -223,13 +235,13 @@ def estimate_section(estimates, states):
     return lines
 
 
-def channel_section(channels, per_device):
-    merged = channels.merge(per_device["tunnelling"], on=["cell", "state", "device"], suffixes=("", "_direct"))
+def channel_section(channels, per_device, source, voltage):
+    merged = channels.merge(per_device[source], on=["cell", "state", "device"], suffixes=("", "_direct"))
     if len(merged) != len(channels):
         raise ReportError("the classifier's devices and the direct run's devices differ")
     lines = ["## Channel state and bias of every device", "",
-             "The channel state is the classifier's. V_GS, V_DS and the gate probe current are from the tunnelling "
-             "run, with the sign of an NMOS (a PMOS in strong inversion shows V_GS near −1.8 V).", ""]
+             f"The channel state is the classifier's. V_GS, V_DS and the gate probe current are from the {source} "
+             f"run, with the sign of an NMOS (a PMOS in strong inversion shows V_GS near −{voltage:g} V).", ""]
     lines.append(table(["cell", "state", "device", "channel", "V_GS (V)", "V_DS (V)", "I_G (A)"],
                        [(row.cell, row.state, row.device, row.channel, volts(row.v_gs), volts(row.v_ds),
                          amps(abs(row.i_g))) for row in merged.itertuples()]))
@@ -266,7 +278,7 @@ def summary_section(kit, bins, tables, fits, merged):
     errors = [f"{percent(fit.weighting_errors[polarity])} for the {polarity.upper()}"
               for polarity in devices.POLARITIES]
     shared = shared_coefficients(bins)
-    outside = f"W {devices.OUTSIDE_SIZE[0]:.2f} µm by L {devices.OUTSIDE_SIZE[1]:.2f} µm"
+    outside = f"W {kit.fit_grid.outside[0]:.2f} µm by L {kit.fit_grid.outside[1]:.2f} µm"
     lines += ["", f"With the overlay, a minimum NMOS in strong inversion draws {amps(fit.i_unit_simulated)} A of gate "
               f"current. The fitted I_unit is {amps(fit.i_unit)} A and k_p is {fit.k_p:.3g}. The error of W·L "
               f"weighting at {outside}, outside the fit grid, is {' and '.join(errors)}, positive where the "
@@ -282,29 +294,192 @@ def summary_section(kit, bins, tables, fits, merged):
     return lines
 
 
-def write_tunnelling(kit, corner, names=None):
-    entries, netlists = load_cells(kit, names)
+def card_text(text):
+    if text is None:
+        return "absent"
+    text = text.strip().strip("'{}").strip()
+    return text if is_number(text) else f"`{text}`"
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def psp_cards_section(kit, bindings):
+    binding = kit.resolve(kit.model_binding)
+    cards, sizes = {}, {}
+    for row in bindings:
+        card = row["card"]
+        cards.setdefault(card.name, card)
+        key = (row["model"], row["w"], row["l"], card.name)
+        sizes.setdefault(key, (set(), row["values"]))[0].add(row["cell"])
+    files = sorted({card.path.name for card in cards.values()})
+    names = sorted(cards)
+    lines = ["## Model cards and their gate-current parameters", "",
+             f"Each device is an instance of its subcircuit in {binding.name}, which chooses a PSP 103 card by its "
+             "`.if` branches on the instance's parameters. The branches are taken here as ngspice takes them, for "
+             f"the W, L and diffusion geometry of each device. The cards are in {' and '.join(files)}, which the "
+             "subcircuits include.", ""]
+    lines.append(table(["device", "W (µm)", "L (µm)", "card", "cells"],
+                       [(model, f"{width:g}", f"{length:g}", name, ", ".join(sorted(cells)))
+                        for (model, width, length, name), (cells, _) in sorted(sizes.items())]))
+    lines += ["", "These are the parameters of PSP 103.6 that set the gate current when the card selects the "
+                  "global geometry model (swgeo 1), with their values as the cards give them. The default is the one "
+                  "in the PSP 103.6 model code that the kit ships, which applies where a card gives no value.", ""]
+    lines.append(table(["parameter", "meaning", "default", *names],
+                       [(key, meaning, default, *(card_text(cards[name].text(key)) for name in names))
+                        for key, (meaning, default) in PSP_GATE_PARAMETERS.items()]))
+    symmetric = all(values.get("swjunasym", 0.0) == 0 for _, (_, values) in sizes.items())
+    if symmetric:
+        lines += ["", "swjunasym is 0 in every card, so the drain side takes the source side's values, and igovdw, "
+                      "toxovdo, lovd and novdo do not act."]
+    expressions = [key for key in PSP_GATE_PARAMETERS
+                   if any(cards[name].text(key) is not None and not is_number(cards[name].text(key).strip("'{} "))
+                          for name in names)]
+    if expressions:
+        lines += ["", f"{', '.join(expressions)} are expressions in the instance's parameters and the model section's "
+                      ".param values. Their value at each size that the cells bind is:", ""]
+        lines.append(table(["device", "W (µm)", "L (µm)", *expressions],
+                           [(model, f"{width:g}", f"{length:g}",
+                             *(f"{values[key]:.5g}" if key in values else "absent" for key in expressions))
+                            for (model, width, length, _), (_, values) in sorted(sizes.items())]))
+    return lines
+
+
+def line_rows(single, fit, kit):
+    strong = single[single.region == "strong"]
+    grid = set(devices.fit_grid(kit))
+    rows = []
+    for polarity in devices.POLARITIES:
+        slope = fit.fits[polarity].slope
+        for width, length in devices.fit_grid(kit) + [kit.fit_grid.outside]:
+            match = strong[(strong.polarity == polarity) & (strong.width == width) & (strong.length == length)]
+            if len(match) != 1:
+                raise ReportError(f"no strong-inversion row for {polarity} W {width:g} L {length:g}")
+            simulated = float(match.iloc[0].i_gate)
+            line = slope * width * length
+            rows.append((polarity, f"{width:g}", f"{length:g}", "fit" if (width, length) in grid else "outside",
+                         amps(simulated), amps(line), f"{simulated / line:.3f}"))
+    return rows
+
+
+def psp_fit_lines(kit, tables, fits, source):
+    fit = fits[source]
+    strong = tables[source][tables[source].region == "strong"]
+    lines = ["", "The strong-inversion gate current of each size against the fitted line. A ratio of 1 lies on the "
+                 "line. The residual of the fit is the simulated current less the line, over the simulated current, "
+                 "and the error of W·L weighting at the outside size is the simulated current less the line, over "
+                 "the line.", ""]
+    lines.append(table(["type", "W (µm)", "L (µm)", "size", "simulated (A)", "fitted line (A)", "simulated over line"],
+                       line_rows(tables[source], fit, kit)))
+    lines += ["", f"Both gmin sweeps run, at {GMIN_STEPS[0]:g} and {GMIN_STEPS[1]:g}. `option gmin` does not reach "
+                  "the channel of these PSP cards, so the agreement of the sweeps is not informative and is not "
+                  "counted as a check. The strong-inversion gate currents moved between them by at most "
+                  f"{amps(float(strong.gate_gmin_change.max()))} A."]
+    return lines
+
+
+def weight_section(kit, tables, fit, source):
+    strong = tables[source][tables[source].region == "strong"]
+    minimum = kit.minimum_width * kit.minimum_length
+    lines = ["## Weights of every size", "",
+             "Every size of the single-device run, the fit grid, the outside size and the sizes that the cells use. "
+             "The paper's weight is W·L over the minimum NMOS's, times k_p for a PMOS. The size-exact weight is the "
+             "size's own strong-inversion gate current over the minimum NMOS's, as the estimate uses it.", ""]
+    rows = []
+    for row in strong.sort_values(["polarity", "length", "width"]).itertuples():
+        paper = row.width * row.length / minimum * (fit.k_p if row.polarity == "pmos" else 1.0)
+        exact = fit.weights[row.polarity, float(row.width), float(row.length)]
+        rows.append((row.polarity, f"{row.width:g}", f"{row.length:g}", amps(row.i_gate), f"{paper:.4g}",
+                     f"{exact:.4g}", f"{exact / paper:.3f}"))
+    lines.append(table(["type", "W (µm)", "L (µm)", "I_G strong (A)", "paper weight", "size-exact weight",
+                        "size-exact over paper"], rows))
+    return lines
+
+
+def shipped_gate_section(states, voltage):
+    frame = states.copy()
+    frame["share"] = frame.i_gate * voltage / frame.p_total
+    lines = ["## Gate term of every state", "",
+             "The gate term is the sum over devices of the magnitude of the gate probe current. p_total is the power "
+             "of every source at the state's operating point. The share is the gate term at the supply voltage over "
+             "p_total.", ""]
+    lines.append(table(["cell", "state", "gate term (A)", "p_total (W)", "share of p_total"],
+                       [(row.cell, row.state, amps(row.i_gate), f"{row.p_total:.4e}", percent(row.share))
+                        for row in frame.itertuples()]))
+    return lines, frame
+
+
+def psp_summary_section(kit, bindings, fits, source, frame):
+    fit = fits[source]
+    cards = sorted({row["card"].name for row in bindings})
+    silent = sorted({row["card"].name for row in bindings if row["values"].get("swigate", 0.0) != 1
+                     or not any(row["values"].get(key, 0.0) > 0 for key in PRE_FACTORS)})
+    if silent:
+        raise ReportError(f"card {', '.join(silent)} carries no gate current as shipped (swigate is not 1, or "
+                          f"{' and '.join(PRE_FACTORS)} are not above zero), so the shipped variant alone cannot "
+                          "give k_p and I_unit")
+    positive = [key for key in PRE_FACTORS if all(row["values"].get(key, 0.0) > 0 for row in bindings)]
+    largest = largest_row(frame, frame.i_gate)
+    least = largest_row(frame, -frame.share)
+    most = largest_row(frame, frame.share)
+    outside = f"W {kit.fit_grid.outside[0]:.2f} µm by L {kit.fit_grid.outside[1]:.2f} µm"
+    errors = [f"{percent(fit.weighting_errors[polarity])} for the {polarity.upper()}" for polarity in devices.POLARITIES]
+    residuals = [f"{percent(fit.fits[polarity].rms_residual)} for the {polarity.upper()}"
+                 for polarity in devices.POLARITIES]
+    positive = " and ".join(positive) or " or ".join(PRE_FACTORS)
+    lines = ["## Summary", "",
+             f"The cells' devices bind the PSP 103 cards {' and '.join(cards)}. As shipped, each of them has "
+             f"swigate 1 and a positive {positive} at every size that the cells use, so the kit's models carry gate "
+             f"tunnelling. No overlay is used on {kit.name}, because the shipped cards carry gate current, and the "
+             f"study runs one variant, {source}.", "",
+             f"A minimum NMOS in strong inversion draws {amps(fit.i_unit_simulated)} A of gate current. The fitted "
+             f"I_unit is {amps(fit.i_unit)} A and k_p is {fit.k_p:.3g}. The RMS residual of the fit is "
+             f"{' and '.join(residuals)}. The error of W·L weighting at {outside}, outside the fit grid, is "
+             f"{' and '.join(errors)}, positive where the simulated gate current lies above the fitted line. It is a "
+             "study result with no bound.", "",
+             f"The largest gate term is {amps(largest.i_gate)} A, in {largest.cell} state {largest.state}, whose "
+             f"p_total is {largest.p_total:.4e} W. At the supply voltage the gate term is between "
+             f"{percent(least.share)} ({least.cell} state {least.state}) and {percent(most.share)} ({most.cell} state "
+             f"{most.state}) of p_total."]
+    return lines
+
+
+def write_tunnelling(kit, corner, names=None, cells=None):
+    entries, netlists = load_cells(kit, names) if cells is None else cells
     record = current_record(kit, corner, netlists)
-    passing = set.intersection(*(set(passing_cells(entries, record, variant)) for variant in VARIANTS))
+    passing = set.intersection(*(set(passing_cells(entries, record, variant)) for variant in kit.variants))
     names = [name for name in entries if name in passing]
     left_out = [name for name in entries if name not in passing]
-    states = {variant: read_states(kit, corner, names, variant) for variant in VARIANTS}
+    states = {variant: read_states(kit, corner, names, variant) for variant in kit.variants}
     tables = read_device_tables(kit, corner)
-    fits, _ = estimate_fit(kit, corner)
+    fits, source = estimate_fit(kit, corner)
     estimates, channels = estimate_tables(kit, corner, names)
-    gate_lines, merged = gate_section(states)
-    lines = [f"# Gate tunnelling in the {kit.name} models", "", run_line(kit, corner, record, VARIANTS), ""]
+    lines = [f"# Gate tunnelling in the {kit.name} models", "", run_line(kit, corner, record, kit.variants), ""]
     if left_out:
         lines += [f"The state run of {', '.join(left_out)} missed a check in at least one variant, so the tables "
                   "below leave it out. The miss and its measured error stand in signoff/pending.", ""]
-    bins = cell_bins(kit, netlists)
-    lines += summary_section(kit, bins, tables, fits, merged) + [""]
-    lines += bins_section(kit, bins) + [""]
-    lines += overlay_section(kit) + [""]
-    lines += fit_section(kit, tables, fits) + [""]
+    if kit.model_family == "psp103":
+        bindings = psp_bindings(kit, corner, netlists)
+        gate_lines, frame = shipped_gate_section(states[source], corner.voltage)
+        lines += psp_summary_section(kit, bindings, fits, source, frame) + [""]
+        lines += psp_cards_section(kit, bindings) + [""]
+        lines += fit_section(kit, tables, fits, source) + psp_fit_lines(kit, tables, fits, source) + [""]
+        lines += weight_section(kit, tables, fits[source], source) + [""]
+    else:
+        gate_lines, merged = gate_section(states)
+        bins = cell_bins(kit, netlists)
+        lines += summary_section(kit, bins, tables, fits, merged) + [""]
+        lines += bins_section(kit, bins) + [""]
+        lines += overlay_section(kit) + [""]
+        lines += fit_section(kit, tables, fits, source) + [""]
     lines += gate_lines + [""]
-    lines += estimate_section(estimates, states) + [""]
-    lines += channel_section(channels, per_device_tables(kit, corner, names))
+    lines += estimate_section(estimates, states, source) + [""]
+    lines += channel_section(channels, per_device_tables(kit, corner, names), source, corner.voltage)
     return write_report(kit, corner, "tunnelling.md", lines)
 
 
@@ -403,7 +578,7 @@ def study_frame(kit, corner, names):
     estimates, _ = estimate_tables(kit, corner, names)
     require_columns(estimates, ("cell", "state") + ESTIMATE_COLUMNS, "the estimate table")
     frames = []
-    for variant in VARIANTS:
+    for variant in kit.variants:
         states = read_states(kit, corner, names, variant)
         require_columns(states, STATE_COLUMNS, f"the {variant} state table")
         merged = states[list(STATE_COLUMNS)].merge(estimates[["cell", "state", *ESTIMATE_COLUMNS]],
@@ -471,10 +646,10 @@ def tie_rows(frame):
     return rows
 
 
-def relative_errors(frame, voltage):
+def relative_errors(frame, voltage, variants):
     # the estimate is a gate current, so against p_total it is taken as that current drawn from the supply
     errors = {}
-    for variant in VARIANTS:
+    for variant in variants:
         part = frame[frame.variant == variant]
         for target, column, _, _ in TARGETS:
             floor = GATE_MODEL_FLOOR if column == "i_gate" else 0.0
@@ -507,9 +682,9 @@ def error_rows(errors, target):
     return rows
 
 
-def error_zero_lines(errors, target):
+def error_zero_lines(errors, target, variants):
     lines = []
-    for variant in VARIANTS:
+    for variant in variants:
         _, zero = errors[variant, target, WEIGHTINGS[0][0]]
         if zero:
             lines.append(f"In the {variant} run the direct {target} is at most "
@@ -519,7 +694,7 @@ def error_zero_lines(errors, target):
 
 
 def agreement_lines(kit, corner, record, frame, found, errors):
-    lines = ["# Rank agreement of the estimate with the direct method", "", run_line(kit, corner, record, VARIANTS), "",
+    lines = ["# Rank agreement of the estimate with the direct method", "", run_line(kit, corner, record, kit.variants), "",
              "## Method", "",
              "Each cell's states are ranked from the lowest (rank 1) by the direct gate term, by p_total and by the "
              "estimate in each weighting. Two neighbouring states whose direct values differ by less than the sum of "
@@ -529,8 +704,10 @@ def agreement_lines(kit, corner, record, frame, found, errors):
              f"within {ranking.ESTIMATE_TIE:g} of their value. Kendall's tau-b and Spearman's rho are SciPy's, taken "
              "on these ranks. A state's rank differs when the ranks that its tie spans in the direct order and in the "
              "estimate's order do not overlap. The paper weighting counts W·L over the minimum NMOS's with one k_p, "
-             "and the size-exact weighting uses each device's own single-device gate current. One estimate serves "
-             "both variants, because it comes from the variant whose models carry gate current.", ""]
+             "and the size-exact weighting uses each device's own single-device gate current. "
+             + ("One estimate serves both variants, because it comes from the variant whose models carry gate current."
+                if len(kit.variants) > 1 else
+                f"The estimate comes from the {kit.variants[0]} run, whose models carry gate current."), ""]
     header = ["cell", "variant", "tau-b, paper", "rho, paper", "tau-b, size-exact", "rho, size-exact",
               "states whose rank differs, paper", "states whose rank differs, size-exact"]
     for target, _, _, _ in TARGETS:
@@ -550,13 +727,14 @@ def agreement_lines(kit, corner, record, frame, found, errors):
         lines += [f"### {target}", "",
                   table(["variant", "weighting", "states plotted", "median", "smallest", "largest",
                          "states not computed"], error_rows(errors, target)), ""]
-        lines += [line for item in error_zero_lines(errors, target) for line in (item, "")]
+        lines += [line for item in error_zero_lines(errors, target, kit.variants) for line in (item, "")]
     return lines
 
 
-def histogram(path, errors, target, title, caption):
-    figure, axes = plt.subplots(1, len(VARIANTS), figsize=(10, 4.2), sharey=True)
-    for axis, variant in zip(axes, VARIANTS):
+def histogram(path, errors, target, title, caption, variants):
+    figure, axes = plt.subplots(1, len(variants), figsize=(10, 4.2), sharey=True, squeeze=False)
+    axes = axes[0]
+    for axis, variant in zip(axes, variants):
         shown = [(weighting, 100 * errors[variant, target, weighting][0]) for weighting, _, _ in WEIGHTINGS
                  if not errors[variant, target, weighting][0].empty]
         _, zero = errors[variant, target, WEIGHTINGS[0][0]]
@@ -601,16 +779,16 @@ def signal_label(signals):
     return " ".join(signal.lower() for signal in signals)
 
 
-def assignment_figures(frame, cell):
+def assignment_figures(frame, cell, variants):
     figures = []
-    for variant in VARIANTS:
+    for variant in variants:
         rows = frame[(frame.cell == cell) & (frame.variant == variant)]
         figures.append(assignment.Figure(f"p_total, {variant} (W)", dict(zip(rows.state, rows.p_total)),
                                          dict(zip(rows.state, rows.resolution))))
         if not gate_is_zero(frame[frame.variant == variant].i_gate):
             figures.append(assignment.Figure(f"gate term, {variant} (A)", dict(zip(rows.state, rows.i_gate)),
                                              dict(zip(rows.state, rows.gate_resolution))))
-    rows = frame[(frame.cell == cell) & (frame.variant == VARIANTS[0])]
+    rows = frame[(frame.cell == cell) & (frame.variant == variants[0])]
     for weighting, units, _ in WEIGHTINGS:
         values = dict(zip(rows.state, rows[units]))
         figures.append(assignment.Figure(f"estimate, {weighting} (units)", values,
@@ -635,7 +813,7 @@ def stack_text(entry, stacks):
 
 def assignment_lines(kit, corner, record, frame, entries, netlists, sets):
     cells = [name for name in entries if entries[name].interchangeable]
-    lines = ["# Pin assignment for stated signal probabilities", "", run_line(kit, corner, record, VARIANTS), "",
+    lines = ["# Pin assignment for stated signal probabilities", "", run_line(kit, corner, record, kit.variants), "",
              "## Method", "",
              "Each probability set in study/probabilities.toml gives the probability of 1 on each input of each cell "
              "with interchangeable pins. Signal x is the signal stated for pin X, and an assignment lists the signal "
@@ -663,7 +841,7 @@ def assignment_lines(kit, corner, record, frame, entries, netlists, sets):
         summary, listing, header = [], [], None
         for cell in cells:
             entry = entries[cell]
-            figures = assignment_figures(frame, cell)
+            figures = assignment_figures(frame, cell, kit.variants)
             _, picks, choices = assignment.cell_choices(entry, netlists[cell], kit, probabilities[cell], figures)
             for choice in choices:
                 summary.append((cell, choice.figure, signal_label(choice.best.signals), f"{choice.best.value:.4e}",
@@ -690,22 +868,22 @@ def assignment_lines(kit, corner, record, frame, entries, netlists, sets):
     return lines
 
 
-def write_study(kit, corner, names=None):
-    entries, netlists = load_cells(kit, names)
+def write_study(kit, corner, names=None, cells=None):
+    entries, netlists = load_cells(kit, names) if cells is None else cells
     record = current_record(kit, corner, netlists)
-    passing = set.intersection(*(set(passing_cells(entries, record, variant)) for variant in VARIANTS))
+    passing = set.intersection(*(set(passing_cells(entries, record, variant)) for variant in kit.variants))
     names = [name for name in entries if name in passing]
     if not names:
         raise ReportError("no cell passes in every variant, so no study report is written")
     frame = study_frame(kit, corner, names)
     found = agreements(frame)
-    errors = relative_errors(frame, corner.voltage)
-    library = read_library(cell_folder(kit) / "cells.toml")
+    errors = relative_errors(frame, corner.voltage, kit.variants)
+    library = read_library(cell_folder(kit) / "cells.toml") if cells is None else entries
     sets = assignment.read_probabilities(PROBABILITIES, library)
     kept = {name: entries[name] for name in names}
     folder = report_folder(kit, corner)
     folder.mkdir(parents=True, exist_ok=True)
-    caption = run_line(kit, corner, record, VARIANTS)
+    caption = run_line(kit, corner, record, kit.variants)
     written = [folder / name for name in ("states.csv", "agreement.md", "assignment.md", "error_gate.png",
                                           "error_total.png")]
     agreement_text = "\n".join(agreement_lines(kit, corner, record, frame, found, errors)) + "\n"
@@ -714,8 +892,9 @@ def write_study(kit, corner, names=None):
     states_csv(written[0], frame, caption)
     written[1].write_text(agreement_text)
     written[2].write_text(assignment_text)
-    histogram(written[3], errors, "gate term", "Relative error of the estimate against the direct gate term", caption)
-    histogram(written[4], errors, "p_total", "Relative error of the estimate against p_total", caption)
+    histogram(written[3], errors, "gate term", "Relative error of the estimate against the direct gate term", caption,
+              kit.variants)
+    histogram(written[4], errors, "p_total", "Relative error of the estimate against p_total", caption, kit.variants)
     for path in written:
         print(f"wrote {path}", flush=True)
     return written

@@ -19,7 +19,7 @@ from .pending import listing_problems, miss_key, read_pending
 from .structure import cell_estimates
 from .timing import characterise_timing, read_record, write_records
 from .views import write_views
-from .tunnelling import VARIANTS, variant_models
+from .tunnelling import variant_models
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
@@ -61,14 +61,15 @@ def library_path(kit, corner):
     return BUILD / "lib" / f"{library_name(kit, corner)}.lib"
 
 
-def load_cells(kit, names=None):
-    entries = read_library(cell_folder(kit) / "cells.toml")
+def load_cells(kit, names=None, folder=None):
+    folder = cell_folder(kit) if folder is None else folder
+    entries = read_library(folder / "cells.toml")
     if names:
         unknown = [name for name in names if name not in entries]
         if unknown:
             raise CellError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(entries)}")
         entries = {name: entries[name] for name in names}
-    netlists = {name: load_netlist(entry, kit, cell_folder(kit)) for name, entry in entries.items()}
+    netlists = {name: load_netlist(entry, kit, folder) for name, entry in entries.items()}
     problems = [f"{netlist.name}: device {device.name} is a {device.model}, which only the kit's own cells use"
                 for netlist in netlists.values() for device in netlist.transistors
                 if not kit.devices[device.model].own_cells]
@@ -194,22 +195,23 @@ def read_run_record(kit, corner, path=None):
     return record
 
 
-def characterise(kit, corner, names=None, workers=None, single_devices=True, command="fixedleak study", timing=True):
-    entries, netlists = load_cells(kit, names)
-    sizes = devices.device_sizes(cell_sizes(netlists))
+def characterise(kit, corner, names=None, workers=None, single_devices=True, command="fixedleak study", timing=True,
+                 cells=None):
+    entries, netlists = load_cells(kit, names) if cells is None else cells
+    sizes = devices.device_sizes(kit, cell_sizes(netlists))
     cell_jobs, device_jobs = {}, {}
-    for variant in VARIANTS:
+    for variant in kit.variants:
         models = variant_models(kit, corner, variant, model_folder(kit, corner, variant))
         cell_jobs[variant] = state_jobs(kit, corner, netlists, variant, models)
         if single_devices:
             device_jobs[variant] = devices.device_job(kit, corner, variant, models, run_folder(kit, corner, variant), sizes)
     run_jobs([job for jobs in cell_jobs.values() for job in jobs] + list(device_jobs.values()), workers)
     misses, judged = {}, set()
-    for variant in VARIANTS:
+    for variant in kit.variants:
         misses |= analyse_states(kit, corner, variant, entries, netlists, cell_jobs[variant])
         judged |= judged_keys(entries, variant)
     for variant, job in device_jobs.items():
-        table = devices.read_devices(job.raw, job.log, sizes)
+        table = devices.read_devices(kit, job.raw, job.log, sizes)
         write_table(table, result_folder(kit, corner, variant) / DEVICE_TABLE)
     if single_devices:
         write_estimates(kit, corner, netlists)
@@ -225,7 +227,7 @@ def characterise(kit, corner, names=None, workers=None, single_devices=True, com
 
 def read_device_tables(kit, corner):
     tables = {}
-    for variant in VARIANTS:
+    for variant in kit.variants:
         path = result_folder(kit, corner, variant) / DEVICE_TABLE
         if not path.is_file():
             raise FileNotFoundError(f"no single-device table for {variant}: {path} (run fixedleak study)")
@@ -235,12 +237,12 @@ def read_device_tables(kit, corner):
 
 def estimate_fit(kit, corner):
     fits = {variant: devices.fit_devices(table, kit) for variant, table in read_device_tables(kit, corner).items()}
-    return fits, estimate_variant(fits)
+    return fits, estimate_variant(fits, kit.variants)
 
 
-def estimate_variant(fits):
+def estimate_variant(fits, variants):
     # k_p and I_unit come from the first variant whose models carry gate current
-    defined = [variant for variant in VARIANTS if fits[variant].defined]
+    defined = [variant for variant in variants if fits[variant].defined]
     if not defined:
         raise devices.DeviceError("no variant has gate current, so k_p and I_unit are not defined and no estimate is made")
     return defined[0]

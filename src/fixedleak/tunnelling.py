@@ -1,8 +1,11 @@
+import ast
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-VARIANTS = ("shipped", "tunnelling")
+from .netlist import parse_parameters, spice_number
+
 SWITCHES = ("igcmod", "igbmod")
 # BSIM4 stops on these when their switch is on and the value is not positive; the values are its defaults
 EXPONENT_DEFAULTS = {
@@ -153,6 +156,8 @@ def rewrite(lines, cards, changes):
 
 
 def overlay_changes(kit):
+    if "tunnelling" not in kit.variants:
+        raise TunnellingError(f"kit {kit.name} runs no tunnelling overlay; its variants are {', '.join(kit.variants)}")
     binding = kit.resolve(kit.model_binding)
     cards = read_cards(binding, list(kit.own_devices))
     return cards, [change for group in cards.values() for card in group for change in card_changes(card, binding)]
@@ -177,11 +182,11 @@ def overlay(kit, corner, folder):
 
 
 def variant_models(kit, corner, variant, folder):
+    if variant not in kit.variants:
+        raise TunnellingError(f"unknown variant '{variant}'; known variants: {', '.join(kit.variants)}")
     if variant == "shipped":
         return kit.model_lines(corner)
-    if variant == "tunnelling":
-        return overlay(kit, corner, folder)[0]
-    raise TunnellingError(f"unknown variant '{variant}'; known variants: {', '.join(VARIANTS)}")
+    return overlay(kit, corner, folder)[0]
 
 
 def cell_bins(kit, netlists):
@@ -202,4 +207,251 @@ def cell_bins(kit, netlists):
                 **{switch: card.number(switch, binding) for switch in SWITCHES},
                 "parameters": card.parameters,
             })
+    return rows
+
+
+# the PSP 103.6 parameters of the global geometry model that set the gate current, with their meaning and their
+# default in the model code that the kit ships
+PSP_GATE_PARAMETERS = {
+    "swigate": ("gate current on (1) or off (0)", "0"),
+    "swgeo": ("geometry model, 1 for the global parameters below", "1"),
+    "swjunasym": ("0 gives the drain side the source side's values", "0"),
+    "toxo": ("gate oxide thickness (m)", "2e-09"),
+    "toxovo": ("overlap oxide thickness (m)", "2e-09"),
+    "toxovdo": ("overlap oxide thickness, drain side (m)", "2e-09"),
+    "lov": ("overlap length (m)", "0"),
+    "lovd": ("overlap length, drain side (m)", "0"),
+    "novo": ("doping of the overlap region (m⁻³)", "5e+25"),
+    "novdo": ("doping of the overlap region, drain side (m⁻³)", "5e+25"),
+    "iginvlw": ("gate channel current pre-factor for 1 µm² of channel (A)", "0"),
+    "igovw": ("gate overlap current pre-factor for 1 µm of width (A)", "0"),
+    "igovdw": ("gate overlap current pre-factor for 1 µm of width, drain side (A)", "0"),
+    "gcoo": ("gate tunnelling energy adjustment", "0"),
+    "gc2o": ("gate current slope factor", "0.375"),
+    "gc3o": ("gate current curvature factor", "0.063"),
+    "chibo": ("tunnelling barrier height (V)", "3.1"),
+    "stigo": ("temperature dependence of the channel and overlap pre-factors", "2"),
+}
+CARD_PARAMETER = re.compile(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|[^\s='{}]+)")
+NAME = re.compile(r"(?<![\w.])([a-z_]\w*)")
+FUNCTIONS = {"floor": math.floor, "max": max, "min": min, "abs": abs}
+OPERATORS = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b, ast.Mult: lambda a, b: a * b,
+             ast.Div: lambda a, b: a / b, ast.Pow: lambda a, b: a ** b}
+COMPARISONS = {ast.Eq: lambda a, b: a == b, ast.NotEq: lambda a, b: a != b, ast.Lt: lambda a, b: a < b,
+               ast.LtE: lambda a, b: a <= b, ast.Gt: lambda a, b: a > b, ast.GtE: lambda a, b: a >= b}
+
+
+@dataclass(frozen=True)
+class PspCard:
+    name: str
+    kind: str
+    path: Path
+    line: int
+    parameters: dict
+
+    def text(self, key):
+        return self.parameters.get(key)
+
+
+@dataclass(frozen=True)
+class Subcircuit:
+    name: str
+    path: Path
+    line: int
+    defaults: dict
+    includes: tuple
+    body: tuple
+
+
+def expression_value(text, names, where):
+    text = text.strip().strip("'{}").strip()
+    try:
+        return spice_number(text)
+    except ValueError:
+        pass
+    # SPICE names such as 'as' are Python keywords, so every name is renamed before parsing
+    renamed = NAME.sub(lambda match: match.group(1) if match.group(1) in FUNCTIONS else "name_" + match.group(1),
+                       text.lower())
+    try:
+        tree = ast.parse(renamed, mode="eval")
+    except SyntaxError:
+        raise TunnellingError(f"{where}: '{text}' is not an expression") from None
+
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return node.value
+        if isinstance(node, ast.Name) and node.id.startswith("name_"):
+            name = node.id[len("name_"):]
+            if name not in names:
+                raise TunnellingError(f"{where}: '{text}' names {name}, which has no value")
+            return names[name]
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
+            operand = value(node.operand)
+            return operand if isinstance(node.op, ast.UAdd) else -operand
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.Compare) and len(node.ops) == 1 and type(node.ops[0]) in COMPARISONS:
+            return COMPARISONS[type(node.ops[0])](value(node.left), value(node.comparators[0]))
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in FUNCTIONS \
+                and not node.keywords:
+            return FUNCTIONS[node.func.id](*(value(argument) for argument in node.args))
+        raise TunnellingError(f"{where}: '{text}' holds '{ast.unparse(node).replace('name_', '')}', which is not read")
+
+    try:
+        return value(tree.body)
+    except ZeroDivisionError:
+        raise TunnellingError(f"{where}: '{text}' divides by zero") from None
+
+
+def parameter_pairs(text, where):
+    if text.count("'") % 2:
+        raise TunnellingError(f"{where}: a quote is not closed")
+    left = CARD_PARAMETER.sub(" ", text).split()
+    if left:
+        raise TunnellingError(f"{where}: '{left[0]}' is not a name = value pair")
+    return {key.lower(): value for key, value in CARD_PARAMETER.findall(text)}
+
+
+def read_lines(path, what):
+    try:
+        return Path(path).read_text().splitlines()
+    except OSError as error:
+        raise TunnellingError(f"{what}: {error}") from None
+
+
+def read_subcircuits(path, devices):
+    found, current = {}, None
+    for first, _, text in statements(read_lines(path, path)):
+        words = text.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) > 1 and words[1] in devices:
+                start = CARD_PARAMETER.search(text)
+                defaults = parameter_pairs(text[start.start():] if start else "",
+                                           f"{path}:{first}: subcircuit {words[1]}")
+                current = {"name": words[1], "line": first, "defaults": defaults, "includes": [], "body": []}
+            continue
+        if current is None:
+            continue
+        if keyword == ".ends":
+            found[current["name"]] = Subcircuit(current["name"], Path(path), current["line"], current["defaults"],
+                                                tuple(current["includes"]), tuple(current["body"]))
+            current = None
+        elif keyword in (".include", ".inc"):
+            current["includes"].append(Path(path).parent / words[1].strip("'\""))
+        else:
+            current["body"].append((first, text))
+    for device in devices:
+        if device not in found:
+            raise TunnellingError(f"{path}: no subcircuit {device}")
+    return found
+
+
+def subcircuit_names(subcircuit, globals_, instance):
+    names = dict(globals_)
+    where = f"{subcircuit.path}:{subcircuit.line}: subcircuit {subcircuit.name}"
+    for key, text in subcircuit.defaults.items():
+        names[key] = expression_value(text, names, where)
+    names.update(instance)
+    return names
+
+
+def bound_model(subcircuit, names):
+    # the branches of .if, .elseif and .else that the instance takes, as ngspice takes them
+    levels, models = [], []
+    for line, text in subcircuit.body:
+        where = f"{subcircuit.path}:{line}"
+        keyword, _, rest = text.partition(" ")
+        keyword = keyword.lower()
+        outer = all(active for _, active in levels)
+        if keyword == ".if":
+            taken = outer and bool(expression_value(rest, names, where))
+            levels.append((taken, taken))
+        elif keyword in (".elseif", ".else", ".endif"):
+            if not levels:
+                raise TunnellingError(f"{where}: {keyword} without .if in subcircuit {subcircuit.name}")
+            done, _ = levels.pop()
+            outer = all(active for _, active in levels)
+            if keyword == ".elseif":
+                taken = outer and not done and bool(expression_value(rest, names, where))
+                levels.append((done or taken, taken))
+            elif keyword == ".else":
+                levels.append((True, outer and not done))
+        elif not keyword.startswith(".") and outer:
+            words = text.split()
+            if len(words) < 6:
+                raise TunnellingError(f"{where}: instance '{words[0]}' names no model")
+            models.append((line, words[5]))
+    if levels:
+        raise TunnellingError(f"{subcircuit.path}: subcircuit {subcircuit.name} has an .if without .endif")
+    if len(models) != 1:
+        raise TunnellingError(f"{subcircuit.path}: subcircuit {subcircuit.name} takes {len(models)} instances "
+                              f"at w={names.get('w', 0):g} l={names.get('l', 0):g}, not one")
+    return models[0][1]
+
+
+def read_psp_cards(path):
+    cards = {}
+    for first, _, text in statements(read_lines(path, path)):
+        words = text.split()
+        if words[0].lower() != ".model":
+            continue
+        if len(words) < 3:
+            raise TunnellingError(f"{path}:{first}: .model without name and type")
+        name = words[1]
+        parameters = parameter_pairs(text.split(None, 3)[3] if len(words) > 3 else "",
+                                     f"{path}:{first}: card {name}")
+        cards[name.lower()] = PspCard(name, words[2].lower(), Path(path), first, parameters)
+    return cards
+
+
+def global_names(kit, corner):
+    names = {}
+    binding = kit.resolve(kit.model_binding)
+    sources = ((f"section {corner.process} of {kit.model_file}", kit.model_lines(corner).splitlines()),
+               (binding, read_lines(binding, binding)))
+    for source, lines in sources:
+        for first, _, text in statements(lines):
+            words = text.split(None, 1)
+            if words[0].lower() == ".param" and len(words) == 2:
+                where = f"{source}, line {first}"
+                for key, value in parameter_pairs(words[1], where).items():
+                    names[key] = expression_value(value, names, where)
+    return names
+
+
+def instance_values(device):
+    return parse_parameters(device.parameters().split(), f"device {device.name}")
+
+
+def psp_bindings(kit, corner, netlists):
+    binding = kit.resolve(kit.model_binding)
+    subcircuits = read_subcircuits(binding, sorted({device.model for cell in netlists.values()
+                                                     for device in cell.transistors}))
+    globals_ = global_names(kit, corner)
+    files, rows = {}, []
+    for name, cell in netlists.items():
+        for device in cell.transistors:
+            subcircuit = subcircuits[device.model]
+            names = subcircuit_names(subcircuit, globals_, instance_values(device))
+            model = bound_model(subcircuit, names)
+            for include in subcircuit.includes:
+                if include not in files:
+                    if not include.is_file():
+                        raise TunnellingError(f"{binding}: subcircuit {device.model} includes {include}, "
+                                              "which does not exist")
+                    files[include] = read_psp_cards(include)
+            holding = [files[include][model.lower()] for include in subcircuit.includes
+                       if model.lower() in files[include]]
+            if not holding:
+                raise TunnellingError(f"{binding}: subcircuit {device.model} binds card {model}, which none of its "
+                                      "included files holds")
+            card = holding[-1]
+            if card.kind not in ("psp103va", "pspnqs103va"):
+                raise TunnellingError(f"{card.path}:{card.line}: card {card.name} is a {card.kind}, not a PSP 103 card")
+            values = {key: expression_value(card.parameters[key], names,
+                                            f"{card.path}:{card.line}: card {card.name}, {key}")
+                      for key in PSP_GATE_PARAMETERS if key in card.parameters}
+            rows.append({"cell": name, "device": device.name, "model": device.model, "polarity": device.polarity,
+                         "w": device.width, "l": device.length, "card": card, "values": values})
     return rows

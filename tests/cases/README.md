@@ -8,8 +8,10 @@ The files here are inputs that the project wrote for its own tests.
 | `netlists/*.spice` | cell files for the netlist reader, the area rule, the stage rule of i_sub and the switch-level classifier (`case_*.spice`: NAND3 and NOR3 with A on top, a wide inverter, inverters at and just past the 1.0 µm limit of the area rule, o21ai pull-ups for the pair check, and the refusal cases), each with a first line that says what it holds. Every device carries the ad, as, pd and ps that the diffusion rule gives it, except in `no_geometry.spice`, where one device lacks ps, in `wrong_geometry.spice`, whose stack node has the geometry of an end diffusion, and in `garbled_width.spice`, which the reader refuses first |
 | `netlists/garbled_capacitor.spice`, `capacitor_without_value.spice`, `loose_capacitor.spice`, `negative_capacitor.spice`, `duplicate_capacitor.spice` | garbled copies of the extracted nand2_1 under `tests/fixtures/extracted/`, renamed to match their file names, each with one wiring capacitor changed as its first line says |
 | `ihp/fl_nand2_atop.spice` | a minimum NAND2 on IHP SG13G2 with A on top, in the kit's metres and with the geometry of the kit's diffusion rule, for the reader, the jobs, the area rule and the direct method on PSP |
+| `ihp/fl_inv.spice`, `ihp/cells.toml` | an inverter on IHP SG13G2 with a minimum NMOS and a PMOS of made-up width 0.45 µm, outside the single-device fit grid, and a cell list of it and the NAND2, for the IHP study and tunnelling report until the IHP copy of the cells is under `cells/` |
 | `crosscheck/cells.lef` | made-up LEF macros for the area of the kit cells: two with a SIZE and one without |
 | `crosscheck/kit.lib` | a made-up Liberty in the layout of the kit's, with made-up `leakage_power` values of a NAND2 in nW: one cell with its pins in order, one with B listed before A, and one that lacks the state `A&!B` |
+| `models/made_up_psp.lib`, `models/made_up_psp_parm.lib`, `models/made_up_psp_garbled.lib` | made-up PSP subcircuits and cards in the layout of the IHP SG13G2 model files, for the PSP card reader: a subcircuit whose `.if`, `.elseif` and `.else` branches bind four cards, one that binds a card that no file holds, one whose card gives a value that is not a number, one that binds a BSIM4 card, one whose card has a quote that is not closed, one that includes a file that does not exist, and one with an `.if` without `.endif` |
 | `models/made_up_cards.spice` | made-up BSIM4 cards in the layout of the kit's FET file, for the tunnelling overlay: one card with both switches at 0 and exponents at 0, one with both already at 1, one PMOS card without igbmod, and one card of a device that is not the kit's |
 | `sizing/*.log` | the lines of an ngspice log of `decks/delay.sp` that the delay reader reads: one measured, one whose fall measurement failed so its sentinel survived, one with a garbled number and one with no delay line |
 | `mapping/` | mapped netlists and Yosys logs for the mapping checks, described in `mapping/README.md` |
@@ -31,10 +33,10 @@ from fixedleak.tunnelling import variant_models
 kit = get_kit("sky130")
 corner = kit.corner("tt_025C_1v80")
 folder = Path("build/cases/single_devices").resolve()
-sizes = devices.device_sizes()
+sizes = devices.device_sizes(kit)
 job = devices.device_job(kit, corner, "tunnelling", variant_models(kit, corner, "tunnelling", folder / "models"), folder, sizes)
 run_job(job)
-study.write_table(devices.read_devices(job.raw, job.log, sizes), Path("tests/cases/single_devices_tunnelling.csv"))
+study.write_table(devices.read_devices(kit, job.raw, job.log, sizes), Path("tests/cases/single_devices_tunnelling.csv"))
 END
 ```
 
