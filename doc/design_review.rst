@@ -270,7 +270,7 @@ The review tried the project on a fresh clone as a new user would, and a probe o
    * - 21
      - The check size outside the fit grid judged the paper's assumption that gate current follows W·L, not the fit, and its 17.7% PMOS miss stood in ``signoff/pending``.
      - The fit is checked against a least-squares slope written out in a test from a stored device table and one fit-grid size simulated again, within 1%. The outside size's distance is reported as the error of W·L weighting with no bound.
-     - ``tests/test_devices.py``, where the hand slopes agree with the fit to 2e-16 and PMOS W 0.84 L 0.15 simulated alone gives the whole deck's value, and ``reports/sky130_tt_025C_1v80/tunnelling.md``.
+     - ``tests/test_devices.py``, where the hand slopes agree with the fit to 2e-16 and PMOS W 0.84 L 0.15 simulated alone gives the whole deck's value, and ``reports/sky130_tt_025C_1v80/tunnelling.md``. On IHP SG13G2 the fit runs on the kit's own grid with the outside size W 1.20 by L 0.13 µm, and ``tests/test_report.py`` checks k_p, I_unit and that size's error against hand slopes of an IHP run's device table.
    * - 23
      - The own cells carried no ad, as, pd or ps, so each diffusion drew BSIM4's fixed 1e-14 A, which made up 2.19e-14 A of fl_nand3's 2.196e-14 A in state 000.
      - Every device carries the geometry of the rule read from the kit's extracted inv_1 and nand2_1, 0.26 µm beyond the gate for a diffusion of one device and 0.135 µm for each device of a shared one. The reader refuses a device without it and the study a cell that departs from the rule. fl_nand3 state 000 now has i_junction 0.922 fA and p_total 0.00341 pW, against 21.9 fA and 0.0395 pW at commit dd72ffa.
@@ -359,3 +359,26 @@ These came up while the kit cross-check library was built and run.
      - liberty-parser gives a quoted name, as in the kit's Liberty, as an EscapedString whose ``str`` keeps the quotes and which ``join`` refuses. The power reader's message for an uncovered state then stopped with a TypeError instead of naming the state.
      - The reader unquotes cell and pin names.
      - ``tests/test_crosscheck.py``, where a kit cell that lacks a state fails with the state named.
+
+
+Findings of the IHP single-device step
+--------------------------------------
+
+These came up while the single-device runs and the tunnelling report were built for IHP SG13G2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 17
+     - The single-device deck on IHP SG13G2 did not converge at abstol 1e-17 or 1e-16 A. Newton, gmin stepping and source stepping failed for the off PMOS of W 1.2 by L 0.13 µm with its gate at 1.2 V, and the same device converged with every terminal moved down by 1.2 V, its gate at 0 V. Its gate resistance is 4.1 Ω, against 83 Ω for the NMOS of that size.
+     - The kit's record gives the device deck's abstol, 1e-17 A on sky130 and 1e-15 A on IHP SG13G2. At 1e-15 A the IHP deck converges without stepping, and every NMOS, which also converges at 1e-17 A, gives bit-identical currents at both values.
+     - The log check of the device deck, and ``tests/test_devices.py``, where that PMOS agrees with a deck written by hand within 1% in strong inversion and off.
+   * - 18
+     - IHP cell files are in metres, which the reader holds in µm, and 0.45u came to 0.44999999999999996 µm. A PMOS of that width found no row in the single-device table, whose sizes are printed with ``%g``, and the size-exact estimate stopped.
+     - The reader rounds each length and area in µm to 12 significant digits.
+     - ``tests/test_report.py``, whose IHP run estimates an inverter with a PMOS of 0.45 µm.

@@ -82,7 +82,7 @@ Two pairs are checked. The partners of a pair must have the same function and th
 Model variants
 --------------
 
-Every deck of the study runs in two variants of the kit's models.
+Every deck of the study runs in each variant of the kit's models that the kit's record lists: shipped and tunnelling on sky130, and shipped alone on IHP SG13G2.
 
 .. list-table::
    :header-rows: 1
@@ -98,6 +98,8 @@ Every deck of the study runs in two variants of the kit's models.
 The sky130 cards as shipped have igcmod = igbmod = 0, so that variant has no gate current at all. The report ``reports/<kit>_<corner>/tunnelling.md`` lists the flags of every card that a cell binds, each key that the overlay changes with its old and new value, and the gate term of every state in both variants.
 
 A device binds the card whose lmin to lmax and wmin to wmax hold its L and W, with the kit's ``.option scale`` applied and both edges counted in. Where two cards share an edge, ngspice 45 takes the one defined last, and so does the reader. A test compares the reader's choice with the card that ngspice's ``showmod`` names, at every size of the device grid.
+
+The IHP SG13G2 cards are PSP 103.6 cards, and they carry gate current as shipped (swigate 1, with positive channel and overlap pre-factors iginvlw and igovw), so no overlay is used on that kit. Each device is an instance of its subcircuit in ``sg13g2_moslv_mod.lib``, which chooses a card by ``.if`` branches on the instance's parameters and includes the cards from ``sg13g2_moslv_parm.lib``. The reader takes the branches as ngspice takes them, for the W, L and diffusion geometry of each device, and evaluates the card's expressions with the instance's parameters, the subcircuit's defaults and the ``.param`` values of the corner's section. The report lists, for every card that a cell binds, the PSP 103.6 parameters that set the gate current under the global geometry model (swigate, swgeo, swjunasym, the oxide thicknesses toxo, toxovo and toxovdo, the overlap lengths lov and lovd and dopings novo and novdo, and iginvlw, igovw, igovdw, gcoo, gc2o, gc3o, chibo and stigo), as the cards give them, with the value of each expression at each size. A card that is missing, has a quote that is not closed, a value that is neither a number nor an expression that the reader evaluates, or a model type other than PSP 103 is an error that names it. A test compares the reader's card and every listed value with what ngspice's ``showmod`` prints for the devices of an inverter.
 
 Direct method
 -------------
@@ -158,18 +160,36 @@ Single-device runs
    * - off
      - gate, source and bulk at ground, drain at the supply
 
-The fit grid is W 0.42, 0.84 and 1.68 µm by L 0.15 and 0.30 µm. The deck also runs one size outside the grid, W 1.00 µm by L 0.20 µm on sky130, and every size that a cell uses. ``src/fixedleak/devices.py`` fits the strong-inversion gate current of each type over the grid as a line through the origin in W·L, by SciPy least squares, and reports the root-mean-square and the largest relative residual. k_p is the PMOS slope over the NMOS slope, and I_unit is the NMOS line at the minimum size. A strong-inversion gate current that moves by more than 1% between the gmin sweeps fails the fit.
+The fit grid and the size outside it are part of the kit's record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - kit
+     - fit grid
+     - outside size
+   * - sky130
+     - W 0.42, 0.84 and 1.68 µm by L 0.15 and 0.30 µm
+     - W 1.00 µm by L 0.20 µm
+   * - IHP SG13G2
+     - W 0.15, 0.30 and 0.60 µm by L 0.13 and 0.26 µm
+     - W 1.20 µm by L 0.13 µm
+
+The deck also runs every size that a cell uses. ``src/fixedleak/devices.py`` fits the strong-inversion gate current of each type over the grid as a line through the origin in W·L, by SciPy least squares, and reports the root-mean-square and the largest relative residual. k_p is the PMOS slope over the NMOS slope, and I_unit is the NMOS line at the minimum size. A strong-inversion gate current that moves by more than 1% between the gmin sweeps fails the fit. On IHP SG13G2 ``option gmin`` does not reach the PSP channels, so that check cannot fail there, and the report gives the sweeps' agreement as not informative. Every gate probe of the deck must agree with the gate current that the model reports for its device within 1% or 1e-22 A, as in the state decks, through the gate terms of the kit's record (BSIM4's igs, igd, igb, igcs and igcd, PSP's ige).
+
+The deck runs at abstol 1e-17 A unless the kit's record gives another value. On IHP SG13G2 Newton did not converge at 1e-17 or 1e-16 A for the PMOS of W 1.2 by L 0.13 µm with its gate at 1.2 V, whose gate resistance is 4.1 Ω, so that kit's deck runs at 1e-15 A. At that value every NMOS, which converges at 1e-17 A too, gave bit-identical currents. A test runs one IHP size, this PMOS, and compares its strong-inversion gate current and its off drain current with a deck written by hand, within 1%.
 
 The fit is checked against a least-squares slope that a test writes out by hand from a stored device table of the tunnelling variant, and one size of the fit grid is simulated again in a deck of its own. The fitted slopes must agree with the hand slopes, and the single size's gate current with the whole deck's, within 1%. The relative distance of the outside size's current from the fitted line is reported as the error of W·L weighting. It is a study result with no bound. It measures the paper's assumption that gate current follows W·L, not the project's fit.
 
-Where every strong-inversion gate current of a variant is exactly zero, the fit is not defined and the report gives that reason in place of a number. A variant in which some sizes have gate current and others have none is an error. The estimate takes k_p and I_unit from the first variant, shipped before tunnelling, whose fit is defined.
+Where every strong-inversion gate current of a variant is exactly zero, the fit is not defined and the report gives that reason in place of a number. A variant in which some sizes have gate current and others have none is an error. The estimate takes k_p and I_unit from the first variant in the kit's list, shipped before tunnelling, whose fit is defined: tunnelling on sky130 and shipped on IHP SG13G2.
 
 Ranks and agreement
 -------------------
 
 ``src/fixedleak/ranking.py`` ranks each cell's states from the lowest, rank 1, in each variant: by p_total, by the direct gate term and by the estimate in each weighting. Two neighbouring states whose direct values differ by less than the sum of their resolutions are tied, and a chain of such neighbours is one tie, so a tie can span more than any one pair's resolution. Tied states share their mean rank. The resolution of the gate term is found as that of p_total, from the gate probes' change between the gmin sweeps, with the same floor of 1e-4 of its value. Estimates are tied where they agree within 1e-9 of their value, because equal counts can differ in the last bits of their sums.
 
-Kendall's tau-b and Spearman's rho come from SciPy, taken on the tied ranks of the direct values and of the estimate, for each cell, variant, weighting and direct figure. One estimate serves both variants, because k_p and I_unit come from the variant whose models carry gate current. A state's rank differs when the ranks that its tie spans in the direct order and in the estimate's order do not overlap, so a swap inside a tie is no difference.
+Kendall's tau-b and Spearman's rho come from SciPy, taken on the tied ranks of the direct values and of the estimate, for each cell, variant, weighting and direct figure. One estimate serves every variant of a kit, because k_p and I_unit come from the variant whose models carry gate current. A state's rank differs when the ranks that its tie spans in the direct order and in the estimate's order do not overlap, so a swap inside a tie is no difference.
 
 Agreement is not computed, and the report gives the reason in place of a number, where the gate term is at most 1e-22 A in every state of a cell, the floor of the gate-probe check in the direct method. The gate probes of the shipped sky130 models read exactly zero except on the net between the stages of fl_buf, where they read about 4e-25 A. Agreement is also not computed where every state lies inside the resolution of the others or where the estimate gives every state the same value, as in fl_buf. NaN from SciPy, a missing value, a negative resolution and unequal lengths are errors.
 
