@@ -1,11 +1,13 @@
 import numpy as np
 import pytest
 
-from conftest import ROOT
-from fixedleak.cells import load_netlist
+from conftest import CASES, ROOT
+from fixedleak.cells import CellEntry, load_netlist
 from fixedleak.decks import SETTLE_STOP, settle_reference, source_name, states_deck
 from fixedleak.direct import analyse
 from fixedleak.jobs import Job, run_job
+from fixedleak.kits import get_kit
+from fixedleak.netlist import read_cell
 from fixedleak.rawfile import RawFileError
 from fixedleak.settle import DRIFT_BOUND, SettleError, last_decade, read_settling, settle
 
@@ -89,3 +91,17 @@ def test_aborted_transient_fails(kit, corner, nand2, tmp_path):
     log.write_text("ngspice-45 done\n")
     with pytest.raises(SettleError, match=rf"settle.raw: the transient ends at 0.001 s, not {SETTLE_STOP:g} s"):
         read_settling(nand2, kit, corner, tmp_path / "settle.raw", log)
+
+
+def test_ihp_state_10_from_11_settles_to_its_operating_point(tmp_path):
+    kit = get_kit("ihp-sg13g2")
+    corner = kit.corner("tt_025C_1v20")
+    cell = read_cell(CASES / "ihp" / "fl_nand2_atop.spice", kit, ("A", "B"), ("Y",))
+    entry = CellEntry("fl_nand2_atop", ("A", "B"), "Y", "!(A&B)", "nand2", (), None)
+    states = Job("states_fl_nand2_atop", tmp_path / "states", states_deck(cell, kit, corner), kit)
+    run_job(states)
+    table, _ = analyse(cell, entry, kit, corner, states.raw, states.log)
+    operating_point = table.set_index("state").loc["10", "p_total"]
+    settling = settle(cell, kit, corner, 0b11, 0b10, tmp_path / "settle")
+    assert settling.drift < DRIFT_BOUND
+    assert abs(settling.final - operating_point) < OPERATING_POINT_BOUND * operating_point
