@@ -64,6 +64,9 @@ test: pytest
 	$(MAKE) --no-print-directory power
 	$(MAKE) --no-print-directory kit
 	$(MAKE) --no-print-directory paths
+	$(MAKE) --no-print-directory study KIT=ihp-sg13g2
+	$(MAKE) --no-print-directory map KIT=ihp-sg13g2
+	$(MAKE) --no-print-directory power KIT=ihp-sg13g2
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -275,6 +275,10 @@ The review tried the project on a fresh clone as a new user would, and a probe o
      - The check size outside the fit grid judged the paper's assumption that gate current follows W·L, not the fit, and its 17.7% PMOS miss stood in ``signoff/pending``.
      - The fit is checked against a least-squares slope written out in a test from a stored device table and one fit-grid size simulated again, within 1%. The outside size's distance is reported as the error of W·L weighting with no bound.
      - ``tests/test_devices.py``, where the hand slopes agree with the fit to 2e-16 and PMOS W 0.84 L 0.15 simulated alone gives the whole deck's value, and ``reports/sky130_tt_025C_1v80/tunnelling.md``. On IHP SG13G2 the fit runs on the kit's own grid with the outside size W 1.20 by L 0.13 µm, and ``tests/test_report.py`` checks k_p, I_unit and that size's error against hand slopes of an IHP run's device table.
+   * - 22
+     - One transient grid point costs 0.22 s on IHP SG13G2 against 0.10 s on sky130, so full IHP timing at one corner would take about 38 minutes of CI on two cores beside sky130's.
+     - CI characterises sky130 tt in full, and every other kit and corner from a fixed sample of arcs given by count, which the IHP timing step settles.
+     - Not built yet. The IHP copy has no timing views (``plan:ihp_timing``), and ``doc/budgets.rst`` gives CI's time with the IHP leakage study and no IHP timing.
    * - 23
      - The own cells carried no ad, as, pd or ps, so each diffusion drew BSIM4's fixed 1e-14 A, which made up 2.19e-14 A of fl_nand3's 2.196e-14 A in state 000.
      - Every device carries the geometry of the rule read from the kit's extracted inv_1 and nand2_1, 0.26 µm beyond the gate for a diffusion of one device and 0.135 µm for each device of a shared one. The reader refuses a device without it and the study a cell that departs from the rule. fl_nand3 state 000 now has i_junction 0.922 fA and p_total 0.00341 pW, against 21.9 fA and 0.0395 pW at commit dd72ffa.
@@ -386,3 +390,26 @@ These came up while the single-device runs and the tunnelling report were built 
      - IHP cell files are in metres, which the reader holds in µm, and 0.45u came to 0.44999999999999996 µm. A PMOS of that width found no row in the single-device table, whose sizes are printed with ``%g``, and the size-exact estimate stopped.
      - The reader rounds each length and area in µm to 12 significant digits.
      - ``tests/test_report.py``, whose IHP run estimates an inverter with a PMOS of 0.45 µm.
+
+
+Findings of the IHP copy
+------------------------
+
+These came up while the ten cells, their states and their reports were built on IHP SG13G2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 19
+     - At the state deck's abstol of 1e-17 A, the IHP cells with devices wider than the minimum (fl_inv, fl_buf and both sized cells) fell back to gmin and source stepping, which the log check fails. A gate current on a net at 1.2 V moved between Newton iterations in steps of 5.6e-17 A, measured in fl_nor3_sized, and at 5e-17 A fl_nor3_sized still failed.
+     - The kit's record gives the state decks' abstol, 1e-17 A on sky130 and 1e-16 A on IHP SG13G2, and the playback deck takes the same. The six minimum-size cells, which converge at both values, moved by less than 2e-11 of p_total between them. Every state check keeps its bound.
+     - The log check of every IHP state run, and ``tests/test_ihp_cells.py``, where every state of the ten cells passes the direct method.
+   * - 20
+     - The plan expected the gate current that each output supplies to the next cells' gates to make the IHP playback miss. The playback of adder_slice on IHP SG13G2 over the same 16 vectors gives a worst error of +0.0001%, at vector 000001001, in the run that ``reports/ihp-sg13g2_tt_025C_1v20/power.md`` names.
+     - None. The bound stays at 5%.
+     - ``make power KIT=ihp-sg13g2`` in ``make test``, and ``reports/ihp-sg13g2_tt_025C_1v20/power.md``.
