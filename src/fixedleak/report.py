@@ -707,7 +707,10 @@ def agreement_lines(kit, corner, record, frame, found, errors):
              "and the size-exact weighting uses each device's own single-device gate current. "
              + ("One estimate serves both variants, because it comes from the variant whose models carry gate current."
                 if len(kit.variants) > 1 else
-                f"The estimate comes from the {kit.variants[0]} run, whose models carry gate current."), ""]
+                f"The estimate comes from the {kit.variants[0]} run, whose models carry gate current.")
+             + (" On this kit `option gmin` does not reach the channels of the PSP cards, so the gmin sweeps are not "
+                "informative and every resolution is the floor of 1e-4 of its value." if kit.model_family == "psp103"
+                else ""), ""]
     header = ["cell", "variant", "tau-b, paper", "rho, paper", "tau-b, size-exact", "rho, size-exact",
               "states whose rank differs, paper", "states whose rank differs, size-exact"]
     for target, _, _, _ in TARGETS:
