@@ -2,7 +2,7 @@
 
 fixedleak measures the leakage of static CMOS cells in each fixed input state and asks whether a count of strongly inverted transistors, as in "Design Techniques for Gate-Leakage Reduction in CMOS Circuits", predicts it as well as simulating every state in ngspice. The direct method runs one ngspice deck per cell that sweeps every input state with a 0 V probe on every device terminal, checks each state, and writes a Liberty library with one `leakage_power` group per state. The structure estimate classifies each transistor by switch-level analysis and counts the strongly inverted ones, weighted by W·L and by k_p for a PMOS, with k_p and I_unit fitted from single-device runs. doc/method.rst describes both methods. doc/design_review.rst lists the review findings with the fix and the test or run that covers each. doc/results.rst gives the study's answer on sky130.
 
-This release characterises ten cells on sky130 at tt_025C_1v80, in two variants of the kit's models: fl_inv, fl_buf, fl_nand2_atop, fl_nand2_btop, fl_nand3, fl_nand3_sized, fl_nor3, fl_nor3_sized, fl_o21ai_parfoot and fl_o21ai_serfoot. The shipped variant is the kit's models as they are, and the Liberty comes from it. The tunnelling variant switches on BSIM4 gate tunnelling in a copy of the kit's transistor cards written under `build/`, because the shipped cards have none. Every device carries the diffusion geometry of the kit's own layouts. The reference inverter and the series devices of the two sized cells are sized by simulation, and Yosys maps the small designs under `designs/` onto the written library. The study ranks every cell's states by both methods, gives their rank agreement and the estimate's error, and finds the best assignment of signals to interchangeable pins for stated signal probabilities. OpenSTA's `report_power` on the mapped designs is compared with the project's own sum of the tables, and the tables are played back against a transistor-level ngspice run of a mapped design. Every cell has pin capacitance, max_capacitance and delay and slew tables for every arc, each table holding the slowest side state at each point, and a Verilog view under `verilog/` with the function and a `specify` block. A fixed list of paths through the mapped designs is timed in OpenSTA and at transistor level in ngspice. A second library, the kit cross-check library, characterises six of the kit's own cells (sky130_fd_sc_hd__inv_1, buf_1, nand2_1, nand3_1, nor3_1 and o21ai_1) with the same code on the netlists that `signoff extract` writes from their layouts, and signoff judges its delays and slews against the kit's own tables.
+This release characterises ten cells on sky130 at tt_025C_1v80, in two variants of the kit's models, and the same ten cells on IHP SG13G2 at tt_025C_1v20, whose models carry gate tunnelling as shipped: fl_inv, fl_buf, fl_nand2_atop, fl_nand2_btop, fl_nand3, fl_nand3_sized, fl_nor3, fl_nor3_sized, fl_o21ai_parfoot and fl_o21ai_serfoot. The shipped variant is the kit's models as they are, and the Liberty comes from it. The tunnelling variant switches on BSIM4 gate tunnelling in a copy of the kit's transistor cards written under `build/`, because the shipped cards have none. Every device carries the diffusion geometry of the kit's own layouts. The reference inverter and the series devices of the two sized cells are sized by simulation, and Yosys maps the small designs under `designs/` onto the written library. The study ranks every cell's states by both methods, gives their rank agreement and the estimate's error, and finds the best assignment of signals to interchangeable pins for stated signal probabilities. OpenSTA's `report_power` on the mapped designs is compared with the project's own sum of the tables, and the tables are played back against a transistor-level ngspice run of a mapped design. Every cell has pin capacitance, max_capacitance and delay and slew tables for every arc, each table holding the slowest side state at each point, and a Verilog view under `verilog/` with the function and a `specify` block. A fixed list of paths through the mapped designs is timed in OpenSTA and at transistor level in ngspice. A second library, the kit cross-check library, characterises six of the kit's own cells (sky130_fd_sc_hd__inv_1, buf_1, nand2_1, nand3_1, nor3_1 and o21ai_1) with the same code on the netlists that `signoff extract` writes from their layouts, and signoff judges its delays and slews against the kit's own tables.
 
 ## Requirements
 
@@ -11,6 +11,7 @@ This release characterises ten cells on sky130 at tt_025C_1v80, in two variants 
 | Python 3.11 (`python3.11`) | the package and its tests, in a virtual environment that the Makefile creates |
 | ngspice 45 | state sweeps |
 | sky130A under `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`), and the LEF and tt_025C_1v80 Liberty of sky130_fd_sc_hd for the kit cells' areas and the leakage comparison |
+| ihp-sg13g2 under `$PDK_ROOT` | device models (`libs.tech/ngspice/models/cornerMOSlv.lib`), the kit's `.spiceinit` and the PSP OSDI files that it loads |
 | OpenSTA (`sta`) and Yosys | read the written Liberty inside signoff; Yosys maps the designs under `designs/`, and OpenSTA reports their leakage |
 | `signoff` | the project's sign-off, and `signoff extract`, which extracts the kit cells' netlists; it is required and is not installed by the Makefile |
 
@@ -23,13 +24,13 @@ Both commands do all set-up on a fresh machine.
 | command | result |
 | --- | --- |
 | `make study` | searches the reference inverter's PMOS width and the series widths of the sized NAND3 and NOR3, checks the committed netlists against them and measures the delays of the inverter, NAND3 and NOR3 cells (`reports/sky130_tt_025C_1v80/sizing.md`), then runs the state sweeps of every cell in `cells/sky130/cells.toml` and the single-device deck in both variants on the embedded default (sky130, tt_025C_1v80), fits k_p and I_unit, estimates every state, characterises every arc of every cell for delay, slew and pin capacitance on a grid that it refines until the tables hold between their points, and writes `build/lib/fixedleak_sky130_tt_025C_1v80.lib`, the Verilog views under `build/verilog/` and the study reports under `reports/sky130_tt_025C_1v80/` (`tunnelling.md`, `states.csv`, `agreement.md`, `assignment.md`, `error_gate.png`, `error_total.png` and `timing.md`) |
-| `make test` | runs pytest, characterises every cell afresh, maps every design under `designs/` onto the new library with Yosys, compares OpenSTA's `report_power` with the Python sum and plays the tables back in ngspice (`make power`), characterises the kit cross-check library (`make kit`), times the paths listed in `study/paths.toml` in OpenSTA and ngspice and reads each design's SDF back (`make paths`), runs `signoff run` whole on every configuration under `signoff/` and prints `signoff/pending` |
+| `make test` | runs pytest, characterises every cell afresh, maps every design under `designs/` onto the new library with Yosys, compares OpenSTA's `report_power` with the Python sum and plays the tables back in ngspice (`make power`), characterises the kit cross-check library (`make kit`), times the paths listed in `study/paths.toml` in OpenSTA and ngspice and reads each design's SDF back (`make paths`), runs the study, mapping and power comparison of the IHP SG13G2 copy (`KIT=ihp-sg13g2`), runs `signoff run` whole on every configuration under `signoff/` and prints `signoff/pending` |
 
 `KIT`, `CORNER` and `CELLS` select other kits, corners or cells, for example `make states CELLS=fl_nand2_atop`. `make states` runs the state sweeps of both variants and their checks only. On IHP SG13G2 it runs the shipped variant alone, because the tunnelling overlay rewrites BSIM4 cards and the kit's PSP cards carry gate current as shipped. `make sizing` runs the sizing step alone, `make lib` the study without it, `make map` the mapping of the designs onto the library last built, and `make power` the report_power comparison and the playback on the mapped designs, writing `reports/sky130_tt_025C_1v80/power.md`. `make kit` runs `signoff extract signoff/sky130_fd_sc_hd.toml` on the six kit cells, characterises them into `build/lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib`, and writes `reports/sky130_tt_025C_1v80/kit_leakage.md` and `kit_timing.md`. `make kit CELLS=...` characterises the named kit cells again and keeps the others' results. `make paths` times each path of `study/paths.toml` in OpenSTA and at transistor level in ngspice, with a vector that holds every cell on the path in the side state that sets its table value, reads each design's SDF back with `read_sdf`, and writes `reports/sky130_tt_025C_1v80/paths.md`. It exits 1 when a path's OpenSTA delay is more than 10% from its ngspice delay. `fixedleak lib` writes the Liberty again from the checked results of the last study, and the first line of the Liberty names the command that wrote it. `fixedleak report` writes the study reports again from the same results, with the signal probabilities of `study/probabilities.toml`. `make study CELLS=...` writes a library of the named cells only, so the rebuilt check of signoff then fails. An unknown cell stops either command with exit 2 and the list of known cells. Each ngspice run has its own folder under `build/runs/<kit>/<corner>/<variant>/` with its deck, log and raw file. Each deck carries the lines of the corner's model section, read from the kit's library file and written with absolute paths, because a `.lib` line makes ngspice read the whole file. Each deck runs ngspice with one thread. Each Yosys run that does not end within 120 s is stopped and fails. A run whose deck is unchanged is kept and not run again, and `make test` removes them first.
 
 ## Sign-off
 
-There are two configurations. `signoff/sky130.toml` judges the own cells' library and `signoff/sky130_fd_sc_hd.toml` the kit cross-check library, whose reference check bounds the median error of delays and slews against the kit's own tables at 10%. Only a last line of `SIGNOFF PASS` from `signoff run` on a configuration signs it off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. CI (`.ci/run`) runs `make test`, which runs every configuration, and fails on any verdict other than these two for any of them and on a pending row that holds an accuracy check. The committed samples `lib/fixedleak_sky130_tt_025C_1v80.lib` and `lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib` and the Verilog views under `verilog/` must equal those just built. `fixedleak verilog` writes the views under `verilog/` again from the last study.
+There are three configurations. `signoff/sky130.toml` judges the own cells' library, `signoff/ihp-sg13g2.toml` the IHP SG13G2 copy's, and `signoff/sky130_fd_sc_hd.toml` the kit cross-check library, whose reference check bounds the median error of delays and slews against the kit's own tables at 10%. Only a last line of `SIGNOFF PASS` from `signoff run` on a configuration signs it off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. CI (`.ci/run`) runs `make test`, which runs every configuration, and fails on any verdict other than these two for any of them and on a pending row that holds an accuracy check. The committed samples `lib/fixedleak_sky130_tt_025C_1v80.lib`, `lib/fixedleak_ihp-sg13g2_tt_025C_1v20.lib` and `lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib` and the Verilog views under `verilog/` must equal those just built. `fixedleak verilog` writes the views under `verilog/` again from the last study.
 
 ## Results
 
@@ -68,32 +69,50 @@ The order of the mixed NAND2 states follows the input at the top of the NMOS sta
 
 The rule of equal series resistance, three times the reference width in the stack, had given fl_nand3_sized a worst rise of 91.83 ps against a worst fall of 59.32 ps, and fl_nor3_sized 92.78 ps against 127.97 ps (`make study` at commit dd72ffa, without diffusion geometry). The search gives a stack of 1.9 and 2.2 times the reference width, less than the rule's three times. The sized cells are slower than the inverter by 30% and 74%, a cost of their three-device stacks that the search does not address.
 
-### IHP SG13G2 cells
+### IHP SG13G2 copy
 
-`cells/ihp-sg13g2/` holds the ten cells on sg13_lv_nmos and sg13_lv_pmos at L 0.13 µm, with the bulks tied to VDD and VSS inside each cell and every diffusion 0.34 µm beyond its gate. `reports/ihp-sg13g2_tt_025C_1v20/sizing.md` holds the searches, run at 1.2 V on the kit's 0.005 µm grid by `make sizing KIT=ihp-sg13g2 CORNER=tt_025C_1v20` at commit d8f67ca. A PMOS of W 0.46 µm against the NMOS of 0.15 µm gives β 3.07. The series devices take 3.9 times the reference NMOS width in fl_nand3_sized and 2.27 times the reference PMOS width in fl_nor3_sized.
+The ten cells also stand on IHP SG13G2 under `cells/ihp-sg13g2/`, on sg13_lv_nmos and sg13_lv_pmos at L 0.13 µm, with the bulks tied to VDD and VSS inside each cell and every diffusion 0.34 µm beyond its gate. The figures below come from `make study KIT=ihp-sg13g2`, `make map KIT=ihp-sg13g2` and `make power KIT=ihp-sg13g2` at commit 63e7948, tt_025C_1v20, and `reports/ihp-sg13g2_tt_025C_1v20/` holds them in full. The kit's PSP 103 models carry gate tunnelling as shipped, so the copy has one variant, shipped, and no overlay. `lib/fixedleak_ihp-sg13g2_tt_025C_1v20.lib` is its Liberty, with leakage states and no timing views yet.
 
-| cell | NMOS W (µm) | PMOS W (µm) | worst rise (ps) | worst fall (ps) |
+The searches ran at 1.2 V on the kit's 0.005 µm grid. A PMOS of W 0.46 µm against the NMOS of 0.15 µm gives β 3.07, and the series devices take 0.585 µm in fl_nand3_sized and 1.045 µm in fl_nor3_sized.
+
+| cell | NMOS W (µm) | PMOS W (µm) | worst rise (ps) | worst fall (ps) | lowest state, p_total (pW) | highest state, p_total (pW) |
+| --- | --- | --- | --- | --- | --- | --- |
+| fl_inv | 0.15 | 0.46 | 57.71 | 57.72 | 0: 11.254 | 1: 27.518 |
+| fl_buf | 0.15 | 0.46 | | | 0 and 1, tied: 38.772 | |
+| fl_nand2_atop | 0.15 | 0.15 | | | 00: 3.512 | 11: 7.384 |
+| fl_nand2_btop | 0.15 | 0.15 | | | 00: 3.512 | 11: 7.384 |
+| fl_nand3 | 0.15 | 0.15 | 97.99 | 107.47 | 100: 3.406 | 111: 11.076 |
+| fl_nand3_sized | 0.585 | 0.46 | 84.21 | 84.09 | 100: 18.412 | 111: 132.264 |
+| fl_nor3 | 0.15 | 0.15 | 224.21 | 60.05 | 011: 3.188 | 000: 14.507 |
+| fl_nor3_sized | 0.15 | 1.045 | 94.61 | 94.41 | 111: 12.619 | 100: 92.773 |
+| fl_o21ai_parfoot | 0.15 | 0.15 | | | 000: 5.200 | 001: 8.893 |
+| fl_o21ai_serfoot | 0.15 | 0.15 | | | 110: 4.524 | 001: 10.913 |
+
+fl_nand2_atop gives 3.51, 6.08, 4.48 and 7.38 pW in states 00, 01, 10 and 11, as in the plan's trial. Every state passes every check of the direct method, the judged split of i_gate, i_sub and i_junction among them. The gate term is between 5.1% (fl_nor3_sized state 001) and 99.96% (fl_nand3_sized state 010) of p_total at the supply voltage. `option gmin` does not reach the PSP channels, so the gmin sweeps are reported as not informative. A transient that settles fl_nand2_atop from state 11 to 10 ends within 1% of that state's operating point.
+
+The single-device fit gives k_p 0.213 and I_unit 8.23e-12 A at the fit grid of W 0.15, 0.30 and 0.60 µm by L 0.13 and 0.26 µm, while a minimum NMOS in strong inversion draws 1.035e-12 A. Gate current does not follow W·L here. The fit's RMS residual is 301% for the NMOS and 50% for the PMOS, and at W 1.20 by L 0.13 µm, outside the grid, W·L weighting errs by −44.7% for the NMOS and +35.6% for the PMOS. Taken per unit area against the minimum NMOS, the PMOS draws 0.897 at W 0.15 µm, 1.98 at 0.46 µm and 2.27 at 1.045 µm, the sizes that the cells use.
+
+Kendall's tau-b of the estimate against the direct method, from `agreement.md`:
+
+| cell | gate term, paper | gate term, size-exact | p_total, paper | p_total, size-exact |
 | --- | --- | --- | --- | --- |
-| fl_inv | 0.15 | 0.46 | 57.71 | 57.72 |
-| fl_nand3 | 0.15 | 0.15 | 97.99 | 107.47 |
-| fl_nand3_sized | 0.585 | 0.46 | 84.21 | 84.09 |
-| fl_nor3 | 0.15 | 0.15 | 224.21 | 60.05 |
-| fl_nor3_sized | 0.15 | 1.045 | 94.61 | 94.41 |
+| fl_inv | −1.000 | 1.000 | 1.000 | −1.000 |
+| fl_buf | not computed (states tied) | same | same | same |
+| fl_nand2_atop, fl_nand2_btop | 1.000 | 1.000 | 0.667 | 0.667 |
+| fl_nand3 | 0.837 | 0.909 | 0.546 | 0.473 |
+| fl_nand3_sized | 0.837 | 0.837 | 0.691 | 0.691 |
+| fl_nor3 | 0.327 | 0.618 | −0.255 | 0.036 |
+| fl_nor3_sized | 0.837 | 0.909 | 0.327 | 0.400 |
+| fl_o21ai_parfoot | 0.755 | 0.981 | −0.075 | 0.000 |
+| fl_o21ai_serfoot | 0.778 | 0.926 | 0.481 | 0.481 |
 
-`make states KIT=ihp-sg13g2 CORNER=tt_025C_1v20` at the same commit passes every state of the ten cells in the shipped variant. The split residual is reported there and not yet judged. It reaches the size of the gate term, for example 1.73e-11 A in state 010 of fl_nand3_sized, whose gate term is 1.73e-11 A, because i_sub still counts gate current as the design review describes in finding 20. The single-device runs, the estimate, the reports and the Liberty of the copy have not been run.
+Over the three mapped designs, every_cell and four probability sets, OpenSTA's `report_power` on the IHP library differs from the Python sum by at most 1.21e-7 of it. The library has no timing arcs yet, so each input pin on a net that a cell drives takes its duty from the Python propagation. The playback of adder_slice over the same 16 vectors gives a worst error of +0.0001% at vector 000001001, where the plan had expected the gate current that one cell's output supplies to the next cells' gates to cause a miss.
 
-| cell | lowest state | p_total (pW) | highest state | p_total (pW) |
-| --- | --- | --- | --- | --- |
-| fl_inv | 0 | 11.254 | 1 | 27.518 |
-| fl_buf | 0 and 1, tied | 38.772 | 0 and 1, tied | 38.772 |
-| fl_nand2_atop | 00 | 3.512 | 11 | 7.384 |
-| fl_nand2_btop | 00 | 3.512 | 11 | 7.384 |
-| fl_nand3 | 100 | 3.406 | 111 | 11.076 |
-| fl_nand3_sized | 100 | 18.412 | 111 | 132.264 |
-| fl_nor3 | 011 | 3.188 | 000 | 14.507 |
-| fl_nor3_sized | 111 | 12.619 | 100 | 92.773 |
-| fl_o21ai_parfoot | 000 | 5.200 | 001 | 8.893 |
-| fl_o21ai_serfoot | 110 | 4.524 | 001 | 10.913 |
+### The answer on each kit
+
+On sky130 the shipped models carry no gate current, so the count can only be judged against p_total, and there it does not rank the states: tau-b runs from −1.000 to 0.667, and with the tunnelling overlay the gate term is about 1e-4 of each state's power. Against the overlay's gate term the count ranks well, with tau-b of 0.909 or more in every cell but fl_nor3_sized (0.618) in the size-exact weighting (`make study` at commit b92317d).
+
+On IHP SG13G2 the gate term is a large share of leakage as shipped, so the question is decided there. The count with the paper's weighting ranks the gate term exactly in the NAND2 cells and with tau-b 0.33 to 0.84 elsewhere, and inverts fl_inv's two states. Weighting each device by its own single-device gate current gives tau-b of 0.618 or more in every cell where it is computed and sets fl_inv right. It raises tau-b in every cell but the NAND2 cells and fl_nand3_sized, where it is unchanged. Against p_total, which holds the channel and junction leakage too, neither weighting ranks the states well. Tau-b runs from −0.255 to 1.000 with the paper's weighting, the 1.000 being fl_inv's two states, and from −1.000 to 0.691 size-exact. On this kit, counting strongly inverted transistors predicts the ordering of the gate term where the devices are weighted by their own gate current, and does not predict the ordering of the whole leakage as simulating every state does.
 
 ### Mapping
 
