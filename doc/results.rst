@@ -140,7 +140,18 @@ Kit cross-check library
 
 The leakage states do not agree in the same way. Over the 32 states the project's value runs from 0.054 to 35.5 times the kit's, with a median of 0.657. nand2_1 lies at 0.585 to 0.733 of the kit in every state, and nand3_1 at 0.440 to 1.126. The largest ratios are in nor3_1, whose four states with C high each draw 2.70 pW, nearly all of it through the devices' bulk terminals, where the kit gives 0.076 to 3.00 pW. The kit's Liberty states neither its netlist nor its gmin, and the project has not measured why the two differ.
 
+IHP SG13G2
+----------
+
+``make study KIT=ihp-sg13g2``, ``make map KIT=ihp-sg13g2`` and ``make power KIT=ihp-sg13g2`` at commit 63e7948 ran the same ten cells on IHP SG13G2 at tt_025C_1v20, and ``reports/ihp-sg13g2_tt_025C_1v20/`` holds their reports. The kit's PSP 103 models carry gate tunnelling as shipped, and the gate term is 5.1% to 99.96% of each state's power at the supply voltage, so this kit decides the study's question.
+
+With the paper's weighting, W·L over the minimum NMOS's and one k_p of 0.213 from the single-device fit, the count ranks the gate term exactly in both NAND2 cells, with tau-b of 0.327 to 0.837 in the NAND3, NOR3 and o21ai cells, and in the wrong order in fl_inv. Gate current does not follow W·L on this kit. A PMOS of W 0.46 µm draws 1.98 times the current per unit area of the minimum NMOS and one of 0.15 µm 0.897 times, against the single k_p of 0.213, and the NMOS of W 0.15 µm at L 0.26 µm draws 19 times the current at L 0.13 µm. Weighting each device by its own single-device gate current gives tau-b of 0.618 (fl_nor3) to 1.000 against the gate term in every cell where it is computed.
+
+Against p_total neither weighting ranks the states. Tau-b runs from −0.255 to 1.000 with the paper's weighting and from −1.000 to 0.691 size-exact, because the channel and junction leakage that the count leaves out are 0.04% to 94.9% of each state's power. On IHP SG13G2, counting strongly inverted transistors predicts the order of the gate term once each device carries its own gate current, and does not predict the order of a cell's leakage as simulating every state does.
+
+The tables add up on this kit as they do on sky130. OpenSTA's ``report_power`` agrees with the Python sum within 1.21e-7 of it, and the playback of adder_slice lies within 0.0001% of the transistor-level run in every one of its 16 vectors, with the gate current of each input drawn from the output that drives it.
+
 Not run
 -------
 
-The IHP SG13G2 copy has its cells, its sizing and its state sweeps. Its single-device runs, estimate, reports and Liberty, which decide the study's question because its models carry gate current as shipped, are a later step, as are the other corners, the kit cross-check at the kit's other corners, and the off-network estimate. The playback has not been run with the tunnelling overlay, where each cell's input would draw gate current from the output that drives it. The probability sets are stated, not taken from a design, and inputs are taken as independent. The count's prediction of the gate term is judged here only on the overlay's BSIM4 gate current, whose NMOS and PMOS cards share their tunnelling coefficients.
+The IHP SG13G2 copy has no timing views and no corners but tt_025C_1v20, and the kit cross-check of its sg13g2_stdcell cells is not built. The other sky130 corners, the kit cross-check at the kit's other corners and the off-network estimate are later steps. The playback on sky130 has not been run with the tunnelling overlay. The probability sets are stated, not taken from a design, and inputs are taken as independent.
