@@ -3,7 +3,8 @@ import re
 import pytest
 
 from conftest import CASES, ROOT
-from fixedleak.cells import CellEntry, load_netlist
+from fixedleak.cells import CellEntry, load_netlist, read_library
+from fixedleak.kits import get_kit
 from fixedleak.structure import StructureError, area_weight, cell_estimates, estimate
 
 K_P = 0.1
@@ -143,3 +144,11 @@ def test_a_strong_device_of_a_size_without_a_ratio_is_refused(kit):
     message = "case_wide_inverter: state 0: no strong-inversion ratio for pmos 0.84 x 0.3 (XMP)"
     with pytest.raises(StructureError, match=f"^{re.escape(message)}$"):
         estimate(inverter, kit, 0, K_P, sizes)
+
+
+def test_ihp_nand2_with_a_on_top_counts_and_ranks_as_on_sky130():
+    ihp = get_kit("ihp-sg13g2")
+    entry = read_library(ROOT / "cells" / "ihp-sg13g2" / "cells.toml")["fl_nand2_atop"]
+    counts = units(load_netlist(entry, ihp, ROOT / "cells" / "ihp-sg13g2"), ihp)
+    assert counts == pytest.approx({"00": 0.2, "01": 1.1, "10": 0.1, "11": 2.0}, rel=1e-12, abs=0)
+    assert sorted(counts, key=counts.get, reverse=True) == ["11", "01", "00", "10"]
