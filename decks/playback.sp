@@ -1,8 +1,10 @@
 * {{design}} playback of the leakage tables, {{kit}} {{corner}}
 {{models}}
 .temp {{temperature}}
-.option gmin={{gmin}} abstol={{abstol}} reltol=1e-6 itl1=20000
-* abstol and the iteration limit are those of the state decks, for the same reasons
+.option gmin={{gmin}} abstol={{abstol}} reltol=1e-6 itl1=500
+* abstol is the state decks', for the same reasons. On IHP SG13G2 Newton settled no vector of adder_slice by
+* itself at that abstol, and dynamic gmin stepping settled each one. An iteration limit of 20000 only put off the
+* stepping, by 14 s a vector.
 
 * the committed cell netlists
 {{cells}}
