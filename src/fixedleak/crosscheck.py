@@ -2,15 +2,14 @@ import re
 from pathlib import Path
 
 from .cells import CellError, read_library, state_levels, when_string
-from .decks import states_deck
-from .jobs import Job, run_jobs
+from .jobs import run_jobs
 from .kits import KitError
 from .liberty import write_library
 from .netlist import read_cell
 from .pending import miss_key
 from .power import read_liberty_cells
 from .study import (BUILD, ROOT, RUN_RECORD, STATE_CHECK, RunError, analyse_states, check_listing, judged_keys,
-                    file_digest, passing_cells, read_run_record, read_states, timing_misses, write_run_record)
+                    file_digest, passing_cells, read_run_record, read_states, state_jobs, timing_misses, write_run_record)
 from .timing import NUMBER, characterise_timing, read_record, write_records
 
 EXTRACTED = BUILD / "extracted"
@@ -87,8 +86,7 @@ def characterise_kit_library(kit, corner, names=None, workers=None, command="fix
     entries, netlists = load_kit_cells(kit, names)
     folder, output = run_folder(kit, corner), result_folder(kit, corner)
     models = kit.model_lines(corner)
-    jobs = [Job(f"states_{name}", folder / VARIANT / f"states_{name}", states_deck(netlist, kit, corner, VARIANT, models), kit)
-            for name, netlist in netlists.items()]
+    jobs = state_jobs(kit, corner, netlists, VARIANT, models, folder / VARIANT)
     run_jobs(jobs, workers)
     misses = analyse_states(kit, corner, VARIANT, entries, netlists, jobs, output)
     judged = judged_keys(entries, VARIANT)

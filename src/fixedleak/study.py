@@ -80,8 +80,8 @@ def load_cells(kit, names=None, folder=None):
     return entries, netlists
 
 
-def state_jobs(kit, corner, netlists, variant, models):
-    folder = run_folder(kit, corner, variant)
+def state_jobs(kit, corner, netlists, variant, models, folder=None):
+    folder = run_folder(kit, corner, variant) if folder is None else folder
     return [Job(f"states_{name}", folder / f"states_{name}", states_deck(netlist, kit, corner, variant, models), kit)
             for name, netlist in netlists.items()]
 
