@@ -376,12 +376,10 @@ def test_residuals_of_an_empty_state_fail():
         largest_residuals({"kcl": {}, "device_sums": {"XMNA": 1e-17}})
 
 
-def test_ihp_nand2_states_pass_every_check_with_the_psp_gate_current(tmp_path):
+def test_ihp_nand2_states_pass_every_check_with_the_psp_gate_current(tmp_path, ihp_kit, ihp_corner, ihp_nand2,
+                                                                      ihp_nand2_entry):
     # the plan's trial of a minimum NAND2 with A on top gave 3.51, 6.08, 4.48 and 7.38 pW
-    kit = get_kit("ihp-sg13g2")
-    corner = kit.corner("tt_025C_1v20")
-    cell = read_cell(CASES / "ihp" / "fl_nand2_atop.spice", kit, ("A", "B"), ("Y",))
-    entry = CellEntry("fl_nand2_atop", ("A", "B"), "Y", "!(A&B)", "nand2", (), None)
+    kit, corner, cell, entry = ihp_kit, ihp_corner, ihp_nand2, ihp_nand2_entry
     job = Job("states", tmp_path / "states", states_deck(cell, kit, corner), kit)
     run_jobs([job], 1)
     states, devices = analyse(cell, entry, kit, corner, job.raw, job.log)

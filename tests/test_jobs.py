@@ -4,11 +4,9 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import ROOT
 from fixedleak.decks import states_deck
 from fixedleak.jobs import Job, JobError, run_job
-from fixedleak.kits import get_kit
-from fixedleak.netlist import read_cell
 
 
 def test_the_pool_takes_the_cores_this_process_may_use():
@@ -19,21 +17,19 @@ def test_the_pool_takes_the_cores_this_process_may_use():
     assert result.stdout.strip() == "1"
 
 
-def test_an_ihp_job_loads_the_psp_models_whatever_pdk_the_caller_names(tmp_path, monkeypatch):
+def test_an_ihp_job_loads_the_psp_models_whatever_pdk_the_caller_names(tmp_path, monkeypatch, ihp_kit, ihp_corner,
+                                                                        ihp_nand2):
     monkeypatch.setenv("PDK", "sky130A")
-    kit = get_kit("ihp-sg13g2")
-    corner = kit.corner("tt_025C_1v20")
-    cell = read_cell(CASES / "ihp" / "fl_nand2_atop.spice", kit, ("A", "B"), ("Y",))
+    kit, corner, cell = ihp_kit, ihp_corner, ihp_nand2
     job = Job("states", tmp_path / "states", states_deck(cell, kit, corner), kit)
     run_job(job)
     assert (job.folder / ".spiceinit").read_text() == kit.resolve(kit.init_file).read_text()
     assert not [line for line in job.log.read_text().splitlines() if "error" in line.lower()]
 
 
-def test_an_ihp_job_without_the_kit_record_fails_to_load_the_models(tmp_path, monkeypatch):
+def test_an_ihp_job_without_the_kit_record_fails_to_load_the_models(tmp_path, monkeypatch, ihp_kit, ihp_corner,
+                                                                     ihp_nand2):
     monkeypatch.setenv("PDK", "sky130A")
-    kit = get_kit("ihp-sg13g2")
-    corner = kit.corner("tt_025C_1v20")
-    cell = read_cell(CASES / "ihp" / "fl_nand2_atop.spice", kit, ("A", "B"), ("Y",))
+    kit, corner, cell = ihp_kit, ihp_corner, ihp_nand2
     with pytest.raises(JobError):
         run_job(Job("states", tmp_path / "states", states_deck(cell, kit, corner)))

@@ -4,8 +4,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import CASES, ROOT
-from fixedleak.cells import CellEntry, load_netlist, when_string
-from fixedleak.kits import get_kit
+from fixedleak.cells import load_netlist, when_string
 from fixedleak.liberty import LibertyError, cell_area, compare_library, library_name, write_library
 from fixedleak.netlist import read_cell
 
@@ -155,12 +154,10 @@ def test_the_rise_table_is_the_rise_of_the_record(kit, corner, pair, netlists, t
     assert values["fall_transition"] == '["0.14, 0.18", "0.22, 0.3"]'
 
 
-def test_ihp_cells_take_the_kits_site_and_vdd_vss_pg_pins(tmp_path):
-    kit = get_kit("ihp-sg13g2")
-    corner = kit.corner("tt_025C_1v20")
-    cell = read_cell(CASES / "ihp" / "fl_nand2_atop.spice", kit, ("A", "B"), ("Y",))
+def test_ihp_cells_take_the_kits_site_and_vdd_vss_pg_pins(tmp_path, ihp_kit, ihp_corner, ihp_nand2, ihp_nand2_entry):
+    kit, corner, cell = ihp_kit, ihp_corner, ihp_nand2
     assert cell_area(cell, kit) == pytest.approx(3 * 0.48 * 3.78, rel=1e-12, abs=0)
-    entry = {"fl_nand2_atop": CellEntry("fl_nand2_atop", ("A", "B"), "Y", "!(A&B)", "nand2", (), None)}
+    entry = {"fl_nand2_atop": ihp_nand2_entry}
     rows = table({"fl_nand2_atop": [3.51e-12, 6.08e-12, 4.48e-12, 7.38e-12]})
     path = write_library(kit, corner, entry, {"fl_nand2_atop": cell}, rows, tmp_path / "ihp.lib", "fixedleak study")
     library = parse_liberty(path.read_text())

@@ -93,9 +93,8 @@ def test_a_garbled_spice_number_is_refused(text):
         spice_number(text)
 
 
-def test_an_ihp_cell_is_read_in_metres_held_in_micrometres_and_written_in_metres():
-    kit = get_kit("ihp-sg13g2")
-    cell = read_cell(CASES / "ihp" / "fl_nand2_atop.spice", kit, ("A", "B"), ("Y",))
+def test_an_ihp_cell_is_read_in_metres_held_in_micrometres_and_written_in_metres(ihp_nand2):
+    cell = ihp_nand2
     assert cell.ports == ("A", "B", "VDD", "VSS", "Y")
     top = cell.transistors[2]
     assert (top.width, top.length) == (pytest.approx(0.15, rel=1e-12, abs=0), pytest.approx(0.13, rel=1e-12, abs=0))

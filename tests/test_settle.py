@@ -1,13 +1,11 @@
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
-from fixedleak.cells import CellEntry, load_netlist
+from conftest import ROOT
+from fixedleak.cells import load_netlist
 from fixedleak.decks import SETTLE_STOP, settle_reference, source_name, states_deck
 from fixedleak.direct import analyse
 from fixedleak.jobs import Job, run_job
-from fixedleak.kits import get_kit
-from fixedleak.netlist import read_cell
 from fixedleak.rawfile import RawFileError
 from fixedleak.settle import DRIFT_BOUND, SettleError, last_decade, read_settling, settle
 
@@ -93,11 +91,9 @@ def test_aborted_transient_fails(kit, corner, nand2, tmp_path):
         read_settling(nand2, kit, corner, tmp_path / "settle.raw", log)
 
 
-def test_ihp_state_10_from_11_settles_to_its_operating_point(tmp_path):
-    kit = get_kit("ihp-sg13g2")
-    corner = kit.corner("tt_025C_1v20")
-    cell = read_cell(CASES / "ihp" / "fl_nand2_atop.spice", kit, ("A", "B"), ("Y",))
-    entry = CellEntry("fl_nand2_atop", ("A", "B"), "Y", "!(A&B)", "nand2", (), None)
+def test_ihp_state_10_from_11_settles_to_its_operating_point(tmp_path, ihp_kit, ihp_corner, ihp_nand2,
+                                                             ihp_nand2_entry):
+    kit, corner, cell, entry = ihp_kit, ihp_corner, ihp_nand2, ihp_nand2_entry
     states = Job("states_fl_nand2_atop", tmp_path / "states", states_deck(cell, kit, corner), kit)
     run_job(states)
     table, _ = analyse(cell, entry, kit, corner, states.raw, states.log)
