@@ -19,42 +19,42 @@ First review
      - The KCL check compared each supply with its own probes, which MNA makes equal, and the 1 pA floor lay above the whole supply current of most NAND2 states. i_sub averaged a drain probe that carries junction current with a source probe, so the parts of fl_nand2_atop state 10 summed to 9.7% more than the supply gave. A deck that tied a bulk ahead of its probe still passed.
      - serious
      - i_sub takes only the drain and source probes that sit on the rail of the off network, with a fixed sign. Every source (VPWR, VPB, VGND, VNB and each input) is checked against the probes of the terminals that the cell netlist puts on its net, and each device's four probes must sum to zero. The own bound is 1% or 1e-16 A. The specification's 1% or 1 pA is reported beside it.
-     - ``tests/test_direct.py``: the split of fl_nand2_atop state 00 from its probe currents, and each bound just inside and just past its limit. The ``bulk_ahead_of_probe`` fault in ``signoff/sky130.toml`` fails the own bound on fl_nand2_atop state 00, where VNB's residual is 6.19e-16 A against 7.69e-16 A (signoff's fault run at commit 73a5003).
+     - ``tests/leakage/test_direct.py``: the split of fl_nand2_atop state 00 from its probe currents, and each bound just inside and just past its limit. The ``bulk_ahead_of_probe`` fault in ``signoff/sky130.toml`` fails the own bound on fl_nand2_atop state 00, where VNB's residual is 6.19e-16 A against 7.69e-16 A (signoff's fault run at commit 73a5003).
    * - 2
      - ``set_power_activity -activity`` stops OpenSTA on a design without a clock, and three printed digits of ``report_power`` cannot meet a bound of 1e-6.
      - serious
      - ``-density 0 -duty p`` and ``report_power -digits 12``, total and per instance.
-     - ``sta/power.tcl`` and ``tests/test_power.py``: one NAND2 at P(A) 0.3 and P(B) 0.6 against its hand sum, and ``make test`` compares every design under ``designs/`` and every probability set, total and per instance, within 1e-6.
+     - ``sta/power.tcl`` and ``tests/checks/test_power.py``: one NAND2 at P(A) 0.3 and P(B) 0.6 against its hand sum, and ``make test`` compares every design under ``designs/`` and every probability set, total and per instance, within 1e-6.
    * - 3
      - ABC refuses a small library. It stopped with status B on NAND2, NAND3, NOR3, o21ai and inverter classes until a buffer was added, and it prints a combinational-network warning on every run.
      - serious
      - fl_buf joins the cell set, and Yosys is judged by its own warning count.
-     - ``tests/test_mapping.py`` maps every design under ``designs/`` onto the committed library with no Yosys warning, and a library without fl_buf must fail. ``make test`` maps the same designs onto the library that it has just built.
+     - ``tests/checks/test_mapping.py`` maps every design under ``designs/`` onto the committed library with no Yosys warning, and a library without fl_buf must fail. ``make test`` maps the same designs onto the library that it has just built.
    * - 4
      - A hand-count row expected NAND3 below NOR3 in the paper's set of states, which holds for C on top, while fl_nand3 has A on top.
      - serious
      - The row expects 100, 101 and 110 for A on top.
-     - ``tests/test_structure.py``: NAND3 and NOR3 case netlists with A on top, where NAND3 is below NOR3 in exactly 100, 101 and 110 with k_p 0.1. The ``floating_nmos`` fault in ``signoff/sky130.toml`` must fail the floating case, NAND3 state 010.
+     - ``tests/leakage/test_structure.py``: NAND3 and NOR3 case netlists with A on top, where NAND3 is below NOR3 in exactly 100, 101 and 110 with k_p 0.1. The ``floating_nmos`` fault in ``signoff/sky130.toml`` must fail the floating case, NAND3 state 010.
    * - 5
      - A transient of one state from the previous one had not settled after 100 µs, because the stack node charges through subthreshold current only.
      - serious
      - The second simulation of p_total runs 100 ms with Gear integration, and its last decade must drift by less than 0.1%. The order is held at 1, because at order 2 ngspice stopped with "timestep too small" at 136 µs on this transition.
-     - ``tests/test_settle.py``: fl_nand2_atop from state 11 to state 10 against the operating point of state 10. Other transitions of this cell were tried once and not all settle inside the deck's limits, so the test holds this one transition.
+     - ``tests/leakage/test_settle.py``: fl_nand2_atop from state 11 to state 10 against the operating point of state 10. Other transitions of this cell were tried once and not all settle inside the deck's limits, so the test holds this one transition.
    * - 6
      - States closer than the deck resolves were ranked as distinct. fl_o21ai_parfoot states 010, 100 and 110 change order between the two gmin sweeps.
      - serious
      - Each state has a resolution, the larger of its change between gmin 1e-18 and 1e-20 and 1e-4 of p_total. States within their combined resolution are tied.
-     - The resolution column is checked against its floor in ``tests/test_direct.py``. ``tests/test_ranking.py`` ties two states 5e-5 apart and parts two just past their combined resolution, and ``tests/test_assignment.py`` gives no preference to a margin just inside the resolution. ``reports/sky130_tt_025C_1v80/agreement.md`` lists the ties, fl_o21ai_parfoot 010, 100 and 110 among them.
+     - The resolution column is checked against its floor in ``tests/leakage/test_direct.py``. ``tests/leakage/test_ranking.py`` ties two states 5e-5 apart and parts two just past their combined resolution, and ``tests/leakage/test_assignment.py`` gives no preference to a margin just inside the resolution. ``reports/sky130_tt_025C_1v80/agreement.md`` lists the ties, fl_o21ai_parfoot 010, 100 and 110 among them.
    * - 7
      - On IHP SG13G2 every NMOS bulk sits on VSS, so a rule that took devices with any terminal on the rail counted each stack twice.
      - serious
      - Only drain and source terminals count, never a bulk.
-     - The state 00 split shows that the bulk currents on VNB stay out of i_sub. On IHP SG13G2 the hand splits of fl_nand2_atop and fl_nor3 in ``tests/test_direct.py`` cover it, and the ``bulk_in_i_sub`` fault of finding 20 must fail the first of them.
+     - The state 00 split shows that the bulk currents on VNB stay out of i_sub. On IHP SG13G2 the hand splits of fl_nand2_atop and fl_nor3 in ``tests/leakage/test_direct.py`` cover it, and the ``bulk_in_i_sub`` fault of finding 20 must fail the first of them.
    * - 8
      - With igcmod and igbmod at 0 the gate term is zero in every state, and rank correlations of a constant vector are undefined.
      - minor
      - Agreement with the gate term is not computed where it is zero in every state, and the report says why.
-     - ``tests/test_ranking.py``: an all-zero gate vector gives the reason and no number, and one just above the floor of 1e-22 A is ranked. ``reports/sky130_tt_025C_1v80/agreement.md`` gives the reason for every cell of the shipped variant.
+     - ``tests/leakage/test_ranking.py``: an all-zero gate vector gives the reason and no number, and one just above the floor of 1e-22 A is ranked. ``reports/sky130_tt_025C_1v80/agreement.md`` gives the reason for every cell of the shipped variant.
    * - 9
      - The kit ships no Liberty at several of the later corners.
      - minor
@@ -66,7 +66,7 @@ First review
      - Each step records its measured CI time on 2 and 8 cores.
      - ``doc/budgets.rst``.
 
-With a gate-tunnelling overlay on sky130 the whole gate term of a NAND2 state lay below p_total's own change between the two gmin sweeps. The gate term is therefore reported from the gate probes, and the probes are compared with the gate current that BSIM4 reports. Since each state is solved at both rails (finding 7 of the repairs below), the gate term of the lowest states also shows in p_total. ``tests/test_gate_probe.py`` does this in the tunnelling variant, where the foot NMOS of fl_nand2_atop in state 11 draws 8.29e-18 A through its gate and the model reports the same, and on a PMOS of state 00.
+With a gate-tunnelling overlay on sky130 the whole gate term of a NAND2 state lay below p_total's own change between the two gmin sweeps. The gate term is therefore reported from the gate probes, and the probes are compared with the gate current that BSIM4 reports. Since each state is solved at both rails (finding 7 of the repairs below), the gate term of the lowest states also shows in p_total. ``tests/leakage/test_gate_probe.py`` does this in the tunnelling variant, where the foot NMOS of fl_nand2_atop in state 11 draws 8.29e-18 A through its gate and the model reports the same, and on a PMOS of state 00.
 
 Second review
 -------------
@@ -84,12 +84,12 @@ Second review
      - An on device at the foot of the off network passes its own gate current out through its source on the rail, so the rail sum gave i_sub as the channel current plus that gate current, which i_gate also holds.
      - fixed
      - For an on device whose drain or source sits on the rail, ``direct.py`` adds its signed gate and bulk probe currents back, so that only its channel current counts.
-     - ``tests/test_direct.py`` with 1e-13 A of gate current in fl_nand2_atop state 01, and ``tests/test_gate_probe.py``, where the simulated foot device's i_sub equals its drain current. The ``gate_in_i_sub`` fault in ``signoff/sky130.toml`` removes the fix and must fail the first of these. The simulated case runs in the tunnelling variant.
+     - ``tests/leakage/test_direct.py`` with 1e-13 A of gate current in fl_nand2_atop state 01, and ``tests/leakage/test_gate_probe.py``, where the simulated foot device's i_sub equals its drain current. The ``gate_in_i_sub`` fault in ``signoff/sky130.toml`` removes the fix and must fail the first of these. The simulated case runs in the tunnelling variant.
    * - 12
      - The plan let the playback bound widen to 10% for a class of cells after a measured reason.
      - serious
      - The playback bound is 5% for every kit. A cell or corner that misses is left out of the library and listed with its measured error.
-     - ``src/fixedleak/playback.py`` holds the one bound of 5%, and ``tests/test_playback.py`` tests it just inside and just outside. ``make test`` fails when the playback of adder_slice misses it, and the planted ``when_swap`` fault must make it miss.
+     - ``src/fixedleak/checks/playback.py`` holds the one bound of 5%, and ``tests/checks/test_playback.py`` tests it just inside and just outside. ``make test`` fails when the playback of adder_slice misses it, and the planted ``when_swap`` fault must make it miss.
 
 Review of the timing plan
 -------------------------
@@ -111,19 +111,19 @@ None of these parts is built yet. Each stands in ``signoff/pending`` under the r
    * - 14
      - Every PMOS of the kit cells is sky130_fd_pr__pfet_01v8_hvt, which the kit record does not list.
      - The kit record lists the hvt PMOS.
-     - ``tests/test_netlist.py`` reads the extracted nand2_1 as ``signoff extract`` wrote it, with its two hvt PMOS, its geometry and its 23 capacitors, and refuses five garbled copies. ``tests/test_crosscheck.py`` refuses an own cell on the hvt PMOS.
+     - ``tests/test_netlist.py`` reads the extracted nand2_1 as ``signoff extract`` wrote it, with its two hvt PMOS, its geometry and its 23 capacitors, and refuses five garbled copies. ``tests/library/test_crosscheck.py`` refuses an own cell on the hvt PMOS.
    * - 15
      - A delay comparison against a plain capacitor fails a correct pin capacitance, because the Miller charge arrives after the 50% crossing.
      - The check compares the charge that an inverter delivers into the pin over its whole edge.
-     - ``tests/test_timing.py``: fl_inv drives fl_nand2_atop pin A through a 0 V probe, and the charge over the swing agrees with the written rise and fall capacitance within 3%.
+     - ``tests/timing/test_arcs.py``: fl_inv drives fl_nand2_atop pin A through a 0 V probe, and the charge over the swing agrees with the written rise and fall capacitance within 3%.
    * - 16
      - A timed path run with an arbitrary side state sits under the table, which holds the slowest side state.
      - Each path's vector puts every cell in the side state that set its table value.
-     - The timing record keeps every side state's tables, and ``timing.md`` counts the points that each side state set. ``tests/test_paths.py`` derives vectors with two side states tied and just apart, fails a path with no legal vector, and refuses a vector that leaves fl_o21ai_parfoot's B1 arc in another side state. The ``path_side_state`` fault in ``signoff/sky130.toml`` makes the derivation take every side state as legal, and ``make paths`` must refuse the vector of parity_select's path through that arc. ``paths.md`` names each cell's side state and the legal ones.
+     - The timing record keeps every side state's tables, and ``timing.md`` counts the points that each side state set. ``tests/timing/test_paths.py`` derives vectors with two side states tied and just apart, fails a path with no legal vector, and refuses a vector that leaves fl_o21ai_parfoot's B1 arc in another side state. The ``path_side_state`` fault in ``signoff/sky130.toml`` makes the derivation take every side state as legal, and ``make paths`` must refuse the vector of parity_select's path through that arc. ``paths.md`` names each cell's side state and the legal ones.
    * - 17
      - A path miss would remove the cells that mapping needs, and no check could run again.
      - A path miss fails CI and lists the path. Only an arc that its own unseen-point figure shows wrong is left out.
-     - ``fixedleak paths`` exits 1 listing each path that misses with its error and removes no cell, and ``make test`` runs it. ``tests/test_paths.py`` holds the bound just inside and just past 10%.
+     - ``fixedleak paths`` exits 1 listing each path that misses with its error and removes no cell, and ``make test`` runs it. ``tests/timing/test_paths.py`` holds the bound just inside and just past 10%.
 
 Review of the NAND2 sweep
 -------------------------
@@ -155,7 +155,7 @@ Review of the NAND2 sweep
    * - 5
      - The reported KCL and device residuals are picked as the largest, with no test of unequal values in both orders.
      - The pick is one function, ``largest_residuals``.
-     - ``tests/test_direct.py`` gives unequal values in both orders, and an empty state, which must fail.
+     - ``tests/leakage/test_direct.py`` gives unequal values in both orders, and an empty state, which must fail.
    * - 6
      - The README pointed at an architecture document that is not in the project.
      - The README names the deck templates and this table until the method document comes.
@@ -177,15 +177,15 @@ These came up while the classifier, the single-device runs and the tunnelling va
    * - 1
      - Two bins of a device share an edge in W or L. A W of 1.00 µm at L 0.20 µm lies on the edge of nshort_model.31 and nshort_model.39, and ngspice 45 binds .39, the card defined later, with both edges counted in.
      - The bin reader counts both edges in and takes the last card that holds the size.
-     - ``tests/test_tunnelling.py`` compares the reader's bin with the card that ngspice's ``showmod`` names for nine sizes of each device type, and a made-up pair of cards with a shared edge.
+     - ``tests/leakage/test_tunnelling.py`` compares the reader's bin with the card that ngspice's ``showmod`` names for nine sizes of each device type, and a made-up pair of cards with a shared edge.
    * - 2
      - The single-device deck did not converge with the default sparse solver at abstol 1e-18, and the transient operating point that ngspice fell back to gave off currents of the wrong sign.
      - The device deck sets ``.option klu``. The state decks keep the default solver, and a larger cell that falls back the same way fails on the log check.
-     - ``tests/test_devices.py`` reads the log of every run, and a log with an ngspice error fails the reader.
+     - ``tests/leakage/test_devices.py`` reads the log of every run, and a log with an ngspice error fails the reader.
    * - 3
      - In the tunnelling variant the PMOS gate current does not follow W·L across bins.
      - The fit is reported with its residual, and the estimate also runs with the size-exact weighting. The check size's distance from the line is now reported as the error of W·L weighting, with no bound (finding 21 below).
-     - ``tests/test_devices.py`` and ``reports/sky130_tt_025C_1v80/tunnelling.md``.
+     - ``tests/leakage/test_devices.py`` and ``reports/sky130_tt_025C_1v80/tunnelling.md``.
    * - 4
      - The fault patch ``bulk_ahead_of_probe`` no longer applied after the device lines of a deck became one function for cells and single devices.
      - The patch was made again against the current ``decks.py``. It now binds the bulk of the first NMOS of each deck.
@@ -193,19 +193,19 @@ These came up while the classifier, the single-device runs and the tunnelling va
    * - 5
      - An input that reaches a drain or source (a pass gate) has no level in the switch-level analysis.
      - The classifier refuses it with the cell and the state named.
-     - ``tests/test_structure.py`` with a case netlist that holds a pass gate.
+     - ``tests/leakage/test_structure.py`` with a case netlist that holds a pass gate.
    * - 6
      - The own bound on each device's four probe currents is 1e-16 A, about twelve times the gate current of a minimum NMOS in strong inversion with tunnelling on. A gate probe bound to the wrong net would pass it. In state 00 of fl_nand2_atop each PMOS's probes already miss their sum by 1.1e-17 A.
      - Every gate probe is compared, in every state and at both gmin steps, with the gate current that BSIM4 reports for the device, within 1% or 1e-22 A.
-     - ``tests/test_direct.py`` with values just inside and just past the bound for both device types, and the tunnelling runs of ``tests/test_gate_probe.py`` and ``tests/test_report.py``, whose states must pass it.
+     - ``tests/leakage/test_direct.py`` with values just inside and just past the bound for both device types, and the tunnelling runs of ``tests/leakage/test_gate_probe.py`` and ``tests/leakage/test_tunnelling_report.py``, whose states must pass it.
    * - 7
      - The report stamped the commit and date at the time of writing, so after ``fixedleak states`` or a changed cell file it could name a run whose single devices and estimate were older.
      - Each characterisation writes ``run.toml`` with its command, commit, date, whether it ran the single devices, and a digest of each cell file. The report names that run and refuses results that are not from a whole study of the current cell files.
-     - ``tests/test_report.py`` with a record from a states run and with a changed digest, and ``tests/test_cli.py`` for the report step without a record.
+     - ``tests/leakage/test_tunnelling_report.py`` with a record from a states run and with a changed digest, and ``tests/test_cli.py`` for the report step without a record.
    * - 8
      - k_p from the overlay could be read as a property of the kit's PMOS oxide. The NMOS and PMOS cards carry the same aigc, bigc, cigc and other tunnelling coefficients.
      - tunnelling.md lists the coefficients of every bound card and names the ones that the two types share.
-     - ``tests/test_report.py`` reads the generated report.
+     - ``tests/leakage/test_tunnelling_report.py`` reads the generated report.
 
 
 Findings of the cell-set step
@@ -228,15 +228,15 @@ These came up while the reference inverter was sized and the eight further cells
    * - 2
      - In the tunnelling variant the gate probe of fl_buf's second-stage NMOS, whose gate is the internal net between the stages, reads 8.674e-18 A at gmin 1e-18 and 1.214e-17 A at 1e-20, while BSIM4 gives 8.289e-18 A for the device at both. Both readings are whole multiples of 2^-60 A. The gates of the other cells sit on input sources and pass.
      - Fixed by reading each current from the solve in which its net lies nearest 0 V (finding 7 of the repairs below). The probe now reads 8.289e-18 A, as BSIM4 does, and the row has left ``signoff/pending``.
-     - ``tests/test_gate_probe.py`` on the tunnelling run of fl_buf, and the gate-model check of every study run.
+     - ``tests/leakage/test_gate_probe.py`` on the tunnelling run of fl_buf, and the gate-model check of every study run.
    * - 3
      - The first failed cell stopped the whole study, so one miss kept every other cell out of the library and the reports.
      - A failed cell is a miss of its variant. The study records it in ``run.toml``, leaves a cell that misses in the shipped variant out of the Liberty, and exits non-zero for a miss without its row in ``signoff/pending`` or a row without its miss.
-     - ``tests/test_pending.py`` and ``tests/test_report.py``.
+     - ``tests/test_pending.py`` and ``tests/test_study.py``.
    * - 4
      - The pair of NAND2 cells was checked only through the committed Liberty, after the fact.
      - The study compares each state of fl_nand2_atop with the state of fl_nand2_btop that has A and B exchanged, within the two states' resolutions, and the cell reader refuses a pair with another function or other pull-up devices. The stack-swap fault now fails this check during the build, so its ``[[fault]]`` entry names the command and the message instead of the rebuilt check.
-     - ``tests/test_pairs.py`` and signoff's fault run of ``nand2_stack_swap``.
+     - ``tests/leakage/test_pairs.py`` and signoff's fault run of ``nand2_stack_swap``.
    * - 5
      - The off current of the kit's pfet_01v8 at L 0.15 µm does not scale with W across its bins. The shipped single-device run gives 12.6 pA at W 0.42 µm, 211 pA at 0.84, 297 pA at 1.19 and 419 pA at 3.57.
      - None. It is what the kit's cards give. It makes the state of fl_inv with its PMOS off 534 pW.
@@ -244,7 +244,7 @@ These came up while the reference inverter was sized and the eight further cells
    * - 6
      - ABC in Yosys 0.69 crashes with status B on a library without a buffer, and Yosys prints only "ABC failed with status B". Yosys also caches the library that it hands to ABC under TMPDIR, keyed by path and fresh to the whole second, so a library rewritten within a second mapped onto the old cells.
      - The mapping error adds that the library has no buffer cell. Each mapping run has its own TMPDIR inside its run folder, cleared before the run.
-     - ``tests/test_mapping.py`` with the committed library less fl_buf.
+     - ``tests/checks/test_mapping.py`` with the committed library less fl_buf.
 
 Review after the cell-set step
 ------------------------------
@@ -262,19 +262,19 @@ The review tried the project on a fresh clone as a new user would, and a probe o
    * - 18
      - The rule of equal series resistance gave fl_nand3_sized a worst rise of 91.8 ps against a worst fall of 59.3 ps, and fl_nor3_sized 92.8 ps against 128.0 ps, and no pending row named it.
      - The series width of each sized cell is bisected on a 0.01 µm grid between one and five times the reference width of its type, and the parallel devices keep the inverter's widths. fl_nand3_sized takes an NMOS of 0.8 µm (87.67 ps rise, 87.42 ps fall) and fl_nor3_sized a PMOS of 2.62 µm (117.73 ps, 117.65 ps), from ``make study`` at commit 73a5003.
-     - ``tests/test_sizing.py``: made-up delay curves in both senses, a crossing just inside and just past 2%, a bracket with no crossing naming both delays at both ends, and the committed widths of fl_inv and both sized cells simulated with their grid neighbours. ``fixedleak sizing`` in every ``make study`` fails when a committed netlist does not hold the searched widths.
+     - ``tests/timing/test_sizing.py``: made-up delay curves in both senses, a crossing just inside and just past 2%, a bracket with no crossing naming both delays at both ends, and the committed widths of fl_inv and both sized cells simulated with their grid neighbours. ``fixedleak sizing`` in every ``make study`` fails when a committed netlist does not hold the searched widths.
    * - 19
      - With TERM unset, Yosys 0.69 and its kept yosys-abc waited on each other for ever. strace showed readline in yosys-abc, on its 80-column dumb terminal, printing the echoed ``source <TMPDIR>/...`` line as ``<`` and its tail once it reached 79 columns, after which Yosys never took the end line. A TMPDIR of 36 characters hung and one of 35 did not. No guard turned the hang into a failure.
      - ``synth -noabc``, and ``abc -liberty`` with ``-exe synth/abc_run.sh``, so that Yosys starts each ABC run as a process of its own with the script in its arguments. A Yosys run that has not ended after 120 s is stopped with its process group and fails naming the design and log.
-     - ``tests/test_mapping.py``: every design with TERM unset, dumb and xterm and a TMPDIR of over 36 characters, a made-up ABC program that never answers and one that exits with 3, and the log showing one process for each ABC run.
+     - ``tests/checks/test_mapping.py``: every design with TERM unset, dumb and xterm and a TMPDIR of over 36 characters, a made-up ABC program that never answers and one that exits with 3, and the log showing one process for each ABC run.
    * - 20
      - On IHP SG13G2, fl_nor3 with A nearest Y in state 100: i_sub was taken at the rail device XMPC with only its own gate current added back, so it held the gate current of the on PMOS B, 2.845 pA against 1.917 pA through the off PMOS A. The 3.77 pA of the review is XMPC's whole rail probe. The split residual was reported and never judged.
      - i_sub is taken at the off devices that bound the rail's group, less each one's own gate current at that terminal from its model, and less the gate current of each on device of the off network's type outside the group, which passes through the off devices as well. In state 101 the on PMOS B between the off A and C draws 0.668 pA of the 0.706 pA that C passes, and without that term the split missed by 23%. The split residual is judged against the current that the sources deliver, within 1% or 1e-16 A, a source that takes current in counting as zero. The ``gate_in_i_sub`` patch was made again against the new rule.
-     - ``tests/test_direct.py``: hand splits of IHP fl_nand2_atop states 01 and 10 and fl_nor3 states 100 and 101 from their device tables, every state of both IHP cases within the KCL and split bounds, made-up sky130 NOR3 states 100 and 101 with gate current in the stack, the bounding devices of nine states, the split bound just inside and just past 1% and 1e-16 A in both signs, a split that fails the cell with its state and values, and an IHP run without the model's gate current at a terminal, which must fail. The ``bulk_in_i_sub`` fault counts bulk terminals in the rail's group and makes the IHP split test of fl_nand2_atop state 01 fail. No i_sub of the sky130 shipped variant moved, and in the tunnelling variant the largest move was fl_nand3 state 010, from 2.1145e-15 to 2.1069e-15 A.
+     - ``tests/leakage/test_direct.py``: hand splits of IHP fl_nand2_atop states 01 and 10 and fl_nor3 states 100 and 101 from their device tables, every state of both IHP cases within the KCL and split bounds, made-up sky130 NOR3 states 100 and 101 with gate current in the stack, the bounding devices of nine states, the split bound just inside and just past 1% and 1e-16 A in both signs, a split that fails the cell with its state and values, and an IHP run without the model's gate current at a terminal, which must fail. The ``bulk_in_i_sub`` fault counts bulk terminals in the rail's group and makes the IHP split test of fl_nand2_atop state 01 fail. No i_sub of the sky130 shipped variant moved, and in the tunnelling variant the largest move was fl_nand3 state 010, from 2.1145e-15 to 2.1069e-15 A.
    * - 21
      - The check size outside the fit grid judged the paper's assumption that gate current follows W·L, not the fit, and its 17.7% PMOS miss stood in ``signoff/pending``.
      - The fit is checked against a least-squares slope written out in a test from a stored device table and one fit-grid size simulated again, within 1%. The outside size's distance is reported as the error of W·L weighting with no bound.
-     - ``tests/test_devices.py``, where the hand slopes agree with the fit to 2e-16 and PMOS W 0.84 L 0.15 simulated alone gives the whole deck's value, and ``reports/sky130_tt_025C_1v80/tunnelling.md``. On IHP SG13G2 the fit runs on the kit's own grid with the outside size W 1.20 by L 0.13 µm, and ``tests/test_report.py`` checks k_p, I_unit and that size's error against hand slopes of an IHP run's device table.
+     - ``tests/leakage/test_devices.py``, where the hand slopes agree with the fit to 2e-16 and PMOS W 0.84 L 0.15 simulated alone gives the whole deck's value, and ``reports/sky130_tt_025C_1v80/tunnelling.md``. On IHP SG13G2 the fit runs on the kit's own grid with the outside size W 1.20 by L 0.13 µm, and ``tests/leakage/test_tunnelling_report.py`` checks k_p, I_unit and that size's error against hand slopes of an IHP run's device table.
    * - 22
      - One transient grid point costs 0.22 s on IHP SG13G2 against 0.10 s on sky130, so full IHP timing at one corner would take about 38 minutes of CI on two cores beside sky130's.
      - CI characterises sky130 tt in full, and every other kit and corner from a fixed sample of arcs given by count, which the IHP timing step settles.
@@ -282,7 +282,7 @@ The review tried the project on a fresh clone as a new user would, and a probe o
    * - 23
      - The own cells carried no ad, as, pd or ps, so each diffusion drew BSIM4's fixed 1e-14 A, which made up 2.19e-14 A of fl_nand3's 2.196e-14 A in state 000.
      - Every device carries the geometry of the rule read from the kit's extracted inv_1 and nand2_1, 0.26 µm beyond the gate for a diffusion of one device and 0.135 µm for each device of a shared one. The reader refuses a device without it and the study a cell that departs from the rule. fl_nand3 state 000 now has i_junction 0.922 fA and p_total 0.00341 pW, against 21.9 fA and 0.0395 pW at commit dd72ffa.
-     - ``tests/test_diffusion.py`` on every device of the extracted inv_1 and nand2_1, ``tests/test_netlist.py`` with a device that lacks ps, and ``tests/test_junction.py``, where a reverse-biased NMOS drain of W 0.42 µm draws 4.670e-16 A against a hand calculation of 4.671e-16 A from its card's jss, jsws, njs and xtis at 25 °C.
+     - ``tests/leakage/test_diffusion.py`` on every device of the extracted inv_1 and nand2_1, ``tests/test_netlist.py`` with a device that lacks ps, and ``tests/leakage/test_junction.py``, where a reverse-biased NMOS drain of W 0.42 µm draws 4.670e-16 A against a hand calculation of 4.671e-16 A from its card's jss, jsws, njs and xtis at 25 °C.
 
 Findings of the repairs
 -----------------------
@@ -300,11 +300,11 @@ These came up while the repairs above were built and run.
    * - 7
      - Once the diffusions had their geometry, the lowest states fell to a few femtoamperes, and in a study of the working tree with one solve per state, not committed, 14 states of the NAND2, NAND3 and o21ai cells moved by 1.5% to 4.2% between the gmin sweeps. Most of that move was noise. In fl_nand2_atop state 00 the bulk current at VPB read −1.39e-17 A at gmin 1e-18 and −3.47e-17 A at 1e-20, both whole multiples of 2^-57 A, while p_total at gmin 1e-15 to 1e-22 showed no trend below 1e-18. With the kit's body resistors switched off in a copy of the cards, outside the project, VPB read 1.07e-25 A. The same resolution set the steps of 2^-60 A in the gate probe of fl_buf's second stage, whose net sits at 1.8 V. A lower abstol did not help. At 1e-19 A Newton needed gmin stepping, which failed, in 19 of the 20 state decks.
      - The deck solves each state twice, with 0 V at the ground rail and with 0 V at the power rail, and each current is read from the solve in which its net lies nearer 0 V. No bound changed. At commit 73a5003 no state moves by more than 0.25% between the gmin sweeps, and fl_buf passes in both variants.
-     - ``tests/test_direct.py`` with made-up solves in both orders and with a net at mid-rail, a raw file that lacks one solve, and the hand split of fl_nand2_atop state 00. ``tests/test_gate_probe.py`` on fl_buf, where the probe agrees with the model from the solve at the power rail and reads whole steps of 2^-60 A from the other.
+     - ``tests/leakage/test_direct.py`` with made-up solves in both orders and with a net at mid-rail, a raw file that lacks one solve, and the hand split of fl_nand2_atop state 00. ``tests/leakage/test_gate_probe.py`` on fl_buf, where the probe agrees with the model from the solve at the power rail and reads whole steps of 2^-60 A from the other.
    * - 8
      - The settling transient of fl_nand2_atop from state 11 to 10 drifted 0.207% over its last decade, above the bound of 0.1%. Its p_total was flat from 10 ms on, but the VPB current jumped by 4.9e-17 A at the last point.
      - The transient is solved with 0 V at the power rail, where every source that delivers power sits, and the reader adds the rail back to the voltages.
-     - ``tests/test_settle.py``, whose transient now settles and ends within 1% of the operating point.
+     - ``tests/leakage/test_settle.py``, whose transient now settles and ends within 1% of the operating point.
    * - 9
      - With ``synth -noabc`` the comparator maps onto 13 cells, one inverter fewer than with the ABC call inside ``synth``.
      - None. The README's mapping table gives the new count.
@@ -327,7 +327,7 @@ These came up while report_power, the playback and the timing views were built a
    * - 10
      - OpenSTA 3.1.0 carries a duty from an input pin to the output only along a timing arc. With the leakage-only library every cell output kept the default duty of 0.5, so an inverter on the comparator's internal net took 266.4 pW against the 420.8 pW that the duty 0.79 of its input gives. A copy of the Liberty with one made-up arc per input, outside the project, gave 0.790.
      - Until the timing views landed, each input pin on an internal net took its duty from the Python propagation, and a pending row said so. With the timing views the primary inputs alone take a duty.
-     - ``tests/test_power.py`` on an inverter into a NAND2, whose comparison with the hand propagation now passes through OpenSTA's own propagation.
+     - ``tests/checks/test_power.py`` on an inverter into a NAND2, whose comparison with the hand propagation now passes through OpenSTA's own propagation.
    * - 11
      - With the planted when_swap fault, report_power of adder_slice and comparator in the spread set missed 1e-6, by 5.4e-6 and 1.1e-6, because the swapped 45.4 pW then sat on a state whose probability OpenSTA forms from 1 − p in single precision. The clean library stays within 4.89e-7.
      - None. The gate stands at 1e-6, and ``power.md`` gives OpenSTA's largest difference.
@@ -366,7 +366,7 @@ These came up while the kit cross-check library was built and run.
    * - 16
      - liberty-parser gives a quoted name, as in the kit's Liberty, as an EscapedString whose ``str`` keeps the quotes and which ``join`` refuses. The power reader's message for an uncovered state then stopped with a TypeError instead of naming the state.
      - The reader unquotes cell and pin names.
-     - ``tests/test_crosscheck.py``, where a kit cell that lacks a state fails with the state named.
+     - ``tests/library/test_crosscheck.py``, where a kit cell that lacks a state fails with the state named.
 
 
 Findings of the IHP single-device step
@@ -385,11 +385,11 @@ These came up while the single-device runs and the tunnelling report were built 
    * - 17
      - The single-device deck on IHP SG13G2 did not converge at abstol 1e-17 or 1e-16 A. Newton, gmin stepping and source stepping failed for the off PMOS of W 1.2 by L 0.13 µm with its gate at 1.2 V, and the same device converged with every terminal moved down by 1.2 V, its gate at 0 V. Its gate resistance is 4.1 Ω, against 83 Ω for the NMOS of that size.
      - The kit's record gives the device deck's abstol, 1e-17 A on sky130 and 1e-15 A on IHP SG13G2. At 1e-15 A the IHP deck converges without stepping, and every NMOS, which also converges at 1e-17 A, gives bit-identical currents at both values.
-     - The log check of the device deck, and ``tests/test_devices.py``, where that PMOS agrees with a deck written by hand within 1% in strong inversion and off.
+     - The log check of the device deck, and ``tests/leakage/test_devices.py``, where that PMOS agrees with a deck written by hand within 1% in strong inversion and off.
    * - 18
      - IHP cell files are in metres, which the reader holds in µm, and 0.45u came to 0.44999999999999996 µm. A PMOS of that width found no row in the single-device table, whose sizes are printed with ``%g``, and the size-exact estimate stopped.
      - The reader rounds each length and area in µm to 12 significant digits.
-     - ``tests/test_report.py``, whose IHP run estimates an inverter with a PMOS of 0.45 µm.
+     - ``tests/leakage/test_tunnelling_report.py``, whose IHP run estimates an inverter with a PMOS of 0.45 µm.
 
 
 Findings of the IHP copy
@@ -408,7 +408,7 @@ These came up while the ten cells, their states and their reports were built on 
    * - 19
      - At the state deck's abstol of 1e-17 A, the IHP cells with devices wider than the minimum (fl_inv, fl_buf and both sized cells) fell back to gmin and source stepping, which the log check fails. A gate current on a net at 1.2 V moved between Newton iterations in steps of 5.6e-17 A, measured in fl_nor3_sized, and at 5e-17 A fl_nor3_sized still failed.
      - The kit's record gives the state decks' abstol, 1e-17 A on sky130 and 1e-16 A on IHP SG13G2, and the playback deck takes the same. The six minimum-size cells, which converge at both values, moved by less than 2e-11 of p_total between them. Every state check keeps its bound.
-     - The log check of every IHP state run, and ``tests/test_ihp_cells.py``, where every state of the ten cells passes the direct method.
+     - The log check of every IHP state run, and ``tests/leakage/test_ihp_cells.py``, where every state of the ten cells passes the direct method.
    * - 20
      - The plan expected the gate current that each output supplies to the next cells' gates to make the IHP playback miss. The playback of adder_slice on IHP SG13G2 over the same 16 vectors gives a worst error of +0.0001%, at vector 000001001, in the run that ``reports/ihp-sg13g2_tt_025C_1v20/power.md`` names.
      - None. The bound stays at 5%.

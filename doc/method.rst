@@ -81,7 +81,7 @@ Cells and sizing
      - A1 and A2 in parallel on top of B1 at the rail
      - as fl_o21ai_parfoot
 
-Every device has L 0.15 µm and, unless the sizing rule says otherwise, W 0.42 µm. ``src/fixedleak/sizing.py`` finds β, the PMOS width of the reference inverter over its NMOS width. The inverter drives four copies of itself, its input ramps over the whole swing in 100 ps, and ``decks/delay.sp`` measures the rise and fall delay from 50% of the input to 50% of the output with ``meas``. The PMOS width is searched by bisection on the kit's width grid between one and five times the NMOS width. The grid is 0.01 µm on sky130 and 0.005 µm, the kit's manufacturing grid, on IHP SG13G2, whose minimum width of 0.15 µm is a third of sky130's. Rise and fall agree when their difference is at most 2% of their mean. A bracket whose ends do not lie on either side of equal delays, or a grid with no point inside 2%, stops the search with both delays named. fl_inv and both stages of fl_buf take the found width.
+Every device has L 0.15 µm and, unless the sizing rule says otherwise, W 0.42 µm. ``src/fixedleak/timing/sizing.py`` finds β, the PMOS width of the reference inverter over its NMOS width. The inverter drives four copies of itself, its input ramps over the whole swing in 100 ps, and ``decks/delay.sp`` measures the rise and fall delay from 50% of the input to 50% of the output with ``meas``. The PMOS width is searched by bisection on the kit's width grid between one and five times the NMOS width. The grid is 0.01 µm on sky130 and 0.005 µm, the kit's manufacturing grid, on IHP SG13G2, whose minimum width of 0.15 µm is a third of sky130's. Rise and fall agree when their difference is at most 2% of their mean. A bracket whose ends do not lie on either side of equal delays, or a grid with no point inside 2%, stops the search with both delays named. fl_inv and both stages of fl_buf take the found width.
 
 The sized cells keep the reference inverter's widths in their parallel devices, the PMOS of fl_nand3_sized and the NMOS of fl_nor3_sized. The width of their three series devices is searched by bisection on the same grid, between one and five times the reference width of the same type. A width is judged by the worst rise and the worst fall over every input and every state of the other inputs that lets it move the output, with the inverter's load and ramp, and the search ends as the inverter's does. Once β is known the two searches run side by side, and the delay decks of one width run in parallel. ``fixedleak sizing`` runs the three searches, fails when a committed netlist does not hold the widths that they give, and then switches every input of fl_inv, the NAND3 and the NOR3 cells in every side state that lets it move the output, with the same load of four reference inverters and the same ramp. ``reports/<kit>_<corner>/sizing.md`` gives the searches, β, the widths and every delay.
 
@@ -109,7 +109,7 @@ Every device carries ad, as, pd and ps, and the netlist reader refuses a device 
      - 0.135·W
      - W + 0.27
 
-The perimeter holds the gate edge, as BSIM4 expects with permod 1. In the extraction the NMOS of inv_1 (W 0.65 µm) has ad 0.169 µm² and pd 1.82 µm, and the stack node of nand2_1 has ad 0.08775 µm² and pd 0.92 µm for each of its two devices, the same strip as the output between the two parallel PMOS of nand2_1. ``src/fixedleak/diffusion.py`` lays the devices of each type out in rows. The drain and source nets are the vertices and the devices the edges of a graph, and a walk that uses each device once, with a break at each added link between two nets of odd degree, gives the fewest rows. A net between two devices of one row is shared, and the net at each end of a row belongs to one device. fl_nand2_atop then has its stack node shared and its output shared between the two PMOS, as nand2_1 has. The study refuses a cell whose geometry is not the rule's, naming the device and the values that the rule gives.
+The perimeter holds the gate edge, as BSIM4 expects with permod 1. In the extraction the NMOS of inv_1 (W 0.65 µm) has ad 0.169 µm² and pd 1.82 µm, and the stack node of nand2_1 has ad 0.08775 µm² and pd 0.92 µm for each of its two devices, the same strip as the output between the two parallel PMOS of nand2_1. ``src/fixedleak/leakage/diffusion.py`` lays the devices of each type out in rows. The drain and source nets are the vertices and the devices the edges of a graph, and a walk that uses each device once, with a break at each added link between two nets of odd degree, gives the fewest rows. A net between two devices of one row is shared, and the net at each end of a row belongs to one device. fl_nand2_atop then has its stack node shared and its output shared between the two PMOS, as nand2_1 has. The study refuses a cell whose geometry is not the rule's, naming the device and the values that the rule gives.
 
 On IHP SG13G2 every diffusion, shared or not, reaches 0.34 µm beyond the gate and has area 0.34·W and perimeter 2·(W + 0.34), as in the kit's own netlist of sg13g2_nand2_1, whose devices of W 1.12 µm carry ad 3.808e-13 m² and whose stack node gives each of its two devices a whole 0.34 µm. A copy of that netlist is kept under ``tests/fixtures/ihp/``. PSP's junction current follows these areas as BSIM4's does.
 
@@ -133,7 +133,7 @@ Every deck of the study runs in each variant of the kit's models that the kit's 
    * - shipped
      - The corner's section of the kit's model library, written into the deck as its own ``.param`` and ``.include`` lines with absolute paths. The written Liberty comes from this variant.
    * - tunnelling
-     - The same section, with the file that holds the kit's transistor cards replaced by a copy that ``src/fixedleak/tunnelling.py`` writes under ``build/models/`` at run time. In the copy every card of the kit's NMOS and PMOS has igcmod and igbmod set to 1. Every gate-current exponent that BSIM4 refuses at zero once its switch is on (nigc, poxedge and pigcd with igcmod, nigbinv and nigbacc with igbmod) is set to its BSIM4 default where the card gives zero. A card without igcmod or igbmod is an error.
+     - The same section, with the file that holds the kit's transistor cards replaced by a copy that ``src/fixedleak/leakage/tunnelling.py`` writes under ``build/models/`` at run time. In the copy every card of the kit's NMOS and PMOS has igcmod and igbmod set to 1. Every gate-current exponent that BSIM4 refuses at zero once its switch is on (nigc, poxedge and pigcd with igcmod, nigbinv and nigbacc with igbmod) is set to its BSIM4 default where the card gives zero. A card without igcmod or igbmod is an error.
 
 The sky130 cards as shipped have igcmod = igbmod = 0, so that variant has no gate current at all. The report ``reports/<kit>_<corner>/tunnelling.md`` lists the flags of every card that a cell binds, each key that the overlay changes with its old and new value, and the gate term of every state in both variants.
 
@@ -144,7 +144,7 @@ The IHP SG13G2 cards are PSP 103.6 cards, and they carry gate current as shipped
 Direct method
 -------------
 
-``decks/states.sp`` is the deck template. The deck writer flattens the cell into the deck and puts a 0 V probe in series with each terminal of each device. Each supply and each input has its own source. A control loop visits every state, sets the supplies and inputs with ``alter``, runs ``op`` and appends the vectors to one binary raw file, once at gmin 1e-18 and once at 1e-20. Each state is solved twice, once with 0 V at the ground rail and once with every source lowered by the supply voltage, so that 0 V lies at the power rail. ``src/fixedleak/direct.py`` reads the raw file and gives one row per state. Voltages come from the first solve. Each probe and source current comes from the solve in which its net lies nearer 0 V, and the model's own gate current of a device from the solve in which its gate does. ngspice resolves a current only to about 2^-52 of the conductance and voltage products on its node. On a net at 1.8 V a gate probe read whole steps of 2^-60 A, and the body resistors of the kit's cards put about 1e-17 A of noise into each bulk current at VPB. In fl_nand2_atop state 00 the bulk current at VPB read −1.39e-17 A with 0 V at ground and 1.07e-25 A with 0 V at the power rail, where no PMOS junction is biased. The kit record gives the deck's abstol, 1e-17 A on sky130. At 1e-18 A Newton needed gmin or source stepping in seven of the twenty state decks, and in the sized NAND3 and NOR3 at gmin 1e-20 only the transient operating point was left, whose currents the study does not accept. On IHP SG13G2 it is 1e-16 A. There a gate probe on a net at 1.2 V read whole steps of 2^-54 A (5.6e-17 A) in fl_nor3_sized, and at 1e-17 A Newton fell back to stepping in the four cells with devices wider than the minimum. The six minimum-size cells, which converge at both values, moved by less than 2e-11 of p_total between them.
+``decks/states.sp`` is the deck template. The deck writer flattens the cell into the deck and puts a 0 V probe in series with each terminal of each device. Each supply and each input has its own source. A control loop visits every state, sets the supplies and inputs with ``alter``, runs ``op`` and appends the vectors to one binary raw file, once at gmin 1e-18 and once at 1e-20. Each state is solved twice, once with 0 V at the ground rail and once with every source lowered by the supply voltage, so that 0 V lies at the power rail. ``src/fixedleak/leakage/direct.py`` reads the raw file and gives one row per state. Voltages come from the first solve. Each probe and source current comes from the solve in which its net lies nearer 0 V, and the model's own gate current of a device from the solve in which its gate does. ngspice resolves a current only to about 2^-52 of the conductance and voltage products on its node. On a net at 1.8 V a gate probe read whole steps of 2^-60 A, and the body resistors of the kit's cards put about 1e-17 A of noise into each bulk current at VPB. In fl_nand2_atop state 00 the bulk current at VPB read −1.39e-17 A with 0 V at ground and 1.07e-25 A with 0 V at the power rail, where no PMOS junction is biased. The kit record gives the deck's abstol, 1e-17 A on sky130. At 1e-18 A Newton needed gmin or source stepping in seven of the twenty state decks, and in the sized NAND3 and NOR3 at gmin 1e-20 only the transient operating point was left, whose currents the study does not accept. On IHP SG13G2 it is 1e-16 A. There a gate probe on a net at 1.2 V read whole steps of 2^-54 A (5.6e-17 A) in fl_nor3_sized, and at 1e-17 A Newton fell back to stepping in the four cells with devices wider than the minimum. The six minimum-size cells, which converge at both values, moved by less than 2e-11 of p_total between them.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +205,7 @@ The Liberty value of a state is p_total of the shipped variant. The first line o
 Structure estimate
 ------------------
 
-``src/fixedleak/structure.py`` classifies each transistor of a cell for one input state by switch-level analysis.
+``src/fixedleak/leakage/structure.py`` classifies each transistor of a cell for one input state by switch-level analysis.
 
 1. A transistor is on when its gate is at its turn-on level (1 for an NMOS, 0 for a PMOS).
 2. Drain and source nets joined by on transistors form groups. A group is driven high if it holds a power net, driven low if it holds a ground net, and floating if it holds neither.
@@ -251,7 +251,7 @@ The fit grid and the size outside it are part of the kit's record.
      - W 0.15, 0.30 and 0.60 µm by L 0.13 and 0.26 µm
      - W 1.20 µm by L 0.13 µm
 
-The deck also runs every size that a cell uses. ``src/fixedleak/devices.py`` fits the strong-inversion gate current of each type over the grid as a line through the origin in W·L, by SciPy least squares, and reports the root-mean-square and the largest relative residual. k_p is the PMOS slope over the NMOS slope, and I_unit is the NMOS line at the minimum size. A strong-inversion gate current that moves by more than 1% between the gmin sweeps fails the fit. On IHP SG13G2 ``option gmin`` does not reach the PSP channels, so that check cannot fail there, and the report gives the sweeps' agreement as not informative. Every gate probe of the deck must agree with the gate current that the model reports for its device within 1% or 1e-22 A, as in the state decks, through the gate terms of the kit's record (BSIM4's igs, igd, igb, igcs and igcd, PSP's ige).
+The deck also runs every size that a cell uses. ``src/fixedleak/leakage/devices.py`` fits the strong-inversion gate current of each type over the grid as a line through the origin in W·L, by SciPy least squares, and reports the root-mean-square and the largest relative residual. k_p is the PMOS slope over the NMOS slope, and I_unit is the NMOS line at the minimum size. A strong-inversion gate current that moves by more than 1% between the gmin sweeps fails the fit. On IHP SG13G2 ``option gmin`` does not reach the PSP channels, so that check cannot fail there, and the report gives the sweeps' agreement as not informative. Every gate probe of the deck must agree with the gate current that the model reports for its device within 1% or 1e-22 A, as in the state decks, through the gate terms of the kit's record (BSIM4's igs, igd, igb, igcs and igcd, PSP's ige).
 
 The deck runs at abstol 1e-17 A unless the kit's record gives another value. On IHP SG13G2 Newton did not converge at 1e-17 or 1e-16 A for the PMOS of W 1.2 by L 0.13 µm with its gate at 1.2 V, whose gate resistance is 4.1 Ω, so that kit's deck runs at 1e-15 A. At that value every NMOS, which converges at 1e-17 A too, gave bit-identical currents. A test runs one IHP size, this PMOS, and compares its strong-inversion gate current and its off drain current with a deck written by hand, within 1%.
 
@@ -262,7 +262,7 @@ Where every strong-inversion gate current of a variant is exactly zero, the fit 
 Ranks and agreement
 -------------------
 
-``src/fixedleak/ranking.py`` ranks each cell's states from the lowest, rank 1, in each variant: by p_total, by the direct gate term and by the estimate in each weighting. Two neighbouring states whose direct values differ by less than the sum of their resolutions are tied, and a chain of such neighbours is one tie, so a tie can span more than any one pair's resolution. Tied states share their mean rank. The resolution of the gate term is found as that of p_total, from the gate probes' change between the gmin sweeps, with the same floor of 1e-4 of its value. Estimates are tied where they agree within 1e-9 of their value, because equal counts can differ in the last bits of their sums.
+``src/fixedleak/leakage/ranking.py`` ranks each cell's states from the lowest, rank 1, in each variant: by p_total, by the direct gate term and by the estimate in each weighting. Two neighbouring states whose direct values differ by less than the sum of their resolutions are tied, and a chain of such neighbours is one tie, so a tie can span more than any one pair's resolution. Tied states share their mean rank. The resolution of the gate term is found as that of p_total, from the gate probes' change between the gmin sweeps, with the same floor of 1e-4 of its value. Estimates are tied where they agree within 1e-9 of their value, because equal counts can differ in the last bits of their sums.
 
 Kendall's tau-b and Spearman's rho come from SciPy, taken on the tied ranks of the direct values and of the estimate, for each cell, variant, weighting and direct figure. One estimate serves every variant of a kit, because k_p and I_unit come from the variant whose models carry gate current. A state's rank differs when the ranks that its tie spans in the direct order and in the estimate's order do not overlap, so a swap inside a tie is no difference.
 
@@ -275,7 +275,7 @@ Pin assignment
 
 ``study/probabilities.toml`` holds the probability sets. Each set gives, for every cell with interchangeable pins, the probability of 1 on each input. A probability outside 0 to 1 or not a number, an unknown cell or pin, a cell without interchangeable pins, a missing pin and a set that leaves out a cell are refused, naming the set, the cell and the pin.
 
-``src/fixedleak/assignment.py`` takes every permutation within each interchangeable group as an assignment. Signal x is the one stated for pin X, and an assignment lists the signal on each pin in the cell's pin order. For fl_nand2_atop the two assignments are the two pin orders, and ``b a`` on fl_nand2_atop is fl_nand2_btop. The inputs are independent, so a state's probability is the product of p or 1 − p over the inputs, and an assignment's expected value is the sum over states of that probability times the state's value. This is done for p_total in each variant, the gate term in each variant where it is not zero, and the estimate in both weightings.
+``src/fixedleak/leakage/assignment.py`` takes every permutation within each interchangeable group as an assignment. Signal x is the one stated for pin X, and an assignment lists the signal on each pin in the cell's pin order. For fl_nand2_atop the two assignments are the two pin orders, and ``b a`` on fl_nand2_atop is fl_nand2_btop. The inputs are independent, so a state's probability is the product of p or 1 − p over the inputs, and an assignment's expected value is the sum over states of that probability times the state's value. This is done for p_total in each variant, the gate term in each variant where it is not zero, and the estimate in both weightings.
 
 Two assignments differ only through the states whose probability differs between them. The resolution of their difference is the sum over states of that difference in probability times the state's resolution. The resolution of the whole expected value would be far wider, because the highest state, whose probability no assignment changes, carries most of it. Where the best assignment beats the next by less than the resolution of their difference, the report gives no preference. Two expected values within 1e-12 of each other are equal, because a uniform set changes no state's probability and leaves only rounding between the sums.
 
@@ -301,14 +301,14 @@ Yosys 0.69 starts the program of ``-exe`` through sh once for each ABC run, with
 
 Without ``-exe``, Yosys 0.69 keeps one ``yosys-abc`` process, sends it ``source <script>`` on a pipe and reads its output until a line that begins with ``YOSYS_ABC_DONE``. ABC reads that command with GNU readline, which echoes it after the prompt. With TERM unset or ``dumb``, readline scrolls a line sideways once it reaches 79 columns and prints ``<`` and the end of the line in its place. Yosys then does not recognise the end line and waits on the pipe, while ABC waits at its next prompt. With the ``synth`` and ``abc`` of ``designs/adder_slice.v`` this happened with a TMPDIR of 36 characters and not with one of 35, and the run folders under ``build/runs`` and under pytest are longer. With ``-exe`` each run takes its script from its arguments, so readline reads no command, and Yosys reads the output until the program exits. The script that Yosys writes for ``-exe`` has no ``YOSYS_ABC_DONE`` line.
 
-Yosys runs in a session of its own. A run that has not ended after 120 s, the value of ``MAPPING_DEADLINE`` in ``src/fixedleak/mapping.py``, is stopped with its whole process group, because every ABC run holds the output pipes of Yosys. The mapping then fails with a message that names the design and the log. The deadline guards against a fault and lies far above the half second or less that each design under ``designs/`` took to map, so no run that reaches it passes.
+Yosys runs in a session of its own. A run that has not ended after 120 s, the value of ``MAPPING_DEADLINE`` in ``src/fixedleak/checks/mapping.py``, is stopped with its whole process group, because every ABC run holds the output pipes of Yosys. The mapping then fails with a message that names the design and the log. The deadline guards against a fault and lies far above the half second or less that each design under ``designs/`` took to map, so no run that reaches it passes.
 
 A mapping fails when Yosys exits with an error, which includes an ABC run that exits non-zero, when its log holds a warning of its own or its closing warning count, when the log has no end of script, when the netlist holds no cell or a cell that the library lacks, and at the deadline. Lines that ABC prints begin with ``ABC:`` and are not Yosys warnings. ABC exits with 0 when a command of its script fails, and Yosys then stops because the mapped netlist that ABC should have written is missing.
 
 Timing views
 ------------
 
-``src/fixedleak/timing.py`` gives every cell delay and slew tables, pin capacitance and max_capacitance, with the shipped models. An arc runs from an input to the output in each side state of the other inputs that lets the input move the output. The inverter, the buffer and the NAND and NOR cells have one side state per input. fl_o21ai_parfoot and fl_o21ai_serfoot have three for B1 (A1 A2 at 01, 10 and 11) and one for each of A1 and A2. An input that moves the output both ways is refused.
+``src/fixedleak/timing/arcs.py`` gives every cell delay and slew tables, pin capacitance and max_capacitance, with the shipped models. An arc runs from an input to the output in each side state of the other inputs that lets the input move the output. The inverter, the buffer and the NAND and NOR cells have one side state per input. fl_o21ai_parfoot and fl_o21ai_serfoot have three for B1 (A1 A2 at 01, 10 and 11) and one for each of A1 and A2. An input that moves the output both ways is refused.
 
 ``decks/arc.sp`` is the deck of one arc and side state. The switching input is a ``pulse`` that rises and then falls, each ramp taking the slew over 0.6 for its whole swing, so that 20% to 80% of it takes the slew. A capacitor loads the output. The control block visits the deck's points with ``alter`` on the capacitor and the pulse and runs ``tran`` with a maximum step of 1 ps. For each edge it measures the delay from 50% of the input to 50% of the output, the output slew from 20% to 80%, the charge that the input source delivers, and the output level at the end of the edge's window. Each window lasts the ramp and a settling time of 0.4 ns plus four times 1.5 ns scaled by the load over max_capacitance. Every measurement starts at a sentinel of −1. A point whose sentinel survives, whose output ends a window more than 1% from its rail, whose input took no charge, or whose line in the log is missing or holds an unread value fails the arc, naming the cell, the input, the side state and the point. ngspice 45 stopped a few runs with "timestep too small" where an edge of the pulse began, at a maximum step of exactly 1 ps and not at 0.99 or 1.01 ps. The deck runs such a point once more at 0.99 ps.
 
@@ -327,11 +327,11 @@ Leakage of mapped designs
 
 ``fixedleak power`` reads the Liberty that the study last wrote and the netlists that the mapping last wrote, and adds one design of its own, every_cell, with one instance of every cell in the Liberty and inputs of its own. ``study/design_probabilities.toml`` holds the probability sets. Each gives a default duty for every input and may give inputs of a design a duty of their own. A duty outside 0 to 1 or not a number, an unknown design or input, and a set without a default are refused, naming the entry.
 
-``src/fixedleak/power.py`` reads the netlists that Yosys writes with ``write_verilog -noattr``: one module, its input and output declarations with their bus ranges, wires, and instances connected by pin name. Each bus bit is a net of its own, such as ``a[0]``. An ``assign``, an open or unnamed pin, a whole bus on a pin and any other statement are refused. The Python sum orders the instances from the inputs and refuses a loop, a net with two drivers and a net with none. It gives each cell output the probability that the cell's function is 1, found over every input state with independent inputs, and each instance the sum over its states of that state's probability times its Liberty value. Each state must be covered by exactly one ``when``.
+``src/fixedleak/verilog.py`` reads the netlists that Yosys writes with ``write_verilog -noattr``: one module, its input and output declarations with their bus ranges, wires, and instances connected by pin name. Each bus bit is a net of its own, such as ``a[0]``. An ``assign``, an open or unnamed pin, a whole bus on a pin and any other statement are refused. The Python sum orders the instances from the inputs and refuses a loop, a net with two drivers and a net with none. It gives each cell output the probability that the cell's function is 1, found over every input state with independent inputs, and each instance the sum over its states of that state's probability times its Liberty value. Each state must be covered by exactly one ``when``.
 
 ``sta/power.tcl`` has OpenSTA read the same Liberty and netlist, set each primary input's duty with ``set_power_activity -input_ports ... -density 0 -duty p``, and run ``report_power -digits 12``, whole and per instance. OpenSTA 3.1.0 carries a duty from an input pin to the output only along a timing arc, so the comparison needs the timing views. Without arcs every cell output kept OpenSTA's default duty of 0.5. The total and every instance must agree with the Python sum within 1e-6 of the Python value. A warning or an error from OpenSTA, a non-zero exit, internal or switching power, a missing Total row, an instance missing from the report or reported twice, and any line of the report that is not read fail the check. OpenSTA sums in single precision, and its largest difference over the designs is reported.
 
-``src/fixedleak/playback.py`` plays the tables back against ngspice. ``study/playback.toml`` names the design, the number of vectors and the seed. The design must hold at least 20 cells and the list at least 16 vectors. The vectors are drawn without repeats from the design's input states with NumPy's default generator. ``decks/playback.sp`` holds the model section, an ``.include`` of each committed cell netlist, the supplies, one source per input and one instance per mapped cell. Its control block sets the inputs of each vector from a ``compose`` list and solves the operating point at gmin 1e-18. Each vector's power is the sum over every supply and input source of its voltage times the current it delivers. The table sum finds each cell's state from the cells' functions and adds its Liberty value. Every net must lie within 10% of its logic level. The error is the table sum less the ngspice power, over the ngspice power, and the worst over the vectors must be within 5%. A vector list that is empty, names an unknown input, leaves an input out or gives a level that is not 0 or 1 is refused.
+``src/fixedleak/checks/playback.py`` plays the tables back against ngspice. ``study/playback.toml`` names the design, the number of vectors and the seed. The design must hold at least 20 cells and the list at least 16 vectors. The vectors are drawn without repeats from the design's input states with NumPy's default generator. ``decks/playback.sp`` holds the model section, an ``.include`` of each committed cell netlist, the supplies, one source per input and one instance per mapped cell. Its control block sets the inputs of each vector from a ``compose`` list and solves the operating point at gmin 1e-18. Each vector's power is the sum over every supply and input source of its voltage times the current it delivers. The table sum finds each cell's state from the cells' functions and adds its Liberty value. Every net must lie within 10% of its logic level. The error is the table sum less the ngspice power, over the ngspice power, and the worst over the vectors must be within 5%. A vector list that is empty, names an unknown input, leaves an input out or gives a level that is not 0 or 1 is refused.
 
 Both checks are accuracy gates. ``fixedleak power`` writes ``reports/<kit>_<corner>/power.md`` and exits 1 when either misses, and ``make test`` runs it after the mapping.
 
@@ -355,7 +355,7 @@ Timed paths
 
 ``sta/paths.tcl`` has OpenSTA read the Liberty that the study last wrote and one mapped netlist, set the slew with ``set_input_transition`` and the load with ``set_load``, and report each path with ``report_checks -unconstrained`` and the fields fanout, cap, slew and input_pins at six digits, between two lines that name the path. The first run ends with ``write_sdf -digits 6``. A second run reads the same Liberty and netlist and the SDF with ``read_sdf``, reports ``report_annotated_delay`` and then the same paths. A warning or an error in either log, a non-zero exit, a line that is not read, a path that is missing or not on the list, a delay that the SDF does not annotate, and an arrival that moves by more than 0.01 ps after ``read_sdf`` fail the command.
 
-``src/fixedleak/paths.py`` reads each path cell by cell, with the input and output pin, their edges, the slew at the input and the load on the output. The cells must connect in the netlist from the launching input to the capturing output. Each cell's delay, read from its timing record at that slew and load with the slowest side state at every table point, must equal OpenSTA's within 0.01 ps, or the Liberty and the records come from different runs. Each side state's own table of the arc, cell_rise or cell_fall by the output's edge, is then interpolated bilinearly at the same slew and load. The side states within 0.1 ps of the slowest are legal, twice the 0.05 ps by which a 1 ps maximum step differed from 0.2 ps in the plan's trial of the arc deck.
+``src/fixedleak/timing/sta_report.py`` reads each path cell by cell, with the input and output pin, their edges, the slew at the input and the load on the output. ``src/fixedleak/timing/paths.py`` then requires the cells to connect in the netlist from the launching input to the capturing output. Each cell's delay, read from its timing record at that slew and load with the slowest side state at every table point, must equal OpenSTA's within 0.01 ps, or the Liberty and the records come from different runs. Each side state's own table of the arc, cell_rise or cell_fall by the output's edge, is then interpolated bilinearly at the same slew and load. The side states within 0.1 ps of the slowest are legal, twice the 0.05 ps by which a 1 ps maximum step differed from 0.2 ps in the plan's trial of the arc deck.
 
 The vector gives a level to every input but the launching one. The search counts those inputs in binary in the design's input order, the first as the most significant bit, and takes the first vector under which, before and after the launching edge, every net of the path switches in the edge that OpenSTA reports and every cell on it holds one legal side state. A path without such a vector fails, naming the path and whether no vector switches it or which cell leaves its side state. A separate check evaluates the vector against the netlist again and refuses it when a cell sits in another side state, naming the path, the vector, the instance and its cell, the pin, the side state and the legal ones.
 

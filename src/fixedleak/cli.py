@@ -1,37 +1,45 @@
 import argparse
 import sys
 
-from .assignment import AssignmentError
-from .crosscheck import CrossCheckError, build_kit_library, characterise_kit_library
 from .cells import CellError
+from .checks.mapping import MappingError, map_designs
+from .checks.playback import BOUND as PLAYBACK_BOUND, PlaybackError, play_back
+from .checks.power import AGREEMENT, PowerError, built_liberty, report_power
+from .checks.power_report import write_power
 from .decks import DeckError
-from .devices import DeviceError
-from .diffusion import DiffusionError
-from .direct import StateFailure
 from .jobs import JobError, ToolError, require_tool
 from .kits import KitError, get_kit
-from .liberty import LibertyError
-from .mapping import MappingError, map_designs
+from .leakage.assignment import AssignmentError
+from .leakage.devices import DeviceError
+from .leakage.diffusion import DiffusionError
+from .leakage.direct import StateFailure
+from .leakage.ranking import RankingError
+from .leakage.structure import StructureError
+from .leakage.study_report import write_study
+from .leakage.tunnelling import TunnellingError
+from .leakage.tunnelling_report import write_tunnelling
+from .library.crosscheck import CrossCheckError, build_kit_library, characterise_kit_library
+from .library.crosscheck_report import write_kit_leakage, write_kit_timing
+from .library.liberty import LibertyError
 from .netlist import NetlistError
-from .rawfile import RawFileError
-from .paths import BOUND as PATH_BOUND, PathError, run_paths
 from .pending import PendingError
-from .playback import BOUND as PLAYBACK_BOUND, PlaybackError, play_back
-from .power import AGREEMENT, PowerError, built_liberty, report_power
-from .ranking import RankingError
-from .report import (ReportError, write_kit_leakage, write_kit_timing, write_paths, write_power, write_sizing, write_study,
-                     write_timing, write_tunnelling)
-from .sizing import SizingError, size_cells
-from .structure import StructureError
+from .rawfile import RawFileError
+from .report import ReportError
 from .study import RunError, build_library, characterise, load_cells, timing_folder
-from .timing import TimingError, read_record
-from .tunnelling import TunnellingError
-from .views import write_views
+from .timing.arcs import TimingError, read_record
+from .timing.paths import BOUND as PATH_BOUND, PathError, run_paths
+from .timing.paths_report import write_paths
+from .timing.sizing import SizingError, size_cells
+from .timing.sizing_report import write_sizing
+from .timing.timing_report import write_timing
+from .timing.views import write_views
+from .verilog import VerilogError
 
 INPUT_ERRORS = (KitError, ToolError, NetlistError, CellError, DeckError, StructureError, TunnellingError,
                 PendingError, DiffusionError, AssignmentError, FileNotFoundError)
 RUN_ERRORS = (JobError, StateFailure, RawFileError, LibertyError, DeviceError, ReportError, RunError, SizingError,
-              MappingError, RankingError, PowerError, PlaybackError, TimingError, CrossCheckError, PathError)
+              MappingError, RankingError, PowerError, PlaybackError, TimingError, CrossCheckError, PathError,
+              VerilogError)
 
 
 def arguments(argv):

@@ -7,19 +7,19 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import devices
 from .cells import CellError, load_netlist, read_library
 from .decks import states_deck
-from .diffusion import geometry_problems
-from .direct import StateFailure, analyse
 from .jobs import Job, run_jobs
-from .liberty import library_name, write_library
-from .pairs import exchange_problems, structure_problems
+from .leakage import devices
+from .leakage.diffusion import geometry_problems
+from .leakage.direct import StateFailure, analyse
+from .leakage.pairs import exchange_problems, structure_problems
+from .leakage.structure import cell_estimates
+from .leakage.tunnelling import variant_models
+from .library.liberty import library_name, write_library
 from .pending import listing_problems, miss_key, read_pending
-from .structure import cell_estimates
-from .timing import characterise_timing, read_record, write_records
-from .views import write_views
-from .tunnelling import variant_models
+from .timing.arcs import characterise_timing, read_record, write_records
+from .timing.views import write_views
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"

@@ -1,0 +1,100 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from ..cells import CellError, Parser, evaluate, state_levels
+from .liberty import LibertyError
+
+POWER_UNITS = {"fW": 1e-15, "pW": 1e-12, "nW": 1e-9, "uW": 1e-6, "mW": 1e-3, "W": 1.0}
+
+
+@dataclass(frozen=True)
+class LibertyCell:
+    name: str
+    inputs: tuple
+    output: str
+    function: tuple
+    values: tuple
+    timed_inputs: tuple = ()
+
+    @property
+    def carries_duty(self):
+        return set(self.inputs) <= set(self.timed_inputs)
+
+    def output_level(self, levels):
+        return evaluate(self.function, levels)
+
+
+def parse_tree(expression, where):
+    try:
+        return Parser(expression).parse()
+    except CellError as error:
+        raise LibertyError(f"{where}: {error}") from None
+
+
+def tree_pins(tree):
+    if tree[0] == "pin":
+        return {tree[1]}
+    if tree[0] == "const":
+        return set()
+    return set().union(*(tree_pins(child) for child in tree[1:]))
+
+
+def power_unit(library, path):
+    text = str(library["leakage_power_unit"] or "").strip('"')
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)\s*(fW|pW|nW|uW|mW|W)", text)
+    if not match:
+        raise LibertyError(f"{path}: leakage_power_unit '{text}' is not read")
+    return float(match.group(1)) * POWER_UNITS[match.group(2)]
+
+
+def unquoted(name):
+    # liberty-parser gives a quoted group name as an EscapedString, which str() returns with its quotes
+    return str(name).strip('"')
+
+
+def read_liberty_cells(path, text=None):
+    path = Path(path)
+    try:
+        library = parse_liberty(path.read_text() if text is None else text)
+    except Exception as error:
+        raise LibertyError(f"{path}: cannot be read: {error}") from None
+    unit = power_unit(library, path)
+    cells = {}
+    for group in library.get_groups("cell"):
+        name = unquoted(group.args[0])
+        where = f"{path}: cell {name}"
+        pins = group.get_groups("pin")
+        inputs = tuple(unquoted(pin.args[0]) for pin in pins if pin["direction"] == "input")
+        outputs = [pin for pin in pins if pin["direction"] == "output"]
+        if len(outputs) != 1 or outputs[0]["function"] is None:
+            raise LibertyError(f"{where}: needs one output pin with a function")
+        function = parse_tree(str(outputs[0]["function"]).strip('"'), where)
+        groups = group.get_groups("leakage_power")
+        whens = []
+        for leakage in groups:
+            if leakage["when"] is None or leakage["value"] is None:
+                raise LibertyError(f"{where}: a leakage_power group has no when or no value")
+            text = str(leakage["when"]).strip('"')
+            tree = parse_tree(text, where)
+            unknown = tree_pins(tree) - set(inputs)
+            if unknown:
+                raise LibertyError(f"{where}: when '{text}' names {', '.join(sorted(unknown))}, which is not an input")
+            whens.append((text, tree, float(leakage["value"]) * unit))
+        values = []
+        for state in range(2 ** len(inputs)):
+            levels = state_levels(inputs, state)
+            matched = [(text, value) for text, tree, value in whens if evaluate(tree, levels)]
+            if len(matched) != 1:
+                bits = format(state, f"0{len(inputs)}b")
+                covered = ", ".join(text for text, _ in matched) or "none"
+                raise LibertyError(f"{where}: state {bits} of {' '.join(inputs)} is covered by {covered}, "
+                                 "not by exactly one when")
+            values.append(matched[0][1])
+        timed = tuple(sorted({str(arc["related_pin"]).strip('"') for arc in outputs[0].get_groups("timing")}))
+        cells[name] = LibertyCell(name, inputs, unquoted(outputs[0].args[0]), function, tuple(values), timed)
+    if not cells:
+        raise LibertyError(f"{path}: holds no cell")
+    return cells

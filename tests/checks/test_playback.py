@@ -1,0 +1,125 @@
+import pytest
+
+from fixedleak import study
+from fixedleak.checks.playback import (BOUND, Playback, PlaybackError, Result, check_vectors, draw_vectors, play_back,
+                                       read_settings, simulate)
+from fixedleak.library.reader import read_liberty_cells
+from fixedleak.verilog import read_verilog
+
+from conftest import CASES, ROOT
+
+LIBERTY = ROOT / "lib" / "fixedleak_sky130_tt_025C_1v80.lib"
+NETLISTS = CASES / "power"
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return read_liberty_cells(LIBERTY)
+
+
+@pytest.fixture
+def chain():
+    return read_verilog(NETLISTS / "chain.v", "chain")
+
+
+def test_an_empty_vector_list_is_refused(chain):
+    with pytest.raises(PlaybackError, match="chain: the vector list is empty"):
+        check_vectors(chain, [])
+
+
+@pytest.mark.parametrize("vector, words", [
+    ({"a": True, "b": False, "c": True}, "vector 1 names c, which is not an input"),
+    ({"a": True}, "vector 1 gives no level for b"),
+    ({"a": True, "b": 2}, "vector 1 gives b the level 2"),
+])
+def test_a_vector_that_names_an_unknown_input_or_misses_one_is_refused(chain, vector, words):
+    with pytest.raises(PlaybackError, match=words):
+        check_vectors(chain, [vector])
+
+
+def test_the_vectors_are_drawn_without_repeats_from_the_seed():
+    inputs = ("a", "b", "c", "d", "e")
+    first = draw_vectors(inputs, 16, 7)
+    assert first == draw_vectors(inputs, 16, 7)
+    assert len({tuple(vector.values()) for vector in first}) == 16
+    assert first != draw_vectors(inputs, 16, 8)
+
+
+def test_more_vectors_than_input_states_are_refused():
+    with pytest.raises(PlaybackError, match="5 vectors asked of 2 inputs, which have 4"):
+        draw_vectors(("a", "b"), 5, 1)
+
+
+def test_the_table_sum_of_one_vector_by_hand(cells, chain):
+    # a = 0 puts the inverter in state 0 and drives A of the NAND2 high; with b = 1 the NAND2 is in state 11
+    levels, total = simulate(chain, cells, {"a": False, "b": True})
+    assert levels["inverted"] is True and levels["y"] is False
+    assert total == pytest.approx((0.0552223 + 45.4424) * 1e-12, rel=1e-12, abs=0)
+
+
+def settings(tmp_path, text):
+    path = tmp_path / "playback.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("text, words", [
+    ('design = "adder_slice"\ncount = 15\nseed = 1\n', "count 15 is below the plan's 16 vectors"),
+    ('design = "adder_slice"\ncount = 16\n', "missing seed"),
+    ('design = "adder_slice"\ncount = 16\nseed = 1\nvectors = 3\n', "unknown keys vectors"),
+    ('design = "adder_slice"\ncount = 16.5\nseed = 1\n', "count 16.5 is not a whole number"),
+    ('design = "adder_slice\n', "playback.toml"),
+])
+def test_bad_playback_settings_are_refused(tmp_path, text, words):
+    with pytest.raises(PlaybackError, match=words):
+        read_settings(settings(tmp_path, text))
+
+
+def test_sixteen_vectors_are_enough():
+    assert read_settings(ROOT / "study" / "playback.toml")[1] >= 16
+
+
+def result(errors):
+    return Result("design", ("a",), 1, tuple(Playback(f"{index:04b}", 1e-9, 1e-9 * (1 + error))
+                                             for index, error in enumerate(errors)))
+
+
+@pytest.mark.parametrize("errors, worst", [((0.01, -0.03), "0001"), ((-0.03, 0.01), "0000")])
+def test_the_worst_vector_in_either_order(errors, worst):
+    assert result(errors).worst.bits == worst
+
+
+@pytest.mark.parametrize("error, passes", [(0.0499, True), (0.0501, False), (-0.0501, False)])
+def test_the_playback_bound(error, passes):
+    assert result((0.0, error)).passes is passes
+    assert BOUND == 0.05
+
+
+def test_the_median_is_of_the_absolute_errors():
+    assert result((0.01, -0.03, 0.02)).median == pytest.approx(0.02)
+
+
+def test_a_design_below_twenty_cells_is_refused(kit, corner, cells, tmp_path, monkeypatch):
+    folder = tmp_path / "build"
+    mapped = folder / "runs" / "sky130" / "tt_025C_1v80" / "mapping" / "chain"
+    mapped.mkdir(parents=True)
+    (mapped / "mapped.v").write_text((NETLISTS / "chain.v").read_text())
+    monkeypatch.setattr(study, "BUILD", folder)
+    with pytest.raises(PlaybackError, match="chain has 2 cells, below the plan's 20"):
+        play_back(kit, corner, cells, {}, settings(tmp_path, 'design = "chain"\ncount = 16\nseed = 1\n'))
+
+
+def test_the_deck_of_the_chain_plays_back_its_tables(kit, corner, cells, chain, tmp_path):
+    from fixedleak.jobs import Job, run_jobs
+    from fixedleak.checks.playback import playback_deck, simulated_powers
+
+    _, netlists = study.load_cells(kit, ["fl_inv", "fl_nand2_atop"])
+    vectors = [{"a": False, "b": True}, {"a": True, "b": False}]
+    job = Job("playback_chain", tmp_path / "chain", playback_deck(chain, netlists, kit, corner, vectors))
+    run_jobs([job], 1)
+    expected = [simulate(chain, cells, vector) for vector in vectors]
+    powers = simulated_powers(job, chain, kit, corner, vectors, [levels for levels, _ in expected])
+    for power, (_, tables) in zip(powers, expected):
+        assert power == pytest.approx(tables, rel=0.001, abs=0)
+    # state 11 of the NAND2 and state 0 of the inverter against state 10 of the NAND2 and state 1 of the inverter
+    assert powers[0] < powers[1]

@@ -1,0 +1,147 @@
+import pandas as pd
+import pytest
+
+from conftest import CASES, ROOT
+from fixedleak.library import crosscheck
+from fixedleak.cells import CellEntry, CellError
+from fixedleak.library.crosscheck import (CrossCheckError, kit_cell_text, kit_conditions, kit_states, leakage_ratio, lef_areas,
+                                  load_kit_cells)
+from fixedleak.library.crosscheck_report import kit_leakage_lines
+from fixedleak.library.liberty import LibertyError
+from fixedleak.report import ReportError
+from fixedleak.study import CellError as StudyCellError, load_cells
+
+FOLDER = CASES / "crosscheck"
+KIT_LIBERTY = FOLDER / "kit.lib"
+EXTRACTED = ROOT / "tests" / "fixtures" / "extracted"
+RECORD = {"command": "fixedleak kit --kit sky130 --corner tt_025C_1v80", "commit": "0000000", "date": "2026-01-01"}
+
+
+def nand2(name):
+    return CellEntry(name, ("A", "B"), "Y", "!(A&B)", "nand2", (), None)
+
+
+def states(name, values):
+    whens = ["!A&!B", "!A&B", "A&!B", "A&B"]
+    return pd.DataFrame({"cell": name, "when": whens, "p_total": values, "gmin_change": [1e-5, 2e-5, 3e-5, 4e-5],
+                         "i_gate": 0.0, "i_sub": [value / 1.8 * 0.75 for value in values],
+                         "i_junction": [value / 1.8 * 0.25 for value in values]})
+
+
+def test_area_is_the_lef_size():
+    areas = lef_areas(FOLDER / "cells.lef", ["case_inv", "case_inv_wide"])
+    assert areas == {"case_inv": pytest.approx(1.38 * 2.72, rel=1e-12, abs=0),
+                     "case_inv_wide": pytest.approx(2.3 * 2.72, rel=1e-12, abs=0)}
+
+
+def test_a_macro_without_size_or_missing_fails():
+    with pytest.raises(CrossCheckError, match="MACRO case_nosize has no SIZE"):
+        lef_areas(FOLDER / "cells.lef", ["case_nosize"])
+    with pytest.raises(CrossCheckError, match="no MACRO case_absent"):
+        lef_areas(FOLDER / "cells.lef", ["case_absent"])
+
+
+def test_kit_states_are_read_in_watts_by_pin_name_whatever_the_pin_order():
+    found = kit_states(KIT_LIBERTY, {name: nand2(name) for name in ("case_nand2", "case_nand2_swapped")})
+    for name in ("case_nand2", "case_nand2_swapped"):
+        assert found[name, "!A&B"] == pytest.approx(0.4e-12, rel=1e-12, abs=0)
+        assert found[name, "A&!B"] == pytest.approx(0.25e-12, rel=1e-12, abs=0)
+        assert found[name, "!A&!B"] == pytest.approx(0.025e-12, rel=1e-12, abs=0)
+
+
+def test_only_the_named_cells_reach_the_parser():
+    text = kit_cell_text(KIT_LIBERTY, ["case_nand2_swapped"])
+    assert 'cell ("case_nand2_swapped")' in text and "case_nand2\"" not in text
+    assert "leakage_power_unit : \"1nW\";" in text
+
+
+def test_a_state_that_the_kit_lacks_fails():
+    with pytest.raises(LibertyError, match=r"cell case_nand2_short: state 10 of A B is covered by none"):
+        kit_states(KIT_LIBERTY, {"case_nand2_short": nand2("case_nand2_short")})
+
+
+def test_a_cell_that_the_kit_lacks_or_a_group_that_never_closes_fails(tmp_path):
+    with pytest.raises(CrossCheckError, match="no cell case_absent"):
+        kit_states(KIT_LIBERTY, {"case_absent": nand2("case_absent")})
+    cut = tmp_path / "cut.lib"
+    cut.write_text(KIT_LIBERTY.read_text()[:600])
+    with pytest.raises(CrossCheckError, match="cell case_nand2: the group does not close"):
+        kit_states(cut, {"case_nand2": nand2("case_nand2")})
+    unitless = tmp_path / "unitless.lib"
+    unitless.write_text(KIT_LIBERTY.read_text().replace('leakage_power_unit : "1nW";', ""))
+    with pytest.raises(CrossCheckError, match="no leakage_power_unit"):
+        kit_states(unitless, {"case_nand2": nand2("case_nand2")})
+
+
+def test_kit_conditions_are_read_and_their_absence_fails(tmp_path):
+    assert kit_conditions(KIT_LIBERTY) == {"nom_temperature": 25.0, "nom_voltage": 1.8}
+    bare = tmp_path / "bare.lib"
+    bare.write_text(KIT_LIBERTY.read_text().replace("nom_voltage : 1.8000000000;", ""))
+    with pytest.raises(CrossCheckError, match="no nom_voltage"):
+        kit_conditions(bare)
+
+
+def test_ratio_of_one_state_is_the_hand_quotient(kit, corner):
+    # 0.20487 pW from the project against 0.0004 nW from the kit is 0.20487 / 0.4 = 0.512175
+    entry = nand2("case_nand2")
+    shipped = kit_states(KIT_LIBERTY, {"case_nand2": entry})
+    netlist = load_kit_cells(kit, ["sky130_fd_sc_hd__nand2_1"], EXTRACTED)[1]["sky130_fd_sc_hd__nand2_1"]
+    table = states("case_nand2", [1.758e-14, 2.0487e-13, 1.5708e-13, 5.4136e-12])
+    lines = kit_leakage_lines(kit, corner, RECORD, table, shipped, {"case_nand2": netlist}, "kit.lib",
+                              kit_conditions(KIT_LIBERTY))
+    text = "\n".join(lines)
+    assert "| case_nand2 | !A&B | 0.2049 | 0.4 | 0.512 | 25.0% |" in text.splitlines()
+    assert leakage_ratio(2.0487e-13, 0.4e-12) == pytest.approx(0.512175, rel=1e-6, abs=0)
+    assert "p_total moves by at most 0.004% at 1e-20" in text
+
+
+def test_a_state_missing_from_the_kit_fails_the_report(kit, corner):
+    shipped = kit_states(KIT_LIBERTY, {"case_nand2": nand2("case_nand2")})
+    del shipped["case_nand2", "A&B"]
+    with pytest.raises(ReportError, match="cell case_nand2 has no leakage_power for state A&B"):
+        kit_leakage_lines(kit, corner, RECORD, states("case_nand2", [1e-14, 2e-13, 1.5e-13, 5e-12]), shipped, {},
+                          "kit.lib", kit_conditions(KIT_LIBERTY))
+
+
+@pytest.mark.parametrize("project, shipped", [(0.0, 1e-13), (1e-13, 0.0), (float("nan"), 1e-13)])
+def test_a_ratio_of_no_leakage_fails(project, shipped):
+    with pytest.raises(CrossCheckError, match="is not a ratio of two leakage powers"):
+        leakage_ratio(project, shipped)
+
+
+def test_kit_cells_without_their_extraction_name_the_command(kit, tmp_path):
+    with pytest.raises(FileNotFoundError, match=r"run signoff extract signoff/sky130_fd_sc_hd.toml "
+                                                r"sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1"):
+        load_kit_cells(kit, ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1"], tmp_path)
+    with pytest.raises(CellError, match="unknown cell nokit_inv"):
+        load_kit_cells(kit, ["nokit_inv"], tmp_path)
+
+
+def test_the_kit_record_lists_the_hvt_pmos_of_the_kit_cells_only(kit):
+    device = kit.devices["sky130_fd_pr__pfet_01v8_hvt"]
+    assert (device.polarity, device.own_cells) == ("pmos", False)
+    assert "sky130_fd_pr__pfet_01v8_hvt" not in kit.own_devices
+    assert crosscheck.library_name(kit, kit.corner("tt_025C_1v80")) == "fixedleak_sky130_fd_sc_hd_tt_025C_1v80"
+
+
+def test_an_own_cell_on_the_hvt_pmos_is_refused(kit, tmp_path, monkeypatch):
+    folder = tmp_path / "sky130"
+    folder.mkdir()
+    text = (ROOT / "cells" / "sky130" / "fl_inv.spice").read_text()
+    (folder / "fl_inv.spice").write_text(text.replace("sky130_fd_pr__pfet_01v8 ", "sky130_fd_pr__pfet_01v8_hvt "))
+    (folder / "cells.toml").write_text('[fl_inv]\ninputs = ["A"]\noutput = "Y"\nfunction = "!A"\nfootprint = "inv"\n')
+    monkeypatch.setattr("fixedleak.study.cell_folder", lambda kit: folder)
+    with pytest.raises(StudyCellError, match="fl_inv: device XMP is a sky130_fd_pr__pfet_01v8_hvt, which only the kit's"):
+        load_cells(kit)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_lowest_and_highest_ratio_are_picked_in_either_order(kit, corner, reverse):
+    shipped = kit_states(KIT_LIBERTY, {"case_nand2": nand2("case_nand2")})
+    table = states("case_nand2", [0.02e-12, 0.8e-12, 0.1e-12, 8.0e-12])
+    if reverse:
+        table = table.iloc[::-1].reset_index(drop=True)
+    text = "\n".join(kit_leakage_lines(kit, corner, RECORD, table, shipped, {}, "kit.lib", kit_conditions(KIT_LIBERTY)))
+    # ratios 0.8, 2.0, 0.4 and 1.0 for !A&!B, !A&B, A&!B and A&B
+    assert "| case_nand2 | 0.400 (A&!B) | 2.000 (!A&B) | 0.900 |" in text.splitlines()
+    assert "the ratio runs from 0.400 to 2.000, with a median of 0.900" in text

@@ -1,0 +1,245 @@
+import re
+import subprocess
+
+import pytest
+
+from fixedleak import study
+from fixedleak.timing import arcs
+from fixedleak.timing.arcs import (TABLES, Arc, TimingError, arc_deck, bilinear, capacitance_search, cell_arcs,
+                              grid_loads, read_arc_log, refinement, slowest)
+
+from conftest import CASES
+
+LOGS = CASES / "timing"
+ARC = Arc("fl_nand2_atop", "A", "Y", (("B", True),), "negative_unate")
+POINTS = [(0.01, 0.0005), (0.1, 0.005)]
+
+# a table whose four corners all differ, on slews 0.1, 0.3, 0.7 and loads 0.001, 0.002, 0.006
+SLEWS = [0.1, 0.3, 0.7]
+LOADS = [0.001, 0.002, 0.006]
+VALUES = [[10.0, 14.0, 30.0], [12.0, 17.0, 36.0], [20.0, 26.0, 50.0]]
+
+
+def test_bilinear_off_the_grid_in_both_axes_by_hand():
+    # slew 0.2 is half way from 0.1 to 0.3, load 0.0015 half way from 0.001 to 0.002
+    assert bilinear(SLEWS, LOADS, VALUES, 0.2, 0.0015) == pytest.approx((10 + 14 + 12 + 17) / 4)
+
+
+def test_bilinear_in_the_last_interval_of_both_axes_by_hand():
+    # slew 0.6 is three quarters from 0.3 to 0.7, load 0.005 three quarters from 0.002 to 0.006
+    low = 17 + 0.75 * (36 - 17)
+    high = 26 + 0.75 * (50 - 26)
+    assert bilinear(SLEWS, LOADS, VALUES, 0.6, 0.005) == pytest.approx(low + 0.75 * (high - low))
+
+
+def test_bilinear_on_a_grid_point_is_the_table_value():
+    assert bilinear(SLEWS, LOADS, VALUES, 0.7, 0.006) == 50.0
+    assert bilinear(SLEWS, LOADS, VALUES, 0.3, 0.001) == 12.0
+
+
+def test_bilinear_refuses_a_point_outside_the_table():
+    with pytest.raises(TimingError, match="outside the table"):
+        bilinear(SLEWS, LOADS, VALUES, 0.8, 0.002)
+
+
+@pytest.mark.parametrize("first, second, winner", [(1.0, 2.0, "10"), (2.0, 1.0, "01")])
+def test_the_table_takes_the_slowest_side_state_in_either_order(first, second, winner):
+    values, winners = slowest({"01": [[first, 5.0]], "10": [[second, 4.0]]})
+    assert values == [[2.0, 5.0]]
+    assert winners == [[winner, "01"]]
+
+
+def test_o21ai_has_three_side_states_for_b1_and_one_for_each_a(entries):
+    arcs = cell_arcs(entries["fl_o21ai_parfoot"])
+    assert [(arc.pin, arc.label) for arc in arcs] == [("A1", "01"), ("A2", "01"), ("B1", "01"), ("B1", "10"),
+                                                      ("B1", "11")]
+    assert {arc.sense for arc in arcs} == {"negative_unate"}
+    assert {arc.sense for arc in cell_arcs(entries["fl_buf"])} == {"positive_unate"}
+
+
+def test_a_measured_log_reads_as_rise_and_fall_of_the_output():
+    found = read_arc_log(LOGS / "measured.log", ARC, POINTS, 1.8)
+    first = found[POINTS[0]]
+    # a rising input makes the NAND's output fall, so the first edge is cell_fall
+    assert (first.cell_fall, first.fall_transition) == (pytest.approx(0.02), pytest.approx(0.03))
+    assert (first.cell_rise, first.rise_transition) == (pytest.approx(0.025), pytest.approx(0.035))
+    assert first.rise_capacitance == pytest.approx(2e-15 / 1.8 * 1e12)
+    assert first.fall_capacitance == pytest.approx(1.9e-15 / 1.8 * 1e12)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("sentinel.log", "at slew 0.1 ns and load 5 fF: the second edge's delay was not measured"),
+    ("missing.log", "no measurement of point 1 \\(slew 0.1 ns, load 5 fF\\)"),
+    ("garbled.log", "point 1 has an unread value"),
+    ("unsettled.log", "ends the second edge at 1.7 V, not within 1% of 1.8 V"),
+    ("absent.log", "cannot read the log"),
+])
+def test_a_bad_log_fails_the_arc_naming_cell_arc_side_and_point(name, words):
+    with pytest.raises(TimingError, match=f"fl_nand2_atop A to Y with B=1.*{words}"):
+        read_arc_log(LOGS / name, ARC, POINTS, 1.8)
+
+
+def tent_table(kinks):
+    def value(slew):
+        # each tent is zero at both ends of the interval whose middle it peaks in, and 0.5 ns high
+        total = 1.0
+        for peak, half_width in kinks:
+            total += 0.5 * max(0.0, 1 - abs(slew - peak) / half_width)
+        return total
+    return value
+
+
+def drive(generator, value):
+    try:
+        points = next(generator)
+        while True:
+            points = generator.send({"A": {point: {table: value(point[0]) for table in TABLES} for point in points}})
+    except StopIteration as stop:
+        return stop.value
+
+
+FOUR_KINKS = [(9.0, 8.0), (5.0, 4.0), (3.0, 2.0), (2.0, 1.0)]
+
+
+def test_a_table_that_needs_four_added_slews_passes():
+    result = drive(refinement([1.0, 17.0], [0.001, 0.002]), tent_table(FOUR_KINKS))
+    assert result["misses"] == []
+    assert result["added"]["slew"] == 4
+    assert result["slews"] == [1.0, 2.0, 3.0, 5.0, 9.0, 17.0]
+
+
+def test_a_table_that_needs_a_fifth_added_slew_is_left_out():
+    result = drive(refinement([1.0, 17.0], [0.001, 0.002]), tent_table(FOUR_KINKS + [(1.5, 0.5)]))
+    assert result["added"]["slew"] == 4
+    assert {miss.arc for miss in result["misses"]} == {"A"}
+    assert result["misses"][0].point[0] == 1.5
+
+
+def search(curve):
+    generator = capacitance_search()
+    try:
+        asked = next(generator)
+        while True:
+            asked = generator.send({load: curve(load) for load, _ in asked})
+    except StopIteration as stop:
+        return stop.value
+
+
+@pytest.mark.parametrize("crossing, found", [(0.07003, 0.07), (0.06997, 0.0699)])
+def test_max_capacitance_is_the_last_0_1_ff_step_within_1_5_ns(crossing, found):
+    # the made-up output slew rises by 20 ns per pF and reaches 1.5 ns at the crossing
+    assert search(lambda load: 1.5 + 20 * (load - crossing)) == pytest.approx(found, abs=1e-12)
+
+
+def test_an_output_that_never_slows_fails_the_search():
+    with pytest.raises(TimingError, match="does not grow"):
+        search(lambda load: 0.2)
+
+
+def test_the_grid_loads_run_geometric_from_0_5_ff_to_max_capacitance():
+    loads = grid_loads(0.032)
+    assert loads[0] == 0.0005 and loads[-1] == 0.032 and len(loads) == 7
+    assert loads[3] == pytest.approx(0.004, rel=1e-5)
+    with pytest.raises(TimingError, match="not above the first load"):
+        grid_loads(0.0005)
+
+
+@pytest.fixture
+def nand2(kit, entries):
+    _, netlists = study.load_cells(kit, ["fl_inv", "fl_nand2_atop"])
+    return netlists
+
+
+def project_point(tmp_path, kit, corner, nand2, point):
+    folder = tmp_path / "arc"
+    folder.mkdir()
+    (folder / "deck.sp").write_text(arc_deck(nand2["fl_nand2_atop"], ARC, kit, corner, [point], [1.0]))
+    log = folder / "ngspice.log"
+    log.write_text(subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout)
+    return read_arc_log(log, ARC, [point], corner.voltage)[point]
+
+
+def test_one_arc_point_against_a_hand_written_deck(tmp_path, kit, corner, nand2):
+    from fixedleak.decks import subcircuit_lines
+
+    measured = project_point(tmp_path, kit, corner, nand2, (0.1, 0.005))
+    # the input ramps over its whole swing in 0.1 ns / 0.6, up at 1 ns and down at 3 ns
+    hand = "\n".join(["* fl_nand2_atop A rising and falling into 5 fF with B high", kit.model_lines(corner),
+                      ".temp 25", *subcircuit_lines(nand2["fl_nand2_atop"]),
+                      "vpwr VPWR 0 1.8", "vpb VPB 0 1.8", "vgnd VGND 0 0", "vnb VNB 0 0",
+                      "va A 0 pwl(0 0 1n 0 1.16667n 1.8 3n 1.8 3.16667n 0)", "vb B 0 1.8",
+                      "xcell A B VGND VNB VPB VPWR Y fl_nand2_atop", "cy Y 0 5f",
+                      ".tran 1p 5n 0 1p",
+                      ".meas tran fall_delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1",
+                      ".meas tran fall_slew trig v(y) val=1.44 fall=1 targ v(y) val=0.36 fall=1",
+                      ".meas tran rise_delay trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1",
+                      ".meas tran rise_slew trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1", ".end"])
+    folder = tmp_path / "hand"
+    folder.mkdir()
+    (folder / "hand.sp").write_text(hand)
+    output = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True).stdout
+    found = {name: float(value) * 1e9 for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.MULTILINE)
+             if name in ("fall_delay", "fall_slew", "rise_delay", "rise_slew")}
+    assert measured.cell_fall == pytest.approx(found["fall_delay"], rel=0.01)
+    assert measured.fall_transition == pytest.approx(found["fall_slew"], rel=0.01)
+    assert measured.cell_rise == pytest.approx(found["rise_delay"], rel=0.01)
+    assert measured.rise_transition == pytest.approx(found["rise_slew"], rel=0.01)
+    assert found["fall_delay"] != pytest.approx(found["rise_delay"], rel=0.05)
+
+
+def test_pin_capacitance_against_the_charge_an_inverter_delivers(tmp_path, kit, corner, nand2):
+    from fixedleak.decks import instance_line, subcircuit_lines
+
+    measured = project_point(tmp_path, kit, corner, nand2, (0.01, 0.0005))
+    rails = {net: net for net in ("VGND", "VNB", "VPB", "VPWR")}
+    lines = ["* fl_inv drives pin A of fl_nand2_atop through a 0 V probe", kit.model_lines(corner), ".temp 25",
+             *subcircuit_lines(nand2["fl_inv"]), *subcircuit_lines(nand2["fl_nand2_atop"]),
+             "vpwr VPWR 0 1.8", "vpb VPB 0 1.8", "vgnd VGND 0 0", "vnb VNB 0 0", "vb B 0 1.8",
+             "vin IN 0 pwl(0 1.8 1n 1.8 1.05n 0 4n 0 4.05n 1.8)",
+             instance_line("driver", nand2["fl_inv"], dict(rails, A="IN", Y="DRIVE")),
+             "vprobe DRIVE A 0",
+             instance_line("cell", nand2["fl_nand2_atop"], dict(rails, A="A", B="B", Y="Y")), "cy Y 0 0.5f",
+             ".tran 1p 7n 0 1p",
+             ".meas tran rising integ i(vprobe) from=0.9n to=3.9n",
+             ".meas tran falling integ i(vprobe) from=3.9n to=6.9n", ".end"]
+    folder = tmp_path / "driver"
+    folder.mkdir()
+    (folder / "driver.sp").write_text("\n".join(lines))
+    output = subprocess.run(["ngspice", "-b", "driver.sp"], cwd=folder, capture_output=True, text=True).stdout
+    found = dict(re.findall(r"^(rising|falling)\s*=\s*(\S+)", output, re.MULTILINE))
+    # the probe's current flows from the driver into the pin while the pin rises
+    assert float(found["rising"]) / 1.8 * 1e12 == pytest.approx(measured.rise_capacitance, rel=0.03)
+    assert -float(found["falling"]) / 1.8 * 1e12 == pytest.approx(measured.fall_capacitance, rel=0.03)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_worst_check_point_is_the_largest_share_of_the_bound_in_either_order(reverse):
+    from fixedleak.timing.arcs import Miss, worst_errors
+
+    # 40 ps off 1 ns is 0.8 of its 5% bound, and 1.5 ps off 10 ps, though 15%, is 0.75 of its 2 ps bound
+    found = [Miss("A", "cell_rise", (0.2, 0.001), 1.04, 1.0), Miss("A", "cell_rise", (0.4, 0.001), 0.0115, 0.010)]
+    picked = worst_errors(found[::-1] if reverse else found)["A", "cell_rise"]
+    assert picked.point == (0.2, 0.001)
+    assert picked.share == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 1.2), (1.2, 0.9)])
+def test_the_search_follows_the_slowest_edge_of_the_slowest_arc_in_either_order(first, second):
+    from fixedleak.timing.arcs import CellTiming, Measurement
+
+    cell = CellTiming.__new__(CellTiming)
+    point = (1.5, 0.01)
+    found = {"arc_one": {point: Measurement(0.1, first, 0.1, 0.5, 0.001, 0.001)},
+             "arc_two": {point: Measurement(0.1, 0.4, 0.1, second, 0.001, 0.001)}}
+    assert cell.worst_slews(found) == {0.01: 1.2}
+
+
+def test_an_arc_left_out_stands_as_a_miss_with_its_worst_error():
+    worst = {"table": "cell_fall", "slew": 1.07537, "load": 0.000723907, "table_value": 0.0422, "simulated": 0.0384,
+             "error": 0.0038, "relative": 0.0988, "share": 1.9}
+    records = {"fl_nor3": {"pins": {"A": {"left_out": True, "worst_miss": worst},
+                                    "B": {"left_out": False, "worst_miss": None}}}}
+    misses, judged = study.timing_misses(records)
+    assert judged == {"timing:fl_nor3:A", "timing:fl_nor3:B"}
+    assert list(misses) == ["timing:fl_nor3:A"]
+    assert "cell_fall between the grid points misses 5% or 2 ps by 9.9% (3.80 ps)" in misses["timing:fl_nor3:A"]

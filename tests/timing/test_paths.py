@@ -1,0 +1,247 @@
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from fixedleak import study
+from fixedleak.timing import paths
+from fixedleak.jobs import Job, run_jobs
+from fixedleak.library.reader import read_liberty_cells
+from fixedleak.timing.paths import (BOUND, TIE, Measured, NoVectorError, PathResult, check_stage_delays, check_vector,
+                                    derive_vector, read_settings, report_paths, side_choice, worst_path)
+from fixedleak.timing.sta_report import PathEntry, PathError, Stage, TimedPath, parse_report
+from fixedleak.verilog import read_verilog
+from fixedleak.timing.arcs import read_record
+
+from conftest import CASES, ROOT
+
+LIBERTY = ROOT / "lib" / "fixedleak_sky130_tt_025C_1v80.lib"
+FOLDER = CASES / "paths"
+RECORDS = FOLDER / "records"
+TWO_STAGE = [PathEntry(1, "two_stage", "a", "rise", "y"), PathEntry(2, "two_stage", "b", "fall", "y")]
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return read_liberty_cells(LIBERTY)
+
+
+def records(folder, *names):
+    return {name: read_record(RECORDS / folder, name) for name in names}
+
+
+def b1_path(design, slew=0.1, load=0.005, edge="rise"):
+    entry = PathEntry(1, design, "b1", edge, "y")
+    stage = Stage("u_o21ai", "fl_o21ai_parfoot", "B1", "Y", edge, "fall" if edge == "rise" else "rise", slew, load,
+                  0.1)
+    return TimedPath(entry, (stage,), 0.1, stage.output_edge, 0.05)
+
+
+def o21ai():
+    return read_verilog(FOLDER / "o21ai.v", "o21ai")
+
+
+def test_tied_side_states_are_all_legal_and_the_first_vector_in_order_wins(cells):
+    # B1 at 01, 10 and 11 takes 90, 100 and 100.05 ps: 10 and 11 tie, and 10 comes first in the order 00, 01, 10, 11
+    found = records("tied", "fl_o21ai_parfoot")
+    path = b1_path("o21ai")
+    assert side_choice(found["fl_o21ai_parfoot"], path.stages[0])[0] == ("10", "11")
+    assert derive_vector(o21ai(), cells, found, path) == {"a1": True, "a2": False}
+    for vector in ({"a1": True, "a2": False}, {"a1": True, "a2": True}):
+        assert check_vector(o21ai(), cells, found, path, vector)[0].label in ("10", "11")
+
+
+def test_a_side_state_just_past_the_tie_is_not_legal(cells):
+    # 11 lies 0.11 ps above 10, so only 11 sets the table value
+    found = records("apart", "fl_o21ai_parfoot")
+    path = b1_path("o21ai")
+    assert side_choice(found["fl_o21ai_parfoot"], path.stages[0])[0] == ("11",)
+    assert derive_vector(o21ai(), cells, found, path) == {"a1": True, "a2": True}
+    assert TIE == 1e-4
+
+
+def test_a_vector_that_leaves_a_cell_in_another_side_state_is_refused(cells):
+    found = records("tied", "fl_o21ai_parfoot")
+    words = (r"path 1 \(o21ai b1 rise to y\): the vector a1=0 a2=1 b1=rise is refused: u_o21ai \(fl_o21ai_parfoot\) "
+             r"pin B1 sits in side state 01 of A1 A2 before the edge, another side state than 10 or 11")
+    with pytest.raises(PathError, match=words):
+        check_vector(o21ai(), cells, found, b1_path("o21ai"), {"a1": False, "a2": True})
+
+
+def test_a_vector_that_does_not_switch_the_path_is_refused(cells):
+    found = records("tied", "fl_o21ai_parfoot")
+    with pytest.raises(PathError, match="net y does not fall with the launching edge"):
+        check_vector(o21ai(), cells, found, b1_path("o21ai"), {"a1": False, "a2": False})
+
+
+def test_a_path_with_no_legal_vector_fails_naming_the_path(cells):
+    # A1 and A2 share a net, so B1 sees 11 only; at 0.07 ns and 1.3 fF the corners record sets 10 alone
+    design = read_verilog(FOLDER / "o21ai_shared.v", "o21ai_shared")
+    assert derive_vector(design, cells, records("tied", "fl_o21ai_parfoot"), b1_path("o21ai_shared")) == {"a": True}
+    words = (r"path 1 \(o21ai_shared b1 rise to y\) has no legal vector: of the 2 vectors of the other inputs, 1 "
+             r"switches the path, none of them with every cell in the side state that sets its table value. In the "
+             r"first, u_o21ai \(fl_o21ai_parfoot\) pin B1 sits in side state 11 of A1 A2 before the edge, another "
+             r"side state than 10")
+    with pytest.raises(NoVectorError, match=words):
+        derive_vector(design, cells, records("corners", "fl_o21ai_parfoot"), b1_path("o21ai_shared", 0.07, 0.0013))
+
+
+def test_a_path_that_no_vector_switches_fails_naming_the_path(cells):
+    # a reaches both inputs of the NAND2, once through the inverter, so its output stays high
+    design = read_verilog(FOLDER / "blocked.v", "blocked")
+    entry = PathEntry(1, "blocked", "a", "rise", "y")
+    path = TimedPath(entry, (Stage("u_inv", "fl_inv", "A", "Y", "rise", "fall", 0.1, 0.001, 0.04),
+                             Stage("u_nand", "fl_nand2_atop", "A", "Y", "fall", "rise", 0.03, 0.005, 0.09)),
+                     0.13, "rise", 0.1)
+    with pytest.raises(NoVectorError, match=r"path 1 \(blocked a rise to y\) has no legal vector: of the 1 vectors "
+                                            r"of the other inputs, none switches the path"):
+        derive_vector(design, cells, records("plain", "fl_inv", "fl_nand2_atop"), path)
+
+
+def test_the_side_state_choice_off_the_grid_in_both_axes_by_hand():
+    record = read_record(RECORDS / "corners", "fl_o21ai_parfoot")
+    # slew 0.07 ns is 0.4 of the way from 0.05 to 0.1, and load 1.3 fF 0.3 of the way from 1 to 2 fF
+    # 01: (0.030 * 0.7 + 0.040 * 0.3) * 0.6 + (0.036 * 0.7 + 0.047 * 0.3) * 0.4 = 0.03552
+    # 10: (0.032 * 0.7 + 0.041 * 0.3) * 0.6 + (0.035 * 0.7 + 0.046 * 0.3) * 0.4 = 0.03614
+    legal, values = side_choice(record, b1_path("o21ai", 0.07, 0.0013).stages[0])
+    assert values["01"] == pytest.approx(0.03552, abs=1e-12)
+    assert values["10"] == pytest.approx(0.03614, abs=1e-12)
+    assert legal == ("10",)
+
+
+def test_the_side_state_choice_in_the_last_interval_by_hand():
+    record = read_record(RECORDS / "corners", "fl_o21ai_parfoot")
+    # the middle of the last interval of both axes, 0.15 ns and 3 fF
+    # 01: ((0.047 + 0.069) / 2 + (0.062 + 0.088) / 2) / 2 = 0.0665
+    # 10: ((0.046 + 0.070) / 2 + (0.063 + 0.085) / 2) / 2 = 0.0660
+    legal, values = side_choice(record, b1_path("o21ai", 0.15, 0.003).stages[0])
+    assert values["01"] == pytest.approx(0.0665, abs=1e-12)
+    assert values["10"] == pytest.approx(0.0660, abs=1e-12)
+    assert legal == ("01",)
+
+
+def test_a_stage_outside_the_table_fails_naming_cell_and_pin():
+    record = read_record(RECORDS / "corners", "fl_o21ai_parfoot")
+    with pytest.raises(PathError, match=r"u_o21ai \(fl_o21ai_parfoot\) pin B1: slew 0.3 and load 0.003 lie outside"):
+        side_choice(record, b1_path("o21ai", 0.3, 0.003).stages[0])
+
+
+def result(number, error):
+    entry = PathEntry(number, "design", "a", "rise", "y")
+    return PathResult(TimedPath(entry, (), 0.5 * (1 + error), "rise", 0.1), None, {}, (), Measured(0.5, 0.1, 0.0))
+
+
+@pytest.mark.parametrize("error, passes", [(0.0999, True), (-0.0999, True), (0.1001, False), (-0.1001, False)])
+def test_the_path_bound(error, passes):
+    assert result(1, error).passes is passes
+    assert BOUND == 0.10
+
+
+@pytest.mark.parametrize("errors, worst", [((0.02, -0.05), 2), ((-0.05, 0.02), 1)])
+def test_the_worst_path_in_either_order(errors, worst):
+    assert worst_path([result(number, error) for number, error in enumerate(errors, start=1)]).path.entry.number == worst
+
+
+def test_a_report_that_does_not_follow_the_netlist_fails(cells):
+    text = (FOLDER / "two_stage.paths.log").read_text().replace("v u_nand/A (fl_nand2_atop)", "v u_nand/B (fl_nand2_atop)")
+    found = parse_report(text, TWO_STAGE, "log")
+    design = read_verilog(FOLDER / "two_stage.v", "two_stage")
+    with pytest.raises(PathError, match=r"path 1 \(two_stage a rise to y\): u_nand/B is on b, not on inverted"):
+        paths.path_nets(design, cells, found[1])
+
+
+def test_opensta_times_and_reads_back_the_two_stage_design(tmp_path):
+    design = read_verilog(FOLDER / "two_stage.v", "two_stage")
+    found, readback = report_paths(design, LIBERTY, TWO_STAGE, 0.1, 0.005, tmp_path)
+    assert found[1].arrival == pytest.approx(0.13411, abs=1e-6)
+    assert (readback.annotated, readback.total) == (7, 7) and readback.difference <= 1e-5
+
+
+def test_a_warning_while_reading_the_sdf_back_fails(tmp_path):
+    design = read_verilog(FOLDER / "two_stage.v", "two_stage")
+    sdf = tmp_path / "two_stage.sdf"
+    shutil.copy(FOLDER / "unknown_instance.sdf", sdf)
+    script = paths.script_text(design, LIBERTY, TWO_STAGE, 0.1, 0.005, sdf, True)
+    with pytest.raises(PathError, match="two_stage: OpenSTA: Warning .*instance u_gone not found"):
+        paths.run_sta(design, script, tmp_path, "readback")
+
+
+def test_sta_missing_from_path_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    design = read_verilog(FOLDER / "two_stage.v", "two_stage")
+    with pytest.raises(PathError, match="sta is not on PATH"):
+        report_paths(design, LIBERTY, TWO_STAGE, 0.1, 0.005, tmp_path)
+
+
+def test_a_record_from_another_run_than_the_liberty_fails():
+    found = parse_report((FOLDER / "two_stage.paths.log").read_text(), TWO_STAGE, "log")
+    with pytest.raises(PathError, match=r"u_inv \(fl_inv\) A to Y: OpenSTA's delay 41.213 ps is not the record's "
+                                        r"40.000 ps, so the Liberty and the timing record come from different runs"):
+        check_stage_delays(found[1], records("plain", "fl_inv", "fl_nand2_atop"))
+
+
+def test_a_path_listed_as_having_no_vector_that_has_one_fails(cells):
+    found = records("tied", "fl_o21ai_parfoot")
+    with pytest.raises(PathError, match=r"stands under \[\[no_vector\]\], but the vector a1=1 a2=0 b1=rise is legal"):
+        paths.no_vector_reason(o21ai(), cells, found, b1_path("o21ai"))
+
+
+def test_the_two_stage_path_against_a_hand_built_deck(tmp_path, kit, corner, cells):
+    design = read_verilog(FOLDER / "two_stage.v", "two_stage")
+    path = parse_report((FOLDER / "two_stage.paths.log").read_text(), TWO_STAGE, "log")[1]
+    _, netlists = study.load_cells(kit, ["fl_inv", "fl_nand2_atop"])
+    text, stop, expected = paths.path_deck(design, netlists, kit, corner, path, {"b": True}, 0.1, 0.005,
+                                           records("plain", "fl_inv", "fl_nand2_atop"), cells)
+    job = Job("path_1", tmp_path / "path_1", text)
+    run_jobs([job], 1)
+    measured = paths.read_path_log(job.log, path, stop, expected, corner.voltage)
+    # the same two cells by hand: a ramps over its whole swing in 0.1 ns / 0.6 from 100 ps, b high, 5 fF on y
+    hand = "\n".join(["* fl_inv into pin A of fl_nand2_atop, a rising into 5 fF with b high", kit.model_lines(corner),
+                      ".temp 25", f".include {netlists['fl_inv'].path.resolve()}",
+                      f".include {netlists['fl_nand2_atop'].path.resolve()}",
+                      "vpwr VPWR 0 1.8", "vpb VPB 0 1.8", "vgnd VGND 0 0", "vnb VNB 0 0",
+                      "va a 0 pwl(0 0 100p 0 266.667p 1.8)", "vb b 0 1.8",
+                      "xinv a VGND VNB VPB VPWR n fl_inv", "xnand n b VGND VNB VPB VPWR y fl_nand2_atop", "cy y 0 5f",
+                      ".tran 1p 1.5n 0 1p",
+                      ".meas tran hand_delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 rise=1", ".end"])
+    folder = tmp_path / "hand"
+    folder.mkdir()
+    (folder / "hand.sp").write_text(hand)
+    output = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True).stdout
+    found = re.findall(r"^hand_delay\s*=\s*(\S+)", output, re.MULTILINE)
+    assert len(found) == 1
+    assert measured.delay == pytest.approx(float(found[0]) * 1e9, rel=0.01)
+    assert measured.side_excursion < 0.05
+
+
+def settings(tmp_path, text):
+    path = tmp_path / "paths.toml"
+    path.write_text(text)
+    return path
+
+
+ONE = '[[path]]\ndesign = "comparator"\nfrom = "a[0]"\nedge = "rise"\nto = "equal"\n'
+
+
+@pytest.mark.parametrize("text, words", [
+    ("load = 0.005\n" + ONE, "missing slew"),
+    ("slew = 0.1\nload = 0.005\nloads = 1\n" + ONE, "unknown keys loads"),
+    ("slew = 0\nload = 0.005\n" + ONE, "slew 0 is not a positive number"),
+    ("slew = 0.1\nload = 0.005\n" + ONE.replace('"rise"', '"up"'), "edge 'up', not rise or fall"),
+    ("slew = 0.1\nload = 0.005\n" + ONE.replace('to = "equal"\n', ''), "not design, from, edge and to"),
+    ("slew = 0.1\nload = 0.005\n" + ONE + ONE, r"path 2 \(comparator a\[0\] rise to equal\) is listed twice"),
+    ("slew = 0.1\nload = 0.005\npath = []\n", r"no \[\[path\]\] entry"),
+    ('slew = 0.1\nload = "5f"\n' + ONE, "load '5f' is not a positive number"),
+])
+def test_bad_path_settings_are_refused(tmp_path, text, words):
+    with pytest.raises(PathError, match=words):
+        read_settings(settings(tmp_path, text))
+
+
+def test_the_committed_list_holds_eight_to_twelve_timed_paths():
+    slew, load, entries = read_settings()
+    timed = [entry for entry in entries if entry.timed]
+    assert 8 <= len(timed) <= 12
+    assert (slew, load) == (0.1, 0.005)
+    assert {entry.design for entry in timed} == {path.stem for path in (ROOT / "designs").glob("*.v")}

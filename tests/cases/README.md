@@ -27,10 +27,11 @@ The files here are inputs that the project wrote for its own tests.
 ```sh
 PYTHONPATH=src .venv/bin/python - <<'END'
 from pathlib import Path
-from fixedleak import devices, study
+from fixedleak import study
 from fixedleak.jobs import run_job
 from fixedleak.kits import get_kit
-from fixedleak.tunnelling import variant_models
+from fixedleak.leakage import devices
+from fixedleak.leakage.tunnelling import variant_models
 kit = get_kit("sky130")
 corner = kit.corner("tt_025C_1v80")
 folder = Path("build/cases/single_devices").resolve()
@@ -45,10 +46,11 @@ END
 PYTHONPATH=src .venv/bin/python - <<'END'
 import shutil
 from pathlib import Path
-from fixedleak import paths
-from fixedleak.power import read_verilog
+from fixedleak.timing import paths
+from fixedleak.timing.sta_report import PathEntry
+from fixedleak.verilog import read_verilog
 design = read_verilog("tests/cases/paths/two_stage.v", "two_stage")
-entries = [paths.PathEntry(1, "two_stage", "a", "rise", "y"), paths.PathEntry(2, "two_stage", "b", "fall", "y")]
+entries = [PathEntry(1, "two_stage", "a", "rise", "y"), PathEntry(2, "two_stage", "b", "fall", "y")]
 folder = Path("build/cases/two_stage")
 paths.report_paths(design, "lib/fixedleak_sky130_tt_025C_1v80.lib", entries, 0.1, 0.005, folder)
 for name in ("paths", "readback"):
