@@ -15,10 +15,10 @@ from .sta_report import ANNOTATION_BEGIN, ANNOTATION_END, NUMBER, PathEntry, Pat
 
 SETTINGS = study.ROOT / "study" / "paths.toml"
 SCRIPT_TEMPLATE = study.ROOT / "sta" / "paths.tcl"
-# the plan's bound on |OpenSTA - ngspice| over the ngspice delay, worst over the list
+# the method's bound on |OpenSTA - ngspice| over the ngspice delay, worst over the list
 BOUND = 0.10
 # Side states whose own tables lie within 0.1 ps of the slowest at the stage's slew and load are tied and all legal.
-# The plan's trial of the arc deck at its 1 ps maximum step stayed within 0.05 ps of a run at 0.2 ps.
+# A trial of the arc deck at its 1 ps maximum step stayed within 0.05 ps of a run at 0.2 ps.
 TIE = 1e-4
 # OpenSTA prints six decimals in ns and the Liberty holds six significant digits, so the record's table value
 # agrees with OpenSTA's stage delay within this unless the two come from different runs
