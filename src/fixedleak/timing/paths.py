@@ -174,6 +174,10 @@ def report_paths(design, liberty, entries, slew, load, folder):
     if not sdf.is_file():
         raise PathError(f"{design.name}: OpenSTA wrote no SDF; log {log}")
     text, log = run_sta(design, script_text(design, liberty, entries, slew, load, sdf, True), folder, "readback")
+    return paths, check_readback(design, sdf, paths, entries, text, log)
+
+
+def check_readback(design, sdf, paths, entries, text, log):
     again, (total, annotated, _) = parse_report(text, entries, f"{design.name}: OpenSTA log {log}", True)
     if annotated != total:
         raise PathError(f"{design.name}: read_sdf annotated {annotated} of {total} delays; log {log}")
@@ -181,7 +185,7 @@ def report_paths(design, liberty, entries, slew, load, folder):
     if difference > READBACK_AGREEMENT:
         raise PathError(f"{design.name}: the arrivals after read_sdf differ by up to {difference * 1e3:.4f} ps from "
                         f"the Liberty's; log {log}")
-    return paths, Readback(design.name, sdf, annotated, total, difference)
+    return Readback(design.name, sdf, annotated, total, difference)
 
 
 def path_nets(design, cells, path):
