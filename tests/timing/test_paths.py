@@ -8,8 +8,9 @@ from fixedleak import study
 from fixedleak.timing import paths
 from fixedleak.jobs import Job, run_jobs
 from fixedleak.library.reader import read_liberty_cells
-from fixedleak.timing.paths import (BOUND, TIE, Measured, NoVectorError, PathResult, check_stage_delays, check_vector,
-                                    derive_vector, read_settings, report_paths, side_choice, worst_path)
+from fixedleak.timing.paths import (BOUND, READBACK_AGREEMENT, STAGE_AGREEMENT, TIE, Measured, NoVectorError,
+                                    PathResult, check_readback, check_stage_delays, check_vector, derive_vector,
+                                    read_settings, report_paths, side_choice, worst_path)
 from fixedleak.timing.sta_report import PathEntry, PathError, Stage, TimedPath, parse_report
 from fixedleak.verilog import read_verilog
 from fixedleak.timing.arcs import read_record
@@ -167,6 +168,57 @@ def test_a_warning_while_reading_the_sdf_back_fails(tmp_path):
         paths.run_sta(design, script, tmp_path, "readback")
 
 
+def readback(change=None):
+    text = (FOLDER / "two_stage.readback.log").read_text()
+    changed = change(text) if change else text
+    assert change is None or changed != text
+    first = parse_report((FOLDER / "two_stage.paths.log").read_text(), TWO_STAGE, "log")
+    design = read_verilog(FOLDER / "two_stage.v", "two_stage")
+    return check_readback(design, FOLDER / "two_stage.sdf", first, TWO_STAGE, changed, "readback.log")
+
+
+def shifted(first, second):
+    # each path's arrival stands in its output point, its last point and its arrival line
+    def change(text):
+        for arrival, shift in (("0.134110", first), ("0.133386", second)):
+            text = text.replace(arrival, f"{float(arrival) + shift:.6f}")
+        return text
+    return change
+
+
+def one_delay_not_annotated(text):
+    return (text.replace("cell arcs                             3           3           0",
+                         "cell arcs                             3           2           1")
+                .replace("                                      7           7           0",
+                         "                                      7           6           1"))
+
+
+def test_a_read_back_with_every_delay_annotated_and_the_same_arrivals_passes():
+    found = readback()
+    assert (found.annotated, found.total, found.difference) == (7, 7, 0.0)
+
+
+def test_a_read_back_with_one_delay_not_annotated_fails():
+    # the rows still add up, so the annotation report itself is read
+    with pytest.raises(PathError, match=r"two_stage: read_sdf annotated 6 of 7 delays; log readback.log"):
+        readback(one_delay_not_annotated)
+
+
+@pytest.mark.parametrize("first, second", [(0.000009, 0.0), (0.0, -0.000009), (0.000005, -0.000009),
+                                           (-0.000009, 0.000005)])
+def test_arrivals_read_back_within_0_01_ps_pass_and_the_largest_difference_is_kept(first, second):
+    assert readback(shifted(first, second)).difference == pytest.approx(0.000009, abs=1e-12)
+    assert READBACK_AGREEMENT == 1e-5
+
+
+@pytest.mark.parametrize("first, second", [(0.000011, 0.0), (0.0, -0.000011), (0.000011, 0.000005),
+                                           (0.000005, -0.000011)])
+def test_an_arrival_read_back_0_011_ps_off_fails_on_either_path(first, second):
+    with pytest.raises(PathError, match=r"two_stage: the arrivals after read_sdf differ by up to 0.0110 ps from the "
+                                        r"Liberty's; log readback.log"):
+        readback(shifted(first, second))
+
+
 def test_sta_missing_from_path_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     design = read_verilog(FOLDER / "two_stage.v", "two_stage")
@@ -179,6 +231,33 @@ def test_a_record_from_another_run_than_the_liberty_fails():
     with pytest.raises(PathError, match=r"u_inv \(fl_inv\) A to Y: OpenSTA's delay 41.213 ps is not the record's "
                                         r"40.000 ps, so the Liberty and the timing record come from different runs"):
         check_stage_delays(found[1], records("plain", "fl_inv", "fl_nand2_atop"))
+
+
+def flat_records(inverter, nand):
+    found = records("plain", "fl_inv", "fl_nand2_atop")
+    found["fl_inv"]["pins"]["A"]["tables"]["cell_fall"][""] = [[inverter, inverter], [inverter, inverter]]
+    found["fl_nand2_atop"]["pins"]["A"]["tables"]["cell_rise"]["1"] = [[nand, nand], [nand, nand]]
+    return found
+
+
+@pytest.mark.parametrize("inverter, nand", [(0.041213 + 0.000009, 0.092897), (0.041213, 0.092897 - 0.000009)])
+def test_a_record_within_0_01_ps_of_the_stage_delays_passes(inverter, nand):
+    # path 1 takes 41.213 ps in u_inv and 92.897 ps in u_nand
+    found = parse_report((FOLDER / "two_stage.paths.log").read_text(), TWO_STAGE, "log")
+    check_stage_delays(found[1], flat_records(inverter, nand))
+    assert STAGE_AGREEMENT == 1e-5
+
+
+@pytest.mark.parametrize("inverter, nand, words", [
+    (0.041213 + 0.000011, 0.092897,
+     r"u_inv \(fl_inv\) A to Y: OpenSTA's delay 41.213 ps is not the record's 41.224 ps"),
+    (0.041213, 0.092897 - 0.000011,
+     r"u_nand \(fl_nand2_atop\) A to Y: OpenSTA's delay 92.897 ps is not the record's 92.886 ps"),
+])
+def test_a_record_0_011_ps_off_a_stage_delay_fails_naming_the_stage(inverter, nand, words):
+    found = parse_report((FOLDER / "two_stage.paths.log").read_text(), TWO_STAGE, "log")
+    with pytest.raises(PathError, match=rf"path 1 \(two_stage a rise to y\): {words}"):
+        check_stage_delays(found[1], flat_records(inverter, nand))
 
 
 def test_a_path_listed_as_having_no_vector_that_has_one_fails(cells):
