@@ -324,3 +324,70 @@ def test_the_committed_list_holds_eight_to_twelve_timed_paths():
     assert 8 <= len(timed) <= 12
     assert (slew, load) == (0.1, 0.005)
     assert {entry.design for entry in timed} == {path.stem for path in (ROOT / "designs").glob("*.v")}
+
+
+# the stop time and watched nets of the deck that path_deck writes for b1_path("o21ai") with a1=1 and a2=0
+O21AI_STOP = 1.5166666666666668e-09
+O21AI_NETS = [("b1", False, True, False), ("y", True, False, False), ("a1", True, True, True),
+              ("a2", False, False, True)]
+
+
+def read_case(name):
+    return paths.read_path_log(FOLDER / f"o21ai.{name}.log", b1_path("o21ai"), O21AI_STOP, O21AI_NETS, 1.8)
+
+
+def test_the_path_log_cases_follow_the_deck_of_their_path(kit, corner, cells):
+    _, netlists = study.load_cells(kit, ["fl_o21ai_parfoot"])
+    _, stop, expected = paths.path_deck(o21ai(), netlists, kit, corner, b1_path("o21ai"), {"a1": True, "a2": False},
+                                        0.1, 0.005, records("tied", "fl_o21ai_parfoot"), cells)
+    assert stop == pytest.approx(O21AI_STOP, rel=1e-12)
+    assert expected == O21AI_NETS
+
+
+def test_a_measured_path_log_reads_delay_slew_and_side_excursion():
+    assert read_case("measured") == Measured(pytest.approx(0.0889575), pytest.approx(0.0715193), 0.0)
+
+
+def test_net_levels_within_1_percent_of_their_rails_pass():
+    # y lies 0.0179 V off 1.8 V before the edge and 0.0179 V off 0 V at the end
+    assert read_case("level_within").delay == pytest.approx(0.0889575)
+    assert paths.LEVEL_BOUND == 0.01
+
+
+@pytest.mark.parametrize("name", ["side_a1_within", "side_a2_within"])
+def test_a_side_input_that_stays_short_of_half_the_supply_passes_and_the_largest_excursion_is_kept(name):
+    # one side input moves 0.499 of the supply and the other 0.3, a1 down from 1.8 V and a2 up from 0 V
+    assert read_case(name).side_excursion == pytest.approx(0.499, abs=1e-9)
+
+
+def test_a_path_log_within_six_digits_of_the_end_of_the_transient_passes():
+    # reached 1.52666 ns of 1.526667 ns is 0.44e-5 short, within the 1e-5 that six printed digits allow
+    assert read_case("reached_within").delay == pytest.approx(0.0889575)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("level_past_low", "net y lies at 0.0181 V at the end, not within 1% of 0 V"),
+    ("level_past_high", "net y lies at 1.782 V before the edge, not within 1% of 1.8 V"),
+    ("side_a1_past", r"side input a1 crosses half the supply during the run, so a cell leaves its side state "
+                     r"\(0.9 V to 1.8 V\)"),
+    ("side_a2_past", r"side input a2 crosses half the supply during the run, so a cell leaves its side state "
+                     r"\(0 V to 0.9 V\)"),
+    ("delay_sentinel", r"the delay was not measured \(its sentinel survived\)"),
+    ("slew_sentinel", r"the output slew was not measured \(its sentinel survived\)"),
+    ("delay_garbled", "no single delay line with two numbers"),
+    ("level_missing", "3 level lines for 4 nets"),
+    ("no_reached", "the transient did not reach 1.52667e-09 s"),
+    ("stopped_early", "the transient did not reach 1.52667e-09 s"),
+    ("reached_short", "the transient did not reach 1.52667e-09 s"),
+    ("measure_failed", r"ngspice reported 'Error: measure  path_delay  trig\(TARG\) : out of interval'"),
+    ("absent", "cannot be read"),
+])
+def test_a_bad_path_log_fails_naming_the_path_and_the_log(name, words):
+    with pytest.raises(PathError, match=rf"path 1 \(o21ai b1 rise to y\): ngspice log .*o21ai\.{name}\.log: {words}"):
+        read_case(name)
+
+
+@pytest.mark.xfail(strict=True, reason="ngspice 45 follows 'Timestep too small' with 'tran simulation(s) aborted', "
+                                       "which read_path_log takes for a failure of the run that the deck made again")
+def test_a_run_made_again_after_timestep_too_small_passes():
+    assert read_case("retried").delay == pytest.approx(0.0889575)
