@@ -379,7 +379,9 @@ def test_a_path_log_within_six_digits_of_the_end_of_the_transient_passes():
     ("no_reached", "the transient did not reach 1.52667e-09 s"),
     ("stopped_early", "the transient did not reach 1.52667e-09 s"),
     ("reached_short", "the transient did not reach 1.52667e-09 s"),
+    ("retried_stopped_early", "the transient did not reach 1.52667e-09 s"),
     ("measure_failed", r"ngspice reported 'Error: measure  path_delay  trig\(TARG\) : out of interval'"),
+    ("aborted", r"ngspice reported 'tran simulation\(s\) aborted'"),
     ("absent", "cannot be read"),
 ])
 def test_a_bad_path_log_fails_naming_the_path_and_the_log(name, words):
@@ -387,7 +389,5 @@ def test_a_bad_path_log_fails_naming_the_path_and_the_log(name, words):
         read_case(name)
 
 
-@pytest.mark.xfail(strict=True, reason="ngspice 45 follows 'Timestep too small' with 'tran simulation(s) aborted', "
-                                       "which read_path_log takes for a failure of the run that the deck made again")
 def test_a_run_made_again_after_timestep_too_small_passes():
     assert read_case("retried").delay == pytest.approx(0.0889575)

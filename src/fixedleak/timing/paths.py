@@ -411,9 +411,11 @@ def read_path_log(log_path, path, stop, expected, voltage):
         text = Path(log_path).read_text(errors="replace")
     except OSError as error:
         raise PathError(f"{where}: cannot be read: {error}") from None
-    # a run that stopped with "timestep too small" at 1 ps is made again in the same deck, and its first failure
-    # stays in the log
-    failures = [line for line in log_failures(log_path) if "too small" not in line.lower()]
+    # a run that stopped with "timestep too small" at 1 ps is made again in the same deck, and the "too small" line
+    # and the "simulation(s) aborted" line that ngspice prints after it stay in the log
+    lines = log_failures(log_path)
+    failures = [line for index, line in enumerate(lines) if "too small" not in line.lower() and not (
+        index and "too small" in lines[index - 1].lower() and line.endswith("simulation(s) aborted"))]
     if failures:
         raise PathError(f"{where}: ngspice reported '{failures[0]}'")
     reached = REACHED_LINE.findall(text)
