@@ -20,10 +20,28 @@ The files here are inputs that the project wrote for its own tests.
 | `timing/*.log` | the point lines of an ngspice log of `decks/arc.sp` that the arc reader reads, for fl_nand2_atop A with B high at two points: both measured, one whose second edge kept its sentinels, one with the second point missing, one with an unread value and one whose output ends 0.1 V short of its rail |
 | `paths/*.v` | structural netlists for the timed-path tests: an inverter into pin A of a NAND2 (`two_stage.v`), one fl_o21ai_parfoot (`o21ai.v`), one with A1 and A2 on one net so that B1 sees the side state 11 only (`o21ai_shared.v`), and an inverter and a NAND2 that both take the same input so that the output never moves (`blocked.v`) |
 | `paths/two_stage.paths.log`, `paths/two_stage.readback.log` | the logs of OpenSTA 3.1.0 running the two scripts that `paths.report_paths` writes for `two_stage.v` with the committed Liberty, an input slew of 0.1 ns and a load of 5 fF: the paths from a rising and from b falling to y, and the read-back run with its annotation report. Write them again with the second command below after a change to `sta/paths.tcl` or the Liberty. |
-| `paths/o21ai.measured.log` | the end of the ngspice 45 log of the deck that `paths.path_deck` writes for `o21ai.v` with b1 rising to an arrival of 0.1 ns, a1 high and a2 low, from its measurements on |
-| `paths/o21ai.*.log`, the others | the lines of that log that `paths.read_path_log` reads, written by hand with one change each: y 0.0179 V off its rail before the edge and at the end (`level_within`) or 0.0181 V off (`level_past_low`, `level_past_high`), one side input moving 0.499 of the supply and the other 0.3 (`side_a1_within`, `side_a2_within`) or one moving half of it (`side_a1_past`, `side_a2_past`), a delay or output slew that kept its sentinel (`delay_sentinel`, `slew_sentinel`), a garbled delay line (`delay_garbled`), a missing level line (`level_missing`), no reached line (`no_reached`), a transient that stopped early (`stopped_early`) or ended 0.44e-5 (`reached_within`) or 1.1e-5 (`reached_short`) short in six digits, a failed measurement with the two lines that ngspice prints for it (`measure_failed`), and a run that stopped with "timestep too small" and was made again (`retried`), once more stopping on the second try (`retried_stopped_early`), or that was made again after an abort without it (`aborted`). The sentinel cases lack the lines of the failed measurement, so that the reader reaches its sentinel check. |
 | `paths/unknown_instance.sdf` | the SDF that the first of those runs wrote, with its date emptied and the instance u_inv renamed u_gone, which `read_sdf` warns about |
 | `paths/records/*/*.timing.json` | made-up timing records in the layout of `timing.cell_record`, holding only the grid and each arc's side pins, side states and cell_rise and cell_fall tables in ns: flat tables of fl_inv and fl_nand2_atop (`plain`), fl_o21ai_parfoot B1 with 01, 10 and 11 at 90, 100 and 100.05 ps (`tied`) and at 90, 100 and 100.11 ps (`apart`), and a 3 by 3 table of B1 whose corners all differ (`corners`) |
+| `paths/o21ai.measured.log` | the end of the ngspice 45 log of the deck that `paths.path_deck` writes for `o21ai.v` with b1 rising to an arrival of 0.1 ns, a1 high and a2 low, from its measurements on |
+| `paths/o21ai.level_within.log` | the lines of `o21ai.measured.log` that `paths.read_path_log` reads, written by hand, with y 0.0179 V below 1.8 V before the edge and 0.0179 V above 0 V at the end |
+| `paths/o21ai.level_past_low.log` | the same lines with y 0.0181 V above 0 V at the end |
+| `paths/o21ai.level_past_high.log` | the same lines with y 0.0181 V below 1.8 V before the edge |
+| `paths/o21ai.side_a1_within.log` | the same lines with the side input a1 down to 0.499 of the supply from 1.8 V and a2 up to 0.3 of it |
+| `paths/o21ai.side_a2_within.log` | the same lines with a1 down to 0.3 of the supply and a2 up to 0.499 of it |
+| `paths/o21ai.side_a1_past.log` | the same lines with a1 down to half the supply |
+| `paths/o21ai.side_a2_past.log` | the same lines with a2 up to half the supply |
+| `paths/o21ai.delay_sentinel.log` | the same lines with the delay at its sentinel, without the lines of the failed measurement so that the reader reaches its sentinel check |
+| `paths/o21ai.slew_sentinel.log` | the same lines with the output slew at its sentinel, made the same way |
+| `paths/o21ai.delay_garbled.log` | the same lines with a delay line whose slew is `nan` |
+| `paths/o21ai.level_missing.log` | the same lines without the level line of a2 |
+| `paths/o21ai.no_reached.log` | the same lines without the reached line |
+| `paths/o21ai.stopped_early.log` | the same lines with a transient that stopped at 1.2 ns |
+| `paths/o21ai.reached_within.log` | the same lines with a transient that ended 0.44e-5 short of its end in six digits |
+| `paths/o21ai.reached_short.log` | the same lines with a transient that ended 1.1e-5 short of its end in six digits |
+| `paths/o21ai.measure_failed.log` | the same lines with the delay at its sentinel and the two lines that ngspice 45 prints for the failed measurement before them |
+| `paths/o21ai.aborted.log` | the same lines after a run that ngspice aborted without "timestep too small" and that was made again |
+| `paths/o21ai.retried.log` | the same lines after a run that stopped with "timestep too small" and was made again, with the lines that ngspice 45 prints for it |
+| `paths/o21ai.retried_stopped_early.log` | the lines of `o21ai.retried.log` with the second run stopped at 1.4 ns as well |
 | `single_devices_tunnelling.csv` | the single-device table of the tunnelling variant at tt_025C_1v80, over the fit grid and the outside size of both types. It is generated. `devices.read_devices` read it from a run of `devices.device_job` with ngspice 45 in `build/cases/single_devices/`, and `study.write_table` wrote it. Write it again with the command below, from the top of the repository, after a change to the device deck or the models. The run folder must be absolute, because the deck names the overlay's model file by that path and ngspice reads it from the run folder. |
 
 ```sh
