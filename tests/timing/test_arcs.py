@@ -72,11 +72,32 @@ def test_a_measured_log_reads_as_rise_and_fall_of_the_output():
     ("missing.log", "no measurement of point 1 \\(slew 0.1 ns, load 5 fF\\)"),
     ("garbled.log", "point 1 has an unread value"),
     ("unsettled.log", "ends the second edge at 1.7 V, not within 1% of 1.8 V"),
+    ("settle_past.log", "at slew 0.1 ns and load 5 fF: the output ends the second edge at 1.781 V, not within 1% of "
+                        "1.8 V"),
+    ("settle_past_low.log", "at slew 0.01 ns and load 0.5 fF: the output ends the first edge at 0.019 V, not within 1% "
+                            "of 0 V"),
+    ("charge_rising.log", r"at slew 0.1 ns and load 5 fF: the input took no charge \(-2.1e-15 C rising, 2e-15 C "
+                          r"falling\)"),
+    ("charge_falling.log", r"at slew 0.1 ns and load 5 fF: the input took no charge \(2.1e-15 C rising, -2e-15 C "
+                           r"falling\)"),
+    ("repeated.log", "the log holds point 1 twice or past the deck's 2"),
     ("absent.log", "cannot read the log"),
 ])
 def test_a_bad_log_fails_the_arc_naming_cell_arc_side_and_point(name, words):
     with pytest.raises(TimingError, match=f"fl_nand2_atop A to Y with B=1.*{words}"):
         read_arc_log(LOGS / name, ARC, POINTS, 1.8)
+
+
+def test_an_output_that_ends_each_edge_within_1_percent_of_its_rail_passes():
+    # the first edge ends 0.017 V above 0 V and the second 0.017 V below 1.8 V
+    found = read_arc_log(LOGS / "settle_within.log", ARC, POINTS, 1.8)
+    assert found[POINTS[1]].cell_rise == pytest.approx(0.05)
+    assert arcs.LEVEL_BOUND == 0.01
+
+
+def test_a_point_past_the_deck_fails():
+    with pytest.raises(TimingError, match="the log holds point 1 twice or past the deck's 1"):
+        read_arc_log(LOGS / "measured.log", ARC, POINTS[:1], 1.8)
 
 
 def tent_table(kinks):

@@ -17,7 +17,13 @@ The files here are inputs that the project wrote for its own tests.
 | `sizing/*.log` | the lines of an ngspice log of `decks/delay.sp` that the delay reader reads: one measured, one whose fall measurement failed so its sentinel survived, one with a garbled number and one with no delay line |
 | `mapping/` | mapped netlists and Yosys logs for the mapping checks, described in `mapping/README.md` |
 | `power/*.v` | structural netlists of library cells for the report_power and playback tests: one NAND2, an inverter into a NAND2 written in reverse order, a bus, and the refusal cases (a cell that the Liberty lacks, a loop, an undriven net and a statement that the reader does not take) |
-| `timing/*.log` | the point lines of an ngspice log of `decks/arc.sp` that the arc reader reads, for fl_nand2_atop A with B high at two points: both measured, one whose second edge kept its sentinels, one with the second point missing, one with an unread value and one whose output ends 0.1 V short of its rail |
+| `timing/measured.log`, `timing/sentinel.log`, `timing/missing.log`, `timing/garbled.log`, `timing/unsettled.log` | the point lines of an ngspice log of `decks/arc.sp` that the arc reader reads, for fl_nand2_atop A with B high at two points: both measured, one whose second edge kept its sentinels, one with the second point missing, one with an unread value and one whose output ends 0.1 V short of its rail |
+| `timing/settle_within.log` | the point lines of `timing/measured.log` with the output 0.017 V above 0 V at the end of the first edge of point 0 and 0.017 V below 1.8 V at the end of the second edge of point 1 |
+| `timing/settle_past.log` | the same lines with the output 0.019 V below 1.8 V at the end of the second edge of point 1 |
+| `timing/settle_past_low.log` | the same lines with the output 0.019 V above 0 V at the end of the first edge of point 0 |
+| `timing/charge_rising.log` | the same lines with the input giving charge back on the rising edge of point 1, a positive charge |
+| `timing/charge_falling.log` | the same lines with the input giving charge back on the falling edge of point 1, a negative charge |
+| `timing/repeated.log` | the same lines with the line of point 1 given twice |
 | `paths/*.v` | structural netlists for the timed-path tests: an inverter into pin A of a NAND2 (`two_stage.v`), one fl_o21ai_parfoot (`o21ai.v`), one with A1 and A2 on one net so that B1 sees the side state 11 only (`o21ai_shared.v`), and an inverter and a NAND2 that both take the same input so that the output never moves (`blocked.v`) |
 | `paths/two_stage.paths.log`, `paths/two_stage.readback.log` | the logs of OpenSTA 3.1.0 running the two scripts that `paths.report_paths` writes for `two_stage.v` with the committed Liberty, an input slew of 0.1 ns and a load of 5 fF: the paths from a rising and from b falling to y, and the read-back run with its annotation report. Write them again with the second command below after a change to `sta/paths.tcl` or the Liberty. |
 | `paths/unknown_instance.sdf` | the SDF that the first of those runs wrote, with its date emptied and the instance u_inv renamed u_gone, which `read_sdf` warns about |
