@@ -1,12 +1,14 @@
 import re
 import subprocess
+from types import SimpleNamespace
 
 import pytest
 
 from fixedleak import study
 from fixedleak.timing import arcs
-from fixedleak.timing.arcs import (TABLES, Arc, TimingError, arc_deck, bilinear, capacitance_search, cell_arcs,
-                              grid_loads, read_arc_log, refinement, slowest)
+from fixedleak.timing.arcs import (TABLES, Arc, CellTiming, Measurement, Miss, TimingError, arc_deck, bilinear,
+                                   capacitance_search, cell_arcs, cell_record, grid_loads, read_arc_log, refinement,
+                                   slowest, worst_errors)
 
 from conftest import CASES
 
@@ -264,3 +266,69 @@ def test_an_arc_left_out_stands_as_a_miss_with_its_worst_error():
     assert judged == {"timing:fl_nor3:A", "timing:fl_nor3:B"}
     assert list(misses) == ["timing:fl_nor3:A"]
     assert "cell_fall between the grid points misses 5% or 2 ps by 9.9% (3.80 ps)" in misses["timing:fl_nor3:A"]
+
+
+B1_01 = Arc("fl_o21ai_parfoot", "B1", "Y", (("A1", False), ("A2", True)), "negative_unate")
+B1_10 = Arc("fl_o21ai_parfoot", "B1", "Y", (("A1", True), ("A2", False)), "negative_unate")
+
+
+def in_order(items, reverse):
+    return dict(reversed(items.items())) if reverse else items
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_each_table_at_a_point_takes_its_slowest_side_state_in_either_order(reverse):
+    # 01 is the slower on rise and 10 on fall; the second point lacks a measurement of 10, so it is left out
+    point, other = (0.1, 0.005), (0.3, 0.005)
+    found = {B1_01: {point: Measurement(0.05, 0.04, 0.03, 0.02, 0.001, 0.001),
+                     other: Measurement(0.07, 0.06, 0.05, 0.04, 0.001, 0.001)},
+             B1_10: {point: Measurement(0.045, 0.035, 0.032, 0.025, 0.001, 0.001)}}
+    cell = CellTiming.__new__(CellTiming)
+    assert cell.slowest_points(in_order(found, reverse)) == {"B1": {point: {
+        "cell_rise": 0.05, "rise_transition": 0.04, "cell_fall": 0.032, "fall_transition": 0.025}}}
+
+
+def record_cell(capacitances, reverse):
+    slews, loads = [0.01, 0.1], [0.0005, 0.005]
+    first = (slews[0], loads[0])
+    cell = CellTiming.__new__(CellTiming)
+    cell.entry = SimpleNamespace(name="fl_o21ai_parfoot", inputs=("B1",))
+    cell.max_capacitance = 0.005
+    cell.arcs = [B1_10, B1_01] if reverse else [B1_01, B1_10]
+    # points other than the first carry 5 fF, which the pin capacitance must not take
+    cell.measurements = {arc: {(slew, load): Measurement(0.05, 0.04, 0.03, 0.02,
+                                                         *(capacitances[arc] if (slew, load) == first else
+                                                           (0.005, 0.005)))
+                               for slew in slews for load in loads} for arc in cell.arcs}
+    errors = [Miss("B1", table, (0.055, 0.00275), 0.0101, 0.01) for table in TABLES]
+    return cell, {"slews": slews, "loads": loads, "added": {"slew": 0, "load": 0}, "misses": [], "before": errors,
+                  "after": errors}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_pin_capacitance_is_the_largest_over_side_states_at_the_first_point_in_either_order(reverse):
+    # 01 takes the more charge rising and 10 the more falling
+    cell, refined = record_cell({B1_01: (0.0012, 0.0010), B1_10: (0.0011, 0.0013)}, reverse)
+    pin = cell_record(cell, refined)["pins"]["B1"]
+    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == (0.0012, 0.0013)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_worst_miss_of_a_pin_is_its_largest_share_of_the_bound_in_either_order(reverse):
+    # 3 ps and 4 ps off 10 ps are 1.5 and 2 times the 2 ps bound
+    misses = [Miss("B1", "cell_rise", (0.055, 0.00275), 0.013, 0.01),
+              Miss("B1", "cell_fall", (0.01, 0.00275), 0.014, 0.01)]
+    cell, refined = record_cell({B1_01: (0.001, 0.001), B1_10: (0.001, 0.001)}, False)
+    refined["misses"] = misses[::-1] if reverse else misses
+    pin = cell_record(cell, refined)["pins"]["B1"]
+    assert pin["left_out"] is True
+    assert (pin["worst_miss"]["table"], pin["worst_miss"]["share"]) == ("cell_fall", pytest.approx(2.0))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_worst_check_point_of_each_table_is_kept_apart_and_a_tie_goes_to_the_later_point_in_either_order(reverse):
+    found = [Miss("A", "cell_rise", (0.2, 0.001), 0.0115, 0.01), Miss("A", "cell_rise", (0.4, 0.001), 0.0115, 0.01),
+             Miss("A", "cell_fall", (0.2, 0.001), 0.0101, 0.01), Miss("B", "cell_rise", (0.2, 0.001), 0.02, 0.01)]
+    worst = worst_errors(found[::-1] if reverse else found)
+    assert {key: miss.point for key, miss in worst.items()} == {
+        ("A", "cell_rise"): (0.4, 0.001), ("A", "cell_fall"): (0.2, 0.001), ("B", "cell_rise"): (0.2, 0.001)}
