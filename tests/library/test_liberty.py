@@ -5,7 +5,8 @@ from liberty.parser import parse_liberty
 
 from conftest import CASES, ROOT
 from fixedleak.cells import load_netlist, when_string
-from fixedleak.library.liberty import LibertyError, cell_area, compare_library, library_name, write_library
+from fixedleak.library.liberty import (LibertyError, cell_area, compare_library, input_capacitance, library_name,
+                                       write_library)
 from fixedleak.netlist import read_cell
 
 WHENS = ["!A&!B", "!A&B", "A&!B", "A&B"]
@@ -118,6 +119,13 @@ def made_up_record(left_out=()):
                            "tables": tables(offset), "rise_capacitance": 0.0011, "fall_capacitance": 0.00105,
                            "left_out": pin in left_out}
                      for pin, offset in (("A", 0.1), ("B", 0.2))}}
+
+
+@pytest.mark.parametrize("rise, fall", [(0.0011, 0.00105), (0.00105, 0.0011)])
+def test_the_pin_capacitance_is_the_larger_of_rise_and_fall_in_either_order(rise, fall):
+    record = {"pins": {"A": {"rise_capacitance": rise, "fall_capacitance": fall}}}
+    assert [(attribute.name, attribute.value) for attribute in input_capacitance(record, "A")] == [
+        ("capacitance", 0.0011), ("rise_capacitance", rise), ("fall_capacitance", fall)]
 
 
 def test_the_timing_views_read_back_and_opensta_reads_them(kit, corner, pair, netlists, tmp_path):
