@@ -1,8 +1,11 @@
+import numpy as np
 import pytest
 
 from fixedleak import study
-from fixedleak.checks.playback import (BOUND, Playback, PlaybackError, Result, check_vectors, draw_vectors, play_back,
-                                       read_settings, simulate)
+from fixedleak.checks.playback import (BOUND, Playback, PlaybackError, Result, check_vectors, draw_vectors, node_names,
+                                       play_back, read_settings, simulate, simulated_powers)
+from fixedleak.decks import source_name
+from fixedleak.jobs import Job
 from fixedleak.library.reader import read_liberty_cells
 from fixedleak.verilog import read_verilog
 
@@ -123,3 +126,67 @@ def test_the_deck_of_the_chain_plays_back_its_tables(kit, corner, cells, chain, 
         assert power == pytest.approx(tables, rel=0.001, abs=0)
     # state 11 of the NAND2 and state 0 of the inverter against state 10 of the NAND2 and state 1 of the inverter
     assert powers[0] < powers[1]
+
+
+def operating_point(design, kit, corner, levels, index, voltages):
+    names = node_names(design)
+    columns = {f"v({names[net]})": corner.voltage if level else 0.0 for net, level in levels.items() if net in names}
+    columns.update({f"v({names[net]})": voltage for net, voltage in voltages.items()})
+    columns["vector_index"] = float(index)
+    for net, level in kit.supplies(corner).items():
+        columns[f"v({net.lower()})"] = level
+        columns[f"i({source_name(net)})"] = 0.0
+    columns.update({f"i({source_name(names[net])})": 0.0 for net in design.inputs})
+    # vector n draws (n + 1) pW from the power rail
+    columns[f"i({source_name(kit.power_rail)})"] = -(index + 1) * 1e-12 / corner.voltage
+    return columns
+
+
+def plot_bytes(columns, analysis):
+    header = ["Title: made-up playback", "Date: none", f"Plotname: {analysis}", "Flags: real",
+              f"No. Variables: {len(columns)}", "No. Points: 1", "Variables:"]
+    header += [f"\t{index}\t{vector}\tvoltage" for index, vector in enumerate(columns)]
+    header.append("Binary:")
+    return ("\n".join(header) + "\n").encode() + np.array([list(columns.values())], dtype="<f8").tobytes()
+
+
+def playback_run(folder, design, kit, corner, expected, order=None, voltages=None, analyses=None,
+                 log="ngspice-45 done\n"):
+    job = Job("playback_chain", folder, "")
+    folder.mkdir()
+    order = range(len(expected)) if order is None else order
+    voltages, analyses = voltages or {}, analyses or {}
+    plots = [plot_bytes(operating_point(design, kit, corner, expected[index], index, voltages.get(index, {})),
+                        analyses.get(position, "Operating Point")) for position, index in enumerate(order)]
+    job.raw.write_bytes(b"".join(plots))
+    if log is not None:
+        job.log.write_text(log)
+    return job
+
+
+@pytest.fixture
+def sixteen(cells, chain):
+    vectors = [{"a": bool(number & 2), "b": bool(number & 1)} for number in range(16)]
+    return vectors, [simulate(chain, cells, vector)[0] for vector in vectors]
+
+
+def test_a_clean_run_gives_each_vector_its_power_in_order(kit, corner, chain, sixteen, tmp_path):
+    vectors, expected = sixteen
+    job = playback_run(tmp_path / "run", chain, kit, corner, expected)
+    powers = simulated_powers(job, chain, kit, corner, vectors, expected)
+    assert powers == pytest.approx([number * 1e-12 for number in range(1, 17)], rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("count", [15, 17])
+def test_a_raw_file_without_one_operating_point_per_vector_fails(kit, corner, chain, sixteen, tmp_path, count):
+    vectors, expected = sixteen
+    job = playback_run(tmp_path / "run", chain, kit, corner, expected, order=[number % 16 for number in range(count)])
+    with pytest.raises(PlaybackError, match=f"states.raw: {count} operating points for 16 vectors"):
+        simulated_powers(job, chain, kit, corner, vectors, expected)
+
+
+def test_a_plot_of_another_analysis_does_not_stand_in_for_a_vector(kit, corner, chain, sixteen, tmp_path):
+    vectors, expected = sixteen
+    job = playback_run(tmp_path / "run", chain, kit, corner, expected, analyses={3: "DC transfer characteristic"})
+    with pytest.raises(PlaybackError, match="states.raw: 15 operating points for 16 vectors, and plot 4 is 'DC"):
+        simulated_powers(job, chain, kit, corner, vectors, expected)

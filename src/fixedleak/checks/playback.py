@@ -20,6 +20,7 @@ BOUND = 0.05
 MINIMUM_CELLS = 20
 MINIMUM_VECTORS = 16
 LEVEL_BOUND = 0.10
+OPERATING_POINT = "Operating Point"
 
 
 class PlaybackError(Exception):
@@ -177,8 +178,13 @@ def simulated_powers(job, design, kit, corner, vectors, expected):
     if failures:
         raise PlaybackError(f"{design.name}: ngspice reported '{failures[0]}'; log {job.log}")
     plots = read_raw(job.raw)
-    if len(plots) != len(vectors):
-        raise PlaybackError(f"{job.raw}: {len(plots)} operating points for {len(vectors)} vectors")
+    points = sum(plot.name == OPERATING_POINT for plot in plots)
+    others = [number for number, plot in enumerate(plots, start=1) if plot.name != OPERATING_POINT]
+    if others:
+        raise PlaybackError(f"{job.raw}: {points} operating points for {len(vectors)} vectors, and plot {others[0]} "
+                            f"is '{plots[others[0] - 1].name}'")
+    if points != len(vectors):
+        raise PlaybackError(f"{job.raw}: {points} operating points for {len(vectors)} vectors")
     names = node_names(design)
     sources = {net: net for net in kit.supplies(corner)} | {names[net]: net for net in design.inputs}
     powers = []
