@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -7,6 +9,7 @@ from fixedleak.checks.playback import (BOUND, Playback, PlaybackError, Result, c
 from fixedleak.decks import source_name
 from fixedleak.jobs import Job
 from fixedleak.library.reader import read_liberty_cells
+from fixedleak.rawfile import RawFileError
 from fixedleak.verilog import read_verilog
 
 from conftest import CASES, ROOT
@@ -177,6 +180,22 @@ def test_a_clean_run_gives_each_vector_its_power_in_order(kit, corner, chain, si
     assert powers == pytest.approx([number * 1e-12 for number in range(1, 17)], rel=1e-12, abs=0)
 
 
+@pytest.mark.parametrize("line", ["Error: no convergence in op", "Warning: singular matrix:  check node n_y",
+                                  "op simulation(s) aborted"])
+def test_a_failure_line_in_the_log_fails_the_playback(kit, corner, chain, sixteen, tmp_path, line):
+    vectors, expected = sixteen
+    job = playback_run(tmp_path / "run", chain, kit, corner, expected, log=f"Circuit: chain\n{line}\nngspice-45 done\n")
+    with pytest.raises(PlaybackError, match=f"chain: ngspice reported '{re.escape(line)}'"):
+        simulated_powers(job, chain, kit, corner, vectors, expected)
+
+
+def test_a_missing_log_fails_the_playback(kit, corner, chain, sixteen, tmp_path):
+    vectors, expected = sixteen
+    job = playback_run(tmp_path / "run", chain, kit, corner, expected, log=None)
+    with pytest.raises(PlaybackError, match="chain: ngspice reported 'log unreadable"):
+        simulated_powers(job, chain, kit, corner, vectors, expected)
+
+
 @pytest.mark.parametrize("count", [15, 17])
 def test_a_raw_file_without_one_operating_point_per_vector_fails(kit, corner, chain, sixteen, tmp_path, count):
     vectors, expected = sixteen
@@ -190,3 +209,51 @@ def test_a_plot_of_another_analysis_does_not_stand_in_for_a_vector(kit, corner, 
     job = playback_run(tmp_path / "run", chain, kit, corner, expected, analyses={3: "DC transfer characteristic"})
     with pytest.raises(PlaybackError, match="states.raw: 15 operating points for 16 vectors, and plot 4 is 'DC"):
         simulated_powers(job, chain, kit, corner, vectors, expected)
+
+
+@pytest.mark.parametrize("order, words", [
+    ([1, 0] + list(range(2, 16)), "operating point 0 holds vector 1"),
+    (list(range(15)) + [14], "operating point 15 holds vector 14"),
+    (list(range(8)) + list(range(9, 16)) + [8], "operating point 8 holds vector 9"),
+])
+def test_plots_out_of_vector_order_fail(kit, corner, chain, sixteen, tmp_path, order, words):
+    vectors, expected = sixteen
+    job = playback_run(tmp_path / "run", chain, kit, corner, expected, order=order)
+    with pytest.raises(PlaybackError, match=f"states.raw: {words}"):
+        simulated_powers(job, chain, kit, corner, vectors, expected)
+
+
+def test_a_plot_without_its_vector_index_fails(kit, corner, chain, sixteen, tmp_path):
+    vectors, expected = sixteen
+    job = playback_run(tmp_path / "run", chain, kit, corner, expected)
+    plots = job.raw.read_bytes().split(b"Title: ")[1:]
+    plots[3] = plots[3].replace(b"\tvector_index\t", b"\tvector_label\t")
+    job.raw.write_bytes(b"".join(b"Title: " + plot for plot in plots))
+    with pytest.raises(PlaybackError, match="has no vector vector_index"):
+        simulated_powers(job, chain, kit, corner, vectors, expected)
+
+
+def test_a_truncated_raw_file_fails(kit, corner, chain, sixteen, tmp_path):
+    vectors, expected = sixteen
+    job = playback_run(tmp_path / "run", chain, kit, corner, expected)
+    job.raw.write_bytes(job.raw.read_bytes()[:-8])
+    with pytest.raises(RawFileError, match=r"states.raw: plot 16 \('Operating Point'\) is truncated"):
+        simulated_powers(job, chain, kit, corner, vectors, expected)
+
+
+# vector 1 holds a low and b high, so inverted is high and y low
+@pytest.mark.parametrize("net, voltage, passes", [
+    ("y", 0.119, True), ("y", 0.121, False), ("inverted", 1.081, True), ("inverted", 1.079, False),
+    ("a", 0.121, False), ("b", 1.079, False),
+])
+def test_a_net_past_a_tenth_of_the_supply_from_its_level_fails(ihp_kit, ihp_corner, chain, sixteen, tmp_path, net,
+                                                                 voltage, passes):
+    vectors, expected = sixteen
+    assert ihp_corner.voltage == 1.2
+    job = playback_run(tmp_path / "run", chain, ihp_kit, ihp_corner, expected, voltages={1: {net: voltage}})
+    if passes:
+        assert len(simulated_powers(job, chain, ihp_kit, ihp_corner, vectors, expected)) == 16
+    else:
+        with pytest.raises(PlaybackError, match=f"chain: vector 01: net {re.escape(net)} at {voltage:g} V, "
+                                                 f"not within 10% of"):
+            simulated_powers(job, chain, ihp_kit, ihp_corner, vectors, expected)
