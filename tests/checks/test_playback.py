@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from fixedleak import study
-from fixedleak.checks.playback import (BOUND, Playback, PlaybackError, Result, check_vectors, draw_vectors, node_names,
-                                       play_back, read_settings, simulate, simulated_powers)
+from fixedleak.checks.playback import (BOUND, Playback, PlaybackError, Result, check_vectors, draw_vectors, mapped_design,
+                                       node_names, play_back, read_settings, simulate, simulated_powers)
 from fixedleak.decks import source_name
 from fixedleak.jobs import Job
 from fixedleak.library.reader import read_liberty_cells
@@ -113,6 +113,33 @@ def test_a_design_below_twenty_cells_is_refused(kit, corner, cells, tmp_path, mo
     monkeypatch.setattr(study, "BUILD", folder)
     with pytest.raises(PlaybackError, match="chain has 2 cells, below the plan's 20"):
         play_back(kit, corner, cells, {}, settings(tmp_path, 'design = "chain"\ncount = 16\nseed = 1\n'))
+
+
+def inverters(count):
+    nets = ["a"] + [f"n{number}" for number in range(1, count)] + ["y"]
+    lines = ["module inverters (a, y);", "  input a;", "  output y;"]
+    lines += [f"  wire {net};" for net in nets[1:-1]]
+    lines += [f"  fl_inv u{number} (.A({nets[number]}), .Y({nets[number + 1]}));" for number in range(count)]
+    return "\n".join(lines + ["endmodule"]) + "\n"
+
+
+@pytest.mark.parametrize("count, passes", [(19, False), (20, True)])
+def test_a_mapped_design_needs_twenty_cells(kit, corner, tmp_path, monkeypatch, count, passes):
+    monkeypatch.setattr(study, "BUILD", tmp_path / "build")
+    folder = study.run_folder(kit, corner, "mapping") / "inverters"
+    folder.mkdir(parents=True)
+    (folder / "mapped.v").write_text(inverters(count))
+    if passes:
+        assert len(mapped_design(kit, corner, "inverters").instances) == 20
+    else:
+        with pytest.raises(PlaybackError, match="inverters has 19 cells, below the plan's 20"):
+            mapped_design(kit, corner, "inverters")
+
+
+def test_a_design_without_a_mapped_netlist_is_refused(kit, corner, tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "BUILD", tmp_path / "build")
+    with pytest.raises(PlaybackError, match="no mapped netlist of inverters: .*mapped.v \\(run fixedleak map\\)"):
+        mapped_design(kit, corner, "inverters")
 
 
 def test_the_deck_of_the_chain_plays_back_its_tables(kit, corner, cells, chain, tmp_path):

@@ -207,14 +207,19 @@ def simulated_powers(job, design, kit, corner, vectors, expected):
     return powers
 
 
-def play_back(kit, corner, cells, netlists, settings=SETTINGS, workers=None):
-    name, count, seed = read_settings(settings)
+def mapped_design(kit, corner, name):
     path = mapped_netlist(kit, corner, name)
     if not path.is_file():
         raise PlaybackError(f"no mapped netlist of {name}: {path} (run fixedleak map)")
     design = read_verilog(path, name)
     if len(design.instances) < MINIMUM_CELLS:
         raise PlaybackError(f"{name} has {len(design.instances)} cells, below the plan's {MINIMUM_CELLS}")
+    return design
+
+
+def play_back(kit, corner, cells, netlists, settings=SETTINGS, workers=None):
+    name, count, seed = read_settings(settings)
+    design = mapped_design(kit, corner, name)
     vectors = draw_vectors(design.inputs, count, seed)
     check_vectors(design, vectors)
     try:
