@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from fixedleak import study
-from fixedleak.checks.playback import (BOUND, Playback, PlaybackError, Result, check_vectors, draw_vectors, mapped_design,
-                                       node_names, play_back, read_settings, simulate, simulated_powers)
+from fixedleak.checks.playback import (BOUND, Playback, PlaybackError, Result, check_vectors, draw_vectors,
+                                       mapped_design, node_names, play_back, read_settings, simulate,
+                                       simulated_powers)
 from fixedleak.decks import source_name
 from fixedleak.jobs import Job
 from fixedleak.library.reader import read_liberty_cells
@@ -70,7 +71,7 @@ def settings(tmp_path, text):
 
 
 @pytest.mark.parametrize("text, words", [
-    ('design = "adder_slice"\ncount = 15\nseed = 1\n', "count 15 is below the plan's 16 vectors"),
+    ('design = "adder_slice"\ncount = 15\nseed = 1\n', "count 15 is below the method's minimum of 16 vectors"),
     ('design = "adder_slice"\ncount = 16\n', "missing seed"),
     ('design = "adder_slice"\ncount = 16\nseed = 1\nvectors = 3\n', "unknown keys vectors"),
     ('design = "adder_slice"\ncount = 16.5\nseed = 1\n', "count 16.5 is not a whole number"),
@@ -111,7 +112,7 @@ def test_a_design_below_twenty_cells_is_refused(kit, corner, cells, tmp_path, mo
     mapped.mkdir(parents=True)
     (mapped / "mapped.v").write_text((NETLISTS / "chain.v").read_text())
     monkeypatch.setattr(study, "BUILD", folder)
-    with pytest.raises(PlaybackError, match="chain has 2 cells, below the plan's 20"):
+    with pytest.raises(PlaybackError, match="chain has 2 cells, below the method's minimum of 20"):
         play_back(kit, corner, cells, {}, settings(tmp_path, 'design = "chain"\ncount = 16\nseed = 1\n'))
 
 
@@ -132,7 +133,7 @@ def test_a_mapped_design_needs_twenty_cells(kit, corner, tmp_path, monkeypatch, 
     if passes:
         assert len(mapped_design(kit, corner, "inverters").instances) == 20
     else:
-        with pytest.raises(PlaybackError, match="inverters has 19 cells, below the plan's 20"):
+        with pytest.raises(PlaybackError, match="inverters has 19 cells, below the method's minimum of 20"):
             mapped_design(kit, corner, "inverters")
 
 

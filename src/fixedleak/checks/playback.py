@@ -15,12 +15,12 @@ from ..verilog import VerilogError, instance_order, read_verilog
 from .power import mapped_netlist
 
 SETTINGS = study.ROOT / "study" / "playback.toml"
-# the plan's figures: the worst error over vectors, the least design and the least vector list
+OPERATING_POINT = "Operating Point"
+# the method's limits
 BOUND = 0.05
 MINIMUM_CELLS = 20
 MINIMUM_VECTORS = 16
 LEVEL_BOUND = 0.10
-OPERATING_POINT = "Operating Point"
 
 
 class PlaybackError(Exception):
@@ -72,7 +72,8 @@ def read_settings(path=SETTINGS):
         if isinstance(table[key], bool) or not isinstance(table[key], int):
             raise PlaybackError(f"{path}: {key} {table[key]!r} is not a whole number")
     if table["count"] < MINIMUM_VECTORS:
-        raise PlaybackError(f"{path}: count {table['count']} is below the plan's {MINIMUM_VECTORS} vectors")
+        raise PlaybackError(f"{path}: count {table['count']} is below the method's minimum of "
+                            f"{MINIMUM_VECTORS} vectors")
     return table["design"], table["count"], table["seed"]
 
 
@@ -213,7 +214,7 @@ def mapped_design(kit, corner, name):
         raise PlaybackError(f"no mapped netlist of {name}: {path} (run fixedleak map)")
     design = read_verilog(path, name)
     if len(design.instances) < MINIMUM_CELLS:
-        raise PlaybackError(f"{name} has {len(design.instances)} cells, below the plan's {MINIMUM_CELLS}")
+        raise PlaybackError(f"{name} has {len(design.instances)} cells, below the method's minimum of {MINIMUM_CELLS}")
     return design
 
 
