@@ -82,6 +82,10 @@ def test_bad_playback_settings_are_refused(tmp_path, text, words):
         read_settings(settings(tmp_path, text))
 
 
+def test_a_count_of_sixteen_vectors_is_read(tmp_path):
+    assert read_settings(settings(tmp_path, 'design = "adder_slice"\ncount = 16\nseed = 1\n')) == ("adder_slice", 16, 1)
+
+
 def test_sixteen_vectors_are_enough():
     assert read_settings(ROOT / "study" / "playback.toml")[1] >= 16
 
