@@ -157,6 +157,22 @@ def test_the_agreement_bound(ratio, passes):
     assert comparison.passes is passes
 
 
+@pytest.mark.parametrize("ratio, passes", [(1 + 0.99e-6, True), (1 + 1.01e-6, False), (1 - 1.01e-6, False)])
+def test_the_agreement_bound_on_the_total_alone(ratio, passes):
+    comparison = Comparison("nand2", "odd", 1e-11 * ratio, 1e-11, {"u_nand": (1e-11, 1e-11)})
+    assert comparison.worst_error == pytest.approx(abs(ratio - 1), rel=1e-6)
+    assert comparison.passes is passes
+
+
+@pytest.mark.parametrize("total, instance, passes", [
+    (0.5e-6, 1.01e-6, False), (1.01e-6, 0.5e-6, False), (0.5e-6, 0.99e-6, True), (0.99e-6, 0.5e-6, True),
+])
+def test_the_larger_of_the_total_and_instance_errors_decides_in_either_order(total, instance, passes):
+    comparison = Comparison("nand2", "odd", 1e-11 * (1 + total), 1e-11, {"u_nand": (1e-11 * (1 + instance), 1e-11)})
+    assert comparison.worst_error == pytest.approx(max(total, instance), rel=1e-6)
+    assert comparison.passes is passes
+
+
 @pytest.mark.parametrize("first, second, worst", [(1.5, 1.0, "u_first"), (1.0, 1.5, "u_second")])
 def test_the_worst_instance_in_either_order(first, second, worst):
     instances = {"u_first": (1e-11 * (1 + first * 1e-7), 1e-11), "u_second": (1e-11 * (1 + second * 1e-7), 1e-11)}
