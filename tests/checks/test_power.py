@@ -1,10 +1,15 @@
+import tomllib
+
 import pandas as pd
 import pytest
 
+from fixedleak import study
 from fixedleak.cells import load_netlist, read_library, when_string
 from fixedleak.checks import power
-from fixedleak.checks.power import (AGREEMENT, Comparison, PowerError, activity_lines, compare, parse_report, propagate,
-                                    read_probability_sets, run_sta)
+from fixedleak.checks.mapping import design_files, map_design
+from fixedleak.checks.power import (AGREEMENT, Comparison, PowerError, activity_lines, compare, parse_report,
+                                    power_designs, propagate, read_probability_sets, run_sta)
+from fixedleak.kits import get_kit
 from fixedleak.library.liberty import write_library
 from fixedleak.library.reader import read_liberty_cells
 from fixedleak.verilog import read_verilog
@@ -181,13 +186,42 @@ def test_the_worst_instance_in_either_order(first, second, worst):
     assert comparison.worst_error == pytest.approx(1.5e-7, rel=1e-6)
 
 
-def test_the_committed_probability_sets_read_for_every_design(cells, tmp_path):
-    designs = {"nand2": read_verilog(NETLISTS / "nand2.v", "nand2")}
-    text = power.PROBABILITY_SETS.read_text()
-    assert "[uniform]" in text
-    sets = read_probability_sets(sets_file(tmp_path, "\n".join(
-        line for line in text.splitlines() if line.startswith(("[", "default")))), designs)
+@pytest.fixture(scope="module")
+def mapped_designs(cells, tmp_path_factory):
+    kit = get_kit("sky130")
+    corner = kit.corner("tt_025C_1v80")
+    folder = tmp_path_factory.mktemp("mapped")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(study, "BUILD", folder / "build")
+        for design in design_files():
+            map_design(design, LIBERTY, study.run_folder(kit, corner, "mapping") / design.stem)
+        return power_designs(kit, corner, cells, folder / "power")
+
+
+def test_the_committed_probability_sets_read_for_every_mapped_design(mapped_designs):
+    sets = read_probability_sets(power.PROBABILITY_SETS, mapped_designs)
+    table = tomllib.loads(power.PROBABILITY_SETS.read_text())
     assert set(sets) == {"uniform", "mostly_high", "mostly_low", "spread"}
+    assert set(mapped_designs) == {power.EVERY_CELL} | {path.stem for path in design_files()}
+    for set_name, entries in table.items():
+        for name, design in mapped_designs.items():
+            chances = entries.get(name, {})
+            assert sets[set_name][name] == {net: chances.get(net, entries["default"]) for net in design.inputs}
+    assert {name for entries in table.values() for name in entries if name != "default"} <= set(mapped_designs)
+
+
+@pytest.mark.parametrize("entry, bad, words", [
+    ('"a[1]" = 0.1', '"a[2]" = 0.1', r"\[spread\] comparator.a\[2\]: unknown input of comparator"),
+    ("choose_second = 0.9", "choose_second = 1.01", r"\[spread\] parity_select.choose_second: probability 1.01 lies "
+                                                    "outside 0 to 1"),
+    ('"b[0]" = 0.05', '"b[0]" = -0.01', r"\[spread\] adder_slice.b\[0\]: probability -0.01 lies outside 0 to 1"),
+    ("comparator = {", "comparators = {", r"\[spread\] comparators: unknown design"),
+])
+def test_a_bad_design_entry_in_a_copy_of_the_committed_sets_fails(mapped_designs, tmp_path, entry, bad, words):
+    text = power.PROBABILITY_SETS.read_text()
+    assert text.count(entry) == 1
+    with pytest.raises(PowerError, match=words):
+        read_probability_sets(sets_file(tmp_path, text.replace(entry, bad)), mapped_designs)
 
 
 def leakage_only_library(kit, corner, folder):
