@@ -15,7 +15,8 @@ from ..verilog import VerilogError, instance_order, read_verilog
 from .power import mapped_netlist
 
 SETTINGS = study.ROOT / "study" / "playback.toml"
-# the plan's figures: the worst error over vectors, the least design and the least vector list
+OPERATING_POINT = "Operating Point"
+# the method's limits
 BOUND = 0.05
 MINIMUM_CELLS = 20
 MINIMUM_VECTORS = 16
@@ -71,7 +72,8 @@ def read_settings(path=SETTINGS):
         if isinstance(table[key], bool) or not isinstance(table[key], int):
             raise PlaybackError(f"{path}: {key} {table[key]!r} is not a whole number")
     if table["count"] < MINIMUM_VECTORS:
-        raise PlaybackError(f"{path}: count {table['count']} is below the plan's {MINIMUM_VECTORS} vectors")
+        raise PlaybackError(f"{path}: count {table['count']} is below the method's minimum of "
+                            f"{MINIMUM_VECTORS} vectors")
     return table["design"], table["count"], table["seed"]
 
 
@@ -177,8 +179,13 @@ def simulated_powers(job, design, kit, corner, vectors, expected):
     if failures:
         raise PlaybackError(f"{design.name}: ngspice reported '{failures[0]}'; log {job.log}")
     plots = read_raw(job.raw)
-    if len(plots) != len(vectors):
-        raise PlaybackError(f"{job.raw}: {len(plots)} operating points for {len(vectors)} vectors")
+    points = sum(plot.name == OPERATING_POINT for plot in plots)
+    others = [number for number, plot in enumerate(plots, start=1) if plot.name != OPERATING_POINT]
+    if others:
+        raise PlaybackError(f"{job.raw}: {points} operating points for {len(vectors)} vectors, and plot {others[0]} "
+                            f"is '{plots[others[0] - 1].name}'")
+    if points != len(vectors):
+        raise PlaybackError(f"{job.raw}: {points} operating points for {len(vectors)} vectors")
     names = node_names(design)
     sources = {net: net for net in kit.supplies(corner)} | {names[net]: net for net in design.inputs}
     powers = []
@@ -201,14 +208,19 @@ def simulated_powers(job, design, kit, corner, vectors, expected):
     return powers
 
 
-def play_back(kit, corner, cells, netlists, settings=SETTINGS, workers=None):
-    name, count, seed = read_settings(settings)
+def mapped_design(kit, corner, name):
     path = mapped_netlist(kit, corner, name)
     if not path.is_file():
         raise PlaybackError(f"no mapped netlist of {name}: {path} (run fixedleak map)")
     design = read_verilog(path, name)
     if len(design.instances) < MINIMUM_CELLS:
-        raise PlaybackError(f"{name} has {len(design.instances)} cells, below the plan's {MINIMUM_CELLS}")
+        raise PlaybackError(f"{name} has {len(design.instances)} cells, below the method's minimum of {MINIMUM_CELLS}")
+    return design
+
+
+def play_back(kit, corner, cells, netlists, settings=SETTINGS, workers=None):
+    name, count, seed = read_settings(settings)
+    design = mapped_design(kit, corner, name)
     vectors = draw_vectors(design.inputs, count, seed)
     check_vectors(design, vectors)
     try:
