@@ -17,7 +17,7 @@
 {{devices}}
 
 .save all
-* the model's own gate current of every device
+* the model's own gate and bulk terms of every device
 {{saves}}
 
 .control

@@ -31,13 +31,26 @@ class Device:
     # channel parts, and the whole of PSP's igs and igd)
     terminal_gate_terms: tuple = (("d", ("igd",)), ("s", ("igs",)), ("b", ("igb",)))
     role_gate_terms: tuple = (("d", ("igcd",)), ("s", ("igcs",)))
+    # the bulk currents that the model reports apart from its junctions: gate-induced drain and source leakage, and
+    # impact ionisation (BSIM4 isub, PSP iavl)
+    gidl_terms: tuple = ("igidl", "igisl")
+    impact_terms: tuple = ("isub",)
+    # the diode currents of drain and source, which the split takes as what is left of the bulk current and which
+    # are saved only to be set beside it
+    junction_terms: tuple = ("ibd", "ibs")
 
+    @property
+    def bulk_terms(self):
+        return self.gidl_terms + self.impact_terms + self.junction_terms
+
+    # ngspice writes no raw file when a saved name that the model lacks sorts before its first valid one, and writes
+    # zero for one that sorts after it, so each model lists only the names that it has
     @property
     def saved_terms(self):
         terms = list(self.gate_terms)
         for _, names in self.terminal_gate_terms + self.role_gate_terms:
             terms += [name for name in names if name not in terms]
-        return tuple(terms)
+        return tuple(terms) + self.bulk_terms
 
 
 @dataclass(frozen=True)
@@ -245,10 +258,12 @@ IHP_SG13G2 = Kit(
     devices={
         "sg13_lv_nmos": Device("sg13_lv_nmos", "nmos", "n.{instance}.nsg13_lv_nmos", gate_terms=("ige",),
                                terminal_gate_terms=(("b", ("igb",)),),
-                               role_gate_terms=(("d", ("igd",)), ("s", ("igs",)))),
+                               role_gate_terms=(("d", ("igd",)), ("s", ("igs",))), impact_terms=("iavl",),
+                               junction_terms=("ijd", "ijs")),
         "sg13_lv_pmos": Device("sg13_lv_pmos", "pmos", "n.{instance}.nsg13_lv_pmos", gate_terms=("ige",),
                                terminal_gate_terms=(("b", ("igb",)),),
-                               role_gate_terms=(("d", ("igd",)), ("s", ("igs",)))),
+                               role_gate_terms=(("d", ("igd",)), ("s", ("igs",))), impact_terms=("iavl",),
+                               junction_terms=("ijd", "ijs")),
     },
     minimum_width=0.15,
     minimum_length=0.13,

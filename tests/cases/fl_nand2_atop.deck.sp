@@ -59,7 +59,7 @@ vprobe_xmnb_s VGND probe_xmnb_s 0
 vprobe_xmnb_b VNB probe_xmnb_b 0
 
 .save all
-.save @m.xmpa.msky130_fd_pr__pfet_01v8[igs] @m.xmpa.msky130_fd_pr__pfet_01v8[igd] @m.xmpa.msky130_fd_pr__pfet_01v8[igb] @m.xmpa.msky130_fd_pr__pfet_01v8[igcs] @m.xmpa.msky130_fd_pr__pfet_01v8[igcd] @m.xmpb.msky130_fd_pr__pfet_01v8[igs] @m.xmpb.msky130_fd_pr__pfet_01v8[igd] @m.xmpb.msky130_fd_pr__pfet_01v8[igb] @m.xmpb.msky130_fd_pr__pfet_01v8[igcs] @m.xmpb.msky130_fd_pr__pfet_01v8[igcd] @m.xmna.msky130_fd_pr__nfet_01v8[igs] @m.xmna.msky130_fd_pr__nfet_01v8[igd] @m.xmna.msky130_fd_pr__nfet_01v8[igb] @m.xmna.msky130_fd_pr__nfet_01v8[igcs] @m.xmna.msky130_fd_pr__nfet_01v8[igcd] @m.xmnb.msky130_fd_pr__nfet_01v8[igs] @m.xmnb.msky130_fd_pr__nfet_01v8[igd] @m.xmnb.msky130_fd_pr__nfet_01v8[igb] @m.xmnb.msky130_fd_pr__nfet_01v8[igcs] @m.xmnb.msky130_fd_pr__nfet_01v8[igcd]
+.save @m.xmpa.msky130_fd_pr__pfet_01v8[igs] @m.xmpa.msky130_fd_pr__pfet_01v8[igd] @m.xmpa.msky130_fd_pr__pfet_01v8[igb] @m.xmpa.msky130_fd_pr__pfet_01v8[igcs] @m.xmpa.msky130_fd_pr__pfet_01v8[igcd] @m.xmpa.msky130_fd_pr__pfet_01v8[igidl] @m.xmpa.msky130_fd_pr__pfet_01v8[igisl] @m.xmpa.msky130_fd_pr__pfet_01v8[isub] @m.xmpa.msky130_fd_pr__pfet_01v8[ibd] @m.xmpa.msky130_fd_pr__pfet_01v8[ibs] @m.xmpb.msky130_fd_pr__pfet_01v8[igs] @m.xmpb.msky130_fd_pr__pfet_01v8[igd] @m.xmpb.msky130_fd_pr__pfet_01v8[igb] @m.xmpb.msky130_fd_pr__pfet_01v8[igcs] @m.xmpb.msky130_fd_pr__pfet_01v8[igcd] @m.xmpb.msky130_fd_pr__pfet_01v8[igidl] @m.xmpb.msky130_fd_pr__pfet_01v8[igisl] @m.xmpb.msky130_fd_pr__pfet_01v8[isub] @m.xmpb.msky130_fd_pr__pfet_01v8[ibd] @m.xmpb.msky130_fd_pr__pfet_01v8[ibs] @m.xmna.msky130_fd_pr__nfet_01v8[igs] @m.xmna.msky130_fd_pr__nfet_01v8[igd] @m.xmna.msky130_fd_pr__nfet_01v8[igb] @m.xmna.msky130_fd_pr__nfet_01v8[igcs] @m.xmna.msky130_fd_pr__nfet_01v8[igcd] @m.xmna.msky130_fd_pr__nfet_01v8[igidl] @m.xmna.msky130_fd_pr__nfet_01v8[igisl] @m.xmna.msky130_fd_pr__nfet_01v8[isub] @m.xmna.msky130_fd_pr__nfet_01v8[ibd] @m.xmna.msky130_fd_pr__nfet_01v8[ibs] @m.xmnb.msky130_fd_pr__nfet_01v8[igs] @m.xmnb.msky130_fd_pr__nfet_01v8[igd] @m.xmnb.msky130_fd_pr__nfet_01v8[igb] @m.xmnb.msky130_fd_pr__nfet_01v8[igcs] @m.xmnb.msky130_fd_pr__nfet_01v8[igcd] @m.xmnb.msky130_fd_pr__nfet_01v8[igidl] @m.xmnb.msky130_fd_pr__nfet_01v8[igisl] @m.xmnb.msky130_fd_pr__nfet_01v8[isub] @m.xmnb.msky130_fd_pr__nfet_01v8[ibd] @m.xmnb.msky130_fd_pr__nfet_01v8[ibs]
 
 .control
 set num_threads=1

@@ -35,14 +35,17 @@ def test_state_00_split_against_its_probe_currents(kit, corner, entries, nand2):
     # XMNB d 2.296720e-15 g 0 s -2.146162e-15 b -1.505261e-16
     # XMPA and XMPB d -1.457762e-15 s 1.457762e-15 b 5.359336e-26 each; VPWR delivers 2.915525e-15, VPB 1.071867e-25
     # Y is high, so the off network meets its rail at the source of XMNB (off):
-    # i_sub = 2.146162e-15, i_junction = 6.187909e-16 + 1.505261e-16 + 2 * 5.359336e-26 = 7.693170e-16
+    # i_sub = 2.146162e-15. BSIM4 reports isub 1.217332e-18 for XMNA and no GIDL in any device, so
+    # i_impact = 1.217332e-18 and i_junction = 6.175736e-16 + 1.505261e-16 + 2 * 5.359336e-26 = 7.680997e-16
     # i_supply = 2.915525e-15 + 1.071867e-25 = 2.915525e-15, p_total = 1.8 * i_supply = 5.247945e-15
     states, _ = analyse(nand2, entries["fl_nand2_atop"], kit, corner, RAW, LOG)
     row = states.iloc[0]
     assert row.state == "00" and row.when == "!A&!B"
     assert row.i_gate == 0.0
     assert row.i_sub == pytest.approx(2.146162e-15, rel=0.01, abs=0)
-    assert row.i_junction == pytest.approx(7.693170e-16, rel=0.01, abs=0)
+    assert row.i_gidl == 0.0
+    assert row.i_impact == pytest.approx(1.217332e-18, rel=0.01, abs=0)
+    assert row.i_junction == pytest.approx(7.680997e-16, rel=0.01, abs=0)
     assert row.i_supply == pytest.approx(2.915525e-15, rel=0.01, abs=0)
     assert row.p_total == pytest.approx(5.247945e-15, rel=0.01, abs=0)
     assert abs(row.split_residual) < 0.01 * row.i_supply
@@ -291,6 +294,23 @@ def test_split_residual_bound(corner, entries, split, delivered, passes):
     assert all(problem.startswith("split residual") and "outside 1% or 1e-16 A" in problem for problem in problems)
 
 
+def test_a_state_without_power_fails_naming_the_cell_and_the_state(kit, corner, entries, nand2, monkeypatch):
+    import fixedleak.leakage.direct as direct
+
+    monkeypatch.setattr(direct, "delivered_power", lambda read, nets: 0.0)
+    with pytest.raises(StateFailure) as failure:
+        analyse(nand2, entries["fl_nand2_atop"], kit, corner, RAW, LOG)
+    for bits in ("00", "01", "10", "11"):
+        assert f"fl_nand2_atop: state {bits}: p_total is 0.000e+00 W, not a positive power (gmin 1e-18)" in str(
+            failure.value)
+
+
+@pytest.mark.parametrize("power, passes", [(1e-30, True), (0.0, False), (-1e-30, False)])
+def test_p_total_must_be_a_positive_power(corner, entries, power, passes):
+    problems = state_checks(entries["fl_nand2_atop"], corner, 0, terms(power=power, second_power=power))
+    assert any("not a positive power" in problem for problem in problems) is not passes
+
+
 def test_a_split_that_does_not_close_fails_the_cell_with_its_state_and_values(kit, corner, entries, nand2, monkeypatch):
     import fixedleak.leakage.direct as direct
 
@@ -378,7 +398,7 @@ def test_residuals_of_an_empty_state_fail():
 
 def test_ihp_nand2_states_pass_every_check_with_the_psp_gate_current(tmp_path, ihp_kit, ihp_corner, ihp_nand2,
                                                                       ihp_nand2_entry):
-    # the plan's trial of a minimum NAND2 with A on top gave 3.51, 6.08, 4.48 and 7.38 pW
+    # a trial of a minimum NAND2 with A on top gave 3.51, 6.08, 4.48 and 7.38 pW
     kit, corner, cell, entry = ihp_kit, ihp_corner, ihp_nand2, ihp_nand2_entry
     job = Job("states", tmp_path / "states", states_deck(cell, kit, corner), kit)
     run_jobs([job], 1)
@@ -430,10 +450,18 @@ def delivered_by_hand(row, devices, name):
 
 def split_by_hand(row, devices, i_sub, name):
     i_gate = sum(abs(device.i_g) for device in devices.values())
-    i_junction = sum(abs(device.i_b) for device in devices.values())
+    # PSP gives GIDL, GISL and avalanche in the NMOS frame, flowing from the diffusion into the bulk
+    i_gidl = sum(abs(device.i_gidl_model) + abs(device.i_gisl_model) for device in devices.values())
+    i_impact = sum(abs(device.i_impact_model) for device in devices.values())
+    i_junction = sum(abs(device.i_b + (1 if device.polarity == "nmos" else -1)
+                         * (device.i_gidl_model + device.i_gisl_model + device.i_impact_model))
+                     for device in devices.values())
     assert row.i_gate == pytest.approx(i_gate, rel=0.01, abs=0)
+    assert row.i_gidl == pytest.approx(i_gidl, rel=0.01, abs=0)
+    assert row.i_impact == pytest.approx(i_impact, rel=0.01, abs=0)
     assert row.i_junction == pytest.approx(i_junction, rel=0.01, abs=0)
-    assert i_gate + i_sub + i_junction == pytest.approx(delivered_by_hand(row, devices, name), rel=0.01, abs=0)
+    assert i_gate + i_sub + i_gidl + i_impact + i_junction == pytest.approx(delivered_by_hand(row, devices, name),
+                                                                            rel=0.01, abs=0)
 
 
 def test_ihp_nand2_state_01_splits_by_hand_with_i_sub_at_the_source_of_the_off_top_device(ihp_tables):
@@ -441,12 +469,16 @@ def test_ihp_nand2_state_01_splits_by_hand_with_i_sub_at_the_source_of_the_off_t
     # rail's group at its source. From the device table at gmin 1e-18:
     # XMNA i_s -2.921121e-12, gate current out of its source -1.70e-22; XMNB i_g 1.035042e-12 leaves at VSS
     # i_sub = -(-2.921121e-12 - 1.70e-22) = 2.921121e-12
-    # i_gate 2.142909e-12, i_junction 7.804634e-16; VDD delivers 4.029769e-12 and B 1.035042e-12, 5.064811e-12 in all
+    # i_gate 2.142909e-12; VDD delivers 4.029769e-12 and B 1.035042e-12, 5.064811e-12 in all
+    # XMNA, with its gate at 0 V under a drain at 1.2 V, draws i_b -7.804631e-16, of which PSP reports igidl
+    # 5.674457e-16 and iavl 9.961485e-18, so i_gidl 5.674e-16, i_impact 9.96e-18 and i_junction 2.031e-16
     row, devices = state_of(ihp_tables, "fl_nand2_atop", "01")
     top = devices["XMNA"]
     i_sub = -(top.i_s + top.i_g_source_model)
     assert row.i_sub == pytest.approx(i_sub, rel=0.01, abs=0), NOT_AT_THE_BOUNDS
     assert i_sub == pytest.approx(2.921121e-12, rel=0.01, abs=0)
+    assert (row.i_gidl, row.i_impact, row.i_junction) == pytest.approx((5.674457e-16, 9.961485e-18, 2.030561e-16),
+                                                                        rel=0.01, abs=0)
     split_by_hand(row, devices, i_sub, "fl_nand2_atop")
 
 
@@ -455,7 +487,7 @@ def test_ihp_nand2_state_10_splits_by_hand_with_i_sub_at_the_off_foot_less_the_t
     # stack node, and it leaves through XMNB. From the device table at gmin 1e-18:
     # XMNB i_s -2.712108e-12, gate current out of its source -1.57e-22; XMNA i_g 3.582221e-16
     # i_sub = -(-2.712108e-12 - 1.57e-22) - 3.582221e-16 = 2.711750e-12
-    # i_gate 1.025146e-12, i_junction 5.734658e-16; VDD delivers 3.737111e-12 and A 3.582e-16, 3.737470e-12 in all
+    # i_gate 1.025146e-12, bulk currents 5.734658e-16 in all; VDD delivers 3.737111e-12 and A 3.582e-16, 3.737470e-12 in all
     row, devices = state_of(ihp_tables, "fl_nand2_atop", "10")
     foot, top = devices["XMNB"], devices["XMNA"]
     i_sub = -(foot.i_s + foot.i_g_source_model) - abs(top.i_g)
@@ -469,7 +501,8 @@ def test_ihp_nor3_state_100_i_sub_is_the_channel_current_of_pmos_a_without_the_g
     # XMPA bounds that group at its source. From the device table at gmin 1e-18:
     # XMPA i_s 1.916818e-12, gate current out of its source 2.4e-21; XMPB i_g -9.281502e-13, XMPC i_g -9.281503e-13
     # i_sub = 1.916818e-12, where the rule of the rail device alone gave 2.844968e-12 with XMPB's gate current
-    # i_gate 2.997508e-12, i_junction 1.861529e-14; VDD delivers 3.791734e-12 and A 1.141208e-12, 4.932941e-12 in all
+    # i_gate 2.997508e-12, and the bulk current 1.861529e-14 of XMPA is igidl 1.626992e-14, iavl 8.49e-18 and
+    # junction current 2.336886e-15; VDD delivers 3.791734e-12 and A 1.141208e-12, 4.932941e-12 in all
     row, devices = state_of(ihp_tables, "fl_nor3", "100")
     top = devices["XMPA"]
     i_sub = top.i_s + top.i_g_source_model

@@ -122,3 +122,15 @@ def test_the_ihp_study_reports_run_the_shipped_variant_alone(ihp_run):
     agreement = written["agreement.md"].read_text()
     assert "variants shipped. The file" in agreement and "both variants" not in agreement
     assert "| fl_nand2_atop | shipped |" in agreement
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["in order", "reversed"])
+def test_the_parts_of_p_total_pick_the_lowest_and_highest_share_in_either_order(order):
+    # at 1.8 V: i_gidl 1e-12 A of 3.6e-12 W is 50%, 2e-13 A of 1.8e-12 W is 20% and 0 A is 0%
+    frame = pd.DataFrame({"cell": ["fl_nor3", "fl_nor3", "fl_inv"], "state": ["111", "000", "1"],
+                          "variant": "shipped", "p_total": [3.6e-12, 1.8e-12, 1.8e-12],
+                          "i_gate": 0.0, "i_sub": 0.0, "i_gidl": [1e-12, 2e-13, 0.0], "i_impact": 0.0,
+                          "i_junction": 0.0})
+    frame = frame.iloc[::order].reset_index(drop=True)
+    rows = {row[1]: row for row in study_report.share_rows(frame, 1.8)}
+    assert rows["i_gidl"] == ("shipped", "i_gidl", "0% (fl_inv 1)", "20%", "50% (fl_nor3 111)")

@@ -6,7 +6,7 @@ from fixedleak.library import crosscheck
 from fixedleak.cells import CellEntry, CellError
 from fixedleak.library.crosscheck import (CrossCheckError, kit_cell_text, kit_conditions, kit_states, leakage_ratio, lef_areas,
                                   load_kit_cells)
-from fixedleak.library.crosscheck_report import kit_leakage_lines
+from fixedleak.library.crosscheck_report import kit_leakage_lines, largest_term
 from fixedleak.library.liberty import LibertyError
 from fixedleak.report import ReportError
 from fixedleak.study import CellError as StudyCellError, load_cells
@@ -25,7 +25,8 @@ def states(name, values):
     whens = ["!A&!B", "!A&B", "A&!B", "A&B"]
     return pd.DataFrame({"cell": name, "when": whens, "p_total": values, "gmin_change": [1e-5, 2e-5, 3e-5, 4e-5],
                          "i_gate": 0.0, "i_sub": [value / 1.8 * 0.75 for value in values],
-                         "i_junction": [value / 1.8 * 0.25 for value in values]})
+                         "i_gidl": [value / 1.8 * 0.15 for value in values], "i_impact": 0.0,
+                         "i_junction": [value / 1.8 * 0.10 for value in values]})
 
 
 def test_area_is_the_lef_size():
@@ -90,7 +91,7 @@ def test_ratio_of_one_state_is_the_hand_quotient(kit, corner):
     lines = kit_leakage_lines(kit, corner, RECORD, table, shipped, {"case_nand2": netlist}, "kit.lib",
                               kit_conditions(KIT_LIBERTY))
     text = "\n".join(lines)
-    assert "| case_nand2 | !A&B | 0.2049 | 0.4 | 0.512 | 25.0% |" in text.splitlines()
+    assert "| case_nand2 | !A&B | 0.2049 | 0.4 | 0.512 | i_sub 75.0% |" in text.splitlines()
     assert leakage_ratio(2.0487e-13, 0.4e-12) == pytest.approx(0.512175, rel=1e-6, abs=0)
     assert "p_total moves by at most 0.004% at 1e-20" in text
 
@@ -145,3 +146,19 @@ def test_lowest_and_highest_ratio_are_picked_in_either_order(kit, corner, revers
     # ratios 0.8, 2.0, 0.4 and 1.0 for !A&!B, !A&B, A&!B and A&B
     assert "| case_nand2 | 0.400 (A&!B) | 2.000 (!A&B) | 0.900 |" in text.splitlines()
     assert "the ratio runs from 0.400 to 2.000, with a median of 0.900" in text
+
+
+@pytest.mark.parametrize("gidl, sub, term, share", [(0.6, 0.4, "i_gidl", 0.6), (0.4, 0.6, "i_sub", 0.6)])
+def test_the_largest_term_of_a_state_in_either_order(gidl, sub, term, share):
+    row = pd.Series({"cell": "case_nand2", "when": "A&B", "i_gate": 0.0, "i_sub": sub * 1e-12, "i_gidl": gidl * 1e-12,
+                     "i_impact": 0.0, "i_junction": 0.0})
+    found, fraction = largest_term(row)
+    assert found == term and fraction == pytest.approx(share, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("values", [(0.0, 0.0), (float("nan"), 1e-12), (-1e-15, 1e-12)])
+def test_terms_that_are_no_split_of_a_current_fail_the_report(values):
+    row = pd.Series({"cell": "case_nand2", "when": "A&B", "i_gate": 0.0, "i_sub": values[1], "i_gidl": values[0],
+                     "i_impact": 0.0, "i_junction": 0.0})
+    with pytest.raises(ReportError, match="case_nand2 state A&B: the terms .* are not a split of a current"):
+        largest_term(row)

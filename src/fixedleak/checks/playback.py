@@ -189,7 +189,7 @@ def simulated_powers(job, design, kit, corner, vectors, expected):
     names = node_names(design)
     sources = {net: net for net in kit.supplies(corner)} | {names[net]: net for net in design.inputs}
     powers = []
-    for number, (plot, levels) in enumerate(zip(plots, expected)):
+    for number, (plot, levels) in enumerate(zip(plots, expected, strict=True)):
         try:
             index = int(round(plot.scalar("vector_index")))
             if index != number:
@@ -232,7 +232,7 @@ def play_back(kit, corner, cells, netlists, settings=SETTINGS, workers=None):
     run_jobs([job], workers)
     powers = simulated_powers(job, design, kit, corner, vectors, [levels for levels, _ in expected])
     result = Result(name, design.inputs, seed, tuple(Playback(bit_string(design, vector), power, tables)
-                                                     for vector, power, (_, tables) in zip(vectors, powers, expected)))
+                                                     for vector, power, (_, tables) in zip(vectors, powers, expected, strict=True)))
     worst = result.worst
     print(f"playback {name}: {len(vectors)} vectors, worst error {worst.error:+.3%} at {worst.bits}, "
           f"median {result.median:.3%}", flush=True)

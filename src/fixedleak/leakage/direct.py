@@ -82,7 +82,7 @@ class Reading:
             model = kit.devices[device.model]
             path = model.model_path.format(instance=device.name.lower())
             for term in model.saved_terms:
-                choice[f"i(@{path}[{term}])"] = nearest(device.gate)
+                choice[f"i(@{path}[{term}])"] = nearest(device.bulk if term in model.bulk_terms else device.gate)
         for net in source_nets(cell, kit, corner):
             choice[f"i({source_name(net)})"] = nearest(net)
         self.choice = choice
@@ -180,6 +180,17 @@ def gate_current_out_of(plot, device, kit, terminal, voltages):
     return sign * model_terms(plot, device, kit, names)
 
 
+# Both models report their bulk terms in the NMOS frame, so the type's sign turns them into currents out of the
+# device at its bulk, as the probe reads them.
+def bulk_split(plot, device, kit, voltages, probe):
+    model = kit.devices[device.model]
+    sign = 1.0 if device.polarity == "nmos" else -1.0
+    gidl = [model_terms(plot, device, kit, (name,)) for name in model.gidl_terms]
+    impact = model_terms(plot, device, kit, model.impact_terms)
+    junction = probe + sign * (sum(gidl) + impact) + gate_current_out_of(plot, device, kit, "b", voltages)
+    return sum(abs(value) for value in gidl), abs(impact), abs(junction)
+
+
 def state_terms(plot, cell, kit, corner, stage_outputs):
     nets = sorted(cell.nets)
     voltages = {net: plot.scalar(f"v({net})") for net in nets}
@@ -189,7 +200,9 @@ def state_terms(plot, cell, kit, corner, stage_outputs):
     delivered = {net: -plot.scalar(f"i({source_name(net)})") for net in sources}
 
     i_gate = sum(abs(probes[device.name, "g"]) for device in cell.transistors)
-    i_junction = sum(abs(probes[device.name, "b"]) for device in cell.transistors)
+    bulk = {device.name: bulk_split(plot, device, kit, voltages, probes[device.name, "b"])
+            for device in cell.transistors}
+    i_gidl, i_impact, i_junction = (sum(parts[index] for parts in bulk.values()) for index in range(3))
     bounds, beyond = rail_bounds(cell, kit, corner, voltages, stage_outputs)
     i_sub = 0.0
     for device, terminal, sense in bounds:
@@ -200,7 +213,7 @@ def state_terms(plot, cell, kit, corner, stage_outputs):
     p_total = delivered_power(plot.scalar, sources)
     # an input at 0 V takes back the gate current of an on PMOS, which the supply has delivered already
     i_delivered = sum(max(current, 0.0) for current in delivered.values())
-    split_residual = i_delivered - i_gate - i_sub - i_junction
+    split_residual = i_delivered - i_gate - i_sub - i_gidl - i_impact - i_junction
 
     kcl = {}
     for net in sources:
@@ -214,7 +227,10 @@ def state_terms(plot, cell, kit, corner, stage_outputs):
         "probes": probes,
         "i_gate": i_gate,
         "i_sub": i_sub,
+        "i_gidl": i_gidl,
+        "i_impact": i_impact,
         "i_junction": i_junction,
+        "bulk": bulk,
         "i_supply": i_supply,
         "p_total": p_total,
         "i_delivered": i_delivered,
@@ -226,6 +242,10 @@ def state_terms(plot, cell, kit, corner, stage_outputs):
 
 def within(residual, reference, floor):
     return residual <= max(RELATIVE_BOUND * reference, floor)
+
+
+def relative_change(first, second):
+    return abs(first - second) / abs(first) if first != 0 else float("inf")
 
 
 def state_checks(entry, corner, state, terms_by_gmin):
@@ -249,8 +269,10 @@ def state_checks(entry, corner, state, terms_by_gmin):
         if not within(abs(terms["split_residual"]), terms["i_delivered"], SPLIT_FLOOR):
             problems.append(f"split residual {terms['split_residual']:.3e} A against {terms['i_delivered']:.3e} A "
                             f"delivered, outside 1% or 1e-16 A (gmin {gmin:g})")
+        if not terms["p_total"] > 0:
+            problems.append(f"p_total is {terms['p_total']:.3e} W, not a positive power (gmin {gmin:g})")
     first, second = (terms_by_gmin[gmin]["p_total"] for gmin in GMIN_STEPS)
-    change = abs(first - second) / abs(first) if first != 0 else float("inf")
+    change = relative_change(first, second)
     if change > GMIN_BOUND:
         problems.append(f"p_total moves {100 * change:.3g}% between gmin {GMIN_STEPS[0]:g} and {GMIN_STEPS[1]:g}")
     return problems
@@ -319,6 +341,8 @@ def state_tables(cell, entry, kit, corner, raw_path, log_path):
             "v_output": primary["voltages"][entry.output],
             "i_gate": primary["i_gate"],
             "i_sub": primary["i_sub"],
+            "i_gidl": primary["i_gidl"],
+            "i_impact": primary["i_impact"],
             "i_junction": primary["i_junction"],
             "i_supply": primary["i_supply"],
             "i_delivered": primary["i_delivered"],
@@ -328,13 +352,14 @@ def state_tables(cell, entry, kit, corner, raw_path, log_path):
             "kcl_specification_ok": all(within(r, ref, SPECIFICATION_FLOOR) for r, ref in primary["kcl"].values()),
             "kcl_own_ok": all(within(r, ref, OWN_FLOOR) for r, ref in primary["kcl"].values()),
             "device_residual": device_residual,
-            "gmin_change": abs(first - second) / abs(first),
+            "gmin_change": relative_change(first, second),
             "resolution": max(abs(first - second), RESOLUTION_FLOOR * abs(first)),
             "gate_resolution": max(abs(gate_first - gate_second), RESOLUTION_FLOOR * abs(gate_first)),
         })
         voltages = primary["voltages"]
         point = points[GMIN_STEPS[0], state]
         for device in cell.transistors:
+            model = kit.devices[device.model]
             probes = {terminal: primary["probes"][device.name, terminal] for terminal in "dgsb"}
             devices.append({
                 "cell": cell.name,
@@ -348,6 +373,13 @@ def state_tables(cell, entry, kit, corner, raw_path, log_path):
                 "i_g": probes["g"],
                 "i_s": probes["s"],
                 "i_b": probes["b"],
+                "i_gidl": primary["bulk"][device.name][0],
+                "i_impact": primary["bulk"][device.name][1],
+                "i_junction": primary["bulk"][device.name][2],
+                "i_gidl_model": model_terms(point, device, kit, model.gidl_terms[:1]),
+                "i_gisl_model": model_terms(point, device, kit, model.gidl_terms[1:]),
+                "i_impact_model": model_terms(point, device, kit, model.impact_terms),
+                "i_junction_model": model_terms(point, device, kit, model.junction_terms),
                 "i_g_model": model_gate_current(point, device, kit),
                 "i_g_drain_model": gate_current_out_of(point, device, kit, "d", voltages),
                 "i_g_source_model": gate_current_out_of(point, device, kit, "s", voltages),

@@ -14,8 +14,9 @@ from ..report import (ReportError, current_record, estimate_tables, generator_pa
 from ..study import ROOT, cell_folder, load_cells, passing_cells, read_states
 from .direct import GATE_MODEL_FLOOR
 
-STATE_COLUMNS = ("cell", "state", "when", "i_gate", "i_sub", "i_junction", "i_supply", "p_total", "resolution",
-                 "gate_resolution")
+STATE_COLUMNS = ("cell", "state", "when", "i_gate", "i_sub", "i_gidl", "i_impact", "i_junction", "i_supply", "p_total",
+                 "resolution", "gate_resolution")
+TERMS = ("i_gate", "i_sub", "i_gidl", "i_impact", "i_junction")
 ESTIMATE_COLUMNS = ("units", "exact_units", "estimate", "exact_estimate")
 WEIGHTINGS = (("paper", "units", "estimate"), ("size-exact", "exact_units", "exact_estimate"))
 TARGETS = (("gate term", "i_gate", "gate_resolution", "rank_gate"), ("p_total", "p_total", "resolution", "rank_p_total"))
@@ -156,6 +157,22 @@ def error_zero_lines(errors, target, variants):
     return lines
 
 
+def share_text(value):
+    return f"{100 * value:.3g}%"
+
+
+def share_rows(frame, voltage):
+    rows = []
+    for variant, group in frame.groupby("variant", sort=False):
+        for term in TERMS:
+            shares = group[term] * voltage / group.p_total
+            low, high = shares.idxmin(), shares.idxmax()
+            rows.append((variant, term, f"{share_text(shares[low])} ({group.cell[low]} {group.state[low]})",
+                         share_text(shares.median()),
+                         f"{share_text(shares[high])} ({group.cell[high]} {group.state[high]})"))
+    return rows
+
+
 def agreement_lines(kit, corner, record, frame, found, errors):
     lines = ["# Rank agreement of the estimate with the direct method", "", run_line(kit, corner, record, kit.variants, __name__), "",
              "## Method", "",
@@ -185,6 +202,13 @@ def agreement_lines(kit, corner, record, frame, found, errors):
     ties = tie_rows(frame)
     lines += [table(["cell", "variant", "ranked by", "states", "mean rank", "spread"], ties) if ties
               else "No two states are tied.", ""]
+    lines += ["## Parts of p_total", "",
+              "Each direct term of a state, taken as a current from the "
+              f"{corner.voltage:g} V supply, over the state's p_total: the gate term, the channel current of the off "
+              "network, gate-induced drain and source leakage, impact ionisation and the junction diodes, the last "
+              "three as the model reports them at each device's bulk. The lowest and highest name their cell and "
+              "state.", "",
+              table(["variant", "term", "lowest", "median", "highest"], share_rows(frame, corner.voltage)), ""]
     lines += ["## Error of the estimate", "",
               "The relative error of a state is the estimate less the direct value, over the direct value. Against "
               f"p_total the estimate is taken as a current drawn from the {corner.voltage:g} V supply. error_gate.png "
@@ -228,7 +252,8 @@ def histogram(path, errors, target, title, caption, variants):
 
 
 def states_csv(path, frame, caption):
-    columns = ["cell", "state", "when", "variant", "i_gate", "i_sub", "i_junction", "i_supply", "p_total",
+    columns = ["cell", "state", "when", "variant", "i_gate", "i_sub", "i_gidl", "i_impact", "i_junction", "i_supply",
+               "p_total",
                "resolution", "gate_resolution", "units", "estimate", "exact_units", "exact_estimate", "rank_p_total",
                "rank_gate", "rank_units", "rank_exact_units"]
     with open(path, "w") as output:

@@ -4,10 +4,19 @@ import numpy as np
 
 from . import crosscheck
 from ..decks import GMIN_STEPS
+from ..leakage.study_report import TERMS
 from ..report import ReportError, generator_path, table, write_report
 from ..study import RUN_RECORD, passing_cells, read_run_record, read_states
 from ..timing import arcs
 from ..timing.timing_report import timing_lines
+
+
+def largest_term(row):
+    values = {term: getattr(row, term) for term in TERMS}
+    if any(not value >= 0 for value in values.values()) or not sum(values.values()) > 0:
+        raise ReportError(f"{row.cell} state {row.when}: the terms {values} are not a split of a current")
+    term = max(TERMS, key=lambda name: values[name])
+    return term, values[term] / sum(values.values())
 
 
 def kit_leakage_lines(kit, corner, record, states, shipped, netlists, source, conditions):
@@ -22,8 +31,9 @@ def kit_leakage_lines(kit, corner, record, states, shipped, netlists, source, co
              "extract` wrote from the kit's layout, with the kit's models as shipped, at gmin "
              f"{GMIN_STEPS[0]:g}. The kit's value is the `leakage_power` group with the same `when` in {source}, read "
              "with liberty-parser for this report only. No kit value enters a written library. The ratio is the "
-             "project's value over the kit's. The bulk share is the part of the project's current, i_gate + i_sub "
-             "+ i_junction, that leaves through the devices' bulk terminals.", "",
+             "project's value over the kit's. The largest term is the largest of the direct method's five parts of "
+             "the current that the sources deliver (i_gate, i_sub, i_gidl, i_impact and i_junction), with its share "
+             "of their sum.", "",
              "## States", ""]
     rows, ratios = [], {}
     for row in states.itertuples():
@@ -32,10 +42,10 @@ def kit_leakage_lines(kit, corner, record, states, shipped, netlists, source, co
             raise ReportError(f"{source}: cell {row.cell} has no leakage_power for state {row.when}")
         ratio = crosscheck.leakage_ratio(row.p_total, kit_value)
         ratios.setdefault(row.cell, []).append((ratio, row.when))
-        share = row.i_junction / (row.i_gate + row.i_sub + row.i_junction)
+        term, share = largest_term(row)
         rows.append((row.cell, row.when, f"{row.p_total * 1e12:.4g}", f"{kit_value * 1e12:.4g}", f"{ratio:.3f}",
-                     f"{share:.1%}"))
-    lines += [table(["cell", "state", "project (pW)", "kit (pW)", "ratio", "bulk share"], rows), "",
+                     f"{term} {share:.1%}"))
+    lines += [table(["cell", "state", "project (pW)", "kit (pW)", "ratio", "largest term"], rows), "",
               "## Ratios by cell", ""]
     rows = []
     for name, found in ratios.items():
