@@ -5,9 +5,8 @@
 * abstol comes from the kit record. On sky130 at abstol 1e-18 Newton failed from the zero start in several cells,
 * and in the sized NAND3 and NOR3 at gmin 1e-20 only the transient operating point was left. At 1e-17 every state
 * converged without stepping, and the NAND2, NOR3 and o21ai states that converged both ways moved by less than 1e-4
-* of p_total. On IHP SG13G2 a gate current on a net at 1.2 V moved between Newton iterations in steps of 5.6e-17 A,
-* so the cells with wide devices settled only at 1e-16. The six minimum-size cells, which settle at both, moved by
-* less than 2e-11 of p_total between 1e-17 and 1e-16.
+* of p_total. On IHP SG13G2 Newton cycles on the gate probe of a wide PMOS whose gate is at 1.2 V, so the cells with
+* wide devices settle only at 1e-16.
 * The kit's extracted nor3_1 needed between 5500 and 6000 Newton iterations from the zero start, and at the
 * former limit of 500 it fell back to stepping.
 

@@ -383,7 +383,7 @@ These came up while the single-device runs and the tunnelling report were built 
      - Fix
      - Covered by
    * - 17
-     - The single-device deck on IHP SG13G2 did not converge at abstol 1e-17 or 1e-16 A. Newton, gmin stepping and source stepping failed for the off PMOS of W 1.2 by L 0.13 µm with its gate at 1.2 V, and the same device converged with every terminal moved down by 1.2 V, its gate at 0 V. Its gate resistance is 4.1 Ω, against 83 Ω for the NMOS of that size.
+     - The single-device deck on IHP SG13G2 did not converge at abstol 1e-17 or 1e-16 A. Newton cycled on the gate probe of the off PMOS of W 1.2 by L 0.13 µm with its gate at 1.2 V, between two iterates 1.1e-16 A apart, and the deck fell back to stepping. In a probe at commit 92ac0c8 gmin and source stepping failed at 1e-17 A, and at 1e-16 A source stepping completed, which the log check still fails. ngspice gave that PMOS a gate resistance of 4.14 Ω, against 83.5 Ω for the NMOS of that size.
      - The kit's record gives the device deck's abstol, 1e-17 A on sky130 and 1e-15 A on IHP SG13G2. At 1e-15 A the IHP deck converges without stepping, and every NMOS, which also converges at 1e-17 A, gives bit-identical currents at both values.
      - The log check of the device deck, and ``tests/leakage/test_devices.py``, where that PMOS agrees with a deck written by hand within 1% in strong inversion and off.
    * - 18
@@ -406,10 +406,82 @@ These came up while the ten cells, their states and their reports were built on 
      - Fix
      - Covered by
    * - 19
-     - At the state deck's abstol of 1e-17 A, the IHP cells with devices wider than the minimum (fl_inv, fl_buf and both sized cells) fell back to gmin and source stepping, which the log check fails. A gate current on a net at 1.2 V moved between Newton iterations in steps of 5.6e-17 A, measured in fl_nor3_sized, and at 5e-17 A fl_nor3_sized still failed.
-     - The kit's record gives the state decks' abstol, 1e-17 A on sky130 and 1e-16 A on IHP SG13G2, and the playback deck takes the same. The six minimum-size cells, which converge at both values, moved by less than 2e-11 of p_total between them. Every state check keeps its bound.
+     - At the state deck's abstol of 1e-17 A, the IHP cells with devices wider than the minimum (fl_inv, fl_buf and both sized cells) fell back to gmin and source stepping, which the log check fails. In a probe at commit 92ac0c8 Newton cycled on the gate probe of a wide PMOS whose gate was at 1.2 V, between two iterates 5.55e-17 A apart in fl_nor3_sized and 4.2e-17 A apart at W 0.46 µm, and at 5e-17 A fl_nor3_sized still failed.
+     - The kit's record gives the state decks' abstol, 1e-17 A on sky130 and 1e-16 A on IHP SG13G2, and the playback deck takes the same. The six minimum-size cells, which converge at both values, moved by at most 1.1e-10 of p_total between them in that probe, in fl_nor3 state 100. Every state check keeps its bound.
      - The log check of every IHP state run, and ``tests/leakage/test_ihp_cells.py``, where every state of the ten cells passes the direct method.
    * - 20
      - The plan expected the gate current that each output supplies to the next cells' gates to make the IHP playback miss. The playback of adder_slice on IHP SG13G2 over the same 16 vectors gives a worst error of +0.0001%, at vector 000001001, in the run that ``reports/ihp-sg13g2_tt_025C_1v20/power.md`` names.
      - None. The bound stays at 5%.
      - ``make power KIT=ihp-sg13g2`` in ``make test``, and ``reports/ihp-sg13g2_tt_025C_1v20/power.md``.
+
+Review after the IHP copy
+-------------------------
+
+The review ran ``.ci/run`` on a fresh clone under ``env -i``, simulated six IHP states again with decks of its own, measured the cost of timing per corner, and probed the kit cells' leakage. Rows 26 to 30 belong to steps that are not built yet, and each stands in ``signoff/pending`` under the row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 24
+     - GIDL was counted as junction current. In the extracted sky130_fd_sc_hd__nor3_1 with every input high, the PMOS gated by C reported igisl 1.4991e-12 A, 99.9% of the state's 2.70 pW, and kit_leakage.md called it bulk current.
+     - The split takes i_gidl from the GIDL and GISL that the model reports (BSIM4 and PSP igidl and igisl), and i_junction keeps what is left of each bulk probe. kit_leakage.md names the largest of the five terms in each state.
+     - ``tests/leakage/test_bulk_split.py``, a hand split of that state from its probe currents and the model's igisl on a copy of ``signoff extract``'s netlist in ``tests/fixtures/extracted/``, and the kit states in ``reports/sky130_tt_025C_1v80/kit_leakage.md``.
+   * - 25
+     - Impact ionisation was counted as junction current. An off pfet_01v8 of W 1 µm with its gate at 1.8 V over a drain at 0 V drew 1.3515e-12 A at its bulk, of which 1.3464e-12 A was GIDL and 4.43e-15 A impact ionisation, against a diode current of 6.6e-16 A.
+     - The split takes i_impact from BSIM4's isub and PSP's iavl, each kit record listing only the names that its model has, because ngspice writes no raw file when a saved name that the model lacks sorts before a valid one.
+     - ``tests/leakage/test_bulk_split.py``, a hand split of that device from its bulk probe and the model's igidl, isub and ibd, and the IHP split tests of ``tests/leakage/test_direct.py`` with PSP's igidl, igisl and iavl.
+   * - 26
+     - Cold corners fall below the floor of the solve and of the checks. fl_nand2_atop state 00 at tt_n40C_1v80 moved 49.6% between gmin 1e-18 and 1e-20, and was 44 times below the 1e-16 A floors.
+     - Each current is read where it is resolved, the floors are the resolution measured at the corner, a state within a hundred times that floor has its KCL and split reported as not informative, and the gmin pair is set per corner.
+     - The second part of the sky130 corners step, under ``plan:corners``.
+   * - 27
+     - signoff's own leakage deck cannot resolve the cold corners. It read 1.085e-16 W for fl_nand2_atop state 00 at −40 °C, which the project resolves at 4.05e-18 W.
+     - Such items stand in ``signoff/pending`` as 'tool:' rows with both figures, and the settling transient of the cell's lowest state stands in.
+     - The corners steps, under ``plan:corners`` and ``plan:ihp_corners``.
+   * - 28
+     - Sample libraries without a buffer cannot be mapped: ABC exits 139 on {fl_inv, fl_nand2_atop, fl_nor3_sized} and refuses {nand2_1} alone.
+     - The own sample is fl_inv, fl_buf, fl_nand2_atop and fl_nor3_sized, and each kit's sample is inv_1, buf_1 and nand2_1.
+     - The corners steps, where every written library is mapped, under ``plan:corners`` and ``plan:ihp_corners``.
+   * - 29
+     - A stale committed corner library would pass CI, because signoff's re-simulation covers one grid point and one point between per table.
+     - Each full corner library records a digest of what each cell's characterisation read, and a test computes it again.
+     - The digest test of the sky130 corners step, under ``plan:corners``.
+   * - 30
+     - Full timing at every corner does not fit CI. A fixed 1 ps step costs 36 CPU-minutes for the own cells at one sky130 corner and 45 to 56 on IHP SG13G2.
+     - The step rule of the timing decks, and the first corner of each kit in full with a fixed sample elsewhere.
+     - The second simulation at a fixed 1 ps step of the IHP timing step, under ``plan:ihp_timing``, and ``doc/budgets.rst`` at each step.
+
+Checks that no test could fail
+------------------------------
+
+The same review changed one line of each of these checks in a copy and ran the module's tests, which still passed. Each now has tests just inside and just past its limit, in both orders where it picks a greatest value, and with a missing or garbled input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - check
+     - covered by
+   * - the read_sdf annotated count, the read-back arrival difference (1e-5 ns) and the stage agreement (1e-5 ns) of the timed paths
+     - ``tests/timing/test_paths.py``, with one delay not annotated, arrivals 0.9e-5 and 1.1e-5 ns apart, and record values 0.9e-5 and 1.1e-5 ns from OpenSTA's stage delay
+   * - the path log reader: net levels within 1%, a side input short of half the supply, the end of the transient, sentinels and failure lines
+     - ``tests/timing/test_paths.py`` on the logs ``tests/cases/paths/o21ai.*.log``: levels 0.0179 and 0.0181 V from either rail on 1.8 V, side excursions of 0.499 and 0.5 of the supply, a missing, a short and an early ``reached`` line, both sentinels, a garbled delay line, a missing level line, a failed measurement and an abort
+   * - the playback: a failure line in the log, one operating point per vector, vectors in order, nets within 10% of their level and the 20-cell minimum
+     - ``tests/checks/test_playback.py``: 15 and 17 plots for 16 vectors, a plot of another analysis, swapped and repeated plots, 0.119 and 0.121 V on 1.2 V and 1.081 and 1.079 V, and designs of 19 and 20 cells
+   * - the slowest side state of each table point, the pin capacitance over side states and edges, and the worst miss of an arc
+     - ``tests/timing/test_arcs.py`` and ``tests/library/test_liberty.py``, each with two unequal candidates in both orders
+   * - the arc log reader's 1% settle bound and the sign of the input charge
+     - ``tests/timing/test_arcs.py``: 1.783 V passes and 1.781 V fails on 1.8 V, 0.017 and 0.019 V on the low rail, and input charge given back on either edge
+   * - report_power's agreement of 1e-6 on the total alone, and the larger of total and instance error
+     - ``tests/checks/test_power.py``: 1 + 0.99e-6 passes and 1 + 1.01e-6 fails, and both orders of total and instance error
+   * - a state whose p_total is zero
+     - ``tests/leakage/test_direct.py``: the state fails naming the cell and the state
+   * - the committed probability sets, whose design entries were never read
+     - ``tests/checks/test_power.py`` reads every set against the inputs of each design as Yosys maps it, and a copy with an unknown input or a probability outside 0 to 1 fails
+
+Two of these tests found a fault in the product. The playback counted every plot of its raw file as a vector, so a plot of another analysis could stand in for one. It now refuses a raw file whose operating points are not one per vector. The path log reader refused a run that the path deck had made again after "timestep too small", because ngspice 45 prints an abort line after that message. It now passes an abort line that follows a "timestep too small" line and still refuses any other.

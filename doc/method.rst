@@ -144,7 +144,7 @@ The IHP SG13G2 cards are PSP 103.6 cards, and they carry gate current as shipped
 Direct method
 -------------
 
-``decks/states.sp`` is the deck template. The deck writer flattens the cell into the deck and puts a 0 V probe in series with each terminal of each device. Each supply and each input has its own source. A control loop visits every state, sets the supplies and inputs with ``alter``, runs ``op`` and appends the vectors to one binary raw file, once at gmin 1e-18 and once at 1e-20. Each state is solved twice, once with 0 V at the ground rail and once with every source lowered by the supply voltage, so that 0 V lies at the power rail. ``src/fixedleak/leakage/direct.py`` reads the raw file and gives one row per state. Voltages come from the first solve. Each probe and source current comes from the solve in which its net lies nearer 0 V, and the model's own gate current of a device from the solve in which its gate does. ngspice resolves a current only to about 2^-52 of the conductance and voltage products on its node. On a net at 1.8 V a gate probe read whole steps of 2^-60 A, and the body resistors of the kit's cards put about 1e-17 A of noise into each bulk current at VPB. In fl_nand2_atop state 00 the bulk current at VPB read −1.39e-17 A with 0 V at ground and 1.07e-25 A with 0 V at the power rail, where no PMOS junction is biased. The kit record gives the deck's abstol, 1e-17 A on sky130. At 1e-18 A Newton needed gmin or source stepping in seven of the twenty state decks, and in the sized NAND3 and NOR3 at gmin 1e-20 only the transient operating point was left, whose currents the study does not accept. On IHP SG13G2 it is 1e-16 A. There a gate probe on a net at 1.2 V read whole steps of 2^-54 A (5.6e-17 A) in fl_nor3_sized, and at 1e-17 A Newton fell back to stepping in the four cells with devices wider than the minimum. The six minimum-size cells, which converge at both values, moved by less than 2e-11 of p_total between them.
+``decks/states.sp`` is the deck template. The deck writer flattens the cell into the deck and puts a 0 V probe in series with each terminal of each device. Each supply and each input has its own source. A control loop visits every state, sets the supplies and inputs with ``alter``, runs ``op`` and appends the vectors to one binary raw file, once at gmin 1e-18 and once at 1e-20. Each state is solved twice, once with 0 V at the ground rail and once with every source lowered by the supply voltage, so that 0 V lies at the power rail. ``src/fixedleak/leakage/direct.py`` reads the raw file and gives one row per state. Voltages come from the first solve. Each probe and source current comes from the solve in which its net lies nearer 0 V, the model's own gate current of a device from the solve in which its gate does, and the model's own bulk terms from the solve in which its bulk does. ngspice resolves a current only to about 2^-52 of the conductance and voltage products on its node. On a net at 1.8 V a gate probe read whole steps of 2^-60 A, and the body resistors of the kit's cards put about 1e-17 A of noise into each bulk current at VPB. In fl_nand2_atop state 00 the bulk current at VPB read −1.39e-17 A with 0 V at ground and 1.07e-25 A with 0 V at the power rail, where no PMOS junction is biased. The kit record gives the deck's abstol, 1e-17 A on sky130. At 1e-18 A Newton needed gmin or source stepping in seven of the twenty state decks, and in the sized NAND3 and NOR3 at gmin 1e-20 only the transient operating point was left, whose currents the study does not accept. On IHP SG13G2 it is 1e-16 A. In a probe at commit 92ac0c8, Newton at 1e-17 A cycled on the gate probe of a wide PMOS whose gate was at 1.2 V, between two iterates 5.55e-17 A apart in fl_nor3_sized and 4.2e-17 A apart at W 0.46 µm, and the four cells with devices wider than the minimum fell back to stepping, which the log check fails. At 5e-17 A fl_nor3_sized still did. The six minimum-size cells, which converge at both values, moved by at most 1.1e-10 of p_total between 1e-17 and 1e-16 A, in fl_nor3 state 100.
 
 .. list-table::
    :header-rows: 1
@@ -156,12 +156,16 @@ Direct method
      - sum over devices of the magnitude of the gate probe current
    * - i_sub
      - channel current of the off network, taken at the off devices that bound the rail's group
+   * - i_gidl
+     - sum over devices of the magnitudes of the gate-induced drain and source leakage that the model reports, BSIM4's igidl and igisl and PSP's igidl and igisl
+   * - i_impact
+     - sum over devices of the magnitude of the impact-ionisation current that the model reports, BSIM4's isub and PSP's iavl
    * - i_junction
-     - sum over devices of the magnitude of the bulk probe current
+     - sum over devices of the magnitude of the bulk probe current less the device's GIDL, GISL, impact ionisation and gate-to-bulk current, which leaves the current of its drain and source diodes
    * - i_delivered
      - sum over every supply and input source of the current it delivers, a source that takes current in counting as zero
    * - split_residual
-     - i_delivered less i_gate, i_sub and i_junction
+     - i_delivered less i_gate, i_sub, i_gidl, i_impact and i_junction
    * - p_total
      - sum over every supply and input source of its voltage times the current it delivers
    * - resolution
@@ -196,9 +200,11 @@ The gate current of an on device inside the group reaches the rail without passi
      - source of C
      - on PMOS B
 
+The bulk current of a device is not all diode current. An off PMOS with its gate at the supply over a drain or source at 0 V draws gate-induced drain leakage out of the n-well into that diffusion, and impact ionisation leaves through the bulk as well. Both models report these currents in the NMOS frame, a positive value flowing from the diffusion into the bulk of an NMOS, so the type's sign turns each into a current at the bulk terminal, and what is left of the bulk probe is the diode current. BSIM4 ties igidl and ibd to the netlist drain and igisl and ibs to the netlist source whichever way the device conducts, while PSP names them for its own drain and source. The magnitudes are summed, so either naming gives the same terms. The deck also saves each device's diode currents (BSIM4 ibd and ibs, PSP ijd and ijs), which the tests set beside the remainder. ``tests/leakage/test_bulk_split.py`` makes two splits by hand, and its run at commit 92ac0c8 gave these figures. In the kit's sky130_fd_sc_hd__nor3_1 with every input high, the PMOS gated by C has its source at Y under a gate at 1.8 V, and its igisl of 1.499e-12 A is 99.9% of the state's 2.70 pW. An off pfet_01v8 of W 1 µm with its gate at 1.8 V over a drain at 0 V draws 1.3515e-12 A at its bulk, of which BSIM4 reports igidl 1.3464e-12 A and isub 4.43e-15 A, and the remainder lies within 1% of its ibd of 6.58e-16 A, the difference being the card's body resistors. The IHP split tests of ``tests/leakage/test_direct.py`` split fl_nand2_atop 01 and 10 and fl_nor3 100 the same way with PSP's outputs. The nfet_01v8 cards of sky130 carry no GIDL, so their igidl is 0.
+
 An input at 0 V takes back the gate current of an on PMOS, which the supply has delivered already, so i_delivered counts a source that takes current in as zero. A signed sum would count that current twice. On IHP SG13G2 it left fl_nand2_atop state 00 with a residual of −2.04 pA against 2.93 pA from VDD.
 
-A state passes only if its operating point converged, its output lies within 10% of the rail that the function gives, p_total moves by at most 1% between the gmin sweeps, the currents of every source and of every device's four probes balance within 1% or 1e-16 A, the split residual is at most 1% of i_delivered or 1e-16 A, whichever is larger, and every gate probe agrees with the gate current that BSIM4 reports for its device (igs, igd, igb, igcs and igcd) within 1% or 1e-22 A. The last bound is the one that can catch a lost gate current, because a minimum NMOS in strong inversion draws less than a tenth of 1e-16 A through its gate. A failed state fails the cell in that variant. The study goes on with the other cells, writes the failure into ``run.toml`` as a miss, leaves a cell that misses in the shipped variant out of the Liberty and a cell that misses in either variant out of the tunnelling report, and exits non-zero when a miss has no row in ``signoff/pending`` or a row stands for a cell and variant that no longer misses. The study also keeps each device's V_GS, V_DS and four probe currents in every state, so that the classifier's channel state can be set beside its bias.
+A state passes only if its operating point converged, its output lies within 10% of the rail that the function gives, p_total is a positive power and moves by at most 1% between the gmin sweeps, the currents of every source and of every device's four probes balance within 1% or 1e-16 A, the split residual is at most 1% of i_delivered or 1e-16 A, whichever is larger, and every gate probe agrees with the gate current that BSIM4 reports for its device (igs, igd, igb, igcs and igcd) within 1% or 1e-22 A. The last bound is the one that can catch a lost gate current, because a minimum NMOS in strong inversion draws less than a tenth of 1e-16 A through its gate. A failed state fails the cell in that variant. The study goes on with the other cells, writes the failure into ``run.toml`` as a miss, leaves a cell that misses in the shipped variant out of the Liberty and a cell that misses in either variant out of the tunnelling report, and exits non-zero when a miss has no row in ``signoff/pending`` or a row stands for a cell and variant that no longer misses. The study also keeps each device's V_GS, V_DS and four probe currents in every state, so that the classifier's channel state can be set beside its bias.
 
 The Liberty value of a state is p_total of the shipped variant. The first line of the Liberty names the command that wrote it, ``fixedleak study`` or ``fixedleak lib``, which writes the Liberty again from the checked results of the last study.
 
@@ -253,7 +259,7 @@ The fit grid and the size outside it are part of the kit's record.
 
 The deck also runs every size that a cell uses. ``src/fixedleak/leakage/devices.py`` fits the strong-inversion gate current of each type over the grid as a line through the origin in W·L, by SciPy least squares, and reports the root-mean-square and the largest relative residual. k_p is the PMOS slope over the NMOS slope, and I_unit is the NMOS line at the minimum size. A strong-inversion gate current that moves by more than 1% between the gmin sweeps fails the fit. On IHP SG13G2 ``option gmin`` does not reach the PSP channels, so that check cannot fail there, and the report gives the sweeps' agreement as not informative. Every gate probe of the deck must agree with the gate current that the model reports for its device within 1% or 1e-22 A, as in the state decks, through the gate terms of the kit's record (BSIM4's igs, igd, igb, igcs and igcd, PSP's ige).
 
-The deck runs at abstol 1e-17 A unless the kit's record gives another value. On IHP SG13G2 Newton did not converge at 1e-17 or 1e-16 A for the PMOS of W 1.2 by L 0.13 µm with its gate at 1.2 V, whose gate resistance is 4.1 Ω, so that kit's deck runs at 1e-15 A. At that value every NMOS, which converges at 1e-17 A too, gave bit-identical currents. A test runs one IHP size, this PMOS, and compares its strong-inversion gate current and its off drain current with a deck written by hand, within 1%.
+The deck runs at abstol 1e-17 A unless the kit's record gives another value. On IHP SG13G2 Newton cycles on the gate probe of the off PMOS of W 1.2 by L 0.13 µm at 1e-17 and 1e-16 A, so that kit's deck runs at 1e-15 A. In a probe at commit 92ac0c8 the deck fell back to stepping at both lower values, which the log check fails, and settled at 3e-16 and 1e-15 A, where a deck of the NMOS sizes alone gave bit-identical currents to its run at 1e-17 A. ngspice gave that PMOS a gate resistance of 4.14 Ω and the NMOS of its size 83.5 Ω. A test runs one IHP size, this PMOS, and compares its strong-inversion gate current and its off drain current with a deck written by hand, within 1%.
 
 The fit is checked against a least-squares slope that a test writes out by hand from a stored device table of the tunnelling variant, and one size of the fit grid is simulated again in a deck of its own. The fitted slopes must agree with the hand slopes, and the single size's gate current with the whole deck's, within 1%. The relative distance of the outside size's current from the fitted line is reported as the error of W·L weighting. It is a study result with no bound. It measures the paper's assumption that gate current follows W·L, not the project's fit.
 
@@ -355,7 +361,7 @@ Timed paths
 
 ``sta/paths.tcl`` has OpenSTA read the Liberty that the study last wrote and one mapped netlist, set the slew with ``set_input_transition`` and the load with ``set_load``, and report each path with ``report_checks -unconstrained`` and the fields fanout, cap, slew and input_pins at six digits, between two lines that name the path. The first run ends with ``write_sdf -digits 6``. A second run reads the same Liberty and netlist and the SDF with ``read_sdf``, reports ``report_annotated_delay`` and then the same paths. A warning or an error in either log, a non-zero exit, a line that is not read, a path that is missing or not on the list, a delay that the SDF does not annotate, and an arrival that moves by more than 0.01 ps after ``read_sdf`` fail the command.
 
-``src/fixedleak/timing/sta_report.py`` reads each path cell by cell, with the input and output pin, their edges, the slew at the input and the load on the output. ``src/fixedleak/timing/paths.py`` then requires the cells to connect in the netlist from the launching input to the capturing output. Each cell's delay, read from its timing record at that slew and load with the slowest side state at every table point, must equal OpenSTA's within 0.01 ps, or the Liberty and the records come from different runs. Each side state's own table of the arc, cell_rise or cell_fall by the output's edge, is then interpolated bilinearly at the same slew and load. The side states within 0.1 ps of the slowest are legal, twice the 0.05 ps by which a 1 ps maximum step differed from 0.2 ps in the plan's trial of the arc deck.
+``src/fixedleak/timing/sta_report.py`` reads each path cell by cell, with the input and output pin, their edges, the slew at the input and the load on the output. ``src/fixedleak/timing/paths.py`` then requires the cells to connect in the netlist from the launching input to the capturing output. Each cell's delay, read from its timing record at that slew and load with the slowest side state at every table point, must equal OpenSTA's within 0.01 ps, or the Liberty and the records come from different runs. Each side state's own table of the arc, cell_rise or cell_fall by the output's edge, is then interpolated bilinearly at the same slew and load. The side states within 0.1 ps of the slowest are legal, twice the 0.05 ps by which a 1 ps maximum step differed from 0.2 ps in a trial of the arc deck.
 
 The vector gives a level to every input but the launching one. The search counts those inputs in binary in the design's input order, the first as the most significant bit, and takes the first vector under which, before and after the launching edge, every net of the path switches in the edge that OpenSTA reports and every cell on it holds one legal side state. A path without such a vector fails, naming the path and whether no vector switches it or which cell leaves its side state. A separate check evaluates the vector against the netlist again and refuses it when a cell sits in another side state, naming the path, the vector, the instance and its cell, the pin, the side state and the legal ones.
 
@@ -377,7 +383,7 @@ Outputs
    * - ``build/results/<kit>/<corner>/<variant>/<cell>.states.csv``
      - one row per state, with the columns of the direct method and its checks
    * - ``build/results/<kit>/<corner>/<variant>/<cell>.devices.csv``
-     - one row per state and device, with V_GS, V_DS and the four probe currents
+     - one row per state and device, with V_GS, V_DS, the four probe currents, the model's gate current and its GIDL, GISL, impact-ionisation and diode currents as it reports them, and the device's share of i_gidl, i_impact and i_junction
    * - ``build/results/<kit>/<corner>/<variant>/single_devices.csv``
      - one row per type, size and region, with the gate and drain current and the bias
    * - ``build/results/<kit>/<corner>/<cell>.estimate.csv``
@@ -409,7 +415,7 @@ Outputs
    * - ``reports/<kit>_<corner>/states.csv``
      - one row per cell, state and variant, with the direct terms, both resolutions, the estimate in both weightings and the four ranks, below a first line that names the run
    * - ``reports/<kit>_<corner>/agreement.md``
-     - tau-b and rho per cell, variant and weighting against the gate term and p_total, the states whose rank differs, the ties, and the estimate's relative error
+     - tau-b and rho per cell, variant and weighting against the gate term and p_total, the states whose rank differs, the ties, the share of p_total of each direct term, and the estimate's relative error
    * - ``reports/<kit>_<corner>/assignment.md``
      - for each probability set, every assignment's expected values, the best and the worst, the saving, the preference and both readings of the rule
    * - ``reports/<kit>_<corner>/error_gate.png``, ``error_total.png``
@@ -419,8 +425,30 @@ Outputs
    * - ``build/results/<kit>/<corner>/sky130_fd_sc_hd/``
      - the state tables, timing records and run record of the kit cells
    * - ``reports/<kit>_<corner>/kit_leakage.md``
-     - each kit cell's states beside the kit's ``leakage_power`` states, with their ratio and the bulk share
+     - each kit cell's states beside the kit's ``leakage_power`` states, with their ratio and the largest of the five terms of the split
    * - ``reports/<kit>_<corner>/kit_timing.md``
      - the kit cells' grids, max_capacitance, pin capacitances and errors between the grid points
 
 Each report names the run in ``run.toml``. They refuse results whose last characterisation ran no single devices (``fixedleak states``), holds other cells, or read a cell file that has changed since.
+
+Package layout
+--------------
+
+The package is grouped by step, and the tests under ``tests/`` follow the same folders. A report is written by a module beside its step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - folder
+     - holds
+   * - ``src/fixedleak/``
+     - the command line (``cli.py``), the study's orchestration (``study.py``), and what every step shares: kits and corners (``kits.py``), cell records (``cells.py``), the netlist, raw-file and mapped-Verilog readers (``netlist.py``, ``rawfile.py``, ``verilog.py``), deck filling (``decks.py``), the job pool (``jobs.py``), the pending list (``pending.py``) and the report helpers (``report.py``)
+   * - ``src/fixedleak/leakage/``
+     - the state sweep and its checks (``direct.py``), diffusion geometry, the settling transient, single-device runs and k_p, the model cards and the tunnelling overlay, the structure estimate, ranking, pin assignment and the pairs, with ``tunnelling_report.py`` and ``study_report.py``
+   * - ``src/fixedleak/timing/``
+     - arcs, side states, grids, refinement, pin capacitance and max_capacitance (``arcs.py``), sizing, Verilog views, timed paths (``paths.py``) and the OpenSTA report reader (``sta_report.py``), with ``timing_report.py``, ``sizing_report.py`` and ``paths_report.py``
+   * - ``src/fixedleak/library/``
+     - the Liberty writer (``liberty.py``) and reader (``reader.py``) and the kit cross-check library (``crosscheck.py``), with ``crosscheck_report.py``
+   * - ``src/fixedleak/checks/``
+     - report_power against the Python sum (``power.py``), the Yosys mapping and the ngspice playback, with ``power_report.py``

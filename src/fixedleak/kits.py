@@ -273,7 +273,8 @@ IHP_SG13G2 = Kit(
     row_height=3.78,
     # the kit's manufacturing grid: its widths are a third of sky130's, and 0.01 µm is 7% of the minimum
     width_grid=0.005,
-    # PSP's gate current on a net at 1.2 V moves by a step larger than 1e-17 A, as the state deck says
+    # Newton cycles on the gate current of a wide PMOS whose gate is at 1.2 V, between iterates more than 1e-17 A
+    # apart (a probe at commit 92ac0c8 saw 4.2e-17 A at W 0.46 µm and 5.55e-17 A at W 1.045 µm)
     state_abstol=1e-16,
     fit_grid=FitGrid(widths=(0.15, 0.30, 0.60), lengths=(0.13, 0.26), outside=(1.20, 0.13)),
     netlist_micrometres=1e6,
@@ -285,10 +286,8 @@ IHP_SG13G2 = Kit(
     init_file="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit",
     timing_views=False,
     model_family="psp103",
-    # At abstol 1e-17 and 1e-16 Newton did not converge on the PMOS of W 1.2 by L 0.13 µm with its gate at 1.2 V,
-    # whose gate resistance is 4.1 ohm (the model's lp_rg, 83 ohm for the NMOS), and did with its gate at 0 V.
-    # The deck converged at 3e-16 and 1e-15, and every NMOS, which converges at 1e-17 too, gave bit-identical
-    # currents there.
+    # Newton cycles on the gate current of the off PMOS of W 1.2 by L 0.13 µm at 1e-17 and 1e-16, and settles at
+    # 3e-16 and 1e-15, where every NMOS gives the currents that it gives at 1e-17 (a probe at commit 92ac0c8)
     device_abstol=1e-15,
 )
 
