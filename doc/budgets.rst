@@ -1,7 +1,7 @@
 Budgets
 =======
 
-The plan gives CI at most 60 minutes and expects the first release to take under 15 minutes on two cores. The figures below were measured on this machine (8 cores), and on two of its cores with ``taskset -c 0,1``, with an empty HOME so that pip downloads every package. Each fresh run was made once. Each run with the environment ready was made three times, and the table gives the range.
+The specification gives CI at most 60 minutes, and the first release was to take under 15 minutes on two cores. The figures below were measured on this machine (8 cores), and on two of its cores with ``taskset -c 0,1``, with an empty HOME so that pip downloads every package. Each fresh run was made once. Each run with the environment ready was made three times, and the table gives the range.
 
 Current figures
 ---------------
@@ -43,7 +43,7 @@ Current figures
 
 With the timing views, ``make study`` also characterises 28 arc and side-state decks per refinement round, about 36 CPU-minutes. At commit 119a396 ``make study`` with the environment ready and ``build/`` removed, followed by ``make map`` and ``make power``, took 6 min 18 s of wall time and 39 min of CPU on 8 cores, in one run. ``.ci/run`` on a fresh clone of commit 40b7d78 under ``env -i`` took 684 s of wall time and 50.5 min of CPU on 8 cores, and 1657 s (27.6 min) of wall time and 51.1 min of CPU with ``taskset -c 0,1``, each run once. pytest took 72 s and 86 s, signoff's arcs check 5 s and 13 s, and its six planted faults 151 s and 201 s. In that 2-core run the job pool still took ``os.cpu_count()`` workers, eight processes on two cores. The pool now takes the cores that the process may use. With that change, at commit 92f8d65, ``.ci/run`` on a fresh clone took 640 s of wall time and 48.1 min of CPU on 8 cores, and 1496 s (24.9 min) of wall time and 45.8 min of CPU with ``taskset -c 0,1``, each run once. pytest took 84 s and 77 s, signoff's arcs check 11 s with two cores, and the faults 98 s and 201 s.
 
-With the IHP SG13G2 copy, ``make test`` also runs ``make study``, ``make map`` and ``make power`` with ``KIT=ihp-sg13g2``, and ``signoff run`` on the IHP configuration with its two planted faults. ``.ci/run`` on a fresh clone of commit dcf0cef under ``env -i`` took 1837 s (30.6 min) of wall time and 55.8 min of CPU with ``taskset -c 0,1``, and 931 s of wall time and 59.4 min of CPU with ``taskset -c 2-7`` while the 2-core run shared the machine, each run once. pytest took 70 s and 67 s. signoff's faults took 199 s and 95 s for the own sky130 cells, 33 s and 31 s for the IHP copy, and 85 s and 75 s for the kit configuration. At commit f0bf7cc, whose playback deck on IHP ran 20000 Newton iterations a vector before gmin stepping settled it, ``.ci/run`` took 1102 s of wall time and 67.1 min of CPU on 8 cores in one run, and that playback alone 228 s. With the limit of 500 the IHP playback took 8.1 s and 9.8 s in the two runs at dcf0cef. The IHP sizing step took 26.8 s of wall time and 42.0 s of CPU on two cores, and the IHP state sweeps 5.0 s, at commit d8f67ca. The IHP copy has no timing views, which the plan's budget puts at about 76 CPU-minutes for one corner.
+With the IHP SG13G2 copy, ``make test`` also runs ``make study``, ``make map`` and ``make power`` with ``KIT=ihp-sg13g2``, and ``signoff run`` on the IHP configuration with its two planted faults. ``.ci/run`` on a fresh clone of commit dcf0cef under ``env -i`` took 1837 s (30.6 min) of wall time and 55.8 min of CPU with ``taskset -c 0,1``, and 931 s of wall time and 59.4 min of CPU with ``taskset -c 2-7`` while the 2-core run shared the machine, each run once. pytest took 70 s and 67 s. signoff's faults took 199 s and 95 s for the own sky130 cells, 33 s and 31 s for the IHP copy, and 85 s and 75 s for the kit configuration. At commit f0bf7cc, whose playback deck on IHP ran 20000 Newton iterations a vector before gmin stepping settled it, ``.ci/run`` took 1102 s of wall time and 67.1 min of CPU on 8 cores in one run, and that playback alone 228 s. With the limit of 500 the IHP playback took 8.1 s and 9.8 s in the two runs at dcf0cef. The IHP sizing step took 26.8 s of wall time and 42.0 s of CPU on two cores, and the IHP state sweeps 5.0 s, at commit d8f67ca. The IHP copy has no timing views, which a trial projection puts at about 76 CPU-minutes for one corner.
 
 With the kit cross-check library and the timed paths, ``make test`` also runs ``make kit``, which characterises 15 arcs of the six kit cells on their extracted netlists, ``make paths``, and ``signoff run`` on the kit cross-check configuration with its one planted fault. ``.ci/run`` on a fresh clone of commit 778f849 under ``env -i`` took 715 s (11.9 min) of wall time and 53.4 min of CPU on 8 cores, and 1797 s (29.9 min) of wall time and 54.5 min of CPU with ``taskset -c 0,1``, each run once. pytest took 63 s and 57 s. signoff's seven planted faults of the own cells took 92 s and 211 s, and the kit configuration's one fault 71 s and 91 s. Before that commit, the characterisation of the kit cells in a working tree, states and timing with four workers on four cores, took 3 min 50 s of wall time and 12.3 min of CPU, in one run.
 

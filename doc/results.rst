@@ -1,7 +1,7 @@
 Results
 =======
 
-The study asks whether the count of strongly inverted transistors predicts the leakage of each input state as well as simulating every state. Every figure on this page comes from ``make study`` at commit b92317d on sky130 at tt_025C_1v80 unless its section names another run, and the reports under ``reports/sky130_tt_025C_1v80/`` hold them in full. The estimate takes k_p 0.650 and I_unit 8.88e-18 A from the tunnelling variant, because the shipped cards carry no gate current.
+The study asks whether the count of strongly inverted transistors predicts the leakage of each input state as well as simulating every state. Every figure on this page comes from ``make study`` at commit 5c6b351 on sky130 at tt_025C_1v80 unless its section names another run, and the reports under ``reports/sky130_tt_025C_1v80/`` hold them in full. The estimate takes k_p 0.650 and I_unit 8.88e-18 A from the tunnelling variant, because the shipped cards carry no gate current.
 
 State ranks
 -----------
@@ -124,32 +124,37 @@ The rule of section 5, guideline 4, read in its own words, puts the signal most 
 Leakage of mapped designs
 -------------------------
 
-``make power`` at commit 119a396 compared OpenSTA's ``report_power`` with the project's own sum of the tables and played the tables back in ngspice. Its report is ``power.md``. OpenSTA, carrying the duty of the primary inputs through the cells' timing arcs, differs from the Python sum by at most 4.89e-7 of the Python value, total or per instance, over the mapped adder_slice, comparator and parity_select, the every_cell design and four probability sets. On the 41 cells of adder_slice, the sum of the table values of each cell's state lies within 0.0003% of the transistor-level ngspice power in all 16 vectors. The tables therefore add up to a design's leakage on these models, where no cell draws gate current from another cell's output.
+``make power`` at commit 5c6b351 compared OpenSTA's ``report_power`` with the project's own sum of the tables and played the tables back in ngspice. Its report is ``power.md``. OpenSTA, carrying the duty of the primary inputs through the cells' timing arcs, differs from the Python sum by at most 4.89e-7 of the Python value, total or per instance, over the mapped adder_slice, comparator and parity_select, the every_cell design and four probability sets. On the 41 cells of adder_slice, the sum of the table values of each cell's state lies within 0.0003% of the transistor-level ngspice power in all 16 vectors. The tables therefore add up to a design's leakage on these models, where no cell draws gate current from another cell's output.
 
 Timed paths
 -----------
 
-``make paths`` at commit 0a25122 timed eleven paths of the three mapped designs at an input slew of 0.1 ns and a load of 5 fF, in OpenSTA and at transistor level in ngspice. Its report is ``paths.md``. OpenSTA's delay lies within 10% of the ngspice delay on every path, from −1.12% to +6.65%. The worst is the path of parity_select from second[2] rising to parity, 521.13 ps in OpenSTA against 488.64 ps in ngspice, which runs through the B1 arc of fl_o21ai_parfoot. On the three comparator paths OpenSTA is 0.21% to 1.12% faster than ngspice, and on the other eight 0.39% to 6.65% slower. OpenSTA read each design's SDF back with every delay annotated and no warning.
+``make paths`` at commit 5c6b351 timed eleven paths of the three mapped designs at an input slew of 0.1 ns and a load of 5 fF, in OpenSTA and at transistor level in ngspice. Its report is ``paths.md``. OpenSTA's delay lies within 10% of the ngspice delay on every path, from −1.12% to +6.65%. The worst is the path of parity_select from second[2] rising to parity, 521.13 ps in OpenSTA against 488.64 ps in ngspice, which runs through the B1 arc of fl_o21ai_parfoot. On the three comparator paths OpenSTA is 0.21% to 1.12% faster than ngspice, and on the other eight 0.39% to 6.65% slower. OpenSTA read each design's SDF back with every delay annotated and no warning.
 
 Four paths have no legal vector and were not simulated. No vector switches the longest path of adder_slice, from b[0] falling to sum[3] (787.56 ps in OpenSTA). On comparator from b[1] rising to less and on parity_select from second[3] falling to parity, the logic holds A1 A2 of the B1 arc at 11 or 10 while 01 sets the table value, and on parity_select from choose_second rising to parity A1 A2 move with the edge.
 
 Kit cross-check library
 -----------------------
 
-``make kit`` at commit fd3baae characterised six of the kit's own cells on the netlists that ``signoff extract`` writes from their layouts. Its reports are ``kit_leakage.md`` and ``kit_timing.md``. In ``.ci/run`` on a fresh clone of commit 778f849, signoff's reference check gave a median error of 8.95% for their delays and slews against the kit's own tables, within the bound of 10% for extracted netlists. The project's characterisation method therefore reproduces the kit's timing to within that median on the kit's own layouts.
+``make kit`` at commit 5c6b351 characterised six of the kit's own cells on the netlists that ``signoff extract`` writes from their layouts. Its reports are ``kit_leakage.md`` and ``kit_timing.md``. In ``.ci/run`` on a fresh clone of commit 778f849, signoff's reference check gave a median error of 8.95% for their delays and slews against the kit's own tables, within the bound of 10% for extracted netlists. The project's characterisation method therefore reproduces the kit's timing to within that median on the kit's own layouts.
 
-The leakage states do not agree in the same way. Over the 32 states the project's value runs from 0.054 to 35.5 times the kit's, with a median of 0.657. nand2_1 lies at 0.585 to 0.733 of the kit in every state, and nand3_1 at 0.440 to 1.126. The largest ratios are in nor3_1, whose four states with C high each draw 2.70 pW, nearly all of it through the devices' bulk terminals, where the kit gives 0.076 to 3.00 pW. The kit's Liberty states neither its netlist nor its gmin, and the project has not measured why the two differ.
+The leakage states do not agree in the same way. Over the 32 states the project's value runs from 0.054 to 35.5 times the kit's, with a median of 0.657. nand2_1 lies at 0.585 to 0.733 of the kit in every state, and nand3_1 at 0.440 to 1.126. The largest ratios are in nor3_1, whose four states with C high each draw 2.70 pW, where the kit gives 0.076 to 3.00 pW. 99.7% to 99.9% of that current is the gate-induced source leakage of the PMOS gated by C, whose gate sits at 1.8 V over its source at Y, as BSIM4 reports it. GIDL is the largest term, 95.3% to 99.8%, in every state of the six kit cells with an off PMOS whose gate sits at 1.8 V over a diffusion at 0 V. The kit's Liberty states neither its netlist nor its gmin, and the project has not measured why the two differ.
+
+The bulk current
+----------------
+
+The direct method splits each device's bulk current into the GIDL and impact ionisation that the model reports and the diode current that is left. Over the 60 states of the shipped variant, GIDL is 0% of p_total in 33 states, 0.028% to 58.6% in the others with a median over all states of 0%, and the largest term only in fl_nor3 111, where the three off PMOS in series pass 0.81 pA against 1.15 pA of GIDL. Impact ionisation is 0.00019% to 0.0718% of p_total, with a median of 0.00985%. The nfet_01v8 cards carry no GIDL, so every GIDL current on this kit is that of an off PMOS with its gate at 1.8 V over a diffusion at 0 V. ``agreement.md`` gives every term's share per variant. On IHP SG13G2 GIDL is 0.000132% to 1.31% of p_total with a median of 0.0153%, and impact ionisation at most 0.000276%, from ``make study KIT=ihp-sg13g2`` at commit 5c6b351.
 
 IHP SG13G2
 ----------
 
-``make study KIT=ihp-sg13g2``, ``make map KIT=ihp-sg13g2`` and ``make power KIT=ihp-sg13g2`` at commit 63e7948 ran the same ten cells on IHP SG13G2 at tt_025C_1v20, and ``reports/ihp-sg13g2_tt_025C_1v20/`` holds their reports. The kit's PSP 103 models carry gate tunnelling as shipped, and the gate term is 5.1% to 99.96% of each state's power at the supply voltage, so this kit decides the study's question.
+``make study KIT=ihp-sg13g2``, ``make map KIT=ihp-sg13g2`` and ``make power KIT=ihp-sg13g2`` at commit 5c6b351 ran the same ten cells on IHP SG13G2 at tt_025C_1v20, and ``reports/ihp-sg13g2_tt_025C_1v20/`` holds their reports. The kit's PSP 103 models carry gate tunnelling as shipped, and the gate term is 5.1% to 99.96% of each state's power at the supply voltage, so this kit decides the study's question.
 
 With the paper's weighting, W·L over the minimum NMOS's and one k_p of 0.213 from the single-device fit, the count ranks the gate term exactly in both NAND2 cells, with tau-b of 0.327 to 0.837 in the NAND3, NOR3 and o21ai cells, and in the wrong order in fl_inv. Gate current does not follow W·L on this kit. A PMOS of W 0.46 µm draws 1.98 times the current per unit area of the minimum NMOS and one of 0.15 µm 0.897 times, against the single k_p of 0.213, and the NMOS of W 0.15 µm at L 0.26 µm draws 19 times the current at L 0.13 µm. Weighting each device by its own single-device gate current gives tau-b of 0.618 (fl_nor3) to 1.000 against the gate term in every cell where it is computed.
 
-Against p_total neither weighting ranks the states. Tau-b runs from −0.255 to 1.000 with the paper's weighting and from −1.000 to 0.691 size-exact, because the channel and junction leakage that the count leaves out are 0.04% to 94.9% of each state's power. On IHP SG13G2, counting strongly inverted transistors predicts the order of the gate term once each device carries its own gate current, and does not predict the order of a cell's leakage as simulating every state does.
+Against p_total neither weighting ranks the states. Tau-b runs from −0.255 to 1.000 with the paper's weighting and from −1.000 to 0.691 size-exact, because the channel, GIDL, impact-ionisation and junction leakage that the count leaves out are 0.04% to 94.9% of each state's power. On IHP SG13G2, counting strongly inverted transistors predicts the order of the gate term once each device carries its own gate current, and does not predict the order of a cell's leakage as simulating every state does.
 
-The tables add up on this kit as they do on sky130. OpenSTA's ``report_power`` agrees with the Python sum within 1.21e-7 of it, and the playback of adder_slice lies within 0.0001% of the transistor-level run in every one of its 16 vectors, with the gate current of each input drawn from the output that drives it.
+The tables add up on this kit as they do on sky130. OpenSTA's ``report_power`` agrees with the Python sum within 2.11e-7 of it, in parity_select with the set uniform, and the playback of adder_slice lies within 0.0001% of the transistor-level run in every one of its 16 vectors, with the gate current of each input drawn from the output that drives it.
 
 Not run
 -------

@@ -34,7 +34,7 @@ There are three configurations. `signoff/sky130.toml` judges the own cells' libr
 
 ## Results
 
-The figures below come from `make study` at commit 73a5003, tt_025C_1v80. The state powers are the `leakage_power` values of the committed sample `lib/fixedleak_sky130_tt_025C_1v80.lib`, from the shipped models. Each is the power of every supply and input source at the state's operating point, at gmin 1e-18.
+The figures below come from `make study` at commit 5c6b351, tt_025C_1v80. The state powers are the `leakage_power` values of the committed sample `lib/fixedleak_sky130_tt_025C_1v80.lib`, from the shipped models. Each is the power of every supply and input source at the state's operating point, at gmin 1e-18.
 
 | cell | lowest state | p_total (pW) | highest state | p_total (pW) |
 | --- | --- | --- | --- | --- |
@@ -57,7 +57,7 @@ The order of the mixed NAND2 states follows the input at the top of the NMOS sta
 
 ### Sizing
 
-`reports/sky130_tt_025C_1v80/sizing.md` holds the searches and every delay, from `make study` at commit 73a5003. The reference inverter drives four copies of itself from a 100 ps ramp. A PMOS of W 1.18 µm against the NMOS of 0.42 µm gives β 2.81, with a rise of 67.44 ps and a fall of 67.55 ps. The sized cells keep the inverter's widths in their parallel devices, and the width of their three series devices is searched until the worst rise and the worst fall over every input and side state agree within 2%.
+`reports/sky130_tt_025C_1v80/sizing.md` holds the searches and every delay, from `make study` at commit 5c6b351. The reference inverter drives four copies of itself from a 100 ps ramp. A PMOS of W 1.18 µm against the NMOS of 0.42 µm gives β 2.81, with a rise of 67.44 ps and a fall of 67.55 ps. The sized cells keep the inverter's widths in their parallel devices, and the width of their three series devices is searched until the worst rise and the worst fall over every input and side state agree within 2%.
 
 | cell | NMOS W (µm) | PMOS W (µm) | worst rise (ps) | worst fall (ps) |
 | --- | --- | --- | --- | --- |
@@ -71,7 +71,7 @@ The rule of equal series resistance, three times the reference width in the stac
 
 ### IHP SG13G2 copy
 
-The ten cells also stand on IHP SG13G2 under `cells/ihp-sg13g2/`, on sg13_lv_nmos and sg13_lv_pmos at L 0.13 µm, with the bulks tied to VDD and VSS inside each cell and every diffusion 0.34 µm beyond its gate. The figures below come from `make study KIT=ihp-sg13g2`, `make map KIT=ihp-sg13g2` and `make power KIT=ihp-sg13g2` at commit 63e7948, tt_025C_1v20, and `reports/ihp-sg13g2_tt_025C_1v20/` holds them in full. The kit's PSP 103 models carry gate tunnelling as shipped, so the copy has one variant, shipped, and no overlay. `lib/fixedleak_ihp-sg13g2_tt_025C_1v20.lib` is its Liberty, with leakage states and no timing views yet.
+The ten cells also stand on IHP SG13G2 under `cells/ihp-sg13g2/`, on sg13_lv_nmos and sg13_lv_pmos at L 0.13 µm, with the bulks tied to VDD and VSS inside each cell and every diffusion 0.34 µm beyond its gate. The figures below come from `make study KIT=ihp-sg13g2`, `make map KIT=ihp-sg13g2` and `make power KIT=ihp-sg13g2` at commit 5c6b351, tt_025C_1v20, and `reports/ihp-sg13g2_tt_025C_1v20/` holds them in full. The kit's PSP 103 models carry gate tunnelling as shipped, so the copy has one variant, shipped, and no overlay. `lib/fixedleak_ihp-sg13g2_tt_025C_1v20.lib` is its Liberty, with leakage states and no timing views yet.
 
 The searches ran at 1.2 V on the kit's 0.005 µm grid. A PMOS of W 0.46 µm against the NMOS of 0.15 µm gives β 3.07, and the series devices take 0.585 µm in fl_nand3_sized and 1.045 µm in fl_nor3_sized.
 
@@ -88,7 +88,7 @@ The searches ran at 1.2 V on the kit's 0.005 µm grid. A PMOS of W 0.46 µm agai
 | fl_o21ai_parfoot | 0.15 | 0.15 | | | 000: 5.200 | 001: 8.893 |
 | fl_o21ai_serfoot | 0.15 | 0.15 | | | 110: 4.524 | 001: 10.913 |
 
-fl_nand2_atop gives 3.51, 6.08, 4.48 and 7.38 pW in states 00, 01, 10 and 11, as in the plan's trial. Every state passes every check of the direct method, the judged split of i_gate, i_sub and i_junction among them. The gate term is between 5.1% (fl_nor3_sized state 001) and 99.96% (fl_nand3_sized state 010) of p_total at the supply voltage. `option gmin` does not reach the PSP channels, so the gmin sweeps are reported as not informative. A transient that settles fl_nand2_atop from state 11 to 10 ends within 1% of that state's operating point.
+fl_nand2_atop gives 3.51, 6.08, 4.48 and 7.38 pW in states 00, 01, 10 and 11, as in an earlier trial. Every state passes every check of the direct method, the judged split into i_gate, i_sub, i_gidl, i_impact and i_junction among them. The gate term is between 5.1% (fl_nor3_sized state 001) and 99.96% (fl_nand3_sized state 010) of p_total at the supply voltage. `option gmin` does not reach the PSP channels, so the gmin sweeps are reported as not informative. A transient that settles fl_nand2_atop from state 11 to 10 ends within 1% of that state's operating point.
 
 The single-device fit gives k_p 0.213 and I_unit 8.23e-12 A at the fit grid of W 0.15, 0.30 and 0.60 µm by L 0.13 and 0.26 µm, while a minimum NMOS in strong inversion draws 1.035e-12 A. Gate current does not follow W·L here. The fit's RMS residual is 301% for the NMOS and 50% for the PMOS, and at W 1.20 by L 0.13 µm, outside the grid, W·L weighting errs by −44.7% for the NMOS and +35.6% for the PMOS. Taken per unit area against the minimum NMOS, the PMOS draws 0.897 at W 0.15 µm, 1.98 at 0.46 µm and 2.27 at 1.045 µm, the sizes that the cells use.
 
@@ -106,11 +106,24 @@ Kendall's tau-b of the estimate against the direct method, from `agreement.md`:
 | fl_o21ai_parfoot | 0.755 | 0.981 | −0.075 | 0.000 |
 | fl_o21ai_serfoot | 0.778 | 0.926 | 0.481 | 0.481 |
 
-Over the three mapped designs, every_cell and four probability sets, OpenSTA's `report_power` on the IHP library differs from the Python sum by at most 1.21e-7 of it. The library has no timing arcs yet, so each input pin on a net that a cell drives takes its duty from the Python propagation. The playback of adder_slice over the same 16 vectors gives a worst error of +0.0001% at vector 000001001, where the plan had expected the gate current that one cell's output supplies to the next cells' gates to cause a miss.
+Over the three mapped designs, every_cell and four probability sets, OpenSTA's `report_power` on the IHP library differs from the Python sum by at most 2.11e-7 of it, in parity_select with the set uniform. The library has no timing arcs yet, so each input pin on a net that a cell drives takes its duty from the Python propagation. The playback of adder_slice over the same 16 vectors gives a worst error of +0.0001% at vector 000001001, although the gate current that one cell's output supplies to the next cells' gates was the expected cause of a miss.
+
+### The bulk current
+
+The bulk current of each device is split into the gate-induced drain and source leakage (i_gidl) and the impact ionisation (i_impact) that the model itself reports, BSIM4's igidl, igisl and isub on sky130 and PSP's igidl, igisl and iavl on IHP SG13G2, and the diode current that is left (i_junction). Their shares of p_total, each taken as a current from the supply, over the states of the ten cells in the shipped variant, from `agreement.md` of `make study` and `make study KIT=ihp-sg13g2` at commit 5c6b351:
+
+| kit | term | lowest (state) | median | highest (state) |
+| --- | --- | --- | --- | --- |
+| sky130 | i_gidl | 0% (fl_inv 0 and every state without an off PMOS over a diffusion at 0 V) | 0% | 58.6% (fl_nor3 111) |
+| sky130 | i_impact | 0.00019% (fl_nor3 001) | 0.00985% | 0.0718% (fl_nand3_sized 011) |
+| ihp-sg13g2 | i_gidl | 0.000132% (fl_nand3_sized 110) | 0.0153% | 1.31% (fl_nor3_sized 111) |
+| ihp-sg13g2 | i_impact | 9.28e-09% (fl_nand3_sized 010) | 4.2e-05% | 0.000276% (fl_nand2_atop 11) |
+
+The nfet_01v8 cards of sky130 carry no GIDL, so on that kit it comes from the off PMOS alone, and 33 of the 60 states have none. It is the largest term in fl_nor3 111 alone, where the three off PMOS sit in series and pass 0.81 pA against 1.15 pA of GIDL, and in the own cells it stays below the off channel elsewhere. The tunnelling variant gives the same GIDL and impact ionisation.
 
 ### The answer on each kit
 
-On sky130 the shipped models carry no gate current, so the count can only be judged against p_total, and there it does not rank the states: tau-b runs from −1.000 to 0.667, and with the tunnelling overlay the gate term is about 1e-4 of each state's power. Against the overlay's gate term the count ranks well, with tau-b of 0.909 or more in every cell but fl_nor3_sized (0.618) in the size-exact weighting (`make study` at commit b92317d).
+On sky130 the shipped models carry no gate current, so the count can only be judged against p_total, and there it does not rank the states: tau-b runs from −1.000 to 0.667, and with the tunnelling overlay the gate term is about 1e-4 of each state's power. Against the overlay's gate term the count ranks well, with tau-b of 0.909 or more in every cell but fl_nor3_sized (0.618) in the size-exact weighting (`make study` at commit 5c6b351).
 
 On IHP SG13G2 the gate term is a large share of leakage as shipped, so the question is decided there. The count with the paper's weighting ranks the gate term exactly in the NAND2 cells and with tau-b 0.33 to 0.84 elsewhere, and inverts fl_inv's two states. Weighting each device by its own single-device gate current gives tau-b of 0.618 or more in every cell where it is computed and sets fl_inv right. It raises tau-b in every cell but the NAND2 cells and fl_nand3_sized, where it is unchanged. Against p_total, which holds the channel and junction leakage too, neither weighting ranks the states well. Tau-b runs from −0.255 to 1.000 with the paper's weighting, the 1.000 being fl_inv's two states, and from −1.000 to 0.691 size-exact. On this kit, counting strongly inverted transistors predicts the ordering of the gate term where the devices are weighted by their own gate current, and does not predict the ordering of the whole leakage as simulating every state does.
 
@@ -128,7 +141,7 @@ Where two cells have the same function ABC keeps one, so fl_nand2_btop, fl_nand3
 
 ### Gate tunnelling and the estimate
 
-The figures below come from `make study` at commit 73a5003, and `reports/sky130_tt_025C_1v80/tunnelling.md` holds them all. As shipped, every card that the cells bind has igcmod = igbmod = 0, and no gate probe reads more than 4.2e-25 A, so k_p and I_unit are not defined for the shipped models. With the tunnelling overlay a minimum NMOS in strong inversion draws 8.289e-18 A of gate current, and the fit gives I_unit 8.88e-18 A and k_p 0.650, not the 0.1 that the paper assumes. The NMOS and PMOS cards carry the same tunnelling coefficients (aigc, bigc, cigc and others), so this k_p says what those cards give and not what a PMOS oxide draws. The PMOS gate current does not follow W·L across the kit's bins. At W 1.00 µm by L 0.20 µm, outside the fit grid, it lies 17.7% above the fitted line, against 0.55% for the NMOS. This error of W·L weighting is a study result with no bound.
+The figures below come from `make study` at commit 5c6b351, and `reports/sky130_tt_025C_1v80/tunnelling.md` holds them all. As shipped, every card that the cells bind has igcmod = igbmod = 0, and no gate probe reads more than 4.2e-25 A, so k_p and I_unit are not defined for the shipped models. With the tunnelling overlay a minimum NMOS in strong inversion draws 8.289e-18 A of gate current, and the fit gives I_unit 8.88e-18 A and k_p 0.650, not the 0.1 that the paper assumes. The NMOS and PMOS cards carry the same tunnelling coefficients (aigc, bigc, cigc and others), so this k_p says what those cards give and not what a PMOS oxide draws. The PMOS gate current does not follow W·L across the kit's bins. At W 1.00 µm by L 0.20 µm, outside the fit grid, it lies 17.7% above the fitted line, against 0.55% for the NMOS. This error of W·L weighting is a study result with no bound.
 
 | state (A B) | fl_nand2_atop gate term (A) | units | fl_nand2_btop gate term (A) | units |
 | --- | --- | --- | --- | --- |
@@ -143,15 +156,15 @@ Each state is solved twice, with 0 V at the ground rail and with 0 V at the powe
 
 ### State ranks and pin assignment
 
-`make study` at commit b92317d wrote `states.csv`, `agreement.md`, `assignment.md`, `error_gate.png` and `error_total.png` under `reports/sky130_tt_025C_1v80/`, and doc/results.rst sums them up. With the tunnelling overlay the count ranks the gate term with a Kendall tau-b of 0.909 or more in every cell where it is computed except fl_nor3_sized (0.618) when each device is weighted by its own single-device gate current, and 0.182 in fl_nand3_sized with the paper's W·L weighting. It does not rank p_total, with tau-b from −1.000 to 0.667, and its value lies 98.8% to 100% below p_total. The paper's pin-assignment rule picks the best assignment in the NAND cells, and in the NOR3 and o21ai cells only when a PMOS stack takes the probability of 0.
+`make study` at commit 5c6b351 wrote `states.csv`, `agreement.md`, `assignment.md`, `error_gate.png` and `error_total.png` under `reports/sky130_tt_025C_1v80/`, and doc/results.rst sums them up. With the tunnelling overlay the count ranks the gate term with a Kendall tau-b of 0.909 or more in every cell where it is computed except fl_nor3_sized (0.618) when each device is weighted by its own single-device gate current, and 0.182 in fl_nand3_sized with the paper's W·L weighting. It does not rank p_total, with tau-b from −1.000 to 0.667, and its value lies 98.8% to 100% below p_total. The paper's pin-assignment rule picks the best assignment in the NAND cells, and in the NOR3 and o21ai cells only when a PMOS stack takes the probability of 0.
 
 ### Leakage of the mapped designs
 
-`make power` at commit 119a396 wrote `reports/sky130_tt_025C_1v80/power.md`. Over the three mapped designs, the every_cell design and four probability sets, OpenSTA's `report_power` differs from the Python sum by at most 4.89e-7 of the Python value, in adder_slice with the set mostly_low, against a bound of 1e-6. Only the primary inputs are given a duty, and OpenSTA carries it through the cells' timing arcs. OpenSTA sums in single precision. The playback of adder_slice, 41 cells, over 16 vectors drawn with seed 20261220 gives a worst error of −0.0003% at vector 100011000 (inputs a[3] to a[0], b[3] to b[0], carry_in) and a median absolute error of 0.0002%, against a bound of 5%. The shipped models carry no gate current, so no cell draws current from another cell's output.
+`make power` at commit 5c6b351 wrote `reports/sky130_tt_025C_1v80/power.md`. Over the three mapped designs, the every_cell design and four probability sets, OpenSTA's `report_power` differs from the Python sum by at most 4.89e-7 of the Python value, in adder_slice with the set mostly_low, against a bound of 1e-6. Only the primary inputs are given a duty, and OpenSTA carries it through the cells' timing arcs. OpenSTA sums in single precision. The playback of adder_slice, 41 cells, over 16 vectors drawn with seed 20261220 gives a worst error of −0.0003% at vector 100011000 (inputs a[3] to a[0], b[3] to b[0], carry_in) and a median absolute error of 0.0002%, against a bound of 5%. The shipped models carry no gate current, so no cell draws current from another cell's output.
 
 ### Timing views
 
-`make study` at commit 119a396 wrote `reports/sky130_tt_025C_1v80/timing.md`. Every arc of the ten cells is written, none is left out.
+`make study` at commit 5c6b351 wrote `reports/sky130_tt_025C_1v80/timing.md`. Every arc of the ten cells is written, none is left out.
 
 | figure | value |
 | --- | --- |
@@ -165,11 +178,11 @@ signoff's arcs check passed 253 of 253 items in `.ci/run` on a fresh clone of co
 
 ### Timed paths
 
-`make paths` at commit 0a25122 wrote `reports/sky130_tt_025C_1v80/paths.md`, and `.ci/run` on a fresh clone of commit 778f849 gave the same figures. At an input slew of 0.1 ns and a load of 5 fF, OpenSTA's delay of the eleven listed paths lies between −1.12% and +6.65% of the transistor-level ngspice delay, against a bound of 10%. The worst is parity_select from second[2] rising to parity, 521.13 ps against 488.64 ps, through the B1 arc of fl_o21ai_parfoot. Each design's SDF reads back with every delay annotated and no warning. Four of the longest paths have no legal vector and are not simulated. They stand under `[[no_vector]]` in `study/paths.toml`, and every run derives them again and fails if one finds a vector. No vector switches the longest path of adder_slice, from b[0] falling to sum[3], and on the other three the logic cannot hold the B1 arc's A1 A2 at 01, the side state that sets the table value, through the edge.
+`make paths` at commit 5c6b351 wrote `reports/sky130_tt_025C_1v80/paths.md`, and `.ci/run` on a fresh clone of commit 778f849 gave the same figures. At an input slew of 0.1 ns and a load of 5 fF, OpenSTA's delay of the eleven listed paths lies between −1.12% and +6.65% of the transistor-level ngspice delay, against a bound of 10%. The worst is parity_select from second[2] rising to parity, 521.13 ps against 488.64 ps, through the B1 arc of fl_o21ai_parfoot. Each design's SDF reads back with every delay annotated and no warning. Four of the longest paths have no legal vector and are not simulated. They stand under `[[no_vector]]` in `study/paths.toml`, and every run derives them again and fails if one finds a vector. No vector switches the longest path of adder_slice, from b[0] falling to sum[3], and on the other three the logic cannot hold the B1 arc's A1 A2 at 01, the side state that sets the table value, through the edge.
 
 ### Kit cross-check library
 
-`make kit` at commit fd3baae wrote `reports/sky130_tt_025C_1v80/kit_leakage.md` and `kit_timing.md`, and `.ci/run` on a fresh clone of commit 778f849 built the same library. In that run signoff's reference check gave a median error of 8.95% for the kit cells' delays and slews against the kit's own tables at tt_025C_1v80, against the bound of 10% for extracted netlists, and its arcs check passed 138 of 138 items. Every arc is written. max_capacitance runs from 44.4 fF (nor3_1) to 140.3 fF (inv_1), and the worst error between the grid points after refinement is 4.87% (11.46 ps), nand2_1 A cell_fall at 0.467 ns and 14.8 fF. The planted dropped_capacitors fault, which reads the netlists without their wiring capacitors and characterises nand2_1 again, fails five of signoff's arcs items of nand2_1, the worst a rise slew 8.5% under ngspice.
+`make kit` at commit 5c6b351 wrote `reports/sky130_tt_025C_1v80/kit_leakage.md` and `kit_timing.md`, and `.ci/run` on a fresh clone of commit 778f849 built the same library. In that run signoff's reference check gave a median error of 8.95% for the kit cells' delays and slews against the kit's own tables at tt_025C_1v80, against the bound of 10% for extracted netlists, and its arcs check passed 138 of 138 items. Every arc is written. max_capacitance runs from 44.4 fF (nor3_1) to 140.3 fF (inv_1), and the worst error between the grid points after refinement is 4.87% (11.46 ps), nand2_1 A cell_fall at 0.467 ns and 14.8 fF. The planted dropped_capacitors fault, which reads the netlists without their wiring capacitors and characterises nand2_1 again, fails five of signoff's arcs items of nand2_1, the worst a rise slew 8.5% under ngspice.
 
 The project's leakage of each state against the kit's `leakage_power` of the same state, as a ratio:
 
@@ -182,4 +195,4 @@ The project's leakage of each state against the kit's `leakage_power` of the sam
 | sky130_fd_sc_hd__nor3_1 | 0.054 (A&!B&!C) | 35.462 (A&B&C) | 0.769 |
 | sky130_fd_sc_hd__o21ai_1 | 0.528 (!A1&!A2&!B1) | 4.970 (A1&A2&B1) | 0.657 |
 
-nand2_1 draws 0.0176, 0.205, 0.157 and 5.41 pW in states 00, 01, 10 and 11, against the kit's 0.0301, 0.280, 0.220 and 7.94 pW. In the four states of nor3_1 with C high the project gives 2.70 to 2.71 pW, of which 99.7% to 100% leaves through the devices' bulk terminals, against the kit's 0.076 to 3.00 pW. The kit's Liberty states neither its netlist nor its gmin, and the project has not measured the reason for any ratio.
+nand2_1 draws 0.0176, 0.205, 0.157 and 5.41 pW in states 00, 01, 10 and 11, against the kit's 0.0301, 0.280, 0.220 and 7.94 pW. In the four states of nor3_1 with C high the project gives 2.70 to 2.71 pW, against the kit's 0.076 to 3.00 pW. Of that current 99.7% to 99.9% is the gate-induced source leakage of the PMOS gated by C, whose gate sits at 1.8 V over its source at Y, as BSIM4 reports it for the device. GIDL is also the largest term, 95.3% to 99.8% of the current, in every state of the other kit cells with an off PMOS whose gate sits at 1.8 V over a diffusion at 0 V: inv_1 A, buf_1 in both states, nand2_1 A&B, nand3_1 A&B&C and the three o21ai_1 states with B1 high and A1 or A2 high. The kit's Liberty states neither its netlist nor its gmin, and the project has not measured the reason for any ratio.
