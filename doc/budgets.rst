@@ -47,6 +47,8 @@ With the IHP SG13G2 copy, ``make test`` also runs ``make study``, ``make map`` a
 
 With the kit cross-check library and the timed paths, ``make test`` also runs ``make kit``, which characterises 15 arcs of the six kit cells on their extracted netlists, ``make paths``, and ``signoff run`` on the kit cross-check configuration with its one planted fault. ``.ci/run`` on a fresh clone of commit 778f849 under ``env -i`` took 715 s (11.9 min) of wall time and 53.4 min of CPU on 8 cores, and 1797 s (29.9 min) of wall time and 54.5 min of CPU with ``taskset -c 0,1``, each run once. pytest took 63 s and 57 s. signoff's seven planted faults of the own cells took 92 s and 211 s, and the kit configuration's one fault 71 s and 91 s. Before that commit, the characterisation of the kit cells in a working tree, states and timing with four workers on four cores, took 3 min 50 s of wall time and 12.3 min of CPU, in one run.
 
+With the bulk split, the package grouped by step and the tests of this step, ``.ci/run`` on a fresh clone of commit 0cca7c2 under ``env -i`` took 1306 s (21.8 min) of wall time and 91.6 min of CPU on 8 cores, and on a fresh clone of commit 1a9aece, which changed only the pending list and a line of ``tests/cases/README.md``, 2511 s (41.9 min) of wall time and 76.9 min of CPU with ``taskset -c 0,1``, each run once with the machine otherwise idle. pytest took 99 s and 108 s for 742 tests. signoff's faults took 192 s and 214 s for the own sky130 cells, 52 s and 31 s for the IHP copy, and 118 s and 88 s for the kit configuration. The same day ``.ci/run`` on a fresh clone of commit 8c97f72, before this step, took 1513 s of wall time on 8 cores while other work shared the machine, against 859 s for the same code in an earlier session, so part of the rise from the 30.6 min on two cores at commit dcf0cef is the machine. The sums of the timing decks' own times in the two 8-core runs of that day were 2768 s at commit 0cca7c2 and 3063 s at commit 8c97f72. The state decks now also save each device's GIDL, impact-ionisation and diode currents, which left the 36 state decks at 20 s of summed time in both runs.
+
 At commit 54a2270, ``make paths`` in a working tree after ``make study`` and ``make map``, with ``build/runs/sky130/tt_025C_1v80/paths`` removed before each run, took 18.2 to 19.0 s of wall time and 53.6 to 59.3 s of CPU on four cores (``taskset -c 4-7``), and 28.9 to 35.0 s of wall time and 51.4 to 62.8 s of CPU on two (``taskset -c 4,5``), each run three times. It runs OpenSTA twice for each of the three designs and eleven path decks, which took 1.5 to 9.7 s each.
 
 At commit 81ab6a9, with report_power and the playback and before the timing views, ``.ci/run`` on a fresh clone took 313 s on 8 cores and 316 s with ``taskset -c 0,1``, each run once, with the five faults at 85 s and 125 s.

@@ -136,7 +136,7 @@ Four paths have no legal vector and were not simulated. No vector switches the l
 Kit cross-check library
 -----------------------
 
-``make kit`` at commit 5c6b351 characterised six of the kit's own cells on the netlists that ``signoff extract`` writes from their layouts. Its reports are ``kit_leakage.md`` and ``kit_timing.md``. In ``.ci/run`` on a fresh clone of commit 778f849, signoff's reference check gave a median error of 8.95% for their delays and slews against the kit's own tables, within the bound of 10% for extracted netlists. The project's characterisation method therefore reproduces the kit's timing to within that median on the kit's own layouts.
+``make kit`` at commit 5c6b351 characterised six of the kit's own cells on the netlists that ``signoff extract`` writes from their layouts. Its reports are ``kit_leakage.md`` and ``kit_timing.md``. In ``.ci/run`` on a fresh clone of commit 0cca7c2, signoff's reference check gave a median error of 8.95% for their delays and slews against the kit's own tables, within the bound of 10% for extracted netlists. The project's characterisation method therefore reproduces the kit's timing to within that median on the kit's own layouts.
 
 The leakage states do not agree in the same way. Over the 32 states the project's value runs from 0.054 to 35.5 times the kit's, with a median of 0.657. nand2_1 lies at 0.585 to 0.733 of the kit in every state, and nand3_1 at 0.440 to 1.126. The largest ratios are in nor3_1, whose four states with C high each draw 2.70 pW, where the kit gives 0.076 to 3.00 pW. 99.7% to 99.9% of that current is the gate-induced source leakage of the PMOS gated by C, whose gate sits at 1.8 V over its source at Y, as BSIM4 reports it. GIDL is the largest term, 95.3% to 99.8%, in every state of the six kit cells with an off PMOS whose gate sits at 1.8 V over a diffusion at 0 V. The kit's Liberty states neither its netlist nor its gmin, and the project has not measured why the two differ.
 

@@ -1,6 +1,6 @@
 # fixedleak
 
-fixedleak measures the leakage of static CMOS cells in each fixed input state and asks whether a count of strongly inverted transistors, as in "Design Techniques for Gate-Leakage Reduction in CMOS Circuits", predicts it as well as simulating every state in ngspice. The direct method runs one ngspice deck per cell that sweeps every input state with a 0 V probe on every device terminal, checks each state, and writes a Liberty library with one `leakage_power` group per state. The structure estimate classifies each transistor by switch-level analysis and counts the strongly inverted ones, weighted by W·L and by k_p for a PMOS, with k_p and I_unit fitted from single-device runs. doc/method.rst describes both methods. doc/design_review.rst lists the review findings with the fix and the test or run that covers each. doc/results.rst gives the study's answer on sky130.
+fixedleak measures the leakage of static CMOS cells in each fixed input state and asks whether a count of strongly inverted transistors, as in "Design Techniques for Gate-Leakage Reduction in CMOS Circuits", predicts it as well as simulating every state in ngspice. The direct method runs one ngspice deck per cell that sweeps every input state with a 0 V probe on every device terminal, checks each state, and writes a Liberty library with one `leakage_power` group per state. The structure estimate classifies each transistor by switch-level analysis and counts the strongly inverted ones, weighted by W·L and by k_p for a PMOS, with k_p and I_unit fitted from single-device runs. doc/method.rst describes both methods and the package layout. doc/design_review.rst lists the review findings with the fix and the test or run that covers each. doc/results.rst gives the study's answer on sky130.
 
 This release characterises ten cells on sky130 at tt_025C_1v80, in two variants of the kit's models, and the same ten cells on IHP SG13G2 at tt_025C_1v20, whose models carry gate tunnelling as shipped: fl_inv, fl_buf, fl_nand2_atop, fl_nand2_btop, fl_nand3, fl_nand3_sized, fl_nor3, fl_nor3_sized, fl_o21ai_parfoot and fl_o21ai_serfoot. The shipped variant is the kit's models as they are, and the Liberty comes from it. The tunnelling variant switches on BSIM4 gate tunnelling in a copy of the kit's transistor cards written under `build/`, because the shipped cards have none. Every device carries the diffusion geometry of the kit's own layouts. The reference inverter and the series devices of the two sized cells are sized by simulation, and Yosys maps the small designs under `designs/` onto the written library. The study ranks every cell's states by both methods, gives their rank agreement and the estimate's error, and finds the best assignment of signals to interchangeable pins for stated signal probabilities. OpenSTA's `report_power` on the mapped designs is compared with the project's own sum of the tables, and the tables are played back against a transistor-level ngspice run of a mapped design. Every cell has pin capacitance, max_capacitance and delay and slew tables for every arc, each table holding the slowest side state at each point, and a Verilog view under `verilog/` with the function and a `specify` block. A fixed list of paths through the mapped designs is timed in OpenSTA and at transistor level in ngspice. A second library, the kit cross-check library, characterises six of the kit's own cells (sky130_fd_sc_hd__inv_1, buf_1, nand2_1, nand3_1, nor3_1 and o21ai_1) with the same code on the netlists that `signoff extract` writes from their layouts, and signoff judges its delays and slews against the kit's own tables.
 
@@ -174,15 +174,15 @@ Each state is solved twice, with 0 V at the ground rail and with 0 V at the powe
 | worst error between the grid points before refinement | 9.88% (3.80 ps), fl_nor3 A cell_fall at 1.075 ns and 0.724 fF |
 | worst error between the grid points after refinement | 4.77% (12.51 ps), fl_nand3_sized A cell_rise at 0.467 ns and 17.6 fF, 0.95 of the bound of 5% or 2 ps |
 
-signoff's arcs check passed 253 of 253 items in `.ci/run` on a fresh clone of commit 40b7d78, whose build gave the same Liberty, with each delay and slew table compared with ngspice at one grid point and at one point between. The planted first_side_state fault, which writes each table from the first side state of its arc, was caught at fl_o21ai_serfoot B1, whose cell_rise at 0.282 ns and 1.02 fF held 146.3 ps against 156.1 ps in the slowest side state, A1 A2 = 11. At fl_o21ai_parfoot B1 the first side state, A1 A2 = 01, is the slowest at every point, so the fault leaves those tables unchanged.
+signoff's arcs check passed 253 of 253 items in `.ci/run` on a fresh clone of commit 0cca7c2, whose build gave the same Liberty, with each delay and slew table compared with ngspice at one grid point and at one point between. The planted first_side_state fault, which writes each table from the first side state of its arc, was caught at fl_o21ai_serfoot B1, whose cell_rise at 0.282 ns and 1.02 fF held 146.3 ps against 156.1 ps in the slowest side state, A1 A2 = 11. At fl_o21ai_parfoot B1 the first side state, A1 A2 = 01, is the slowest at every point, so the fault leaves those tables unchanged.
 
 ### Timed paths
 
-`make paths` at commit 5c6b351 wrote `reports/sky130_tt_025C_1v80/paths.md`, and `.ci/run` on a fresh clone of commit 778f849 gave the same figures. At an input slew of 0.1 ns and a load of 5 fF, OpenSTA's delay of the eleven listed paths lies between −1.12% and +6.65% of the transistor-level ngspice delay, against a bound of 10%. The worst is parity_select from second[2] rising to parity, 521.13 ps against 488.64 ps, through the B1 arc of fl_o21ai_parfoot. Each design's SDF reads back with every delay annotated and no warning. Four of the longest paths have no legal vector and are not simulated. They stand under `[[no_vector]]` in `study/paths.toml`, and every run derives them again and fails if one finds a vector. No vector switches the longest path of adder_slice, from b[0] falling to sum[3], and on the other three the logic cannot hold the B1 arc's A1 A2 at 01, the side state that sets the table value, through the edge.
+`make paths` at commit 5c6b351 wrote `reports/sky130_tt_025C_1v80/paths.md`, and `.ci/run` on a fresh clone of commit 0cca7c2 gave the same figures. At an input slew of 0.1 ns and a load of 5 fF, OpenSTA's delay of the eleven listed paths lies between −1.12% and +6.65% of the transistor-level ngspice delay, against a bound of 10%. The worst is parity_select from second[2] rising to parity, 521.13 ps against 488.64 ps, through the B1 arc of fl_o21ai_parfoot. Each design's SDF reads back with every delay annotated and no warning. Four of the longest paths have no legal vector and are not simulated. They stand under `[[no_vector]]` in `study/paths.toml`, and every run derives them again and fails if one finds a vector. No vector switches the longest path of adder_slice, from b[0] falling to sum[3], and on the other three the logic cannot hold the B1 arc's A1 A2 at 01, the side state that sets the table value, through the edge.
 
 ### Kit cross-check library
 
-`make kit` at commit 5c6b351 wrote `reports/sky130_tt_025C_1v80/kit_leakage.md` and `kit_timing.md`, and `.ci/run` on a fresh clone of commit 778f849 built the same library. In that run signoff's reference check gave a median error of 8.95% for the kit cells' delays and slews against the kit's own tables at tt_025C_1v80, against the bound of 10% for extracted netlists, and its arcs check passed 138 of 138 items. Every arc is written. max_capacitance runs from 44.4 fF (nor3_1) to 140.3 fF (inv_1), and the worst error between the grid points after refinement is 4.87% (11.46 ps), nand2_1 A cell_fall at 0.467 ns and 14.8 fF. The planted dropped_capacitors fault, which reads the netlists without their wiring capacitors and characterises nand2_1 again, fails five of signoff's arcs items of nand2_1, the worst a rise slew 8.5% under ngspice.
+`make kit` at commit 5c6b351 wrote `reports/sky130_tt_025C_1v80/kit_leakage.md` and `kit_timing.md`, and `.ci/run` on a fresh clone of commit 0cca7c2 built the same library. In that run signoff's reference check gave a median error of 8.95% for the kit cells' delays and slews against the kit's own tables at tt_025C_1v80, against the bound of 10% for extracted netlists, and its arcs check passed 138 of 138 items. Every arc is written. max_capacitance runs from 44.4 fF (nor3_1) to 140.3 fF (inv_1), and the worst error between the grid points after refinement is 4.87% (11.46 ps), nand2_1 A cell_fall at 0.467 ns and 14.8 fF. The planted dropped_capacitors fault, which reads the netlists without their wiring capacitors and characterises nand2_1 again, fails five of signoff's arcs items of nand2_1, the worst a rise slew 8.5% under ngspice.
 
 The project's leakage of each state against the kit's `leakage_power` of the same state, as a ratio:
 
