@@ -231,8 +231,9 @@ def play_back(kit, corner, cells, netlists, settings=SETTINGS, workers=None):
               playback_deck(design, netlists, kit, corner, vectors), kit)
     run_jobs([job], workers)
     powers = simulated_powers(job, design, kit, corner, vectors, [levels for levels, _ in expected])
+    played = zip(vectors, powers, expected, strict=True)
     result = Result(name, design.inputs, seed, tuple(Playback(bit_string(design, vector), power, tables)
-                                                     for vector, power, (_, tables) in zip(vectors, powers, expected, strict=True)))
+                                                     for vector, power, (_, tables) in played))
     worst = result.worst
     print(f"playback {name}: {len(vectors)} vectors, worst error {worst.error:+.3%} at {worst.bits}, "
           f"median {result.median:.3%}", flush=True)

@@ -16,6 +16,8 @@ GATE_MODEL_FLOOR = 1e-22
 GMIN_BOUND = 0.01
 LEVEL_BOUND = 0.10
 RESOLUTION_FLOOR = 1e-4
+# the parts of the current that the sources deliver
+TERMS = ("i_gate", "i_sub", "i_gidl", "i_impact", "i_junction")
 FAILURE_WORDS = ("aborted", "error", "fail", "singular", "too small", "no convergence", "not converge")
 
 

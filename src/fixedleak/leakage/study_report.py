@@ -12,11 +12,10 @@ from ..cells import read_library
 from ..report import (ReportError, current_record, estimate_tables, generator_path, percent, report_folder, run_line,
                       table)
 from ..study import ROOT, cell_folder, load_cells, passing_cells, read_states
-from .direct import GATE_MODEL_FLOOR
+from .direct import GATE_MODEL_FLOOR, TERMS
 
 STATE_COLUMNS = ("cell", "state", "when", "i_gate", "i_sub", "i_gidl", "i_impact", "i_junction", "i_supply", "p_total",
                  "resolution", "gate_resolution")
-TERMS = ("i_gate", "i_sub", "i_gidl", "i_impact", "i_junction")
 ESTIMATE_COLUMNS = ("units", "exact_units", "estimate", "exact_estimate")
 WEIGHTINGS = (("paper", "units", "estimate"), ("size-exact", "exact_units", "exact_estimate"))
 TARGETS = (("gate term", "i_gate", "gate_resolution", "rank_gate"), ("p_total", "p_total", "resolution", "rank_p_total"))

@@ -4,7 +4,7 @@ import numpy as np
 
 from . import crosscheck
 from ..decks import GMIN_STEPS
-from ..leakage.study_report import TERMS
+from ..leakage.direct import TERMS
 from ..report import ReportError, generator_path, table, write_report
 from ..study import RUN_RECORD, passing_cells, read_run_record, read_states
 from ..timing import arcs
