@@ -11,7 +11,7 @@ CORNER ?=
 CELLS ?=
 PYTEST_ARGS ?=
 
-.PHONY: study lib states sizing map power kit paths test pytest signoff clean
+.PHONY: study lib states sizing map power kit paths steps test pytest signoff clean
 
 $(READY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -44,6 +44,9 @@ kit: $(READY)
 paths: $(READY)
 	$(RUN) paths --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
 
+steps: $(READY)
+	$(RUN) steps --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
+
 pytest: $(READY)
 	PYTHONPATH=src $(VENV)/bin/python -m pytest -q $(PYTEST_ARGS)
 
@@ -58,15 +61,12 @@ signoff:
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: pytest
-	rm -rf build/runs build/results build/lib build/extracted build/verdicts
-	$(MAKE) --no-print-directory study
-	$(MAKE) --no-print-directory map
-	$(MAKE) --no-print-directory power
-	$(MAKE) --no-print-directory kit
-	$(MAKE) --no-print-directory paths
-	$(MAKE) --no-print-directory study KIT=ihp-sg13g2
-	$(MAKE) --no-print-directory map KIT=ihp-sg13g2
-	$(MAKE) --no-print-directory power KIT=ihp-sg13g2
+	rm -rf build/runs build/results build/lib build/extracted build/verdicts build/verilog
+	for kit in sky130 ihp-sg13g2; do \
+	  for step in study steps map power kit paths; do \
+	    $(MAKE) --no-print-directory $$step KIT=$$kit || exit 1; \
+	  done; \
+	done
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -16,11 +16,12 @@ cload {{output}} 0 1f
 
 .control
 set num_threads=1
-* the points of this deck: input slew in ns, load in pF and settling time in ns
+* the points of this deck: input slew in ns, load in pF, settling time in ns and maximum step in ps
 * compose makes a scalar of a single value, which cannot be indexed, so each list ends in an unused 0
 compose slews values {{slews}} 0
 compose loads values {{loads}} 0
 compose settles values {{settles}} 0
+compose steps values {{steps}} 0
 let point = 0
 while point < {{point_count}}
   let ramp = slews[point] * 1e-9 / {{swing}}
@@ -32,6 +33,8 @@ while point < {{point_count}}
   let stop = second_edge + ramp + width
   let first_end = second_edge
   let finish = stop + 10e-12
+  let step = steps[point] * 1e-12
+  let retry = step * {{retry_share}}
   alter cload = $&load
   alter @{{source}}[pulse] = [ 0 {{voltage}} $&first_edge $&ramp $&ramp $&width 1 ]
   * each measurement keeps its sentinel when it fails
@@ -43,15 +46,15 @@ while point < {{point_count}}
   let second_transition = {{sentinel}}
   let second_charge = {{sentinel}}
   let second_level = {{sentinel}}
-  tran {{time_step}} $&finish 0 {{maximum_step}}
+  tran {{time_step}} $&finish 0 $&step
   * ngspice 45 stopped some runs with "timestep too small" where an edge of the pulse began, at a maximum step
-  * of exactly 1 ps; such a point is run once more at a maximum step of {{retry_step}} s
+  * of exactly 1 ps; such a point is run once more at a maximum step {{retry_share}} times as long
   let reached = time[length(time) - 1]
   if reached < stop
     echo "retry $&point"
     setplot const
     destroy all
-    tran {{time_step}} $&finish 0 {{retry_step}}
+    tran {{time_step}} $&finish 0 $&retry
   end
   meas tran first_delay trig v({{pin}}) val={{half}} rise=1 targ v({{output}}) val={{half}} {{first_output}}=1
   meas tran first_transition trig v({{output}}) val={{first_from}} {{first_output}}=1 targ v({{output}}) val={{first_to}} {{first_output}}=1
@@ -67,7 +70,7 @@ while point < {{point_count}}
   let point = point + 1
 end
 * the job's raw file holds the points of the deck
-write {{raw}} slews loads settles
+write {{raw}} slews loads settles steps
 quit
 .endc
 .end

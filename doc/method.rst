@@ -316,7 +316,11 @@ Timing views
 
 ``src/fixedleak/timing/arcs.py`` gives every cell delay and slew tables, pin capacitance and max_capacitance, with the shipped models. An arc runs from an input to the output in each side state of the other inputs that lets the input move the output. The inverter, the buffer and the NAND and NOR cells have one side state per input. fl_o21ai_parfoot and fl_o21ai_serfoot have three for B1 (A1 A2 at 01, 10 and 11) and one for each of A1 and A2. An input that moves the output both ways is refused.
 
-``decks/arc.sp`` is the deck of one arc and side state. The switching input is a ``pulse`` that rises and then falls, each ramp taking the slew over 0.6 for its whole swing, so that 20% to 80% of it takes the slew. A capacitor loads the output. The control block visits the deck's points with ``alter`` on the capacitor and the pulse and runs ``tran`` with a maximum step of 1 ps. For each edge it measures the delay from 50% of the input to 50% of the output, the output slew from 20% to 80%, the charge that the input source delivers, and the output level at the end of the edge's window. Each window lasts the ramp and a settling time of 0.4 ns plus four times 1.5 ns scaled by the load over max_capacitance. Every measurement starts at a sentinel of −1. A point whose sentinel survives, whose output ends a window more than 1% from its rail, whose input took no charge, or whose line in the log is missing or holds an unread value fails the arc, naming the cell, the input, the side state and the point. ngspice 45 stopped a few runs with "timestep too small" where an edge of the pulse began, at a maximum step of exactly 1 ps and not at 0.99 or 1.01 ps. The deck runs such a point once more at 0.99 ps.
+``decks/arc.sp`` is the deck of one arc and side state. The switching input is a ``pulse`` that rises and then falls, each ramp taking the slew over 0.6 for its whole swing, so that 20% to 80% of it takes the slew. A capacitor loads the output. The control block visits the deck's points with ``alter`` on the capacitor and the pulse and runs ``tran`` with each point's own maximum step. For each edge it measures the delay from 50% of the input to 50% of the output, the output slew from 20% to 80%, the charge that the input source delivers, and the output level at the end of the edge's window. Each window lasts the ramp and a settling time of 0.4 ns plus four times 1.5 ns scaled by the load over max_capacitance. Every measurement starts at a sentinel of −1. A point whose sentinel survives, whose output ends a window more than 1% from its rail, whose input took no charge, or whose line in the log is missing or holds an unread value fails the arc, naming the cell, the input, the side state and the point. ngspice 45 stopped a few runs with "timestep too small" where an edge of the pulse began, at a maximum step of exactly 1 ps and not at 0.99 or 1.01 ps. The deck runs such a point once more at 0.99 times its step.
+
+The maximum step of a point is 0.07 times its expected output edge, held between 1 ps and 5 ps. The expected edge is the larger of two figures. One is the load times the slowest growth of the cell's faster output edge, over all arcs, between the first two loads of the max_capacitance search (5 and 20 fF at an input slew of 1.5 ns). The other is 0.02 times the input slew, which covers a slow ramp into a small load, where the output edge follows the input. On the committed 1 ps tables of the ten own cells and the six kit cells at sky130 tt, no output slew fell below 0.61 times this figure (fl_nor3 A falling at 0.023 ns and 3.4 fF), so the step stays under an eighth of the edge that it resolves. A tenth of the expected edge left the second simulation of fl_o21ai_parfoot at 0.86 of its bound, and 0.07 at 0.47. The first two points of the search, which come before the growth is known, take the input term alone. The timing record keeps the growth, so the step of every point can be formed again.
+
+``fixedleak steps`` is the second source of the rule. It simulates every point of the refined grid of one cell per kit again (fl_o21ai_parfoot on sky130 and fl_nand2_atop on IHP SG13G2), every arc and side state, at a fixed maximum step of 1 ps, and every delay and slew of the timing record must lie within 0.5% or 0.2 ps of it, whichever is larger. A value that misses fails the command. ``reports/<kit>_<corner>/step_rule.md`` gives the largest difference of each table with the step that the rule gave there.
 
 max_capacitance is the load at which the slower output slew of the slowest arc reaches 1.5 ns at an input slew of 1.5 ns, rounded down to 0.1 fF. The search measures 5 fF and 20 fF, extrapolates to 1.5 ns, brackets the guess at 0.8 and 1.25 times, and splits the bracket into quarters on the 0.1 fF grid until its ends are one step apart.
 
@@ -359,7 +363,7 @@ Timed paths
 
 ``fixedleak paths`` times a fixed list of paths through the mapped designs in OpenSTA and at transistor level in ngspice, and reads each design's SDF back into OpenSTA. ``study/paths.toml`` gives the input slew, 0.1 ns from 20% to 80%, the load on every output, 5 fF, and each path by design, launching input and edge, and capturing output. It lists eleven paths from among the longest of each design at that slew and load that have a legal vector, chosen to cover several launching inputs and both edges, four of them through the B1 arc of fl_o21ai_parfoot.
 
-``sta/paths.tcl`` has OpenSTA read the Liberty that the study last wrote and one mapped netlist, set the slew with ``set_input_transition`` and the load with ``set_load``, and report each path with ``report_checks -unconstrained`` and the fields fanout, cap, slew and input_pins at six digits, between two lines that name the path. The first run ends with ``write_sdf -digits 6``. A second run reads the same Liberty and netlist and the SDF with ``read_sdf``, reports ``report_annotated_delay`` and then the same paths. A warning or an error in either log, a non-zero exit, a line that is not read, a path that is missing or not on the list, a delay that the SDF does not annotate, and an arrival that moves by more than 0.01 ps after ``read_sdf`` fail the command.
+``sta/paths.tcl`` has OpenSTA read the Liberty that the study last wrote and one mapped netlist, set the slew with ``set_input_transition`` and the load with ``set_load``, and report each path with ``report_checks -unconstrained`` and the fields fanout, cap, slew and input_pins at nine digits, between two lines that name the path. The first run ends with ``write_sdf -digits 6``. A second run reads the same Liberty and netlist and the SDF with ``read_sdf``, reports ``report_annotated_delay`` and then the same paths. A warning or an error in either log, a non-zero exit, a line that is not read, a path that is missing or not on the list, a delay that the SDF does not annotate, and an arrival that moves by more than 0.01 ps after ``read_sdf`` fail the command.
 
 ``src/fixedleak/timing/sta_report.py`` reads each path cell by cell, with the input and output pin, their edges, the slew at the input and the load on the output. ``src/fixedleak/timing/paths.py`` then requires the cells to connect in the netlist from the launching input to the capturing output. Each cell's delay, read from its timing record at that slew and load with the slowest side state at every table point, must equal OpenSTA's within 0.01 ps, or the Liberty and the records come from different runs. Each side state's own table of the arc, cell_rise or cell_fall by the output's edge, is then interpolated bilinearly at the same slew and load. The side states within 0.1 ps of the slowest are legal, twice the 0.05 ps by which a 1 ps maximum step differed from 0.2 ps in a trial of the arc deck.
 

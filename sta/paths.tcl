@@ -11,7 +11,7 @@ set_load {{load}} [all_outputs]
 proc report_path {number from edge to} {
   puts "path $number begins"
   report_checks -unconstrained -${edge}_from [get_ports $from] -to [get_ports $to] \
-    -fields {fanout cap slew input_pins} -digits 6
+    -fields {fanout cap slew input_pins} -digits 9
   puts "path $number ends"
 }
 

@@ -81,7 +81,7 @@ def test_ihp_record():
     assert (kit.pmos_bulk, kit.nmos_bulk) == ("VDD", "VSS")
     assert (kit.minimum_width, kit.minimum_length) == (0.15, 0.13)
     assert dict(kit.environment) == {"PDK": "ihp-sg13g2"}
-    assert not kit.timing_views and get_kit("sky130").timing_views
+    assert kit.step_cell == "fl_nand2_atop" and get_kit("sky130").step_cell == "fl_o21ai_parfoot"
 
 
 def test_ihp_model_section_is_written_out_with_an_absolute_include():

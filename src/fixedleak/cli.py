@@ -30,9 +30,12 @@ from .timing.arcs import TimingError, read_record
 from .timing.paths import BOUND as PATH_BOUND, PathError, run_paths
 from .timing.paths_report import write_paths
 from .timing.sizing import SizingError, size_cells
+from .timing import step_rule
+from .timing.step_rule import second_simulation
+from .timing.step_rule_report import write_step_rule
 from .timing.sizing_report import write_sizing
 from .timing.timing_report import write_timing
-from .timing.views import write_views
+from .timing.views import VERILOG_FOLDER, write_views
 from .verilog import VerilogError
 
 INPUT_ERRORS = (KitError, ToolError, NetlistError, CellError, DeckError, StructureError, TunnellingError,
@@ -53,13 +56,15 @@ def arguments(argv):
                        ("map", "map every design under designs/ onto the built Liberty with Yosys and ABC"),
                        ("power", "compare report_power with the Python sum and play the tables back in ngspice"),
                        ("paths", "time the listed paths in OpenSTA and ngspice, and read each design's SDF back"),
-                       ("verilog", "write the Verilog view of every cell under verilog/ from the last study's timing"),
+                       ("steps", "simulate every grid point of the kit's step cell again at the finest step and "
+                                 "compare it with the timing record"),
+                       ("verilog", "write the Verilog view of every cell under verilog/KIT from the last study's timing"),
                        ("kit", "characterise the kit's own cells on their extracted netlists, write the kit cross-check "
                                "library and compare its leakage states with the kit's")):
         step = steps.add_parser(name, help=text)
         step.add_argument("--kit", default="sky130")
         step.add_argument("--corner", default=None, help="the kit's first corner if not given")
-        if name not in ("lib", "report", "sizing", "map", "power", "paths", "verilog"):
+        if name not in ("lib", "report", "sizing", "map", "power", "paths", "verilog", "steps"):
             step.add_argument("--cells", nargs="*", default=None)
             step.add_argument("--workers", type=int, default=None)
     return parser.parse_args(argv)
@@ -91,6 +96,21 @@ def check_paths(kit, corner, command):
         raise RunError("\n".join(misses))
 
 
+def check_steps(kit, corner, command):
+    record, differences = second_simulation(kit, corner)
+    write_step_rule(kit, corner, command, record, differences)
+    missed = [difference for difference in differences if not difference.passes]
+    for name, worst in step_rule.worst_by_table(differences).items():
+        print(f"{record['cell']} {name}: largest difference {worst.error * 1e3:.3f} ps at {worst.slew:g} ns and "
+              f"{worst.load * 1e3:g} fF, {worst.share:.2f} of the bound", flush=True)
+    if missed:
+        worst = max(missed, key=lambda difference: difference.share)
+        raise RunError(f"{len(missed)} values of {record['cell']} miss {step_rule.RELATIVE_BOUND:.1%} or "
+                       f"{step_rule.ABSOLUTE_BOUND * 1e3:g} ps against the {step_rule.FIXED_STEP:g} ps step, the worst "
+                       f"{worst.table} of {worst.pin} by {worst.error * 1e3:.3f} ps at {worst.slew:g} ns and "
+                       f"{worst.load * 1e3:g} fF")
+
+
 def main(argv=None):
     options = arguments(sys.argv[1:] if argv is None else argv)
     try:
@@ -113,8 +133,7 @@ def main(argv=None):
         if options.step in ("study", "report"):
             write_tunnelling(kit, corner, names)
             write_study(kit, corner, names)
-            if kit.timing_views:
-                write_timing(kit, corner, names)
+            write_timing(kit, corner, names)
         if options.step == "map":
             require_tool("yosys")
             for mapping in map_designs(kit, corner):
@@ -122,7 +141,7 @@ def main(argv=None):
         if options.step == "verilog":
             entries, _ = load_cells(kit)
             records = {name: read_record(timing_folder(kit, corner), name) for name in entries}
-            for path in write_views(entries, records):
+            for path in write_views(entries, records, VERILOG_FOLDER / kit.name):
                 print(f"wrote {path}", flush=True)
         if options.step == "power":
             require_tool("sta")
@@ -134,6 +153,9 @@ def main(argv=None):
             build_kit_library(kit, corner, command)
             write_kit_leakage(kit, corner)
             write_kit_timing(kit, corner)
+        if options.step == "steps":
+            require_tool("ngspice")
+            check_steps(kit, corner, command)
         if options.step == "paths":
             require_tool("sta")
             require_tool("ngspice")

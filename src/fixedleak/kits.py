@@ -105,8 +105,8 @@ class Kit:
     kit_library: KitLibrary | None = None
     environment: tuple = ()
     init_file: str | None = None
-    # whether the study characterises delay and slew tables on this kit
-    timing_views: bool = True
+    # the cell whose every grid point is simulated again at the finest step, as the second source of the step rule
+    step_cell: str = "fl_o21ai_parfoot"
     # the model variants that the study runs, the kit's models as shipped first
     variants: tuple = ("shipped",)
     # bsim4 for binned BSIM4 cards in the binding file, psp103 for PSP cards that its subcircuits include
@@ -284,7 +284,7 @@ IHP_SG13G2 = Kit(
     # the kit's .spiceinit loads the PSP OSDI files through $PDK_ROOT/$PDK, and the machine's PDK names sky130A
     environment=(("PDK", "ihp-sg13g2"),),
     init_file="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit",
-    timing_views=False,
+    step_cell="fl_nand2_atop",
     model_family="psp103",
     # Newton cycles on the gate current of the off PMOS of W 1.2 by L 0.13 µm at 1e-17 and 1e-16, and settles at
     # 3e-16 and 1e-15, where every NMOS gives the currents that it gives at 1e-17 (a probe at commit 92ac0c8)

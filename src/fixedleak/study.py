@@ -215,7 +215,9 @@ def characterise(kit, corner, names=None, workers=None, single_devices=True, com
         write_table(table, result_folder(kit, corner, variant) / DEVICE_TABLE)
     if single_devices:
         write_estimates(kit, corner, netlists)
-    if single_devices and timing and kit.timing_views:
+    # a state or pair that misses stops the run before the timing decks, which take most of its time
+    check_listing(misses, judged)
+    if single_devices and timing:
         records = characterise_timing(kit, corner, entries, netlists, run_folder(kit, corner, "timing"), workers)
         write_records(records, timing_folder(kit, corner))
         found, timed = timing_misses(records)
@@ -293,10 +295,9 @@ def build_library(kit, corner, command, names=None):
         raise RunError(f"no cell passes in the {LIBRARY_VARIANT} run, so no library is written")
     entries = {name: entries[name] for name in kept}
     table = read_states(kit, corner, entries)
-    records = {name: read_record(timing_folder(kit, corner), name) for name in kept} if kit.timing_views else None
+    records = {name: read_record(timing_folder(kit, corner), name) for name in kept}
     path = write_library(kit, corner, entries, {name: netlists[name] for name in kept}, table,
                          library_path(kit, corner), command, records)
-    if records:
-        write_views(entries, records, BUILD / "verilog")
+    write_views(entries, records, BUILD / "verilog" / kit.name)
     print(f"wrote {path} with {', '.join(entries)}", flush=True)
     return path

@@ -53,7 +53,16 @@ def abc_processes(log):
     return processes
 
 
-def process_ended(pid):
+def process_ended(pid, polls=100):
+    # SIGKILL reaches a process group asynchronously, and on a loaded machine a member still ran when the test looked
+    for _ in range(polls):
+        if process_gone(pid):
+            return True
+        time.sleep(0.05)
+    return False
+
+
+def process_gone(pid):
     try:
         status = Path(f"/proc/{pid}/stat").read_text()
     except FileNotFoundError:

@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 from types import SimpleNamespace
@@ -7,8 +8,8 @@ import pytest
 from fixedleak import study
 from fixedleak.timing import arcs
 from fixedleak.timing.arcs import (TABLES, Arc, CellTiming, Measurement, Miss, TimingError, arc_deck, bilinear,
-                                   capacitance_search, cell_arcs, cell_record, grid_loads, read_arc_log, refinement,
-                                   slowest, worst_errors)
+                                   capacitance_search, cell_arcs, cell_record, grid_loads, maximum_step, read_arc_log,
+                                   refinement, slowest, worst_errors)
 
 from conftest import CASES
 
@@ -159,6 +160,60 @@ def test_an_output_that_never_slows_fails_the_search():
         search(lambda load: 0.2)
 
 
+# a cell whose faster output edge grows by 10 ps per fF, on a grid from 0.01 to 1.5 ns and 0.5 to 100 fF
+@pytest.mark.parametrize("slew, load, step", [(0.01, 0.0005, 1.0), (0.01, 0.1, 5.0), (1.5, 0.0005, 2.1), (1.5, 0.1, 5.0)])
+def test_the_step_at_the_four_corners_of_a_grid(slew, load, step):
+    assert maximum_step(slew, load, 10.0) == step
+
+
+# the clamps lie at expected edges of 14.29 and 71.43 ps, loads of 1.4286 and 7.1429 fF
+@pytest.mark.parametrize("load, step", [(0.00142, 1.0), (0.00144, 1.008), (0.00714, 4.998), (0.00715, 5.0)])
+def test_the_step_is_0_07_of_the_expected_edge_just_inside_and_past_each_clamp(load, step):
+    assert maximum_step(0.01, load, 10.0) == step
+
+
+def test_before_the_edge_is_measured_the_step_follows_the_input_slew_alone():
+    assert maximum_step(1.5, 0.1) == 2.1
+    assert maximum_step(0.4, 0.1) == 1.0
+
+
+@pytest.mark.parametrize("slew, load, slope", [(0.0, 0.001, 10.0), (0.1, -0.001, 10.0), (0.1, 0.001, 0.0),
+                                               (0.1, 0.001, float("nan"))])
+def test_a_point_or_edge_without_size_gives_no_step(slew, load, slope):
+    with pytest.raises(TimingError, match="no maximum step"):
+        maximum_step(slew, load, slope)
+
+
+def test_the_deck_carries_each_point_its_own_step(kit, corner, nand2):
+    deck = arc_deck(nand2["fl_nand2_atop"], ARC, kit, corner, POINTS, [1.0, 1.0], [1.0, 3.5])
+    assert "compose steps values 1 3.5 0" in deck
+    assert "tran 1e-12 $&finish 0 $&step" in deck
+    with pytest.raises(TimingError, match="2 points with 2 settling times and 1 steps"):
+        arc_deck(nand2["fl_nand2_atop"], ARC, kit, corner, POINTS, [1.0, 1.0], [1.0])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_step_follows_the_slowest_growth_of_the_faster_edge_in_either_order(reverse):
+    cell = CellTiming.__new__(CellTiming)
+    cell.entry = SimpleNamespace(name="fl_nand2_atop")
+    low, high = (1.5, 0.005), (1.5, 0.02)
+    # A's fall grows by 8 ns per pF, B's rise by 6, and every other edge faster
+    found = {"A": {low: Measurement(0.1, 0.3, 0.1, 0.2, 0.001, 0.001), high: Measurement(0.2, 0.5, 0.2, 0.32, 0.001, 0.001)},
+             "B": {low: Measurement(0.1, 0.25, 0.1, 0.2, 0.001, 0.001), high: Measurement(0.2, 0.34, 0.2, 0.5, 0.001, 0.001)}}
+    if reverse:
+        found = dict(reversed(found.items()))
+    assert cell.fastest_growth(found, (0.005, 0.02)) == pytest.approx(6.0)
+
+
+def test_an_output_edge_that_does_not_grow_gives_no_step():
+    cell = CellTiming.__new__(CellTiming)
+    cell.entry = SimpleNamespace(name="fl_nand2_atop")
+    low, high = (1.5, 0.005), (1.5, 0.02)
+    found = {"A": {low: Measurement(0.1, 0.3, 0.1, 0.2, 0.001, 0.001), high: Measurement(0.2, 0.5, 0.2, 0.2, 0.001, 0.001)}}
+    with pytest.raises(TimingError, match="does not grow from 5 to 20 fF"):
+        cell.fastest_growth(found, (0.005, 0.02))
+
+
 def test_the_grid_loads_run_geometric_from_0_5_ff_to_max_capacitance():
     loads = grid_loads(0.032)
     assert loads[0] == 0.0005 and loads[-1] == 0.032 and len(loads) == 7
@@ -176,7 +231,7 @@ def nand2(kit, entries):
 def project_point(tmp_path, kit, corner, nand2, point):
     folder = tmp_path / "arc"
     folder.mkdir()
-    (folder / "deck.sp").write_text(arc_deck(nand2["fl_nand2_atop"], ARC, kit, corner, [point], [1.0]))
+    (folder / "deck.sp").write_text(arc_deck(nand2["fl_nand2_atop"], ARC, kit, corner, [point], [1.0], [1.0]))
     log = folder / "ngspice.log"
     log.write_text(subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout)
     return read_arc_log(log, ARC, [point], corner.voltage)[point]
@@ -208,6 +263,43 @@ def test_one_arc_point_against_a_hand_written_deck(tmp_path, kit, corner, nand2)
     assert measured.cell_rise == pytest.approx(found["rise_delay"], rel=0.01)
     assert measured.rise_transition == pytest.approx(found["rise_slew"], rel=0.01)
     assert found["fall_delay"] != pytest.approx(found["rise_delay"], rel=0.05)
+
+
+def test_one_ihp_arc_point_against_a_hand_written_deck(tmp_path, ihp_kit, ihp_corner):
+    from fixedleak.jobs import Job, run_job
+
+    _, netlists = study.load_cells(ihp_kit, ["fl_nand2_atop"])
+    cell = netlists["fl_nand2_atop"]
+    point = (0.1, 0.005)
+    job = Job("arc", tmp_path / "arc", arc_deck(cell, ARC, ihp_kit, ihp_corner, [point], [1.0], [1.0]), ihp_kit)
+    run_job(job)
+    measured = read_arc_log(job.log, ARC, [point], ihp_corner.voltage)[point]
+    # the kit's own .lib section and the committed cell file, with the input ramping over 1.2 V in 0.1 ns / 0.6
+    hand = "\n".join(["* IHP fl_nand2_atop A rising and falling into 5 fF with B high",
+                      ihp_kit.library_line(ihp_corner), f".include {cell.path}", ".temp 25",
+                      "vdd VDD 0 1.2", "vss VSS 0 0",
+                      "va A 0 pwl(0 0 1n 0 1.16667n 1.2 3n 1.2 3.16667n 0)", "vb B 0 1.2",
+                      "xcell A B VDD VSS Y fl_nand2_atop", "cy Y 0 5f",
+                      ".tran 1p 5n 0 1p",
+                      ".meas tran fall_delay trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1",
+                      ".meas tran fall_slew trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1",
+                      ".meas tran rise_delay trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1",
+                      ".meas tran rise_slew trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1", ".end"])
+    folder = tmp_path / "hand"
+    folder.mkdir()
+    for source, name in ihp_kit.run_files():
+        (folder / name).write_text(source.read_text())
+    (folder / "hand.sp").write_text(hand)
+    output = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, **dict(ihp_kit.environment))).stdout
+    found = {name: float(value) * 1e9 for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.MULTILINE)
+             if name in ("fall_delay", "fall_slew", "rise_delay", "rise_slew")}
+    assert measured.cell_fall == pytest.approx(found["fall_delay"], rel=0.01)
+    assert measured.fall_transition == pytest.approx(found["fall_slew"], rel=0.01)
+    assert measured.cell_rise == pytest.approx(found["rise_delay"], rel=0.01)
+    assert measured.rise_transition == pytest.approx(found["rise_slew"], rel=0.01)
+    assert found["fall_delay"] != pytest.approx(found["rise_delay"], rel=0.05)
+    assert found["fall_slew"] != pytest.approx(found["rise_slew"], rel=0.05)
 
 
 def test_pin_capacitance_against_the_charge_an_inverter_delivers(tmp_path, kit, corner, nand2):
@@ -294,6 +386,7 @@ def record_cell(capacitances, reverse):
     cell = CellTiming.__new__(CellTiming)
     cell.entry = SimpleNamespace(name="fl_o21ai_parfoot", inputs=("B1",))
     cell.max_capacitance = 0.005
+    cell.edge_slope = 10.0
     cell.arcs = [B1_10, B1_01] if reverse else [B1_01, B1_10]
     # points other than the first carry 5 fF, which the pin capacitance must not take
     cell.measurements = {arc: {(slew, load): Measurement(0.05, 0.04, 0.03, 0.02,

@@ -20,8 +20,15 @@ RELATIVE_MISS = 0.05
 ABSOLUTE_MISS = 0.002
 ADDED_LIMIT = 4
 TIME_STEP = 1e-12
-MAXIMUM_STEP = 1e-12
-RETRY_STEP = 0.99e-12
+# the maximum step of a point in ps is 0.07 times its expected output edge, held between 1 and 5 ps
+STEP_FLOOR = 1.0
+STEP_CEILING = 5.0
+STEP_SHARE = 0.07
+# The expected output edge is the larger of the load times the cell's slowest growth of its faster output edge,
+# and a fiftieth of the input slew. On the kit's and the own cells at sky130 tt the output slew never fell below
+# 0.61 times this, so the step stays under an eighth of the edge that it resolves.
+INPUT_SHARE = 0.02
+RETRY_SHARE = 0.99
 FIRST_EDGE = 50e-12
 SENTINEL = -1
 LEVEL_BOUND = 0.01
@@ -107,9 +114,21 @@ def settle_times(loads, max_capacitance):
     return [GRID_SETTLE + SETTLE_SLEWS * SLEW_LIMIT * load / max_capacitance for load in loads]
 
 
-def arc_deck(cell, arc, kit, corner, points, settles):
+def maximum_step(slew, load, edge_slope=None):
+    if not slew > 0 or not load > 0:
+        raise TimingError(f"no maximum step for slew {slew!r} ns and load {load!r} pF")
+    if edge_slope is not None and not edge_slope > 0:
+        raise TimingError(f"an output edge that grows by {edge_slope!r} ns per pF gives no maximum step")
+    expected = max(INPUT_SHARE * slew, 0.0 if edge_slope is None else edge_slope * load)
+    return float(f"{min(max(STEP_SHARE * expected * 1e3, STEP_FLOOR), STEP_CEILING):.6g}")
+
+
+def arc_deck(cell, arc, kit, corner, points, settles, steps):
     if not points:
         raise TimingError(f"{arc.describe()}: a deck without points")
+    if len(steps) != len(points) or len(settles) != len(points):
+        raise TimingError(f"{arc.describe()}: {len(points)} points with {len(settles)} settling times and "
+                          f"{len(steps)} steps")
     supplies = kit.supplies(corner)
     voltage = corner.voltage
     rails = {net: net for net in supplies}
@@ -136,6 +155,7 @@ def arc_deck(cell, arc, kit, corner, points, settles):
         "slews": " ".join(f"{slew:g}" for slew, _ in points),
         "loads": " ".join(f"{load:g}" for _, load in points),
         "settles": " ".join(f"{settle:g}" for settle in settles),
+        "steps": " ".join(f"{step:g}" for step in steps),
         "point_count": len(points),
         "swing": f"{SWING:g}",
         "start": f"{FIRST_EDGE:g}",
@@ -143,8 +163,7 @@ def arc_deck(cell, arc, kit, corner, points, settles):
         "voltage": f"{voltage:g}",
         "sentinel": SENTINEL,
         "time_step": f"{TIME_STEP:g}",
-        "maximum_step": f"{MAXIMUM_STEP:g}",
-        "retry_step": f"{RETRY_STEP:g}",
+        "retry_share": f"{RETRY_SHARE:g}",
         "half": f"{voltage / 2:g}",
         "first_output": first,
         "second_output": second,
@@ -396,13 +415,16 @@ class CellTiming:
         self.folder = Path(folder)
         self.arcs = cell_arcs(entry)
         self.max_capacitance = None
+        self.edge_slope = None
         self.measurements = {arc: {} for arc in self.arcs}
 
-    def jobs(self, points, round_number, settles):
+    def jobs(self, points, round_number, settles, steps=None):
+        if steps is None:
+            steps = [maximum_step(slew, load, self.edge_slope) for slew, load in points]
         jobs = []
         for arc in self.arcs:
             name = f"{self.entry.name}_{arc.name}_{round_number}"
-            deck = arc_deck(self.netlist, arc, self.kit, self.corner, points, settles)
+            deck = arc_deck(self.netlist, arc, self.kit, self.corner, points, settles, steps)
             jobs.append((arc, points, Job(name, self.folder / name, deck, self.kit)))
         return jobs
 
@@ -418,6 +440,17 @@ class CellTiming:
         loads = {load for measured in found.values() for _, load in measured}
         return {load: max(max(measured[SLEW_LIMIT, load].rise_transition, measured[SLEW_LIMIT, load].fall_transition)
                           for measured in found.values()) for load in loads}
+
+    def fastest_growth(self, found, loads):
+        # the slower output edge sets max_capacitance, while the faster one sets the step
+        low, high = loads
+        growth = [(measured[SLEW_LIMIT, high].table(table) - measured[SLEW_LIMIT, low].table(table)) / (high - low)
+                  for measured in found.values() for table in ("rise_transition", "fall_transition")]
+        slope = min(growth)
+        if not slope > 0:
+            raise TimingError(f"{self.entry.name}: an output slew does not grow from {low * 1e3:g} to "
+                              f"{high * 1e3:g} fF, so no maximum step follows from it")
+        return slope
 
     def slowest_points(self, found):
         by_pin = {}
@@ -438,14 +471,21 @@ def characterise_timing(kit, corner, entries, netlists, folder, workers=None):
         batches = {name: cells[name].jobs([(SLEW_LIMIT, load) for load, _ in asked], f"search{round_number}",
                                           [settle for _, settle in asked]) for name, asked in requests.items()}
         run_jobs([job for jobs in batches.values() for *_, job in jobs], workers)
-        return {name: cells[name].worst_slews(cells[name].read(jobs)) for name, jobs in batches.items()}
+        answers = {}
+        for name, jobs in batches.items():
+            found = cells[name].read(jobs)
+            if round_number == 0:
+                cells[name].edge_slope = cells[name].fastest_growth(found, SEARCH_LOADS)
+            answers[name] = cells[name].worst_slews(found)
+        return answers
 
     capacitances = run_generators({name: capacitance_search() for name in cells}, search_measure)
     grids = {}
     for name, cell in cells.items():
         cell.max_capacitance = capacitances[name]
         grids[name] = (list(KIT_SLEWS), list(grid_loads(cell.max_capacitance)))
-        print(f"{name}: max_capacitance {cell.max_capacitance * 1e3:.1f} fF", flush=True)
+        print(f"{name}: max_capacitance {cell.max_capacitance * 1e3:.1f} fF, faster output edge "
+              f"{cell.edge_slope:.4g} ps per fF", flush=True)
 
     def grid_measure(requests, round_number):
         batches = {name: cells[name].jobs(points, f"grid{round_number}",
@@ -460,7 +500,8 @@ def characterise_timing(kit, corner, entries, netlists, folder, workers=None):
 
 def cell_record(cell, refined):
     slews, loads = refined["slews"], refined["loads"]
-    record = {"cell": cell.entry.name, "max_capacitance": cell.max_capacitance, "slews": slews, "loads": loads,
+    record = {"cell": cell.entry.name, "max_capacitance": cell.max_capacitance, "edge_slope": cell.edge_slope,
+              "slews": slews, "loads": loads,
               "added": refined["added"], "pins": {}}
     left = {miss.arc for miss in refined["misses"]}
     before, after = worst_errors(refined["before"]), worst_errors(refined["after"])

@@ -18,10 +18,11 @@ SCRIPT_TEMPLATE = study.ROOT / "sta" / "paths.tcl"
 # the method's bound on |OpenSTA - ngspice| over the ngspice delay, worst over the list
 BOUND = 0.10
 # Side states whose own tables lie within 0.1 ps of the slowest at the stage's slew and load are tied and all legal.
-# A trial of the arc deck at its 1 ps maximum step stayed within 0.05 ps of a run at 0.2 ps.
+# A trial of the arc deck at a 1 ps maximum step stayed within 0.05 ps of a run at 0.2 ps.
 TIE = 1e-4
-# OpenSTA prints six decimals in ns and the Liberty holds six significant digits, so the record's table value
-# agrees with OpenSTA's stage delay within this unless the two come from different runs
+# The report gives nine decimals in ns and pF. At six, the load's rounding alone moved a stage of the weaker IHP
+# cells by 0.012 ps. The record's table value agrees with OpenSTA's stage delay within this unless the two come
+# from different runs.
 STAGE_AGREEMENT = 1e-5
 # arrivals after read_sdf against those of the Liberty run, from the six decimals of the SDF
 READBACK_AGREEMENT = 1e-5
@@ -30,6 +31,9 @@ SETTLE = 1.0
 SETTLE_FACTOR = 3.0
 # the transient runs past the last measurement, which ngspice refuses at the very end of the run
 FINISH = 10e-12
+# the transistor-level run of a path keeps the finest step of the timing decks at every point
+MAXIMUM_STEP = arcs.STEP_FLOOR * 1e-12
+RETRY_STEP = MAXIMUM_STEP * arcs.RETRY_SHARE
 DELAY_LINE = re.compile(r"^delay\s+(\S+)\s+(\S+)$", re.MULTILINE)
 REACHED_LINE = re.compile(r"^reached\s+(\S+)$", re.MULTILINE)
 LEVEL_LINE = re.compile(r"^level\s+(\d+)((?:\s+\S+){4})$", re.MULTILINE)
@@ -390,8 +394,8 @@ def path_deck(design, netlists, kit, corner, path, vector, slew, load, records, 
         "sentinels": "\n".join(sentinels),
         "time_step": f"{arcs.TIME_STEP:g}",
         "finish": f"{stop + FINISH:g}",
-        "maximum_step": f"{arcs.MAXIMUM_STEP:g}",
-        "retry_step": f"{arcs.RETRY_STEP:g}",
+        "maximum_step": f"{MAXIMUM_STEP:g}",
+        "retry_step": f"{RETRY_STEP:g}",
         "start_node": node,
         "end_node": names[path.entry.end],
         "half": f"{voltage / 2:g}",

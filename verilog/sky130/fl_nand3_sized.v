@@ -8,8 +8,8 @@ module fl_nand3_sized (A, B, C, Y);
   assign Y = !((A & B) & C);
   // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 9.58906 fF
   specify
-    (A => Y) = (0.107585, 0.115028);
-    (B => Y) = (0.114953, 0.119961);
-    (C => Y) = (0.120984, 0.118615);
+    (A => Y) = (0.107597, 0.115023);
+    (B => Y) = (0.114949, 0.119965);
+    (C => Y) = (0.120975, 0.118628);
   endspecify
 endmodule

@@ -6,10 +6,10 @@ module fl_nand3 (A, B, C, Y);
   input C;
   output Y;
   assign Y = !((A & B) & C);
-  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 6.09508 fF
+  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 5.48179 fF
   specify
-    (A => Y) = (0.149862, 0.132504);
-    (B => Y) = (0.161005, 0.137851);
-    (C => Y) = (0.170479, 0.136392);
+    (A => Y) = (0.139094, 0.157172);
+    (B => Y) = (0.144185, 0.164379);
+    (C => Y) = (0.148441, 0.165411);
   endspecify
 endmodule

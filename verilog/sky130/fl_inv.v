@@ -6,6 +6,6 @@ module fl_inv (A, Y);
   assign Y = !A;
   // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 10.2591 fF
   specify
-    (A => Y) = (0.104614, 0.109307);
+    (A => Y) = (0.104615, 0.109298);
   endspecify
 endmodule

@@ -8,8 +8,8 @@ module fl_o21ai_parfoot (A1, A2, B1, Y);
   assign Y = !((A1 | A2) & B1);
   // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 4.22493 fF
   specify
-    (A1 => Y) = (0.223314, 0.0916963);
-    (A2 => Y) = (0.229961, 0.0975065);
-    (B1 => Y) = (0.122214, 0.0967492);
+    (A1 => Y) = (0.223308, 0.0916985);
+    (A2 => Y) = (0.229959, 0.0975068);
+    (B1 => Y) = (0.122222, 0.0967332);
   endspecify
 endmodule

@@ -5,9 +5,9 @@ module fl_nand2_atop (A, B, Y);
   input B;
   output Y;
   assign Y = !(A & B);
-  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 6.12372 fF
+  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 6.253 fF
   specify
-    (A => Y) = (0.146745, 0.107119);
-    (B => Y) = (0.157739, 0.105535);
+    (A => Y) = (0.14753, 0.13624);
+    (B => Y) = (0.152523, 0.139136);
   endspecify
 endmodule

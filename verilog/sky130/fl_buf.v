@@ -6,6 +6,6 @@ module fl_buf (A, Y);
   assign Y = A;
   // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 10.4187 fF
   specify
-    (A => Y) = (0.123428, 0.13349);
+    (A => Y) = (0.123467, 0.133514);
   endspecify
 endmodule

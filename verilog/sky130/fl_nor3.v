@@ -8,8 +8,8 @@ module fl_nor3 (A, B, C, Y);
   assign Y = !((A | B) | C);
   // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 3.40588 fF
   specify
-    (A => Y) = (0.239413, 0.0670457);
-    (B => Y) = (0.262985, 0.0719408);
-    (C => Y) = (0.270467, 0.0739265);
+    (A => Y) = (0.239412, 0.0670403);
+    (B => Y) = (0.262984, 0.0719329);
+    (C => Y) = (0.270466, 0.0739245);
   endspecify
 endmodule

@@ -6,10 +6,10 @@ module fl_nor3_sized (A, B, C, Y);
   input C;
   output Y;
   assign Y = !((A | B) | C);
-  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 8.75214 fF
+  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 7.45319 fF
   specify
-    (A => Y) = (0.110775, 0.112538);
-    (B => Y) = (0.135126, 0.135591);
-    (C => Y) = (0.141891, 0.150754);
+    (A => Y) = (0.12972, 0.127925);
+    (B => Y) = (0.144724, 0.143372);
+    (C => Y) = (0.147575, 0.154259);
   endspecify
 endmodule
