@@ -314,11 +314,11 @@ A mapping fails when Yosys exits with an error, which includes an ABC run that e
 Timing views
 ------------
 
-``src/fixedleak/timing/arcs.py`` gives every cell delay and slew tables, pin capacitance and max_capacitance, with the shipped models. An arc runs from an input to the output in each side state of the other inputs that lets the input move the output. The inverter, the buffer and the NAND and NOR cells have one side state per input. fl_o21ai_parfoot and fl_o21ai_serfoot have three for B1 (A1 A2 at 01, 10 and 11) and one for each of A1 and A2. An input that moves the output both ways is refused.
+``src/fixedleak/timing/arcs.py`` gives every cell of both kits delay and slew tables, pin capacitance and max_capacitance, with the shipped models and the kit's swing, 1.8 V on sky130 and 1.2 V on IHP SG13G2. An arc runs from an input to the output in each side state of the other inputs that lets the input move the output. The inverter, the buffer and the NAND and NOR cells have one side state per input. fl_o21ai_parfoot and fl_o21ai_serfoot have three for B1 (A1 A2 at 01, 10 and 11) and one for each of A1 and A2. An input that moves the output both ways is refused.
 
 ``decks/arc.sp`` is the deck of one arc and side state. The switching input is a ``pulse`` that rises and then falls, each ramp taking the slew over 0.6 for its whole swing, so that 20% to 80% of it takes the slew. A capacitor loads the output. The control block visits the deck's points with ``alter`` on the capacitor and the pulse and runs ``tran`` with each point's own maximum step. For each edge it measures the delay from 50% of the input to 50% of the output, the output slew from 20% to 80%, the charge that the input source delivers, and the output level at the end of the edge's window. Each window lasts the ramp and a settling time of 0.4 ns plus four times 1.5 ns scaled by the load over max_capacitance. Every measurement starts at a sentinel of −1. A point whose sentinel survives, whose output ends a window more than 1% from its rail, whose input took no charge, or whose line in the log is missing or holds an unread value fails the arc, naming the cell, the input, the side state and the point. ngspice 45 stopped a few runs with "timestep too small" where an edge of the pulse began, at a maximum step of exactly 1 ps and not at 0.99 or 1.01 ps. The deck runs such a point once more at 0.99 times its step.
 
-The maximum step of a point is 0.07 times its expected output edge, held between 1 ps and 5 ps. The expected edge is the larger of two figures. One is the load times the slowest growth of the cell's faster output edge, over all arcs, between the first two loads of the max_capacitance search (5 and 20 fF at an input slew of 1.5 ns). The other is 0.02 times the input slew, which covers a slow ramp into a small load, where the output edge follows the input. On the committed 1 ps tables of the ten own cells and the six kit cells at sky130 tt, no output slew fell below 0.61 times this figure (fl_nor3 A falling at 0.023 ns and 3.4 fF), so the step stays under an eighth of the edge that it resolves. A tenth of the expected edge left the second simulation of fl_o21ai_parfoot at 0.86 of its bound, and 0.07 at 0.47. The first two points of the search, which come before the growth is known, take the input term alone. The timing record keeps the growth, so the step of every point can be formed again.
+The maximum step of a point is 0.07 times its expected output edge, held between 1 ps and 5 ps. The expected edge is the larger of two figures. One is the load times the slowest growth of the cell's faster output edge, over all arcs, between the first two loads of the max_capacitance search (5 and 20 fF at an input slew of 1.5 ns). The other is 0.02 times the input slew, which covers a slow ramp into a small load, where the output edge follows the input. Over the tables of the ten own cells and the six kit cells at sky130 tt and of the ten own cells on IHP SG13G2, each written with this rule, every output slew at a point whose step lay under 5 ps was at least 0.59 times its expected edge, and every output slew at a point whose step lay above 1 ps was at least 8.5 times that step. Both figures come from sky130_fd_sc_hd__inv_1 A falling at 0.023 ns and 8.38 fF, 41.4 ps at a step of 4.9 ps. A tenth of the expected edge left the second simulation of fl_o21ai_parfoot at 0.86 of its bound, and 0.07 at 0.47, in two runs that differed in that factor alone. The first two points of the search, which come before the growth is known, take the input term alone. The timing record keeps the growth, so the step of every point can be formed again.
 
 ``fixedleak steps`` is the second source of the rule. It simulates every point of the refined grid of one cell per kit again (fl_o21ai_parfoot on sky130 and fl_nand2_atop on IHP SG13G2), every arc and side state, at a fixed maximum step of 1 ps, and every delay and slew of the timing record must lie within 0.5% or 0.2 ps of it, whichever is larger. A value that misses fails the command. ``reports/<kit>_<corner>/step_rule.md`` gives the largest difference of each table with the step that the rule gave there.
 
@@ -328,9 +328,9 @@ The grid has the kit's seven slews (0.01 to 1.5 ns) and seven loads from 0.5 fF,
 
 A written table holds at each point the slowest of the arc's side states, because the tables carry no ``when``. The record under ``build/results/<kit>/<corner>/timing/`` keeps every side state's values, so the side state that set each point can be read back. Pin capacitance is charge over swing: the charge that the input source delivers over the rising or falling edge, over the supply voltage, gives rise_capacitance and fall_capacitance at the first grid point (0.01 ns and 0.5 fF), the largest over side states, and ``capacitance`` is the larger of the two.
 
-The Liberty carries one ``lu_table_template`` per cell, with input_net_transition in ns and total_output_net_capacitance in pF, and one timing group per written arc with related_pin, timing_sense, timing_type combinational, cell_rise, rise_transition, cell_fall and fall_transition, each with six significant digits. ``verilog/<cell>.v`` gives each cell's function as a continuous assignment and a ``specify`` block with each written arc's rise and fall delay, the tables' values at the kit's middle slew (0.122474 ns) and the fourth of the first seven loads. The study writes the views under ``build/verilog/``, signoff compares the committed copies with them, and ``fixedleak verilog`` writes the committed copies again from the last study.
+The Liberty carries one ``lu_table_template`` per cell, with input_net_transition in ns and total_output_net_capacitance in pF, and one timing group per written arc with related_pin, timing_sense, timing_type combinational, cell_rise, rise_transition, cell_fall and fall_transition, each with six significant digits. ``verilog/<kit>/<cell>.v`` gives each cell's function as a continuous assignment and a ``specify`` block with each written arc's rise and fall delay, the tables' values at the kit's middle slew (0.122474 ns) and the fourth of the first seven loads. The study writes the views under ``build/verilog/<kit>/``, signoff compares the committed copies with them, and ``fixedleak verilog`` writes the committed copies again from the last study.
 
-Two checks of the timing method run as tests. A hand-written deck with a ``pwl`` source measures fl_nand2_atop pin A at 0.1 ns and 5 fF, and each of the four values must agree with the arc deck within 1%. fl_inv drives pin A through a 0 V probe, and the charge through the probe over the whole edge, over the swing, must agree with the written rise and fall capacitance within 3%.
+Two checks of the timing method run as tests. A hand-written deck with a ``pwl`` source measures fl_nand2_atop pin A at 0.1 ns and 5 fF, and each of the four values must agree with the arc deck within 1%, on sky130 and on IHP SG13G2, where the hand deck loads the kit's ``.lib`` section and includes the committed cell file, and rise and fall must differ by more than 5%. fl_inv drives pin A through a 0 V probe, and the charge through the probe over the whole edge, over the swing, must agree with the written rise and fall capacitance within 3%.
 
 Leakage of mapped designs
 -------------------------
@@ -404,8 +404,10 @@ Outputs
      - the bins and their flags, the overlay's changes, k_p and I_unit, the gate term and estimate of every state, and every device's class beside its bias
    * - ``build/results/<kit>/<corner>/timing/<cell>.timing.json``
      - the grid, max_capacitance, every side state's tables, the pin capacitances and the errors between the grid points of each arc
-   * - ``build/verilog/<cell>.v``
-     - the Verilog view of each cell, which signoff compares with the committed copy under ``verilog/``
+   * - ``build/verilog/<kit>/<cell>.v``
+     - the Verilog view of each cell, which signoff compares with the committed copy under ``verilog/<kit>/``
+   * - ``reports/<kit>_<corner>/step_rule.md``
+     - the second simulation of the kit's step cell at a fixed 1 ps step, with the largest difference of each table, the step that the rule gave there and the share of the bound
    * - ``reports/<kit>_<corner>/timing.md``
      - the grid sizes, max_capacitance, the pin capacitances, the worst error between the grid points before and after refinement, and the side state that set each table's points
    * - ``reports/<kit>_<corner>/power.md``

@@ -25,8 +25,8 @@ STEP_FLOOR = 1.0
 STEP_CEILING = 5.0
 STEP_SHARE = 0.07
 # The expected output edge is the larger of the load times the cell's slowest growth of its faster output edge,
-# and a fiftieth of the input slew. On the kit's and the own cells at sky130 tt the output slew never fell below
-# 0.61 times this, so the step stays under an eighth of the edge that it resolves.
+# and a fiftieth of the input slew. Over the tables of both kits no output slew under a step of 5 ps fell below
+# 0.59 times this, so the step stays under an eighth of the edge that it resolves.
 INPUT_SHARE = 0.02
 RETRY_SHARE = 0.99
 FIRST_EDGE = 50e-12
