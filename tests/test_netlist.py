@@ -29,7 +29,6 @@ def test_good_file(kit):
     ("resistor", r"resistor.spice:4: unknown device 'R1'"),
     ("missing_port", r"missing_port.spice:2: .subckt missing_port is missing port VNB"),
     ("duplicate_device", r"duplicate_device.spice:6: duplicate device name xmna \(first at line 5\)"),
-    ("port_order", r"port_order.spice:2: ports .* are not in the kit's order"),
     ("garbled_width", r"garbled_width.spice:3: value of w is not a number: '0.4x'"),
     ("no_ends", r"no_ends.spice:2: .subckt no_ends has no .ends"),
     ("no_geometry", r"no_geometry.spice:4: transistor XMPB needs ps; without ad, as, pd and ps"),
@@ -69,6 +68,52 @@ def test_every_deck_keeps_the_wiring_capacitors(kit, corner):
         assert "Cw0 A B 5.096e-17" in lines
         assert "Cw22 Y a_113_47 9.37e-18" in lines
         assert sum(line.startswith("Cw") for line in lines) == 23
+
+
+def test_ports_keep_the_order_of_the_subckt_line(kit):
+    cell = read(kit, "port_order")
+    assert cell.ports == ("A", "B", "VPWR", "VPB", "VNB", "VGND", "Y")
+    assert subcircuit_lines(cell)[0] == ".subckt port_order A B VPWR VPB VNB VGND Y"
+
+
+def test_the_sky130_order_of_inputs_then_supplies_then_output_still_reads(kit):
+    cell = read_cell(EXTRACTED / "sky130_fd_sc_hd__nand2_1.spice", kit, ("A", "B"), ("Y",))
+    assert cell.ports == ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y")
+
+
+def test_every_own_sky130_cell_has_the_inputs_then_the_supplies_then_the_output_as_ports(kit, entries):
+    for name, entry in entries.items():
+        cell = read_cell(ROOT / "cells" / "sky130" / f"{name}.spice", kit, entry.inputs, (entry.output,))
+        assert cell.ports == entry.inputs + ("VGND", "VNB", "VPB", "VPWR", entry.output), name
+
+
+@pytest.mark.parametrize("name, message", [
+    ("sg13g2_no_output", r"sg13g2_no_output.spice:2: .subckt sg13g2_no_output is missing port Y$"),
+    ("sg13g2_repeated_port", r"sg13g2_repeated_port.spice:2: .subckt sg13g2_repeated_port has port A more than once"),
+    ("sg13g2_extra_port", r"sg13g2_extra_port.spice:2: .subckt sg13g2_extra_port has port VNB, which is none of the "
+                          r"inputs, supplies and output A B VDD VSS Y"),
+    ("sg13g2_garbled_layout", r"sg13g2_garbled_layout.spice:4: transistor X1 has pre_layout=2, which the kit's "
+                              r"subcircuits take as 0 or 1 only"),
+    ("sg13g2_rf_device", r"sg13g2_rf_device.spice:5: transistor X2 has parameters rfmode, which are not read"),
+    ("sg13g2_garbled_width", r"sg13g2_garbled_width.spice:6: value of w is not a number: '1.12uu'"),
+])
+def test_a_garbled_copy_of_an_extracted_sg13g2_cell_is_refused_naming_file_and_line(ihp_kit, name, message):
+    with pytest.raises(NetlistError, match=message):
+        read(ihp_kit, name)
+
+
+def test_a_port_that_the_cell_record_names_twice_is_refused(ihp_kit):
+    with pytest.raises(NetlistError, match=r"sg13g2_nand2_1.spice:2: .subckt sg13g2_nand2_1 cannot be read, because "
+                                           r"the cell record names A more than once"):
+        read_cell(EXTRACTED / "sg13g2_nand2_1.spice", ihp_kit, ("A", "B"), ("A",))
+
+
+def test_pre_layout_is_refused_on_a_sky130_device(kit, tmp_path):
+    path = tmp_path / "sky130_fd_sc_hd__nand2_1.spice"
+    path.write_text((EXTRACTED / path.name).read_text().replace("w=0.65 l=0.15", "w=0.65 l=0.15 pre_layout=0", 1))
+    with pytest.raises(NetlistError, match=r"sky130_fd_sc_hd__nand2_1.spice:4: transistor X1 has parameters "
+                                           r"pre_layout, which are not read"):
+        read_cell(path, kit, ("A", "B"), ("Y",))
 
 
 def test_missing_file(kit):

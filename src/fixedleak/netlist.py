@@ -3,6 +3,10 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 GEOMETRY_KEYS = ("ad", "as", "pd", "ps")
+# IHP's device subcircuits take pre_layout, whose 0 gives the PSP cards the overlap length lov and the dlq meant for
+# an extracted netlist. signoff extract writes pre_layout=0 and signoff simulates the netlist with it, so every deck
+# keeps it.
+SWITCHES = {"psp103": {"pre_layout": (0.0, 1.0)}}
 
 
 class NetlistError(Exception):
@@ -27,6 +31,7 @@ class Transistor:
     source_perimeter: float | None = None
     # micrometres in one length unit of the deck, by which every value is written back
     unit: float = 1.0
+    switches: tuple = ()
 
     @property
     def terminals(self):
@@ -45,7 +50,8 @@ class Transistor:
         unit = self.unit
         values = (self.width / unit, self.length / unit, self.drain_area / unit ** 2, self.source_area / unit ** 2,
                   self.drain_perimeter / unit, self.source_perimeter / unit)
-        return " ".join(f"{key}={value:g}" for key, value in zip(("w", "l") + GEOMETRY_KEYS, values))
+        pairs = list(zip(("w", "l") + GEOMETRY_KEYS, values)) + list(self.switches)
+        return " ".join(f"{key}={value:g}" for key, value in pairs)
 
 
 @dataclass(frozen=True)
@@ -165,9 +171,14 @@ def read_cell(path, kit, inputs, outputs):
         if missing:
             raise NetlistError(f"{where}: transistor {name} needs {', '.join(missing)}; without ad, as, pd and ps "
                                "the kit's models give each diffusion a fixed 1e-14 A")
-        unknown = sorted(set(parameters) - {"w", "l"} - set(GEOMETRY_KEYS))
+        switches = SWITCHES.get(kit.model_family, {})
+        unknown = sorted(set(parameters) - {"w", "l"} - set(GEOMETRY_KEYS) - set(switches))
         if unknown:
             raise NetlistError(f"{where}: transistor {name} has parameters {', '.join(unknown)}, which are not read")
+        for key in sorted(set(parameters) & set(switches)):
+            if parameters[key] not in switches[key]:
+                raise NetlistError(f"{where}: transistor {name} has {key}={parameters[key]:g}, which the kit's "
+                                   f"subcircuits take as {' or '.join(f'{value:g}' for value in switches[key])} only")
         key = name.lower()
         if key in seen:
             raise NetlistError(f"{where}: duplicate device name {name} (first at line {seen[key]})")
@@ -179,7 +190,8 @@ def read_cell(path, kit, inputs, outputs):
             return float(f"{parameters[key] * unit ** power:.12g}")
         transistors.append(Transistor(name, kit.devices[model].polarity, model, drain, gate, source, bulk,
                                       held("w"), held("l"), number, held("ad", 2), held("as", 2), held("pd"),
-                                      held("ps"), unit))
+                                      held("ps"), unit,
+                                      tuple((key, parameters[key]) for key in switches if key in parameters)))
     if subckt is None:
         raise NetlistError(f"{path}:1: no .subckt in the file")
     number, name, ports = subckt
@@ -187,12 +199,9 @@ def read_cell(path, kit, inputs, outputs):
         raise NetlistError(f"{path}:{number}: .subckt {name} has no .ends")
     if name != path.stem:
         raise NetlistError(f"{path}:{number}: .subckt {name} does not match the file name {path.stem}")
-    expected = tuple(inputs) + tuple(kit.port_supplies) + tuple(outputs)
-    missing = [port for port in expected if port not in ports]
-    if missing:
-        raise NetlistError(f"{path}:{number}: .subckt {name} is missing port {', '.join(missing)}")
-    if ports != expected:
-        raise NetlistError(f"{path}:{number}: ports {' '.join(ports)} are not in the kit's order {' '.join(expected)}")
+    problem = port_problem(ports, tuple(inputs) + tuple(kit.port_supplies) + tuple(outputs))
+    if problem:
+        raise NetlistError(f"{path}:{number}: .subckt {name} {problem}")
     if not transistors:
         raise NetlistError(f"{path}:{number}: .subckt {name} holds no transistor")
     cell = CellNetlist(name, path, ports, tuple(inputs), tuple(outputs), tuple(transistors), tuple(capacitors))
@@ -202,6 +211,23 @@ def read_cell(path, kit, inputs, outputs):
             raise NetlistError(f"{path}:{capacitor.line}: capacitor {capacitor.name} joins {', '.join(loose)}, "
                                "which no transistor or port reaches")
     return cell
+
+
+def port_problem(ports, expected):
+    # the order is the netlist's own, as signoff extract writes the kit's schematic order (IHP puts Y first)
+    named = sorted({port for port in expected if expected.count(port) > 1})
+    if named:
+        return f"cannot be read, because the cell record names {', '.join(named)} more than once"
+    repeated = sorted({port for port in ports if ports.count(port) > 1})
+    if repeated:
+        return f"has port {', '.join(repeated)} more than once"
+    missing = [port for port in expected if port not in ports]
+    if missing:
+        return f"is missing port {', '.join(missing)}"
+    extra = [port for port in ports if port not in expected]
+    if extra:
+        return f"has port {', '.join(extra)}, which is none of the inputs, supplies and output {' '.join(expected)}"
+    return None
 
 
 def read_capacitor(words, where, number, seen):
