@@ -281,6 +281,13 @@ IHP_SG13G2 = Kit(
     corners={
         "tt_025C_1v20": Corner("tt_025C_1v20", "mos_tt", 25.0, 1.20),
     },
+    kit_library=KitLibrary(
+        name="sg13g2_stdcell",
+        lef="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+        liberty={
+            "tt_025C_1v20": "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
+        },
+    ),
     # the kit's .spiceinit loads the PSP OSDI files through $PDK_ROOT/$PDK, and the machine's PDK names sky130A
     environment=(("PDK", "ihp-sg13g2"),),
     init_file="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit",

@@ -3,9 +3,10 @@ import pytest
 
 from conftest import CASES, ROOT
 from fixedleak.library import crosscheck
-from fixedleak.cells import CellEntry, CellError
+from fixedleak.cells import CellEntry, CellError, read_library
 from fixedleak.library.crosscheck import (CrossCheckError, kit_cell_text, kit_conditions, kit_states, leakage_ratio, lef_areas,
                                   load_kit_cells)
+from fixedleak.decks import states_deck, subcircuit_lines
 from fixedleak.library.crosscheck_report import kit_leakage_lines, largest_term
 from fixedleak.library.liberty import LibertyError
 from fixedleak.report import ReportError
@@ -162,3 +163,50 @@ def test_terms_that_are_no_split_of_a_current_fail_the_report(values):
                      "i_impact": 0.0, "i_junction": 0.0})
     with pytest.raises(ReportError, match="case_nand2 state A&B: the terms .* are not a split of a current"):
         largest_term(row)
+
+
+def test_the_extracted_sg13g2_nand2_keeps_y_first_with_the_nmos_at_y_gated_by_a(ihp_kit):
+    cell = load_kit_cells(ihp_kit, ["sg13g2_nand2_1"], EXTRACTED)[1]["sg13g2_nand2_1"]
+    nmos = {device.gate: (device.drain, device.source) for device in cell.transistors if device.polarity == "nmos"}
+    assert nmos == {"A": ("Y", "net1"), "B": ("net1", "VSS")}, f"the NMOS of sg13g2_nand2_1 read as {nmos}"
+    assert (cell.ports, cell.inputs, cell.outputs) == (("Y", "A", "B", "VDD", "VSS"), ("A", "B"), ("Y",))
+    top = cell.transistors[1]
+    assert (top.width, top.length) == (0.74, 0.13)
+    assert top.geometry == (0.2516, 0.1406, 2.16, 1.12)
+    assert [device.switches for device in cell.transistors] == [(("pre_layout", 0.0),)] * 4
+    assert len(cell.capacitors) == 12
+
+
+def test_every_deck_of_an_extracted_sg13g2_cell_keeps_pre_layout_and_the_wiring_capacitors(ihp_kit, ihp_corner):
+    cell = load_kit_cells(ihp_kit, ["sg13g2_nand2_1"], EXTRACTED)[1]["sg13g2_nand2_1"]
+    lines = subcircuit_lines(cell)
+    assert lines[0] == ".subckt sg13g2_nand2_1 Y A B VDD VSS"
+    assert lines[2] == ("X1 Y A net1 VSS sg13_lv_nmos w=7.4e-07 l=1.3e-07 ad=2.516e-13 as=1.406e-13 pd=2.16e-06 "
+                        "ps=1.12e-06 pre_layout=0")
+    deck = states_deck(cell, ihp_kit, ihp_corner).splitlines()
+    assert sum("pre_layout=0" in line for line in deck) == 4
+    assert "Cw11 Y net1 1.478e-17" in deck
+
+
+def test_the_sg13g2_kit_states_are_read_by_whens_that_name_the_output_or_cover_two_states(ihp_kit, ihp_corner):
+    # read by hand from the kit's typ 1.20 V 25 °C Liberty in pW: inv_1 "A&!Y" 82.469, nor3_1 "B&C" 87.8155
+    path = ihp_kit.resolve(ihp_kit.kit_library.liberty[ihp_corner.name])
+    entries = read_library(ROOT / "cells" / "sg13g2_stdcell" / "cells.toml")
+    found = kit_states(path, {name: entries[name] for name in ("sg13g2_inv_1", "sg13g2_nor3_1")})
+    assert found["sg13g2_inv_1", "A"] == pytest.approx(82.469e-12, rel=1e-12, abs=0)
+    assert found["sg13g2_nor3_1", "!A&B&C"] == found["sg13g2_nor3_1", "A&B&C"] == pytest.approx(87.8155e-12,
+                                                                                               rel=1e-12, abs=0)
+    assert len(found) == 10
+
+
+def test_a_when_whose_output_level_is_against_the_function_covers_no_state():
+    entry = CellEntry("case_inv_output_against_function", ("A",), "Y", "!A", "inv", (), None)
+    with pytest.raises(LibertyError, match=r"case_inv_output_against_function: state 0 of A is covered by none"):
+        kit_states(KIT_LIBERTY, {entry.name: entry})
+
+
+def test_the_area_of_a_sg13g2_cell_is_its_lef_size(ihp_kit, ihp_corner):
+    # SIZE 1.92 BY 3.78 in the kit's LEF
+    areas = lef_areas(ihp_kit.resolve(ihp_kit.kit_library.lef), ["sg13g2_nand2_1"])
+    assert areas == {"sg13g2_nand2_1": pytest.approx(1.92 * 3.78, rel=1e-12, abs=0)}
+    assert crosscheck.library_name(ihp_kit, ihp_corner) == "fixedleak_sg13g2_stdcell_tt_025C_1v20"

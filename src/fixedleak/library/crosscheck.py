@@ -158,7 +158,7 @@ def group_end(text, start, where):
 
 
 def kit_cell_text(path, names):
-    # the kit's Liberty is 13 MB, so only its header attributes and the named cells are given to the parser
+    # sky130's Liberty is 13 MB, so only its header attributes and the named cells are given to the parser
     text = Path(path).read_text()
     unit = re.search(r"^\s*leakage_power_unit\s*:\s*(\"[^\"]*\"|\S+)\s*;", text, re.MULTILINE)
     if unit is None:

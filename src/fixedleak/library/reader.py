@@ -71,6 +71,7 @@ def read_liberty_cells(path, text=None):
         outputs = [pin for pin in pins if pin["direction"] == "output"]
         if len(outputs) != 1 or outputs[0]["function"] is None:
             raise LibertyError(f"{where}: needs one output pin with a function")
+        output = unquoted(outputs[0].args[0])
         function = parse_tree(str(outputs[0]["function"]).strip('"'), where)
         groups = group.get_groups("leakage_power")
         whens = []
@@ -79,13 +80,16 @@ def read_liberty_cells(path, text=None):
                 raise LibertyError(f"{where}: a leakage_power group has no when or no value")
             text = str(leakage["when"]).strip('"')
             tree = parse_tree(text, where)
-            unknown = tree_pins(tree) - set(inputs)
+            # a when may name the output too, as the IHP kit's do ("A&!Y"), which holds where the function agrees
+            unknown = tree_pins(tree) - set(inputs) - {output}
             if unknown:
-                raise LibertyError(f"{where}: when '{text}' names {', '.join(sorted(unknown))}, which is not an input")
+                raise LibertyError(f"{where}: when '{text}' names {', '.join(sorted(unknown))}, which is neither an "
+                                   "input nor the output")
             whens.append((text, tree, float(leakage["value"]) * unit))
         values = []
         for state in range(2 ** len(inputs)):
             levels = state_levels(inputs, state)
+            levels[output] = evaluate(function, levels)
             matched = [(text, value) for text, tree, value in whens if evaluate(tree, levels)]
             if len(matched) != 1:
                 bits = format(state, f"0{len(inputs)}b")
@@ -94,7 +98,7 @@ def read_liberty_cells(path, text=None):
                                  "not by exactly one when")
             values.append(matched[0][1])
         timed = tuple(sorted({str(arc["related_pin"]).strip('"') for arc in outputs[0].get_groups("timing")}))
-        cells[name] = LibertyCell(name, inputs, unquoted(outputs[0].args[0]), function, tuple(values), timed)
+        cells[name] = LibertyCell(name, inputs, output, function, tuple(values), timed)
     if not cells:
         raise LibertyError(f"{path}: holds no cell")
     return cells

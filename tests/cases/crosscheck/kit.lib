@@ -85,4 +85,21 @@ library ("case_kit") {
             function : "(!A) | (!B)";
         }
     }
+    cell ("case_inv_output_against_function") {
+        leakage_power () {
+            value : 0.0004000000;
+            when : "A&Y";
+        }
+        leakage_power () {
+            value : 0.0002500000;
+            when : "!A&!Y";
+        }
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "!A";
+        }
+    }
 }

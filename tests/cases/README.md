@@ -12,7 +12,7 @@ The files here are inputs that the project wrote for its own tests.
 | `ihp/fl_nor3.spice` | a minimum NOR3 on IHP SG13G2 with A nearest Y in the PMOS stack, written the same way, for the split of the direct method |
 | `ihp/fl_inv.spice`, `ihp/cells.toml` | an inverter on IHP SG13G2 with a minimum NMOS and a PMOS of made-up width 0.45 µm, outside the single-device fit grid, and a cell list of it and the NAND2, for the IHP study and tunnelling report until the IHP copy of the cells is under `cells/` |
 | `crosscheck/cells.lef` | made-up LEF macros for the area of the kit cells: two with a SIZE and one without |
-| `crosscheck/kit.lib` | a made-up Liberty in the layout of the kit's, with made-up `leakage_power` values of a NAND2 in nW: one cell with its pins in order, one with B listed before A, and one that lacks the state `A&!B` |
+| `crosscheck/kit.lib` | a made-up Liberty in the layout of the kit's, with made-up `leakage_power` values of a NAND2 in nW: one cell with its pins in order, one with B listed before A, one that lacks the state `A&!B`, and an inverter whose `when` strings name the output at the level that its function never gives |
 | `models/made_up_psp.lib`, `models/made_up_psp_parm.lib`, `models/made_up_psp_garbled.lib` | made-up PSP subcircuits and cards in the layout of the IHP SG13G2 model files, for the PSP card reader: a subcircuit whose `.if`, `.elseif` and `.else` branches bind four cards, one that binds a card that no file holds, one whose card gives a value that is not a number, one that binds a BSIM4 card, one whose card has a quote that is not closed, one that includes a file that does not exist, and one with an `.if` without `.endif` |
 | `models/made_up_cards.spice` | made-up BSIM4 cards in the layout of the kit's FET file, for the tunnelling overlay: one card with both switches at 0 and exponents at 0, one with both already at 1, one PMOS card without igbmod, and one card of a device that is not the kit's |
 | `sizing/*.log` | the lines of an ngspice log of `decks/delay.sp` that the delay reader reads: one measured, one whose fall measurement failed so its sentinel survived, one with a garbled number and one with no delay line |
