@@ -92,7 +92,9 @@ def test_ratio_of_one_state_is_the_hand_quotient(kit, corner):
     lines = kit_leakage_lines(kit, corner, RECORD, table, shipped, {"case_nand2": netlist}, "kit.lib",
                               kit_conditions(KIT_LIBERTY))
     text = "\n".join(lines)
-    assert "| case_nand2 | !A&B | 0.2049 | 0.4 | 0.512 | i_sub 75.0% |" in text.splitlines()
+    # i_sub, i_gidl and i_junction are 0.75, 0.15 and 0.10 of 0.20487 pW over 1.8 V
+    assert ("| case_nand2 | !A&B | 0 | 0.08536 | 0.01707 | 0 | 0.01138 | 0.2049 | 0.4 | 0.512 | i_sub 75.0% |"
+            in text.splitlines())
     assert leakage_ratio(2.0487e-13, 0.4e-12) == pytest.approx(0.512175, rel=1e-6, abs=0)
     assert "p_total moves by at most 0.004% at 1e-20" in text
 

@@ -31,9 +31,9 @@ def kit_leakage_lines(kit, corner, record, states, shipped, netlists, source, co
              "extract` wrote from the kit's layout, with the kit's models as shipped, at gmin "
              f"{GMIN_STEPS[0]:g}. The kit's value is the `leakage_power` group with the same `when` in {source}, read "
              "with liberty-parser for this report only. No kit value enters a written library. The ratio is the "
-             "project's value over the kit's. The largest term is the largest of the direct method's five parts of "
-             "the current that the sources deliver (i_gate, i_sub, i_gidl, i_impact and i_junction), with its share "
-             "of their sum.", "",
+             "project's value over the kit's. The columns i_gate to i_junction are the direct method's five parts "
+             "of the current that the sources deliver, in pA, and the largest term is the largest of them with its "
+             "share of their sum.", "",
              "## States", ""]
     rows, ratios = [], {}
     for row in states.itertuples():
@@ -43,9 +43,10 @@ def kit_leakage_lines(kit, corner, record, states, shipped, netlists, source, co
         ratio = crosscheck.leakage_ratio(row.p_total, kit_value)
         ratios.setdefault(row.cell, []).append((ratio, row.when))
         term, share = largest_term(row)
-        rows.append((row.cell, row.when, f"{row.p_total * 1e12:.4g}", f"{kit_value * 1e12:.4g}", f"{ratio:.3f}",
-                     f"{term} {share:.1%}"))
-    lines += [table(["cell", "state", "project (pW)", "kit (pW)", "ratio", "largest term"], rows), "",
+        rows.append((row.cell, row.when, *(f"{getattr(row, name) * 1e12:.4g}" for name in TERMS),
+                     f"{row.p_total * 1e12:.4g}", f"{kit_value * 1e12:.4g}", f"{ratio:.3f}", f"{term} {share:.1%}"))
+    lines += [table(["cell", "state", *(f"{name} (pA)" for name in TERMS), "project (pW)", "kit (pW)", "ratio",
+                     "largest term"], rows), "",
               "## Ratios by cell", ""]
     rows = []
     for name, found in ratios.items():
@@ -63,8 +64,9 @@ def kit_leakage_lines(kit, corner, record, states, shipped, netlists, source, co
               table(["item", "project", "kit's Liberty"], [
                   ("netlist", "the extracted layout, with the diffusion areas and perimeters of every device and "
                               f"its wiring capacitors ({capacitors})", "not stated"),
-                  ("gmin", f"{GMIN_STEPS[0]:g}, and p_total moves by at most {100 * change:.3g}% at {GMIN_STEPS[1]:g}",
-                   "not stated"),
+                  ("gmin", f"{GMIN_STEPS[0]:g}, and p_total moves by at most {100 * change:.3g}% at {GMIN_STEPS[1]:g}"
+                   + (", which is not informative, because `option gmin` does not reach the channels of the PSP cards"
+                      if kit.model_family == "psp103" else ""), "not stated"),
                   ("temperature", f"{corner.temperature:g} °C", f"nom_temperature {conditions['nom_temperature']:g}"),
                   ("supply", f"{corner.voltage:g} V", f"nom_voltage {conditions['nom_voltage']:g}"),
                   ("simulator", "ngspice 45", "not stated"),
