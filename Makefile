@@ -4,9 +4,11 @@ VENV := .venv
 READY := $(VENV)/ready
 RUN := PYTHONPATH=src $(VENV)/bin/python -m fixedleak
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-KIT_LIBRARY := sky130_fd_sc_hd
-KIT_CELLS := $(shell sed -n 's/^\[\(.*\)\]$$/\1/p' cells/$(KIT_LIBRARY)/cells.toml)
 KIT ?= sky130
+KIT_LIBRARY_sky130 := sky130_fd_sc_hd
+KIT_LIBRARY_ihp-sg13g2 := sg13g2_stdcell
+KIT_LIBRARY = $(KIT_LIBRARY_$(KIT))
+KIT_CELLS = $(shell sed -n 's/^\[\(.*\)\]$$/\1/p' cells/$(KIT_LIBRARY)/cells.toml)
 CORNER ?=
 CELLS ?=
 PYTEST_ARGS ?=
@@ -38,6 +40,7 @@ power: $(READY)
 	$(RUN) power --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
 
 kit: $(READY)
+	$(if $(KIT_LIBRARY),,$(error kit $(KIT) has no kit cross-check library))
 	signoff extract signoff/$(KIT_LIBRARY).toml $(or $(CELLS),$(KIT_CELLS))
 	$(RUN) kit --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
 
@@ -67,6 +70,7 @@ test: pytest
 	$(MAKE) --no-print-directory study KIT=ihp-sg13g2
 	$(MAKE) --no-print-directory map KIT=ihp-sg13g2
 	$(MAKE) --no-print-directory power KIT=ihp-sg13g2
+	$(MAKE) --no-print-directory kit KIT=ihp-sg13g2
 	$(MAKE) --no-print-directory signoff
 
 clean:
