@@ -3,7 +3,7 @@ Method
 
 The study runs two methods on the same transistor netlists and compares them state by state. The direct method simulates every input state of a cell in ngspice and splits the current that each source delivers. The structure estimate classifies each transistor from its place in the network and the input vector, as in "Design Techniques for Gate-Leakage Reduction in CMOS Circuits", sections 2 to 4, and counts the strongly inverted ones. Single-device runs give the two numbers that turn the count into a current, k_p and I_unit.
 
-Both methods read the cell files under ``cells/<kit>/`` with the same netlist reader. Each file holds one ``.subckt`` with the kit's port order (the inputs, the kit's supplies in name order, and Y), and ``cells.toml`` gives each cell its function and interchangeable pins.
+Both methods read the cell files under ``cells/<kit>/`` with the same netlist reader. Each file holds one ``.subckt`` whose ports are the inputs, the kit's supplies in name order, and Y, and ``cells.toml`` gives each cell its function and interchangeable pins. The reader takes the order of the ports from the ``.subckt`` line. The ports must be the cell's inputs, the kit's supplies and its output, each once, in any order, and a missing port, a port that is none of these or a port given twice is refused with the file and line. The deck writers write the ``.subckt`` and instance lines in the order that was read.
 
 Kits
 ----
@@ -344,15 +344,31 @@ Both checks are accuracy gates. ``fixedleak power`` writes ``reports/<kit>_<corn
 Kit cross-check library
 -----------------------
 
-``fixedleak kit`` characterises six of the kit's own cells, sky130_fd_sc_hd__inv_1, buf_1, nand2_1, nand3_1, nor3_1 and o21ai_1, with the same deck writers and code as the own cells, and writes ``build/lib/fixedleak_sky130_fd_sc_hd_<corner>.lib``. ``cells/sky130_fd_sc_hd/cells.toml`` gives their inputs, outputs and functions. Their netlists are the kit's layouts extracted by ``signoff extract``, which ``make kit`` runs first and which writes ``build/extracted/<cell>.spice`` with the schematic's port order, the diffusion areas and perimeters of every device, and 15 to 35 wiring capacitors per cell. signoff simulates the same extraction when the configuration sets ``parasitics = "c"``, so its arcs check and its reference check judge the very netlist that was characterised.
+``fixedleak kit`` characterises six of the kit's own cells with the same deck writers and code as the own cells, and writes ``build/lib/fixedleak_<library>_<corner>.lib``. The kit record names the library, its LEF and its Liberty at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - kit
+     - library
+     - cells
+   * - sky130
+     - sky130_fd_sc_hd
+     - sky130_fd_sc_hd__inv_1, buf_1, nand2_1, nand3_1, nor3_1 and o21ai_1
+   * - ihp-sg13g2
+     - sg13g2_stdcell
+     - sg13g2_inv_1, buf_1, nand2_1, nand3_1, nor3_1 and o21ai_1
+
+``cells/<library>/cells.toml`` gives their inputs, outputs and functions, with the pin names and functions of the kit's Liberty. Their netlists are the kit's layouts extracted by ``signoff extract``, which ``make kit`` runs first and which writes ``build/extracted/<cell>.spice`` with the schematic's port order, the diffusion areas and perimeters of every device, and 15 to 35 wiring capacitors per sky130 cell and 6 to 24 per sg13g2_stdcell cell. The sg13g2_stdcell cells put the output first (``Y A B VDD VSS``), in metres, and each device carries ``pre_layout=0``, which the kit's device subcircuits take to give the PSP cards the overlap length lov and the dlq meant for an extracted netlist. The reader keeps it on each device and the deck writers write it back. It is read on IHP SG13G2 alone, as 0 or 1, and every other instance parameter is refused as before. signoff simulates the same extraction when the configuration sets ``parasitics = "c"``, so its arcs check and its reference check judge the very netlist that was characterised.
 
 The netlist reader keeps every capacitor with its two nets and its value in farads, and the state, arc and settling decks write them beside the devices. A capacitor without a value, with a value that is not a positive number, joining a net that no device or port reaches, or named twice is refused with its file and line. Every PMOS of these cells is sky130_fd_pr__pfet_01v8_hvt, which the kit record lists as a device of the kit's cells only. An own cell that uses it is refused, because the structure estimate, the single-device runs and the tunnelling overlay cover nfet_01v8 and pfet_01v8 alone.
 
-The kit cells take part in the direct method, in the shipped variant, and in the timing views. They have no estimate, no ranks and no pin assignment. Their area is the size of the cell's MACRO in the kit's LEF, and their footprint is the cell's name without its drive. A miss of a state or an arc is listed in ``signoff/pending`` under the kit cell's name, as for the own cells. The results are kept under ``build/results/<kit>/<corner>/sky130_fd_sc_hd/`` with a run record of their own. ``fixedleak kit --cells`` characterises the named cells again, keeps the other cells' results, and writes the library of all six.
+The kit cells take part in the direct method, in the shipped variant, and in the timing views. They have no estimate, no ranks and no pin assignment. Their area is the size of the cell's MACRO in the kit's LEF, and their footprint is the cell's name without its drive. A miss of a state or an arc is listed in ``signoff/pending`` under the kit cell's name, as for the own cells. The results are kept under ``build/results/<kit>/<corner>/<library>/`` with a run record of their own. ``fixedleak kit --cells`` characterises the named cells again, keeps the other cells' results, and writes the library of all six.
 
-``reports/<kit>_<corner>/kit_timing.md`` gives the kit cells' grids, capacitances and unseen-point figures in the form of ``timing.md``. ``reports/<kit>_<corner>/kit_leakage.md`` gives each kit cell's states beside the kit's own ``leakage_power`` states, with the ratio of the project's value to the kit's and the share of the project's current that leaves through bulk terminals. The kit's Liberty is read with liberty-parser for this report only, and only its header and the six cell groups are given to the parser. No value from it enters a written library. A kit cell that the kit's Liberty lacks, a state that no ``when`` of the kit's covers, a missing ``leakage_power_unit`` and a group that does not close fail the report. The report gives what the project knows of both runs and claims no reason for the ratios.
+``reports/<kit>_<corner>/kit_timing.md`` gives the kit cells' grids, capacitances and unseen-point figures in the form of ``timing.md``. ``reports/<kit>_<corner>/kit_leakage.md`` gives each kit cell's states beside the kit's own ``leakage_power`` states, with the five terms of the split (i_gate, i_sub, i_gidl, i_impact and i_junction), the ratio of the project's value to the kit's and the largest term with its share. A ``when`` of the kit's may name the output, as the sg13g2_stdcell Liberty's do (``A&!Y``), and holds in the states where the cell's function gives the output that level. The kit's Liberty is read with liberty-parser for this report only, and only its header and the six cell groups are given to the parser. No value from it enters a written library. A kit cell that the kit's Liberty lacks, a state that no ``when`` of the kit's covers, a missing ``leakage_power_unit`` and a group that does not close fail the report. The report gives what the project knows of both runs and claims no reason for the ratios.
 
-``signoff/sky130_fd_sc_hd.toml`` configures the library with the locked limits file of the own cells, ``parasitics = "c"`` and the same gmin. signoff's reference check gives the median error of delays and slews against the kit's tables at each corner that the kit ships, and a median above 10% fails the configuration. ``make test`` runs ``signoff run`` whole on every configuration under ``signoff/`` other than the limits files, and ``.ci/run`` fails when any ends in a verdict other than SIGNOFF PASS or SIGNOFF OPEN.
+``signoff/sky130_fd_sc_hd.toml`` and ``signoff/sg13g2_stdcell.toml`` configure the libraries with the locked limits file of the kit's own cells, ``parasitics = "c"`` and the same gmin. The reference of sg13g2_stdcell is the kit's typ 1.20 V 25 °C Liberty. signoff's reference check gives the median error of delays and slews against the kit's tables at each corner that the kit ships, and a median above 10% fails the configuration. ``make test`` runs ``signoff run`` whole on every configuration under ``signoff/`` other than the limits files, and ``.ci/run`` fails when any ends in a verdict other than SIGNOFF PASS or SIGNOFF OPEN.
 
 Timed paths
 -----------
@@ -420,12 +436,12 @@ Outputs
      - for each probability set, every assignment's expected values, the best and the worst, the saving, the preference and both readings of the rule
    * - ``reports/<kit>_<corner>/error_gate.png``, ``error_total.png``
      - histograms of the estimate's relative error against the gate term and p_total, per variant and weighting, with the run in the caption and in the PNG's Description
-   * - ``build/lib/fixedleak_sky130_fd_sc_hd_<corner>.lib``
+   * - ``build/lib/fixedleak_<library>_<corner>.lib``
      - the kit cross-check library of the six kit cells on their extracted netlists
-   * - ``build/results/<kit>/<corner>/sky130_fd_sc_hd/``
+   * - ``build/results/<kit>/<corner>/<library>/``
      - the state tables, timing records and run record of the kit cells
    * - ``reports/<kit>_<corner>/kit_leakage.md``
-     - each kit cell's states beside the kit's ``leakage_power`` states, with their ratio and the largest of the five terms of the split
+     - each kit cell's states beside the kit's ``leakage_power`` states, with the five terms of the split, their ratio and the largest term
    * - ``reports/<kit>_<corner>/kit_timing.md``
      - the kit cells' grids, max_capacitance, pin capacitances and errors between the grid points
 

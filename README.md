@@ -11,7 +11,7 @@ This release characterises ten cells on sky130 at tt_025C_1v80, in two variants 
 | Python 3.11 (`python3.11`) | the package and its tests, in a virtual environment that the Makefile creates |
 | ngspice 45 | state sweeps |
 | sky130A under `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`), and the LEF and tt_025C_1v80 Liberty of sky130_fd_sc_hd for the kit cells' areas and the leakage comparison |
-| ihp-sg13g2 under `$PDK_ROOT` | device models (`libs.tech/ngspice/models/cornerMOSlv.lib`), the kit's `.spiceinit` and the PSP OSDI files that it loads |
+| ihp-sg13g2 under `$PDK_ROOT` | device models (`libs.tech/ngspice/models/cornerMOSlv.lib`), the kit's `.spiceinit` and the PSP OSDI files that it loads, and the LEF and typ 1.20 V 25 °C Liberty of sg13g2_stdcell for the kit cells' areas and the leakage comparison |
 | OpenSTA (`sta`) and Yosys | read the written Liberty inside signoff; Yosys maps the designs under `designs/`, and OpenSTA reports their leakage |
 | `signoff` | the project's sign-off, and `signoff extract`, which extracts the kit cells' netlists; it is required and is not installed by the Makefile |
 
@@ -26,11 +26,11 @@ Both commands do all set-up on a fresh machine.
 | `make study` | searches the reference inverter's PMOS width and the series widths of the sized NAND3 and NOR3, checks the committed netlists against them and measures the delays of the inverter, NAND3 and NOR3 cells (`reports/sky130_tt_025C_1v80/sizing.md`), then runs the state sweeps of every cell in `cells/sky130/cells.toml` and the single-device deck in both variants on the embedded default (sky130, tt_025C_1v80), fits k_p and I_unit, estimates every state, characterises every arc of every cell for delay, slew and pin capacitance on a grid that it refines until the tables hold between their points, and writes `build/lib/fixedleak_sky130_tt_025C_1v80.lib`, the Verilog views under `build/verilog/` and the study reports under `reports/sky130_tt_025C_1v80/` (`tunnelling.md`, `states.csv`, `agreement.md`, `assignment.md`, `error_gate.png`, `error_total.png` and `timing.md`) |
 | `make test` | runs pytest, characterises every cell afresh, maps every design under `designs/` onto the new library with Yosys, compares OpenSTA's `report_power` with the Python sum and plays the tables back in ngspice (`make power`), characterises the kit cross-check library (`make kit`), times the paths listed in `study/paths.toml` in OpenSTA and ngspice and reads each design's SDF back (`make paths`), runs the study, mapping and power comparison of the IHP SG13G2 copy (`KIT=ihp-sg13g2`), runs `signoff run` whole on every configuration under `signoff/` and prints `signoff/pending` |
 
-`KIT`, `CORNER` and `CELLS` select other kits, corners or cells, for example `make states CELLS=fl_nand2_atop`. `make states` runs the state sweeps of both variants and their checks only. On IHP SG13G2 it runs the shipped variant alone, because the tunnelling overlay rewrites BSIM4 cards and the kit's PSP cards carry gate current as shipped. `make sizing` runs the sizing step alone, `make lib` the study without it, `make map` the mapping of the designs onto the library last built, and `make power` the report_power comparison and the playback on the mapped designs, writing `reports/sky130_tt_025C_1v80/power.md`. `make kit` runs `signoff extract signoff/sky130_fd_sc_hd.toml` on the six kit cells, characterises them into `build/lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib`, and writes `reports/sky130_tt_025C_1v80/kit_leakage.md` and `kit_timing.md`. `make kit CELLS=...` characterises the named kit cells again and keeps the others' results. `make paths` times each path of `study/paths.toml` in OpenSTA and at transistor level in ngspice, with a vector that holds every cell on the path in the side state that sets its table value, reads each design's SDF back with `read_sdf`, and writes `reports/sky130_tt_025C_1v80/paths.md`. It exits 1 when a path's OpenSTA delay is more than 10% from its ngspice delay. `fixedleak lib` writes the Liberty again from the checked results of the last study, and the first line of the Liberty names the command that wrote it. `fixedleak report` writes the study reports again from the same results, with the signal probabilities of `study/probabilities.toml`. `make study CELLS=...` writes a library of the named cells only, so the rebuilt check of signoff then fails. An unknown cell stops either command with exit 2 and the list of known cells. Each ngspice run has its own folder under `build/runs/<kit>/<corner>/<variant>/` with its deck, log and raw file. Each deck carries the lines of the corner's model section, read from the kit's library file and written with absolute paths, because a `.lib` line makes ngspice read the whole file. Each deck runs ngspice with one thread. Each Yosys run that does not end within 120 s is stopped and fails. A run whose deck is unchanged is kept and not run again, and `make test` removes them first.
+`KIT`, `CORNER` and `CELLS` select other kits, corners or cells, for example `make states CELLS=fl_nand2_atop`. `make states` runs the state sweeps of both variants and their checks only. On IHP SG13G2 it runs the shipped variant alone, because the tunnelling overlay rewrites BSIM4 cards and the kit's PSP cards carry gate current as shipped. `make sizing` runs the sizing step alone, `make lib` the study without it, `make map` the mapping of the designs onto the library last built, and `make power` the report_power comparison and the playback on the mapped designs, writing `reports/sky130_tt_025C_1v80/power.md`. `make kit` runs `signoff extract signoff/sky130_fd_sc_hd.toml` on the six kit cells, characterises them into `build/lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib`, and writes `reports/sky130_tt_025C_1v80/kit_leakage.md` and `kit_timing.md`. `make kit KIT=ihp-sg13g2` does the same for six cells of the IHP SG13G2 kit's sg13g2_stdcell with `signoff/sg13g2_stdcell.toml`, into `build/lib/fixedleak_sg13g2_stdcell_tt_025C_1v20.lib` and `reports/ihp-sg13g2_tt_025C_1v20/`. `make kit CELLS=...` characterises the named kit cells again and keeps the others' results. `make paths` times each path of `study/paths.toml` in OpenSTA and at transistor level in ngspice, with a vector that holds every cell on the path in the side state that sets its table value, reads each design's SDF back with `read_sdf`, and writes `reports/sky130_tt_025C_1v80/paths.md`. It exits 1 when a path's OpenSTA delay is more than 10% from its ngspice delay. `fixedleak lib` writes the Liberty again from the checked results of the last study, and the first line of the Liberty names the command that wrote it. `fixedleak report` writes the study reports again from the same results, with the signal probabilities of `study/probabilities.toml`. `make study CELLS=...` writes a library of the named cells only, so the rebuilt check of signoff then fails. An unknown cell stops either command with exit 2 and the list of known cells. Each ngspice run has its own folder under `build/runs/<kit>/<corner>/<variant>/` with its deck, log and raw file. Each deck carries the lines of the corner's model section, read from the kit's library file and written with absolute paths, because a `.lib` line makes ngspice read the whole file. Each deck runs ngspice with one thread. Each Yosys run that does not end within 120 s is stopped and fails. A run whose deck is unchanged is kept and not run again, and `make test` removes them first.
 
 ## Sign-off
 
-There are three configurations. `signoff/sky130.toml` judges the own cells' library, `signoff/ihp-sg13g2.toml` the IHP SG13G2 copy's, and `signoff/sky130_fd_sc_hd.toml` the kit cross-check library, whose reference check bounds the median error of delays and slews against the kit's own tables at 10%. Only a last line of `SIGNOFF PASS` from `signoff run` on a configuration signs it off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. CI (`.ci/run`) runs `make test`, which runs every configuration, and fails on any verdict other than these two for any of them and on a pending row that holds an accuracy check. The committed samples `lib/fixedleak_sky130_tt_025C_1v80.lib`, `lib/fixedleak_ihp-sg13g2_tt_025C_1v20.lib` and `lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib` and the Verilog views under `verilog/` must equal those just built. `fixedleak verilog` writes the views under `verilog/` again from the last study.
+There are four configurations. `signoff/sky130.toml` judges the own cells' library, `signoff/ihp-sg13g2.toml` the IHP SG13G2 copy's, and `signoff/sky130_fd_sc_hd.toml` and `signoff/sg13g2_stdcell.toml` the kit cross-check libraries, whose reference checks bound the median error of delays and slews against the kit's own tables at 10%. Only a last line of `SIGNOFF PASS` from `signoff run` on a configuration signs it off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. CI (`.ci/run`) runs `make test`, which runs every configuration, and fails on any verdict other than these two for any of them and on a pending row that holds an accuracy check. The committed samples `lib/fixedleak_sky130_tt_025C_1v80.lib`, `lib/fixedleak_ihp-sg13g2_tt_025C_1v20.lib` and `lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib` and the Verilog views under `verilog/` must equal those just built. `fixedleak verilog` writes the views under `verilog/` again from the last study.
 
 ## Results
 
