@@ -11,6 +11,7 @@ KIT_LIBRARY = $(KIT_LIBRARY_$(KIT))
 KIT_CELLS = $(shell sed -n 's/^\[\(.*\)\]$$/\1/p' cells/$(KIT_LIBRARY)/cells.toml)
 CORNER ?=
 CELLS ?=
+WORKERS ?=
 PYTEST_ARGS ?=
 
 .PHONY: study lib states sizing map power kit paths test pytest signoff clean
@@ -22,16 +23,16 @@ $(READY): pyproject.toml
 
 study: $(READY)
 	$(RUN) sizing --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
-	$(RUN) study --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
+	$(RUN) study --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS)) $(if $(WORKERS),--workers $(WORKERS))
 
 lib: $(READY)
-	$(RUN) study --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
+	$(RUN) study --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS)) $(if $(WORKERS),--workers $(WORKERS))
 
 sizing: $(READY)
 	$(RUN) sizing --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
 
 states: $(READY)
-	$(RUN) states --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
+	$(RUN) states --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS)) $(if $(WORKERS),--workers $(WORKERS))
 
 map: $(READY)
 	$(RUN) map --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
@@ -42,7 +43,7 @@ power: $(READY)
 kit: $(READY)
 	$(if $(KIT_LIBRARY),,$(error kit $(KIT) has no kit cross-check library))
 	signoff extract signoff/$(KIT_LIBRARY).toml $(or $(CELLS),$(KIT_CELLS))
-	$(RUN) kit --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
+	$(RUN) kit --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS)) $(if $(WORKERS),--workers $(WORKERS))
 
 paths: $(READY)
 	$(RUN) paths --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
