@@ -182,7 +182,7 @@ signoff's arcs check passed 253 of 253 items in `.ci/run` on a fresh clone of co
 
 ### Kit cross-check library
 
-`make kit` at commit 5c6b351 wrote `reports/sky130_tt_025C_1v80/kit_leakage.md` and `kit_timing.md`, and `.ci/run` on a fresh clone of commit 0cca7c2 built the same library. In that run signoff's reference check gave a median error of 8.95% for the kit cells' delays and slews against the kit's own tables at tt_025C_1v80, against the bound of 10% for extracted netlists, and its arcs check passed 138 of 138 items. Every arc is written. max_capacitance runs from 44.4 fF (nor3_1) to 140.3 fF (inv_1), and the worst error between the grid points after refinement is 4.87% (11.46 ps), nand2_1 A cell_fall at 0.467 ns and 14.8 fF. The planted dropped_capacitors fault, which reads the netlists without their wiring capacitors and characterises nand2_1 again, fails five of signoff's arcs items of nand2_1, the worst a rise slew 8.5% under ngspice.
+`make kit` at commit 5c6b351 wrote `reports/sky130_tt_025C_1v80/kit_timing.md`, and at commit 0a697b3 `kit_leakage.md` with the five terms of each state's split, whose states, ratios and largest terms are those of 5c6b351. `.ci/run` on a fresh clone of commit 0cca7c2 built the same library. In that run signoff's reference check gave a median error of 8.95% for the kit cells' delays and slews against the kit's own tables at tt_025C_1v80, against the bound of 10% for extracted netlists, and its arcs check passed 138 of 138 items. Every arc is written. max_capacitance runs from 44.4 fF (nor3_1) to 140.3 fF (inv_1), and the worst error between the grid points after refinement is 4.87% (11.46 ps), nand2_1 A cell_fall at 0.467 ns and 14.8 fF. The planted dropped_capacitors fault, which reads the netlists without their wiring capacitors and characterises nand2_1 again, fails five of signoff's arcs items of nand2_1, the worst a rise slew 8.5% under ngspice.
 
 The project's leakage of each state against the kit's `leakage_power` of the same state, as a ratio:
 
