@@ -362,13 +362,13 @@ Kit cross-check library
 
 ``cells/<library>/cells.toml`` gives their inputs, outputs and functions, with the pin names and functions of the kit's Liberty. Their netlists are the kit's layouts extracted by ``signoff extract``, which ``make kit`` runs first and which writes ``build/extracted/<cell>.spice`` with the schematic's port order, the diffusion areas and perimeters of every device, and 15 to 35 wiring capacitors per sky130 cell and 6 to 24 per sg13g2_stdcell cell. The sg13g2_stdcell cells put the output first (``Y A B VDD VSS``), in metres, and each device carries ``pre_layout=0``, which the kit's device subcircuits take to give the PSP cards the overlap length lov and the dlq meant for an extracted netlist. The reader keeps it on each device and the deck writers write it back. It is read on IHP SG13G2 alone, as 0 or 1, and every other instance parameter is refused as before. signoff simulates the same extraction when the configuration sets ``parasitics = "c"``, so its arcs check and its reference check judge the very netlist that was characterised.
 
-The netlist reader keeps every capacitor with its two nets and its value in farads, and the state, arc and settling decks write them beside the devices. A capacitor without a value, with a value that is not a positive number, joining a net that no device or port reaches, or named twice is refused with its file and line. Every PMOS of these cells is sky130_fd_pr__pfet_01v8_hvt, which the kit record lists as a device of the kit's cells only. An own cell that uses it is refused, because the structure estimate, the single-device runs and the tunnelling overlay cover nfet_01v8 and pfet_01v8 alone.
+The netlist reader keeps every capacitor with its two nets and its value in farads, and the state, arc and settling decks write them beside the devices. A capacitor without a value, with a value that is not a positive number, joining a net that no device or port reaches, or named twice is refused with its file and line. Every PMOS of the sky130 kit cells is sky130_fd_pr__pfet_01v8_hvt, which the kit record lists as a device of the kit's cells only. An own cell that uses it is refused, because the structure estimate, the single-device runs and the tunnelling overlay cover nfet_01v8 and pfet_01v8 alone.
 
 The kit cells take part in the direct method, in the shipped variant, and in the timing views. They have no estimate, no ranks and no pin assignment. Their area is the size of the cell's MACRO in the kit's LEF, and their footprint is the cell's name without its drive. A miss of a state or an arc is listed in ``signoff/pending`` under the kit cell's name, as for the own cells. The results are kept under ``build/results/<kit>/<corner>/<library>/`` with a run record of their own. ``fixedleak kit --cells`` characterises the named cells again, keeps the other cells' results, and writes the library of all six.
 
 ``reports/<kit>_<corner>/kit_timing.md`` gives the kit cells' grids, capacitances and unseen-point figures in the form of ``timing.md``. ``reports/<kit>_<corner>/kit_leakage.md`` gives each kit cell's states beside the kit's own ``leakage_power`` states, with the five terms of the split (i_gate, i_sub, i_gidl, i_impact and i_junction), the ratio of the project's value to the kit's and the largest term with its share. A ``when`` of the kit's may name the output, as the sg13g2_stdcell Liberty's do (``A&!Y``), and holds in the states where the cell's function gives the output that level. The kit's Liberty is read with liberty-parser for this report only, and only its header and the six cell groups are given to the parser. No value from it enters a written library. A kit cell that the kit's Liberty lacks, a state that no ``when`` of the kit's covers, a missing ``leakage_power_unit`` and a group that does not close fail the report. The report gives what the project knows of both runs and claims no reason for the ratios.
 
-``signoff/sky130_fd_sc_hd.toml`` and ``signoff/sg13g2_stdcell.toml`` configure the libraries with the locked limits file of the kit's own cells, ``parasitics = "c"`` and the same gmin. The reference of sg13g2_stdcell is the kit's typ 1.20 V 25 °C Liberty. signoff's reference check gives the median error of delays and slews against the kit's tables at each corner that the kit ships, and a median above 10% fails the configuration. ``make test`` runs ``signoff run`` whole on every configuration under ``signoff/`` other than the limits files, and ``.ci/run`` fails when any ends in a verdict other than SIGNOFF PASS or SIGNOFF OPEN.
+``signoff/sky130_fd_sc_hd.toml`` and ``signoff/sg13g2_stdcell.toml`` configure the libraries with the kit's locked limits file, ``sky130.limits.toml`` or ``ihp-sg13g2.limits.toml``, ``parasitics = "c"`` and the same gmin. The reference of sg13g2_stdcell is the kit's typ 1.20 V 25 °C Liberty. signoff's reference check gives the median error of delays and slews against the kit's tables at each corner that the kit ships, and a median above 10% fails the configuration. ``make test`` runs ``signoff run`` whole on every configuration under ``signoff/`` other than the limits files, and ``.ci/run`` fails when any ends in a verdict other than SIGNOFF PASS or SIGNOFF OPEN.
 
 Timed paths
 -----------
