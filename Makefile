@@ -4,11 +4,14 @@ VENV := .venv
 READY := $(VENV)/ready
 RUN := PYTHONPATH=src $(VENV)/bin/python -m fixedleak
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-KIT_LIBRARY := sky130_fd_sc_hd
-KIT_CELLS := $(shell sed -n 's/^\[\(.*\)\]$$/\1/p' cells/$(KIT_LIBRARY)/cells.toml)
 KIT ?= sky130
+KIT_LIBRARY_sky130 := sky130_fd_sc_hd
+KIT_LIBRARY_ihp-sg13g2 := sg13g2_stdcell
+KIT_LIBRARY = $(KIT_LIBRARY_$(KIT))
+KIT_CELLS = $(shell sed -n 's/^\[\(.*\)\]$$/\1/p' cells/$(KIT_LIBRARY)/cells.toml)
 CORNER ?=
 CELLS ?=
+WORKERS ?=
 PYTEST_ARGS ?=
 
 .PHONY: study lib states sizing map power kit paths steps test pytest signoff clean
@@ -20,16 +23,16 @@ $(READY): pyproject.toml
 
 study: $(READY)
 	$(RUN) sizing --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
-	$(RUN) study --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
+	$(RUN) study --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS)) $(if $(WORKERS),--workers $(WORKERS))
 
 lib: $(READY)
-	$(RUN) study --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
+	$(RUN) study --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS)) $(if $(WORKERS),--workers $(WORKERS))
 
 sizing: $(READY)
 	$(RUN) sizing --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
 
 states: $(READY)
-	$(RUN) states --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
+	$(RUN) states --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS)) $(if $(WORKERS),--workers $(WORKERS))
 
 map: $(READY)
 	$(RUN) map --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
@@ -38,8 +41,9 @@ power: $(READY)
 	$(RUN) power --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
 
 kit: $(READY)
+	$(if $(KIT_LIBRARY),,$(error kit $(KIT) has no kit cross-check library))
 	signoff extract signoff/$(KIT_LIBRARY).toml $(or $(CELLS),$(KIT_CELLS))
-	$(RUN) kit --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
+	$(RUN) kit --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS)) $(if $(WORKERS),--workers $(WORKERS))
 
 paths: $(READY)
 	$(RUN) paths --kit $(KIT) $(if $(CORNER),--corner $(CORNER))

@@ -7,11 +7,12 @@ The files here are inputs that the project wrote for its own tests.
 | `fl_nand2_atop.deck.sp`, `fl_nand2_atop.states.raw`, `fl_nand2_atop.ngspice.log` | the run folder of a study at tt_025C_1v80 (`build/runs/sky130/tt_025C_1v80/shipped/states_fl_nand2_atop/`), copied after the cells took their diffusion geometry, the deck came to solve each state with 0 V at either rail and it came to save each device's GIDL, impact-ionisation and diode currents, as it was written by `decks.states_deck` and ngspice 45. Copy the folder again after a change to the deck writer. |
 | `netlists/*.spice` | cell files for the netlist reader, the area rule, the stage rule of i_sub and the switch-level classifier (`case_*.spice`: NAND3 and NOR3 with A on top, a wide inverter, inverters at and just past the 1.0 µm limit of the area rule, o21ai pull-ups for the pair check, and the refusal cases), each with a first line that says what it holds. Every device carries the ad, as, pd and ps that the diffusion rule gives it, except in `no_geometry.spice`, where one device lacks ps, in `wrong_geometry.spice`, whose stack node has the geometry of an end diffusion, and in `garbled_width.spice`, which the reader refuses first |
 | `netlists/garbled_capacitor.spice`, `capacitor_without_value.spice`, `loose_capacitor.spice`, `negative_capacitor.spice`, `duplicate_capacitor.spice` | garbled copies of the extracted nand2_1 under `tests/fixtures/extracted/`, renamed to match their file names, each with one wiring capacitor changed as its first line says |
+| `netlists/sg13g2_*.spice` | garbled copies of the extracted sg13g2_nand2_1 under `tests/fixtures/extracted/`, renamed to match their file names, each changed as its first line says: no port Y, port A given twice, a port VNB that the kit lacks, `pre_layout=2`, a parameter `rfmode` that the reader does not read, and a garbled width |
 | `ihp/fl_nand2_atop.spice` | a minimum NAND2 on IHP SG13G2 with A on top, in the kit's metres and with the geometry of the kit's diffusion rule, for the reader, the jobs, the area rule and the direct method on PSP |
 | `ihp/fl_nor3.spice` | a minimum NOR3 on IHP SG13G2 with A nearest Y in the PMOS stack, written the same way, for the split of the direct method |
 | `ihp/fl_inv.spice`, `ihp/cells.toml` | an inverter on IHP SG13G2 with a minimum NMOS and a PMOS of made-up width 0.45 µm, outside the single-device fit grid, and a cell list of it and the NAND2, for the IHP study and tunnelling report until the IHP copy of the cells is under `cells/` |
 | `crosscheck/cells.lef` | made-up LEF macros for the area of the kit cells: two with a SIZE and one without |
-| `crosscheck/kit.lib` | a made-up Liberty in the layout of the kit's, with made-up `leakage_power` values of a NAND2 in nW: one cell with its pins in order, one with B listed before A, and one that lacks the state `A&!B` |
+| `crosscheck/kit.lib` | a made-up Liberty in the layout of the kit's, with made-up `leakage_power` values of a NAND2 in nW: one cell with its pins in order, one with B listed before A, one that lacks the state `A&!B`, and an inverter whose `when` strings name the output at the level that its function never gives |
 | `models/made_up_psp.lib`, `models/made_up_psp_parm.lib`, `models/made_up_psp_garbled.lib` | made-up PSP subcircuits and cards in the layout of the IHP SG13G2 model files, for the PSP card reader: a subcircuit whose `.if`, `.elseif` and `.else` branches bind four cards, one that binds a card that no file holds, one whose card gives a value that is not a number, one that binds a BSIM4 card, one whose card has a quote that is not closed, one that includes a file that does not exist, and one with an `.if` without `.endif` |
 | `models/made_up_cards.spice` | made-up BSIM4 cards in the layout of the kit's FET file, for the tunnelling overlay: one card with both switches at 0 and exponents at 0, one with both already at 1, one PMOS card without igbmod, and one card of a device that is not the kit's |
 | `sizing/*.log` | the lines of an ngspice log of `decks/delay.sp` that the delay reader reads: one measured, one whose fall measurement failed so its sentinel survived, one with a garbled number and one with no delay line |
