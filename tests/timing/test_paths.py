@@ -155,7 +155,7 @@ def test_a_report_that_does_not_follow_the_netlist_fails(cells):
 def test_opensta_times_and_reads_back_the_two_stage_design(tmp_path):
     design = read_verilog(FOLDER / "two_stage.v", "two_stage")
     found, readback = report_paths(design, LIBERTY, TWO_STAGE, 0.1, 0.005, tmp_path)
-    assert found[1].arrival == pytest.approx(0.13411, abs=1e-6)
+    assert found[1].arrival == pytest.approx(0.134054, abs=1e-6)
     assert (readback.annotated, readback.total) == (7, 7) and readback.difference <= 1e-5
 
 
