@@ -277,8 +277,8 @@ The review tried the project on a fresh clone as a new user would, and a probe o
      - ``tests/leakage/test_devices.py``, where the hand slopes agree with the fit to 2e-16 and PMOS W 0.84 L 0.15 simulated alone gives the whole deck's value, and ``reports/sky130_tt_025C_1v80/tunnelling.md``. On IHP SG13G2 the fit runs on the kit's own grid with the outside size W 1.20 by L 0.13 µm, and ``tests/leakage/test_tunnelling_report.py`` checks k_p, I_unit and that size's error against hand slopes of an IHP run's device table.
    * - 22
      - One transient grid point costs 0.22 s on IHP SG13G2 against 0.10 s on sky130, so full IHP timing at one corner would take about 38 minutes of CI on two cores beside sky130's.
-     - CI characterises sky130 tt in full, and every other kit and corner from a fixed sample of arcs given by count, which the IHP timing step settles.
-     - Not built yet. The IHP copy has no timing views (``plan:ihp_timing``), and ``doc/budgets.rst`` gives CI's time with the IHP leakage study and no IHP timing.
+     - CI characterises the first corner of each kit in full, own and kit cells, and the timing decks run at the step rule's maximum step of 1 to 5 ps a point. The other corners come from a fixed sample of cells.
+     - ``make test`` runs the study, the step check, mapping, power, the kit cells and the paths on both kits, and ``doc/budgets.rst`` gives ``.ci/run`` on 8 and 2 cores with IHP timing in full. The sample of the other corners is the corners steps' (``plan:corners`` and ``plan:ihp_corners``).
    * - 23
      - The own cells carried no ad, as, pd or ps, so each diffusion drew BSIM4's fixed 1e-14 A, which made up 2.19e-14 A of fl_nand3's 2.196e-14 A in state 000.
      - Every device carries the geometry of the rule read from the kit's extracted inv_1 and nand2_1, 0.26 µm beyond the gate for a diffusion of one device and 0.135 µm for each device of a shared one. The reader refuses a device without it and the study a cell that departs from the rule. fl_nand3 state 000 now has i_junction 0.922 fA and p_total 0.00341 pW, against 21.9 fA and 0.0395 pW at commit dd72ffa.
@@ -454,7 +454,7 @@ The review ran ``.ci/run`` on a fresh clone under ``env -i``, simulated six IHP 
    * - 30
      - Full timing at every corner does not fit CI. A fixed 1 ps step costs 36 CPU-minutes for the own cells at one sky130 corner and 45 to 56 on IHP SG13G2.
      - The step rule of the timing decks, and the first corner of each kit in full with a fixed sample elsewhere.
-     - The second simulation at a fixed 1 ps step of the IHP timing step, under ``plan:ihp_timing``, and ``doc/budgets.rst`` at each step.
+     - ``fixedleak steps`` runs in every ``make test`` on fl_o21ai_parfoot and fl_nand2_atop at every grid point, within 0.5% or 0.2 ps. ``tests/timing/test_arcs.py`` gives the rule's step at a grid's four corners and just inside and past each clamp. The ``coarse_step`` fault, a step of 20 ps at every point, must fail the second simulation. ``doc/budgets.rst`` gives the time at each step.
 
 Checks that no test could fail
 ------------------------------

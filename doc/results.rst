@@ -129,7 +129,7 @@ Leakage of mapped designs
 Timed paths
 -----------
 
-``make paths`` at commit 5c6b351 timed eleven paths of the three mapped designs at an input slew of 0.1 ns and a load of 5 fF, in OpenSTA and at transistor level in ngspice. Its report is ``paths.md``. OpenSTA's delay lies within 10% of the ngspice delay on every path, from −1.12% to +6.65%. The worst is the path of parity_select from second[2] rising to parity, 521.13 ps in OpenSTA against 488.64 ps in ngspice, which runs through the B1 arc of fl_o21ai_parfoot. On the three comparator paths OpenSTA is 0.21% to 1.12% faster than ngspice, and on the other eight 0.39% to 6.65% slower. OpenSTA read each design's SDF back with every delay annotated and no warning.
+``make paths`` at commit 54de8c7 timed eleven paths of the three mapped designs at an input slew of 0.1 ns and a load of 5 fF, in OpenSTA and at transistor level in ngspice, on the library written with the step rule. Its report is ``paths.md``. OpenSTA's delay lies within 10% of the ngspice delay on every path, from −1.12% to +6.64%. The worst is the path of parity_select from second[2] rising to parity, 521.09 ps in OpenSTA against 488.64 ps in ngspice, which runs through the B1 arc of fl_o21ai_parfoot. On the three comparator paths OpenSTA is 0.22% to 1.12% faster than ngspice, and on the other eight 0.39% to 6.64% slower. OpenSTA read each design's SDF back with every delay annotated and no warning.
 
 Four paths have no legal vector and were not simulated. No vector switches the longest path of adder_slice, from b[0] falling to sum[3] (787.56 ps in OpenSTA). On comparator from b[1] rising to less and on parity_select from second[3] falling to parity, the logic holds A1 A2 of the B1 arc at 11 or 10 while 01 sets the table value, and on parity_select from choose_second rising to parity A1 A2 move with the edge.
 
@@ -154,9 +154,11 @@ With the paper's weighting, W·L over the minimum NMOS's and one k_p of 0.213 fr
 
 Against p_total neither weighting ranks the states. Tau-b runs from −0.255 to 1.000 with the paper's weighting and from −1.000 to 0.691 size-exact, because the channel, GIDL, impact-ionisation and junction leakage that the count leaves out are 0.04% to 94.9% of each state's power. On IHP SG13G2, counting strongly inverted transistors predicts the order of the gate term once each device carries its own gate current, and does not predict the order of a cell's leakage as simulating every state does.
 
+The same run and ``make kit KIT=ihp-sg13g2`` give the copy timing views and a kit cross-check library. Every arc of the ten cells is written, with a worst error between the grid points of 4.97% (fl_inv A cell_rise), and OpenSTA's delay of the eleven listed paths lies from +0.57% to +9.25% of ngspice, slower on every path. On the six sg13g2_stdcell cells, characterised on their extracted layouts, signoff's reference check gave a median error of 4.49% against the kit's typ tables in ``.ci/run`` on a fresh clone of commit 95905d3. Their leakage states lie at 0.771 to 0.954 of the kit's ``leakage_power``, with a median of 0.914, far closer than on sky130, and the gate term is the largest term in 23 of their 32 states.
+
 The tables add up on this kit as they do on sky130. OpenSTA's ``report_power`` agrees with the Python sum within 2.11e-7 of it, in parity_select with the set uniform, and the playback of adder_slice lies within 0.0001% of the transistor-level run in every one of its 16 vectors, with the gate current of each input drawn from the output that drives it.
 
 Not run
 -------
 
-The IHP SG13G2 copy has no timing views and no corners but tt_025C_1v20, and the kit cross-check of its sg13g2_stdcell cells is not built. The other sky130 corners, the kit cross-check at the kit's other corners and the off-network estimate are later steps. The playback on sky130 has not been run with the tunnelling overlay. The probability sets are stated, not taken from a design, and inputs are taken as independent.
+The IHP SG13G2 copy has no corners but tt_025C_1v20. The other sky130 corners, the kit cross-check at the kit's other corners and the off-network estimate are later steps. The playback on sky130 has not been run with the tunnelling overlay. The probability sets are stated, not taken from a design, and inputs are taken as independent.

@@ -2,7 +2,7 @@
 
 fixedleak measures the leakage of static CMOS cells in each fixed input state and asks whether a count of strongly inverted transistors, as in "Design Techniques for Gate-Leakage Reduction in CMOS Circuits", predicts it as well as simulating every state in ngspice. The direct method runs one ngspice deck per cell that sweeps every input state with a 0 V probe on every device terminal, checks each state, and writes a Liberty library with one `leakage_power` group per state. The structure estimate classifies each transistor by switch-level analysis and counts the strongly inverted ones, weighted by W·L and by k_p for a PMOS, with k_p and I_unit fitted from single-device runs. doc/method.rst describes both methods and the package layout. doc/design_review.rst lists the review findings with the fix and the test or run that covers each. doc/results.rst gives the study's answer on sky130.
 
-This release characterises ten cells on sky130 at tt_025C_1v80, in two variants of the kit's models, and the same ten cells on IHP SG13G2 at tt_025C_1v20, whose models carry gate tunnelling as shipped: fl_inv, fl_buf, fl_nand2_atop, fl_nand2_btop, fl_nand3, fl_nand3_sized, fl_nor3, fl_nor3_sized, fl_o21ai_parfoot and fl_o21ai_serfoot. The shipped variant is the kit's models as they are, and the Liberty comes from it. The tunnelling variant switches on BSIM4 gate tunnelling in a copy of the kit's transistor cards written under `build/`, because the shipped cards have none. Every device carries the diffusion geometry of the kit's own layouts. The reference inverter and the series devices of the two sized cells are sized by simulation, and Yosys maps the small designs under `designs/` onto the written library. The study ranks every cell's states by both methods, gives their rank agreement and the estimate's error, and finds the best assignment of signals to interchangeable pins for stated signal probabilities. OpenSTA's `report_power` on the mapped designs is compared with the project's own sum of the tables, and the tables are played back against a transistor-level ngspice run of a mapped design. Every cell has pin capacitance, max_capacitance and delay and slew tables for every arc, each table holding the slowest side state at each point, and a Verilog view under `verilog/` with the function and a `specify` block. A fixed list of paths through the mapped designs is timed in OpenSTA and at transistor level in ngspice. A second library, the kit cross-check library, characterises six of the kit's own cells (sky130_fd_sc_hd__inv_1, buf_1, nand2_1, nand3_1, nor3_1 and o21ai_1) with the same code on the netlists that `signoff extract` writes from their layouts, and signoff judges its delays and slews against the kit's own tables.
+This release characterises ten cells on sky130 at tt_025C_1v80, in two variants of the kit's models, and the same ten cells on IHP SG13G2 at tt_025C_1v20, whose models carry gate tunnelling as shipped: fl_inv, fl_buf, fl_nand2_atop, fl_nand2_btop, fl_nand3, fl_nand3_sized, fl_nor3, fl_nor3_sized, fl_o21ai_parfoot and fl_o21ai_serfoot. The shipped variant is the kit's models as they are, and the Liberty comes from it. The tunnelling variant switches on BSIM4 gate tunnelling in a copy of the kit's transistor cards written under `build/`, because the shipped cards have none. Every device carries the diffusion geometry of the kit's own layouts. The reference inverter and the series devices of the two sized cells are sized by simulation, and Yosys maps the small designs under `designs/` onto the written library. The study ranks every cell's states by both methods, gives their rank agreement and the estimate's error, and finds the best assignment of signals to interchangeable pins for stated signal probabilities. OpenSTA's `report_power` on the mapped designs is compared with the project's own sum of the tables, and the tables are played back against a transistor-level ngspice run of a mapped design. Every cell on both kits has pin capacitance, max_capacitance and delay and slew tables for every arc, each table holding the slowest side state at each point, and a Verilog view under `verilog/<kit>/` with the function and a `specify` block. Each point of a timing deck runs at its own maximum step, between 1 and 5 ps by its expected output edge, and one cell per kit is simulated again at a fixed 1 ps step at every grid point. A fixed list of paths through the mapped designs is timed in OpenSTA and at transistor level in ngspice on both kits. A second library per kit, the kit cross-check library, characterises six of the kit's own cells (sky130_fd_sc_hd__inv_1, buf_1, nand2_1, nand3_1, nor3_1 and o21ai_1, and sg13g2_inv_1, buf_1, nand2_1, nand3_1, nor3_1 and o21ai_1) with the same code on the netlists that `signoff extract` writes from their layouts, and signoff judges its delays and slews against the kit's own tables.
 
 ## Requirements
 
@@ -23,14 +23,14 @@ Both commands do all set-up on a fresh machine.
 
 | command | result |
 | --- | --- |
-| `make study` | searches the reference inverter's PMOS width and the series widths of the sized NAND3 and NOR3, checks the committed netlists against them and measures the delays of the inverter, NAND3 and NOR3 cells (`reports/sky130_tt_025C_1v80/sizing.md`), then runs the state sweeps of every cell in `cells/sky130/cells.toml` and the single-device deck in both variants on the embedded default (sky130, tt_025C_1v80), fits k_p and I_unit, estimates every state, characterises every arc of every cell for delay, slew and pin capacitance on a grid that it refines until the tables hold between their points, and writes `build/lib/fixedleak_sky130_tt_025C_1v80.lib`, the Verilog views under `build/verilog/` and the study reports under `reports/sky130_tt_025C_1v80/` (`tunnelling.md`, `states.csv`, `agreement.md`, `assignment.md`, `error_gate.png`, `error_total.png` and `timing.md`) |
-| `make test` | runs pytest, characterises every cell afresh, maps every design under `designs/` onto the new library with Yosys, compares OpenSTA's `report_power` with the Python sum and plays the tables back in ngspice (`make power`), characterises the kit cross-check library (`make kit`), times the paths listed in `study/paths.toml` in OpenSTA and ngspice and reads each design's SDF back (`make paths`), runs the study, mapping and power comparison of the IHP SG13G2 copy (`KIT=ihp-sg13g2`), runs `signoff run` whole on every configuration under `signoff/` and prints `signoff/pending` |
+| `make study` | searches the reference inverter's PMOS width and the series widths of the sized NAND3 and NOR3, checks the committed netlists against them and measures the delays of the inverter, NAND3 and NOR3 cells (`reports/sky130_tt_025C_1v80/sizing.md`), then runs the state sweeps of every cell in `cells/sky130/cells.toml` and the single-device deck in both variants on the embedded default (sky130, tt_025C_1v80), fits k_p and I_unit, estimates every state, characterises every arc of every cell for delay, slew and pin capacitance on a grid that it refines until the tables hold between their points, and writes `build/lib/fixedleak_sky130_tt_025C_1v80.lib`, the Verilog views under `build/verilog/sky130/` and the study reports under `reports/sky130_tt_025C_1v80/` (`tunnelling.md`, `states.csv`, `agreement.md`, `assignment.md`, `error_gate.png`, `error_total.png` and `timing.md`) |
+| `make test` | runs pytest, and then on sky130 and on IHP SG13G2 in turn characterises every cell afresh (`make study`), simulates the step cell again at a fixed 1 ps step (`make steps`), maps every design under `designs/` onto the new library with Yosys (`make map`), compares OpenSTA's `report_power` with the Python sum and plays the tables back in ngspice (`make power`), characterises the kit cross-check library (`make kit`), and times the paths listed in `study/paths.toml` in OpenSTA and ngspice and reads each design's SDF back (`make paths`). Last it runs `signoff run` whole on every configuration under `signoff/` and prints `signoff/pending` |
 
-`KIT`, `CORNER` and `CELLS` select other kits, corners or cells, for example `make states CELLS=fl_nand2_atop`. `WORKERS` sets the number of ngspice processes of `make study`, `lib`, `states` and `kit`, which is otherwise the number of cores that the process may use. `make states` runs the state sweeps of both variants and their checks only. On IHP SG13G2 it runs the shipped variant alone, because the tunnelling overlay rewrites BSIM4 cards and the kit's PSP cards carry gate current as shipped. `make sizing` runs the sizing step alone, `make lib` the study without it, `make map` the mapping of the designs onto the library last built, and `make power` the report_power comparison and the playback on the mapped designs, writing `reports/sky130_tt_025C_1v80/power.md`. `make kit` runs `signoff extract signoff/sky130_fd_sc_hd.toml` on the six kit cells, characterises them into `build/lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib`, and writes `reports/sky130_tt_025C_1v80/kit_leakage.md` and `kit_timing.md`. `make kit KIT=ihp-sg13g2` does the same for six cells of the IHP SG13G2 kit's sg13g2_stdcell with `signoff/sg13g2_stdcell.toml`, into `build/lib/fixedleak_sg13g2_stdcell_tt_025C_1v20.lib` and `reports/ihp-sg13g2_tt_025C_1v20/`. `make kit CELLS=...` characterises the named kit cells again and keeps the others' results. `make paths` times each path of `study/paths.toml` in OpenSTA and at transistor level in ngspice, with a vector that holds every cell on the path in the side state that sets its table value, reads each design's SDF back with `read_sdf`, and writes `reports/sky130_tt_025C_1v80/paths.md`. It exits 1 when a path's OpenSTA delay is more than 10% from its ngspice delay. `fixedleak lib` writes the Liberty again from the checked results of the last study, and the first line of the Liberty names the command that wrote it. `fixedleak report` writes the study reports again from the same results, with the signal probabilities of `study/probabilities.toml`. `make study CELLS=...` writes a library of the named cells only, so the rebuilt check of signoff then fails. An unknown cell stops either command with exit 2 and the list of known cells. Each ngspice run has its own folder under `build/runs/<kit>/<corner>/<variant>/` with its deck, log and raw file. Each deck carries the lines of the corner's model section, read from the kit's library file and written with absolute paths, because a `.lib` line makes ngspice read the whole file. Each deck runs ngspice with one thread. Each Yosys run that does not end within 120 s is stopped and fails. A run whose deck is unchanged is kept and not run again, and `make test` removes them first.
+`KIT`, `CORNER` and `CELLS` select other kits, corners or cells, for example `make states CELLS=fl_nand2_atop`. `WORKERS` sets the number of ngspice processes of `make study`, `lib`, `states` and `kit`, which is otherwise the number of cores that the process may use. `make states` runs the state sweeps of both variants and their checks only. On IHP SG13G2 it runs the shipped variant alone, because the tunnelling overlay rewrites BSIM4 cards and the kit's PSP cards carry gate current as shipped. `make sizing` runs the sizing step alone, `make lib` the study without it, `make map` the mapping of the designs onto the library last built, and `make power` the report_power comparison and the playback on the mapped designs, writing `reports/sky130_tt_025C_1v80/power.md`. `make kit` runs `signoff extract signoff/sky130_fd_sc_hd.toml` on the six kit cells, characterises them into `build/lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib`, and writes `reports/sky130_tt_025C_1v80/kit_leakage.md` and `kit_timing.md`. `make kit KIT=ihp-sg13g2` does the same for six cells of the IHP SG13G2 kit's sg13g2_stdcell with `signoff/sg13g2_stdcell.toml`, into `build/lib/fixedleak_sg13g2_stdcell_tt_025C_1v20.lib` and `reports/ihp-sg13g2_tt_025C_1v20/`. `make kit CELLS=...` characterises the named kit cells again and keeps the others' results. `make steps` simulates every grid point of the kit's step cell (fl_o21ai_parfoot on sky130, fl_nand2_atop on IHP SG13G2) again at a fixed maximum step of 1 ps, writes `reports/<kit>_<corner>/step_rule.md`, and exits 1 when a delay or slew of the timing record lies more than 0.5% or 0.2 ps from it. `make paths` times each path of `study/paths.toml` in OpenSTA and at transistor level in ngspice, with a vector that holds every cell on the path in the side state that sets its table value, reads each design's SDF back with `read_sdf`, and writes `reports/sky130_tt_025C_1v80/paths.md`. It exits 1 when a path's OpenSTA delay is more than 10% from its ngspice delay. `fixedleak lib` writes the Liberty again from the checked results of the last study, and the first line of the Liberty names the command that wrote it. `fixedleak report` writes the study reports again from the same results, with the signal probabilities of `study/probabilities.toml`. `make study CELLS=...` writes a library of the named cells only, so the rebuilt check of signoff then fails. An unknown cell stops either command with exit 2 and the list of known cells. Each ngspice run has its own folder under `build/runs/<kit>/<corner>/<variant>/` with its deck, log and raw file. Each deck carries the lines of the corner's model section, read from the kit's library file and written with absolute paths, because a `.lib` line makes ngspice read the whole file. Each deck runs ngspice with one thread. Each Yosys run that does not end within 120 s is stopped and fails. A run whose deck is unchanged is kept and not run again, and `make test` removes them first.
 
 ## Sign-off
 
-There are four configurations. `signoff/sky130.toml` judges the own cells' library, `signoff/ihp-sg13g2.toml` the IHP SG13G2 copy's, and `signoff/sky130_fd_sc_hd.toml` and `signoff/sg13g2_stdcell.toml` the kit cross-check libraries, whose reference checks bound the median error of delays and slews against the kit's own tables at 10%. Only a last line of `SIGNOFF PASS` from `signoff run` on a configuration signs it off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. CI (`.ci/run`) runs `make test`, which runs every configuration, and fails on any verdict other than these two for any of them and on a pending row that holds an accuracy check. The committed samples `lib/fixedleak_sky130_tt_025C_1v80.lib`, `lib/fixedleak_ihp-sg13g2_tt_025C_1v20.lib` and `lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib` and the Verilog views under `verilog/` must equal those just built. `fixedleak verilog` writes the views under `verilog/` again from the last study.
+There are four configurations. `signoff/sky130.toml` judges the own cells' library, `signoff/ihp-sg13g2.toml` the IHP SG13G2 copy's, and `signoff/sky130_fd_sc_hd.toml` and `signoff/sg13g2_stdcell.toml` the kit cross-check libraries, whose reference checks bound the median error of delays and slews against the kit's own tables at 10%. Only a last line of `SIGNOFF PASS` from `signoff run` on a configuration signs it off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. CI (`.ci/run`) runs `make test`, which runs every configuration, and fails on any verdict other than these two for any of them and on a pending row that holds an accuracy check. The committed samples `lib/fixedleak_sky130_tt_025C_1v80.lib`, `lib/fixedleak_ihp-sg13g2_tt_025C_1v20.lib`, `lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib` and `lib/fixedleak_sg13g2_stdcell_tt_025C_1v20.lib` and the Verilog views under `verilog/sky130/` and `verilog/ihp-sg13g2/` must equal those just built. `fixedleak verilog --kit KIT` writes the views under `verilog/KIT/` again from the last study.
 
 ## Results
 
@@ -71,7 +71,7 @@ The rule of equal series resistance, three times the reference width in the stac
 
 ### IHP SG13G2 copy
 
-The ten cells also stand on IHP SG13G2 under `cells/ihp-sg13g2/`, on sg13_lv_nmos and sg13_lv_pmos at L 0.13 µm, with the bulks tied to VDD and VSS inside each cell and every diffusion 0.34 µm beyond its gate. The figures below come from `make study KIT=ihp-sg13g2`, `make map KIT=ihp-sg13g2` and `make power KIT=ihp-sg13g2` at commit 5c6b351, tt_025C_1v20, and `reports/ihp-sg13g2_tt_025C_1v20/` holds them in full. The kit's PSP 103 models carry gate tunnelling as shipped, so the copy has one variant, shipped, and no overlay. `lib/fixedleak_ihp-sg13g2_tt_025C_1v20.lib` is its Liberty, with leakage states and no timing views yet.
+The ten cells also stand on IHP SG13G2 under `cells/ihp-sg13g2/`, on sg13_lv_nmos and sg13_lv_pmos at L 0.13 µm, with the bulks tied to VDD and VSS inside each cell and every diffusion 0.34 µm beyond its gate. The figures below come from `make study KIT=ihp-sg13g2`, `make map KIT=ihp-sg13g2` and `make power KIT=ihp-sg13g2` at commit 5c6b351, tt_025C_1v20, and `reports/ihp-sg13g2_tt_025C_1v20/` holds them in full. The kit's PSP 103 models carry gate tunnelling as shipped, so the copy has one variant, shipped, and no overlay. `lib/fixedleak_ihp-sg13g2_tt_025C_1v20.lib` is its Liberty, with leakage states and timing views.
 
 The searches ran at 1.2 V on the kit's 0.005 µm grid. A PMOS of W 0.46 µm against the NMOS of 0.15 µm gives β 3.07, and the series devices take 0.585 µm in fl_nand3_sized and 1.045 µm in fl_nor3_sized.
 
@@ -106,7 +106,29 @@ Kendall's tau-b of the estimate against the direct method, from `agreement.md`:
 | fl_o21ai_parfoot | 0.755 | 0.981 | −0.075 | 0.000 |
 | fl_o21ai_serfoot | 0.778 | 0.926 | 0.481 | 0.481 |
 
-Over the three mapped designs, every_cell and four probability sets, OpenSTA's `report_power` on the IHP library differs from the Python sum by at most 2.11e-7 of it, in parity_select with the set uniform. The library has no timing arcs yet, so each input pin on a net that a cell drives takes its duty from the Python propagation. The playback of adder_slice over the same 16 vectors gives a worst error of +0.0001% at vector 000001001, although the gate current that one cell's output supplies to the next cells' gates was the expected cause of a miss.
+Over the three mapped designs, every_cell and four probability sets, OpenSTA's `report_power` on the IHP library differs from the Python sum by at most 2.11e-7 of it, in parity_select with the set uniform. The figures are those of the library without timing arcs, and `make power KIT=ihp-sg13g2` at commit 54de8c7, on the library with its arcs, gave the same largest difference, with OpenSTA carrying each duty through the arcs itself. The playback of adder_slice over the same 16 vectors gives a worst error of +0.0001% at vector 000001001, although the gate current that one cell's output supplies to the next cells' gates was the expected cause of a miss.
+
+### Timing views and timed paths on IHP SG13G2
+
+`make study KIT=ihp-sg13g2` at commit 54de8c7 wrote `reports/ihp-sg13g2_tt_025C_1v20/timing.md`, with the arcs, side states, grids, refinement and max_capacitance rule of sky130 at the kit's swing of 1.2 V. Every arc of the ten cells is written, none is left out.
+
+| figure | value |
+| --- | --- |
+| grid after refinement | 7 by 7 (eight cells) to 8 by 8 (fl_inv, fl_nor3) |
+| max_capacitance | 26.8 fF (fl_nor3) to 144.1 fF (fl_buf) |
+| pin capacitance | 0.560 fF (fl_o21ai_parfoot A2, falling) to 2.29 fF (fl_nor3_sized A) |
+| worst error between the grid points, cell_rise | 4.97% (9.75 ps), fl_inv A at 0.467 ns and 5.86 fF, 0.99 of the bound of 5% or 2 ps |
+| worst error between the grid points, rise_transition | 3.99% (2.58 ps), fl_inv A at 0.0878 ns and 5.86 fF |
+| worst error between the grid points, cell_fall | 4.72% (20.20 ps), fl_nand3_sized A at 1.075 ns and 15.0 fF |
+| worst error between the grid points, fall_transition | 3.77% (5.60 ps), fl_inv A at 0.467 ns and 5.86 fF |
+
+signoff's arcs check passed 251 of 251 items of this library in `.ci/run` on a fresh clone of commit 95905d3. `make paths KIT=ihp-sg13g2` at commit 54de8c7 wrote `paths.md`. At an input slew of 0.1 ns and a load of 5 fF, OpenSTA's delay of the eleven listed paths lies between +0.57% and +9.25% of the ngspice delay, against the bound of 10%. The worst is parity_select from second[2] rising to parity, 449.78 ps against 411.70 ps, the same path as the worst on sky130. OpenSTA is slower than ngspice on every path. Each design's SDF reads back with every delay annotated and no warning.
+
+### Kit cross-check library on IHP SG13G2
+
+`make kit KIT=ihp-sg13g2` at commit 54de8c7 characterised sg13g2_inv_1, buf_1, nand2_1, nand3_1, nor3_1 and o21ai_1 on the netlists that `signoff extract` writes, with the port order read from each netlist (`.subckt sg13g2_nand2_1 Y A B VDD VSS`), and wrote `lib/fixedleak_sg13g2_stdcell_tt_025C_1v20.lib`, `kit_leakage.md` and `kit_timing.md`. In `.ci/run` on a fresh clone of commit 95905d3, signoff's reference check gave a median error of 4.49% for the delays and slews against the kit's typ 1.20 V 25 °C tables, against the bound of 10% for extracted netlists, and its arcs check passed 136 of 136 items. Every arc is written. max_capacitance runs from 117.5 fF (nor3_1) to 372.5 fF (buf_1), and the worst error between the grid points after refinement is 4.90% (26.12 ps), o21ai_1 B1 cell_rise at 1.075 ns and 40.3 fF.
+
+Over the 32 states the project's leakage is 0.771 (nand3_1 A&B&!C) to 0.954 of the kit's `leakage_power`, with a median of 0.914. The gate term is the largest of the five terms of the split in 23 states and i_sub in the other 9. The planted sg13g2_output_last fault makes the reader take the output as the last port, as the fixed sky130 order did, and the reader's test on the extracted sg13g2_nand2_1 then fails.
 
 ### The bulk current
 
@@ -164,7 +186,7 @@ Each state is solved twice, with 0 V at the ground rail and with 0 V at the powe
 
 ### Timing views
 
-`make study` at commit 5c6b351 wrote `reports/sky130_tt_025C_1v80/timing.md`. Every arc of the ten cells is written, none is left out.
+`make study` at commit 54de8c7 wrote `reports/sky130_tt_025C_1v80/timing.md`, with the step rule. Every arc of the ten cells is written, none is left out.
 
 | figure | value |
 | --- | --- |
@@ -172,13 +194,17 @@ Each state is solved twice, with 0 V at the ground rail and with 0 V at the powe
 | max_capacitance | 23.2 fF (fl_nor3) to 217.1 fF (fl_buf) |
 | pin capacitance | 1.05 fF (fl_o21ai_parfoot A2, falling) to 3.60 fF (fl_nor3_sized A) |
 | worst error between the grid points before refinement | 9.88% (3.80 ps), fl_nor3 A cell_fall at 1.075 ns and 0.724 fF |
-| worst error between the grid points after refinement | 4.77% (12.51 ps), fl_nand3_sized A cell_rise at 0.467 ns and 17.6 fF, 0.95 of the bound of 5% or 2 ps |
+| worst error between the grid points after refinement | 4.76% (12.51 ps), fl_nand3_sized A cell_rise at 0.467 ns and 17.6 fF, 0.95 of the bound of 5% or 2 ps |
 
-signoff's arcs check passed 253 of 253 items in `.ci/run` on a fresh clone of commit 0cca7c2, whose build gave the same Liberty, with each delay and slew table compared with ngspice at one grid point and at one point between. The planted first_side_state fault, which writes each table from the first side state of its arc, was caught at fl_o21ai_serfoot B1, whose cell_rise at 0.282 ns and 1.02 fF held 146.3 ps against 156.1 ps in the slowest side state, A1 A2 = 11. At fl_o21ai_parfoot B1 the first side state, A1 A2 = 01, is the slowest at every point, so the fault leaves those tables unchanged.
+signoff's arcs check passed 253 of 253 items in `.ci/run` on a fresh clone of commit 95905d3, whose build gave the same Liberty, with each delay and slew table compared with ngspice at one grid point and at one point between. The planted first_side_state fault, which writes each table from the first side state of its arc, was caught at fl_o21ai_serfoot B1, whose cell_rise at 0.282 ns and 1.02 fF held 146.3 ps against 156.1 ps in the slowest side state, A1 A2 = 11. At fl_o21ai_parfoot B1 the first side state, A1 A2 = 01, is the slowest at every point, so the fault leaves those tables unchanged.
+
+Each point of a timing deck runs at a maximum step of 0.07 times its expected output edge, held between 1 and 5 ps, as doc/method.rst states. In `.ci/run` on a fresh clone of commit 95905d3 on 8 cores, the timing decks of the ten own cells took 13.9 minutes of summed job time on sky130 and 20.0 on IHP SG13G2, and those of the six kit cells 8.2 and 12.6, against 46.1 minutes for the own and kit cells on sky130 at the fixed 1 ps step in the same measure at commit 0cca7c2. Against the committed libraries of the fixed 1 ps step (commit ceb1625), on the same grids, the largest change of any table value is 0.375 ps (fl_o21ai_parfoot A1 cell_rise at 0.01 ns and 8.61 fF, 306.443 ps to 306.068 ps) in the own library, and 0.380 ps (o21ai_1 A2 cell_rise at 0.01 ns and 30.1 fF, 534.448 ps to 534.068 ps) in the kit cross-check library. The largest relative changes are 0.41% (fl_inv A cell_rise at 0.01 ns and 7.0 fF, 0.19 ps) and 0.52% (inv_1 A fall_transition at 0.053 ns and 8.38 fF, 0.22 ps). After the change signoff's arcs check still passes 253 of 253 and 138 of 138 items, and the kit's reference median moved from 8.95% to 8.94%.
+
+`make steps` simulates every grid point of one cell per kit again at a fixed step of 1 ps, and every delay and slew must lie within 0.5% or 0.2 ps of it. In `make steps` and `make steps KIT=ihp-sg13g2` at commit 54de8c7 every value passed. The largest difference was 0.193 ps of fl_o21ai_parfoot's cell_rise (0.29 of the bound) and 0.097 ps of its cell_fall at 0.01 ns and 4.22 fF (0.47 of the bound, the largest share), over 1280 values, and on IHP SG13G2 0.276 ps of fl_nand2_atop's cell_rise at 0.01 ns and 6.25 fF (0.53 of the bound), over 392 values. The planted coarse_step fault, which gives every point a step of 20 ps, makes 897 of fl_o21ai_parfoot's values miss, the worst a fall_transition off by 8.35 ps.
 
 ### Timed paths
 
-`make paths` at commit 5c6b351 wrote `reports/sky130_tt_025C_1v80/paths.md`, and `.ci/run` on a fresh clone of commit 0cca7c2 gave the same figures. At an input slew of 0.1 ns and a load of 5 fF, OpenSTA's delay of the eleven listed paths lies between −1.12% and +6.65% of the transistor-level ngspice delay, against a bound of 10%. The worst is parity_select from second[2] rising to parity, 521.13 ps against 488.64 ps, through the B1 arc of fl_o21ai_parfoot. Each design's SDF reads back with every delay annotated and no warning. Four of the longest paths have no legal vector and are not simulated. They stand under `[[no_vector]]` in `study/paths.toml`, and every run derives them again and fails if one finds a vector. No vector switches the longest path of adder_slice, from b[0] falling to sum[3], and on the other three the logic cannot hold the B1 arc's A1 A2 at 01, the side state that sets the table value, through the edge.
+`make paths` at commit 54de8c7 wrote `reports/sky130_tt_025C_1v80/paths.md`. At an input slew of 0.1 ns and a load of 5 fF, OpenSTA's delay of the eleven listed paths lies between −1.12% and +6.64% of the transistor-level ngspice delay, against a bound of 10%. The worst is parity_select from second[2] rising to parity, 521.09 ps against 488.64 ps, through the B1 arc of fl_o21ai_parfoot. Each design's SDF reads back with every delay annotated and no warning. Four of the longest paths have no legal vector and are not simulated. They stand under `[[no_vector]]` in `study/paths.toml`, and every run derives them again and fails if one finds a vector. No vector switches the longest path of adder_slice, from b[0] falling to sum[3], and on the other three the logic cannot hold the B1 arc's A1 A2 at 01, the side state that sets the table value, through the edge.
 
 ### Kit cross-check library
 
