@@ -417,7 +417,7 @@ These came up while the ten cells, their states and their reports were built on 
 Review after the IHP copy
 -------------------------
 
-The review ran ``.ci/run`` on a fresh clone under ``env -i``, simulated six IHP states again with decks of its own, measured the cost of timing per corner, and probed the kit cells' leakage. Rows 26 to 30 belong to steps that are not built yet, and each stands in ``signoff/pending`` under the row named.
+The review ran ``.ci/run`` on a fresh clone under ``env -i``, simulated six IHP states again with decks of its own, measured the cost of timing per corner, and probed the kit cells' leakage. Rows 26 to 29 belong to steps that are not built yet, and each stands in ``signoff/pending`` under the row named. Row 30 is built by the step rule of the timing decks.
 
 .. list-table::
    :header-rows: 1
@@ -455,6 +455,36 @@ The review ran ``.ci/run`` on a fresh clone under ``env -i``, simulated six IHP 
      - Full timing at every corner does not fit CI. A fixed 1 ps step costs 36 CPU-minutes for the own cells at one sky130 corner and 45 to 56 on IHP SG13G2.
      - The step rule of the timing decks, and the first corner of each kit in full with a fixed sample elsewhere.
      - ``fixedleak steps`` runs in every ``make test`` on fl_o21ai_parfoot and fl_nand2_atop at every grid point, within 0.5% or 0.2 ps. ``tests/timing/test_arcs.py`` gives the rule's step at a grid's four corners and just inside and past each clamp. The ``coarse_step`` fault, a step of 20 ps at every point, must fail the second simulation. ``doc/budgets.rst`` gives the time at each step.
+
+Findings of the step rule and the IHP timing views
+--------------------------------------------------
+
+These came up while the step rule, the IHP timing views and the sg13g2_stdcell cross-check library were built and run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 31
+     - OpenSTA reported each path at six decimals in ns and pF. On IHP SG13G2 the record's table value of fl_nand3 in parity_select, at the slew and load as reported (0.231000 ns and 0.001161 pF), missed OpenSTA's stage delay by 0.012 ps, against the 0.01 ps that tells a stale Liberty from a current one. At nine digits the two agree.
+     - ``sta/paths.tcl`` reports at nine digits.
+     - ``make paths KIT=ihp-sg13g2`` in every ``make test``, and ``tests/timing/test_paths.py``, whose two-stage arrival is now read at nine digits.
+   * - 32
+     - The sg13g2_stdcell netlists that ``signoff extract`` writes put Y first and give every device ``pre_layout=0``, which sets the PSP cards' overlap length and dlq for an extracted layout. The reader refused both.
+     - The reader takes the port order from the ``.subckt`` line and keeps ``pre_layout`` on IHP SG13G2, as 0 or 1 only.
+     - ``tests/test_netlist.py`` and ``tests/library/test_crosscheck.py`` on the extracted sg13g2_nand2_1 in ``tests/fixtures/extracted/`` and garbled copies, and the ``sg13g2_output_last`` fault.
+   * - 33
+     - A step of a tenth of the expected output edge left the second simulation of fl_o21ai_parfoot at 0.86 of its bound, a fall_transition 0.195 ps off at 0.053 ns and 4.22 fF.
+     - The step is 0.07 times the expected edge, which left the same check at 0.47 of its bound.
+     - ``make steps`` on both kits in every ``make test``.
+   * - 34
+     - The test that a silent ABC run is stopped at its deadline looked at the killed process once, and on a loaded machine found it still running.
+     - The test looks up to 100 times, 50 ms apart.
+     - ``tests/checks/test_mapping.py``.
 
 Checks that no test could fail
 ------------------------------

@@ -47,3 +47,11 @@ def test_a_grid_point_without_a_second_value_fails():
     record = record_of({"cell_rise": 0.02, "rise_transition": 0.03, "cell_fall": 0.04, "fall_transition": 0.05})
     with pytest.raises(TimingError, match="no value at slew 0.1 ns and load 1 fF"):
         compare_tables(record, {("A", "1"): {}})
+
+
+def test_a_timing_record_without_the_edge_growth_fails(monkeypatch, kit, corner):
+    from fixedleak.timing import step_rule
+
+    monkeypatch.setattr(step_rule, "read_record", lambda folder, name: {"cell": name, "max_capacitance": 0.0357})
+    with pytest.raises(TimingError, match="fl_o21ai_parfoot holds no edge growth"):
+        step_rule.second_simulation(kit, corner)

@@ -20,9 +20,9 @@ BOUND = 0.10
 # Side states whose own tables lie within 0.1 ps of the slowest at the stage's slew and load are tied and all legal.
 # A trial of the arc deck at a 1 ps maximum step stayed within 0.05 ps of a run at 0.2 ps.
 TIE = 1e-4
-# The report gives nine decimals in ns and pF. At six, the load's rounding alone moved a stage of the weaker IHP
-# cells by 0.012 ps. The record's table value agrees with OpenSTA's stage delay within this unless the two come
-# from different runs.
+# The report gives nine decimals in ns and pF. At six, the rounded slew and load put the record's value of an IHP
+# fl_nand3 stage 0.012 ps from OpenSTA's. The record's table value agrees with OpenSTA's stage delay within this
+# unless the two come from different runs.
 STAGE_AGREEMENT = 1e-5
 # arrivals after read_sdf against those of the Liberty run, from the six decimals of the SDF
 READBACK_AGREEMENT = 1e-5

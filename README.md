@@ -198,9 +198,9 @@ Each state is solved twice, with 0 V at the ground rail and with 0 V at the powe
 
 signoff's arcs check passed 253 of 253 items in `.ci/run` on a fresh clone of commit 95905d3, whose build gave the same Liberty, with each delay and slew table compared with ngspice at one grid point and at one point between. The planted first_side_state fault, which writes each table from the first side state of its arc, was caught at fl_o21ai_serfoot B1, whose cell_rise at 0.282 ns and 1.02 fF held 146.3 ps against 156.1 ps in the slowest side state, A1 A2 = 11. At fl_o21ai_parfoot B1 the first side state, A1 A2 = 01, is the slowest at every point, so the fault leaves those tables unchanged.
 
-Each point of a timing deck runs at a maximum step of 0.07 times its expected output edge, held between 1 and 5 ps, as doc/method.rst states. In `.ci/run` on a fresh clone of commit 95905d3 on 8 cores, the timing decks of the ten own cells took 13.9 minutes of summed job time on sky130 and 20.0 on IHP SG13G2, and those of the six kit cells 8.2 and 12.6, against 46.1 minutes for the own and kit cells on sky130 at the fixed 1 ps step in the same measure at commit 0cca7c2. Against the committed libraries of the fixed 1 ps step (commit ceb1625), on the same grids, the largest change of any table value is 0.375 ps (fl_o21ai_parfoot A1 cell_rise at 0.01 ns and 8.61 fF, 306.443 ps to 306.068 ps) in the own library, and 0.380 ps (o21ai_1 A2 cell_rise at 0.01 ns and 30.1 fF, 534.448 ps to 534.068 ps) in the kit cross-check library. The largest relative changes are 0.41% (fl_inv A cell_rise at 0.01 ns and 7.0 fF, 0.19 ps) and 0.52% (inv_1 A fall_transition at 0.053 ns and 8.38 fF, 0.22 ps). After the change signoff's arcs check still passes 253 of 253 and 138 of 138 items, and the kit's reference median moved from 8.95% to 8.94%.
+Each point of a timing deck runs at a maximum step of 0.07 times its expected output edge, held between 1 and 5 ps, as doc/method.rst states. In `.ci/run` on a fresh clone of commit 95905d3 on 8 cores, the timing decks of the ten own cells took 13.9 minutes of summed job time on sky130 and 20.0 on IHP SG13G2, and those of the six kit cells 8.2 and 12.6, against 46.1 minutes for the own and kit cells on sky130 at the fixed 1 ps step in the same measure at commit 0cca7c2. Between the libraries committed at commit ceb1625, at the fixed 1 ps step, and those of commit 95905d3, on the same grids, the largest change of any table value is 0.375 ps (fl_o21ai_parfoot A1 cell_rise at 0.01 ns and 8.61 fF, 306.443 ps to 306.068 ps) in the own library, and 0.380 ps (o21ai_1 A2 cell_rise at 0.01 ns and 30.1 fF, 534.448 ps to 534.068 ps) in the kit cross-check library. The largest relative changes are 0.41% (fl_inv A cell_rise at 0.01 ns and 7.0 fF, 0.19 ps) and 0.52% (inv_1 A fall_transition at 0.053 ns and 8.38 fF, 0.22 ps). After the change, in `.ci/run` on a fresh clone of commit 95905d3, signoff's arcs check passed 253 of 253 and 138 of 138 items, and the kit's reference median moved from 8.95% to 8.94%.
 
-`make steps` simulates every grid point of one cell per kit again at a fixed step of 1 ps, and every delay and slew must lie within 0.5% or 0.2 ps of it. In `make steps` and `make steps KIT=ihp-sg13g2` at commit 54de8c7 every value passed. The largest difference was 0.193 ps of fl_o21ai_parfoot's cell_rise (0.29 of the bound) and 0.097 ps of its cell_fall at 0.01 ns and 4.22 fF (0.47 of the bound, the largest share), over 1280 values, and on IHP SG13G2 0.276 ps of fl_nand2_atop's cell_rise at 0.01 ns and 6.25 fF (0.53 of the bound), over 392 values. The planted coarse_step fault, which gives every point a step of 20 ps, makes 897 of fl_o21ai_parfoot's values miss, the worst a fall_transition off by 8.35 ps.
+`make steps` simulates every grid point of one cell per kit again at a fixed step of 1 ps, and every delay and slew must lie within 0.5% or 0.2 ps of it. In `make steps` and `make steps KIT=ihp-sg13g2` at commit 54de8c7 every value passed. The largest difference was 0.193 ps of fl_o21ai_parfoot's cell_rise (0.29 of the bound) and 0.097 ps of its cell_fall at 0.01 ns and 4.22 fF (0.47 of the bound, the largest share), over 1280 values, and on IHP SG13G2 0.276 ps of fl_nand2_atop's cell_rise at 0.01 ns and 6.25 fF (0.53 of the bound), over 392 values. In `.ci/run` on a fresh clone of commit 95905d3 the planted coarse_step fault, which gives every point a step of 20 ps, made 897 of fl_o21ai_parfoot's values miss, the worst a fall_transition off by 8.35 ps.
 
 ### Timed paths
 
