@@ -49,7 +49,7 @@ With the kit cross-check library and the timed paths, ``make test`` also runs ``
 
 With the bulk split, the package grouped by step and the tests of this step, ``.ci/run`` on a fresh clone of commit 0cca7c2 under ``env -i`` took 1306 s (21.8 min) of wall time and 91.6 min of CPU on 8 cores, and on a fresh clone of commit 1a9aece, which changed only the pending list and a line of ``tests/cases/README.md``, 2511 s (41.9 min) of wall time and 76.9 min of CPU with ``taskset -c 0,1``, each run once with the machine otherwise idle. pytest took 99 s and 108 s for 742 tests. signoff's faults took 192 s and 214 s for the own sky130 cells, 52 s and 31 s for the IHP copy, and 118 s and 88 s for the kit configuration. The same day ``.ci/run`` on a fresh clone of commit 8c97f72, before this step, took 1513 s of wall time on 8 cores while other work shared the machine, against 859 s for the same code in an earlier session, so part of the rise from the 30.6 min on two cores at commit dcf0cef is the machine. The sums of the timing decks' own times in the two 8-core runs of that day were 2768 s at commit 0cca7c2 and 3063 s at commit 8c97f72. The state decks now also save each device's GIDL, impact-ionisation and diode currents, which left the 36 state decks at 20 s of summed time in both runs.
 
-With the step rule of the timing decks, the IHP timing views and the sg13g2_stdcell kit cross-check library, ``make test`` runs ``make study``, ``make steps``, ``make map``, ``make power``, ``make kit`` and ``make paths`` on both kits, and ``signoff run`` on four configurations with twelve planted faults. ``.ci/run`` on a fresh clone of commit 95905d3 under ``env -i`` took 1316 s (21.9 min) of wall time and 90.7 min of CPU on 8 cores, in one run with the machine otherwise idle. pytest took 105 s for 781 tests. signoff's faults took 179 s for the own sky130 cells, 48 s for the IHP copy, 67 s for the sky130 kit configuration and 34 s for sg13g2_stdcell. The timing decks' own times summed to 13.9 min for the own sky130 cells, 8.2 min for the sky130 kit cells, 20.0 min for the own IHP cells and 12.6 min for the sg13g2_stdcell cells, and the second simulations of ``make steps`` to 2.2 and 1.1 min, against 2768 s (46.1 min) for the timing decks of the own and kit sky130 cells at a fixed 1 ps step at commit 0cca7c2.
+With the step rule of the timing decks, the IHP timing views and the sg13g2_stdcell kit cross-check library, ``make test`` runs ``make study``, ``make steps``, ``make map``, ``make power``, ``make kit`` and ``make paths`` on both kits, and ``signoff run`` on four configurations with twelve planted faults. ``.ci/run`` on a fresh clone of commit 95905d3 under ``env -i`` took 1316 s (21.9 min) of wall time and 90.7 min of CPU on 8 cores, in one run with the machine otherwise idle. pytest took 105 s for 781 tests. signoff's faults took 179 s for the own sky130 cells, 48 s for the IHP copy, 67 s for the sky130 kit configuration and 34 s for sg13g2_stdcell. The timing decks' own times summed to 13.9 min for the own sky130 cells, 8.2 min for the sky130 kit cells, 20.0 min for the own IHP cells and 12.6 min for the sg13g2_stdcell cells, and the second simulations of ``make steps`` to 2.2 and 1.1 min, against 2768 s (46.1 min) for the timing decks of the own and kit sky130 cells at a fixed 1 ps step at commit 0cca7c2. On a fresh clone of commit d926ac7, which changed only the README and the documents under ``doc/``, ``.ci/run`` took 3007 s (50.1 min) of wall time and 89.8 min of CPU with ``taskset -c 0,1``, in one run with the machine otherwise idle, 4.9 minutes inside the 55 that the specification leaves before a review. pytest took 114 s. signoff's faults took 417 s for the own sky130 cells, 45 s for the IHP copy, 70 s for the sky130 kit configuration and 39 s for sg13g2_stdcell. The timing decks' own times summed to 14.5, 8.9, 20.5 and 13.0 min in the same order as above, and the second simulations to 2.7 and 1.2 min.
 
 At commit 54a2270, ``make paths`` in a working tree after ``make study`` and ``make map``, with ``build/runs/sky130/tt_025C_1v80/paths`` removed before each run, took 18.2 to 19.0 s of wall time and 53.6 to 59.3 s of CPU on four cores (``taskset -c 4-7``), and 28.9 to 35.0 s of wall time and 51.4 to 62.8 s of CPU on two (``taskset -c 4,5``), each run three times. It runs OpenSTA twice for each of the three designs and eleven path decks, which took 1.5 to 9.7 s each.
 
