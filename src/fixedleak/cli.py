@@ -29,11 +29,10 @@ from .study import RunError, build_library, characterise, load_cells, timing_fol
 from .timing.arcs import TimingError, read_record
 from .timing.paths import BOUND as PATH_BOUND, PathError, run_paths
 from .timing.paths_report import write_paths
-from .timing.sizing import SizingError, size_cells
 from .timing import step_rule
-from .timing.step_rule import second_simulation
-from .timing.step_rule_report import write_step_rule
+from .timing.sizing import SizingError, size_cells
 from .timing.sizing_report import write_sizing
+from .timing.step_rule_report import write_step_rule
 from .timing.timing_report import write_timing
 from .timing.views import VERILOG_FOLDER, write_views
 from .verilog import VerilogError
@@ -97,7 +96,7 @@ def check_paths(kit, corner, command):
 
 
 def check_steps(kit, corner, command):
-    record, differences = second_simulation(kit, corner)
+    record, differences = step_rule.second_simulation(kit, corner)
     write_step_rule(kit, corner, command, record, differences)
     missed = [difference for difference in differences if not difference.passes]
     for name, worst in step_rule.worst_by_table(differences).items():

@@ -191,7 +191,7 @@ def test_every_deck_of_an_extracted_sg13g2_cell_keeps_pre_layout_and_the_wiring_
 
 
 def test_the_sg13g2_kit_states_are_read_by_whens_that_name_the_output_or_cover_two_states(ihp_kit, ihp_corner):
-    # read by hand from the kit's typ 1.20 V 25 °C Liberty in pW: inv_1 "A&!Y" 82.469, nor3_1 "B&C" 87.8155
+    # the kit's typ 1.20 V 25 °C Liberty gives inv_1 "A&!Y" 82.469 pW and nor3_1 "B&C" 87.8155 pW
     path = ihp_kit.resolve(ihp_kit.kit_library.liberty[ihp_corner.name])
     entries = read_library(ROOT / "cells" / "sg13g2_stdcell" / "cells.toml")
     found = kit_states(path, {name: entries[name] for name in ("sg13g2_inv_1", "sg13g2_nor3_1")})

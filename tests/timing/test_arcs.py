@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 from types import SimpleNamespace
 
@@ -237,32 +238,44 @@ def project_point(tmp_path, kit, corner, nand2, point):
     return read_arc_log(log, ARC, [point], corner.voltage)[point]
 
 
+def hand_measurements(folder, kit, voltage, lines):
+    half, low, high = (f"{share * voltage:g}" for share in (0.5, 0.2, 0.8))
+    deck = lines + [".tran 1p 5n 0 1p",
+                    f".meas tran fall_delay trig v(a) val={half} rise=1 targ v(y) val={half} fall=1",
+                    f".meas tran fall_slew trig v(y) val={high} fall=1 targ v(y) val={low} fall=1",
+                    f".meas tran rise_delay trig v(a) val={half} fall=1 targ v(y) val={half} rise=1",
+                    f".meas tran rise_slew trig v(y) val={low} rise=1 targ v(y) val={high} rise=1", ".end"]
+    folder.mkdir()
+    for source, name in kit.run_files():
+        shutil.copyfile(source, folder / name)
+    (folder / "hand.sp").write_text("\n".join(deck))
+    output = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, **dict(kit.environment))).stdout
+    return {name: float(value) * 1e9 for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.MULTILINE)
+            if name in ("fall_delay", "fall_slew", "rise_delay", "rise_slew")}
+
+
+def assert_agrees_with_hand(measured, found):
+    assert measured.cell_fall == pytest.approx(found["fall_delay"], rel=0.01)
+    assert measured.fall_transition == pytest.approx(found["fall_slew"], rel=0.01)
+    assert measured.cell_rise == pytest.approx(found["rise_delay"], rel=0.01)
+    assert measured.rise_transition == pytest.approx(found["rise_slew"], rel=0.01)
+    # rise and fall lie far enough apart that a swap of the two would show
+    assert found["fall_delay"] != pytest.approx(found["rise_delay"], rel=0.05)
+    assert found["fall_slew"] != pytest.approx(found["rise_slew"], rel=0.05)
+
+
 def test_one_arc_point_against_a_hand_written_deck(tmp_path, kit, corner, nand2):
     from fixedleak.decks import subcircuit_lines
 
     measured = project_point(tmp_path, kit, corner, nand2, (0.1, 0.005))
     # the input ramps over its whole swing in 0.1 ns / 0.6, up at 1 ns and down at 3 ns
-    hand = "\n".join(["* fl_nand2_atop A rising and falling into 5 fF with B high", kit.model_lines(corner),
-                      ".temp 25", *subcircuit_lines(nand2["fl_nand2_atop"]),
-                      "vpwr VPWR 0 1.8", "vpb VPB 0 1.8", "vgnd VGND 0 0", "vnb VNB 0 0",
-                      "va A 0 pwl(0 0 1n 0 1.16667n 1.8 3n 1.8 3.16667n 0)", "vb B 0 1.8",
-                      "xcell A B VGND VNB VPB VPWR Y fl_nand2_atop", "cy Y 0 5f",
-                      ".tran 1p 5n 0 1p",
-                      ".meas tran fall_delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1",
-                      ".meas tran fall_slew trig v(y) val=1.44 fall=1 targ v(y) val=0.36 fall=1",
-                      ".meas tran rise_delay trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1",
-                      ".meas tran rise_slew trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1", ".end"])
-    folder = tmp_path / "hand"
-    folder.mkdir()
-    (folder / "hand.sp").write_text(hand)
-    output = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True).stdout
-    found = {name: float(value) * 1e9 for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.MULTILINE)
-             if name in ("fall_delay", "fall_slew", "rise_delay", "rise_slew")}
-    assert measured.cell_fall == pytest.approx(found["fall_delay"], rel=0.01)
-    assert measured.fall_transition == pytest.approx(found["fall_slew"], rel=0.01)
-    assert measured.cell_rise == pytest.approx(found["rise_delay"], rel=0.01)
-    assert measured.rise_transition == pytest.approx(found["rise_slew"], rel=0.01)
-    assert found["fall_delay"] != pytest.approx(found["rise_delay"], rel=0.05)
+    lines = ["* fl_nand2_atop A rising and falling into 5 fF with B high", kit.model_lines(corner), ".temp 25",
+             *subcircuit_lines(nand2["fl_nand2_atop"]),
+             "vpwr VPWR 0 1.8", "vpb VPB 0 1.8", "vgnd VGND 0 0", "vnb VNB 0 0",
+             "va A 0 pwl(0 0 1n 0 1.16667n 1.8 3n 1.8 3.16667n 0)", "vb B 0 1.8",
+             "xcell A B VGND VNB VPB VPWR Y fl_nand2_atop", "cy Y 0 5f"]
+    assert_agrees_with_hand(measured, hand_measurements(tmp_path / "hand", kit, 1.8, lines))
 
 
 def test_one_ihp_arc_point_against_a_hand_written_deck(tmp_path, ihp_kit, ihp_corner):
@@ -275,31 +288,12 @@ def test_one_ihp_arc_point_against_a_hand_written_deck(tmp_path, ihp_kit, ihp_co
     run_job(job)
     measured = read_arc_log(job.log, ARC, [point], ihp_corner.voltage)[point]
     # the kit's own .lib section and the committed cell file, with the input ramping over 1.2 V in 0.1 ns / 0.6
-    hand = "\n".join(["* IHP fl_nand2_atop A rising and falling into 5 fF with B high",
-                      ihp_kit.library_line(ihp_corner), f".include {cell.path}", ".temp 25",
-                      "vdd VDD 0 1.2", "vss VSS 0 0",
-                      "va A 0 pwl(0 0 1n 0 1.16667n 1.2 3n 1.2 3.16667n 0)", "vb B 0 1.2",
-                      "xcell A B VDD VSS Y fl_nand2_atop", "cy Y 0 5f",
-                      ".tran 1p 5n 0 1p",
-                      ".meas tran fall_delay trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1",
-                      ".meas tran fall_slew trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1",
-                      ".meas tran rise_delay trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1",
-                      ".meas tran rise_slew trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1", ".end"])
-    folder = tmp_path / "hand"
-    folder.mkdir()
-    for source, name in ihp_kit.run_files():
-        (folder / name).write_text(source.read_text())
-    (folder / "hand.sp").write_text(hand)
-    output = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, **dict(ihp_kit.environment))).stdout
-    found = {name: float(value) * 1e9 for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.MULTILINE)
-             if name in ("fall_delay", "fall_slew", "rise_delay", "rise_slew")}
-    assert measured.cell_fall == pytest.approx(found["fall_delay"], rel=0.01)
-    assert measured.fall_transition == pytest.approx(found["fall_slew"], rel=0.01)
-    assert measured.cell_rise == pytest.approx(found["rise_delay"], rel=0.01)
-    assert measured.rise_transition == pytest.approx(found["rise_slew"], rel=0.01)
-    assert found["fall_delay"] != pytest.approx(found["rise_delay"], rel=0.05)
-    assert found["fall_slew"] != pytest.approx(found["rise_slew"], rel=0.05)
+    lines = ["* IHP fl_nand2_atop A rising and falling into 5 fF with B high",
+             ihp_kit.library_line(ihp_corner), f".include {cell.path}", ".temp 25",
+             "vdd VDD 0 1.2", "vss VSS 0 0",
+             "va A 0 pwl(0 0 1n 0 1.16667n 1.2 3n 1.2 3.16667n 0)", "vb B 0 1.2",
+             "xcell A B VDD VSS Y fl_nand2_atop", "cy Y 0 5f"]
+    assert_agrees_with_hand(measured, hand_measurements(tmp_path / "hand", ihp_kit, 1.2, lines))
 
 
 def test_pin_capacitance_against_the_charge_an_inverter_delivers(tmp_path, kit, corner, nand2):
