@@ -10,11 +10,15 @@ KIT_LIBRARY_ihp-sg13g2 := sg13g2_stdcell
 KIT_LIBRARY = $(KIT_LIBRARY_$(KIT))
 KIT_CELLS = $(shell sed -n 's/^\[\(.*\)\]$$/\1/p' cells/$(KIT_LIBRARY)/cells.toml)
 CORNER ?=
+KIT_QUERY = $(shell PYTHONPATH=src $(PYTHON) -c 'from fixedleak.kits import get_kit; kit = get_kit("$(KIT)"); print(*$(1))' || echo kit-query-failed)
+OTHER_CORNERS = $(call KIT_QUERY,list(kit.corners)[1:])
+KIT_SAMPLE = $(call KIT_QUERY,kit.kit_library.sample)
 CELLS ?=
 WORKERS ?=
 PYTEST_ARGS ?=
 
-.PHONY: study lib states sizing map power kit paths steps test pytest signoff clean
+.PHONY: study lib states sizing map power kit paths steps corners corner-libraries sample corner-checks test pytest \
+	signoff clean
 
 $(READY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -51,6 +55,31 @@ paths: $(READY)
 steps: $(READY)
 	$(RUN) steps --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
 
+# every cell of both libraries at every corner but the first, committed under lib/corners and lib/sample
+corners: $(READY)
+	for corner in $(OTHER_CORNERS); do \
+	  for step in study kit corner-libraries map power paths; do \
+	    $(MAKE) --no-print-directory $$step KIT=$(KIT) CORNER=$$corner || exit 1; \
+	  done; \
+	done
+
+corner-libraries: $(READY)
+	$(RUN) corners --kit $(KIT) --corner $(CORNER)
+
+sample: $(READY)
+	$(if $(OTHER_CORNERS),signoff extract signoff/$(KIT_LIBRARY).toml $(KIT_SAMPLE))
+	for corner in $(or $(CORNER),$(OTHER_CORNERS)); do \
+	  $(RUN) sample --kit $(KIT) --corner $$corner $(if $(CELLS),--cells $(CELLS)) $(if $(WORKERS),--workers $(WORKERS)) \
+	    || exit 1; \
+	done
+
+corner-checks: $(READY)
+	for corner in $(OTHER_CORNERS); do \
+	  for step in map power paths; do \
+	    $(MAKE) --no-print-directory $$step KIT=$(KIT) CORNER=$$corner || exit 1; \
+	  done; \
+	done
+
 pytest: $(READY)
 	PYTHONPATH=src $(VENV)/bin/python -m pytest -q $(PYTEST_ARGS)
 
@@ -67,7 +96,7 @@ signoff:
 test: pytest
 	rm -rf build/runs build/results build/lib build/extracted build/verdicts build/verilog
 	for kit in sky130 ihp-sg13g2; do \
-	  for step in study steps map power kit paths; do \
+	  for step in study steps kit map power paths sample corner-checks; do \
 	    $(MAKE) --no-print-directory $$step KIT=$$kit || exit 1; \
 	  done; \
 	done

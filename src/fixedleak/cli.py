@@ -19,6 +19,7 @@ from .leakage.study_report import write_study
 from .leakage.tunnelling import TunnellingError
 from .leakage.tunnelling_report import write_tunnelling
 from .library.crosscheck import CrossCheckError, build_kit_library, characterise_kit_library
+from .library.corners import CornerError, characterise_sample, write_corner_libraries
 from .library.crosscheck_report import write_kit_leakage, write_kit_timing
 from .library.liberty import LibertyError
 from .netlist import NetlistError
@@ -38,7 +39,7 @@ from .timing.views import VERILOG_FOLDER, write_views
 from .verilog import VerilogError
 
 INPUT_ERRORS = (KitError, ToolError, NetlistError, CellError, DeckError, StructureError, TunnellingError,
-                PendingError, DiffusionError, AssignmentError, FileNotFoundError)
+                PendingError, DiffusionError, AssignmentError, FileNotFoundError, CornerError)
 RUN_ERRORS = (JobError, StateFailure, RawFileError, LibertyError, DeviceError, ReportError, RunError, SizingError,
               MappingError, RankingError, PowerError, PlaybackError, TimingError, CrossCheckError, PathError,
               VerilogError)
@@ -59,11 +60,15 @@ def arguments(argv):
                                  "compare it with the timing record"),
                        ("verilog", "write the Verilog view of every cell under verilog/KIT from the last study's timing"),
                        ("kit", "characterise the kit's own cells on their extracted netlists, write the kit cross-check "
-                               "library and compare its leakage states with the kit's")):
+                               "library and compare its leakage states with the kit's"),
+                       ("corners", "write the full and sample libraries of a corner other than the kit's first from "
+                                   "its last study and kit runs, with each cell's input digest"),
+                       ("sample", "characterise the sample cells at a corner other than the kit's first and write "
+                                  "their libraries under build/lib/sample")):
         step = steps.add_parser(name, help=text)
         step.add_argument("--kit", default="sky130")
         step.add_argument("--corner", default=None, help="the kit's first corner if not given")
-        if name not in ("lib", "report", "sizing", "map", "power", "paths", "verilog", "steps"):
+        if name not in ("lib", "report", "sizing", "map", "power", "paths", "verilog", "steps", "corners"):
             step.add_argument("--cells", nargs="*", default=None)
             step.add_argument("--workers", type=int, default=None)
     return parser.parse_args(argv)
@@ -126,7 +131,8 @@ def main(argv=None):
             write_sizing(kit, corner, command, results, netlists, delays)
         if options.step in ("study", "states"):
             require_tool("ngspice")
-            characterise(kit, corner, names, options.workers, options.step == "study", command)
+            characterise(kit, corner, names, options.workers, options.step == "study", command,
+                         timing=options.step == "study")
         if options.step in ("study", "lib"):
             build_library(kit, corner, command, names)
         if options.step in ("study", "report"):
@@ -135,8 +141,8 @@ def main(argv=None):
             write_timing(kit, corner, names)
         if options.step == "map":
             require_tool("yosys")
-            for mapping in map_designs(kit, corner):
-                print(mapping.line(), flush=True)
+            for library, mapping in map_designs(kit, corner):
+                print(f"{library.name} {mapping.line()}", flush=True)
         if options.step == "verilog":
             entries, _ = load_cells(kit)
             records = {name: read_record(timing_folder(kit, corner), name) for name in entries}
@@ -152,6 +158,11 @@ def main(argv=None):
             build_kit_library(kit, corner, command)
             write_kit_leakage(kit, corner)
             write_kit_timing(kit, corner)
+        if options.step == "corners":
+            write_corner_libraries(kit, corner, command)
+        if options.step == "sample":
+            require_tool("ngspice")
+            characterise_sample(kit, corner, names, options.workers, command)
         if options.step == "steps":
             require_tool("ngspice")
             check_steps(kit, corner, command)

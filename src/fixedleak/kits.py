@@ -58,6 +58,8 @@ class KitLibrary:
     name: str
     lef: str
     liberty: dict
+    # the cells that CI characterises at every corner but the first
+    sample: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -113,6 +115,8 @@ class Kit:
     model_family: str = "bsim4"
     # abstol of the single-device deck
     device_abstol: float = 1e-17
+    # the own cells that CI characterises at every corner but the first, with a buffer, without which ABC cannot map
+    sample: tuple = ("fl_inv", "fl_buf", "fl_nand2_atop", "fl_nor3_sized")
 
     @property
     def pmos_bulk(self):
@@ -125,6 +129,13 @@ class Kit:
     @property
     def own_devices(self):
         return {name: device for name, device in self.devices.items() if device.own_cells}
+
+    @property
+    def first_corner(self):
+        return next(iter(self.corners.values()))
+
+    def is_first(self, corner):
+        return corner.name == self.first_corner.name
 
     def corner(self, name):
         if name not in self.corners:
@@ -234,6 +245,9 @@ SKY130 = Kit(
     fit_grid=FitGrid(widths=(0.42, 0.84, 1.68), lengths=(0.15, 0.30), outside=(1.00, 0.20)),
     corners={
         "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 25.0, 1.80),
+        "tt_100C_1v80": Corner("tt_100C_1v80", "tt", 100.0, 1.80),
+        "ss_100C_1v60": Corner("ss_100C_1v60", "ss", 100.0, 1.60),
+        "tt_125C_1v80": Corner("tt_125C_1v80", "tt", 125.0, 1.80),
     },
     scale=1e-6,
     kit_library=KitLibrary(
@@ -241,7 +255,10 @@ SKY130 = Kit(
         lef="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
         liberty={
             "tt_025C_1v80": "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+            "tt_100C_1v80": "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib",
+            "ss_100C_1v60": "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib",
         },
+        sample=("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1"),
     ),
     # the shipped cards have no gate tunnelling, so the study also runs them with it switched on
     variants=("shipped", "tunnelling"),
@@ -287,6 +304,7 @@ IHP_SG13G2 = Kit(
         liberty={
             "tt_025C_1v20": "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
         },
+        sample=("sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1"),
     ),
     # the kit's .spiceinit loads the PSP OSDI files through $PDK_ROOT/$PDK, and the machine's PDK names sky130A
     environment=(("PDK", "ihp-sg13g2"),),

@@ -61,6 +61,21 @@ def library_path(kit, corner):
     return BUILD / "lib" / f"{library_name(kit, corner)}.lib"
 
 
+def corner_library_path(name):
+    return ROOT / "lib" / "corners" / f"{name}.lib"
+
+
+def sample_library_path(name, built=True):
+    return (BUILD / "lib" / "sample" if built else ROOT / "lib" / "sample") / f"{name}.lib"
+
+
+def written_library(kit, corner):
+    # CI builds the first corner's library, and reads the committed full library at every other corner
+    if kit.is_first(corner):
+        return library_path(kit, corner)
+    return corner_library_path(library_name(kit, corner))
+
+
 def load_cells(kit, names=None, folder=None):
     folder = cell_folder(kit) if folder is None else folder
     entries = read_library(folder / "cells.toml")
@@ -130,7 +145,17 @@ def judged_keys(entries, variant):
     return keys
 
 
-def check_listing(misses, judged, pending=PENDING):
+def corner_keys(kit, corner, keys):
+    # rows of the first corner name no corner, and a row of any other corner ends in its name
+    if kit is None or kit.is_first(corner):
+        return keys
+    if isinstance(keys, dict):
+        return {f"{key}/{corner.name}": value for key, value in keys.items()}
+    return {f"{key}/{corner.name}" for key in keys}
+
+
+def check_listing(misses, judged, pending=PENDING, kit=None, corner=None):
+    misses, judged = corner_keys(kit, corner, misses), corner_keys(kit, corner, judged)
     problems = listing_problems(misses, judged, read_pending(pending), (STATE_CHECK, PAIR_CHECK, TIMING_CHECK))
     if problems:
         raise RunError("\n".join(problems))
@@ -216,15 +241,15 @@ def characterise(kit, corner, names=None, workers=None, single_devices=True, com
     if single_devices:
         write_estimates(kit, corner, netlists)
     # a state or pair that misses stops the run before the timing decks, which take most of its time
-    check_listing(misses, judged)
-    if single_devices and timing:
+    check_listing(misses, judged, kit=kit, corner=corner)
+    if timing:
         records = characterise_timing(kit, corner, entries, netlists, run_folder(kit, corner, "timing"), workers)
         write_records(records, timing_folder(kit, corner))
         found, timed = timing_misses(records)
         misses |= found
         judged |= timed
     write_run_record(kit, corner, command, netlists, single_devices, misses)
-    check_listing(misses, judged)
+    check_listing(misses, judged, kit=kit, corner=corner)
 
 
 def read_device_tables(kit, corner):

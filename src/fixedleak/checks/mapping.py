@@ -179,9 +179,32 @@ def map_design(design, library, folder, *, abc=ABC_PROGRAM, deadline=MAPPING_DEA
     return check_run(name, folder, library, cells)
 
 
-def map_designs(kit, corner, design_folder=None):
-    library = study.library_path(kit, corner)
-    if not library.is_file():
-        raise FileNotFoundError(f"no library {library}; run fixedleak study first")
+def written_libraries(kit, corner):
+    from ..library import crosscheck
+
+    names = [study.library_name(kit, corner)]
+    if kit.kit_library is not None:
+        names.append(crosscheck.library_name(kit, corner))
+    if kit.is_first(corner):
+        return [study.library_path(kit, corner)] + [study.BUILD / "lib" / f"{name}.lib" for name in names[1:]]
+    return [study.corner_library_path(name) for name in names] + [study.sample_library_path(name) for name in names]
+
+
+def mapping_folder(kit, corner, library):
+    # the designs mapped onto the own full library are the ones that power and paths read
     folder = study.run_folder(kit, corner, "mapping")
-    return [map_design(design, library, folder / design.stem) for design in design_files(design_folder)]
+    if Path(library).stem == study.library_name(kit, corner) and Path(library).parent.name != "sample":
+        return folder
+    return folder / f"{Path(library).parent.name}_{Path(library).stem}"
+
+
+def map_designs(kit, corner, design_folder=None, libraries=None):
+    libraries = written_libraries(kit, corner) if libraries is None else libraries
+    mappings = []
+    for library in libraries:
+        if not Path(library).is_file():
+            raise FileNotFoundError(f"no library {library}; run fixedleak study, kit or sample first")
+        folder = mapping_folder(kit, corner, library)
+        mappings += [(Path(library), map_design(design, library, folder / design.stem))
+                     for design in design_files(design_folder)]
+    return mappings

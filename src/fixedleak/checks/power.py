@@ -259,7 +259,7 @@ def power_designs(kit, corner, cells, folder):
 
 
 def built_liberty(kit, corner):
-    liberty = study.library_path(kit, corner)
+    liberty = study.written_library(kit, corner)
     if not liberty.is_file():
         raise PowerError(f"no Liberty: {liberty} (run fixedleak study)")
     return liberty, read_liberty_cells(liberty)

@@ -96,7 +96,7 @@ def characterise_kit_library(kit, corner, names=None, workers=None, command="fix
     found, timed = timing_misses(records)
     misses |= found
     judged |= timed
-    check_listing(misses, judged)
+    check_listing(misses, judged, kit=kit, corner=corner)
     if names and (output / RUN_RECORD).is_file():
         # a run of some cells keeps the other cells' results and their misses from the run before
         earlier = read_run_record(kit, corner, output / RUN_RECORD)

@@ -329,7 +329,18 @@ def netlist_problems(kit, netlists, widths):
     return problems
 
 
+def corner_delays(kit, corner, workers=None):
+    # a cell has one netlist, so at every corner but the first the widths are those found there and are only measured
+    folder = run_folder(kit, corner, "sizing")
+    entries, netlists = load_cells(kit)
+    jobs = [job for name in REPORTED_CELLS
+            for job in delay_jobs(kit, corner, entries[name], netlists[name], netlists[REFERENCE_CELL], folder)]
+    return {}, netlists, measured(jobs, workers or usable_cores())
+
+
 def size_cells(kit, corner, workers=None):
+    if not kit.is_first(corner):
+        return corner_delays(kit, corner, workers)
     folder = run_folder(kit, corner, "sizing")
     workers = workers or usable_cores()
     results = {REFERENCE_CELL: size_reference(kit, corner, folder)}

@@ -14,6 +14,44 @@ def search_rows(result, reference_width, grid):
              picoseconds(step.fall), f"{step.mismatch:.2%}") for width, step in sorted(result.steps)]
 
 
+def delay_lines(delays):
+    rows = []
+    for name, pin, side, found in delays:
+        label = " ".join(f"{other}={int(level)}" for other, level in side.items()) or "none"
+        rows.append((name, pin, label, picoseconds(found.rise), picoseconds(found.fall)))
+    summary = [(name, picoseconds(worst.rise), picoseconds(worst.fall), f"{worst.mismatch:.2%}")
+               for name, worst in sizing.worst_delays(delays).items()]
+    return [table(("cell", "worst rise (ps)", "worst fall (ps)", "difference"), summary), "",
+            table(("cell", "input", "other inputs", "rise (ps)", "fall (ps)"), rows)]
+
+
+def width_rows(netlists):
+    rows = []
+    for name in sizing.REFERENCE_WIDTHS + tuple(sizing.SIZED_CELLS):
+        widths = sorted({(device.polarity, device.width) for device in netlists[name].transistors})
+        rows.append((name, ", ".join(f"{width:g}" for polarity, width in widths if polarity == "nmos"),
+                     ", ".join(f"{width:g}" for polarity, width in widths if polarity == "pmos")))
+    return rows
+
+
+def corner_lines(kit, corner, command, netlists, delays):
+    date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
+    first = kit.first_corner
+    return [f"# Delays of the sized cells at {corner.name}", "",
+            f"Made by `{command}` at commit {commit_name()} on {date}, kit {kit.name}, corner {corner.name} "
+            f"({corner.temperature:g} °C, {corner.voltage:g} V), the kit's models as shipped. The file is generated "
+            f"by {generator_path(__name__)} from that run.", "",
+            "## Widths", "",
+            f"A cell has one netlist, so the widths are those that the sizing found at {first.name} and are not "
+            "searched again. The committed netlists hold them.", "",
+            table(("cell", "NMOS W (µm)", "PMOS W (µm)"), width_rows(netlists)), "",
+            "## Delays", "",
+            f"Each cell drives {sizing.FAN_OUT} reference inverters, and its input ramps over the whole swing in "
+            f"{sizing.RAMP * 1e12:g} ps. Every input is switched in every state of the other inputs that lets it "
+            "move the output, and the delays are taken from 50% of the input to 50% of the output. The difference "
+            f"of rise and fall is a result at this corner and has no bound here.", ""] + delay_lines(delays)
+
+
 def sizing_lines(kit, corner, command, results, netlists, delays):
     minimum = kit.minimum_width
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
@@ -48,26 +86,16 @@ def sizing_lines(kit, corner, command, results, netlists, delays):
                       f"{picoseconds(result.delays.rise)} ps and a worst fall of {picoseconds(result.delays.fall)} ps, "
                       f"{result.delays.mismatch:.2%} apart.", ""]
     lines += ["The committed netlists were read and hold these widths.", ""]
-    rows = []
-    for name in sizing.REFERENCE_WIDTHS + tuple(sizing.SIZED_CELLS):
-        widths = sorted({(device.polarity, device.width) for device in netlists[name].transistors})
-        rows.append((name, ", ".join(f"{width:g}" for polarity, width in widths if polarity == "nmos"),
-                     ", ".join(f"{width:g}" for polarity, width in widths if polarity == "pmos")))
-    lines += [table(("cell", "NMOS W (µm)", "PMOS W (µm)"), rows), ""]
+    lines += [table(("cell", "NMOS W (µm)", "PMOS W (µm)"), width_rows(netlists)), ""]
     lines += ["## Delays", "",
               f"Each cell drives {sizing.FAN_OUT} reference inverters with the same ramp. Every input is switched "
               "in every state of the other inputs that lets it move the output. The worst rise and fall are the "
               "largest over these runs.", ""]
-    rows = []
-    for name, pin, side, found in delays:
-        label = " ".join(f"{other}={int(level)}" for other, level in side.items()) or "none"
-        rows.append((name, pin, label, picoseconds(found.rise), picoseconds(found.fall)))
-    summary = [(name, picoseconds(worst.rise), picoseconds(worst.fall), f"{worst.mismatch:.2%}")
-               for name, worst in sizing.worst_delays(delays).items()]
-    lines += [table(("cell", "worst rise (ps)", "worst fall (ps)", "difference"), summary), ""]
-    lines += [table(("cell", "input", "other inputs", "rise (ps)", "fall (ps)"), rows)]
+    lines += delay_lines(delays)
     return lines
 
 
 def write_sizing(kit, corner, command, results, netlists, delays):
+    if not kit.is_first(corner):
+        return write_report(kit, corner, "sizing.md", corner_lines(kit, corner, command, netlists, delays))
     return write_report(kit, corner, "sizing.md", sizing_lines(kit, corner, command, results, netlists, delays))
