@@ -14,6 +14,7 @@ KIT_QUERY = $(shell PYTHONPATH=src $(PYTHON) -c 'from fixedleak.kits import get_
 OTHER_CORNERS = $(call KIT_QUERY,list(kit.corners)[1:])
 KIT_SAMPLE = $(call KIT_QUERY,kit.kit_library.sample)
 CELLS ?=
+SAMPLE ?=
 WORKERS ?=
 PYTEST_ARGS ?=
 
@@ -39,7 +40,7 @@ states: $(READY)
 	$(RUN) states --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS)) $(if $(WORKERS),--workers $(WORKERS))
 
 map: $(READY)
-	$(RUN) map --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
+	$(RUN) map --kit $(KIT) $(if $(CORNER),--corner $(CORNER)) $(if $(SAMPLE),--sample $(SAMPLE))
 
 power: $(READY)
 	$(RUN) power --kit $(KIT) $(if $(CORNER),--corner $(CORNER))
@@ -59,7 +60,7 @@ steps: $(READY)
 corners: $(READY)
 	for corner in $(OTHER_CORNERS); do \
 	  for step in study kit corner-libraries map power paths; do \
-	    $(MAKE) --no-print-directory $$step KIT=$(KIT) CORNER=$$corner || exit 1; \
+	    $(MAKE) --no-print-directory $$step KIT=$(KIT) CORNER=$$corner SAMPLE=committed || exit 1; \
 	  done; \
 	done
 

@@ -290,7 +290,7 @@ The rule of section 5, guideline 4, of "Design Techniques for Gate-Leakage Reduc
 Mapping with Yosys
 ------------------
 
-``fixedleak map`` maps every design under ``designs/`` onto the library just written. ``synth/map.ys`` is the script template. Yosys reads the design, runs ``synth -noabc``, maps with ``abc -liberty`` and writes the mapped netlist as Verilog and JSON. The ``-exe`` option of ``abc`` names ``synth/abc_run.sh`` as the ABC program. Each design runs in its own folder with its own TMPDIR, because Yosys caches the library that it hands to ABC there.
+``fixedleak map`` maps every design under ``designs/`` onto every library written at the corner, at the first corner the own and the kit cross-check library just built. ``synth/map.ys`` is the script template. Yosys reads the design, runs ``synth -noabc``, maps with ``abc -liberty`` and writes the mapped netlist as Verilog and JSON. The ``-exe`` option of ``abc`` names ``synth/abc_run.sh`` as the ABC program. Each design runs in its own folder with its own TMPDIR, because Yosys caches the library that it hands to ABC there.
 
 Yosys 0.69 starts the program of ``-exe`` through sh once for each ABC run, with one of the two sets of arguments in the table. The wrapper prints one line that names its process id and then replaces itself with ``yosys-abc`` on the same arguments, with its input from ``/dev/null``. The line therefore names the process of that ABC run. The wrapper refuses any other call with a message and exit status 2.
 
@@ -391,6 +391,53 @@ The error of a path is OpenSTA's delay less the ngspice delay, over the ngspice 
 
 Paths that have no legal vector stand under ``[[no_vector]]`` in the same file, with the reason in the report. OpenSTA's longest paths of adder_slice run through the carry chain from a falling input, and no vector switches them. Some paths through the B1 arc of fl_o21ai_parfoot in comparator and parity_select are refused, because their own logic cannot hold A1 A2 at 01, the slowest side state there, or moves A1 A2 with the launching edge. This is the case of finding 16 in Design review findings. Each of these paths is timed and derived in every run, and one that finds a legal vector fails the command.
 
+Corners
+-------
+
+A corner is a record of its kit, with the model section, the temperature and the supply. Every deck takes ``.temp`` and the supplies from it, because ngspice otherwise simulates at 27 °C, and each corner has its own run folders, results, Liberty and reports. sky130 has four corners today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 12 36
+
+   * - corner
+     - section
+     - temperature
+     - supply
+     - kit's Liberty of sky130_fd_sc_hd
+   * - tt_025C_1v80
+     - tt
+     - 25 °C
+     - 1.80 V
+     - yes
+   * - tt_100C_1v80
+     - tt
+     - 100 °C
+     - 1.80 V
+     - yes
+   * - ss_100C_1v60
+     - ss
+     - 100 °C
+     - 1.60 V
+     - yes
+   * - tt_125C_1v80
+     - tt
+     - 125 °C
+     - 1.80 V
+     - no
+
+The first corner of a kit is built in full by every ``make test``. At every other corner the full libraries are built by ``make corners`` and committed, and CI characterises a fixed sample of their cells. The method at a further corner is that of the first, with two differences. A cell has one netlist, so the sized widths stay those found at the first corner, and ``fixedleak sizing`` there measures the delays of the inverter, NAND3 and NOR3 cells at those widths without a search and reports them as results. The rows of ``signoff/pending`` for a state, pair or arc that misses at a further corner end in ``/<corner>``, as in ``timing:fl_inv:A/ss_100C_1v60``.
+
+``make corners`` runs, at each corner of the kit but the first, ``make study``, ``make kit``, ``fixedleak corners``, ``make map``, ``make power`` and ``make paths``. ``fixedleak corners`` writes the full libraries ``lib/corners/fixedleak_<library>_<corner>.lib`` of the own cells and of the kit cells from the results of the last study and kit runs, and the sample libraries ``lib/sample/fixedleak_<library>_<corner>.lib`` with the same writer from the same results. It refuses results that a run of some cells wrote, or that were made from another netlist. A cell whose states miss is left out of both, as at the first corner.
+
+The sample is fixed by name in the kit record. It holds fl_inv, fl_buf, fl_nand2_atop and fl_nor3_sized of the own cells, and inv_1, buf_1 and nand2_1 of the kit cells. The buffer is in each sample because ABC of Yosys 0.69 crashes on a library without one. ``make sample`` extracts the kit's sample cells and runs ``fixedleak sample`` at every further corner, which characterises the sample cells, states and timing without the single devices, and writes ``build/lib/sample/``. signoff's rebuilt check compares that with ``lib/sample/``. ``fixedleak sample --cells`` characterises the named sample cells again and writes the library of every sample cell, the others from the run before.
+
+Each full corner library holds, before each cell group, a comment with the SHA-256 digest of what that cell's characterisation read: the netlist file (the extracted one for a kit cell), the cell's entry in ``cells.toml``, the deck templates ``decks/states.sp`` and ``decks/arc.sp``, the kit record and the corner record. The kit record enters without its corner list, its sample and the paths of the kit's Liberty, which no deck reads. A test computes every digest afresh, with the kit cells' netlists extracted again, and fails naming each cell and corner whose inputs changed since ``make corners`` ran. signoff's own simulation of a corner library covers one grid point and one point between per table, three leakage states and the pin capacitances within a factor of 1.35, so a width changed by one grid step would pass it, and the digest is what finds a stale library. A second test requires every cell group of each sample library, with its table template and the library's header, to equal the same cell's in the full library of its corner.
+
+At a further corner, ``fixedleak map`` maps every design onto the four written libraries, the full libraries of the own and kit cells under ``lib/corners/`` and the sample libraries under ``build/lib/sample/`` (under ``lib/sample/`` with ``--sample committed``, as ``make corners`` runs it). ``fixedleak power`` and ``fixedleak paths`` read the committed full library of the own cells. ``make test`` runs the sample and these three checks at every further corner. The timed paths there take the side states from the Liberty and the cells' functions, since CI holds no timing record of the cells outside the sample.
+
+``signoff/sky130-corners.toml`` and ``signoff/sky130_fd_sc_hd-corners.toml`` include the locked ``sky130-corners.limits.toml``, name the committed full library at each built corner, and compare ``lib/sample/`` with ``build/lib/sample/``. The cold corners ff_n40C_1v95 and tt_n40C_1v80 of the limits file have no library yet and stand in ``signoff/pending``. The kit configuration's reference check bounds the median error against the kit's tables at tt_100C_1v80 and ss_100C_1v60, which the kit ships, and tt_125C_1v80, which it does not ship, has no reference. ``reports/<kit>_<corner>/kit_leakage.md`` there gives the project's states without the kit's. The planted fault dropped_temperature, in each corners configuration, drops the ``.temp`` line from the deck writer and characterises one sample cell at tt_100C_1v80, whose rebuilt sample must then differ from the committed one.
+
 Outputs
 -------
 
@@ -450,6 +497,10 @@ Outputs
      - each kit cell's states beside the kit's ``leakage_power`` states, with the five terms of the split, their ratio and the largest term
    * - ``reports/<kit>_<corner>/kit_timing.md``
      - the kit cells' grids, max_capacitance, pin capacitances and errors between the grid points
+   * - ``lib/corners/fixedleak_<library>_<corner>.lib``
+     - the full library of the own or kit cells at a further corner, with each cell's input digest, written by ``fixedleak corners``
+   * - ``lib/sample/fixedleak_<library>_<corner>.lib``, ``build/lib/sample/fixedleak_<library>_<corner>.lib``
+     - the sample cells of that library as ``fixedleak corners`` wrote them, and as ``fixedleak sample`` writes them again
 
 Each report names the run in ``run.toml``. They refuse results whose last characterisation ran no single devices (``fixedleak states``), holds other cells, or read a cell file that has changed since.
 
@@ -471,6 +522,6 @@ The package is grouped by step, and the tests under ``tests/`` follow the same f
    * - ``src/fixedleak/timing/``
      - arcs, side states, grids, refinement, pin capacitance and max_capacitance (``arcs.py``), sizing, Verilog views, timed paths (``paths.py``) and the OpenSTA report reader (``sta_report.py``), with ``timing_report.py``, ``sizing_report.py`` and ``paths_report.py``
    * - ``src/fixedleak/library/``
-     - the Liberty writer (``liberty.py``) and reader (``reader.py``) and the kit cross-check library (``crosscheck.py``), with ``crosscheck_report.py``
+     - the Liberty writer (``liberty.py``) and reader (``reader.py``), the kit cross-check library (``crosscheck.py``) with ``crosscheck_report.py``, and the corner and sample libraries with their digests (``corners.py``)
    * - ``src/fixedleak/checks/``
      - report_power against the Python sum (``power.py``), the Yosys mapping and the ngspice playback, with ``power_report.py``

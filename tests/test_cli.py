@@ -56,7 +56,7 @@ def test_the_liberty_names_the_command_that_wrote_it(step, monkeypatch):
     import fixedleak.cli as cli
 
     written = []
-    monkeypatch.setattr(cli, "characterise", lambda *arguments: None)
+    monkeypatch.setattr(cli, "characterise", lambda *arguments, **keywords: None)
     monkeypatch.setattr(cli, "write_tunnelling", lambda *arguments: None)
     monkeypatch.setattr(cli, "write_study", lambda *arguments: None)
     monkeypatch.setattr(cli, "write_timing", lambda *arguments: None)

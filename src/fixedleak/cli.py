@@ -68,6 +68,9 @@ def arguments(argv):
         step = steps.add_parser(name, help=text)
         step.add_argument("--kit", default="sky130")
         step.add_argument("--corner", default=None, help="the kit's first corner if not given")
+        if name == "map":
+            step.add_argument("--sample", choices=("built", "committed"), default="built",
+                              help="at a corner other than the first, map the sample under build/lib/sample or lib/sample")
         if name not in ("lib", "report", "sizing", "map", "power", "paths", "verilog", "steps", "corners"):
             step.add_argument("--cells", nargs="*", default=None)
             step.add_argument("--workers", type=int, default=None)
@@ -141,7 +144,7 @@ def main(argv=None):
             write_timing(kit, corner, names)
         if options.step == "map":
             require_tool("yosys")
-            for library, mapping in map_designs(kit, corner):
+            for library, mapping in map_designs(kit, corner, built_sample=options.sample == "built"):
                 print(f"{library.name} {mapping.line()}", flush=True)
         if options.step == "verilog":
             entries, _ = load_cells(kit)

@@ -8,8 +8,10 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import CASES, ROOT
+from fixedleak import study
 from fixedleak.checks.mapping import (ABC_PROGRAM, JSON_NAME, LOG_NAME, NETLIST_NAME, TEMPORARY_NAME, MappingError,
-                               check_run, design_files, library_cells, log_warnings, map_design)
+                               check_run, design_files, library_cells, log_warnings, map_design, mapping_folder,
+                               written_libraries)
 
 LIBRARY = ROOT / "lib" / "fixedleak_sky130_tt_025C_1v80.lib"
 MAPPING = CASES / "mapping"
@@ -234,12 +236,16 @@ def test_the_map_step_prints_one_line_per_design(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setattr(study, "BUILD", tmp_path / "build")
     (tmp_path / "build" / "lib").mkdir(parents=True)
-    shutil.copy(LIBRARY, tmp_path / "build" / "lib" / LIBRARY.name)
+    kit_library = ROOT / "lib" / "fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib"
+    for library in (LIBRARY, kit_library):
+        shutil.copy(library, tmp_path / "build" / "lib" / library.name)
     assert main(["map"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split(":")[0] for line in lines] == [design.stem for design in DESIGNS]
-    assert all((tmp_path / "build" / "runs" / "sky130" / "tt_025C_1v80" / "mapping" / design.stem / NETLIST_NAME).is_file()
-               for design in DESIGNS)
+    assert [line.split(":")[0] for line in lines] == [f"{library.name} {design.stem}" for library in (LIBRARY, kit_library)
+                                                      for design in DESIGNS]
+    folder = tmp_path / "build" / "runs" / "sky130" / "tt_025C_1v80" / "mapping"
+    assert all((folder / design.stem / NETLIST_NAME).is_file() for design in DESIGNS)
+    assert all((folder / f"lib_{kit_library.stem}" / design.stem / NETLIST_NAME).is_file() for design in DESIGNS)
 
 
 def test_the_map_step_exits_1_when_a_design_fails_to_map(tmp_path, monkeypatch, capsys):
@@ -267,3 +273,20 @@ def test_the_map_step_with_an_unknown_kit_exits_2(capsys):
 
     assert main(["map", "--kit", "nokit"]) == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_the_first_corner_maps_its_built_libraries_and_a_further_corner_its_committed_and_sample_ones(kit, corner):
+    first = [path.relative_to(ROOT).as_posix() for path in written_libraries(kit, corner)]
+    assert first == ["build/lib/fixedleak_sky130_tt_025C_1v80.lib", "build/lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib"]
+    further = [path.relative_to(ROOT).as_posix() for path in written_libraries(kit, kit.corner("ss_100C_1v60"))]
+    assert further == ["lib/corners/fixedleak_sky130_ss_100C_1v60.lib",
+                       "lib/corners/fixedleak_sky130_fd_sc_hd_ss_100C_1v60.lib",
+                       "build/lib/sample/fixedleak_sky130_ss_100C_1v60.lib",
+                       "build/lib/sample/fixedleak_sky130_fd_sc_hd_ss_100C_1v60.lib"]
+
+
+def test_only_the_own_full_library_maps_into_the_folder_that_power_and_paths_read(kit, corner):
+    further = kit.corner("ss_100C_1v60")
+    folders = [mapping_folder(kit, further, path) for path in written_libraries(kit, further)]
+    assert folders[0] == study.run_folder(kit, further, "mapping")
+    assert len(set(folders)) == 4 and all(folder.parent == folders[0] for folder in folders[1:])

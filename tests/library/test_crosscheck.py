@@ -7,7 +7,7 @@ from fixedleak.cells import CellEntry, CellError, read_library
 from fixedleak.library.crosscheck import (CrossCheckError, kit_cell_text, kit_conditions, kit_states, leakage_ratio, lef_areas,
                                   load_kit_cells)
 from fixedleak.decks import states_deck, subcircuit_lines
-from fixedleak.library.crosscheck_report import kit_leakage_lines, largest_term
+from fixedleak.library.crosscheck_report import kit_leakage_lines, largest_term, unshipped_lines
 from fixedleak.library.liberty import LibertyError
 from fixedleak.report import ReportError
 from fixedleak.study import CellError as StudyCellError, load_cells
@@ -105,6 +105,16 @@ def test_a_state_missing_from_the_kit_fails_the_report(kit, corner):
     with pytest.raises(ReportError, match="cell case_nand2 has no leakage_power for state A&B"):
         kit_leakage_lines(kit, corner, RECORD, states("case_nand2", [1e-14, 2e-13, 1.5e-13, 5e-12]), shipped, {},
                           "kit.lib", kit_conditions(KIT_LIBERTY))
+
+
+def test_a_corner_that_the_kit_does_not_ship_gives_the_states_without_a_comparison(kit):
+    corner = kit.corner("tt_125C_1v80")
+    assert corner.name not in kit.kit_library.liberty
+    lines = unshipped_lines(kit, corner, RECORD, states("case_nand2", [1.758e-14, 2.0487e-13, 1.5708e-13, 5.4136e-12]))
+    text = "\n".join(lines)
+    assert "ships no Liberty of sky130_fd_sc_hd at tt_125C_1v80, so the states are not compared" in text
+    assert "| case_nand2 | !A&B | 0 | 0.08536 | 0.01707 | 0 | 0.01138 | 0.2049 | i_sub 75.0% |" in text.splitlines()
+    assert "ratio" not in text
 
 
 @pytest.mark.parametrize("project, shipped", [(0.0, 1e-13), (1e-13, 0.0), (float("nan"), 1e-13)])

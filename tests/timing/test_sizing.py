@@ -248,3 +248,20 @@ def test_the_worst_rise_and_fall_of_a_cell_may_come_from_different_inputs(order)
             ("fl_nand3", "B", {}, Delays(80e-12, 60e-12)), ("fl_inv", "A", {}, Delays(65e-12, 66e-12))][::order]
     worst = sizing.worst_delays(runs)
     assert worst == {"fl_nand3": Delays(90e-12, 60e-12), "fl_inv": Delays(65e-12, 66e-12)}
+
+
+def test_a_further_corner_reports_the_first_corners_widths_and_its_own_delays(kit, monkeypatch):
+    from fixedleak.timing import sizing_report
+
+    monkeypatch.setattr(sizing_report, "commit_name", lambda: "0000000")
+    entries = read_library(ROOT / "cells" / "sky130" / "cells.toml")
+    netlists = {name: load_netlist(entries[name], kit, ROOT / "cells" / "sky130")
+                for name in sizing.REFERENCE_WIDTHS + tuple(sizing.SIZED_CELLS)}
+    delays = [("fl_nor3_sized", "A", {"B": False, "C": False}, Delays(91e-12, 40e-12)),
+              ("fl_nor3_sized", "C", {"A": False, "B": False}, Delays(80e-12, 45e-12))]
+    text = "\n".join(sizing_report.corner_lines(kit, kit.corner("ss_100C_1v60"), "fixedleak sizing", netlists, delays))
+    assert "# Delays of the sized cells at ss_100C_1v60" in text
+    assert "widths are those that the sizing found at tt_025C_1v80" in text
+    assert "| fl_nor3_sized | 91.00 | 45.00 | 67.65% |" in text
+    assert "| fl_nor3_sized | 0.42 | 2.62 |" in text
+    assert "## Reference inverter" not in text and "bisection" not in text

@@ -179,7 +179,7 @@ def map_design(design, library, folder, *, abc=ABC_PROGRAM, deadline=MAPPING_DEA
     return check_run(name, folder, library, cells)
 
 
-def written_libraries(kit, corner):
+def written_libraries(kit, corner, built_sample=True):
     from ..library import crosscheck
 
     names = [study.library_name(kit, corner)]
@@ -187,7 +187,8 @@ def written_libraries(kit, corner):
         names.append(crosscheck.library_name(kit, corner))
     if kit.is_first(corner):
         return [study.library_path(kit, corner)] + [study.BUILD / "lib" / f"{name}.lib" for name in names[1:]]
-    return [study.corner_library_path(name) for name in names] + [study.sample_library_path(name) for name in names]
+    return ([study.corner_library_path(name) for name in names]
+            + [study.sample_library_path(name, built_sample) for name in names])
 
 
 def mapping_folder(kit, corner, library):
@@ -195,11 +196,12 @@ def mapping_folder(kit, corner, library):
     folder = study.run_folder(kit, corner, "mapping")
     if Path(library).stem == study.library_name(kit, corner) and Path(library).parent.name != "sample":
         return folder
-    return folder / f"{Path(library).parent.name}_{Path(library).stem}"
+    where = "committed_" if Path(library).parent.name == "sample" and study.ROOT / "lib" in Path(library).parents else ""
+    return folder / f"{where}{Path(library).parent.name}_{Path(library).stem}"
 
 
-def map_designs(kit, corner, design_folder=None, libraries=None):
-    libraries = written_libraries(kit, corner) if libraries is None else libraries
+def map_designs(kit, corner, design_folder=None, libraries=None, built_sample=True):
+    libraries = written_libraries(kit, corner, built_sample) if libraries is None else libraries
     mappings = []
     for library in libraries:
         if not Path(library).is_file():
