@@ -391,6 +391,8 @@ The error of a path is OpenSTA's delay less the ngspice delay, over the ngspice 
 
 Paths that have no legal vector stand under ``[[no_vector]]`` in the same file, with the reason in the report. OpenSTA's longest paths of adder_slice run through the carry chain from a falling input, and no vector switches them. Some paths through the B1 arc of fl_o21ai_parfoot in comparator and parity_select are refused, because their own logic cannot hold A1 A2 at 01, the slowest side state there, or moves A1 A2 with the launching edge. This is the case of finding 16 in Design review findings. Each of these paths is timed and derived in every run, and one that finds a legal vector fails the command.
 
+At a corner where only some cells have timing records, ``run_paths`` takes ``from_liberty=True`` and reads none. Each cell's delay is then the Liberty's own table at the stage's slew and load, interpolated bilinearly, and must equal OpenSTA's within the same agreement. The side states of each arc follow from the cell's function, as in the characterisation, and the Liberty's function of each cell must agree with ``cells.toml``. An arc with one side state holds it. Where an arc has more than one, ngspice runs each of them in the cell's own arc deck at the stage's slew and load, with a maximum step of 1 ps and the settling time that the Liberty's max_capacitance gives, under ``build/runs/<kit>/<corner>/paths/sides/``. The side states within the same tie of the slowest are legal, and the vector and the check follow as above. A cell or a table that the Liberty lacks fails the command. ``paths.md`` then says that the side states came from the Liberty and simulation, and gives each side state's simulated delay. ``tests/timing/test_paths.py`` holds both ways to the same side states, vector and deck on the B1 arc of fl_o21ai_parfoot in the committed sky130 Liberty.
+
 Outputs
 -------
 

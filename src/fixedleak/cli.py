@@ -84,11 +84,12 @@ def check_power(kit, corner, command):
         raise RunError("\n".join(misses))
 
 
-def check_paths(kit, corner, command):
+def check_paths(kit, corner, command, from_liberty=False):
     liberty, cells = built_liberty(kit, corner)
     _, netlists = load_cells(kit)
-    slew, load, results, refused, readbacks = run_paths(kit, corner, liberty, cells, netlists)
-    write_paths(kit, corner, command, slew, load, results, refused, readbacks)
+    slew, load, results, refused, readbacks = run_paths(kit, corner, liberty, cells, netlists,
+                                                        from_liberty=from_liberty)
+    write_paths(kit, corner, command, slew, load, results, refused, readbacks, from_liberty)
     misses = [f"{item.path.entry.name} misses the {PATH_BOUND:.0%} bound: OpenSTA {item.sta * 1e3:.2f} ps, ngspice "
               f"{item.ngspice * 1e3:.2f} ps, error {item.error:+.2%}" for item in results if not item.passes]
     if misses:

@@ -7,10 +7,11 @@ import pytest
 from fixedleak import study
 from fixedleak.timing import paths
 from fixedleak.jobs import Job, run_jobs
-from fixedleak.library.reader import read_liberty_cells
+from fixedleak.kits import get_kit
+from fixedleak.library.reader import read_liberty_cells, read_liberty_timing
 from fixedleak.timing.paths import (BOUND, READBACK_AGREEMENT, STAGE_AGREEMENT, TIE, Measured, NoVectorError,
                                     PathResult, check_readback, check_stage_delays, check_vector, derive_vector,
-                                    read_settings, report_paths, side_choice, worst_path)
+                                    read_settings, record_choices, report_paths, side_choice, worst_path)
 from fixedleak.timing.sta_report import PathEntry, PathError, Stage, TimedPath, parse_report
 from fixedleak.verilog import read_verilog
 from fixedleak.timing.arcs import read_record
@@ -32,6 +33,10 @@ def records(folder, *names):
     return {name: read_record(RECORDS / folder, name) for name in names}
 
 
+def choices(found, path):
+    return record_choices([path], found)
+
+
 def b1_path(design, slew=0.1, load=0.005, edge="rise"):
     entry = PathEntry(1, design, "b1", edge, "y")
     stage = Stage("u_o21ai", "fl_o21ai_parfoot", "B1", "Y", edge, "fall" if edge == "rise" else "rise", slew, load,
@@ -48,9 +53,9 @@ def test_tied_side_states_are_all_legal_and_the_first_vector_in_order_wins(cells
     found = records("tied", "fl_o21ai_parfoot")
     path = b1_path("o21ai")
     assert side_choice(found["fl_o21ai_parfoot"], path.stages[0])[0] == ("10", "11")
-    assert derive_vector(o21ai(), cells, found, path) == {"a1": True, "a2": False}
+    assert derive_vector(o21ai(), cells, choices(found, path), path) == {"a1": True, "a2": False}
     for vector in ({"a1": True, "a2": False}, {"a1": True, "a2": True}):
-        assert check_vector(o21ai(), cells, found, path, vector)[0].label in ("10", "11")
+        assert check_vector(o21ai(), cells, choices(found, path), path, vector)[0].label in ("10", "11")
 
 
 def test_a_side_state_just_past_the_tie_is_not_legal(cells):
@@ -58,7 +63,7 @@ def test_a_side_state_just_past_the_tie_is_not_legal(cells):
     found = records("apart", "fl_o21ai_parfoot")
     path = b1_path("o21ai")
     assert side_choice(found["fl_o21ai_parfoot"], path.stages[0])[0] == ("11",)
-    assert derive_vector(o21ai(), cells, found, path) == {"a1": True, "a2": True}
+    assert derive_vector(o21ai(), cells, choices(found, path), path) == {"a1": True, "a2": True}
     assert TIE == 1e-4
 
 
@@ -67,25 +72,27 @@ def test_a_vector_that_leaves_a_cell_in_another_side_state_is_refused(cells):
     words = (r"path 1 \(o21ai b1 rise to y\): the vector a1=0 a2=1 b1=rise is refused: u_o21ai \(fl_o21ai_parfoot\) "
              r"pin B1 sits in side state 01 of A1 A2 before the edge, another side state than 10 or 11")
     with pytest.raises(PathError, match=words):
-        check_vector(o21ai(), cells, found, b1_path("o21ai"), {"a1": False, "a2": True})
+        check_vector(o21ai(), cells, choices(found, b1_path("o21ai")), b1_path("o21ai"), {"a1": False, "a2": True})
 
 
 def test_a_vector_that_does_not_switch_the_path_is_refused(cells):
     found = records("tied", "fl_o21ai_parfoot")
     with pytest.raises(PathError, match="net y does not fall with the launching edge"):
-        check_vector(o21ai(), cells, found, b1_path("o21ai"), {"a1": False, "a2": False})
+        check_vector(o21ai(), cells, choices(found, b1_path("o21ai")), b1_path("o21ai"), {"a1": False, "a2": False})
 
 
 def test_a_path_with_no_legal_vector_fails_naming_the_path(cells):
     # A1 and A2 share a net, so B1 sees 11 only; at 0.07 ns and 1.3 fF the corners record sets 10 alone
     design = read_verilog(FOLDER / "o21ai_shared.v", "o21ai_shared")
-    assert derive_vector(design, cells, records("tied", "fl_o21ai_parfoot"), b1_path("o21ai_shared")) == {"a": True}
+    path = b1_path("o21ai_shared")
+    assert derive_vector(design, cells, choices(records("tied", "fl_o21ai_parfoot"), path), path) == {"a": True}
     words = (r"path 1 \(o21ai_shared b1 rise to y\) has no legal vector: of the 2 vectors of the other inputs, 1 "
              r"switches the path, none of them with every cell in the side state that sets its table value. In the "
              r"first, u_o21ai \(fl_o21ai_parfoot\) pin B1 sits in side state 11 of A1 A2 before the edge, another "
              r"side state than 10")
     with pytest.raises(NoVectorError, match=words):
-        derive_vector(design, cells, records("corners", "fl_o21ai_parfoot"), b1_path("o21ai_shared", 0.07, 0.0013))
+        path = b1_path("o21ai_shared", 0.07, 0.0013)
+        derive_vector(design, cells, choices(records("corners", "fl_o21ai_parfoot"), path), path)
 
 
 def test_a_path_that_no_vector_switches_fails_naming_the_path(cells):
@@ -97,7 +104,7 @@ def test_a_path_that_no_vector_switches_fails_naming_the_path(cells):
                      0.13, "rise", 0.1)
     with pytest.raises(NoVectorError, match=r"path 1 \(blocked a rise to y\) has no legal vector: of the 1 vectors "
                                             r"of the other inputs, none switches the path"):
-        derive_vector(design, cells, records("plain", "fl_inv", "fl_nand2_atop"), path)
+        derive_vector(design, cells, choices(records("plain", "fl_inv", "fl_nand2_atop"), path), path)
 
 
 def test_the_side_state_choice_off_the_grid_in_both_axes_by_hand():
@@ -230,7 +237,7 @@ def test_a_record_from_another_run_than_the_liberty_fails():
     found = parse_report((FOLDER / "two_stage.paths.log").read_text(), TWO_STAGE, "log")
     with pytest.raises(PathError, match=r"u_inv \(fl_inv\) A to Y: OpenSTA's delay 41.213 ps is not the record's "
                                         r"40.000 ps, so the Liberty and the timing record come from different runs"):
-        check_stage_delays(found[1], records("plain", "fl_inv", "fl_nand2_atop"))
+        check_stage_delays(found[1], choices(records("plain", "fl_inv", "fl_nand2_atop"), found[1]))
 
 
 def flat_records(inverter, nand):
@@ -244,7 +251,7 @@ def flat_records(inverter, nand):
 def test_a_record_within_0_01_ps_of_the_stage_delays_passes(inverter, nand):
     # path 1 takes 41.213 ps in u_inv and 92.897 ps in u_nand
     found = parse_report((FOLDER / "two_stage.paths.log").read_text(), TWO_STAGE, "log")
-    check_stage_delays(found[1], flat_records(inverter, nand))
+    check_stage_delays(found[1], choices(flat_records(inverter, nand), found[1]))
     assert STAGE_AGREEMENT == 1e-5
 
 
@@ -257,13 +264,13 @@ def test_a_record_within_0_01_ps_of_the_stage_delays_passes(inverter, nand):
 def test_a_record_0_011_ps_off_a_stage_delay_fails_naming_the_stage(inverter, nand, words):
     found = parse_report((FOLDER / "two_stage.paths.log").read_text(), TWO_STAGE, "log")
     with pytest.raises(PathError, match=rf"path 1 \(two_stage a rise to y\): {words}"):
-        check_stage_delays(found[1], flat_records(inverter, nand))
+        check_stage_delays(found[1], choices(flat_records(inverter, nand), found[1]))
 
 
 def test_a_path_listed_as_having_no_vector_that_has_one_fails(cells):
     found = records("tied", "fl_o21ai_parfoot")
     with pytest.raises(PathError, match=r"stands under \[\[no_vector\]\], but the vector a1=1 a2=0 b1=rise is legal"):
-        paths.no_vector_reason(o21ai(), cells, found, b1_path("o21ai"))
+        paths.no_vector_reason(o21ai(), cells, choices(found, b1_path("o21ai")), b1_path("o21ai"))
 
 
 def test_the_two_stage_path_against_a_hand_built_deck(tmp_path, kit, corner, cells):
@@ -271,7 +278,7 @@ def test_the_two_stage_path_against_a_hand_built_deck(tmp_path, kit, corner, cel
     path = parse_report((FOLDER / "two_stage.paths.log").read_text(), TWO_STAGE, "log")[1]
     _, netlists = study.load_cells(kit, ["fl_inv", "fl_nand2_atop"])
     text, stop, expected = paths.path_deck(design, netlists, kit, corner, path, {"b": True}, 0.1, 0.005,
-                                           records("plain", "fl_inv", "fl_nand2_atop"), cells)
+                                           choices(records("plain", "fl_inv", "fl_nand2_atop"), path), cells)
     job = Job("path_1", tmp_path / "path_1", text)
     run_jobs([job], 1)
     measured = paths.read_path_log(job.log, path, stop, expected, corner.voltage)
@@ -338,8 +345,9 @@ def read_case(name):
 
 def test_the_path_log_cases_follow_the_deck_of_their_path(kit, corner, cells):
     _, netlists = study.load_cells(kit, ["fl_o21ai_parfoot"])
-    _, stop, expected = paths.path_deck(o21ai(), netlists, kit, corner, b1_path("o21ai"), {"a1": True, "a2": False},
-                                        0.1, 0.005, records("tied", "fl_o21ai_parfoot"), cells)
+    path = b1_path("o21ai")
+    _, stop, expected = paths.path_deck(o21ai(), netlists, kit, corner, path, {"a1": True, "a2": False}, 0.1, 0.005,
+                                        choices(records("tied", "fl_o21ai_parfoot"), path), cells)
     assert stop == pytest.approx(O21AI_STOP, rel=1e-12)
     assert expected == O21AI_NETS
 
@@ -391,3 +399,146 @@ def test_a_bad_path_log_fails_naming_the_path_and_the_log(name, words):
 
 def test_a_run_made_again_after_timestep_too_small_passes():
     assert read_case("retried").delay == pytest.approx(0.0889575)
+
+
+B1_PATHS = [PathEntry(1, "o21ai", "b1", "rise", "y"), PathEntry(2, "o21ai", "b1", "fall", "y")]
+
+
+def without_group(text, *marks):
+    # removes the group that opens on the line of the last mark, each mark found after the one before
+    start = 0
+    for mark in marks:
+        start = text.index(mark, start)
+    start = text.rindex("\n", 0, start) + 1
+    end, depth = text.index("{", start), 0
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        end += 1
+        if depth == 0:
+            return text[:start] + text[end + 1:]
+
+
+@pytest.fixture(scope="module")
+def liberty_timing(cells):
+    timing, entries = paths.liberty_timing(get_kit("sky130"), LIBERTY, cells, {"o21ai": o21ai()})
+    return timing, entries
+
+
+@pytest.fixture(scope="module")
+def b1_sides(tmp_path_factory, liberty_timing):
+    # OpenSTA times b1 rising and falling through the committed Liberty, and ngspice runs B1's three side states
+    kit = get_kit("sky130")
+    folder = tmp_path_factory.mktemp("b1_sides")
+    found, _ = report_paths(o21ai(), LIBERTY, B1_PATHS, 0.1, 0.005, folder / "sta")
+    timed = [found[entry.number] for entry in B1_PATHS]
+    _, netlists = study.load_cells(kit, ["fl_o21ai_parfoot"])
+    timing, entries = liberty_timing
+    choices = paths.liberty_choices(kit, kit.corner("tt_025C_1v80"), timing, entries, netlists, timed,
+                                    folder / "sides", 3)
+    return timed, choices, netlists, folder / "sides"
+
+
+def test_the_simulated_side_states_of_b1_leave_the_slowest_alone_legal(b1_sides):
+    timed, choices, _, folder = b1_sides
+    for path in timed:
+        choice = choices[path.stages[0]]
+        assert (choice.source, choice.side_pins, choice.sides) == ("Liberty", ("A1", "A2"), ("01", "10", "11"))
+        ranked = sorted(choice.values, key=choice.values.get, reverse=True)
+        assert ranked == ["01", "10", "11"]
+        assert choice.values["01"] - choice.values["10"] > TIE
+        assert choice.legal == ("01",)
+    # both paths meet B1 at the same slew and load, so one point runs at a 1 ps maximum step
+    deck = (folder / "fl_o21ai_parfoot" / "fl_o21ai_parfoot_B1_01_paths" / "deck.sp").read_text()
+    assert "compose slews values 0.1 0" in deck and "compose loads values 0.005 0" in deck
+    assert "compose steps values 1 0" in deck
+
+
+def test_the_liberty_and_the_record_give_the_same_sides_vector_and_deck_at_the_first_corner(b1_sides, cells, kit,
+                                                                                             corner):
+    timed, by_liberty, netlists, _ = b1_sides
+    by_record = record_choices(timed, records("committed", "fl_o21ai_parfoot"))
+    for path in timed:
+        check_stage_delays(path, by_record)
+        check_stage_delays(path, by_liberty)
+        for stage in path.stages:
+            first, second = by_record[stage], by_liberty[stage]
+            assert (first.side_pins, first.sides, first.legal) == (second.side_pins, second.sides, second.legal)
+            assert first.table_value == pytest.approx(second.table_value, abs=STAGE_AGREEMENT)
+        vector = derive_vector(o21ai(), cells, by_record, path)
+        assert derive_vector(o21ai(), cells, by_liberty, path) == vector
+        assert ([side.label for side in check_vector(o21ai(), cells, by_record, path, vector)]
+                == [side.label for side in check_vector(o21ai(), cells, by_liberty, path, vector)])
+        decks = [paths.path_deck(o21ai(), netlists, kit, corner, path, vector, 0.1, 0.005, choices, cells)
+                 for choices in (by_record, by_liberty)]
+        assert decks[0] == decks[1]
+
+
+@pytest.mark.parametrize("simulated, legal", [
+    ({"01": 0.0606, "10": 0.0542, "11": 0.0470}, ("01",)),
+    ({"01": 0.0470, "10": 0.0542, "11": 0.0606}, ("11",)),
+    ({"01": 0.0542, "10": 0.0606, "11": 0.0470}, ("10",)),
+])
+def test_the_slowest_simulated_side_state_is_legal_whatever_its_place(liberty_timing, monkeypatch, tmp_path,
+                                                                      simulated, legal):
+    timing, entries = liberty_timing
+
+    def simulate(kit, corner, timing, entries, netlists, stages, folder, workers=None):
+        return {stage: simulated for stage in stages}
+
+    monkeypatch.setattr(paths, "simulated_sides", simulate)
+    path = b1_path("o21ai", 0.1, 0.005)
+    choice = paths.liberty_choices(None, None, timing, entries, {}, [path], tmp_path)[path.stages[0]]
+    assert (choice.legal, choice.values) == (legal, simulated)
+
+
+def test_an_arc_with_one_side_state_takes_the_liberty_table_off_the_grid_by_hand(liberty_timing, tmp_path):
+    timing, entries = liberty_timing
+    # A1 falling into cell_rise, between slews 0.0531329 and 0.122474 ns and loads 2.07429 and 4.22493 fF
+    # across (0.08 - 0.0531329) / (0.122474 - 0.0531329) = 0.387463, down (0.003 - 0.00207429) / 0.00215064 = 0.430435
+    # low 0.13748 * 0.569565 + 0.198332 * 0.430435 = 0.163673, high 0.162691 * 0.569565 + 0.223308 * 0.430435 = 0.188783
+    # 0.163673 * 0.612537 + 0.188783 * 0.387463 = 0.173402
+    entry = PathEntry(1, "o21ai", "a1", "fall", "y")
+    stage = Stage("u_o21ai", "fl_o21ai_parfoot", "A1", "Y", "fall", "rise", 0.08, 0.003, 0.173402)
+    path = TimedPath(entry, (stage,), 0.173402, "rise", 0.1)
+    choice = paths.liberty_choices(None, None, timing, entries, {}, [path], tmp_path)[stage]
+    assert choice.table_value == pytest.approx(0.173402, abs=1e-6)
+    assert (choice.side_pins, choice.sides, choice.legal) == (("A2", "B1"), ("01",), ("01",))
+    assert choice.values == {"01": choice.table_value}
+    check_stage_delays(path, {stage: choice})
+    assert not tmp_path.joinpath("fl_o21ai_parfoot").exists()
+
+
+def test_a_stage_delay_off_the_liberty_table_fails_naming_the_stage(liberty_timing, tmp_path):
+    timing, entries = liberty_timing
+    entry = PathEntry(1, "o21ai", "a1", "fall", "y")
+    stage = Stage("u_o21ai", "fl_o21ai_parfoot", "A1", "Y", "fall", "rise", 0.08, 0.003, 0.173402 + 0.000011)
+    path = TimedPath(entry, (stage,), stage.delay, "rise", 0.1)
+    choices = paths.liberty_choices(None, None, timing, entries, {}, [path], tmp_path)
+    with pytest.raises(PathError, match=r"u_o21ai \(fl_o21ai_parfoot\) A1 to Y: OpenSTA's delay 173.413 ps is not "
+                                        r"the Liberty table's 173.402 ps"):
+        check_stage_delays(path, choices)
+
+
+def test_a_liberty_without_a_table_of_the_arc_fails_naming_cell_pin_and_table(liberty_timing, tmp_path):
+    _, entries = liberty_timing
+    text = without_group(LIBERTY.read_text(), "cell (fl_o21ai_parfoot)", 'related_pin : "B1"', "cell_fall (")
+    timing = read_liberty_timing(LIBERTY, text)
+    assert ("B1", "cell_rise") in timing["fl_o21ai_parfoot"].tables
+    with pytest.raises(PathError, match="the Liberty has no cell_fall table of fl_o21ai_parfoot from pin B1"):
+        paths.liberty_choices(None, None, timing, entries, {}, [b1_path("o21ai")], tmp_path)
+
+
+def test_a_liberty_without_a_cell_of_the_design_fails_naming_the_cell(tmp_path):
+    liberty = tmp_path / "without_o21ai.lib"
+    liberty.write_text(without_group(LIBERTY.read_text(), "cell (fl_o21ai_parfoot)"))
+    with pytest.raises(PathError, match=rf"the Liberty {liberty} holds no cell fl_o21ai_parfoot"):
+        paths.liberty_timing(get_kit("sky130"), liberty, read_liberty_cells(liberty), {"o21ai": o21ai()})
+
+
+def test_a_liberty_function_that_differs_from_the_cell_list_fails(tmp_path):
+    liberty = tmp_path / "other_function.lib"
+    # the first cell with this function is fl_o21ai_parfoot
+    liberty.write_text(LIBERTY.read_text().replace('function : "!((A1|A2)&B1)"', 'function : "!((A1&A2)|B1)"', 1))
+    assert liberty.read_text() != LIBERTY.read_text()
+    with pytest.raises(PathError, match=r"fl_o21ai_parfoot has another function in the Liberty than"):
+        paths.liberty_timing(get_kit("sky130"), liberty, read_liberty_cells(liberty), {"o21ai": o21ai()})

@@ -5,6 +5,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from ..cells import CellError, Parser, evaluate, state_levels
+from ..timing.arcs import TABLES
 from .liberty import LibertyError
 
 POWER_UNITS = {"fW": 1e-15, "pW": 1e-12, "nW": 1e-9, "uW": 1e-6, "mW": 1e-3, "W": 1.0}
@@ -25,6 +26,20 @@ class LibertyCell:
 
     def output_level(self, levels):
         return evaluate(self.function, levels)
+
+
+@dataclass(frozen=True)
+class LibertyTable:
+    slews: tuple
+    loads: tuple
+    values: tuple
+
+
+@dataclass(frozen=True)
+class LibertyTiming:
+    name: str
+    max_capacitance: float | None
+    tables: dict
 
 
 def parse_tree(expression, where):
@@ -99,6 +114,77 @@ def read_liberty_cells(path, text=None):
             values.append(matched[0][1])
         timed = tuple(sorted({str(arc["related_pin"]).strip('"') for arc in outputs[0].get_groups("timing")}))
         cells[name] = LibertyCell(name, inputs, output, function, tuple(values), timed)
+    if not cells:
+        raise LibertyError(f"{path}: holds no cell")
+    return cells
+
+
+def check_units(library, path):
+    # the timed paths work in ns and pF, so a library in other units is refused rather than scaled
+    time = unquoted(library["time_unit"] or "")
+    load = library["capacitive_load_unit"]
+    try:
+        load_read = load is not None and len(load) == 2 and float(load[0]) == 1 and str(load[1]).lower() == "pf"
+    except (TypeError, ValueError):
+        load_read = False
+    if time != "1ns" or not load_read:
+        raise LibertyError(f"{path}: time_unit '{time}' and capacitive_load_unit {load} are not 1ns and (1, pf)")
+
+
+def table_axis(group, name, where):
+    if group[name] is None:
+        raise LibertyError(f"{where}: has no {name}")
+    try:
+        rows = group.get_array(name)
+    except (TypeError, ValueError) as error:
+        raise LibertyError(f"{where}: {name} is not read: {error}") from None
+    if rows.shape[0] != 1 or rows.shape[1] < 2 or any(second <= first for first, second in zip(rows[0], rows[0][1:])):
+        raise LibertyError(f"{where}: {name} is not one rising list of two or more numbers")
+    return tuple(float(value) for value in rows[0])
+
+
+def read_table(group, where):
+    slews = table_axis(group, "index_1", where)
+    loads = table_axis(group, "index_2", where)
+    if group["values"] is None:
+        raise LibertyError(f"{where}: has no values")
+    try:
+        rows = group.get_array("values")
+    except (TypeError, ValueError) as error:
+        raise LibertyError(f"{where}: values are not read: {error}") from None
+    if rows.shape != (len(slews), len(loads)):
+        raise LibertyError(f"{where}: {rows.shape[0]} by {rows.shape[1]} values for {len(slews)} slews and "
+                           f"{len(loads)} loads")
+    return LibertyTable(slews, loads, tuple(tuple(float(value) for value in row) for row in rows))
+
+
+def read_liberty_timing(path, text=None):
+    path = Path(path)
+    try:
+        library = parse_liberty(path.read_text() if text is None else text)
+    except Exception as error:
+        raise LibertyError(f"{path}: cannot be read: {error}") from None
+    check_units(library, path)
+    cells = {}
+    for group in library.get_groups("cell"):
+        name = unquoted(group.args[0])
+        where = f"{path}: cell {name}"
+        outputs = [pin for pin in group.get_groups("pin") if pin["direction"] == "output"]
+        if len(outputs) != 1:
+            raise LibertyError(f"{where}: needs one output pin")
+        tables = {}
+        for arc in outputs[0].get_groups("timing"):
+            if arc["related_pin"] is None:
+                raise LibertyError(f"{where}: a timing group has no related_pin")
+            pin = unquoted(arc["related_pin"])
+            for table in arc.groups:
+                if table.group_name not in TABLES:
+                    continue
+                if (pin, table.group_name) in tables:
+                    raise LibertyError(f"{where}: two {table.group_name} tables from pin {pin}")
+                tables[pin, table.group_name] = read_table(table, f"{where}: {table.group_name} from pin {pin}")
+        capacitance = outputs[0]["max_capacitance"]
+        cells[name] = LibertyTiming(name, None if capacitance is None else float(capacitance), tables)
     if not cells:
         raise LibertyError(f"{path}: holds no cell")
     return cells

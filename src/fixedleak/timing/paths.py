@@ -5,11 +5,14 @@ from pathlib import Path
 
 from . import arcs
 from .. import study
+from ..cells import CellError, function_level, read_library, state_levels
 from ..checks.playback import PlaybackError, instance_lines, node_names
 from ..checks.power import mapped_netlist, opensta, tcl_name
 from ..decks import DECK_FOLDER, RAW_NAME, fill, source_name
 from ..jobs import Job, run_jobs
 from ..leakage.direct import log_failures
+from ..library.liberty import LibertyError
+from ..library.reader import read_liberty_timing
 from ..verilog import VerilogError, instance_order, read_verilog
 from .sta_report import ANNOTATION_BEGIN, ANNOTATION_END, NUMBER, PathEntry, PathError, TimedPath, parse_report
 
@@ -17,12 +20,18 @@ SETTINGS = study.ROOT / "study" / "paths.toml"
 SCRIPT_TEMPLATE = study.ROOT / "sta" / "paths.tcl"
 # the method's bound on |OpenSTA - ngspice| over the ngspice delay, worst over the list
 BOUND = 0.10
-# Side states whose own tables lie within 0.1 ps of the slowest at the stage's slew and load are tied and all legal.
+# Side states whose values at the stage's slew and load, from their own tables or simulated there, lie within 0.1 ps
+# of the slowest are tied and all legal.
 # A trial of the arc deck at a 1 ps maximum step stayed within 0.05 ps of a run at 0.2 ps.
 TIE = 1e-4
+# where the values of the side states come from, and what a stage delay that differs from the table value means
+SOURCES = {
+    "record": ("the record's", "so the Liberty and the timing record come from different runs"),
+    "Liberty": ("the Liberty table's", "so OpenSTA reads another table or interpolates it otherwise"),
+}
 # The report gives nine decimals in ns and pF. At six, the rounded slew and load put the record's value of an IHP
-# fl_nand3 stage 0.012 ps from OpenSTA's. The record's table value agrees with OpenSTA's stage delay within this
-# unless the two come from different runs.
+# fl_nand3 stage 0.012 ps from OpenSTA's. The table value, from the record or the Liberty, agrees with OpenSTA's
+# stage delay within this when both read the same tables.
 STAGE_AGREEMENT = 1e-5
 # arrivals after read_sdf against those of the Liberty run, from the six decimals of the SDF
 READBACK_AGREEMENT = 1e-5
@@ -43,6 +52,16 @@ class NoVectorError(PathError):
     def __init__(self, path, reason):
         super().__init__(f"{path.entry.name} has no legal vector: {reason}")
         self.reason = reason
+
+
+@dataclass(frozen=True)
+class SideChoice:
+    source: str
+    side_pins: tuple
+    sides: tuple
+    legal: tuple
+    values: dict
+    table_value: float
 
 
 @dataclass(frozen=True)
@@ -213,6 +232,11 @@ def path_nets(design, cells, path):
     return nets
 
 
+def legal_labels(sides, values):
+    slowest = max(values.values())
+    return tuple(label for label in sides if slowest - values[label] <= TIE)
+
+
 def side_choice(record, stage):
     arc = record["pins"].get(stage.pin)
     if arc is None:
@@ -222,8 +246,7 @@ def side_choice(record, stage):
                   for label, grid in arc["tables"][stage.table].items()}
     except arcs.TimingError as error:
         raise PathError(f"{stage.instance} ({stage.cell}) pin {stage.pin}: {error}") from None
-    slowest = max(values.values())
-    return tuple(label for label in arc["sides"] if slowest - values[label] <= TIE), values
+    return legal_labels(arc["sides"], values), values
 
 
 def table_delay(record, stage):
@@ -231,17 +254,129 @@ def table_delay(record, stage):
     return arcs.bilinear(record["slews"], record["loads"], grid, stage.slew, stage.load)
 
 
-def check_stage_delays(path, records):
+def record_choices(found, records):
+    choices = {}
+    for stage in dict.fromkeys(stage for path in found for stage in path.stages):
+        record = records[stage.cell]
+        legal, values = side_choice(record, stage)
+        arc = record["pins"][stage.pin]
+        choices[stage] = SideChoice("record", tuple(arc["side_pins"]), tuple(arc["sides"]), legal, values,
+                                    table_delay(record, stage))
+    return choices
+
+
+def function_problem(entry, cell):
+    if set(entry.inputs) != set(cell.inputs) or entry.output != cell.output:
+        return (f"has the inputs {' '.join(cell.inputs)} and output {cell.output} in the Liberty, and "
+                f"{' '.join(entry.inputs)} and {entry.output} in cells.toml")
+    for state in range(2 ** len(entry.inputs)):
+        levels = state_levels(entry.inputs, state)
+        if cell.output_level(levels) != function_level(entry, levels):
+            bits = "".join(str(int(levels[pin])) for pin in entry.inputs)
+            return f"has another function in the Liberty than {entry.function} at {' '.join(entry.inputs)} {bits}"
+    return None
+
+
+def liberty_timing(kit, liberty, cells, designs):
+    names = sorted({instance.cell for design in designs.values() for instance in design.instances})
+    try:
+        timing = read_liberty_timing(liberty)
+        entries = read_library(study.cell_folder(kit) / "cells.toml")
+    except (LibertyError, CellError) as error:
+        raise PathError(str(error)) from None
+    for name in names:
+        if name not in timing or name not in cells:
+            raise PathError(f"the Liberty {liberty} holds no cell {name}")
+        if name not in entries:
+            raise PathError(f"{name} is not a cell of {kit.name}'s cells.toml")
+        problem = function_problem(entries[name], cells[name])
+        if problem is not None:
+            raise PathError(f"{name} {problem}")
+    return timing, {name: entries[name] for name in names}
+
+
+def liberty_value(timing, stage):
+    if stage.cell not in timing:
+        raise PathError(f"the Liberty holds no cell {stage.cell}")
+    table = timing[stage.cell].tables.get((stage.pin, stage.table))
+    if table is None:
+        raise PathError(f"the Liberty has no {stage.table} table of {stage.cell} from pin {stage.pin}")
+    try:
+        return arcs.bilinear(table.slews, table.loads, table.values, stage.slew, stage.load)
+    except arcs.TimingError as error:
+        raise PathError(f"{stage.instance} ({stage.cell}) pin {stage.pin}: {error}") from None
+
+
+def pin_arcs(entry, pin):
+    try:
+        return [arc for arc in arcs.cell_arcs(entry) if arc.pin == pin]
+    except arcs.TimingError as error:
+        raise PathError(str(error)) from None
+
+
+def simulated_sides(kit, corner, timing, entries, netlists, stages, folder, workers=None):
+    wanted = {}
+    for stage in stages:
+        wanted.setdefault((stage.cell, stage.pin), set()).add((stage.slew, stage.load))
+    batches = []
+    for (name, pin), points in sorted(wanted.items()):
+        capacitance = timing[name].max_capacitance
+        if capacitance is None:
+            raise PathError(f"the Liberty gives {name} no max_capacitance, which sets the settling times of its "
+                            "arc deck")
+        points = sorted(points)
+        try:
+            cell = arcs.CellTiming(kit, corner, entries[name], netlists[name], Path(folder) / name)
+            cell.arcs = [arc for arc in cell.arcs if arc.pin == pin]
+            cell.max_capacitance = capacitance
+            settles = arcs.settle_times([load for _, load in points], capacitance)
+            batches.append((cell, cell.jobs(points, "paths", settles, [arcs.STEP_FLOOR] * len(points))))
+        except arcs.TimingError as error:
+            raise PathError(str(error)) from None
+    if not batches:
+        return {}
+    run_jobs([job for _, jobs in batches for *_, job in jobs], workers)
+    measured = {}
+    for cell, jobs in batches:
+        try:
+            found = cell.read(jobs)
+        except arcs.TimingError as error:
+            raise PathError(str(error)) from None
+        for arc, points in found.items():
+            measured.setdefault((arc.cell, arc.pin), {})[arc.label] = points
+    return {stage: {label: points[stage.slew, stage.load].table(stage.table)
+                    for label, points in measured[stage.cell, stage.pin].items()} for stage in stages}
+
+
+def liberty_choices(kit, corner, timing, entries, netlists, found, folder, workers=None):
+    stages = list(dict.fromkeys(stage for path in found for stage in path.stages))
+    table_values = {stage: liberty_value(timing, stage) for stage in stages}
+    sides = {stage: pin_arcs(entries[stage.cell], stage.pin) for stage in stages}
+    # an arc with one side state takes the table value, and the others are simulated at the stage's slew and load
+    simulated = simulated_sides(kit, corner, timing, entries, netlists,
+                                [stage for stage in stages if len(sides[stage]) > 1], folder, workers)
+    choices = {}
+    for stage in stages:
+        labels = tuple(arc.label for arc in sides[stage])
+        values = simulated.get(stage, {labels[0]: table_values[stage]})
+        choices[stage] = SideChoice("Liberty", tuple(pin for pin, _ in sides[stage][0].side), labels,
+                                    legal_labels(labels, values), values, table_values[stage])
+    return choices
+
+
+def check_stage_delays(path, choices):
     for stage in path.stages:
-        value = table_delay(records[stage.cell], stage)
+        choice = choices[stage]
+        value = choice.table_value
         if abs(value - stage.delay) > STAGE_AGREEMENT:
+            whose, meaning = SOURCES[choice.source]
             raise PathError(f"{path.entry.name}: {stage.instance} ({stage.cell}) {stage.pin} to {stage.output}: "
-                            f"OpenSTA's delay {stage.delay * 1e3:.3f} ps is not the record's {value * 1e3:.3f} ps, "
-                            "so the Liberty and the timing record come from different runs")
+                            f"OpenSTA's delay {stage.delay * 1e3:.3f} ps is not {whose} {value * 1e3:.3f} ps, "
+                            f"{meaning}")
 
 
-def legal_sides(path, records):
-    return [side_choice(records[stage.cell], stage)[0] for stage in path.stages]
+def legal_sides(path, choices):
+    return [choices[stage].legal for stage in path.stages]
 
 
 def evaluate(design, cells, order, levels):
@@ -261,11 +396,11 @@ def edge_levels(design, cells, path, vector):
     return before, after
 
 
-def side_label(record, stage, instance, levels):
-    return "".join(str(int(levels[instance.connections[pin]])) for pin in record["pins"][stage.pin]["side_pins"])
+def side_label(choice, instance, levels):
+    return "".join(str(int(levels[instance.connections[pin]])) for pin in choice.side_pins)
 
 
-def vector_problem(design, cells, records, path, vector, legal):
+def vector_problem(design, cells, choices, path, vector, legal):
     before, after = edge_levels(design, cells, path, vector)
     instances = {instance.name: instance for instance in design.instances}
     nets = path_nets(design, cells, path)
@@ -274,11 +409,10 @@ def vector_problem(design, cells, records, path, vector, legal):
         if (before[net], after[net]) != (edge == "fall", edge == "rise"):
             return "switch", f"net {net} does not {edge} with the launching edge"
     for stage, allowed in zip(path.stages, legal):
-        record = records[stage.cell]
         instance = instances[stage.instance]
-        side_pins = record["pins"][stage.pin]["side_pins"]
-        labels = {when: side_label(record, stage, instance, levels) for when, levels in (("before", before),
-                                                                                        ("after", after))}
+        side_pins = choices[stage].side_pins
+        labels = {when: side_label(choices[stage], instance, levels) for when, levels in (("before", before),
+                                                                                         ("after", after))}
         if labels["before"] != labels["after"]:
             return "side", (f"{stage.instance} ({stage.cell}) pin {stage.pin} moves from side state "
                             f"{labels['before']} to {labels['after']} of {' '.join(side_pins)} with the edge")
@@ -294,13 +428,13 @@ def other_inputs(design, path):
     return [net for net in design.inputs if net != path.entry.start]
 
 
-def derive_vector(design, cells, records, path):
-    legal = legal_sides(path, records)
+def derive_vector(design, cells, choices, path):
+    legal = legal_sides(path, choices)
     others = other_inputs(design, path)
     sides = []
     for number in range(2 ** len(others)):
         vector = {net: bool((number >> (len(others) - 1 - index)) & 1) for index, net in enumerate(others)}
-        problem = vector_problem(design, cells, records, path, vector, legal)
+        problem = vector_problem(design, cells, choices, path, vector, legal)
         if problem is None:
             return vector
         if problem[0] == "side":
@@ -313,18 +447,18 @@ def derive_vector(design, cells, records, path):
     raise NoVectorError(path, f"{tried}, none switches the path")
 
 
-def check_vector(design, cells, records, path, vector):
-    choices = [side_choice(records[stage.cell], stage) for stage in path.stages]
-    problem = vector_problem(design, cells, records, path, vector, [legal for legal, _ in choices])
+def check_vector(design, cells, choices, path, vector):
+    legal = [choices[stage].legal for stage in path.stages]
+    problem = vector_problem(design, cells, choices, path, vector, legal)
     if problem is not None:
         raise PathError(f"{path.entry.name}: the vector {vector_text(design, path, vector)} is refused: {problem[1]}")
     before, _ = edge_levels(design, cells, path, vector)
     instances = {instance.name: instance for instance in design.instances}
     sides = []
-    for stage, (legal, values) in zip(path.stages, choices):
-        record = records[stage.cell]
-        sides.append(SideState(stage.instance, stage.cell, stage.pin, tuple(record["pins"][stage.pin]["side_pins"]),
-                               side_label(record, stage, instances[stage.instance], before), legal, values))
+    for stage in path.stages:
+        choice = choices[stage]
+        sides.append(SideState(stage.instance, stage.cell, stage.pin, choice.side_pins,
+                               side_label(choice, instances[stage.instance], before), choice.legal, choice.values))
     return tuple(sides)
 
 
@@ -335,18 +469,18 @@ def vector_text(design, path, vector):
     return " ".join(words)
 
 
-def side_nets(design, path, records):
+def side_nets(design, path, choices):
     instances = {instance.name: instance for instance in design.instances}
     found = []
     for stage in path.stages:
-        for pin in records[stage.cell]["pins"][stage.pin]["side_pins"]:
+        for pin in choices[stage].side_pins:
             net = instances[stage.instance].connections[pin]
             if net not in found and net not in ("0", "1"):
                 found.append(net)
     return found
 
 
-def path_deck(design, netlists, kit, corner, path, vector, slew, load, records, cells):
+def path_deck(design, netlists, kit, corner, path, vector, slew, load, choices, cells):
     names = node_names(design)
     used, instances = instance_lines(design, netlists, kit)
     voltage = corner.voltage
@@ -361,7 +495,7 @@ def path_deck(design, netlists, kit, corner, path, vector, slew, load, records, 
     launch = f"{source_name(node)} {node} 0 pwl(0 {low:g} {start:g} {low:g} {start + ramp:g} {high:g})"
     before, after = edge_levels(design, cells, path, vector)
     on_path = path_nets(design, cells, path)
-    sides = [net for net in side_nets(design, path, records) if net not in on_path]
+    sides = [net for net in side_nets(design, path, choices) if net not in on_path]
     watched = on_path + sides
     sentinels, levels = [], []
     for index, net in enumerate(watched):
@@ -479,11 +613,14 @@ def cell_records(kit, corner, designs):
         raise PathError(str(error)) from None
 
 
-def run_paths(kit, corner, liberty, cells, netlists, settings=SETTINGS, workers=None):
+def run_paths(kit, corner, liberty, cells, netlists, settings=SETTINGS, workers=None, from_liberty=False):
     slew, load, entries = read_settings(settings)
     designs = mapped_designs(kit, corner, entries)
     check_entries(entries, designs)
-    records = cell_records(kit, corner, designs)
+    if from_liberty:
+        timing, functions = liberty_timing(kit, liberty, cells, designs)
+    else:
+        records = cell_records(kit, corner, designs)
     folder = study.run_folder(kit, corner, "paths")
     paths, readbacks = {}, []
     for name, design in designs.items():
@@ -495,16 +632,22 @@ def run_paths(kit, corner, liberty, cells, netlists, settings=SETTINGS, workers=
               flush=True)
     jobs, plans, refused = [], [], []
     try:
+        timed = [paths[entry.number] for entry in entries]
+        for path in timed:
+            path_nets(designs[path.entry.design], cells, path)
+        if from_liberty:
+            choices = liberty_choices(kit, corner, timing, functions, netlists, timed, folder / "sides", workers)
+        else:
+            choices = record_choices(timed, records)
         for entry in entries:
             path, design = paths[entry.number], designs[entry.design]
-            path_nets(design, cells, path)
-            check_stage_delays(path, records)
+            check_stage_delays(path, choices)
             if not entry.timed:
-                refused.append((path, no_vector_reason(design, cells, records, path)))
+                refused.append((path, no_vector_reason(design, cells, choices, path)))
                 continue
-            vector = derive_vector(design, cells, records, path)
-            sides = check_vector(design, cells, records, path, vector)
-            text, stop, expected = path_deck(design, netlists, kit, corner, path, vector, slew, load, records, cells)
+            vector = derive_vector(design, cells, choices, path)
+            sides = check_vector(design, cells, choices, path, vector)
+            text, stop, expected = path_deck(design, netlists, kit, corner, path, vector, slew, load, choices, cells)
             job = Job(f"path_{entry.number}", folder / f"path_{entry.number}", text, kit)
             jobs.append(job)
             plans.append((path, design, vector, sides, stop, expected, job))
@@ -521,9 +664,9 @@ def run_paths(kit, corner, liberty, cells, netlists, settings=SETTINGS, workers=
     return slew, load, results, refused, readbacks
 
 
-def no_vector_reason(design, cells, records, path):
+def no_vector_reason(design, cells, choices, path):
     try:
-        vector = derive_vector(design, cells, records, path)
+        vector = derive_vector(design, cells, choices, path)
     except NoVectorError as error:
         return error.reason
     raise PathError(f"{path.entry.name} stands under [[no_vector]], but the vector "

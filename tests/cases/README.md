@@ -28,7 +28,8 @@ The files here are inputs that the project wrote for its own tests.
 | `paths/*.v` | structural netlists for the timed-path tests: an inverter into pin A of a NAND2 (`two_stage.v`), one fl_o21ai_parfoot (`o21ai.v`), one with A1 and A2 on one net so that B1 sees the side state 11 only (`o21ai_shared.v`), and an inverter and a NAND2 that both take the same input so that the output never moves (`blocked.v`) |
 | `paths/two_stage.paths.log`, `paths/two_stage.readback.log` | the logs of OpenSTA 3.1.0 running the two scripts that `paths.report_paths` writes for `two_stage.v` with the committed Liberty, an input slew of 0.1 ns and a load of 5 fF: the paths from a rising and from b falling to y, and the read-back run with its annotation report. Write them again with the second command below after a change to `sta/paths.tcl` or the Liberty. |
 | `paths/unknown_instance.sdf` | the SDF that the first of those runs wrote, with its date emptied and the instance u_inv renamed u_gone, which `read_sdf` warns about |
-| `paths/records/*/*.timing.json` | made-up timing records in the layout of `arcs.cell_record`, holding only the grid and each arc's side pins, side states and cell_rise and cell_fall tables in ns: flat tables of fl_inv and fl_nand2_atop (`plain`), fl_o21ai_parfoot B1 with 01, 10 and 11 at 90, 100 and 100.05 ps (`tied`) and at 90, 100 and 100.11 ps (`apart`), and a 3 by 3 table of B1 whose corners all differ (`corners`) |
+| `paths/records/{plain,tied,apart,corners}/*.timing.json` | made-up timing records in the layout of `arcs.cell_record`, holding only the grid and each arc's side pins, side states and cell_rise and cell_fall tables in ns: flat tables of fl_inv and fl_nand2_atop (`plain`), fl_o21ai_parfoot B1 with 01, 10 and 11 at 90, 100 and 100.05 ps (`tied`) and at 90, 100 and 100.11 ps (`apart`), and a 3 by 3 table of B1 whose corners all differ (`corners`) |
+| `paths/records/committed/fl_o21ai_parfoot.timing.json` | the timing record of fl_o21ai_parfoot behind the committed sky130 Liberty, copied from `build/results/sky130/tt_025C_1v80/timing/` of the study that wrote it. Copy it again when the committed Liberty is written again. |
 | `paths/o21ai.measured.log` | the end of the ngspice 45 log of the deck that `paths.path_deck` writes for `o21ai.v` with b1 rising to an arrival of 0.1 ns, a1 high and a2 low, from its measurements on |
 | `paths/o21ai.level_within.log` | the lines of `o21ai.measured.log` that `paths.read_path_log` reads, copied with y 0.0179 V below 1.8 V before the edge and 0.0179 V above 0 V at the end |
 | `paths/o21ai.level_past_low.log` | the same lines with y 0.0181 V above 0 V at the end |
