@@ -391,6 +391,8 @@ The error of a path is OpenSTA's delay less the ngspice delay, over the ngspice 
 
 Paths that have no legal vector stand under ``[[no_vector]]`` in the same file, with the reason in the report. OpenSTA's longest paths of adder_slice run through the carry chain from a falling input, and no vector switches them. Some paths through the B1 arc of fl_o21ai_parfoot in comparator and parity_select are refused, because their own logic cannot hold A1 A2 at 01, the slowest side state there, or moves A1 A2 with the launching edge. This is the case of finding 16 in Design review findings. Each of these paths is timed and derived in every run, and one that finds a legal vector fails the command.
 
+At a corner where only some cells have timing records, ``run_paths`` takes ``from_liberty=True`` and reads none. Each cell's delay is then the Liberty's own table at the stage's slew and load, interpolated bilinearly, and must equal OpenSTA's within the same agreement. The side states of each arc follow from the cell's function, as in the characterisation, and the Liberty's function of each cell must agree with ``cells.toml``. An arc with one side state holds it. Where an arc has more than one, ngspice runs each of them in the cell's own arc deck at the stage's slew and load, with a maximum step of 1 ps and the settling time that the Liberty's max_capacitance gives, under ``build/runs/<kit>/<corner>/paths/sides/``. The side states within the same tie of the slowest are legal, and the vector and the check follow as above. A cell or a table that the Liberty lacks fails the command. ``paths.md`` then says that the side states came from the Liberty and simulation, and gives each side state's simulated delay. A test requires both ways to give the same side states, vector and deck on the B1 arc of fl_o21ai_parfoot in the committed sky130 Liberty.
+
 Corners
 -------
 
@@ -434,7 +436,7 @@ The sample is fixed by name in the kit record. It holds fl_inv, fl_buf, fl_nand2
 
 Each full corner library holds, before each cell group, a comment with the SHA-256 digest of what that cell's characterisation read: the netlist file (the extracted one for a kit cell), the cell's entry in ``cells.toml``, the deck templates ``decks/states.sp`` and ``decks/arc.sp``, the kit record and the corner record. The kit record enters without its corner list, its sample and the paths of the kit's Liberty, which no deck reads. A test computes every digest afresh, with the kit cells' netlists extracted again, and fails naming each cell and corner whose inputs changed since ``make corners`` ran. signoff's own simulation of a corner library covers one grid point and one point between per table, three leakage states and the pin capacitances within a factor of 1.35, so a width changed by one grid step would pass it, and the digest is what finds a stale library. A second test requires every cell group of each sample library, with its table template and the library's header, to equal the same cell's in the full library of its corner.
 
-At a further corner, ``fixedleak map`` maps every design onto the four written libraries, the full libraries of the own and kit cells under ``lib/corners/`` and the sample libraries under ``build/lib/sample/`` (under ``lib/sample/`` with ``--sample committed``, as ``make corners`` runs it). ``fixedleak power`` and ``fixedleak paths`` read the committed full library of the own cells. ``make test`` runs the sample and these three checks at every further corner. The timed paths there take the side states from the Liberty and the cells' functions, since CI holds no timing record of the cells outside the sample.
+At a further corner, ``fixedleak map`` maps every design onto the four written libraries, the full libraries of the own and kit cells under ``lib/corners/`` and the sample libraries under ``build/lib/sample/`` (under ``lib/sample/`` with ``--sample committed``, as ``make corners`` runs it). ``fixedleak power`` and ``fixedleak paths`` read the committed full library of the own cells. ``make test`` runs the sample and these three checks at every further corner. The timed paths there take their side states from the Liberty and the arc deck, as Timed paths describes, since CI holds no timing record of the cells outside the sample.
 
 ``signoff/sky130-corners.toml`` and ``signoff/sky130_fd_sc_hd-corners.toml`` include the locked ``sky130-corners.limits.toml``, name the committed full library at each built corner, and compare ``lib/sample/`` with ``build/lib/sample/``. The cold corners ff_n40C_1v95 and tt_n40C_1v80 of the limits file have no library yet and stand in ``signoff/pending``. The kit configuration's reference check bounds the median error against the kit's tables at tt_100C_1v80 and ss_100C_1v60, which the kit ships, and tt_125C_1v80, which it does not ship, has no reference. ``reports/<kit>_<corner>/kit_leakage.md`` there gives the project's states without the kit's. The planted fault dropped_temperature, in each corners configuration, drops the ``.temp`` line from the deck writer and characterises one sample cell at tt_100C_1v80, whose rebuilt sample must then differ from the committed one.
 
