@@ -70,7 +70,7 @@ def arguments(argv):
         step.add_argument("--corner", default=None, help="the kit's first corner if not given")
         if name == "map":
             step.add_argument("--sample", choices=("built", "committed"), default="built",
-                              help="at a corner other than the first, map the sample under build/lib/sample or lib/sample")
+                              help="at a corner other than the first, map the sample of build/lib/sample or lib/sample")
         if name not in ("lib", "report", "sizing", "map", "power", "paths", "verilog", "steps", "corners"):
             step.add_argument("--cells", nargs="*", default=None)
             step.add_argument("--workers", type=int, default=None)

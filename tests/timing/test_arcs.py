@@ -265,6 +265,36 @@ def assert_agrees_with_hand(measured, found):
     assert found["fall_slew"] != pytest.approx(found["rise_slew"], rel=0.05)
 
 
+def settled_point(tmp_path, kit, corner, nand2, settle):
+    # pin A of fl_nand2_atop into 30 fF rises with a 0.59 ns slew, whose last 1% takes about 3 ns
+    point = (0.01, 0.03)
+    folder = tmp_path / f"settle_{settle:g}"
+    folder.mkdir()
+    (folder / "deck.sp").write_text(arc_deck(nand2["fl_nand2_atop"], ARC, kit, corner, [point], [settle], [1.0]))
+    log = folder / "ngspice.log"
+    log.write_text(subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout)
+    return log, point
+
+
+def test_a_point_that_settles_at_its_last_allowed_doubling_reads_as_a_long_window_does(tmp_path, kit, corner, nand2):
+    log, point = settled_point(tmp_path, kit, corner, nand2, 0.4)
+    assert re.findall(r"^lengthen 0 (\S+)", log.read_text(), re.MULTILINE) == ["8E-10", "1.6E-09", "3.2E-09"]
+    assert arcs.LENGTHEN_LIMIT == 3
+    measured = read_arc_log(log, ARC, [point], corner.voltage)[point]
+    log, _ = settled_point(tmp_path, kit, corner, nand2, 4.0)
+    assert "lengthen" not in log.read_text()
+    reference = read_arc_log(log, ARC, [point], corner.voltage)[point]
+    for table in TABLES:
+        assert getattr(measured, table) == pytest.approx(getattr(reference, table), rel=1e-6)
+
+
+def test_a_point_that_needs_one_doubling_past_the_limit_fails_naming_its_level(tmp_path, kit, corner, nand2):
+    log, point = settled_point(tmp_path, kit, corner, nand2, 0.2)
+    assert len(re.findall(r"^lengthen 0 ", log.read_text(), re.MULTILINE)) == arcs.LENGTHEN_LIMIT
+    with pytest.raises(TimingError, match="30 fF: the output ends the second edge at 1.781 V, not within 1% of 1.8 V"):
+        read_arc_log(log, ARC, [point], corner.voltage)
+
+
 def test_one_arc_point_against_a_hand_written_deck(tmp_path, kit, corner, nand2):
     from fixedleak.decks import subcircuit_lines
 

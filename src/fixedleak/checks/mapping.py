@@ -196,7 +196,8 @@ def mapping_folder(kit, corner, library):
     folder = study.run_folder(kit, corner, "mapping")
     if Path(library).stem == study.library_name(kit, corner) and Path(library).parent.name != "sample":
         return folder
-    where = "committed_" if Path(library).parent.name == "sample" and study.ROOT / "lib" in Path(library).parents else ""
+    committed = Path(library).parent.name == "sample" and study.ROOT / "lib" in Path(library).parents
+    where = "committed_" if committed else ""
     return folder / f"{where}{Path(library).parent.name}_{Path(library).stem}"
 
 

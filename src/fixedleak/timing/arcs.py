@@ -32,6 +32,8 @@ RETRY_SHARE = 0.99
 FIRST_EDGE = 50e-12
 SENTINEL = -1
 LEVEL_BOUND = 0.01
+# doublings of a point's settling time while its output misses the level bound at the end of a window
+LENGTHEN_LIMIT = 3
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 # the first two loads of the max_capacitance search, in pF
 SEARCH_LOADS = (0.005, 0.02)
@@ -169,6 +171,10 @@ def arc_deck(cell, arc, kit, corner, points, settles, steps):
         "second_output": second,
         "first_from": f"{edges[first][0]:g}",
         "first_to": f"{edges[first][1]:g}",
+        "first_rail": f"{voltage if follows else 0:g}",
+        "second_rail": f"{0 if follows else voltage:g}",
+        "level_bound": f"{LEVEL_BOUND * voltage:g}",
+        "lengthen_limit": LENGTHEN_LIMIT,
         "second_from": f"{edges[second][0]:g}",
         "second_to": f"{edges[second][1]:g}",
         "raw": RAW_NAME,
