@@ -3,6 +3,7 @@ import shutil
 import pytest
 
 from conftest import CASES, ROOT
+from fixedleak import study
 from fixedleak.cells import CellEntry, load_netlist
 from fixedleak.decks import states_deck
 from fixedleak.jobs import Job, run_jobs
@@ -350,6 +351,43 @@ def test_gate_probe_against_the_model_gate_current_bound(polarity, probe, model,
     assert (not problems) == passes
     if not passes:
         assert problems[0].startswith("device XMNA: gate probe")
+
+
+@pytest.mark.parametrize("probe, passes", [(3.08e-22, True), (3.10e-22, False)])
+def test_a_gate_on_a_busy_net_is_judged_to_the_rounding_of_that_net(kit, probe, passes):
+    from fixedleak.leakage.direct import gate_floor
+
+    # fl_buf state 1 at tt_125C_1v80: the first stage carries 31.611 nA through its net mid, where XMN2's gate sits,
+    # and 44 unknowns times 2^-53 times 63.222 nA is 3.0885e-22 A
+    buffer = study.load_cells(kit, ["fl_buf"])[1]["fl_buf"]
+    probes = {(device.name, terminal): 0.0 for device in buffer.transistors for terminal in "dgsb"}
+    probes["XMP1", "d"], probes["XMN1", "d"] = -3.1611e-8, 3.1611e-8
+    floor = gate_floor(probes, buffer, next(device for device in buffer.transistors if device.name == "XMN2"), 44)
+    assert floor == pytest.approx(3.0885e-22, rel=1e-4)
+    problems = gate_model_problems({"XMN2": ("nmos", probe, 0.0)}, 1e-20, {"XMN2": floor})
+    assert (not problems) == passes
+    if not passes:
+        assert "outside 1% or 3.09e-22 A (gmin 1e-20)" in problems[0]
+
+
+@pytest.mark.parametrize("carried, floor", [(1e-8, 1e-22), (1e-7, 4.884981e-22)])
+def test_the_gate_floor_is_the_larger_of_1e_22_a_and_the_rounding_in_either_order(kit, carried, floor):
+    from fixedleak.leakage.direct import gate_floor
+
+    buffer = study.load_cells(kit, ["fl_buf"])[1]["fl_buf"]
+    probes = {(device.name, terminal): 0.0 for device in buffer.transistors for terminal in "dgsb"}
+    probes["XMP1", "d"], probes["XMN1", "d"] = -carried / 2, carried / 2
+    # 44 times 2^-53 times 1e-8 A is 4.88e-23 A, below the floor, and at 1e-7 A it is 4.88e-22 A, above it
+    assert gate_floor(probes, buffer, next(device for device in buffer.transistors if device.name == "XMN2"),
+                      44) == pytest.approx(floor, rel=1e-6)
+
+
+def test_the_solve_of_fl_buf_has_44_unknowns(kit):
+    from fixedleak.leakage.direct import solve_unknowns
+
+    # seven nets, sixteen probe nodes, and the branches of five sources and sixteen probes
+    buffer = study.load_cells(kit, ["fl_buf"])[1]["fl_buf"]
+    assert solve_unknowns(buffer, kit, kit.corner("tt_125C_1v80")) == 7 + 16 + 5 + 16
 
 
 def test_failed_operating_point_fails_the_cell(kit, corner, entries, nand2, tmp_path):
