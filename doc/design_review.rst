@@ -446,11 +446,11 @@ The review ran ``.ci/run`` on a fresh clone under ``env -i``, simulated six IHP 
    * - 28
      - Sample libraries without a buffer cannot be mapped: ABC exits 139 on {fl_inv, fl_nand2_atop, fl_nor3_sized} and refuses {nand2_1} alone.
      - The own sample is fl_inv, fl_buf, fl_nand2_atop and fl_nor3_sized, and each kit's sample is inv_1, buf_1 and nand2_1.
-     - The corners steps, where every written library is mapped, under ``plan:corners`` and ``plan:ihp_corners``.
+     - ``make test`` maps the designs onto the own and kit sample libraries that ``make sample`` builds at tt_100C_1v80, ss_100C_1v60 and tt_125C_1v80, and onto the committed full libraries there. The IHP SG13G2 corners stand under ``plan:ihp_corners``.
    * - 29
      - A stale committed corner library would pass CI, because signoff's re-simulation covers one grid point and one point between per table.
      - Each full corner library records a digest of what each cell's characterisation read, and a test computes it again.
-     - The digest test of the sky130 corners step, under ``plan:corners``.
+     - ``tests/library/test_corners.py`` computes the digest of every cell of every committed corner library afresh, with the kit cells extracted again, and a changed netlist line, cell entry, deck template, kit record or corner record of a case library names its cell and corner.
    * - 30
      - Full timing at every corner does not fit CI. A fixed 1 ps step costs 36 CPU-minutes for the own cells at one sky130 corner and 45 to 56 on IHP SG13G2.
      - The step rule of the timing decks, and the first corner of each kit in full with a fixed sample elsewhere.
@@ -485,6 +485,28 @@ These came up while the step rule, the IHP timing views and the sg13g2_stdcell c
      - The test that a silent ABC run is stopped at its deadline looked at the killed process once, and on a loaded machine found it still running.
      - The test looks up to 100 times, 50 ms apart.
      - ``tests/checks/test_mapping.py``.
+
+Findings of the warm sky130 corners
+-----------------------------------
+
+These came up while the corners tt_100C_1v80, ss_100C_1v60 and tt_125C_1v80 were built and run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 35
+     - At ss_100C_1v60, sky130_fd_sc_hd__nor3_1 A with B and C low, at 0.01 ns and 0.5 fF, ended its rising edge at 1.572 V, 1.7% short of its rail, after the settling time of 0.5 ns that the load gives. Its three series hvt PMOS rise with a 20% to 80% slew of 163 ps even at that load, and the settling rule scales with the load alone.
+     - A point whose output ends a window more than 1% from its rail runs again with its settling time doubled, at most three times. One doubling settled every such point of nor3_1 there.
+     - ``tests/timing/test_arcs.py``: fl_nand2_atop A into 30 fF with a settling time of 0.4 ns settles at the third doubling and reads as with 4 ns to within 1e-6, and with 0.2 ns it still ends at 1.781 V after the third and fails.
+   * - 36
+     - CI holds the timing records of the sample cells alone at a further corner, while the timed paths took every cell's side states from its record.
+     - At a corner other than the first, the path check reads the committed Liberty, takes the side states from the cells' functions, and simulates the side states of an arc that has several at the stage's slew and load.
+     - ``tests/timing/test_paths.py``: both ways give the same side states, vector and deck on the committed sky130 Liberty, and ``make paths`` at every further corner in ``make test``.
 
 Checks that no test could fail
 ------------------------------
