@@ -18,8 +18,8 @@ SAMPLE ?=
 WORKERS ?=
 PYTEST_ARGS ?=
 
-.PHONY: study lib states sizing map power kit paths steps corners corner-libraries sample corner-checks test pytest \
-	signoff clean
+.PHONY: study lib states sizing map power kit paths steps corners corner-libraries sample corner-checks summary test \
+	pytest signoff clean
 
 $(READY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -80,6 +80,10 @@ corner-checks: $(READY)
 	    $(MAKE) --no-print-directory $$step KIT=$(KIT) CORNER=$$corner || exit 1; \
 	  done; \
 	done
+
+# every corner of the kit, from the states.csv committed under reports/
+summary: $(READY)
+	$(RUN) summary --kit $(KIT)
 
 pytest: $(READY)
 	PYTHONPATH=src $(VENV)/bin/python -m pytest -q $(PYTEST_ARGS)

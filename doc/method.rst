@@ -438,6 +438,8 @@ At a further corner, ``fixedleak map`` maps every design onto the four written l
 
 ``signoff/sky130-corners.toml`` and ``signoff/sky130_fd_sc_hd-corners.toml`` include the locked ``sky130-corners.limits.toml``, name the committed full library at each built corner, and compare ``lib/sample/`` with ``build/lib/sample/``. The cold corners ff_n40C_1v95 and tt_n40C_1v80 of the limits file have no library yet and stand in ``signoff/pending``. The kit configuration's reference check bounds the median error against the kit's tables at tt_100C_1v80 and ss_100C_1v60, which the kit ships, and tt_125C_1v80, which it does not ship, has no reference. ``reports/<kit>_<corner>/kit_leakage.md`` there gives the project's states without the kit's. The planted fault dropped_temperature, in each corners configuration, drops the ``.temp`` line from the deck writer and characterises one sample cell at tt_100C_1v80, whose rebuilt sample must then differ from the committed one.
 
+Subthreshold and junction current change by orders of magnitude with temperature while gate tunnelling barely moves, so the gate term's share of p_total, and with it the count's agreement, is a result of each corner. ``fixedleak summary`` (``make summary``) reads the committed ``reports/<kit>_<corner>/states.csv`` of every corner in the kit record, in its order, and writes ``reports/<kit>_corners.md``. It takes no corner. The report gives, at each corner and for each variant, the lowest, median and highest share of the gate term in p_total, and Kendall's tau-b of both weightings against the gate term and against p_total for each cell, each figure defined and computed as in the rank agreement report of the corner. It lists, for each cell and variant, the pairs of states whose order by p_total at a further corner is the reverse of their order at the first corner. A pair tied within the resolution at either corner keeps its order. The report quotes the command, commit and date that the first line of each ``states.csv`` names. A corner whose ``states.csv`` is missing, a file whose first line names another run or corner, and a column that is missing or holds a value that is not a finite number stop the command with exit 1, naming the file, and no report is written.
+
 Outputs
 -------
 
@@ -485,6 +487,8 @@ Outputs
      - one row per cell, state and variant, with the direct terms, both resolutions, the estimate in both weightings and the four ranks, below a first line that names the run
    * - ``reports/<kit>_<corner>/agreement.md``
      - tau-b and rho per cell, variant and weighting against the gate term and p_total, the states whose rank differs, the ties, the share of p_total of each direct term, and the estimate's relative error
+   * - ``reports/<kit>_corners.md``
+     - at every corner of the kit, the gate term's share of p_total, tau-b per cell, variant and weighting, and the pairs of states whose order by p_total differs from the first corner's, with the run behind each corner
    * - ``reports/<kit>_<corner>/assignment.md``
      - for each probability set, every assignment's expected values, the best and the worst, the saving, the preference and both readings of the rule
    * - ``reports/<kit>_<corner>/error_gate.png``, ``error_total.png``
@@ -518,7 +522,7 @@ The package is grouped by step, and the tests under ``tests/`` follow the same f
    * - ``src/fixedleak/``
      - the command line (``cli.py``), the study's orchestration (``study.py``), and what every step shares: kits and corners (``kits.py``), cell records (``cells.py``), the netlist, raw-file and mapped-Verilog readers (``netlist.py``, ``rawfile.py``, ``verilog.py``), deck filling (``decks.py``), the job pool (``jobs.py``), the pending list (``pending.py``) and the report helpers (``report.py``)
    * - ``src/fixedleak/leakage/``
-     - the state sweep and its checks (``direct.py``), diffusion geometry, the settling transient, single-device runs and k_p, the model cards and the tunnelling overlay, the structure estimate, ranking, pin assignment and the pairs, with ``tunnelling_report.py`` and ``study_report.py``
+     - the state sweep and its checks (``direct.py``), diffusion geometry, the settling transient, single-device runs and k_p, the model cards and the tunnelling overlay, the structure estimate, ranking, pin assignment and the pairs, with ``tunnelling_report.py``, ``study_report.py`` and ``corners_report.py``
    * - ``src/fixedleak/timing/``
      - arcs, side states, grids, refinement, pin capacitance and max_capacitance (``arcs.py``), sizing, Verilog views, timed paths (``paths.py``) and the OpenSTA report reader (``sta_report.py``), with ``timing_report.py``, ``sizing_report.py`` and ``paths_report.py``
    * - ``src/fixedleak/library/``

@@ -27,3 +27,8 @@ def test_each_committed_report_stays_under_100_kB_and_a_further_corners_reports_
             assert path.stat().st_size <= 100_000, path
     for name in further:
         assert sum(path.stat().st_size for path in folders[name].iterdir()) <= 300_000, name
+
+
+def test_each_committed_report_across_corners_stays_under_100_kB():
+    for path in report.REPORTS.glob("*_corners.md"):
+        assert path.stat().st_size <= 100_000, path

@@ -10,6 +10,7 @@ from .decks import DeckError
 from .jobs import JobError, ToolError, require_tool
 from .kits import KitError, get_kit
 from .leakage.assignment import AssignmentError
+from .leakage.corners_report import write_corners
 from .leakage.devices import DeviceError
 from .leakage.diffusion import DiffusionError
 from .leakage.direct import StateFailure
@@ -64,14 +65,16 @@ def arguments(argv):
                        ("corners", "write the full and sample libraries of a corner other than the kit's first from "
                                    "its last study and kit runs, with each cell's input digest"),
                        ("sample", "characterise the sample cells at a corner other than the kit's first and write "
-                                  "their libraries under build/lib/sample")):
+                                  "their libraries under build/lib/sample"),
+                       ("summary", "write the kit's report across its corners from the states.csv of every corner")):
         step = steps.add_parser(name, help=text)
         step.add_argument("--kit", default="sky130")
-        step.add_argument("--corner", default=None, help="the kit's first corner if not given")
+        if name != "summary":
+            step.add_argument("--corner", default=None, help="the kit's first corner if not given")
         if name == "map":
             step.add_argument("--sample", choices=("built", "committed"), default="built",
                               help="at a corner other than the first, map the sample under build/lib/sample or lib/sample")
-        if name not in ("lib", "report", "sizing", "map", "power", "paths", "verilog", "steps", "corners"):
+        if name not in ("lib", "report", "sizing", "map", "power", "paths", "verilog", "steps", "corners", "summary"):
             step.add_argument("--cells", nargs="*", default=None)
             step.add_argument("--workers", type=int, default=None)
     return parser.parse_args(argv)
@@ -122,6 +125,10 @@ def main(argv=None):
     options = arguments(sys.argv[1:] if argv is None else argv)
     try:
         kit = get_kit(options.kit)
+        # the summary reads the committed reports of every corner and no kit file
+        if options.step == "summary":
+            write_corners(kit)
+            return 0
         corner = kit.corner(options.corner or next(iter(kit.corners)))
         kit.resolve(kit.model_file)
         names = getattr(options, "cells", None)

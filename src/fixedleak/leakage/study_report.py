@@ -160,15 +160,18 @@ def share_text(value):
     return f"{100 * value:.3g}%"
 
 
+def share_row(group, term, voltage):
+    shares = group[term] * voltage / group.p_total
+    low, high = shares.idxmin(), shares.idxmax()
+    return (f"{share_text(shares[low])} ({group.cell[low]} {group.state[low]})", share_text(shares.median()),
+            f"{share_text(shares[high])} ({group.cell[high]} {group.state[high]})")
+
+
 def share_rows(frame, voltage):
     rows = []
     for variant, group in frame.groupby("variant", sort=False):
         for term in TERMS:
-            shares = group[term] * voltage / group.p_total
-            low, high = shares.idxmin(), shares.idxmax()
-            rows.append((variant, term, f"{share_text(shares[low])} ({group.cell[low]} {group.state[low]})",
-                         share_text(shares.median()),
-                         f"{share_text(shares[high])} ({group.cell[high]} {group.state[high]})"))
+            rows.append((variant, term, *share_row(group, term, voltage)))
     return rows
 
 
