@@ -1,7 +1,7 @@
 from datetime import datetime, timezone
 
 from . import sizing
-from ..report import generator_path, table, write_report
+from ..report import corner_note, generator_path, table, write_report
 from ..study import commit_name
 
 
@@ -40,7 +40,7 @@ def corner_lines(kit, corner, command, netlists, delays):
     return [f"# Delays of the sized cells at {corner.name}", "",
             f"Made by `{command}` at commit {commit_name()} on {date}, kit {kit.name}, corner {corner.name} "
             f"({corner.temperature:g} °C, {corner.voltage:g} V), the kit's models as shipped. The file is generated "
-            f"by {generator_path(__name__)} from that run.", "",
+            f"by {generator_path(__name__)} from that run." + corner_note(kit, corner), "",
             "## Widths", "",
             f"A cell has one netlist, so the widths are those that the sizing found at {first.name} and are not "
             "searched again. The committed netlists hold them.", "",
