@@ -316,7 +316,7 @@ Timing views
 
 ``src/fixedleak/timing/arcs.py`` gives every cell of both kits delay and slew tables, pin capacitance and max_capacitance, with the shipped models and the kit's swing, 1.8 V on sky130 and 1.2 V on IHP SG13G2. An arc runs from an input to the output in each side state of the other inputs that lets the input move the output. The inverter, the buffer and the NAND and NOR cells have one side state per input. fl_o21ai_parfoot and fl_o21ai_serfoot have three for B1 (A1 A2 at 01, 10 and 11) and one for each of A1 and A2. An input that moves the output both ways is refused.
 
-``decks/arc.sp`` is the deck of one arc and side state. The switching input is a ``pulse`` that rises and then falls, each ramp taking the slew over 0.6 for its whole swing, so that 20% to 80% of it takes the slew. A capacitor loads the output. The control block visits the deck's points with ``alter`` on the capacitor and the pulse and runs ``tran`` with each point's own maximum step. For each edge it measures the delay from 50% of the input to 50% of the output, the output slew from 20% to 80%, the charge that the input source delivers, and the output level at the end of the edge's window. Each window lasts the ramp and a settling time of 0.4 ns plus four times 1.5 ns scaled by the load over max_capacitance. Every measurement starts at a sentinel of −1. A point whose sentinel survives, whose output ends a window more than 1% from its rail, whose input took no charge, or whose line in the log is missing or holds an unread value fails the arc, naming the cell, the input, the side state and the point. ngspice 45 stopped a few runs with "timestep too small" where an edge of the pulse began, at a maximum step of exactly 1 ps and not at 0.99 or 1.01 ps. The deck runs such a point once more at 0.99 times its step.
+``decks/arc.sp`` is the deck of one arc and side state. The switching input is a ``pulse`` that rises and then falls, each ramp taking the slew over 0.6 for its whole swing, so that 20% to 80% of it takes the slew. A capacitor loads the output. The control block visits the deck's points with ``alter`` on the capacitor and the pulse and runs ``tran`` with each point's own maximum step. For each edge it measures the delay from 50% of the input to 50% of the output, the output slew from 20% to 80%, the charge that the input source delivers, and the output level at the end of the edge's window. Each window lasts the ramp and a settling time of 0.4 ns plus four times 1.5 ns scaled by the load over max_capacitance. A point whose output ends either window more than 1% from its rail runs again with its settling time doubled, at most three times, and the deck prints a ``lengthen`` line for each. A point that settles at once runs once, so its values do not depend on the doubling. Every measurement starts at a sentinel of −1. A point whose sentinel survives, whose output ends a window more than 1% from its rail, whose input took no charge, or whose line in the log is missing or holds an unread value fails the arc, naming the cell, the input, the side state and the point. ngspice 45 stopped a few runs with "timestep too small" where an edge of the pulse began, at a maximum step of exactly 1 ps and not at 0.99 or 1.01 ps. The deck runs such a point once more at 0.99 times its step.
 
 The maximum step of a point is 0.07 times its expected output edge, held between 1 ps and 5 ps. The expected edge is the larger of two figures. One is the load times the slowest growth of the cell's faster output edge, over all arcs, between the first two loads of the max_capacitance search (5 and 20 fF at an input slew of 1.5 ns). The other is 0.02 times the input slew, which covers a slow ramp into a small load, where the output edge follows the input. Over the tables of the ten own cells and the six kit cells at sky130 tt and of the ten own cells on IHP SG13G2, each written with this rule, every output slew at a point whose step lay under 5 ps was at least 0.59 times its expected edge, and every output slew at a point whose step lay above 1 ps was at least 8.5 times that step. Both figures come from sky130_fd_sc_hd__inv_1 A falling at 0.023 ns and 8.38 fF, 41.4 ps at a step of 4.9 ps. A tenth of the expected edge left the second simulation of fl_o21ai_parfoot at 0.86 of its bound, and 0.07 at 0.47, in two runs that differed in that factor alone. The first two points of the search, which come before the growth is known, take the input term alone. The timing record keeps the growth, so the step of every point can be formed again.
 
@@ -440,6 +440,8 @@ At a further corner, ``fixedleak map`` maps every design onto the four written l
 
 ``signoff/sky130-corners.toml`` and ``signoff/sky130_fd_sc_hd-corners.toml`` include the locked ``sky130-corners.limits.toml``, name the committed full library at each built corner, and compare ``lib/sample/`` with ``build/lib/sample/``. The cold corners ff_n40C_1v95 and tt_n40C_1v80 of the limits file have no library yet and stand in ``signoff/pending``. The kit configuration's reference check bounds the median error against the kit's tables at tt_100C_1v80 and ss_100C_1v60, which the kit ships, and tt_125C_1v80, which it does not ship, has no reference. ``reports/<kit>_<corner>/kit_leakage.md`` there gives the project's states without the kit's. The planted fault dropped_temperature, in each corners configuration, drops the ``.temp`` line from the deck writer and characterises one sample cell at tt_100C_1v80, whose rebuilt sample must then differ from the committed one.
 
+Subthreshold and junction current change by orders of magnitude with temperature while gate tunnelling barely moves, so the gate term's share of p_total, and with it the count's agreement, is a result of each corner. ``fixedleak summary`` (``make summary``) reads the committed ``reports/<kit>_<corner>/states.csv`` of every corner in the kit record, in its order, and writes ``reports/<kit>_corners.md``. It takes no corner. The report gives, at each corner and for each variant, the lowest, median and highest share of the gate term in p_total, and Kendall's tau-b of both weightings against the gate term and against p_total for each cell, each figure defined and computed as in the rank agreement report of the corner. It lists, for each cell and variant, the pairs of states whose order by p_total at a further corner is the reverse of their order at the first corner. A pair tied within the resolution at either corner keeps its order. The report quotes the command, commit and date that the first line of each ``states.csv`` names. A corner whose ``states.csv`` is missing, a file whose first line names another run or corner, and a column that is missing or holds a value that is not a finite number stop the command with exit 1, naming the file, and no report is written.
+
 Outputs
 -------
 
@@ -487,6 +489,8 @@ Outputs
      - one row per cell, state and variant, with the direct terms, both resolutions, the estimate in both weightings and the four ranks, below a first line that names the run
    * - ``reports/<kit>_<corner>/agreement.md``
      - tau-b and rho per cell, variant and weighting against the gate term and p_total, the states whose rank differs, the ties, the share of p_total of each direct term, and the estimate's relative error
+   * - ``reports/<kit>_corners.md``
+     - at every corner of the kit, the gate term's share of p_total, tau-b per cell, variant and weighting, and the pairs of states whose order by p_total differs from the first corner's, with the run behind each corner
    * - ``reports/<kit>_<corner>/assignment.md``
      - for each probability set, every assignment's expected values, the best and the worst, the saving, the preference and both readings of the rule
    * - ``reports/<kit>_<corner>/error_gate.png``, ``error_total.png``
@@ -520,7 +524,7 @@ The package is grouped by step, and the tests under ``tests/`` follow the same f
    * - ``src/fixedleak/``
      - the command line (``cli.py``), the study's orchestration (``study.py``), and what every step shares: kits and corners (``kits.py``), cell records (``cells.py``), the netlist, raw-file and mapped-Verilog readers (``netlist.py``, ``rawfile.py``, ``verilog.py``), deck filling (``decks.py``), the job pool (``jobs.py``), the pending list (``pending.py``) and the report helpers (``report.py``)
    * - ``src/fixedleak/leakage/``
-     - the state sweep and its checks (``direct.py``), diffusion geometry, the settling transient, single-device runs and k_p, the model cards and the tunnelling overlay, the structure estimate, ranking, pin assignment and the pairs, with ``tunnelling_report.py`` and ``study_report.py``
+     - the state sweep and its checks (``direct.py``), diffusion geometry, the settling transient, single-device runs and k_p, the model cards and the tunnelling overlay, the structure estimate, ranking, pin assignment and the pairs, with ``tunnelling_report.py``, ``study_report.py`` and ``corners_report.py``
    * - ``src/fixedleak/timing/``
      - arcs, side states, grids, refinement, pin capacitance and max_capacitance (``arcs.py``), sizing, Verilog views, timed paths (``paths.py``) and the OpenSTA report reader (``sta_report.py``), with ``timing_report.py``, ``sizing_report.py`` and ``paths_report.py``
    * - ``src/fixedleak/library/``
