@@ -508,6 +508,11 @@ These came up while the corners tt_100C_1v80, ss_100C_1v60 and tt_125C_1v80 were
      - At a corner other than the first, the path check reads the committed Liberty, takes the side states from the cells' functions, and simulates the side states of an arc that has several at the stage's slew and load.
      - ``tests/timing/test_paths.py``: both ways give the same side states, vector and deck on the committed sky130 Liberty, and ``make paths`` at every further corner in ``make test``.
 
+   * - 38
+     - The arc deck measured the second edge of each point 0.5 ns or more after the first, and a stack's inner nets still held what the first edge left. At ss_100C_1v60, fl_nor3_sized C rising at 0.038 ns and 0.87 fF took 80.65 ps after 0.5 ns, 85.94 ps after 5 ns and 89.90 ps from the operating point. signoff's arcs check read 84.2 ps after its own hold of 2 ns and 89.95 ps from the operating point, and failed the table's 79.98 ps by 5.0%.
+     - Each edge runs from the operating point of the input level before it, a run of its own.
+     - ``tests/timing/test_arcs.py`` against a hand-written deck, and signoff's arcs check at every corner of both kits in every ``make test``.
+
 Checks that no test could fail
 ------------------------------
 
