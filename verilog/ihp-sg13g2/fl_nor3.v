@@ -9,7 +9,7 @@ module fl_nor3 (A, B, C, Y);
   // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 3.6606 fF
   specify
     (A => Y) = (0.218554, 0.084414);
-    (B => Y) = (0.226463, 0.087019);
-    (C => Y) = (0.227084, 0.0886869);
+    (B => Y) = (0.22938, 0.087019);
+    (C => Y) = (0.233221, 0.0886869);
   endspecify
 endmodule

@@ -9,7 +9,7 @@ module fl_nor3_sized (A, B, C, Y);
   // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 7.45319 fF
   specify
     (A => Y) = (0.12972, 0.127925);
-    (B => Y) = (0.144724, 0.143372);
-    (C => Y) = (0.147575, 0.154259);
+    (B => Y) = (0.148786, 0.143372);
+    (C => Y) = (0.155845, 0.154259);
   endspecify
 endmodule

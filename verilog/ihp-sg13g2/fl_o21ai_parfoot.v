@@ -9,7 +9,7 @@ module fl_o21ai_parfoot (A1, A2, B1, Y);
   // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 4.47214 fF
   specify
     (A1 => Y) = (0.197114, 0.118353);
-    (A2 => Y) = (0.197489, 0.122012);
-    (B1 => Y) = (0.123781, 0.117119);
+    (A2 => Y) = (0.199362, 0.122012);
+    (B1 => Y) = (0.12383, 0.117119);
   endspecify
 endmodule

@@ -9,7 +9,7 @@ module fl_o21ai_serfoot (A1, A2, B1, Y);
   // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 4.4833 fF
   specify
     (A1 => Y) = (0.187657, 0.115385);
-    (A2 => Y) = (0.187997, 0.119003);
+    (A2 => Y) = (0.189866, 0.119003);
     (B1 => Y) = (0.134551, 0.124346);
   endspecify
 endmodule
