@@ -4,13 +4,15 @@ fixedleak measures the leakage of static CMOS cells in each fixed input state an
 
 This release characterises ten cells on sky130 at tt_025C_1v80, in two variants of the kit's models, and the same ten cells on IHP SG13G2 at tt_025C_1v20, whose models carry gate tunnelling as shipped: fl_inv, fl_buf, fl_nand2_atop, fl_nand2_btop, fl_nand3, fl_nand3_sized, fl_nor3, fl_nor3_sized, fl_o21ai_parfoot and fl_o21ai_serfoot. The shipped variant is the kit's models as they are, and the Liberty comes from it. The tunnelling variant switches on BSIM4 gate tunnelling in a copy of the kit's transistor cards written under `build/`, because the shipped cards have none. Every device carries the diffusion geometry of the kit's own layouts. The reference inverter and the series devices of the two sized cells are sized by simulation, and Yosys maps the small designs under `designs/` onto the written library. The study ranks every cell's states by both methods, gives their rank agreement and the estimate's error, and finds the best assignment of signals to interchangeable pins for stated signal probabilities. OpenSTA's `report_power` on the mapped designs is compared with the project's own sum of the tables, and the tables are played back against a transistor-level ngspice run of a mapped design. Every cell on both kits has pin capacitance, max_capacitance and delay and slew tables for every arc, each table holding the slowest side state at each point, and a Verilog view under `verilog/<kit>/` with the function and a `specify` block. Each point of a timing deck runs at its own maximum step, between 1 and 5 ps by its expected output edge, and one cell per kit is simulated again at a fixed 1 ps step at every grid point. A fixed list of paths through the mapped designs is timed in OpenSTA and at transistor level in ngspice on both kits. A second library per kit, the kit cross-check library, characterises six of the kit's own cells (sky130_fd_sc_hd__inv_1, buf_1, nand2_1, nand3_1, nor3_1 and o21ai_1, and sg13g2_inv_1, buf_1, nand2_1, nand3_1, nor3_1 and o21ai_1) with the same code on the netlists that `signoff extract` writes from their layouts, and signoff judges its delays and slews against the kit's own tables.
 
+On sky130 the study also runs at three further corners, tt_100C_1v80, ss_100C_1v60 and tt_125C_1v80. CI characterises the first corner of each kit, sky130 tt_025C_1v80 and IHP SG13G2 tt_025C_1v20, in full. At the further corners `make corners` characterises every cell of both libraries, and its libraries are committed under `lib/corners/` and `lib/sample/`. CI characterises only a fixed sample there, fl_inv, fl_buf, fl_nand2_atop and fl_nor3_sized of the own cells and sky130_fd_sc_hd__inv_1, buf_1 and nand2_1 of the kit's, compares it with `lib/sample/`, and maps, plays back and times the designs on the committed full libraries. The cold corners ff_n40C_1v95 and tt_n40C_1v80 are not built yet.
+
 ## Requirements
 
 | tool | use |
 | --- | --- |
 | Python 3.11 (`python3.11`) | the package and its tests, in a virtual environment that the Makefile creates |
 | ngspice 45 | state sweeps |
-| sky130A under `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`), and the LEF and tt_025C_1v80 Liberty of sky130_fd_sc_hd for the kit cells' areas and the leakage comparison |
+| sky130A under `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`), and the LEF and the tt_025C_1v80, tt_100C_1v80 and ss_100C_1v60 Liberty of sky130_fd_sc_hd for the kit cells' areas and the leakage comparison |
 | ihp-sg13g2 under `$PDK_ROOT` | device models (`libs.tech/ngspice/models/cornerMOSlv.lib`), the kit's `.spiceinit` and the PSP OSDI files that it loads, and the LEF and typ 1.20 V 25 °C Liberty of sg13g2_stdcell for the kit cells' areas and the leakage comparison |
 | OpenSTA (`sta`) and Yosys | read the written Liberty inside signoff; Yosys maps the designs under `designs/`, and OpenSTA reports their leakage |
 | `signoff` | the project's sign-off, and `signoff extract`, which extracts the kit cells' netlists; it is required and is not installed by the Makefile |
@@ -24,13 +26,13 @@ Both commands do all set-up on a fresh machine.
 | command | result |
 | --- | --- |
 | `make study` | searches the reference inverter's PMOS width and the series widths of the sized NAND3 and NOR3, checks the committed netlists against them and measures the delays of the inverter, NAND3 and NOR3 cells (`reports/sky130_tt_025C_1v80/sizing.md`), then runs the state sweeps of every cell in `cells/sky130/cells.toml` and the single-device deck in both variants on the embedded default (sky130, tt_025C_1v80), fits k_p and I_unit, estimates every state, characterises every arc of every cell for delay, slew and pin capacitance on a grid that it refines until the tables hold between their points, and writes `build/lib/fixedleak_sky130_tt_025C_1v80.lib`, the Verilog views under `build/verilog/sky130/` and the study reports under `reports/sky130_tt_025C_1v80/` (`tunnelling.md`, `states.csv`, `agreement.md`, `assignment.md`, `error_gate.png`, `error_total.png` and `timing.md`) |
-| `make test` | runs pytest, and then on sky130 and on IHP SG13G2 in turn characterises every cell afresh (`make study`), simulates the step cell again at a fixed 1 ps step (`make steps`), maps every design under `designs/` onto the new library with Yosys (`make map`), compares OpenSTA's `report_power` with the Python sum and plays the tables back in ngspice (`make power`), characterises the kit cross-check library (`make kit`), and times the paths listed in `study/paths.toml` in OpenSTA and ngspice and reads each design's SDF back (`make paths`). Last it runs `signoff run` whole on every configuration under `signoff/` and prints `signoff/pending` |
+| `make test` | runs pytest, and then on sky130 and on IHP SG13G2 in turn characterises every cell afresh (`make study`), simulates the step cell again at a fixed 1 ps step (`make steps`), maps every design under `designs/` onto the new library with Yosys (`make map`), compares OpenSTA's `report_power` with the Python sum and plays the tables back in ngspice (`make power`), characterises the kit cross-check library (`make kit`), and times the paths listed in `study/paths.toml` in OpenSTA and ngspice and reads each design's SDF back (`make paths`). On sky130 it then characterises the sample cells at every further corner (`make sample`) and maps, compares and times the designs there on the committed libraries (`make corner-checks`). Last it runs `signoff run` whole on every configuration under `signoff/` and prints `signoff/pending` |
 
-`KIT`, `CORNER` and `CELLS` select other kits, corners or cells, for example `make states CELLS=fl_nand2_atop`. `WORKERS` sets the number of ngspice processes of `make study`, `lib`, `states` and `kit`, which is otherwise the number of cores that the process may use. `make states` runs the state sweeps of both variants and their checks only. On IHP SG13G2 it runs the shipped variant alone, because the tunnelling overlay rewrites BSIM4 cards and the kit's PSP cards carry gate current as shipped. `make sizing` runs the sizing step alone, `make lib` the study without it, `make map` the mapping of the designs onto the library last built, and `make power` the report_power comparison and the playback on the mapped designs, writing `reports/sky130_tt_025C_1v80/power.md`. `make kit` runs `signoff extract signoff/sky130_fd_sc_hd.toml` on the six kit cells, characterises them into `build/lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib`, and writes `reports/sky130_tt_025C_1v80/kit_leakage.md` and `kit_timing.md`. `make kit KIT=ihp-sg13g2` does the same for six cells of the IHP SG13G2 kit's sg13g2_stdcell with `signoff/sg13g2_stdcell.toml`, into `build/lib/fixedleak_sg13g2_stdcell_tt_025C_1v20.lib` and `reports/ihp-sg13g2_tt_025C_1v20/`. `make kit CELLS=...` characterises the named kit cells again and keeps the others' results. `make steps` simulates every grid point of the kit's step cell (fl_o21ai_parfoot on sky130, fl_nand2_atop on IHP SG13G2) again at a fixed maximum step of 1 ps, writes `reports/<kit>_<corner>/step_rule.md`, and exits 1 when a delay or slew of the timing record lies more than 0.5% or 0.2 ps from it. `make paths` times each path of `study/paths.toml` in OpenSTA and at transistor level in ngspice, with a vector that holds every cell on the path in the side state that sets its table value, reads each design's SDF back with `read_sdf`, and writes `reports/sky130_tt_025C_1v80/paths.md`. It exits 1 when a path's OpenSTA delay is more than 10% from its ngspice delay. `fixedleak lib` writes the Liberty again from the checked results of the last study, and the first line of the Liberty names the command that wrote it. `fixedleak report` writes the study reports again from the same results, with the signal probabilities of `study/probabilities.toml`. `make summary` writes `reports/<kit>_corners.md` from the committed `states.csv` of every corner of the kit, and fails naming the first corner whose file is missing. `make study CELLS=...` writes a library of the named cells only, so the rebuilt check of signoff then fails. An unknown cell stops either command with exit 2 and the list of known cells. Each ngspice run has its own folder under `build/runs/<kit>/<corner>/<variant>/` with its deck, log and raw file. Each deck carries the lines of the corner's model section, read from the kit's library file and written with absolute paths, because a `.lib` line makes ngspice read the whole file. Each deck runs ngspice with one thread. Each Yosys run that does not end within 120 s is stopped and fails. A run whose deck is unchanged is kept and not run again, and `make test` removes them first.
+`KIT`, `CORNER` and `CELLS` select other kits, corners or cells, for example `make states CELLS=fl_nand2_atop`. `WORKERS` sets the number of ngspice processes of `make study`, `lib`, `states` and `kit`, which is otherwise the number of cores that the process may use. `make states` runs the state sweeps of both variants and their checks only. On IHP SG13G2 it runs the shipped variant alone, because the tunnelling overlay rewrites BSIM4 cards and the kit's PSP cards carry gate current as shipped. `make sizing` runs the sizing step alone, `make lib` the study without it, `make map` the mapping of the designs onto the library last built, and `make power` the report_power comparison and the playback on the mapped designs, writing `reports/sky130_tt_025C_1v80/power.md`. `make kit` runs `signoff extract signoff/sky130_fd_sc_hd.toml` on the six kit cells, characterises them into `build/lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib`, and writes `reports/sky130_tt_025C_1v80/kit_leakage.md` and `kit_timing.md`. `make kit KIT=ihp-sg13g2` does the same for six cells of the IHP SG13G2 kit's sg13g2_stdcell with `signoff/sg13g2_stdcell.toml`, into `build/lib/fixedleak_sg13g2_stdcell_tt_025C_1v20.lib` and `reports/ihp-sg13g2_tt_025C_1v20/`. `make kit CELLS=...` characterises the named kit cells again and keeps the others' results. `make steps` simulates every grid point of the kit's step cell (fl_o21ai_parfoot on sky130, fl_nand2_atop on IHP SG13G2) again at a fixed maximum step of 1 ps, writes `reports/<kit>_<corner>/step_rule.md`, and exits 1 when a delay or slew of the timing record lies more than 0.5% or 0.2 ps from it. `make paths` times each path of `study/paths.toml` in OpenSTA and at transistor level in ngspice, with a vector that holds every cell on the path in the side state that sets its table value, reads each design's SDF back with `read_sdf`, and writes `reports/sky130_tt_025C_1v80/paths.md`. It exits 1 when a path's OpenSTA delay is more than 10% from its ngspice delay. `fixedleak lib` writes the Liberty again from the checked results of the last study, and the first line of the Liberty names the command that wrote it. `fixedleak report` writes the study reports again from the same results, with the signal probabilities of `study/probabilities.toml`. `make corners` runs, at every corner of the kit but the first, `make study`, `make kit`, `fixedleak corners`, which writes the full libraries `lib/corners/fixedleak_<library>_<corner>.lib` with each cell's input digest and the sample libraries `lib/sample/fixedleak_<library>_<corner>.lib`, and `make map`, `make power` and `make paths` on them, and last `make summary`. It is run when a change touches the corners, and CI does not run it. `make sample` characterises the sample cells at every further corner into `build/lib/sample/`, and `make sample CORNER=... CELLS=...` the named sample cells at one corner, keeping the other sample cells' results. `make summary` writes `reports/<kit>_corners.md` from the committed `states.csv` of every corner of the kit, and fails naming the first corner whose file is missing. `make study CELLS=...` writes a library of the named cells only, so the rebuilt check of signoff then fails. An unknown cell stops either command with exit 2 and the list of known cells. Each ngspice run has its own folder under `build/runs/<kit>/<corner>/<variant>/` with its deck, log and raw file. Each deck carries the lines of the corner's model section, read from the kit's library file and written with absolute paths, because a `.lib` line makes ngspice read the whole file. Each deck runs ngspice with one thread. Each Yosys run that does not end within 120 s is stopped and fails. A run whose deck is unchanged is kept and not run again, and `make test` removes them first.
 
 ## Sign-off
 
-There are four configurations. `signoff/sky130.toml` judges the own cells' library, `signoff/ihp-sg13g2.toml` the IHP SG13G2 copy's, and `signoff/sky130_fd_sc_hd.toml` and `signoff/sg13g2_stdcell.toml` the kit cross-check libraries, whose reference checks bound the median error of delays and slews against the kit's own tables at 10%. Only a last line of `SIGNOFF PASS` from `signoff run` on a configuration signs it off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. CI (`.ci/run`) runs `make test`, which runs every configuration, and fails on any verdict other than these two for any of them and on a pending row that holds an accuracy check. The committed samples `lib/fixedleak_sky130_tt_025C_1v80.lib`, `lib/fixedleak_ihp-sg13g2_tt_025C_1v20.lib`, `lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib` and `lib/fixedleak_sg13g2_stdcell_tt_025C_1v20.lib` and the Verilog views under `verilog/sky130/` and `verilog/ihp-sg13g2/` must equal those just built. `fixedleak verilog --kit KIT` writes the views under `verilog/KIT/` again from the last study.
+There are six configurations. `signoff/sky130.toml` judges the own cells' library, `signoff/ihp-sg13g2.toml` the IHP SG13G2 copy's, and `signoff/sky130_fd_sc_hd.toml` and `signoff/sg13g2_stdcell.toml` the kit cross-check libraries, whose reference checks bound the median error of delays and slews against the kit's own tables at 10%. Only a last line of `SIGNOFF PASS` from `signoff run` on a configuration signs it off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. CI (`.ci/run`) runs `make test`, which runs every configuration, and fails on any verdict other than these two for any of them and on a pending row that holds an accuracy check. The committed samples `lib/fixedleak_sky130_tt_025C_1v80.lib`, `lib/fixedleak_ihp-sg13g2_tt_025C_1v20.lib`, `lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib` and `lib/fixedleak_sg13g2_stdcell_tt_025C_1v20.lib` and the Verilog views under `verilog/sky130/` and `verilog/ihp-sg13g2/` must equal those just built. `fixedleak verilog --kit KIT` writes the views under `verilog/KIT/` again from the last study. `signoff/sky130-corners.toml` and `signoff/sky130_fd_sc_hd-corners.toml` judge the committed full libraries at tt_100C_1v80, ss_100C_1v60 and tt_125C_1v80 with signoff's own simulation, the kit's at tt_100C_1v80 and ss_100C_1v60 also against the kit's tables, and require `lib/sample/` to equal the sample that CI has just built. Their cold corners stand in `signoff/pending`. A test computes the input digest of every cell of every committed corner library again and fails naming each cell and corner whose netlist, cell entry, deck templates, kit record or corner record changed since `make corners` ran.
 
 ## Results
 
