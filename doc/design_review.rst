@@ -507,7 +507,6 @@ These came up while the corners tt_100C_1v80, ss_100C_1v60 and tt_125C_1v80 were
      - CI holds the timing records of the sample cells alone at a further corner, while the timed paths took every cell's side states from its record.
      - At a corner other than the first, the path check reads the committed Liberty, takes the side states from the cells' functions, and simulates the side states of an arc that has several at the stage's slew and load.
      - ``tests/timing/test_paths.py``: both ways give the same side states, vector and deck on the committed sky130 Liberty, and ``make paths`` at every further corner in ``make test``.
-
    * - 37
      - At tt_125C_1v80, fl_buf failed its state 1 in the shipped variant. The gate probe of the second-stage NMOS read 1.059e-22 A at gmin 1e-20, against the model's 0 A and the floor of 1e-22 A, while the net between the stages carried 31.6 nA through each first-stage device. The same probe read 0 A at gmin 1e-18 and in the other solve.
      - A probe is judged no finer than the LU solve rounds the currents of its net. The floor of a gate probe is the larger of 1e-22 A and n times 2^-53 times the summed magnitude of the probe currents on its gate's net, with n the nets and source branches of the deck, 44 for fl_buf, which gives 3.09e-22 A there. The floor stays 1e-22 A at the first corner of both kits.
