@@ -99,13 +99,16 @@ signoff:
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+flow-%: $(READY)
+	for step in study steps kit map power paths sample corner-checks; do \
+	  $(MAKE) --no-print-directory $$step KIT=$* || exit 1; \
+	done
+
+# the two kits' flows run side by side, so that each fills the cores that the other's serial steps leave idle, and
+# each one's output is printed whole when it ends
 test: pytest
 	rm -rf build/runs build/results build/lib build/extracted build/verdicts build/verilog
-	for kit in sky130 ihp-sg13g2; do \
-	  for step in study steps kit map power paths sample corner-checks; do \
-	    $(MAKE) --no-print-directory $$step KIT=$$kit || exit 1; \
-	  done; \
-	done
+	$(MAKE) --no-print-directory -j2 --output-sync=target flow-sky130 flow-ihp-sg13g2
 	$(MAKE) --no-print-directory signoff
 
 clean:
