@@ -5,7 +5,7 @@ The files here are inputs that the project wrote for its own tests.
 | file | origin |
 | --- | --- |
 | `fl_nand2_atop.deck.sp`, `fl_nand2_atop.states.raw`, `fl_nand2_atop.ngspice.log` | the run folder of a study at tt_025C_1v80 (`build/runs/sky130/tt_025C_1v80/shipped/states_fl_nand2_atop/`), copied after the cells took their diffusion geometry, the deck came to solve each state with 0 V at either rail and it came to save each device's GIDL, impact-ionisation and diode currents, as it was written by `decks.states_deck` and ngspice 45. Copy the folder again after a change to the deck writer. |
-| `netlists/*.spice` | cell files for the netlist reader, the area rule, the stage rule of i_sub and the switch-level classifier (`case_*.spice`: NAND3 and NOR3 with A on top, a wide inverter, inverters at and just past the 1.0 µm limit of the area rule, o21ai pull-ups for the pair check, and the refusal cases), each with a first line that says what it holds. Every device carries the ad, as, pd and ps that the diffusion rule gives it, except in `no_geometry.spice`, where one device lacks ps, in `wrong_geometry.spice`, whose stack node has the geometry of an end diffusion, and in `garbled_width.spice`, which the reader refuses first |
+| `netlists/*.spice` | cell files for the netlist reader, the area rule, the stage rule of i_sub and the switch-level classifier (`case_*.spice`: NAND3 and NOR3 with A on top, a wide inverter, inverters at and just past the 1.0 µm limit of the area rule, o21ai pull-ups for the pair check, an inverter whose digest the corner tests change, and the refusal cases), each with a first line that says what it holds. Every device carries the ad, as, pd and ps that the diffusion rule gives it, except in `no_geometry.spice`, where one device lacks ps, in `wrong_geometry.spice`, whose stack node has the geometry of an end diffusion, and in `garbled_width.spice`, which the reader refuses first |
 | `netlists/garbled_capacitor.spice`, `capacitor_without_value.spice`, `loose_capacitor.spice`, `negative_capacitor.spice`, `duplicate_capacitor.spice` | garbled copies of the extracted nand2_1 under `tests/fixtures/extracted/`, renamed to match their file names, each with one wiring capacitor changed as its first line says |
 | `netlists/sg13g2_*.spice` | garbled copies of the extracted sg13g2_nand2_1 under `tests/fixtures/extracted/`, renamed to match their file names, each changed as its first line says: no port Y, port A given twice, a port VNB that the kit lacks, `pre_layout=2`, a parameter `rfmode` that the reader does not read, and a garbled width |
 | `ihp/fl_nand2_atop.spice` | a minimum NAND2 on IHP SG13G2 with A on top, in the kit's metres and with the geometry of the kit's diffusion rule, for the reader, the jobs, the area rule and the direct method on PSP |
