@@ -500,7 +500,7 @@ These came up while the corners tt_100C_1v80, ss_100C_1v60 and tt_125C_1v80 were
      - Fix
      - Covered by
    * - 35
-     - At ss_100C_1v60, sky130_fd_sc_hd__nor3_1 A with B and C low, at 0.01 ns and 0.5 fF, ended its rising edge at 1.572 V, 1.7% short of its rail, after the settling time of 0.5 ns that the load gives. Its three series hvt PMOS rise with a 20% to 80% slew of 163 ps even at that load, and the settling rule scales with the load alone.
+     - At ss_100C_1v60, in a ``make corners`` of a working tree at commit 963a8c2, sky130_fd_sc_hd__nor3_1 A with B and C low, at 0.01 ns and 0.5 fF, ended its rising edge at 1.572 V, 1.7% short of its rail, after the settling time of 0.5 ns that the load gives. Its three series hvt PMOS rise with a 20% to 80% slew of 163 ps even at that load, and the settling rule scales with the load alone.
      - A point whose output ends a window more than 1% from its rail runs again with its settling time doubled, at most three times. One doubling settled every such point of nor3_1 there.
      - ``tests/timing/test_arcs.py``: fl_nand2_atop A into 30 fF with a settling time of 0.4 ns settles at the third doubling and reads as with 4 ns to within 1e-6, and with 0.2 ns it still ends at 1.781 V after the third and fails.
    * - 36
@@ -508,11 +508,11 @@ These came up while the corners tt_100C_1v80, ss_100C_1v60 and tt_125C_1v80 were
      - At a corner other than the first, the path check reads the committed Liberty, takes the side states from the cells' functions, and simulates the side states of an arc that has several at the stage's slew and load.
      - ``tests/timing/test_paths.py``: both ways give the same side states, vector and deck on the committed sky130 Liberty, and ``make paths`` at every further corner in ``make test``.
    * - 37
-     - At tt_125C_1v80, fl_buf failed its state 1 in the shipped variant. The gate probe of the second-stage NMOS read 1.059e-22 A at gmin 1e-20, against the model's 0 A and the floor of 1e-22 A, while the net between the stages carried 31.6 nA through each first-stage device. The same probe read 0 A at gmin 1e-18 and in the other solve.
+     - At tt_125C_1v80, in ``make corners`` at commit 481cbdc, fl_buf failed its state 1 in the shipped variant. The gate probe of the second-stage NMOS read 1.059e-22 A at gmin 1e-20, against the model's 0 A and the floor of 1e-22 A, while the net between the stages carried 31.6 nA through each first-stage device. The same probe read 0 A at gmin 1e-18 and in the other solve.
      - A probe is judged no finer than the LU solve rounds the currents of its net. The floor of a gate probe is the larger of 1e-22 A and n times 2^-53 times the summed magnitude of the probe currents on its gate's net, with n the nets and source branches of the deck, 44 for fl_buf, which gives 3.09e-22 A there. The floor stays 1e-22 A at the first corner of both kits.
      - ``tests/leakage/test_direct.py``: that net's currents give 3.0885e-22 A, where 3.08e-22 A passes and 3.10e-22 A fails, the floor in either order of the two figures, and the 44 unknowns of fl_buf.
    * - 38
-     - The arc deck measured the second edge of each point 0.5 ns or more after the first, and a stack's inner nets still held what the first edge left. At ss_100C_1v60, fl_nor3_sized C rising at 0.038 ns and 0.87 fF took 80.65 ps after 0.5 ns, 85.94 ps after 5 ns and 89.90 ps from the operating point. signoff's arcs check read 84.2 ps after its own hold of 2 ns and 89.95 ps from the operating point, and failed the table's 79.98 ps by 5.0%.
+     - The arc deck measured the second edge of each point 0.5 ns or more after the first, and a stack's inner nets still held what the first edge left. At ss_100C_1v60, fl_nor3_sized C rising at 0.038 ns and 0.87 fF took 80.65 ps after 0.5 ns, 85.94 ps after 5 ns and 89.90 ps from the operating point. In ``signoff run signoff/sky130-corners.toml`` on the libraries of ``make corners`` at commit 5a9f741, signoff's arcs check read 84.2 ps after its own hold of 2 ns and 89.95 ps from the operating point, and failed the table's 79.98 ps by 5.0%. On the libraries of commit 981ddc5 it passed 751 of 751 items.
      - Each edge runs from the operating point of the input level before it, a run of its own.
      - ``tests/timing/test_arcs.py`` against a hand-written deck, and signoff's arcs check at every corner of both kits in every ``make test``.
 

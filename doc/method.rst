@@ -204,7 +204,7 @@ The bulk current of a device is not all diode current. An off PMOS with its gate
 
 An input at 0 V takes back the gate current of an on PMOS, which the supply has delivered already, so i_delivered counts a source that takes current in as zero. A signed sum would count that current twice. On IHP SG13G2 it left fl_nand2_atop state 00 with a residual of −2.04 pA against 2.93 pA from VDD.
 
-A state passes only if its operating point converged, its output lies within 10% of the rail that the function gives, p_total is a positive power and moves by at most 1% between the gmin sweeps, the currents of every source and of every device's four probes balance within 1% or 1e-16 A, the split residual is at most 1% of i_delivered or 1e-16 A, whichever is larger, and every gate probe agrees with the gate current that BSIM4 reports for its device (igs, igd, igb, igcs and igcd) within 1% or 1e-22 A. The last bound is the one that can catch a lost gate current, because a minimum NMOS in strong inversion draws less than a tenth of 1e-16 A through its gate. A probe reads its current no finer than the LU solve rounds the currents of the net that it sits on, so where n times the unit roundoff of a double (2^-53) times the summed magnitude of the probe currents on the gate's net exceeds 1e-22 A, that product is the floor of the device, with n the nets and source branches of the deck. At tt_125C_1v80 the net between the two stages of fl_buf carries 63 nA in state 1, and the floor of the second-stage NMOS is 3.09e-22 A there, while at tt_025C_1v80 no floor rises above 1e-22 A. A failed state fails the cell in that variant. The study goes on with the other cells, writes the failure into ``run.toml`` as a miss, leaves a cell that misses in the shipped variant out of the Liberty and a cell that misses in either variant out of the tunnelling report, and exits non-zero when a miss has no row in ``signoff/pending`` or a row stands for a cell and variant that no longer misses. The study also keeps each device's V_GS, V_DS and four probe currents in every state, so that the classifier's channel state can be set beside its bias.
+A state passes only if its operating point converged, its output lies within 10% of the rail that the function gives, p_total is a positive power and moves by at most 1% between the gmin sweeps, the currents of every source and of every device's four probes balance within 1% or 1e-16 A, the split residual is at most 1% of i_delivered or 1e-16 A, whichever is larger, and every gate probe agrees with the gate current that BSIM4 reports for its device (igs, igd, igb, igcs and igcd) within 1% or 1e-22 A. The last bound is the one that can catch a lost gate current, because a minimum NMOS in strong inversion draws less than a tenth of 1e-16 A through its gate. A probe reads its current no finer than the LU solve rounds the currents of the net that it sits on, so where n times the unit roundoff of a double (2^-53) times the summed magnitude of the probe currents on the gate's net exceeds 1e-22 A, that product is the floor of the device, with n the nets and source branches of the deck. In the state decks of ``make study`` and ``make corners`` at commit 981ddc5, the net between the two stages of fl_buf carries 63 nA in state 1 at tt_125C_1v80, where the floor of its second-stage devices is 3.09e-22 A, the highest floor is 1.23e-22 A at tt_100C_1v80, and no floor rises above 1e-22 A at tt_025C_1v80, ss_100C_1v60 or IHP SG13G2 tt_025C_1v20. A failed state fails the cell in that variant. The study goes on with the other cells, writes the failure into ``run.toml`` as a miss, leaves a cell that misses in the shipped variant out of the Liberty and a cell that misses in either variant out of the tunnelling report, and exits non-zero when a miss has no row in ``signoff/pending`` or a row stands for a cell and variant that no longer misses. The study also keeps each device's V_GS, V_DS and four probe currents in every state, so that the classifier's channel state can be set beside its bias.
 
 The Liberty value of a state is p_total of the shipped variant. The first line of the Liberty names the command that wrote it, ``fixedleak study`` or ``fixedleak lib``, which writes the Liberty again from the checked results of the last study.
 
