@@ -26,7 +26,7 @@ Both commands do all set-up on a fresh machine.
 | command | result |
 | --- | --- |
 | `make study` | searches the reference inverter's PMOS width and the series widths of the sized NAND3 and NOR3, checks the committed netlists against them and measures the delays of the inverter, NAND3 and NOR3 cells (`reports/sky130_tt_025C_1v80/sizing.md`), then runs the state sweeps of every cell in `cells/sky130/cells.toml` and the single-device deck in both variants on the embedded default (sky130, tt_025C_1v80), fits k_p and I_unit, estimates every state, characterises every arc of every cell for delay, slew and pin capacitance on a grid that it refines until the tables hold between their points, and writes `build/lib/fixedleak_sky130_tt_025C_1v80.lib`, the Verilog views under `build/verilog/sky130/` and the study reports under `reports/sky130_tt_025C_1v80/` (`tunnelling.md`, `states.csv`, `agreement.md`, `assignment.md`, `error_gate.png`, `error_total.png` and `timing.md`) |
-| `make test` | runs pytest, and then on sky130 and on IHP SG13G2 in turn characterises every cell afresh (`make study`), simulates the step cell again at a fixed 1 ps step (`make steps`), maps every design under `designs/` onto the new library with Yosys (`make map`), compares OpenSTA's `report_power` with the Python sum and plays the tables back in ngspice (`make power`), characterises the kit cross-check library (`make kit`), and times the paths listed in `study/paths.toml` in OpenSTA and ngspice and reads each design's SDF back (`make paths`). On sky130 it then characterises the sample cells at every further corner (`make sample`) and maps, compares and times the designs there on the committed libraries (`make corner-checks`). Last it runs `signoff run` whole on every configuration under `signoff/` and prints `signoff/pending` |
+| `make test` | runs pytest, and then on sky130 and on IHP SG13G2 side by side, each kit's steps in turn, characterises every cell afresh (`make study`), simulates the step cell again at a fixed 1 ps step (`make steps`), characterises the kit cross-check library (`make kit`), maps every design under `designs/` onto both new libraries with Yosys (`make map`), compares OpenSTA's `report_power` with the Python sum and plays the tables back in ngspice (`make power`), and times the paths listed in `study/paths.toml` in OpenSTA and ngspice and reads each design's SDF back (`make paths`). On sky130 it then characterises the sample cells at every further corner (`make sample`) and maps, compares and times the designs there on the committed libraries (`make corner-checks`). Last it runs `signoff run` whole on every configuration under `signoff/` and prints `signoff/pending` |
 
 `KIT`, `CORNER` and `CELLS` select other kits, corners or cells, for example `make states CELLS=fl_nand2_atop`. `WORKERS` sets the number of ngspice processes of `make study`, `lib`, `states` and `kit`, which is otherwise the number of cores that the process may use. `make states` runs the state sweeps of both variants and their checks only. On IHP SG13G2 it runs the shipped variant alone, because the tunnelling overlay rewrites BSIM4 cards and the kit's PSP cards carry gate current as shipped. `make sizing` runs the sizing step alone, `make lib` the study without it, `make map` the mapping of the designs onto the library last built, and `make power` the report_power comparison and the playback on the mapped designs, writing `reports/sky130_tt_025C_1v80/power.md`. `make kit` runs `signoff extract signoff/sky130_fd_sc_hd.toml` on the six kit cells, characterises them into `build/lib/fixedleak_sky130_fd_sc_hd_tt_025C_1v80.lib`, and writes `reports/sky130_tt_025C_1v80/kit_leakage.md` and `kit_timing.md`. `make kit KIT=ihp-sg13g2` does the same for six cells of the IHP SG13G2 kit's sg13g2_stdcell with `signoff/sg13g2_stdcell.toml`, into `build/lib/fixedleak_sg13g2_stdcell_tt_025C_1v20.lib` and `reports/ihp-sg13g2_tt_025C_1v20/`. `make kit CELLS=...` characterises the named kit cells again and keeps the others' results. `make steps` simulates every grid point of the kit's step cell (fl_o21ai_parfoot on sky130, fl_nand2_atop on IHP SG13G2) again at a fixed maximum step of 1 ps, writes `reports/<kit>_<corner>/step_rule.md`, and exits 1 when a delay or slew of the timing record lies more than 0.5% or 0.2 ps from it. `make paths` times each path of `study/paths.toml` in OpenSTA and at transistor level in ngspice, with a vector that holds every cell on the path in the side state that sets its table value, reads each design's SDF back with `read_sdf`, and writes `reports/sky130_tt_025C_1v80/paths.md`. It exits 1 when a path's OpenSTA delay is more than 10% from its ngspice delay. `fixedleak lib` writes the Liberty again from the checked results of the last study, and the first line of the Liberty names the command that wrote it. `fixedleak report` writes the study reports again from the same results, with the signal probabilities of `study/probabilities.toml`. `make corners` runs, at every corner of the kit but the first, `make study`, `make kit`, `fixedleak corners`, which writes the full libraries `lib/corners/fixedleak_<library>_<corner>.lib` with each cell's input digest and the sample libraries `lib/sample/fixedleak_<library>_<corner>.lib`, and `make map`, `make power` and `make paths` on them, and last `make summary`. It is run when a change touches the corners, and CI does not run it. `make sample` characterises the sample cells at every further corner into `build/lib/sample/`, and `make sample CORNER=... CELLS=...` the named sample cells at one corner, keeping the other sample cells' results. `make summary` writes `reports/<kit>_corners.md` from the committed `states.csv` of every corner of the kit, and fails naming the first corner whose file is missing. `make study CELLS=...` writes a library of the named cells only, so the rebuilt check of signoff then fails. An unknown cell stops either command with exit 2 and the list of known cells. Each ngspice run has its own folder under `build/runs/<kit>/<corner>/<variant>/` with its deck, log and raw file. Each deck carries the lines of the corner's model section, read from the kit's library file and written with absolute paths, because a `.lib` line makes ngspice read the whole file. Each deck runs ngspice with one thread. Each Yosys run that does not end within 120 s is stopped and fails. A run whose deck is unchanged is kept and not run again, and `make test` removes them first.
 
