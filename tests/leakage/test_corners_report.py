@@ -175,3 +175,12 @@ def test_the_summary_step_takes_every_corner_of_the_kit_and_exits_1_on_a_missing
     assert capsys.readouterr().err == (f"fixedleak: no states.csv of corner ss_100C_1v60: {missing} (run fixedleak "
                                        "study --kit sky130 --corner ss_100C_1v60)\n")
     assert main(["summary", "--kit", "nokit"]) == 2
+
+
+def test_the_committed_report_of_sky130_is_what_its_generator_writes_from_the_committed_states():
+    from fixedleak.kits import get_kit
+
+    kit = get_kit("sky130")
+    corners = [corners_report.read_corner(kit, corner) for corner in kit.corners.values()]
+    text = "\n".join(corners_report.corners_lines(kit, corners)) + "\n"
+    assert text == corners_report.corners_path(kit).read_text()
