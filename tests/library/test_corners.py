@@ -194,3 +194,31 @@ def test_every_committed_corner_library_was_made_from_the_inputs_of_today(extrac
         entries, netlists = load_cells(kit) if library == "own" else crosscheck.load_kit_cells(kit, folder=extracted)
         problems += stale_cells(kit, corner, path, entries, netlists)
     assert problems == []
+
+
+def test_corner_libraries_refuse_the_results_of_a_sample_run(kit, tmp_path, monkeypatch):
+    from fixedleak import study
+
+    monkeypatch.setattr(study, "BUILD", tmp_path / "build")
+    further = kit.corner("tt_100C_1v80")
+    entries, netlists = load_cells(kit)
+    study.run_record_path(kit, further).parent.mkdir(parents=True)
+    monkeypatch.setattr(study, "commit_name", lambda: "0000000")
+    study.write_run_record(kit, further, "fixedleak sample --kit sky130 --corner tt_100C_1v80",
+                           {name: netlists[name] for name in kit.sample}, False, {})
+    with pytest.raises(study.RunError, match="last written by `fixedleak sample --kit sky130 --corner tt_100C_1v80`, "
+                                             "which is not a whole study"):
+        corners.write_corner_libraries(kit, further, "fixedleak corners --kit sky130 --corner tt_100C_1v80")
+
+
+def test_corner_libraries_refuse_results_of_another_netlist_naming_the_cell(kit):
+    from fixedleak.study import RunError, file_digest
+
+    entries, netlists = load_cells(kit, ["fl_inv", "fl_buf"])
+    record = {"command": "fixedleak study", "misses": {},
+              "cells": {"fl_inv": file_digest(netlists["fl_inv"].path), "fl_buf": "0" * 64}}
+    with pytest.raises(RunError, match="do not hold fl_buf as its netlist now reads"):
+        corners.kept_cells(entries, record, "shipped", netlists, "study's")
+    record["cells"]["fl_buf"] = file_digest(netlists["fl_buf"].path)
+    record["misses"] = {"states:fl_buf:shipped": "fl_buf: state 1 misses"}
+    assert corners.kept_cells(entries, record, "shipped", netlists, "study's") == ["fl_inv"]
