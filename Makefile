@@ -108,7 +108,7 @@ flow-%: $(READY)
 # each one's output is printed whole when it ends
 test: pytest
 	rm -rf build/runs build/results build/lib build/extracted build/verdicts build/verilog
-	$(MAKE) --no-print-directory -j2 --output-sync=target flow-sky130 flow-ihp-sg13g2
+	$(MAKE) --no-print-directory -j2 --output-sync=recurse flow-sky130 flow-ihp-sg13g2
 	$(MAKE) --no-print-directory signoff
 
 clean:
