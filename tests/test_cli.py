@@ -63,3 +63,27 @@ def test_the_liberty_names_the_command_that_wrote_it(step, monkeypatch):
     monkeypatch.setattr(cli, "build_library", lambda kit, corner, command, names: written.append(command))
     assert cli.main([step]) == 0
     assert written == [f"fixedleak {step} --kit sky130 --corner tt_025C_1v80"]
+
+
+def test_the_verilog_views_are_written_from_the_first_corner_only(capsys):
+    from fixedleak.cli import main
+
+    assert main(["verilog", "--kit", "sky130", "--corner", "tt_125C_1v80"]) == 2
+    assert "with the delays of tt_025C_1v80, the first corner of sky130" in capsys.readouterr().err
+
+
+def test_a_study_at_a_further_corner_leaves_the_verilog_views_alone(tmp_path, monkeypatch):
+    from fixedleak import study
+    from fixedleak.kits import get_kit
+
+    kit = get_kit("sky130")
+    written = []
+    monkeypatch.setattr(study, "write_views", lambda *arguments: written.append(arguments))
+    monkeypatch.setattr(study, "write_library", lambda *arguments: tmp_path / "written.lib")
+    monkeypatch.setattr(study, "read_run_record", lambda kit, corner: {"misses": {}})
+    monkeypatch.setattr(study, "read_states", lambda kit, corner, entries: None)
+    monkeypatch.setattr(study, "read_record", lambda folder, name: {})
+    study.build_library(kit, kit.corner("tt_125C_1v80"), "fixedleak study --kit sky130 --corner tt_125C_1v80")
+    assert written == []
+    study.build_library(kit, kit.corner("tt_025C_1v80"), "fixedleak study --kit sky130")
+    assert len(written) == 1

@@ -156,6 +156,9 @@ def main(argv=None):
             for library, mapping in map_designs(kit, corner, built_sample=options.sample == "built"):
                 print(f"{library.name} {mapping.line()}", flush=True)
         if options.step == "verilog":
+            if not kit.is_first(corner):
+                raise CornerError(f"a cell has one Verilog view, with the delays of {kit.first_corner.name}, the "
+                                  f"first corner of {kit.name}")
             entries, _ = load_cells(kit)
             records = {name: read_record(timing_folder(kit, corner), name) for name in entries}
             for path in write_views(entries, records, VERILOG_FOLDER / kit.name):

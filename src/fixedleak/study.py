@@ -323,6 +323,8 @@ def build_library(kit, corner, command, names=None):
     records = {name: read_record(timing_folder(kit, corner), name) for name in kept}
     path = write_library(kit, corner, entries, {name: netlists[name] for name in kept}, table,
                          library_path(kit, corner), command, records)
-    write_views(entries, records, BUILD / "verilog" / kit.name)
+    # a cell has one Verilog view, whose delays are those of the kit's first corner
+    if kit.is_first(corner):
+        write_views(entries, records, BUILD / "verilog" / kit.name)
     print(f"wrote {path} with {', '.join(entries)}", flush=True)
     return path

@@ -4,8 +4,8 @@ module fl_buf (A, Y);
   input A;
   output Y;
   assign Y = A;
-  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 9.79796 fF
+  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 10.4187 fF
   specify
-    (A => Y) = (0.118835, 0.126434);
+    (A => Y) = (0.123467, 0.133514);
   endspecify
 endmodule

@@ -4,8 +4,8 @@ module fl_inv (A, Y);
   input A;
   output Y;
   assign Y = !A;
-  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 9.68504 fF
+  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 10.2591 fF
   specify
-    (A => Y) = (0.089185, 0.111878);
+    (A => Y) = (0.104615, 0.109298);
   endspecify
 endmodule

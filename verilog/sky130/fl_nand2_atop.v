@@ -5,9 +5,9 @@ module fl_nand2_atop (A, B, Y);
   input B;
   output Y;
   assign Y = !(A & B);
-  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 6.28092 fF
+  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 6.12372 fF
   specify
-    (A => Y) = (0.132307, 0.1157);
-    (B => Y) = (0.141953, 0.113535);
+    (A => Y) = (0.146747, 0.107116);
+    (B => Y) = (0.15773, 0.105538);
   endspecify
 endmodule

@@ -6,10 +6,10 @@ module fl_nand3 (A, B, C, Y);
   input C;
   output Y;
   assign Y = !((A & B) & C);
-  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 6.00833 fF
+  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 6.09508 fF
   specify
-    (A => Y) = (0.132244, 0.143537);
-    (B => Y) = (0.142087, 0.149592);
-    (C => Y) = (0.150272, 0.148966);
+    (A => Y) = (0.149854, 0.132501);
+    (B => Y) = (0.160996, 0.137856);
+    (C => Y) = (0.170465, 0.136407);
   endspecify
 endmodule

@@ -6,10 +6,10 @@ module fl_nand3_sized (A, B, C, Y);
   input C;
   output Y;
   assign Y = !((A & B) & C);
-  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 8.58196 fF
+  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 9.58906 fF
   specify
-    (A => Y) = (0.0906274, 0.1215);
-    (B => Y) = (0.0978821, 0.127014);
-    (C => Y) = (0.103204, 0.126584);
+    (A => Y) = (0.107597, 0.115023);
+    (B => Y) = (0.114949, 0.119965);
+    (C => Y) = (0.120975, 0.118628);
   endspecify
 endmodule

@@ -6,10 +6,10 @@ module fl_nor3 (A, B, C, Y);
   input C;
   output Y;
   assign Y = !((A | B) | C);
-  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 3.52136 fF
+  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 3.40588 fF
   specify
-    (A => Y) = (0.214443, 0.0695441);
-    (B => Y) = (0.234884, 0.0749737);
-    (C => Y) = (0.244576, 0.077246);
+    (A => Y) = (0.239412, 0.0670403);
+    (B => Y) = (0.266578, 0.0719329);
+    (C => Y) = (0.277923, 0.0739245);
   endspecify
 endmodule

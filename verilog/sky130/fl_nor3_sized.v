@@ -6,10 +6,10 @@ module fl_nor3_sized (A, B, C, Y);
   input C;
   output Y;
   assign Y = !((A | B) | C);
-  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 8.90505 fF
+  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 8.75214 fF
   specify
-    (A => Y) = (0.0962825, 0.121304);
-    (B => Y) = (0.117644, 0.149362);
-    (C => Y) = (0.12706, 0.169223);
+    (A => Y) = (0.110792, 0.11254);
+    (B => Y) = (0.137357, 0.135565);
+    (C => Y) = (0.147759, 0.150722);
   endspecify
 endmodule

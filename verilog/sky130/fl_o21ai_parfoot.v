@@ -6,10 +6,10 @@ module fl_o21ai_parfoot (A1, A2, B1, Y);
   input B1;
   output Y;
   assign Y = !((A1 | A2) & B1);
-  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 4.35316 fF
+  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 4.22493 fF
   specify
-    (A1 => Y) = (0.199673, 0.0977959);
-    (A2 => Y) = (0.203941, 0.104813);
-    (B1 => Y) = (0.111002, 0.104241);
+    (A1 => Y) = (0.223308, 0.0916985);
+    (A2 => Y) = (0.23211, 0.0975068);
+    (B1 => Y) = (0.122402, 0.0967332);
   endspecify
 endmodule

@@ -6,10 +6,10 @@ module fl_o21ai_serfoot (A1, A2, B1, Y);
   input B1;
   output Y;
   assign Y = !((A1 | A2) & B1);
-  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 4.38178 fF
+  // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 4.25441 fF
   specify
-    (A1 => Y) = (0.176011, 0.0986155);
-    (A2 => Y) = (0.179825, 0.105377);
-    (B1 => Y) = (0.130828, 0.107123);
+    (A1 => Y) = (0.196275, 0.0920306);
+    (A2 => Y) = (0.204964, 0.0979626);
+    (B1 => Y) = (0.145483, 0.0994524);
   endspecify
 endmodule
