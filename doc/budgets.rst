@@ -51,6 +51,10 @@ With the bulk split, the package grouped by step and the tests of this step, ``.
 
 With the step rule of the timing decks, the IHP timing views and the sg13g2_stdcell kit cross-check library, ``make test`` runs ``make study``, ``make steps``, ``make map``, ``make power``, ``make kit`` and ``make paths`` on both kits, and ``signoff run`` on four configurations with twelve planted faults. ``.ci/run`` on a fresh clone of commit 95905d3 under ``env -i`` took 1316 s (21.9 min) of wall time and 90.7 min of CPU on 8 cores, in one run with the machine otherwise idle. pytest took 105 s for 781 tests. signoff's faults took 179 s for the own sky130 cells, 48 s for the IHP copy, 67 s for the sky130 kit configuration and 34 s for sg13g2_stdcell. The timing decks' own times summed to 13.9 min for the own sky130 cells, 8.2 min for the sky130 kit cells, 20.0 min for the own IHP cells and 12.6 min for the sg13g2_stdcell cells, and the second simulations of ``make steps`` to 2.2 and 1.1 min, against 2768 s (46.1 min) for the timing decks of the own and kit sky130 cells at a fixed 1 ps step at commit 0cca7c2. On a fresh clone of commit d926ac7, which changed only the README and the documents under ``doc/``, ``.ci/run`` took 3007 s (50.1 min) of wall time and 89.8 min of CPU with ``taskset -c 0,1``, in one run with the machine otherwise idle, 4.9 minutes inside the 55 that the specification leaves before a review. pytest took 114 s. signoff's faults took 417 s for the own sky130 cells, 45 s for the IHP copy, 70 s for the sky130 kit configuration and 39 s for sg13g2_stdcell. The timing decks' own times summed to 14.5, 8.9, 20.5 and 13.0 min in the same order as above, and the second simulations to 2.7 and 1.2 min.
 
+With the warm sky130 corners, ``make test`` runs the two kits' flows side by side, and on sky130 also ``make sample`` at tt_100C_1v80, ss_100C_1v60 and tt_125C_1v80 and ``make map``, ``make power`` and ``make paths`` at each, and ``signoff run`` on six configurations with fourteen planted faults. ``.ci/run`` on a fresh clone of commit b8a5c21 under ``env -i`` took 1183 s (19.7 min) of wall time and 88.9 min of CPU on 8 cores, in one run with the machine otherwise idle. pytest took 81 s for 840 tests. signoff's faults took 152 s for the own sky130 cells, 32 s for the own corner libraries, 58 s for the sky130 kit configuration, 42 s for its corner libraries, 36 s for the IHP copy and 27 s for sg13g2_stdcell. The sample's ngspice jobs summed to 13.5 min over the three corners. With both flows sharing the cores each job runs longer, so the jobs' summed times of that run, 18.5 min for the sky130 study and 25.0 min for the IHP study, are not comparable with the figures above. On a fresh clone of the same commit with ``taskset -c 0,1``, ``.ci/run`` took 2876 s (47.9 min) of wall time and 88.5 min of CPU, in one run with the machine otherwise idle, 7.1 minutes inside the 55 that the specification leaves before a review. pytest took 97 s. The two flows took about 35.6 min and the six ``signoff run`` about 9.5 min, in which the faults took 306 s for the own sky130 cells, 35 s for the own corner libraries, 48 s for the sky130 kit configuration, 36 s for its corner libraries, 40 s for the IHP copy and 28 s for sg13g2_stdcell. At commit d926ac7, with the flows one after the other and no corner, the same measure was 50.1 min.
+
+``make corners`` at commit 981ddc5, run after ``make study``, ``make steps``, ``make kit``, ``make map``, ``make power`` and ``make paths`` of both kits with ``build/runs`` removed before them, took 12.2 min of wall time on 8 cores for the three further corners, in one run with the machine otherwise idle. Its ngspice jobs summed to 23.5 min at tt_100C_1v80, 18.8 min at ss_100C_1v60 and 17.4 min at tt_125C_1v80, the study and the kit cells together. The whole run of both first corners, ``make corners`` and ``make sample`` took 25.0 min of wall time and 127.8 min of CPU.
+
 At commit 54a2270, ``make paths`` in a working tree after ``make study`` and ``make map``, with ``build/runs/sky130/tt_025C_1v80/paths`` removed before each run, took 18.2 to 19.0 s of wall time and 53.6 to 59.3 s of CPU on four cores (``taskset -c 4-7``), and 28.9 to 35.0 s of wall time and 51.4 to 62.8 s of CPU on two (``taskset -c 4,5``), each run three times. It runs OpenSTA twice for each of the three designs and eleven path decks, which took 1.5 to 9.7 s each.
 
 At commit 81ab6a9, with report_power and the playback and before the timing views, ``.ci/run`` on a fresh clone took 313 s on 8 cores and 316 s with ``taskset -c 0,1``, each run once, with the five faults at 85 s and 125 s.
