@@ -514,7 +514,7 @@ These came up while the corners tt_100C_1v80, ss_100C_1v60 and tt_125C_1v80 were
    * - 38
      - The arc deck measured the second edge of each point 0.5 ns or more after the first, and a stack's inner nets still held what the first edge left. At ss_100C_1v60, fl_nor3_sized C rising at 0.038 ns and 0.87 fF took 80.65 ps after 0.5 ns, 85.94 ps after 5 ns and 89.90 ps from the operating point. In ``signoff run signoff/sky130-corners.toml`` on the libraries of ``make corners`` at commit 5a9f741, signoff's arcs check read 84.2 ps after its own hold of 2 ns and 89.95 ps from the operating point, and failed the table's 79.98 ps by 5.0%. On the libraries of commit 981ddc5 it passed 751 of 751 items.
      - Each edge runs from the operating point of the input level before it, a run of its own.
-     - ``tests/timing/test_arcs.py`` against a hand-written deck, and signoff's arcs check at every corner of both kits in every ``make test``.
+     - ``tests/timing/test_arcs.py``: that point gives 89.90 ps with a settling time of 0.5 ns and of 5 ns, the same to 1e-6. The hand-written deck, and signoff's arcs check at every corner of both kits in every ``make test``.
    * - 39
      - ``make corners`` at commit 981ddc5 ran the study at each further corner, which wrote the Verilog views of every cell under ``build/verilog/sky130/`` again from that corner's tables, and the views committed with the corner libraries held the delays of tt_125C_1v80. signoff's rebuilt check failed all ten against the views that CI built at tt_025C_1v80, in ``.ci/run`` on a fresh clone of commit 5596254.
      - The study writes the views at the kit's first corner only, and ``fixedleak verilog`` refuses any other corner.

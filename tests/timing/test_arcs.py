@@ -295,6 +295,25 @@ def test_a_point_that_needs_one_doubling_past_the_limit_fails_naming_its_level(t
         read_arc_log(log, ARC, [point], corner.voltage)
 
 
+def test_a_stack_rises_as_from_its_operating_point_whatever_the_settling_time(tmp_path, kit):
+    # fl_nor3_sized C at ss_100C_1v60: after a rising edge 0.5 ns earlier its PMOS stack rose in 80.65 ps, and from
+    # the operating point in 89.90 ps
+    further = kit.corner("ss_100C_1v60")
+    entries, netlists = study.load_cells(kit, ["fl_nor3_sized"])
+    arc = next(arc for arc in cell_arcs(entries["fl_nor3_sized"]) if arc.pin == "C")
+    point = (0.0380918, 0.00086971)
+    rises = []
+    for settle in (0.5, 5.0):
+        folder = tmp_path / f"settle_{settle:g}"
+        folder.mkdir()
+        (folder / "deck.sp").write_text(arc_deck(netlists["fl_nor3_sized"], arc, kit, further, [point], [settle], [1.0]))
+        log = folder / "ngspice.log"
+        log.write_text(subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout)
+        rises.append(read_arc_log(log, arc, [point], further.voltage)[point].cell_rise)
+    assert rises[0] == pytest.approx(rises[1], rel=1e-6)
+    assert rises[0] == pytest.approx(0.08990, abs=0.00001)
+
+
 def test_one_arc_point_against_a_hand_written_deck(tmp_path, kit, corner, nand2):
     from fixedleak.decks import subcircuit_lines
 

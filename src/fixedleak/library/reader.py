@@ -70,12 +70,16 @@ def unquoted(name):
     return str(name).strip('"')
 
 
-def read_liberty_cells(path, text=None):
-    path = Path(path)
+def parsed_library(path, text=None):
     try:
-        library = parse_liberty(path.read_text() if text is None else text)
+        return parse_liberty(Path(path).read_text() if text is None else text)
     except Exception as error:
         raise LibertyError(f"{path}: cannot be read: {error}") from None
+
+
+def read_liberty_cells(path, text=None):
+    path = Path(path)
+    library = parsed_library(path, text)
     unit = power_unit(library, path)
     cells = {}
     for group in library.get_groups("cell"):
@@ -160,10 +164,7 @@ def read_table(group, where):
 
 def read_liberty_timing(path, text=None):
     path = Path(path)
-    try:
-        library = parse_liberty(path.read_text() if text is None else text)
-    except Exception as error:
-        raise LibertyError(f"{path}: cannot be read: {error}") from None
+    library = parsed_library(path, text)
     check_units(library, path)
     cells = {}
     for group in library.get_groups("cell"):
