@@ -131,7 +131,7 @@ def main(argv=None):
         if options.step == "summary":
             write_corners(kit)
             return 0
-        corner = kit.corner(options.corner or next(iter(kit.corners)))
+        corner = kit.corner(options.corner or kit.first_corner.name)
         kit.resolve(kit.model_file)
         names = getattr(options, "cells", None)
         command = f"fixedleak {options.step} --kit {options.kit} --corner {corner.name}"

@@ -308,14 +308,25 @@ def passing_cells(entries, record, variant):
     return [name for name in entries if miss_key(STATE_CHECK, name, variant) not in record["misses"]]
 
 
+def kept_cells(entries, record, variant, netlists=None, rerun=None):
+    # with netlists, results that another netlist gave are refused
+    if netlists is not None:
+        changed = [name for name in entries if record["cells"].get(name) != file_digest(netlists[name].path)]
+        if changed:
+            raise RunError(f"the netlist of {', '.join(changed)} is not the one that `{record['command']}` "
+                           f"characterised; run {rerun}")
+    kept = passing_cells(entries, record, variant)
+    for name in entries:
+        if name not in kept:
+            print(f"{name} is left out of the library: {record['misses'][miss_key(STATE_CHECK, name, variant)]}",
+                  flush=True)
+    return kept
+
+
 def build_library(kit, corner, command, names=None):
     entries, netlists = load_cells(kit, names)
     record = read_run_record(kit, corner)
-    kept = passing_cells(entries, record, LIBRARY_VARIANT)
-    for name in entries:
-        if name not in kept:
-            print(f"{name} is left out of the library: "
-                  f"{record['misses'][miss_key(STATE_CHECK, name, LIBRARY_VARIANT)]}", flush=True)
+    kept = kept_cells(entries, record, LIBRARY_VARIANT)
     if not kept:
         raise RunError(f"no cell passes in the {LIBRARY_VARIANT} run, so no library is written")
     entries = {name: entries[name] for name in kept}

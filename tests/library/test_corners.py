@@ -212,13 +212,14 @@ def test_corner_libraries_refuse_the_results_of_a_sample_run(kit, tmp_path, monk
 
 
 def test_corner_libraries_refuse_results_of_another_netlist_naming_the_cell(kit):
-    from fixedleak.study import RunError, file_digest
+    from fixedleak.study import RunError, file_digest, kept_cells
 
     entries, netlists = load_cells(kit, ["fl_inv", "fl_buf"])
     record = {"command": "fixedleak study", "misses": {},
               "cells": {"fl_inv": file_digest(netlists["fl_inv"].path), "fl_buf": "0" * 64}}
-    with pytest.raises(RunError, match="do not hold fl_buf as its netlist now reads"):
-        corners.kept_cells(entries, record, "shipped", netlists, "study's")
+    with pytest.raises(RunError, match="the netlist of fl_buf is not the one that `fixedleak study` characterised; "
+                                       "run fixedleak study"):
+        kept_cells(entries, record, "shipped", netlists, "fixedleak study")
     record["cells"]["fl_buf"] = file_digest(netlists["fl_buf"].path)
     record["misses"] = {"states:fl_buf:shipped": "fl_buf: state 1 misses"}
-    assert corners.kept_cells(entries, record, "shipped", netlists, "study's") == ["fl_inv"]
+    assert kept_cells(entries, record, "shipped", netlists, "fixedleak study") == ["fl_inv"]

@@ -2,12 +2,11 @@ import dataclasses
 import hashlib
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 from ..decks import DECK_FOLDER
-from ..pending import miss_key
-from ..study import (LIBRARY_VARIANT, RunError, STATE_CHECK, characterise, corner_library_path, file_digest,
-                     library_name, load_cells, read_run_record, read_states, result_folder, sample_library_path,
-                     timing_folder)
+from ..study import (LIBRARY_VARIANT, RunError, characterise, corner_library_path, kept_cells, library_name,
+                     load_cells, read_run_record, read_states, result_folder, sample_library_path, timing_folder)
 from ..timing.arcs import read_record
 from . import crosscheck
 from .liberty import write_library
@@ -19,6 +18,15 @@ DIGEST_LINE = re.compile(r"^\s*/\* inputs of (\S+): sha256 ([0-9a-f]{64}) \*/\s*
 
 class CornerError(Exception):
     pass
+
+
+class LibraryParts(NamedTuple):
+    entries: dict
+    netlists: dict
+    table: object
+    records: dict
+    name: str
+    areas: dict | None
 
 
 def other_corner(kit, corner):
@@ -91,8 +99,9 @@ def own_parts(kit, corner, names):
     if not names:
         raise RunError(f"no own cell of {kit.name} passes at {corner.name}, so no library is written")
     entries, netlists = load_cells(kit, names)
-    return (entries, netlists, read_states(kit, corner, entries),
-            {name: read_record(timing_folder(kit, corner), name) for name in entries}, library_name(kit, corner), None)
+    return LibraryParts(entries, netlists, read_states(kit, corner, entries),
+                        {name: read_record(timing_folder(kit, corner), name) for name in entries},
+                        library_name(kit, corner), None)
 
 
 def kit_parts(kit, corner, names):
@@ -100,32 +109,20 @@ def kit_parts(kit, corner, names):
         raise RunError(f"no kit cell of {kit.name} passes at {corner.name}, so no library is written")
     entries, netlists = crosscheck.load_kit_cells(kit, names)
     output = crosscheck.result_folder(kit, corner)
-    return (entries, netlists, read_states(kit, corner, entries, crosscheck.VARIANT, output),
-            {name: read_record(output / "timing", name) for name in entries}, crosscheck.library_name(kit, corner),
-            crosscheck.lef_areas(kit.resolve(crosscheck.kit_library(kit).lef), list(entries)))
+    return LibraryParts(entries, netlists, read_states(kit, corner, entries, crosscheck.VARIANT, output),
+                        {name: read_record(output / "timing", name) for name in entries},
+                        crosscheck.library_name(kit, corner),
+                        crosscheck.lef_areas(kit.resolve(crosscheck.kit_library(kit).lef), list(entries)))
 
 
 def write_parts(kit, corner, parts, path, command, digests=False):
-    entries, netlists, table, records, name, areas = parts
-    written = write_library(kit, corner, entries, netlists, table, path, command, records, name, areas)
+    written = write_library(kit, corner, parts.entries, parts.netlists, parts.table, path, command, parts.records,
+                            parts.name, parts.areas)
     if digests:
-        with_digests(written, {cell: input_digest(kit, corner, entries[cell], netlists[cell].path)
-                               for cell in entries})
-    print(f"wrote {written} with {', '.join(entries)}", flush=True)
+        with_digests(written, {cell: input_digest(kit, corner, parts.entries[cell], parts.netlists[cell].path)
+                               for cell in parts.entries})
+    print(f"wrote {written} with {', '.join(parts.entries)}", flush=True)
     return written
-
-
-def kept_cells(entries, record, variant, netlists, what):
-    changed = [name for name in entries if record["cells"].get(name) != file_digest(netlists[name].path)]
-    if changed:
-        raise RunError(f"the {what} results do not hold {', '.join(changed)} as its netlist now reads; "
-                       f"`{record['command']}` made them")
-    kept = [name for name in entries if miss_key(STATE_CHECK, name, variant) not in record["misses"]]
-    for name in entries:
-        if name not in kept:
-            print(f"{name} is left out of the library: {record['misses'][miss_key(STATE_CHECK, name, variant)]}",
-                  flush=True)
-    return kept
 
 
 def write_corner_libraries(kit, corner, command):
@@ -136,21 +133,21 @@ def write_corner_libraries(kit, corner, command):
     if not record["single_devices"]:
         raise RunError(f"the results at {corner.name} were last written by `{record['command']}`, which is not a whole "
                        "study; run fixedleak study")
-    kept = kept_cells(entries, record, LIBRARY_VARIANT, netlists, "study's")
+    kept = kept_cells(entries, record, LIBRARY_VARIANT, netlists, "fixedleak study")
     parts = own_parts(kit, corner, kept)
-    written.append(write_parts(kit, corner, parts, corner_library_path(parts[4]), command, digests=True))
+    written.append(write_parts(kit, corner, parts, corner_library_path(parts.name), command, digests=True))
     sample = [name for name in kit.sample if name in kept]
-    written.append(write_parts(kit, corner, own_parts(kit, corner, sample), sample_library_path(parts[4], built=False),
-                               command))
+    written.append(write_parts(kit, corner, own_parts(kit, corner, sample),
+                               sample_library_path(parts.name, built=False), command))
     if kit.kit_library is not None:
         entries, netlists = crosscheck.load_kit_cells(kit)
         record = read_run_record(kit, corner, crosscheck.result_folder(kit, corner) / "run.toml")
-        kept = kept_cells(entries, record, crosscheck.VARIANT, netlists, "kit cells'")
+        kept = kept_cells(entries, record, crosscheck.VARIANT, netlists, "fixedleak kit")
         parts = kit_parts(kit, corner, kept)
-        written.append(write_parts(kit, corner, parts, corner_library_path(parts[4]), command, digests=True))
+        written.append(write_parts(kit, corner, parts, corner_library_path(parts.name), command, digests=True))
         sample = [name for name in kit.kit_library.sample if name in kept]
         written.append(write_parts(kit, corner, kit_parts(kit, corner, sample),
-                                   sample_library_path(parts[4], built=False), command))
+                                   sample_library_path(parts.name, built=False), command))
     return written
 
 
@@ -182,9 +179,9 @@ def characterise_sample(kit, corner, names=None, workers=None, command="fixedlea
     # a run of some sample cells writes the library of all of them, the others from the run before
     kept = passed_sample(kit.sample, result_folder(kit, corner, LIBRARY_VARIANT))
     parts = own_parts(kit, corner, kept)
-    written.append(write_parts(kit, corner, parts, sample_library_path(parts[4]), command))
+    written.append(write_parts(kit, corner, parts, sample_library_path(parts.name), command))
     if kit.kit_library is not None:
         kept = passed_sample(kit.kit_library.sample, crosscheck.result_folder(kit, corner))
         parts = kit_parts(kit, corner, kept)
-        written.append(write_parts(kit, corner, parts, sample_library_path(parts[4]), command))
+        written.append(write_parts(kit, corner, parts, sample_library_path(parts.name), command))
     return written

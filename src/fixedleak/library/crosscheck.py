@@ -5,10 +5,8 @@ from ..cells import CellError, read_library, state_levels, when_string
 from ..jobs import run_jobs
 from ..kits import KitError
 from ..netlist import read_cell
-from ..pending import miss_key
-from ..study import (BUILD, ROOT, RUN_RECORD, RunError, STATE_CHECK, analyse_states, check_listing, file_digest,
-                     judged_keys, passing_cells, read_run_record, read_states, state_jobs, timing_misses,
-                     write_run_record)
+from ..study import (BUILD, ROOT, RUN_RECORD, RunError, analyse_states, check_listing, file_digest, judged_keys,
+                     kept_cells, read_run_record, read_states, state_jobs, timing_misses, write_run_record)
 from ..timing.arcs import NUMBER, characterise_timing, read_record, write_records
 from .liberty import write_library
 from .reader import read_liberty_cells
@@ -110,16 +108,7 @@ def build_kit_library(kit, corner, command):
     entries, netlists = load_kit_cells(kit)
     output = result_folder(kit, corner)
     record = read_run_record(kit, corner, output / RUN_RECORD)
-    changed = [name for name, netlist in netlists.items()
-               if record["cells"].get(name) != file_digest(netlist.path)]
-    if changed:
-        raise RunError(f"the extracted netlist of {', '.join(changed)} is not the one that `{record['command']}` "
-                       "characterised; run fixedleak kit")
-    kept = passing_cells(entries, record, VARIANT)
-    for name in entries:
-        if name not in kept:
-            print(f"{name} is left out of the library: {record['misses'][miss_key(STATE_CHECK, name, VARIANT)]}",
-                  flush=True)
+    kept = kept_cells(entries, record, VARIANT, netlists, "fixedleak kit")
     if not kept:
         raise RunError(f"no kit cell passes in the {VARIANT} run, so no library is written")
     entries = {name: entries[name] for name in kept}

@@ -329,13 +329,19 @@ def netlist_problems(kit, netlists, widths):
     return problems
 
 
+def reported_delays(kit, corner, entries, netlists, folder, results, workers):
+    # a searched cell's decks at its found width are the search's own, and are kept from it
+    jobs = [job for name in REPORTED_CELLS
+            for job in delay_jobs(kit, corner, entries[name], netlists[name], netlists[REFERENCE_CELL], folder,
+                                  search_prefix(results[name].width, kit.width_grid) if name in results else "delay")]
+    return measured(jobs, workers)
+
+
 def corner_delays(kit, corner, workers=None):
     # a cell has one netlist, so at every corner but the first the widths are those found there and are only measured
-    folder = run_folder(kit, corner, "sizing")
     entries, netlists = load_cells(kit)
-    jobs = [job for name in REPORTED_CELLS
-            for job in delay_jobs(kit, corner, entries[name], netlists[name], netlists[REFERENCE_CELL], folder)]
-    return {}, netlists, measured(jobs, workers or usable_cores())
+    return {}, netlists, reported_delays(kit, corner, entries, netlists, run_folder(kit, corner, "sizing"), {},
+                                         workers or usable_cores())
 
 
 def size_cells(kit, corner, workers=None):
@@ -356,9 +362,4 @@ def size_cells(kit, corner, workers=None):
     problems = netlist_problems(kit, netlists, searched_widths(results))
     if problems:
         raise SizingError("the committed netlists do not hold the searched widths: " + "; ".join(problems))
-    # a searched cell's decks at its found width are the search's own, and are kept from it
-    jobs = [job for name in REPORTED_CELLS
-            for job in delay_jobs(kit, corner, entries[name], netlists[name], netlists[REFERENCE_CELL], folder,
-                                  search_prefix(results[name].width, kit.width_grid) if name in results else "delay")]
-    delays = measured(jobs, workers)
-    return results, netlists, delays
+    return results, netlists, reported_delays(kit, corner, entries, netlists, folder, results, workers)
