@@ -1,6 +1,9 @@
 * {{design}} path {{number}}: {{start}} {{edge}} to {{end}}, {{kit}} {{corner}}
 {{models}}
 .temp {{temperature}}
+.option gmin={{gmin}}
+* gmin as in the leakage decks, because at ngspice's default of 1e-12 S the conductance across each junction
+* pulls the nets inside a stack away from where their leakage holds them before an edge
 
 * the committed cell netlists
 {{cells}}

@@ -520,6 +520,22 @@ These came up while the corners tt_100C_1v80, ss_100C_1v60 and tt_125C_1v80 were
      - The study writes the views at the kit's first corner only, and ``fixedleak verilog`` refuses any other corner.
      - ``tests/test_cli.py``: a study at tt_125C_1v80 writes no view and one at tt_025C_1v80 does, and ``fixedleak verilog --corner tt_125C_1v80`` exits 2. signoff's rebuilt check of the views in every ``make test``.
 
+Findings after the warm sky130 corners
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 40
+     - Arc and path decks ran at ngspice's gmin of 1e-12 S. fl_nand3 C cell_fall at tt_025C_1v80 lay 6.3% fast at 0.9055 ns and 0.9555 fF.
+     - Both decks run at 1e-18 S.
+     - ``tests/timing/test_table_points.py``
+
 Checks that no test could fail
 ------------------------------
 

@@ -316,7 +316,7 @@ Timing views
 
 ``src/fixedleak/timing/arcs.py`` gives every cell of both kits delay and slew tables, pin capacitance and max_capacitance, with the shipped models and the kit's swing, 1.8 V on sky130 and 1.2 V on IHP SG13G2. An arc runs from an input to the output in each side state of the other inputs that lets the input move the output. The inverter, the buffer and the NAND and NOR cells have one side state per input. fl_o21ai_parfoot and fl_o21ai_serfoot have three for B1 (A1 A2 at 01, 10 and 11) and one for each of A1 and A2. An input that moves the output both ways is refused.
 
-``decks/arc.sp`` is the deck of one arc and side state. The switching input is a ``pulse`` whose ramp takes the slew over 0.6 for its whole swing, so that 20% to 80% of it takes the slew. A capacitor loads the output. The control block visits the deck's points with ``alter`` on the capacitor and the pulse, and runs ``tran`` twice at each point with the point's own maximum step, once with the input rising and once with it falling. Each run starts from the operating point of the input level before its edge, so the nets inside a stack start the edge as they stand in a steady state. After an earlier edge they do not. The series PMOS of fl_nor3_sized pass the low level only down to a threshold, and at ss_100C_1v60 the C arc's rising output took 80.65 ps at 0.038 ns and 0.87 fF when the falling edge came 0.5 ns after a rising one, 85.94 ps after 5 ns, and 89.90 ps from the operating point. For each edge it measures the delay from 50% of the input to 50% of the output, the output slew from 20% to 80%, the charge that the input source delivers, and the output level at the end of the edge's window. Each window lasts the ramp and a settling time of 0.4 ns plus four times 1.5 ns scaled by the load over max_capacitance. A point whose output ends either window more than 1% from its rail runs again with its settling time doubled, at most three times, and the deck prints a ``lengthen`` line for each. A point that settles at once runs once, so its values do not depend on the doubling. Every measurement starts at a sentinel of −1. A point whose sentinel survives, whose output ends a window more than 1% from its rail, whose input took no charge, or whose line in the log is missing or holds an unread value fails the arc, naming the cell, the input, the side state and the point. ngspice 45 stopped a few runs with "timestep too small" where an edge of the pulse began, at a maximum step of exactly 1 ps and not at 0.99 or 1.01 ps. The deck runs such a point once more at 0.99 times its step.
+``decks/arc.sp`` is the deck of one arc and side state. The switching input is a ``pulse`` whose ramp takes the slew over 0.6 for its whole swing, so that 20% to 80% of it takes the slew. A capacitor loads the output. The deck sets gmin to 1e-18 S, as the state decks and signoff's re-simulation do. At ngspice's default of 1e-12 S the conductance across each junction pulls the nets inside a stack away from where their leakage holds them. In an operating point of fl_nand3 alone at 25 °C with A and B high and C low, its two stack nodes sat at 1.351 and 1.322 V at 1e-12 S, and at 1.503 and 1.466 V at both 1e-18 and 1e-20 S. The table of C's falling output written at 1e-12 S (commit 32e878b) lay 6.3% under a deck written by hand at 1e-18 S, at 0.9055 ns and 0.9555 fF, in ``tests/timing/test_table_points.py``. The control block visits the deck's points with ``alter`` on the capacitor and the pulse, and runs ``tran`` twice at each point with the point's own maximum step, once with the input rising and once with it falling. Each run starts from the operating point of the input level before its edge, so the nets inside a stack start the edge as they stand in a steady state. After an earlier edge they do not. The series PMOS of fl_nor3_sized pass the low level only down to a threshold, and at ss_100C_1v60 the C arc's rising output took 80.65 ps at 0.038 ns and 0.87 fF when the falling edge came 0.5 ns after a rising one, 85.94 ps after 5 ns, and 89.90 ps from the operating point. For each edge it measures the delay from 50% of the input to 50% of the output, the output slew from 20% to 80%, the charge that the input source delivers, and the output level at the end of the edge's window. Each window lasts the ramp and a settling time of 0.4 ns plus four times 1.5 ns scaled by the load over max_capacitance. A point whose output ends either window more than 1% from its rail runs again with its settling time doubled, at most three times, and the deck prints a ``lengthen`` line for each. A point that settles at once runs once, so its values do not depend on the doubling. Every measurement starts at a sentinel of −1. A point whose sentinel survives, whose output ends a window more than 1% from its rail, whose input took no charge, or whose line in the log is missing or holds an unread value fails the arc, naming the cell, the input, the side state and the point. ngspice 45 stopped a few runs with "timestep too small" where an edge of the pulse began, at a maximum step of exactly 1 ps and not at 0.99 or 1.01 ps. The deck runs such a point once more at 0.99 times its step.
 
 The maximum step of a point is 0.07 times its expected output edge, held between 1 ps and 5 ps. The expected edge is the larger of two figures. One is the load times the slowest growth of the cell's faster output edge, over all arcs, between the first two loads of the max_capacitance search (5 and 20 fF at an input slew of 1.5 ns). The other is 0.02 times the input slew, which covers a slow ramp into a small load, where the output edge follows the input. Over the tables of the ten own cells and the six kit cells at sky130 tt and of the ten own cells on IHP SG13G2, each written with this rule, every output slew at a point whose step lay under 5 ps was at least 0.59 times its expected edge, and every output slew at a point whose step lay above 1 ps was at least 8.5 times that step. Both figures come from sky130_fd_sc_hd__inv_1 A falling at 0.023 ns and 8.38 fF, 41.4 ps at a step of 4.9 ps. A tenth of the expected edge left the second simulation of fl_o21ai_parfoot at 0.86 of its bound, and 0.07 at 0.47, in two runs that differed in that factor alone. The first two points of the search, which come before the growth is known, take the input term alone. The timing record keeps the growth, so the step of every point can be formed again.
 

@@ -320,7 +320,7 @@ def test_one_arc_point_against_a_hand_written_deck(tmp_path, kit, corner, nand2)
     measured = project_point(tmp_path, kit, corner, nand2, (0.1, 0.005))
     # the input ramps over its whole swing in 0.1 ns / 0.6, up at 1 ns and down at 3 ns
     lines = ["* fl_nand2_atop A rising and falling into 5 fF with B high", kit.model_lines(corner), ".temp 25",
-             *subcircuit_lines(nand2["fl_nand2_atop"]),
+             ".option gmin=1e-18", *subcircuit_lines(nand2["fl_nand2_atop"]),
              "vpwr VPWR 0 1.8", "vpb VPB 0 1.8", "vgnd VGND 0 0", "vnb VNB 0 0",
              "va A 0 pwl(0 0 1n 0 1.16667n 1.8 3n 1.8 3.16667n 0)", "vb B 0 1.8",
              "xcell A B VGND VNB VPB VPWR Y fl_nand2_atop", "cy Y 0 5f"]
@@ -338,7 +338,7 @@ def test_one_ihp_arc_point_against_a_hand_written_deck(tmp_path, ihp_kit, ihp_co
     measured = read_arc_log(job.log, ARC, [point], ihp_corner.voltage)[point]
     # the kit's own .lib section and the committed cell file, with the input ramping over 1.2 V in 0.1 ns / 0.6
     lines = ["* IHP fl_nand2_atop A rising and falling into 5 fF with B high",
-             ihp_kit.library_line(ihp_corner), f".include {cell.path}", ".temp 25",
+             ihp_kit.library_line(ihp_corner), f".include {cell.path}", ".temp 25", ".option gmin=1e-18",
              "vdd VDD 0 1.2", "vss VSS 0 0",
              "va A 0 pwl(0 0 1n 0 1.16667n 1.2 3n 1.2 3.16667n 0)", "vb B 0 1.2",
              "xcell A B VDD VSS Y fl_nand2_atop", "cy Y 0 5f"]

@@ -284,7 +284,7 @@ def test_the_two_stage_path_against_a_hand_built_deck(tmp_path, kit, corner, cel
     measured = paths.read_path_log(job.log, path, stop, expected, corner.voltage)
     # the same two cells by hand: a ramps over its whole swing in 0.1 ns / 0.6 from 100 ps, b high, 5 fF on y
     hand = "\n".join(["* fl_inv into pin A of fl_nand2_atop, a rising into 5 fF with b high", kit.model_lines(corner),
-                      ".temp 25", f".include {netlists['fl_inv'].path.resolve()}",
+                      ".temp 25", ".option gmin=1e-18", f".include {netlists['fl_inv'].path.resolve()}",
                       f".include {netlists['fl_nand2_atop'].path.resolve()}",
                       "vpwr VPWR 0 1.8", "vpb VPB 0 1.8", "vgnd VGND 0 0", "vnb VNB 0 0",
                       "va a 0 pwl(0 0 100p 0 266.667p 1.8)", "vb b 0 1.8",

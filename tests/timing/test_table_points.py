@@ -54,3 +54,20 @@ def test_the_committed_cell_fall_holds_within_5_percent_or_2_ps_of_a_hand_writte
     assert abs(written - simulated) <= max(0.05 * abs(simulated), 2.0), (
         f"{cell} {pin} cell_fall at {slew:g} ns and {load:g} fF: table {written:.2f} ps, transistors "
         f"{simulated:.2f} ps")
+
+
+def test_the_arc_deck_starts_a_stack_edge_where_the_hand_written_deck_does(tmp_path, kit, corner):
+    from fixedleak import study
+    from fixedleak.jobs import Job, run_job
+    from fixedleak.timing.arcs import arc_deck, cell_arcs, read_arc_log
+
+    _, library, cell_file, pin, sides, instance, slew, load = POINTS["fl_nand3 C with A and B high, slow input into "
+                                                                     "a small load"]
+    entries, netlists = study.load_cells(kit, ["fl_nand3"])
+    arc = next(arc for arc in cell_arcs(entries["fl_nand3"]) if arc.pin == pin)
+    point = (slew, load * 1e-3)
+    job = Job("arc", tmp_path / "arc", arc_deck(netlists["fl_nand3"], arc, kit, corner, [point], [1.0], [1.0]))
+    run_job(job)
+    measured = read_arc_log(job.log, arc, [point], corner.voltage)[point].cell_fall * 1e3
+    simulated = hand_fall_delay(tmp_path / "hand", kit, corner, cell_file, pin, sides, instance, slew, load)
+    assert measured == pytest.approx(simulated, rel=0.01)

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..cells import function_level, side_states
-from ..decks import DECK_FOLDER, RAW_NAME, fill, instance_line, source_name, subcircuit_lines
+from ..decks import DECK_FOLDER, GMIN_STEPS, RAW_NAME, fill, instance_line, source_name, subcircuit_lines
 from ..jobs import Job, run_jobs
 
 # the kit's seven input slews in ns
@@ -150,6 +150,7 @@ def arc_deck(cell, arc, kit, corner, points, settles, steps):
         "corner": corner.name,
         "models": kit.model_lines(corner),
         "temperature": f"{corner.temperature:g}",
+        "gmin": f"{GMIN_STEPS[0]:g}",
         "subcircuit": "\n".join(subcircuit_lines(cell)),
         "supplies": "\n".join(f"{source_name(net)} {net} 0 {level:g}" for net, level in supplies.items()),
         "inputs": "\n".join(inputs),

@@ -8,7 +8,7 @@ from .. import study
 from ..cells import CellError, function_level, read_library, state_levels
 from ..checks.playback import PlaybackError, instance_lines, node_names
 from ..checks.power import mapped_netlist, opensta, tcl_name
-from ..decks import DECK_FOLDER, RAW_NAME, fill, source_name
+from ..decks import DECK_FOLDER, GMIN_STEPS, RAW_NAME, fill, source_name
 from ..jobs import Job, run_jobs
 from ..leakage.direct import log_failures
 from ..library.liberty import LibertyError
@@ -517,6 +517,7 @@ def path_deck(design, netlists, kit, corner, path, vector, slew, load, choices, 
         "corner": corner.name,
         "models": kit.model_lines(corner),
         "temperature": f"{corner.temperature:g}",
+        "gmin": f"{GMIN_STEPS[0]:g}",
         "cells": "\n".join(f".include {netlists[cell].path.resolve()}" for cell in used),
         "supplies": "\n".join(f"{source_name(net)} {net} 0 {level:g}" for net, level in kit.supplies(corner).items()),
         "inputs": "\n".join(inputs),
