@@ -535,6 +535,10 @@ Findings after the warm sky130 corners
      - Arc and path decks ran at ngspice's gmin of 1e-12 S. fl_nand3 C cell_fall at tt_025C_1v80 lay 6.3% fast at 0.9055 ns and 0.9555 fF.
      - Both decks run at 1e-18 S.
      - ``tests/timing/test_table_points.py``
+   * - 41
+     - Refinement checked cell centres alone. Kit inv_1 A cell_fall missed 5.02% at 0.7 of its slew and 0.3 of its load interval.
+     - Check points also at 0.3 and 0.7 of both intervals.
+     - ``tests/timing/test_table_points.py``, ``tests/timing/test_arcs.py``
 
 Checks that no test could fail
 ------------------------------

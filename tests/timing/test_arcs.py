@@ -104,13 +104,14 @@ def test_a_point_past_the_deck_fails():
         read_arc_log(LOGS / "measured.log", ARC, POINTS[:1], 1.8)
 
 
-def tent_table(kinks):
-    def value(slew):
-        # each tent is zero at both ends of the interval whose middle it peaks in, and 0.5 ns high
-        total = 1.0
-        for peak, half_width in kinks:
-            total += 0.5 * max(0.0, 1 - abs(slew - peak) / half_width)
-        return total
+def tent(start, peak, end, height):
+    # zero at start and end, height at peak, straight between
+    def value(coordinate):
+        if start < coordinate <= peak:
+            return height * (coordinate - start) / (peak - start)
+        if peak < coordinate < end:
+            return height * (end - coordinate) / (end - peak)
+        return 0.0
     return value
 
 
@@ -118,26 +119,59 @@ def drive(generator, value):
     try:
         points = next(generator)
         while True:
-            points = generator.send({"A": {point: {table: value(point[0]) for table in TABLES} for point in points}})
+            points = generator.send({"A": {point: {table: value(*point) for table in TABLES} for point in points}})
     except StopIteration as stop:
         return stop.value
 
 
-FOUR_KINKS = [(9.0, 8.0), (5.0, 4.0), (3.0, 2.0), (2.0, 1.0)]
+def slew_tents(slews):
+    # a tent of 0.5 ns on 1 ns over each interval, peaking at its centre, so that each interval needs its centre
+    tents = [tent(first, (first + second) / 2, second, 0.5) for first, second in zip(slews, slews[1:])]
+    return lambda slew, load: 1.0 + sum(one(slew) for one in tents)
 
 
 def test_a_table_that_needs_four_added_slews_passes():
-    result = drive(refinement([1.0, 17.0], [0.001, 0.002]), tent_table(FOUR_KINKS))
+    result = drive(refinement([1.0, 2.0, 3.0, 4.0, 5.0], [0.001, 0.002]), slew_tents([1.0, 2.0, 3.0, 4.0, 5.0]))
     assert result["misses"] == []
     assert result["added"]["slew"] == 4
-    assert result["slews"] == [1.0, 2.0, 3.0, 5.0, 9.0, 17.0]
+    assert result["slews"] == [1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0]
 
 
 def test_a_table_that_needs_a_fifth_added_slew_is_left_out():
-    result = drive(refinement([1.0, 17.0], [0.001, 0.002]), tent_table(FOUR_KINKS + [(1.5, 0.5)]))
+    slews = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    result = drive(refinement(slews, [0.001, 0.002]), slew_tents(slews))
     assert result["added"]["slew"] == 4
     assert {miss.arc for miss in result["misses"]} == {"A"}
-    assert result["misses"][0].point[0] == 1.5
+    assert result["misses"][0].point[0] == 5.5
+    assert {miss.point[0] for miss in result["misses"]} == {5.3, 5.5, 5.7}
+
+
+# A bend at 0.3 of the slew interval or 0.7 of the load interval, whose centre lies at 5/7 of its height. On 1 ns the
+# bend passes the 5% bound from a height of 0.05/0.95 ns, about 0.0526 ns, while the centre stays at 0.73 of it.
+@pytest.mark.parametrize("height, added", [(0.053, True), (0.0525, False)])
+def test_a_bend_off_the_centre_of_a_slew_interval_joins_the_grid_where_it_misses(height, added):
+    result = drive(refinement([1.0, 2.0], [0.001, 0.002]), lambda slew, load: 1.0 + tent(1.0, 1.3, 2.0, height)(slew))
+    assert result["misses"] == []
+    assert result["slews"] == ([1.0, 1.3, 2.0] if added else [1.0, 2.0])
+
+
+@pytest.mark.parametrize("height, added", [(0.053, True), (0.0525, False)])
+def test_a_bend_off_the_centre_of_a_load_interval_joins_the_grid_where_it_misses(height, added):
+    result = drive(refinement([1.0, 2.0], [0.001, 0.002]),
+                   lambda slew, load: 1.0 + tent(0.001, 0.0017, 0.002, height)(load))
+    assert result["misses"] == []
+    assert result["loads"] == ([0.001, 0.0017, 0.002] if added else [0.001, 0.002])
+
+
+def test_each_grid_cell_is_checked_at_its_centre_and_at_0_3_and_0_7_of_both_intervals():
+    from fixedleak.timing.arcs import check_points
+
+    points = check_points([0.1, 0.2, 1.2], [0.001, 0.011])
+    inside = {(0.13, 0.004), (0.13, 0.008), (0.15, 0.006), (0.17, 0.004), (0.17, 0.008),
+              (0.5, 0.004), (0.5, 0.008), (0.7, 0.006), (0.9, 0.004), (0.9, 0.008)}
+    last_slews = {(slew, load) for slew in (0.5, 0.7, 0.9) for load in (0.001, 0.011)}
+    last_loads = {(slew, load) for slew in (0.1, 0.2, 1.2) for load in (0.004, 0.006, 0.008)}
+    assert points == sorted(inside | last_slews | last_loads)
 
 
 def search(curve):

@@ -19,6 +19,10 @@ SWING = 0.6
 RELATIVE_MISS = 0.05
 ABSOLUTE_MISS = 0.002
 ADDED_LIMIT = 4
+# Where a grid cell's check points lie, as shares of its slew and load intervals. Where the delay bends sharply
+# across a wide load interval, the bilinear error peaks near a third of it and not at its centre.
+CELL_SHARES = ((0.5, 0.5), (0.3, 0.3), (0.3, 0.7), (0.7, 0.3), (0.7, 0.7))
+EDGE_SHARES = (0.3, 0.5, 0.7)
 TIME_STEP = 1e-12
 # the maximum step of a point in ps is 0.07 times its expected output edge, held between 1 and 5 ps
 STEP_FLOOR = 1.0
@@ -246,15 +250,18 @@ def misses_bound(table, simulated):
     return abs(table - simulated) > max(RELATIVE_MISS * abs(simulated), ABSOLUTE_MISS)
 
 
-def middle(first, second):
-    return float(f"{(first + second) / 2:.6g}")
+def between(first, second, share):
+    return float(f"{first + (second - first) * share:.6g}")
 
 
 def check_points(slews, loads):
-    points = {(middle(slews[row], slews[row + 1]), middle(loads[column], loads[column + 1]))
-              for row in range(len(slews) - 1) for column in range(len(loads) - 1)}
-    points |= {(middle(slews[-2], slews[-1]), load) for load in loads}
-    points |= {(slew, middle(loads[-2], loads[-1])) for slew in slews}
+    points = set()
+    for row in range(len(slews) - 1):
+        for column in range(len(loads) - 1):
+            points |= {(between(slews[row], slews[row + 1], across), between(loads[column], loads[column + 1], down))
+                       for across, down in CELL_SHARES}
+    points |= {(between(slews[-2], slews[-1], share), load) for share in EDGE_SHARES for load in loads}
+    points |= {(slew, between(loads[-2], loads[-1], share)) for share in EDGE_SHARES for slew in slews}
     return sorted(points)
 
 
