@@ -163,6 +163,19 @@ def test_a_bend_off_the_centre_of_a_load_interval_joins_the_grid_where_it_misses
     assert result["loads"] == ([0.001, 0.0017, 0.002] if added else [0.001, 0.002])
 
 
+@pytest.mark.parametrize("near, far, added", [(0.1, 0.08, 1.3), (0.08, 0.1, 1.7)])
+def test_with_one_slew_left_to_add_the_larger_of_two_bends_in_an_interval_joins_in_either_order(near, far, added):
+    # straight from 1 ns at 1 and 2 ns to 1 + near at 1.3 ns and 1 + far at 1.7 ns
+    def value(slew, load):
+        if slew <= 1.3:
+            return 1.0 + near * (slew - 1.0) / 0.3
+        if slew <= 1.7:
+            return 1.0 + near + (far - near) * (slew - 1.3) / 0.4
+        return 1.0 + far * (2.0 - slew) / 0.3
+    result = drive(refinement([1.0, 2.0], [0.001, 0.002], limit=1), value)
+    assert result["slews"] == [1.0, added, 2.0]
+
+
 def test_each_grid_cell_is_checked_at_its_centre_and_at_0_3_and_0_7_of_both_intervals():
     from fixedleak.timing.arcs import check_points
 
