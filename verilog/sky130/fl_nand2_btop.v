@@ -7,7 +7,7 @@ module fl_nand2_btop (A, B, Y);
   assign Y = !(A & B);
   // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 6.12372 fF
   specify
-    (A => Y) = (0.15773, 0.105538);
+    (A => Y) = (0.15773, 0.105877);
     (B => Y) = (0.146747, 0.107116);
   endspecify
 endmodule

@@ -9,7 +9,7 @@ module fl_nand3 (A, B, C, Y);
   // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 6.09508 fF
   specify
     (A => Y) = (0.149854, 0.132501);
-    (B => Y) = (0.160996, 0.137856);
-    (C => Y) = (0.170465, 0.136407);
+    (B => Y) = (0.160996, 0.138384);
+    (C => Y) = (0.170465, 0.137665);
   endspecify
 endmodule

@@ -9,7 +9,7 @@ module fl_nand3_sized (A, B, C, Y);
   // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 9.58906 fF
   specify
     (A => Y) = (0.107597, 0.115023);
-    (B => Y) = (0.114949, 0.119965);
-    (C => Y) = (0.120975, 0.118628);
+    (B => Y) = (0.114949, 0.120279);
+    (C => Y) = (0.120975, 0.119423);
   endspecify
 endmodule

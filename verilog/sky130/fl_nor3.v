@@ -8,8 +8,8 @@ module fl_nor3 (A, B, C, Y);
   assign Y = !((A | B) | C);
   // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 3.40588 fF
   specify
-    (A => Y) = (0.239412, 0.0670403);
-    (B => Y) = (0.266578, 0.0719329);
-    (C => Y) = (0.277923, 0.0739245);
+    (A => Y) = (0.239412, 0.0670404);
+    (B => Y) = (0.266667, 0.0719329);
+    (C => Y) = (0.278169, 0.0739246);
   endspecify
 endmodule

@@ -9,7 +9,7 @@ module fl_nor3_sized (A, B, C, Y);
   // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 8.75214 fF
   specify
     (A => Y) = (0.110792, 0.11254);
-    (B => Y) = (0.137357, 0.135565);
-    (C => Y) = (0.147759, 0.150722);
+    (B => Y) = (0.13736, 0.135565);
+    (C => Y) = (0.147772, 0.150722);
   endspecify
 endmodule

@@ -8,8 +8,8 @@ module fl_o21ai_parfoot (A1, A2, B1, Y);
   assign Y = !((A1 | A2) & B1);
   // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 4.22493 fF
   specify
-    (A1 => Y) = (0.223308, 0.0916985);
-    (A2 => Y) = (0.23211, 0.0975068);
-    (B1 => Y) = (0.122402, 0.0967332);
+    (A1 => Y) = (0.223307, 0.0922998);
+    (A2 => Y) = (0.23216, 0.0980944);
+    (B1 => Y) = (0.122404, 0.0967298);
   endspecify
 endmodule

@@ -8,8 +8,8 @@ module fl_o21ai_serfoot (A1, A2, B1, Y);
   assign Y = !((A1 | A2) & B1);
   // rise and fall delays in ns from the Liberty tables at an input slew of 0.122474 ns and a load of 4.25441 fF
   specify
-    (A1 => Y) = (0.196275, 0.0920306);
-    (A2 => Y) = (0.204964, 0.0979626);
-    (B1 => Y) = (0.145483, 0.0994524);
+    (A1 => Y) = (0.196275, 0.0920308);
+    (A2 => Y) = (0.205015, 0.0979635);
+    (B1 => Y) = (0.145483, 0.100117);
   endspecify
 endmodule

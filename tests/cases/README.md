@@ -26,7 +26,7 @@ The files here are inputs that the project wrote for its own tests.
 | `timing/charge_falling.log` | the same lines with the input giving charge back on the falling edge of point 1, a negative charge |
 | `timing/repeated.log` | the same lines with the line of point 1 given twice |
 | `paths/*.v` | structural netlists for the timed-path tests: an inverter into pin A of a NAND2 (`two_stage.v`), one fl_o21ai_parfoot (`o21ai.v`), one with A1 and A2 on one net so that B1 sees the side state 11 only (`o21ai_shared.v`), and an inverter and a NAND2 that both take the same input so that the output never moves (`blocked.v`) |
-| `paths/two_stage.paths.log`, `paths/two_stage.readback.log` | the logs of OpenSTA 3.1.0 running the two scripts that `paths.report_paths` writes for `two_stage.v` with the committed Liberty, an input slew of 0.1 ns and a load of 5 fF: the paths from a rising and from b falling to y, and the read-back run with its annotation report. Write them again with the second command below after a change to `sta/paths.tcl` or the Liberty. |
+| `paths/two_stage.paths.log`, `paths/two_stage.readback.log` | the logs of OpenSTA 3.1.0 running the two scripts that `paths.report_paths` wrote at commit 54a2270 for `two_stage.v` with the sky130 Liberty committed then, an input slew of 0.1 ns and a load of 5 fF: the paths from a rising and from b falling to y, and the read-back run with its annotation report. `sta/paths.tcl` printed six digits then and prints nine now. The report reader's tests hold the values of these logs, so the logs stay as they were written when the Liberty changes. The second command below writes them again from today's scripts and Liberty. |
 | `paths/unknown_instance.sdf` | the SDF that the first of those runs wrote, with its date emptied and the instance u_inv renamed u_gone, which `read_sdf` warns about |
 | `paths/records/{plain,tied,apart,corners}/*.timing.json` | made-up timing records in the layout of `arcs.cell_record`, holding only the grid and each arc's side pins, side states and cell_rise and cell_fall tables in ns: flat tables of fl_inv and fl_nand2_atop (`plain`), fl_o21ai_parfoot B1 with 01, 10 and 11 at 90, 100 and 100.05 ps (`tied`) and at 90, 100 and 100.11 ps (`apart`), and a 3 by 3 table of B1 whose corners all differ (`corners`) |
 | `paths/records/committed/fl_o21ai_parfoot.timing.json` | the timing record of fl_o21ai_parfoot behind the committed sky130 Liberty, copied from `build/results/sky130/tt_025C_1v80/timing/` of the study that wrote it. Copy it again when the committed Liberty is written again. |
