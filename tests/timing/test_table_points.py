@@ -19,7 +19,7 @@ POINTS = {
     "fl_nand3 C with A and B high, slow input into a small load": (
         OWN, "fl_nand3", ROOT / "cells" / "sky130" / "fl_nand3.spice", "C", ("A", "B"),
         "xcell A B C VGND VNB VPB VPWR Y fl_nand3", 0.9055, 0.9555),
-    "sky130_fd_sc_hd__inv_1 A at 0.3 of a load interval and 0.7 of a slew interval": (
+    "sky130_fd_sc_hd__inv_1 A, slow input off the centre of a wide load interval": (
         KIT_CELLS, "sky130_fd_sc_hd__inv_1", EXTRACTED / "sky130_fd_sc_hd__inv_1.spice", "A", (),
         "xcell A VGND VNB VPB VPWR Y sky130_fd_sc_hd__inv_1", 1.373, 4.804),
 }
@@ -61,8 +61,8 @@ def test_the_arc_deck_starts_a_stack_edge_where_the_hand_written_deck_does(tmp_p
     from fixedleak.jobs import Job, run_job
     from fixedleak.timing.arcs import arc_deck, cell_arcs, read_arc_log
 
-    _, library, cell_file, pin, sides, instance, slew, load = POINTS["fl_nand3 C with A and B high, slow input into "
-                                                                     "a small load"]
+    _, _, cell_file, pin, sides, instance, slew, load = POINTS["fl_nand3 C with A and B high, slow input into a "
+                                                               "small load"]
     entries, netlists = study.load_cells(kit, ["fl_nand3"])
     arc = next(arc for arc in cell_arcs(entries["fl_nand3"]) if arc.pin == pin)
     point = (slew, load * 1e-3)
