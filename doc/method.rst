@@ -324,7 +324,7 @@ The maximum step of a point is 0.07 times its expected output edge, held between
 
 max_capacitance is the load at which the slower output slew of the slowest arc reaches 1.5 ns at an input slew of 1.5 ns, rounded down to 0.1 fF. The search measures 5 fF and 20 fF, extrapolates to 1.5 ns, brackets the guess at 0.8 and 1.25 times, and splits the bracket into quarters on the 0.1 fF grid until its ends are one step apart.
 
-The grid has the kit's seven slews (0.01 to 1.5 ns) and seven loads from 0.5 fF, geometric up to max_capacitance. Each grid cell is simulated at five check points, its centre and the four points at 0.3 and 0.7 of its slew and its load interval, and the last interval of each axis at 0.3, 0.5 and 0.7 of it at every point of the other axis. The centre alone does not find the largest error. At slow slews the delay bends sharply across a wide load interval, and the bilinear error peaks near a third of it: In the kit cross-check library of commit 32e878b, sky130_fd_sc_hd__inv_1 A cell_fall in the grid cell from 1.075 to 1.5 ns and from 3.273 to 8.376 fF lay 5.02% under a deck written by hand at 0.7 of the slew and 0.3 of the load interval, in ``tests/timing/test_table_points.py``, a point that the refinement had not simulated. At each of these check points, for each arc and table, the bilinear value of the grid must lie within 5% or 2 ps of the simulation, whichever is larger. While a check point misses, the worst missed point's slew joins the grid, and the load of the worst missed point whose load is off the grid, at most four points per axis. An arc that still misses is left out of the Liberty and stands in ``signoff/pending`` as ``timing:<cell>:<input>`` with its worst error. The check points of the final grid are the project's unseen-point figure, because the tables never saw them, and ``reports/<kit>_<corner>/timing.md`` gives the worst before and after refinement. The figure covers those points and no others, so an error that peaks between them is not in it.
+The grid has the kit's seven slews (0.01 to 1.5 ns) and seven loads from 0.5 fF, geometric up to max_capacitance. Each grid cell is simulated at five check points, its centre and the four points at 0.3 and 0.7 of its slew and its load interval, and the last interval of each axis at 0.3, 0.5 and 0.7 of it at every point of the other axis. The centre alone does not find the largest error. At slow slews the delay bends sharply across a wide load interval, and the bilinear error peaks near a third of it. In the kit cross-check library of commit 32e878b, sky130_fd_sc_hd__inv_1 A cell_fall in the grid cell from 1.075 to 1.5 ns and from 3.273 to 8.376 fF lay 5.02% under a deck written by hand at 0.7 of the slew and 0.3 of the load interval, in ``tests/timing/test_table_points.py``, a point that the refinement had not simulated. At each of these check points, for each arc and table, the bilinear value of the grid must lie within 5% or 2 ps of the simulation, whichever is larger. While a check point misses, the worst missed point's slew joins the grid, and the load of the worst missed point whose load is off the grid, at most four points per axis. An arc that still misses is left out of the Liberty and stands in ``signoff/pending`` as ``timing:<cell>:<input>`` with its worst error. The check points of the final grid are the project's unseen-point figure, because the tables never saw them, and ``reports/<kit>_<corner>/timing.md`` gives the worst before and after refinement. The figure covers those points and no others, so an error that peaks between them is not in it.
 
 A written table holds at each point the slowest of the arc's side states, because the tables carry no ``when``. The record under ``build/results/<kit>/<corner>/timing/`` keeps every side state's values, so the side state that set each point can be read back. Pin capacitance is charge over swing: the charge that the input source delivers over the rising or falling edge, over the supply voltage, gives rise_capacitance and fall_capacitance at the first grid point (0.01 ns and 0.5 fF), the largest over side states, and ``capacitance`` is the larger of the two.
 
@@ -385,7 +385,7 @@ Timed paths
 
 The vector gives a level to every input but the launching one. The search counts those inputs in binary in the design's input order, the first as the most significant bit, and takes the first vector under which, before and after the launching edge, every net of the path switches in the edge that OpenSTA reports and every cell on it holds one legal side state. A path without such a vector fails, naming the path and whether no vector switches it or which cell leaves its side state. A separate check evaluates the vector against the netlist again and refuses it when a cell sits in another side state, naming the path, the vector, the instance and its cell, the pin, the side state and the legal ones.
 
-``decks/path.sp`` runs the mapped netlist with an ``.include`` of each committed cell netlist that it uses, the shipped models, a DC source on each held input, a ``pwl`` source on the launching input whose whole swing takes the slew over 0.6, and the load on every output. ``tran`` runs with a maximum step of 1 ps, once more at 0.99 ps after "timestep too small" as in the arc deck, for the ramp, 1 ns and three times OpenSTA's delay. The delay runs from 50% of the launching input to the last 50% crossing of the capturing output in its edge. Every net of the path and every side input of its cells must lie within 1% of its level before the edge and at the end, and a side input that crosses half the supply during the run fails the path. Each path is a job of its own.
+``decks/path.sp`` runs the mapped netlist with an ``.include`` of each committed cell netlist that it uses, the shipped models, a DC source on each held input, a ``pwl`` source on the launching input whose whole swing takes the slew over 0.6, and the load on every output, at gmin 1e-18 S as the arc deck. ``tran`` runs with a maximum step of 1 ps, once more at 0.99 ps after "timestep too small" as in the arc deck, for the ramp, 1 ns and three times OpenSTA's delay. The delay runs from 50% of the launching input to the last 50% crossing of the capturing output in its edge. Every net of the path and every side input of its cells must lie within 1% of its level before the edge and at the end, and a side input that crosses half the supply during the run fails the path. Each path is a job of its own.
 
 The error of a path is OpenSTA's delay less the ngspice delay, over the ngspice delay, and each path must lie within 10%. This is an accuracy gate. ``fixedleak paths`` writes ``reports/<kit>_<corner>/paths.md`` and exits 1 listing every path that misses with its error, and no cell is removed for a miss. ``make test`` runs it after ``fixedleak power``.
 
