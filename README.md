@@ -59,7 +59,7 @@ The order of the mixed NAND2 states follows the input at the top of the NMOS sta
 
 ### Corners of sky130
 
-`make corners` at commit d51f06e characterised every own and kit cell at tt_100C_1v80, ss_100C_1v60 and tt_125C_1v80, and wrote the committed libraries under `lib/corners/` and `lib/sample/`, the reports under `reports/sky130_<corner>/` and `reports/sky130_corners.md`. Each committed corner library names that command in its first line, and each report its run. CI characterises sky130 tt_025C_1v80 and IHP SG13G2 tt_025C_1v20 in full, and at the three further corners only the sample cells, which must equal `lib/sample/`. Every state passes at every corner and no cell or arc is left out. The kit medians below are from `.ci/run` on a fresh clone of commit 88c4f3e, which holds these libraries, and the other figures from the reports of `make corners`.
+`make corners` at commit 3358014 characterised every own and kit cell at tt_100C_1v80, ss_100C_1v60 and tt_125C_1v80, the same command at commit d51f06e wrote its results again from those runs, and it wrote the committed libraries under `lib/corners/` and `lib/sample/`, the reports under `reports/sky130_<corner>/` and `reports/sky130_corners.md`. Each committed corner library names that command in its first line, and each report its run. CI characterises sky130 tt_025C_1v80 and IHP SG13G2 tt_025C_1v20 in full, and at the three further corners only the sample cells, which must equal `lib/sample/`. Every state passes at every corner and no cell or arc is left out. The kit medians below are from `.ci/run` on a fresh clone of commit 88c4f3e, which holds these libraries, and the other figures from the reports of `make corners`.
 
 | corner | kit median error | worst between the grid points, own cells | worst timed path | playback worst |
 | --- | --- | --- | --- | --- |
