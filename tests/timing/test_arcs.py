@@ -176,15 +176,85 @@ def test_with_one_slew_left_to_add_the_larger_of_two_bends_in_an_interval_joins_
     assert result["slews"] == [1.0, added, 2.0]
 
 
-def test_each_grid_cell_is_checked_at_its_centre_and_at_0_3_and_0_7_of_both_intervals():
+def test_each_grid_cell_is_checked_at_its_centre_and_each_grid_line_at_0_3_and_0_7_of_every_interval():
     from fixedleak.timing.arcs import check_points
 
-    points = check_points([0.1, 0.2, 1.2], [0.001, 0.011])
-    inside = {(0.13, 0.004), (0.13, 0.008), (0.15, 0.006), (0.17, 0.004), (0.17, 0.008),
-              (0.5, 0.004), (0.5, 0.008), (0.7, 0.006), (0.9, 0.004), (0.9, 0.008)}
-    last_slews = {(slew, load) for slew in (0.5, 0.7, 0.9) for load in (0.001, 0.011)}
-    last_loads = {(slew, load) for slew in (0.1, 0.2, 1.2) for load in (0.004, 0.006, 0.008)}
-    assert points == sorted(inside | last_slews | last_loads)
+    points = check_points([0.1, 0.2, 1.2], [0.001, 0.011, 0.021])
+    centres = {(0.15, 0.006), (0.15, 0.016), (0.7, 0.006), (0.7, 0.016)}
+    slew_lines = {(slew, load) for slew in (0.1, 0.2, 1.2) for load in (0.004, 0.008, 0.014, 0.016, 0.018)}
+    load_lines = {(slew, load) for slew in (0.13, 0.17, 0.5, 0.7, 0.9) for load in (0.001, 0.011, 0.021)}
+    assert points == sorted(centres | slew_lines | load_lines)
+
+
+# A bend of the slew at 0.3 of its interval, and the opposite bend of the load at its centre of 0.03 ns on 1 ns. On
+# the grid loads the slew's bend shows whole and passes the 5% bound from a height of about 0.0526 ns, while the
+# load's bend holds every point at 0.3, 0.5 and 0.7 inside the cell within 0.68 of the bound.
+@pytest.mark.parametrize("height, added", [(0.053, True), (0.0525, False)])
+def test_a_bend_on_a_grid_line_that_the_other_axis_hides_inside_the_cell_joins_the_grid(height, added):
+    slew_bend = tent(1.0, 1.3, 2.0, height)
+    load_bend = tent(0.001, 0.0015, 0.002, 0.03)
+    result = drive(refinement([1.0, 2.0], [0.001, 0.002]), lambda slew, load: 1.0 + slew_bend(slew) - load_bend(load))
+    assert result["misses"] == []
+    assert result["slews"] == ([1.0, 1.3, 2.0] if added else [1.0, 2.0])
+    assert result["loads"] == [0.001, 0.002]
+
+
+def bends(slew_height, load_height):
+    # bends of the slew at 1.3 ns and of the load at 1.3 fF, on 1 ns, that add inside the cell
+    slew_bend = tent(1.0, 1.3, 2.0, slew_height)
+    load_bend = tent(0.001, 0.0013, 0.002, load_height)
+    return lambda slew, load: 1.0 + slew_bend(slew) + load_bend(load)
+
+
+def simulated_grid(value, slews, loads):
+    from fixedleak.timing.arcs import check_points
+
+    points = [(slew, load) for slew in slews for load in loads] + check_points(slews, loads)
+    return {"A": {point: {table: value(*point) for table in TABLES} for point in points}}
+
+
+# Each line shows one bend, 0.0215 ns or 0.0205 ns, and the sum at (0.3, 0.3) of the cell is 0.043 ns or 0.041 ns,
+# 0.82 or 0.79 of the bound of 5% of 1.043 or 1.041 ns. The other three points inside estimate less.
+@pytest.mark.parametrize("height, estimated", [(0.0215, {(1.3, 0.0013)}), (0.0205, set())])
+def test_a_point_inside_a_cell_is_simulated_where_the_sum_of_its_lines_passes_0_8_of_the_bound(height, estimated):
+    from fixedleak.timing.arcs import ESTIMATE_SHARE, estimated_points
+
+    values = simulated_grid(bends(height, height), [1.0, 2.0], [0.001, 0.002])
+    assert estimated_points(values, [1.0, 2.0], [0.001, 0.002]) == estimated
+    assert ESTIMATE_SHARE == 0.8
+
+
+def test_the_estimate_takes_each_line_straight_across_the_cell():
+    from fixedleak.timing.arcs import estimated_points
+
+    # only the slew line at 2 ns bends, by 0.06 ns at 1.3 fF, so the estimate at 0.7 of the slew is 0.042 ns and at
+    # 0.3 of it 0.018 ns, against bounds near 0.052 and 0.051 ns
+    load_bend = tent(0.001, 0.0013, 0.002, 0.06)
+
+    def value(slew, load):
+        return 1.0 + load_bend(load) * (slew == 2.0)
+    values = simulated_grid(value, [1.0, 2.0], [0.001, 0.002])
+    assert estimated_points(values, [1.0, 2.0], [0.001, 0.002]) == {(1.7, 0.0013)}
+
+
+def test_an_estimate_without_its_line_point_fails():
+    from fixedleak.timing.arcs import estimated_points
+
+    values = simulated_grid(bends(0.01, 0.01), [1.0, 2.0], [0.001, 0.002])
+    del values["A"][1.3, 0.001]
+    with pytest.raises(TimingError, match="no simulated value at 1.3 ns and 1 fF"):
+        estimated_points(values, [1.0, 2.0], [0.001, 0.002])
+
+
+# On 1 ns the sum of two bends of 0.0265 ns passes the 5% bound at (0.3, 0.3) of the cell and one of 0.026 ns does
+# not, while every line and the centre stay within it.
+@pytest.mark.parametrize("height, added", [(0.0265, True), (0.026, False)])
+def test_two_bends_that_add_inside_a_cell_join_the_grid_where_their_sum_misses(height, added):
+    result = drive(refinement([1.0, 2.0], [0.001, 0.002]), bends(height, height))
+    assert result["misses"] == []
+    assert (1.3, 0.0013) in result["values"]["A"]
+    assert (result["slews"], result["loads"]) == (([1.0, 1.3, 2.0], [0.001, 0.0013, 0.002]) if added
+                                                  else ([1.0, 2.0], [0.001, 0.002]))
 
 
 def search(curve):

@@ -19,10 +19,15 @@ SWING = 0.6
 RELATIVE_MISS = 0.05
 ABSOLUTE_MISS = 0.002
 ADDED_LIMIT = 4
-# Where a grid cell's check points lie, as shares of its slew and load intervals. Where the delay bends sharply
-# across a wide load interval, the bilinear error peaks near a third of it and not at its centre.
-CELL_SHARES = ((0.5, 0.5), (0.3, 0.3), (0.3, 0.7), (0.7, 0.3), (0.7, 0.7))
-EDGE_SHARES = (0.3, 0.5, 0.7)
+# Where the check points lie, as shares of an interval. On a grid line the table is straight between two grid
+# points, so a bend along that axis shows there whole, where inside the cell a bend of opposite sign along the other
+# axis can cancel it. Where the delay bends sharply across a wide interval, the error peaks near a third of it.
+LINE_SHARES = (0.3, 0.7)
+LAST_SHARES = (0.3, 0.5, 0.7)
+# Inside a cell, bends of both axes of the same sign add. Each point at 0.3 and 0.7 of both intervals is estimated
+# from the errors of the four grid lines around it and simulated where the estimate passes this share of the bound.
+INSIDE_SHARES = ((0.3, 0.3), (0.3, 0.7), (0.7, 0.3), (0.7, 0.7))
+ESTIMATE_SHARE = 0.8
 TIME_STEP = 1e-12
 # the maximum step of a point in ps is 0.07 times its expected output edge, held between 1 and 5 ps
 STEP_FLOOR = 1.0
@@ -254,14 +259,25 @@ def between(first, second, share):
     return float(f"{first + (second - first) * share:.6g}")
 
 
+def line_shares(grid, interval):
+    return LAST_SHARES if interval == len(grid) - 2 else LINE_SHARES
+
+
+def inside_points(slews, loads):
+    return {(between(slews[row], slews[row + 1], across), between(loads[column], loads[column + 1], down)):
+            (row, column, across, down)
+            for row in range(len(slews) - 1) for column in range(len(loads) - 1) for across, down in INSIDE_SHARES}
+
+
 def check_points(slews, loads):
-    points = set()
+    points = {(between(slews[row], slews[row + 1], 0.5), between(loads[column], loads[column + 1], 0.5))
+              for row in range(len(slews) - 1) for column in range(len(loads) - 1)}
     for row in range(len(slews) - 1):
-        for column in range(len(loads) - 1):
-            points |= {(between(slews[row], slews[row + 1], across), between(loads[column], loads[column + 1], down))
-                       for across, down in CELL_SHARES}
-    points |= {(between(slews[-2], slews[-1], share), load) for share in EDGE_SHARES for load in loads}
-    points |= {(slew, between(loads[-2], loads[-1], share)) for share in EDGE_SHARES for slew in slews}
+        points |= {(between(slews[row], slews[row + 1], share), load)
+                   for share in line_shares(slews, row) for load in loads}
+    for column in range(len(loads) - 1):
+        points |= {(slew, between(loads[column], loads[column + 1], share))
+                   for share in line_shares(loads, column) for slew in slews}
     return sorted(points)
 
 
@@ -290,14 +306,42 @@ def grid_table(values, slews, loads, table):
     return [[values[slew, load][table] for load in loads] for slew in slews]
 
 
-def check_errors(values, slews, loads):
+def simulated_value(points, point, table):
+    if point not in points:
+        raise TimingError(f"no simulated value at {point[0]:g} ns and {point[1] * 1e3:g} fF")
+    return points[point][table]
+
+
+def estimated_points(values, slews, loads):
+    # the sum of the line errors, each straight across the cell from the line on one side to the line on the other
+    found = set()
+    inside = inside_points(slews, loads)
+    for arc, points in values.items():
+        for table in TABLES:
+            grid = grid_table(points, slews, loads, table)
+
+            def error(slew, load):
+                return bilinear(slews, loads, grid, slew, load) - simulated_value(points, (slew, load), table)
+
+            for point, (row, column, across, down) in inside.items():
+                slew = between(slews[row], slews[row + 1], across)
+                load = between(loads[column], loads[column + 1], down)
+                estimate = ((1 - down) * error(slew, loads[column]) + down * error(slew, loads[column + 1])
+                            + (1 - across) * error(slews[row], load) + across * error(slews[row + 1], load))
+                value = bilinear(slews, loads, grid, *point)
+                if abs(estimate) > ESTIMATE_SHARE * max(RELATIVE_MISS * abs(value - estimate), ABSOLUTE_MISS):
+                    found.add(point)
+    return found
+
+
+def check_errors(values, slews, loads, checks):
     found = []
-    checks = check_points(slews, loads)
     for arc, points in values.items():
         for table in TABLES:
             grid = grid_table(points, slews, loads, table)
             for point in checks:
-                found.append(Miss(arc, table, point, bilinear(slews, loads, grid, *point), points[point][table]))
+                found.append(Miss(arc, table, point, bilinear(slews, loads, grid, *point),
+                                  simulated_value(points, point, table)))
     return found
 
 
@@ -315,15 +359,25 @@ def refinement(slews, loads, limit=ADDED_LIMIT):
     values = {}
     added = {"slew": 0, "load": 0}
     before = None
+    def known():
+        return set().union(*(set(points) for points in values.values())) if values else set()
+
     while True:
         wanted = [(slew, load) for slew in slews for load in loads] + check_points(slews, loads)
-        known = set().union(*(set(points) for points in values.values())) if values else set()
-        needed = [point for point in wanted if point not in known]
+        needed = [point for point in wanted if point not in known()]
         if needed:
             found = yield needed
             for arc, points in found.items():
                 values.setdefault(arc, {}).update(points)
-        errors = check_errors(values, slews, loads)
+        estimated = sorted(estimated_points(values, slews, loads) - known())
+        if estimated:
+            found = yield estimated
+            for arc, points in found.items():
+                values.setdefault(arc, {}).update(points)
+        simulated = known()
+        checks = check_points(slews, loads) + sorted(point for point in inside_points(slews, loads)
+                                                     if point in simulated)
+        errors = check_errors(values, slews, loads, checks)
         if before is None:
             before = errors
         misses = sorted((error for error in errors if misses_bound(error.table_value, error.simulated)),

@@ -11,8 +11,8 @@ def error_text(error):
 
 
 def shares_text(shares):
-    pairs = [f"({across:g}, {down:g})" for across, down in shares]
-    return ", ".join(pairs[:-1]) + " and " + pairs[-1]
+    words = [f"{share:g}" for share in shares]
+    return ", ".join(words[:-1]) + " and " + words[-1]
 
 
 def timing_lines(kit, corner, record, records, title="Timing views of the own cells", generator=__name__):
@@ -23,10 +23,9 @@ def timing_lines(kit, corner, record, records, title="Timing views of the own ce
              f"{arcs.SWING:g}. The loads run from {arcs.FIRST_LOAD * 1e3:g} fF, geometric in "
              f"{arcs.LOAD_POINTS} points, up to max_capacitance, the load at which the slower output slew of the "
              f"slowest arc reaches {arcs.SLEW_LIMIT:g} ns at an input slew of {arcs.SLEW_LIMIT:g} ns, rounded "
-             f"down to {arcs.LOAD_STEP * 1e3:g} fF. Each grid cell is simulated at "
-             f"{shares_text(arcs.CELL_SHARES)} of its slew and load intervals, and the last interval of each axis "
-             f"at {', '.join(f'{share:g}' for share in arcs.EDGE_SHARES)} of it at every point of the other axis, "
-             "and the table's bilinear value must lie within "
+             f"down to {arcs.LOAD_STEP * 1e3:g} fF. Each grid cell is simulated at its centre, and each grid "
+             f"line at {shares_text(arcs.LINE_SHARES)} of every interval of the other axis and at "
+             f"{shares_text(arcs.LAST_SHARES)} of its last interval, and the table's bilinear value must lie within "
              f"{arcs.RELATIVE_MISS:.0%} or {arcs.ABSOLUTE_MISS * 1e3:g} ps of the simulation. Where it misses, the "
              "worst missed point's slew and load join the grid, at most "
              f"{arcs.ADDED_LIMIT} points per axis. An arc that still misses is left out of the Liberty. The error "
