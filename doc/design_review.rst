@@ -537,7 +537,11 @@ Findings after the warm sky130 corners
      - ``tests/timing/test_table_points.py``
    * - 41
      - Refinement checked cell centres alone. Kit inv_1 A cell_fall missed 5.02% at 0.7 of its slew and 0.3 of its load interval.
-     - Check points also at 0.3 and 0.7 of both intervals.
+     - Points at 0.3 and 0.7 of both intervals, simulated where the errors of the grid lines around them sum past 0.8 of the bound.
+     - ``tests/timing/test_table_points.py``, ``tests/timing/test_arcs.py``
+   * - 42
+     - fl_nor3_sized A rise_transition at tt_125C_1v80 missed 5.44% between check points, where a bend of the load cancelled the slew's bend at the centre.
+     - Each grid line checked at 0.3 and 0.7 of every interval.
      - ``tests/timing/test_table_points.py``, ``tests/timing/test_arcs.py``
 
 Checks that no test could fail

@@ -324,7 +324,7 @@ The maximum step of a point is 0.07 times its expected output edge, held between
 
 max_capacitance is the load at which the slower output slew of the slowest arc reaches 1.5 ns at an input slew of 1.5 ns, rounded down to 0.1 fF. The search measures 5 fF and 20 fF, extrapolates to 1.5 ns, brackets the guess at 0.8 and 1.25 times, and splits the bracket into quarters on the 0.1 fF grid until its ends are one step apart.
 
-The grid has the kit's seven slews (0.01 to 1.5 ns) and seven loads from 0.5 fF, geometric up to max_capacitance. Each grid cell is simulated at five check points, its centre and the four points at 0.3 and 0.7 of its slew and its load interval, and the last interval of each axis at 0.3, 0.5 and 0.7 of it at every point of the other axis. The centre alone does not find the largest error. At slow slews the delay bends sharply across a wide load interval, and the bilinear error peaks near a third of it. In the kit cross-check library of commit 32e878b, sky130_fd_sc_hd__inv_1 A cell_fall in the grid cell from 1.075 to 1.5 ns and from 3.273 to 8.376 fF lay 5.02% under a deck written by hand at 0.7 of the slew and 0.3 of the load interval, in ``tests/timing/test_table_points.py``, a point that the refinement had not simulated. At each of these check points, for each arc and table, the bilinear value of the grid must lie within 5% or 2 ps of the simulation, whichever is larger. While a check point misses, the worst missed point's slew joins the grid, and the load of the worst missed point whose load is off the grid, at most four points per axis. An arc that still misses is left out of the Liberty and stands in ``signoff/pending`` as ``timing:<cell>:<input>`` with its worst error. The check points of the final grid are the project's unseen-point figure, because the tables never saw them, and ``reports/<kit>_<corner>/timing.md`` gives the worst before and after refinement. The figure covers those points and no others, so an error that peaks between them is not in it.
+The grid has the kit's seven slews (0.01 to 1.5 ns) and seven loads from 0.5 fF, geometric up to max_capacitance. Each grid line is simulated at 0.3 and 0.7 of every interval of the other axis, and at 0.5 as well in the last interval, and each grid cell at its centre. On a grid line the table is straight between two grid points, so a bend along that axis shows there whole. Inside the cell a bend of the other axis can cancel it, as in fl_nor3_sized A rise_transition at tt_125C_1v80, whose centre lay at 0.95 of the bound while its grid load of 1.306 fF at 0.0885 ns lay 5.11% off. Bends of the same sign add inside the cell instead, as in sky130_fd_sc_hd__inv_1 A cell_fall at 0.7 of the slew and 0.3 of the load interval. For each point at 0.3 and 0.7 of both intervals of a cell, the errors of the four grid lines around it, each taken straight across the cell, sum to an estimate. Where the estimate passes 0.8 of the bound for any arc and table, the point is simulated and becomes a check point. ``tests/timing/test_table_points.py`` compares both cases, and a point of fl_nand3, with decks written in the test. At each of these check points, for each arc and table, the bilinear value of the grid must lie within 5% or 2 ps of the simulation, whichever is larger. While a check point misses, the worst missed point's slew joins the grid, and the load of the worst missed point whose load is off the grid, at most four points per axis. An arc that still misses is left out of the Liberty and stands in ``signoff/pending`` as ``timing:<cell>:<input>`` with its worst error. The check points of the final grid are the project's unseen-point figure, because the tables never saw them, and ``reports/<kit>_<corner>/timing.md`` gives the worst before and after refinement. The figure covers the simulated points alone. The estimate only chooses which points inside a cell are simulated, and an error that peaks elsewhere between them is not in it.
 
 A written table holds at each point the slowest of the arc's side states, because the tables carry no ``when``. The record under ``build/results/<kit>/<corner>/timing/`` keeps every side state's values, so the side state that set each point can be read back. Pin capacitance is charge over swing: the charge that the input source delivers over the rising or falling edge, over the supply voltage, gives rise_capacitance and fall_capacitance at the first grid point (0.01 ns and 0.5 fF), the largest over side states, and ``capacitance`` is the larger of the two.
 
