@@ -165,7 +165,7 @@ Corners of sky130
 
 The gate term's share of p_total falls with temperature as the channel leakage rises. In the tunnelling variant its median over the states is 0.0334% at tt_025C_1v80, 0.000216% at tt_100C_1v80, 0.000282% at ss_100C_1v60 and 4.73e-05% at tt_125C_1v80, and its highest 1.19%, 0.00282%, 0.0062% and 0.000499%. The count keeps ranking the gate term where each device carries its own gate current. Size-exact tau-b against the gate term is 0.618 (fl_nor3_sized) or more in every cell at every corner, and it falls from 0.909 to 0.837 in fl_nand3 and from 1.000 to 0.852 in fl_o21ai_serfoot at tt_125C_1v80. With the paper's weighting it falls to 0.000 in the NAND2 cells and fl_o21ai_parfoot at tt_125C_1v80. The reason was not measured. Against p_total the count ranks no better at the warm corners than at 25 °C, with tau-b from −1.000 to 0.667 at tt_100C_1v80 and from −1.000 to 0.333 at tt_125C_1v80 in the shipped variant. The order of p_total itself moves with the corner. 5 of 182 pairs of states reverse from tt_025C_1v80 to tt_100C_1v80, 14 to ss_100C_1v60 and 10 to tt_125C_1v80, all in the NAND, NOR3 and o21ai cells.
 
-At every corner the timing views hold within the method's bound at the check points between their grid points, the centre of each grid cell and the points at 0.3 and 0.7 of its intervals, the tables add up to the designs' leakage, and the timed paths lie within 10%.
+At every corner the timing views hold within the method's bound at the check points between their grid points, on the grid lines, at the centre of each grid cell and where the lines' errors add inside it, the tables add up to the designs' leakage, and the timed paths lie within 10%.
 
 .. list-table::
    :header-rows: 1

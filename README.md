@@ -201,7 +201,7 @@ Each state is solved twice, with 0 V at the ground rail and with 0 V at the powe
 
 ### Timing views
 
-`make study` at commit d51f06e wrote `reports/sky130_tt_025C_1v80/timing.md`, with the step rule, the arc decks at gmin 1e-18 and five check points in each grid cell. Every arc of the ten cells is written, none is left out. The error between the grid points is the worst over the check points of the final grid, the centre of each grid cell and the four points at 0.3 and 0.7 of its slew and load intervals, and 0.3, 0.5 and 0.7 of the last interval of each axis at every point of the other, as doc/method.rst states. It says nothing of other points between the grid points.
+`make study` at commit d51f06e wrote `reports/sky130_tt_025C_1v80/timing.md`, with the step rule, the arc decks at gmin 1e-18 and the check points on the grid lines. Every arc of the ten cells is written, none is left out. The error between the grid points is the worst over the check points of the final grid, as doc/method.rst states. These are the centre of each grid cell, each grid line at 0.3 and 0.7 of every interval of the other axis and at 0.5 of the last, and the points at 0.3 and 0.7 of both intervals of a cell where the errors of the lines around them sum past 0.8 of the bound. It says nothing of other points between the grid points.
 
 | figure | value |
 | --- | --- |
