@@ -324,8 +324,7 @@ def estimated_points(values, slews, loads):
                 return bilinear(slews, loads, grid, slew, load) - simulated_value(points, (slew, load), table)
 
             for point, (row, column, across, down) in inside.items():
-                slew = between(slews[row], slews[row + 1], across)
-                load = between(loads[column], loads[column + 1], down)
+                slew, load = point
                 estimate = ((1 - down) * error(slew, loads[column]) + down * error(slew, loads[column + 1])
                             + (1 - across) * error(slews[row], load) + across * error(slews[row + 1], load))
                 value = bilinear(slews, loads, grid, *point)
@@ -359,6 +358,7 @@ def refinement(slews, loads, limit=ADDED_LIMIT):
     values = {}
     added = {"slew": 0, "load": 0}
     before = None
+
     def known():
         return set().union(*(set(points) for points in values.values())) if values else set()
 
