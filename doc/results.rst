@@ -129,7 +129,7 @@ Leakage of mapped designs
 Timed paths
 -----------
 
-``make paths`` at commit 535fdd8 timed eleven paths of the three mapped designs at an input slew of 0.1 ns and a load of 5 fF, in OpenSTA and at transistor level in ngspice, on the library whose arc decks run each edge from its operating point at gmin 1e-18. Its report is ``paths.md``. OpenSTA's delay lies within 10% of the ngspice delay on every path, from +0.28% to +6.62%, slower on every path. The worst is the path of parity_select from second[2] rising to parity, 522.54 ps in OpenSTA against 490.11 ps in ngspice, which runs through the B1 arc of fl_o21ai_parfoot. At commit 54de8c7, when the rising output of each arc followed a falling one by as little as 0.5 ns, OpenSTA was 0.22% to 1.12% faster than ngspice on the three comparator paths. OpenSTA read each design's SDF back with every delay annotated and no warning.
+``make paths`` at commit 21679fb timed eleven paths of the three mapped designs at an input slew of 0.1 ns and a load of 5 fF, in OpenSTA and at transistor level in ngspice, on the library whose arc decks run each edge from its operating point at gmin 1e-18. Its report is ``paths.md``. OpenSTA's delay lies within 10% of the ngspice delay on every path, from +0.28% to +6.62%, slower on every path. The worst is the path of parity_select from second[2] rising to parity, 522.54 ps in OpenSTA against 490.11 ps in ngspice, which runs through the B1 arc of fl_o21ai_parfoot. At commit 54de8c7, when the rising output of each arc followed a falling one by as little as 0.5 ns, OpenSTA was 0.22% to 1.12% faster than ngspice on the three comparator paths. OpenSTA read each design's SDF back with every delay annotated and no warning.
 
 Four paths have no legal vector and were not simulated. No vector switches the longest path of adder_slice, from b[0] falling to sum[3] (787.56 ps in OpenSTA). On comparator from b[1] rising to less and on parity_select from second[3] falling to parity, the logic holds A1 A2 of the B1 arc at 11 or 10 while 01 sets the table value, and on parity_select from choose_second rising to parity A1 A2 move with the edge.
 
@@ -154,14 +154,14 @@ With the paper's weighting, W·L over the minimum NMOS's and one k_p of 0.213 fr
 
 Against p_total neither weighting ranks the states. Tau-b runs from −0.255 to 1.000 with the paper's weighting and from −1.000 to 0.691 size-exact, because the channel, GIDL, impact-ionisation and junction leakage that the count leaves out are 0.04% to 94.9% of each state's power. On IHP SG13G2, counting strongly inverted transistors predicts the order of the gate term once each device carries its own gate current, and does not predict the order of a cell's leakage as simulating every state does.
 
-The same run and ``make kit KIT=ihp-sg13g2`` give the copy timing views and a kit cross-check library. Every arc of the ten cells is written, with a worst error between the grid points of 4.97% (fl_inv A cell_rise), and OpenSTA's delay of the eleven listed paths lies from +1.95% to +9.26% of ngspice, slower on every path, in ``make paths KIT=ihp-sg13g2`` at commit 535fdd8. On the six sg13g2_stdcell cells, characterised on their extracted layouts, signoff's reference check gave a median error of 4.42% against the kit's typ tables in ``.ci/run`` on a fresh clone of commit 88c4f3e. Their leakage states lie at 0.771 to 0.954 of the kit's ``leakage_power``, with a median of 0.914, far closer than on sky130, and the gate term is the largest term in 23 of their 32 states.
+The same run and ``make kit KIT=ihp-sg13g2`` give the copy timing views and a kit cross-check library. Every arc of the ten cells is written, with a worst error between the grid points of 4.97% (fl_inv A cell_rise), and OpenSTA's delay of the eleven listed paths lies from +1.95% to +9.26% of ngspice, slower on every path, in ``make paths KIT=ihp-sg13g2`` at commit 21679fb. On the six sg13g2_stdcell cells, characterised on their extracted layouts, signoff's reference check gave a median error of 4.42% against the kit's typ tables in ``.ci/run`` on a fresh clone of commit 88c4f3e. Their leakage states lie at 0.771 to 0.954 of the kit's ``leakage_power``, with a median of 0.914, far closer than on sky130, and the gate term is the largest term in 23 of their 32 states.
 
 The tables add up on this kit as they do on sky130. OpenSTA's ``report_power`` agrees with the Python sum within 2.11e-7 of it, in parity_select with the set uniform, and the playback of adder_slice lies within 0.0001% of the transistor-level run in every one of its 16 vectors, with the gate current of each input drawn from the output that drives it.
 
 Corners of sky130
 -----------------
 
-``make corners`` at commit fabb686 ran the study, the timing views and the kit cross-check at tt_100C_1v80, ss_100C_1v60 and tt_125C_1v80 with the widths sized at tt_025C_1v80, the same command at commit 535fdd8 wrote the reports again from those runs, and ``reports/sky130_corners.md`` sets the four corners side by side. Every state of every cell passes the direct method's checks at every corner, and no arc is left out.
+``make corners`` at commit fabb686 ran the study, the timing views and the kit cross-check at tt_100C_1v80, ss_100C_1v60 and tt_125C_1v80 with the widths sized at tt_025C_1v80, the same command at commit 21679fb wrote the reports again from those runs, and ``reports/sky130_corners.md`` sets the four corners side by side. Every state of every cell passes the direct method's checks at every corner, and no arc is left out.
 
 The gate term's share of p_total falls with temperature as the channel leakage rises. In the tunnelling variant its median over the states is 0.0334% at tt_025C_1v80, 0.000216% at tt_100C_1v80, 0.000282% at ss_100C_1v60 and 4.73e-05% at tt_125C_1v80, and its highest 1.19%, 0.00282%, 0.0062% and 0.000499%. The count keeps ranking the gate term where each device carries its own gate current. Size-exact tau-b against the gate term is 0.618 (fl_nor3_sized) or more in every cell at every corner, and it falls from 0.909 to 0.837 in fl_nand3 and from 1.000 to 0.852 in fl_o21ai_serfoot at tt_125C_1v80. With the paper's weighting it falls to 0.000 in the NAND2 cells and fl_o21ai_parfoot at tt_125C_1v80. The reason was not measured. Against p_total the count ranks no better at the warm corners than at 25 °C, with tau-b from −1.000 to 0.667 at tt_100C_1v80 and from −1.000 to 0.333 at tt_125C_1v80 in the shipped variant. The order of p_total itself moves with the corner. 5 of 182 pairs of states reverse from tt_025C_1v80 to tt_100C_1v80, 14 to ss_100C_1v60 and 10 to tt_125C_1v80, all in the NAND, NOR3 and o21ai cells.
 
