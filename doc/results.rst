@@ -136,7 +136,7 @@ Four paths have no legal vector and were not simulated. No vector switches the l
 Kit cross-check library
 -----------------------
 
-``make kit`` at commit 5c6b351 characterised six of the kit's own cells on the netlists that ``signoff extract`` writes from their layouts. Its reports are ``kit_leakage.md`` and ``kit_timing.md``. In ``.ci/run`` on a fresh clone of commit 88c4f3e, signoff's reference check gave a median error of 9.18% for their delays and slews against the kit's own tables, within the bound of 10% for extracted netlists, with inv_1 furthest at 10.3%. It was 9.03% in ``make signoff`` on the build of commit 981ddc5, before the arc decks ran at gmin 1e-18 and checked five points in each grid cell, and 8.94% in ``.ci/run`` on a fresh clone of commit 95905d3, before each edge of the arc decks ran from its operating point. The project's characterisation method therefore reproduces the kit's timing to within that median on the kit's own layouts.
+``make kit`` at commit 5c6b351 characterised six of the kit's own cells on the netlists that ``signoff extract`` writes from their layouts. Its reports are ``kit_leakage.md`` and ``kit_timing.md``. In ``.ci/run`` on a fresh clone of commit f265d5d, signoff's reference check gave a median error of 9.18% for their delays and slews against the kit's own tables, within the bound of 10% for extracted netlists, with inv_1 furthest at 10.3%. It was 9.03% in ``make signoff`` on the build of commit 981ddc5, before the arc decks ran at gmin 1e-18 and checked five points in each grid cell, and 8.94% in ``.ci/run`` on a fresh clone of commit 95905d3, before each edge of the arc decks ran from its operating point. The project's characterisation method therefore reproduces the kit's timing to within that median on the kit's own layouts.
 
 The leakage states do not agree in the same way. Over the 32 states the project's value runs from 0.054 to 35.5 times the kit's, with a median of 0.657. nand2_1 lies at 0.585 to 0.733 of the kit in every state, and nand3_1 at 0.440 to 1.126. The largest ratios are in nor3_1, whose four states with C high each draw 2.70 pW, where the kit gives 0.076 to 3.00 pW. 99.7% to 99.9% of that current is the gate-induced source leakage of the PMOS gated by C, whose gate sits at 1.8 V over its source at Y, as BSIM4 reports it. GIDL is the largest term, 95.3% to 99.8%, in every state of the six kit cells with an off PMOS whose gate sits at 1.8 V over a diffusion at 0 V. The kit's Liberty states neither its netlist nor its gmin, and the project has not measured why the two differ.
 
@@ -154,7 +154,7 @@ With the paper's weighting, W·L over the minimum NMOS's and one k_p of 0.213 fr
 
 Against p_total neither weighting ranks the states. Tau-b runs from −0.255 to 1.000 with the paper's weighting and from −1.000 to 0.691 size-exact, because the channel, GIDL, impact-ionisation and junction leakage that the count leaves out are 0.04% to 94.9% of each state's power. On IHP SG13G2, counting strongly inverted transistors predicts the order of the gate term once each device carries its own gate current, and does not predict the order of a cell's leakage as simulating every state does.
 
-The same run and ``make kit KIT=ihp-sg13g2`` give the copy timing views and a kit cross-check library. Every arc of the ten cells is written, with a worst error between the grid points of 4.97% (fl_inv A cell_rise), and OpenSTA's delay of the eleven listed paths lies from +1.95% to +9.26% of ngspice, slower on every path, in ``make paths KIT=ihp-sg13g2`` at commit 21679fb. On the six sg13g2_stdcell cells, characterised on their extracted layouts, signoff's reference check gave a median error of 4.42% against the kit's typ tables in ``.ci/run`` on a fresh clone of commit 88c4f3e. Their leakage states lie at 0.771 to 0.954 of the kit's ``leakage_power``, with a median of 0.914, far closer than on sky130, and the gate term is the largest term in 23 of their 32 states.
+The same run and ``make kit KIT=ihp-sg13g2`` give the copy timing views and a kit cross-check library. Every arc of the ten cells is written, with a worst error between the grid points of 4.97% (fl_inv A cell_rise), and OpenSTA's delay of the eleven listed paths lies from +1.95% to +9.26% of ngspice, slower on every path, in ``make paths KIT=ihp-sg13g2`` at commit 21679fb. On the six sg13g2_stdcell cells, characterised on their extracted layouts, signoff's reference check gave a median error of 4.42% against the kit's typ tables in ``.ci/run`` on a fresh clone of commit f265d5d. Their leakage states lie at 0.771 to 0.954 of the kit's ``leakage_power``, with a median of 0.914, far closer than on sky130, and the gate term is the largest term in 23 of their 32 states.
 
 The tables add up on this kit as they do on sky130. OpenSTA's ``report_power`` agrees with the Python sum within 2.11e-7 of it, in parity_select with the set uniform, and the playback of adder_slice lies within 0.0001% of the transistor-level run in every one of its 16 vectors, with the gate current of each input drawn from the output that drives it.
 
@@ -202,7 +202,7 @@ At every corner the timing views hold within the method's bound at the check poi
      - +6.53%
      - −0.0002%
 
-The kit medians come from ``.ci/run`` on a fresh clone of commit 88c4f3e, whose corner configurations hold these libraries, and the other figures from the reports of ``make corners``. The worst timed path is parity_select from second[2] rising to parity at every corner. signoff's arcs check passed 751 of 751 items of the own cells' corner libraries and 413 of 413 of the kit cells'. The sized cells keep their widths, so their rise and fall part with temperature. fl_nor3_sized, 117.73 ps rising and 117.65 ps falling at tt_025C_1v80, gives 139.25 ps falling against 108.08 ps rising at tt_125C_1v80, 25% apart, and 149.05 ps against 190.11 ps at ss_100C_1v60.
+The kit medians come from ``.ci/run`` on a fresh clone of commit f265d5d, whose corner configurations hold these libraries, and the other figures from the reports of ``make corners``. The worst timed path is parity_select from second[2] rising to parity at every corner. signoff's arcs check passed 751 of 751 items of the own cells' corner libraries and 413 of 413 of the kit cells'. The sized cells keep their widths, so their rise and fall part with temperature. fl_nor3_sized, 117.73 ps rising and 117.65 ps falling at tt_025C_1v80, gives 139.25 ps falling against 108.08 ps rising at tt_125C_1v80, 25% apart, and 149.05 ps against 190.11 ps at ss_100C_1v60.
 
 Not run
 -------

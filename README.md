@@ -59,7 +59,7 @@ The order of the mixed NAND2 states follows the input at the top of the NMOS sta
 
 ### Corners of sky130
 
-`make corners` at commit fabb686 characterised every own and kit cell at tt_100C_1v80, ss_100C_1v60 and tt_125C_1v80, the same command at commit 21679fb wrote its results again from those runs, and it wrote the committed libraries under `lib/corners/` and `lib/sample/`, the reports under `reports/sky130_<corner>/` and `reports/sky130_corners.md`. Each committed corner library names that command in its first line, and each report its run. CI characterises sky130 tt_025C_1v80 and IHP SG13G2 tt_025C_1v20 in full, and at the three further corners only the sample cells, which must equal `lib/sample/`. Every state passes at every corner and no cell or arc is left out. The kit medians below are from `.ci/run` on a fresh clone of commit 88c4f3e, which holds these libraries, and the other figures from the reports of `make corners`.
+`make corners` at commit fabb686 characterised every own and kit cell at tt_100C_1v80, ss_100C_1v60 and tt_125C_1v80, the same command at commit 21679fb wrote its results again from those runs, and it wrote the committed libraries under `lib/corners/` and `lib/sample/`, the reports under `reports/sky130_<corner>/` and `reports/sky130_corners.md`. Each committed corner library names that command in its first line, and each report its run. CI characterises sky130 tt_025C_1v80 and IHP SG13G2 tt_025C_1v20 in full, and at the three further corners only the sample cells, which must equal `lib/sample/`. Every state passes at every corner and no cell or arc is left out. The kit medians below are from `.ci/run` on a fresh clone of commit f265d5d, which holds these libraries, and the other figures from the reports of `make corners`.
 
 | corner | kit median error | worst between the grid points, own cells | worst timed path | playback worst |
 | --- | --- | --- | --- | --- |
@@ -137,11 +137,11 @@ Over the three mapped designs, every_cell and four probability sets, OpenSTA's `
 | worst error between the grid points, cell_fall | 4.72% (20.20 ps), fl_nand3_sized A at 1.075 ns and 15.0 fF |
 | worst error between the grid points, fall_transition | 3.77% (4.70 ps), fl_inv A at 0.393 ns and 4.83 fF |
 
-signoff's arcs check passed 251 of 251 items of this library in `.ci/run` on a fresh clone of commit 88c4f3e. `make paths KIT=ihp-sg13g2` at commit 21679fb wrote `paths.md`. At an input slew of 0.1 ns and a load of 5 fF, OpenSTA's delay of the eleven listed paths lies between +1.95% and +9.26% of the ngspice delay, against the bound of 10%. The worst is parity_select from second[2] rising to parity, 449.83 ps against 411.70 ps, the same path as the worst on sky130. OpenSTA is slower than ngspice on every path. Each design's SDF reads back with every delay annotated and no warning.
+signoff's arcs check passed 251 of 251 items of this library in `.ci/run` on a fresh clone of commit f265d5d. `make paths KIT=ihp-sg13g2` at commit 21679fb wrote `paths.md`. At an input slew of 0.1 ns and a load of 5 fF, OpenSTA's delay of the eleven listed paths lies between +1.95% and +9.26% of the ngspice delay, against the bound of 10%. The worst is parity_select from second[2] rising to parity, 449.83 ps against 411.70 ps, the same path as the worst on sky130. OpenSTA is slower than ngspice on every path. Each design's SDF reads back with every delay annotated and no warning.
 
 ### Kit cross-check library on IHP SG13G2
 
-`make kit KIT=ihp-sg13g2` at commit 54de8c7 characterised sg13g2_inv_1, buf_1, nand2_1, nand3_1, nor3_1 and o21ai_1 on the netlists that `signoff extract` writes, with the port order read from each netlist (`.subckt sg13g2_nand2_1 Y A B VDD VSS`), and wrote `kit_leakage.md` and `kit_timing.md`. The same command at commit 21679fb wrote them again with the library committed now, `lib/fixedleak_sg13g2_stdcell_tt_025C_1v20.lib`. In `.ci/run` on a fresh clone of commit 88c4f3e, signoff's reference check gave a median error of 4.42% for the delays and slews against the kit's typ 1.20 V 25 °C tables, against the bound of 10% for extracted netlists, and its arcs check passed 136 of 136 items. Every arc is written. max_capacitance runs from 117.5 fF (nor3_1) to 372.5 fF (buf_1), and the worst error between the grid points after refinement is 4.90% (21.94 ps), o21ai_1 B1 cell_rise at 0.906 ns and 33.1 fF.
+`make kit KIT=ihp-sg13g2` at commit 54de8c7 characterised sg13g2_inv_1, buf_1, nand2_1, nand3_1, nor3_1 and o21ai_1 on the netlists that `signoff extract` writes, with the port order read from each netlist (`.subckt sg13g2_nand2_1 Y A B VDD VSS`), and wrote `kit_leakage.md` and `kit_timing.md`. The same command at commit 21679fb wrote them again with the library committed now, `lib/fixedleak_sg13g2_stdcell_tt_025C_1v20.lib`. In `.ci/run` on a fresh clone of commit f265d5d, signoff's reference check gave a median error of 4.42% for the delays and slews against the kit's typ 1.20 V 25 °C tables, against the bound of 10% for extracted netlists, and its arcs check passed 136 of 136 items. Every arc is written. max_capacitance runs from 117.5 fF (nor3_1) to 372.5 fF (buf_1), and the worst error between the grid points after refinement is 4.90% (21.94 ps), o21ai_1 B1 cell_rise at 0.906 ns and 33.1 fF.
 
 Over the 32 states the project's leakage is 0.771 (nand3_1 A&B&!C) to 0.954 of the kit's `leakage_power`, with a median of 0.914. The gate term is the largest of the five terms of the split in 23 states and i_sub in the other 9. The planted sg13g2_output_last fault makes the reader take the output as the last port, as the fixed sky130 order did, and the reader's test on the extracted sg13g2_nand2_1 then fails.
 
@@ -211,7 +211,7 @@ Each state is solved twice, with 0 V at the ground rail and with 0 V at the powe
 | worst error between the grid points before refinement | 9.88% (3.80 ps), fl_nor3 A cell_fall at 1.075 ns and 0.724 fF |
 | worst error between the grid points after refinement | 4.79% (24.04 ps), fl_nor3_sized A cell_rise at 0.906 ns and 33.6 fF, 0.96 of the bound of 5% or 2 ps |
 
-signoff's arcs check passed 253 of 253 items in `.ci/run` on a fresh clone of commit 88c4f3e, with each delay and slew table compared with ngspice at one grid point and at one point between. The planted first_side_state fault, which writes each table from the first side state of its arc, was caught at fl_o21ai_serfoot B1, whose cell_rise at 0.282 ns and 1.02 fF held 146.6 ps against 156.1 ps in the slowest side state, A1 A2 = 11. At fl_o21ai_parfoot B1 the first side state, A1 A2 = 01, is the slowest at every point, so the fault leaves those tables unchanged.
+signoff's arcs check passed 253 of 253 items in `.ci/run` on a fresh clone of commit f265d5d, with each delay and slew table compared with ngspice at one grid point and at one point between. The planted first_side_state fault, which writes each table from the first side state of its arc, was caught at fl_o21ai_serfoot B1, whose cell_rise at 0.282 ns and 1.02 fF held 146.6 ps against 156.1 ps in the slowest side state, A1 A2 = 11. At fl_o21ai_parfoot B1 the first side state, A1 A2 = 01, is the slowest at every point, so the fault leaves those tables unchanged.
 
 Each point of a timing deck runs at a maximum step of 0.07 times its expected output edge, held between 1 and 5 ps, as doc/method.rst states. In `.ci/run` on a fresh clone of commit 95905d3 on 8 cores, the timing decks of the ten own cells took 13.9 minutes of summed job time on sky130 and 20.0 on IHP SG13G2, and those of the six kit cells 8.2 and 12.6, against 46.1 minutes for the own and kit cells on sky130 at the fixed 1 ps step in the same measure at commit 0cca7c2. Between the libraries committed at commit ceb1625, at the fixed 1 ps step, and those of commit 95905d3, on the same grids, the largest change of any table value is 0.375 ps (fl_o21ai_parfoot A1 cell_rise at 0.01 ns and 8.61 fF, 306.443 ps to 306.068 ps) in the own library, and 0.380 ps (o21ai_1 A2 cell_rise at 0.01 ns and 30.1 fF, 534.448 ps to 534.068 ps) in the kit cross-check library. The largest relative changes are 0.41% (fl_inv A cell_rise at 0.01 ns and 7.0 fF, 0.19 ps) and 0.52% (inv_1 A fall_transition at 0.053 ns and 8.38 fF, 0.22 ps). After the change, in `.ci/run` on a fresh clone of commit 95905d3, signoff's arcs check passed 253 of 253 and 138 of 138 items, and the kit's reference median moved from 8.95% to 8.94%.
 
@@ -223,7 +223,7 @@ Each point of a timing deck runs at a maximum step of 0.07 times its expected ou
 
 ### Kit cross-check library
 
-`make kit` at commit 5c6b351 wrote `reports/sky130_tt_025C_1v80/kit_timing.md`, and at commit 0a697b3 `kit_leakage.md` with the five terms of each state's split, whose states, ratios and largest terms are those of 5c6b351. Both were written again at commit 21679fb, and the leakage report's states did not change. `make kit` at commit 21679fb, whose arc decks run at gmin 1e-18 with the check points on the grid lines, wrote the library committed now. In `.ci/run` on a fresh clone of commit 88c4f3e, signoff's reference check gave a median error of 9.18% for the kit cells' delays and slews against the kit's own tables at tt_025C_1v80, against the bound of 10% for extracted netlists, with inv_1 furthest at 10.3%, and its arcs check passed 138 of 138 items. The median was 9.03% in `make signoff` on the build of commit 981ddc5, before these changes. Every arc is written. max_capacitance runs from 44.4 fF (nor3_1) to 140.3 fF (inv_1), and the worst error between the grid points after refinement is 4.87% (11.46 ps), nand2_1 A cell_fall at 0.467 ns and 14.8 fF. The planted dropped_capacitors fault, which reads the netlists without their wiring capacitors and characterises nand2_1 again, fails five of signoff's arcs items of nand2_1, the worst a rise slew 8.5% under ngspice.
+`make kit` at commit 5c6b351 wrote `reports/sky130_tt_025C_1v80/kit_timing.md`, and at commit 0a697b3 `kit_leakage.md` with the five terms of each state's split, whose states, ratios and largest terms are those of 5c6b351. Both were written again at commit 21679fb, and the leakage report's states did not change. `make kit` at commit 21679fb, whose arc decks run at gmin 1e-18 with the check points on the grid lines, wrote the library committed now. In `.ci/run` on a fresh clone of commit f265d5d, signoff's reference check gave a median error of 9.18% for the kit cells' delays and slews against the kit's own tables at tt_025C_1v80, against the bound of 10% for extracted netlists, with inv_1 furthest at 10.3%, and its arcs check passed 138 of 138 items. The median was 9.03% in `make signoff` on the build of commit 981ddc5, before these changes. Every arc is written. max_capacitance runs from 44.4 fF (nor3_1) to 140.3 fF (inv_1), and the worst error between the grid points after refinement is 4.87% (11.46 ps), nand2_1 A cell_fall at 0.467 ns and 14.8 fF. The planted dropped_capacitors fault, which reads the netlists without their wiring capacitors and characterises nand2_1 again, fails five of signoff's arcs items of nand2_1, the worst a rise slew 8.5% under ngspice.
 
 The project's leakage of each state against the kit's `leakage_power` of the same state, as a ratio:
 
