@@ -53,7 +53,7 @@ With the step rule of the timing decks, the IHP timing views and the sg13g2_stdc
 
 With the warm sky130 corners, ``make test`` runs the two kits' flows side by side, and on sky130 also ``make sample`` at tt_100C_1v80, ss_100C_1v60 and tt_125C_1v80 and ``make map``, ``make power`` and ``make paths`` at each, and ``signoff run`` on six configurations with fourteen planted faults. ``.ci/run`` on a fresh clone of commit b8a5c21 under ``env -i`` took 1183 s (19.7 min) of wall time and 88.9 min of CPU on 8 cores, in one run with the machine otherwise idle. pytest took 81 s for 840 tests. signoff's faults took 152 s for the own sky130 cells, 32 s for the own corner libraries, 58 s for the sky130 kit configuration, 42 s for its corner libraries, 36 s for the IHP copy and 27 s for sg13g2_stdcell. The sample's ngspice jobs summed to 13.5 min over the three corners. With both flows sharing the cores each job runs longer, so the jobs' summed times of that run, 18.5 min for the sky130 study and 25.0 min for the IHP study, are not comparable with the figures above. On a fresh clone of the same commit with ``taskset -c 0,1``, ``.ci/run`` took 2876 s (47.9 min) of wall time and 88.5 min of CPU, in one run with the machine otherwise idle, 7.1 minutes inside the 55 that the specification leaves before a review. pytest took 97 s. The two flows took about 35.6 min and the six ``signoff run`` about 9.5 min, in which the faults took 306 s for the own sky130 cells, 35 s for the own corner libraries, 48 s for the sky130 kit configuration, 36 s for its corner libraries, 40 s for the IHP copy and 28 s for sg13g2_stdcell. At commit d926ac7, with the flows one after the other and no corner, the same measure was 50.1 min.
 
-With the arc and path decks at gmin 1e-18 and five check points in each grid cell, ``make test`` runs the same steps, and the grid decks of the timing views take about three times the job time that they took with the centres alone (160 s against 530 s of grid decks for fl_nand3 and fl_o21ai_parfoot, in two runs side by side on 8 cores, one at commit 32e878b and one in a working tree with the gmin and the check points of commit 3358014). ``.ci/run`` on a fresh clone of commit 7797af2 under ``env -i`` with ``taskset -c 0,1`` took 7077 s (118.0 min) of wall time and 211.9 min of CPU, in one run, past the 60 minutes of the specification. A run on the other six cores (``taskset -c 2-7``) shared the machine with it and took 2979 s (49.7 min) and 200.3 min of CPU on that commit, and 3458 s (57.6 min) and 229.8 min of CPU on commit 2b38f2e, which changed one test's name. On 8 cores, on a fresh clone of commit 88c4f3e with the machine otherwise idle, it took 2648 s (44.1 min) and 222.2 min of CPU, and failed only at the planted coarse_step fault, which commit d51f06e mended. In the two-core run pytest took 162 s for 851 tests, and signoff's faults 414 s for the own sky130 cells, 54 s for the own corner libraries, 92 s for the sky130 kit configuration, 78 s for its corner libraries, 61 s for the IHP copy and 32 s for sg13g2_stdcell. The timing decks' own times summed to 62.5 min for the own sky130 study with its sizing decks, 38.8 min for the sky130 kit cells, 58.7 min for the sample at the three further corners, 91.0 min for the own IHP study and 61.2 min for the sg13g2_stdcell cells, with both flows sharing the two cores. At commit b8a5c21 the same measure was 47.9 min and 88.5 min of CPU, so the added check points of every cell's first-corner timing take most of the rise. ``make corners`` at commit 3358014 ran beside the first corners of both kits on 8 cores, after ``make study`` and ``make kit`` of sky130 had run with the new check points, so most of their timing decks were kept. The sky130 script took 36.1 min of wall time and 155.3 min of CPU, and the IHP script beside it 31.8 min and 89.6 min. With the check points on the grid lines and the points inside a cell simulated where the lines' errors add, ``.ci/run`` on a fresh clone of commit f265d5d under ``env -i`` with ``taskset -c 0,1`` took 7731 s (128.9 min) of wall time and 239.4 min of CPU, in one run, beside a run on the other six cores for its first 26 minutes. That run, on ``taskset -c 2-7``, took 3116 s (51.9 min). A run of commit fabb686 on cores 0 and 1, whose Makefile was edited so that pytest's failure on the corner library not yet committed could not stop the flows, took 6070 s (101.2 min). The two runs of the same code on two cores lie 27.7 min apart, so one run does not settle whether the check points changed the time against the 118.0 min of commit 7797af2.
+With the arc and path decks at gmin 1e-18 and five check points in each grid cell, ``make test`` runs the same steps, and the grid decks of the timing views take about three times the job time that they took with the centres alone (160 s against 530 s of grid decks for fl_nand3 and fl_o21ai_parfoot, in two runs side by side on 8 cores, one at commit 32e878b and one in a working tree with the gmin and the check points of commit 3358014). ``.ci/run`` on a fresh clone of commit 7797af2 under ``env -i`` with ``taskset -c 0,1`` took 7077 s (118.0 min) of wall time and 211.9 min of CPU, in one run, past the 60 minutes of the specification. A run on the other six cores (``taskset -c 2-7``) shared the machine with it and took 2979 s (49.7 min) and 200.3 min of CPU on that commit, and 3458 s (57.6 min) and 229.8 min of CPU on commit 2b38f2e, which changed one test's name. On 8 cores, on a fresh clone of commit 88c4f3e with the machine otherwise idle, it took 2648 s (44.1 min) and 222.2 min of CPU, and failed only at the planted coarse_step fault, which commit d51f06e mended. In the two-core run pytest took 162 s for 851 tests, and signoff's faults 414 s for the own sky130 cells, 54 s for the own corner libraries, 92 s for the sky130 kit configuration, 78 s for its corner libraries, 61 s for the IHP copy and 32 s for sg13g2_stdcell. The timing decks' own times summed to 62.5 min for the own sky130 study with its sizing decks, 38.8 min for the sky130 kit cells, 58.7 min for the sample at the three further corners, 91.0 min for the own IHP study and 61.2 min for the sg13g2_stdcell cells, with both flows sharing the two cores. At commit b8a5c21 the same measure was 47.9 min and 88.5 min of CPU, so the added check points of every cell's first-corner timing take most of the rise. ``make corners`` at commit 3358014 ran beside the first corners of both kits on 8 cores, after ``make study`` and ``make kit`` of sky130 had run with the new check points, so most of their timing decks were kept. The sky130 script took 36.1 min of wall time and 155.3 min of CPU, and the IHP script beside it 31.8 min and 89.6 min. With the check points on the grid lines and the points inside a cell simulated where the lines' errors add, ``.ci/run`` on a fresh clone of commit f265d5d under ``env -i`` with ``taskset -c 0,1`` took 7731 s (128.9 min) of wall time and 239.4 min of CPU, in one run, beside a run on the other six cores for its first 26 minutes. That run, on ``taskset -c 2-7``, took 3116 s (51.9 min). On 8 cores, on a fresh clone of commit cf19c73 with the machine otherwise idle, ``.ci/run`` took 2502 s (41.7 min). A run of commit fabb686 on cores 0 and 1, whose Makefile was edited so that pytest's failure on the corner library not yet committed could not stop the flows, took 6070 s (101.2 min). The two runs of the same code on two cores lie 27.7 min apart, so one run does not settle whether the check points changed the time against the 118.0 min of commit 7797af2.
 
 ``make corners`` at commit 981ddc5, run after ``make study``, ``make steps``, ``make kit``, ``make map``, ``make power`` and ``make paths`` of both kits with ``build/runs`` removed before them, took 12.2 min of wall time on 8 cores for the three further corners, in one run with the machine otherwise idle. Its ngspice jobs summed to 23.5 min at tt_100C_1v80, 18.8 min at ss_100C_1v60 and 17.4 min at tt_125C_1v80, the study and the kit cells together. The whole run of both first corners, ``make corners`` and ``make sample`` took 25.0 min of wall time and 127.8 min of CPU.
 
